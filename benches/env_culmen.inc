@@ -1,0 +1,48 @@
+* Bench environment of the whole filter (architecture, "Bench environment"), included by
+* the decks of benches/. The including deck sets .param code1 code2 tsel ten and drives
+* node d (the differential stimulus, volts) against ground.
+.include $ROOT/cells/culmen_bq1.spice
+.include $ROOT/cells/culmen_bq2.spice
+.include $ROOT/cells/culmen.spice
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* vcm: the 0.9 V reference through 1 kOhm (fixed over supply)
+Vcmr vcmr 0 0.9
+Rvcm vcmr vcm 1k
+* iref: 10 uA pushed into the pin, 10 MOhm in parallel
+Iref vdd iref 10u
+Rref vdd iref 10meg
+* input: 100 Ohm per side at CM = vcm, differential emf v(d)
+Einp einp vcmr d 0 0.5
+Einn einn vcmr d 0 -0.5
+Rsp einp vinp 100
+Rsn einn vinn 100
+* loads: the ADC (2 pF per side) and the pads (20 pF each)
+Cadcp voutp 0 2p
+Cadcn voutn 0 2p
+Cpadp tpp 0 20p
+Cpadn tpn 0 20p
+* logic pins through 1 kOhm (held levels; bit k of a code is floor(code/2^k) mod 2)
+.func bit(c, k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
+V13 s13 0 {vdd*bit(code1,3)}
+V12 s12 0 {vdd*bit(code1,2)}
+V11 s11 0 {vdd*bit(code1,1)}
+V10 s10 0 {vdd*bit(code1,0)}
+V23 s23 0 {vdd*bit(code2,3)}
+V22 s22 0 {vdd*bit(code2,2)}
+V21 s21 0 {vdd*bit(code2,1)}
+V20 s20 0 {vdd*bit(code2,0)}
+Vtsel stsel 0 {vdd*tsel}
+Vten sten 0 {vdd*ten}
+R13 s13 t1_3 1k
+R12 s12 t1_2 1k
+R11 s11 t1_1 1k
+R10 s10 t1_0 1k
+R23 s23 t2_3 1k
+R22 s22 t2_2 1k
+R21 s21 t2_1 1k
+R20 s20 t2_0 1k
+Rtsel stsel tsel 1k
+Rten sten ten 1k
+XDUT vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0
++ t2_3 t2_2 t2_1 t2_0 tsel ten culmen

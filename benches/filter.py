@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""CULMEN bench `filter`: the production trim search, then the filter's figures.
+
+1. Search (architecture, "Trim"), at 27 C and 1.8 V on the corner's process, through the
+   test path as the tester reads it (tsel = 1, ten = 1, the pads): the gains at 100 kHz
+   and at the 27 C target 1.012 MHz are simulated (AC) for every code, the same code in
+   both words, in one ngspice run; the successive approximation (benches/meas.py,
+   sar_search) then takes its four MSB-first decisions and the nearer of codes n and n+1
+   from that table, as the tester's sequence would.
+2. At the held code, 27 C and 1.8 V: the cutoff (fc27_mhz).
+3. At the held code and the run's supply and temperature, test path off (ten = 0):
+   AC of the filter output for cutoff, ripple and attenuation at 5 MHz, and .noise
+   input-referred from 10 kHz to 1 MHz.
+All figures are from the transistor schematic.
+"""
+from __future__ import annotations
+
+import math
+import os
+import sys
+
+import numpy as np
+
+import meas as M
+import spicerun as S
+
+TARGET_HZ = 1.012e6
+REF_HZ = 100e3
+
+
+def deck(title: str, params: str, analysis: str, temp=None, vdd=None) -> str:
+    return "\n".join([
+        f"* CULMEN filter bench: {title}",
+        S.header(temp=temp, vdd=vdd),
+        S.cells(),
+        params,
+        S.environment(),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        analysis,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def search() -> tuple[int, dict]:
+    lines = []
+    for code in range(16):
+        lines += [
+            f"alterparam code1 = {code}",
+            f"alterparam code2 = {code}",
+            "reset",
+            f"ac lin 1 {REF_HZ:g} {REF_HZ:g}",
+            "let g = db(v(tpp) - v(tpn)) - db(v(vinp) - v(vinn))",
+            f"echo \"searchrow {code} ref $&g\"",
+            f"ac lin 1 {TARGET_HZ:g} {TARGET_HZ:g}",
+            "let g = db(v(tpp) - v(tpn)) - db(v(vinp) - v(vinn))",
+            f"echo \"searchrow {code} target $&g\"",
+        ]
+    text = deck("trim search at 27 C, 1.8 V", ".param code1=0 code2=0 tsel=1 ten=1\nVd d 0 dc 0 ac 1",
+                "\n".join(lines), temp=27, vdd=1.8)
+    log = S.run("search", text, [])
+    rows: dict[tuple[int, str], float] = {}
+    for ln in log.splitlines():
+        if not ln.startswith("searchrow"):
+            continue
+        parts = ln.split()
+        if len(parts) != 4 or parts[2] not in ("ref", "target"):
+            raise M.MeasureError(f"search table: unparsed line {ln!r}")
+        rows[(int(parts[1]), parts[2])] = float(parts[3])
+    if len(rows) != 32:
+        raise M.MeasureError("search table incomplete")
+    table = {c: (rows[(c, "ref")], rows[(c, "target")]) for c in range(16)}
+    return M.sar_search(lambda c: table[c])[0], table
+
+
+def response(tag: str, code: int, temp=None, vdd=None, noise=False) -> dict:
+    an = ["ac dec 100 1k 20meg",
+          "let vo = v(voutp) - v(voutn)",
+          "let vi = v(vinp) - v(vinn)",
+          f"wrdata {tag}_ac.txt vo vi"]
+    outs = [f"{tag}_ac.txt"]
+    if noise:
+        an += ["noise v(voutp,voutn) vd dec 50 1k 20meg",
+               "setplot noise1",
+               f"wrdata {tag}_noise.txt inoise_spectrum"]
+        outs.append(f"{tag}_noise.txt")
+    text = deck(f"response at code {code}", f".param code1={code} code2={code} tsel=1 ten=0\n"
+                "Vd d 0 dc 0 ac 1", "\n".join(an), temp=temp, vdd=vdd)
+    S.run(tag, text, outs)
+    d = S.workdir()
+    ac = M.read_wrdata(d / f"{tag}_ac.txt")
+    f = np.real(ac["frequency"])
+    out = M.lowpass_figures(f, ac["vo"] / ac["vi"])
+    if noise:
+        nz = M.read_wrdata(d / f"{tag}_noise.txt")
+        out["noise"] = M.integrated_noise(np.real(nz["frequency"]), np.real(nz["inoise_spectrum"]),
+                                          10e3, 1e6)
+    return out
+
+
+def main() -> int:
+    try:
+        code, table = search()
+        r27 = response("at27", code, temp=27, vdd=1.8)
+        run = response("atrun", code, noise=True)
+    except (M.MeasureError, S.SpiceError, OSError, ValueError) as e:
+        print(f"filter: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    figs = {
+        "code": code,
+        "fc27_mhz": r27["fc"] / 1e6,
+        "fc_mhz": run["fc"] / 1e6,
+        "ripple_db": run["ripple_db"],
+        "atten5_db": run["atten_db"],
+        "noise_uvrms": run["noise"] * 1e6,
+        "dc_gain_db": run["dc_db"],
+    }
+    for k, v in figs.items():
+        if not math.isfinite(v):
+            print(f"filter: {k} is not finite", file=sys.stderr)
+            return 1
+        print(f"{k} = {v:.6g}")
+    print(f"# search at 27 C, 1.8 V (code: g100_db gt_db): " +
+          " ".join(f"{c}:{g[0]:.2f}/{g[1]:.2f}" for c, g in sorted(table.items())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

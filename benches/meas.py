@@ -1,0 +1,315 @@
+"""Measurements of the CULMEN benches: figures from simulated responses.
+
+Every function takes plain arrays and raises MeasureError when its input is missing,
+garbled or does not contain what it measures; it never returns a default in place of a
+figure.  tests/test_meas.py holds the known-answer tests.
+"""
+from __future__ import annotations
+
+import math
+import pathlib
+from typing import Callable, Sequence
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The input cannot give the figure asked for."""
+
+
+def _arrays(*vals, min_len: int = 2):
+    out = []
+    n = None
+    for v in vals:
+        a = np.asarray(v)
+        if a.ndim != 1 or a.size < min_len:
+            raise MeasureError(f"need a 1-D array of at least {min_len} points")
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("input holds NaN or infinite values")
+        if n is not None and a.size != n:
+            raise MeasureError("arrays differ in length")
+        n = a.size
+        out.append(a)
+    return out
+
+
+def db(x) -> np.ndarray:
+    return 20 * np.log10(np.abs(x))
+
+
+# ---------------------------------------------------------------------------
+# Data files written by ngspice's wrdata (set wr_singlescale, set wr_vecnames).
+
+def read_wrdata(path) -> dict[str, np.ndarray]:
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The header names each column; a complex vector fills two columns (real, imaginary)
+    under the same name twice, and is returned as a complex array.
+    """
+    p = pathlib.Path(path)
+    if not p.is_file():
+        raise MeasureError(f"no data file {p}")
+    lines = [ln.split() for ln in p.read_text().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{p} holds no data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(x) for x in ln] for ln in lines[1:]])
+    except ValueError as e:
+        raise MeasureError(f"{p}: unparsed line ({e})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{p}: rows do not match the {len(names)} named columns")
+    out: dict[str, np.ndarray] = {}
+    i = 0
+    while i < len(names):
+        if i + 1 < len(names) and names[i + 1] == names[i]:
+            out[names[i]] = rows[:, i] + 1j * rows[:, i + 1]
+            i += 2
+        else:
+            out[names[i]] = rows[:, i]
+            i += 1
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Frequency responses.
+
+def _crossing(x: np.ndarray, y: np.ndarray, level: float, start: int = 0,
+              logx: bool = True) -> float:
+    """First x after index start where y falls through level (linear interpolation)."""
+    for i in range(start, len(y) - 1):
+        if y[i] >= level > y[i + 1]:
+            u = (y[i] - level) / (y[i] - y[i + 1])
+            if logx:
+                return float(10 ** (math.log10(x[i]) + u * (math.log10(x[i + 1]) - math.log10(x[i]))))
+            return float(x[i] + u * (x[i + 1] - x[i]))
+    raise MeasureError(f"the response never falls through {level:.3f}")
+
+
+def lowpass_figures(f, h, f_atten: float = 5e6, f_low: float = 10e3) -> dict[str, float]:
+    """Cutoff, ripple and attenuation of a lowpass response.
+
+    fc: the first frequency above the passband maximum where the gain is 3 dB below that
+    maximum.  ripple: peak-to-peak gain from f_low to 0.9 fc.  atten: gain at the lowest
+    frequency (DC) less the gain at f_atten, in dB.
+    """
+    f, hm = _arrays(f, np.abs(np.asarray(h)), min_len=8)
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("frequencies must rise and be positive")
+    if not (f[0] <= f_low and f[-1] >= f_atten):
+        raise MeasureError("the sweep does not span the figures' frequencies")
+    g = db(hm)
+    pb = f <= 0.5 * f_atten           # the passband maximum lies well below f_atten
+    ipk = int(np.argmax(np.where(pb, g, -np.inf)))
+    fc = _crossing(f, g, g[ipk] - 3.0, start=ipk)
+    sel = (f >= f_low) & (f <= 0.9 * fc)
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError("too few points in the passband")
+    g_edge = float(np.interp(math.log10(0.9 * fc), np.log10(f), g))   # the band's edge
+    ripple = float(max(np.max(g[sel]), g_edge) - min(np.min(g[sel]), g_edge))
+    g_at = float(np.interp(math.log10(f_atten), np.log10(f), g))
+    return {"fc": fc, "ripple_db": ripple, "atten_db": float(g[0] - g_at),
+            "dc_db": float(g[0]), "peak_db": float(g[ipk])}
+
+
+def f0_q(f, h) -> tuple[float, float]:
+    """Pole frequency and Q of a second-order lowpass response.
+
+    f0 where the phase, unwrapped and taken relative to the DC phase (the multiple of 180
+    degrees nearest the lowest frequency's phase), reaches -90 degrees; Q = |H(f0)| / |H(0)|,
+    with H(0) the lowest-frequency point (the sweep must start well below f0).
+    """
+    f, = _arrays(f, min_len=8)
+    h = np.asarray(h, dtype=complex)
+    if h.shape != f.shape or not np.all(np.isfinite(h)):
+        raise MeasureError("response missing or garbled")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("frequencies must rise and be positive")
+    ph = np.degrees(np.unwrap(np.angle(h)))
+    ph = ph - 180.0 * round(ph[0] / 180.0)
+    f0 = _crossing(f, ph, -90.0)
+    mag = np.interp(math.log10(f0), np.log10(f), np.abs(h))
+    return f0, float(mag / abs(h[0]))
+
+
+# ---------------------------------------------------------------------------
+# Noise.
+
+def integrated_noise(f, density, f1: float, f2: float) -> float:
+    """RMS of a noise density (V/rtHz) from f1 to f2: sqrt of the integral of its square,
+    the square interpolated linearly between points."""
+    f, d = _arrays(f, density, min_len=3)
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies must rise")
+    if not (f[0] <= f1 < f2 <= f[-1]):
+        raise MeasureError("the sweep does not span the band")
+    grid = np.unique(np.concatenate(([f1, f2], f[(f > f1) & (f < f2)])))
+    p = np.interp(grid, f, d * d)
+    return float(math.sqrt(np.trapezoid(p, grid)))
+
+
+# ---------------------------------------------------------------------------
+# Time domain.
+
+def tone(t, x, freq: float, t0: float, periods: int, harmonics: int = 1) -> np.ndarray:
+    """Amplitudes (peak) of a tone and its harmonics over whole periods from t0.
+
+    The record is resampled uniformly (linear interpolation) at 64 points per period of
+    the highest harmonic before the Fourier sums.
+    """
+    t, x = _arrays(t, x, min_len=16)
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not fall")
+    t1 = t0 + periods / freq
+    if periods < 1 or t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
+        raise MeasureError("the record does not hold the periods asked for")
+    n = int(64 * harmonics * periods)
+    tu = t0 + (np.arange(n) + 0.5) * (t1 - t0) / n
+    xu = np.interp(tu, t, x)
+    amps = []
+    for k in range(1, harmonics + 1):
+        w = 2 * math.pi * k * freq
+        c = 2 * np.mean(xu * np.cos(w * tu))
+        s = 2 * np.mean(xu * np.sin(w * tu))
+        amps.append(math.hypot(c, s))
+    return np.array(amps)
+
+
+def thd_dbc(t, x, freq: float, t0: float, periods: int, harmonics: int = 7) -> float:
+    a = tone(t, x, freq, t0, periods, harmonics)
+    if a[0] <= 0:
+        raise MeasureError("no fundamental")
+    return float(10 * math.log10(np.sum(a[1:] ** 2) / a[0] ** 2))
+
+
+def overshoot_pct(t, y, t_step: float) -> float:
+    """Overshoot of a step response beyond its final value, as % of the step.
+
+    Initial value: the last sample before t_step; final: the mean of the last 10% of the
+    record.  The sign of the step is taken into account (a falling step overshoots down).
+    """
+    t, y = _arrays(t, y, min_len=16)
+    before = t < t_step
+    if not np.any(before) or t[-1] <= t_step:
+        raise MeasureError("the record must hold time before and after the step")
+    y0 = y[before][-1]
+    tail = t >= t[-1] - 0.1 * (t[-1] - t_step)
+    y1 = float(np.mean(y[tail]))
+    step = y1 - y0
+    if abs(step) < 1e-9:
+        raise MeasureError("no step in the record")
+    after = y[t >= t_step]
+    peak = np.max(after) if step > 0 else np.min(after)
+    return float(max(0.0, (peak - y1) / step * 100))
+
+
+def settle_time(t, y, target: float, tol: float) -> float:
+    """Time after which y stays within tol of target until the record's end.
+
+    Raises when the record ends outside the band (it never settles).
+    """
+    t, y = _arrays(t, y, min_len=2)
+    out = np.abs(y - target) > tol
+    if out[-1]:
+        raise MeasureError("the record ends outside the band: not settled")
+    if not np.any(out):
+        return float(t[0])
+    i = int(np.nonzero(out)[0][-1])
+    # interpolate the last exit into the band
+    y0, y1 = abs(y[i] - target), abs(y[i + 1] - target)
+    u = (y0 - tol) / (y0 - y1) if y0 != y1 else 1.0
+    return float(t[i] + u * (t[i + 1] - t[i]))
+
+
+# ---------------------------------------------------------------------------
+# Trim search (architecture, "Trim"): successive approximation, MSB first.
+
+def sar_search(measure: Callable[[int], tuple[float, float]], bits: int = 4,
+               drop_db: float = 2.59) -> tuple[int, list[tuple[int, float]]]:
+    """Trim code by successive approximation, then the nearer of codes n and n+1.
+
+    measure(code) returns (gain at 100 kHz, gain at the target frequency) in dB.  A bit
+    is kept when, with it set, the target-frequency gain is still above the 100 kHz gain
+    less drop_db (the cutoff is still above the target, so more capacitance is wanted).
+    The code kept is the nearer of n and n+1 by the distance of the target-frequency
+    gain from that threshold.  Returns the code and the (code, distance) trials.
+    """
+    seen: dict[int, float] = {}
+
+    def excess(code: int) -> float:
+        if code not in seen:
+            g100, gt = measure(code)
+            for g in (g100, gt):
+                if not (isinstance(g, (int, float)) and math.isfinite(g)):
+                    raise MeasureError(f"measure({code}) gave {g!r}")
+            seen[code] = gt - (g100 - drop_db)
+        return seen[code]
+
+    code = 0
+    for b in reversed(range(bits)):
+        trial = code | (1 << b)
+        if excess(trial) > 0:
+            code = trial
+    top = (1 << bits) - 1
+    if code < top:
+        # n: the last code with the cutoff above target; n+1 the first below
+        if abs(excess(code + 1)) < abs(excess(code)):
+            code = code + 1
+    elif code == top:
+        excess(code)
+    return code, sorted(seen.items())
+
+
+def load_or_fail(path) -> str:
+    p = pathlib.Path(path)
+    if not p.is_file():
+        raise MeasureError(f"missing {p}")
+    return p.read_text()
+
+
+# ---------------------------------------------------------------------------
+# Loop gain (Middlebrook's double injection, as Tian et al. use it).
+
+def loop_gain(vx, vy, iz_through_v, i_injected=1.0) -> np.ndarray:
+    """Loop gain from the two injections at one break point.
+
+    At the break a voltage source (+ on the load side y, - on the driver side x) and a
+    current source into x.  Voltage run: vx, vy (node voltages).  Current run:
+    iz_through_v, the current through the voltage source from its + to its - terminal,
+    with i_injected into x.  T_v = -vx/vy, T_i = -i_x/i_y with i_y = -iz_through_v (into
+    the load) and i_x = -i_injected - iz_through_v (from the driver);
+    T = (T_v T_i - 1)/(T_v + T_i + 2).
+    """
+    vx = np.asarray(vx, dtype=complex)
+    vy = np.asarray(vy, dtype=complex)
+    iv = np.asarray(iz_through_v, dtype=complex)
+    if not (vx.shape == vy.shape == iv.shape) or vx.size == 0:
+        raise MeasureError("injection data missing or of unequal length")
+    if not (np.all(np.isfinite(vx)) and np.all(np.isfinite(vy)) and np.all(np.isfinite(iv))):
+        raise MeasureError("injection data not finite")
+    if np.any(vy == 0) or np.any(iv == 0):
+        raise MeasureError("an injection left the loop without signal")
+    tv = -vx / vy
+    ti = (i_injected + iv) / (-iv)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(f, t) -> tuple[float, float]:
+    """Phase margin (degrees) and unity-gain frequency of a loop gain T(f).
+
+    The phase is unwrapped along the sweep and its value at the first frequency where |T|
+    falls through 1 is taken into (-360, 0] (a loop with integrators around it starts
+    near -180, not 0); the margin is 180 + that phase, negative for an unstable loop.
+    """
+    f, = _arrays(f, min_len=8)
+    t = np.asarray(t, dtype=complex)
+    if t.shape != f.shape or not np.all(np.isfinite(t)):
+        raise MeasureError("loop gain missing or garbled")
+    mag = np.abs(t)
+    if mag[0] <= 1:
+        raise MeasureError("the loop gain starts below unity: no crossing to judge")
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    fu = _crossing(f, db(mag), 0.0)
+    ph_u = float(np.interp(math.log10(fu), np.log10(f), ph))
+    ph_u -= 360.0 * math.ceil(ph_u / 360.0)
+    return 180.0 + ph_u, fu

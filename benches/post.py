@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Figures of the CULMEN deck benches, from the data their decks write.
+
+Run by signoff after each run of a deck (post = "python3 benches/post.py BENCH"); reads
+the deck's wrdata files in $SIGNOFF_DIR and prints `name = number` lines.  Any missing
+file or measurement that fails exits non-zero, so the run fails rather than passing.
+"""
+from __future__ import annotations
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import meas as M  # noqa: E402
+
+TONE_HZ = 200e3
+
+
+def _dir() -> pathlib.Path:
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise M.MeasureError("SIGNOFF_DIR is not set")
+    return pathlib.Path(d)
+
+
+def func(d: pathlib.Path) -> dict[str, float]:
+    """Gain of the 200 kHz tone, input pins to filter output, two periods from 30 us."""
+    w = M.read_wrdata(d / "func.txt")
+    a_out = M.tone(w["time"], w["vo"], TONE_HZ, 30e-6, 2)[0]
+    a_in = M.tone(w["time"], w["vi"], TONE_HZ, 30e-6, 2)[0]
+    return {"gain_db": 20 * math.log10(a_out / a_in), "vout_pk_mv": 1e3 * a_out}
+
+
+def thd(d: pathlib.Path) -> dict[str, float]:
+    """THD of the output over four periods from 40 us, and its DC offset (mV)."""
+    w = M.read_wrdata(d / "thd.txt")
+    t, vo = w["time"], w["vo"]
+    a = M.tone(t, vo, TONE_HZ, 40e-6, 4, 7)
+    t0, t1 = 40e-6, 40e-6 + 4 / TONE_HZ
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 16:
+        raise M.MeasureError("too few points for the offset")
+    vos = np.trapezoid(vo[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    return {"thd_dbc": M.thd_dbc(t, vo, TONE_HZ, 40e-6, 4, 7),
+            "vout_ppd": 2 * a[0], "vos_mv": 1e3 * vos}
+
+
+def testpath(d: pathlib.Path) -> dict[str, float]:
+    """Pole frequency and Q of each biquad read through the test path against its own
+    nodes (architecture, bench testpath)."""
+    r0 = M.read_wrdata(d / "tp_sel0.txt")    # tsel 0: the pads carry biquad 1
+    r1 = M.read_wrdata(d / "tp_sel1.txt")    # tsel 1: the pads carry biquad 2's output
+    f = np.real(r0["frequency"])
+    if not np.allclose(f, np.real(r1["frequency"])):
+        raise M.MeasureError("the two sweeps differ")
+    t0 = r0["tp"] / r0["vi"]
+    t1 = r1["tp"] / r1["vi"]
+    h1 = r0["m1"] / r0["vi"]
+    h2 = r0["vo"] / r0["m1"]
+    out = {}
+    for name, via, own in (("bq1", t0, h1), ("bq2", t1 / t0, h2)):
+        f0v, qv = M.f0_q(f, via)
+        f0i, qi = M.f0_q(f, own)
+        out[f"f0_{name}_mhz"] = f0i / 1e6
+        out[f"q_{name}"] = qi
+        out[f"f0_err_{name}_pct"] = abs(f0v / f0i - 1) * 100
+        out[f"q_err_{name}_pct"] = abs(qv / qi - 1) * 100
+    return out
+
+
+def power(d: pathlib.Path) -> dict[str, float]:
+    """Supply power from the mean vdd current over the last 10 us of a settled run."""
+    w = M.read_wrdata(d / "power.txt")
+    t, i = w["time"], w["idd"]
+    vdd = float(np.mean(w["vdd"]))
+    sel = t >= t[-1] - 10e-6
+    if np.count_nonzero(sel) < 16:
+        raise M.MeasureError("too few points in the settled window")
+    iavg = np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    return {"power_mw": vdd * iavg * 1e3, "idd_ua": iavg * 1e6}
+
+
+BENCHES = {"func": func, "thd": thd, "testpath": testpath, "power": power}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: post.py " + "|".join(BENCHES), file=sys.stderr)
+        return 2
+    try:
+        figs = BENCHES[argv[1]](_dir())
+    except (M.MeasureError, KeyError, ValueError, ZeroDivisionError) as e:
+        print(f"post {argv[1]}: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        if not math.isfinite(v):
+            print(f"post {argv[1]}: {k} is not finite", file=sys.stderr)
+            return 1
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,114 @@
+culmen_trimbank bench: unit, bank capacitance at codes 0 1 2 4 8 15, switch Ron, bit time constants, off leakage
+* One culmen_trimbank per code (biquad 2's unit, 0.041 x 21 pF = 0.86 pF: wu = lu = 20.6 um),
+* top and bot biased at 0.9 V, AC drive on top, current read at bot (the virtual ground):
+*   Y = I(bot)/V(top),  C_eff = Im(Y)/w at 1 MHz,  Ron_k = Re(1/(Y(2^k) - Y(0))),
+*   tau_k = Ron_k x (C(2^k) - C(0)).
+* Leakage: instance xlk has bit 3 on at the operating point (its node n3 at bot, 0.9 V); at 1 us
+* bit 3 turns off (1 ns edge through 1 kOhm), at 2 us top steps to 1.1 V, which lifts the floating
+* node n3 to about 1.1 V against bot at 0.9 V; the off leakage is C_bit3 x droop rate of n3
+* from 3 us to 1 ms.
+.param wu=20.6 lu=20.6
+* gmin and abstol far below the fA-to-pA leakage measured here (the default 1 pS gmin across
+* each junction would read as pA of leakage); reltol 1e-4 keeps the operating point converging
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9
+Vdd vdd 0 {vdd}
+
+* logic levels, each pin group through 1 kOhm (bench convention)
+* code 0
+Vt0 t_c0 0 dc 0.9 ac 1
+Vb0 b_c0 0 dc 0.9
+Rl0 lo_c0 0 1k
+Xc0 t_c0 b_c0 0 lo_c0 lo_c0 lo_c0 lo_c0 culmen_trimbank wu={wu} lu={lu}
+* code 1
+Vt1 t_c1 0 dc 0.9 ac 1
+Vb1 b_c1 0 dc 0.9
+Rl1 lo_c1 0 1k
+Rh1 hi_c1 vdd 1k
+Xc1 t_c1 b_c1 0 lo_c1 lo_c1 lo_c1 hi_c1 culmen_trimbank wu={wu} lu={lu}
+* code 2
+Vt2 t_c2 0 dc 0.9 ac 1
+Vb2 b_c2 0 dc 0.9
+Rl2 lo_c2 0 1k
+Rh2 hi_c2 vdd 1k
+Xc2 t_c2 b_c2 0 lo_c2 lo_c2 hi_c2 lo_c2 culmen_trimbank wu={wu} lu={lu}
+* code 4
+Vt4 t_c4 0 dc 0.9 ac 1
+Vb4 b_c4 0 dc 0.9
+Rl4 lo_c4 0 1k
+Rh4 hi_c4 vdd 1k
+Xc4 t_c4 b_c4 0 lo_c4 hi_c4 lo_c4 lo_c4 culmen_trimbank wu={wu} lu={lu}
+* code 8
+Vt8 t_c8 0 dc 0.9 ac 1
+Vb8 b_c8 0 dc 0.9
+Rl8 lo_c8 0 1k
+Rh8 hi_c8 vdd 1k
+Xc8 t_c8 b_c8 0 hi_c8 lo_c8 lo_c8 lo_c8 culmen_trimbank wu={wu} lu={lu}
+* code 15
+Vt15 t_c15 0 dc 0.9 ac 1
+Vb15 b_c15 0 dc 0.9
+Rh15 hi_c15 vdd 1k
+Xc15 t_c15 b_c15 0 hi_c15 hi_c15 hi_c15 hi_c15 culmen_trimbank wu={wu} lu={lu}
+
+* leakage instance: code 0111 -> bit 3 switched off at 1 us, top 0.9 -> 1.1 V at 2 us
+Vtlk t_lk 0 pwl(0 0.9 2u 0.9 2.01u 1.1)
+Vblk b_lk 0 dc 0.9
+Vg3 g3_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Rg3 g3_src g3_lk 1k
+Rhlk hi_lk vdd 1k
+Xlk t_lk b_lk 0 g3_lk hi_lk hi_lk hi_lk culmen_trimbank wu={wu} lu={lu}
+
+.control
+set noaskquit
+ac lin 1 1meg 1meg
+let w = 2*pi*frequency
+let y0 = i(vb0)
+let y1 = i(vb1)
+let y2 = i(vb2)
+let y4 = i(vb4)
+let y8 = i(vb8)
+let y15 = i(vb15)
+let c0 = imag(y0)/w*1e12
+let c1 = imag(y1)/w*1e12
+let c2 = imag(y2)/w*1e12
+let c4 = imag(y4)/w*1e12
+let c8 = imag(y8)/w*1e12
+let c15 = imag(y15)/w*1e12
+let cu = (c15 - c0)/15
+* MIM capacitance per drawn um^2 (20.6 x 20.6 = the wu lu above)
+let dens = cu*1000/(20.6*20.6)
+let r0 = real(1/(y1 - y0))
+let r1 = real(1/(y2 - y0))
+let r2 = real(1/(y4 - y0))
+let r3 = real(1/(y8 - y0))
+let tau0 = r0*(c1 - c0)*1e-3
+let tau1 = r1*(c2 - c0)*1e-3
+let tau2 = r2*(c4 - c0)*1e-3
+let tau3 = r3*(c8 - c0)*1e-3
+echo "c_unit_pf = $&cu"
+echo "cmim_ff_per_um2 = $&dens"
+echo "c_code0_pf = $&c0"
+echo "c_code1_pf = $&c1"
+echo "c_code2_pf = $&c2"
+echo "c_code4_pf = $&c4"
+echo "c_code8_pf = $&c8"
+echo "c_code15_pf = $&c15"
+echo "ron_bit0_ohm = $&r0"
+echo "ron_bit1_ohm = $&r1"
+echo "ron_bit2_ohm = $&r2"
+echo "ron_bit3_ohm = $&r3"
+echo "tau_bit0_ns = $&tau0"
+echo "tau_bit1_ns = $&tau1"
+echo "tau_bit2_ns = $&tau2"
+echo "tau_bit3_ns = $&tau3"
+let cb3 = (c8 - c0)*1e-12
+set cb3v = "$&cb3"
+save v(xlk.n3) v(t_lk)
+tran 100n 1m 0 10u
+meas tran vn3_3us_v find v(xlk.n3) at=3u
+meas tran vn3_1ms_v find v(xlk.n3) at=1m
+let il = $cb3v*(vn3_3us_v - vn3_1ms_v)/(1e-3 - 3e-6)*1e9
+let dr = (vn3_3us_v - vn3_1ms_v)*1000
+echo "ileak_bit3_na = $&il"
+echo "droop_bit3_mv_per_ms = $&dr"
+.endc
+.end

@@ -1,0 +1,219 @@
+"""Known-answer tests of benches/meas.py."""
+import math
+
+import numpy as np
+import pytest
+
+import meas as M
+
+F = np.logspace(3, 7.5, 2000)
+
+
+def lp2(f, f0, q, gain=1.0):
+    s = 1j * f / f0
+    return gain / (s * s + s / q + 1)
+
+
+def butter1(f, fc):
+    return 1 / (1 + 1j * f / fc)
+
+
+def test_lowpass_first_order_known_answer():
+    r = M.lowpass_figures(F, butter1(F, 1e6))
+    # -3.000 dB (not -3.01) of a first-order pole lies at sqrt(10^0.3 - 1) fc
+    assert r["fc"] == pytest.approx(1e6 * math.sqrt(10 ** 0.3 - 1), rel=1e-4)
+    # first order at 5 MHz: 10 log10(26) = 14.15 dB
+    assert r["atten_db"] == pytest.approx(14.15, abs=0.02)
+    # ripple to 0.9 fc of a first order is its droop there
+    x = 0.9 * math.sqrt(10 ** 0.3 - 1)
+    assert r["ripple_db"] == pytest.approx(10 * math.log10(1 + x * x), abs=0.01)
+
+
+def test_lowpass_peaked_uses_peak_reference():
+    # Q = 2: 6.02 dB of peaking near f0; -3 dB below the peak lies above f0
+    h = lp2(F, 1e6, 2.0)
+    r = M.lowpass_figures(F, h)
+    assert r["peak_db"] == pytest.approx(20 * math.log10(2 / math.sqrt(1 - 1 / 16)), abs=0.02)
+    g = 20 * np.log10(abs(lp2(np.array([r["fc"]]), 1e6, 2.0)[0]))
+    assert g == pytest.approx(r["peak_db"] - 3, abs=0.01)
+    assert r["fc"] > 1e6
+    # ripple up to 0.9 fc includes the whole peak
+    assert r["ripple_db"] == pytest.approx(r["peak_db"], abs=0.05)
+
+
+def test_lowpass_garbled():
+    with pytest.raises(M.MeasureError):
+        M.lowpass_figures(F[:5], butter1(F[:5], 1e6))
+    bad = butter1(F, 1e6)
+    bad[10] = np.nan
+    with pytest.raises(M.MeasureError):
+        M.lowpass_figures(F, bad)
+    with pytest.raises(M.MeasureError):
+        M.lowpass_figures(F[::-1], butter1(F, 1e6)[::-1])
+    with pytest.raises(M.MeasureError):   # never falls 3 dB
+        M.lowpass_figures(F, np.ones_like(F))
+
+
+@pytest.mark.parametrize("f0,q", [(0.546e6, 0.71), (0.943e6, 2.94)])
+def test_f0_q_known(f0, q):
+    h = lp2(F, f0, q, gain=0.8)            # a flat gain must cancel
+    f0m, qm = M.f0_q(F, h)
+    assert f0m == pytest.approx(f0, rel=1e-3)
+    assert qm == pytest.approx(q, rel=2e-3)
+
+
+def test_f0_q_sign_of_phase_error():
+    # an extra lag (a pole at 30 MHz) moves the -90 degree point down, not up
+    h = lp2(F, 0.546e6, 0.71) * butter1(F, 30e6)
+    f0m, _ = M.f0_q(F, h)
+    assert f0m < 0.546e6
+    with pytest.raises(M.MeasureError):
+        M.f0_q(F, butter1(F, 1e6))     # a first order never reaches -90
+
+
+def test_integrated_noise_white():
+    # 10 nV/rtHz over 10 kHz..1 MHz: 10n * sqrt(990e3) = 9.95 uV
+    d = np.full_like(F, 10e-9)
+    assert M.integrated_noise(F, d, 10e3, 1e6) == pytest.approx(9.95e-6, rel=1e-3)
+    d2 = np.where(F < 1e5, 20e-9, 10e-9)
+    # the louder band must count more: unequal halves in both orders
+    lo = M.integrated_noise(F, d2, 10e3, 1e5)
+    hi = M.integrated_noise(F, d2, 1e5, 1e6)
+    assert lo > 20e-9 * math.sqrt(85e3) and hi < 10.5e-9 * math.sqrt(900e3)
+    with pytest.raises(M.MeasureError):
+        M.integrated_noise(F, d, 100, 1e6)      # below the sweep
+
+
+def test_tone_and_thd():
+    t = np.linspace(0, 20e-6, 20001)
+    x = 0.4 * np.sin(2 * math.pi * 200e3 * t) + 0.004 * np.sin(2 * math.pi * 600e3 * t)
+    a = M.tone(t, x, 200e3, 10e-6, 2, 3)
+    assert a[0] == pytest.approx(0.4, rel=1e-3)
+    assert a[2] == pytest.approx(0.004, rel=1e-2)
+    assert M.thd_dbc(t, x, 200e3, 10e-6, 2) == pytest.approx(-40.0, abs=0.1)
+    with pytest.raises(M.MeasureError):
+        M.tone(t, x, 200e3, 15e-6, 2)          # record too short
+
+
+def test_overshoot_rising_and_falling():
+    t = np.linspace(0, 1e-6, 2001)
+    ts = 0.1e-6
+    w, z = 2 * math.pi * 50e6, 0.5
+    wd = w * math.sqrt(1 - z * z)
+    tt = np.clip(t - ts, 0, None)
+    resp = 1 - np.exp(-z * w * tt) * (np.cos(wd * tt) + z / math.sqrt(1 - z * z) * np.sin(wd * tt))
+    expect = 100 * math.exp(-math.pi * z / math.sqrt(1 - z * z))   # 16.3 %
+    up = 0.5 + 0.05 * resp
+    down = 0.5 - 0.05 * resp
+    assert M.overshoot_pct(t, up, ts) == pytest.approx(expect, rel=0.02)
+    assert M.overshoot_pct(t, down, ts) == pytest.approx(expect, rel=0.02)
+    with pytest.raises(M.MeasureError):
+        M.overshoot_pct(t, np.full_like(t, 0.5), ts)
+
+
+def test_settle_time():
+    t = np.linspace(0, 20e-6, 2001)
+    y = 0.9 + 0.5 * np.exp(-t / 2e-6)
+    # 0.5 exp(-t/2u) = 0.02 -> t = 2u ln 25 = 6.44 us
+    assert M.settle_time(t, y, 0.9, 0.02) == pytest.approx(2e-6 * math.log(25), rel=1e-3)
+    with pytest.raises(M.MeasureError):
+        M.settle_time(t, y + 0.1, 0.9, 0.02)   # ends outside the band
+
+
+def _table_measure(fcs, target=1.012e6):
+    """Synthetic filter from a monotonic table of cutoffs per code: the gain at the
+    target frequency is 2.59 dB below the 100 kHz gain exactly when fc equals the target,
+    and falls as (target/fc)^2 around it."""
+    def measure(code):
+        fc = fcs[code]
+        return -0.4, -0.4 - 2.59 * (target / fc) ** 2
+    return measure
+
+
+def test_sar_boundary_above_and_below():
+    # fc falls 4% a code; the target sits just above and just below a code boundary
+    base = [1.30e6 * 0.96 ** c for c in range(16)]
+    for tgt, expect_pair in ((base[7] * 0.999, (7, 8)), (base[7] * 1.001, (6, 7))):
+        code, trials = M.sar_search(_table_measure(base, tgt))
+        n = expect_pair[0]
+        # the nearer of n and n+1 in fc
+        nearer = min(expect_pair, key=lambda c: abs(base[c] - tgt))
+        assert code == nearer
+        assert n in dict(trials) and n + 1 in dict(trials)
+
+
+def test_sar_extremes():
+    hi = [3e6] * 16            # cutoff far above target at every code: keep all bits
+    assert M.sar_search(_table_measure(hi))[0] == 15
+    lo = [0.3e6] * 16          # far below at every code: no bit kept
+    assert M.sar_search(_table_measure(lo))[0] == 0
+
+
+def test_sar_bad_measure():
+    with pytest.raises(M.MeasureError):
+        M.sar_search(lambda c: (float("nan"), 0.0))
+
+
+def test_read_wrdata(tmp_path):
+    p = tmp_path / "d.txt"
+    # ngspice's AC layout: a complex vector's name stands over both of its columns
+    p.write_text(" frequency v(b) v(b) v(a) v(a)\n 1e3 0.9 -0.06 1 0\n 1e4 0.5 -0.5 1 0\n")
+    d = M.read_wrdata(p)
+    assert d["v(b)"][1] == pytest.approx(0.5 - 0.5j)
+    assert d["v(a)"][0] == pytest.approx(1.0 + 0j)
+    assert d["frequency"][1] == pytest.approx(1e4)
+    p.write_text(" time v(a)\n 0 1\n 1e-9 2\n")
+    assert list(M.read_wrdata(p)["v(a)"]) == [1.0, 2.0]
+    p.write_text(" time v(a)\n 0 x\n")
+    with pytest.raises(M.MeasureError):
+        M.read_wrdata(p)
+    with pytest.raises(M.MeasureError):
+        M.read_wrdata(tmp_path / "none.txt")
+
+
+def two_pole_loop(f, t0, f1, f2):
+    s = 1j * f
+    return t0 / ((1 + s / f1) * (1 + s / f2))
+
+
+def test_phase_margin_two_pole():
+    # T0 = 1000, poles at 1 kHz and 10 MHz: unity near 1 MHz x ...; compute exactly
+    f = np.logspace(1, 9, 8001)
+    t = two_pole_loop(f, 1000, 1e3, 10e6)
+    pm, fu = M.phase_margin(f, t)
+    exact_ph = -math.degrees(math.atan(fu / 1e3) + math.atan(fu / 10e6))
+    assert abs(abs(two_pole_loop(np.array([fu]), 1000, 1e3, 10e6)[0]) - 1) < 1e-3
+    assert pm == pytest.approx(180 + exact_ph, abs=0.05)
+    # a second pole closer in must give less margin (order check, both ways)
+    pm2, _ = M.phase_margin(f, two_pole_loop(f, 1000, 1e3, 2e6))
+    assert pm2 < pm
+    with pytest.raises(M.MeasureError):
+        M.phase_margin(f, 0.5 * np.ones_like(f))
+
+
+def test_phase_margin_double_integrator_loop():
+    # T = w1 (s + wz) / s^2 (two integrators, a zero): phase starts at -180 and rises;
+    # at crossover the margin is atan(fu/fz), positive
+    f = np.logspace(1, 9, 8001)
+    s = 1j * f
+    t = 1e6 * (s + 1e5) / (s * s)
+    pm, fu = M.phase_margin(f, t)
+    assert pm == pytest.approx(math.degrees(math.atan(fu / 1e5)), abs=0.1)
+    # an unstable loop reads a negative margin
+    pm_bad, _ = M.phase_margin(f, 1e6 * 1e5 / (s * s) * (1 / (1 + s / 1e5)))
+    assert pm_bad < 0
+
+
+def test_loop_gain_double_injection_known():
+    # driver: -A from the load's input through Ro; load R1 then R2 to ground.
+    # True return ratio A R2/(Ro+R1+R2) = 10/3 with A = 10 and 1 kOhm each; the two
+    # injections of ngspice on that loop gave vx=-0.846154, vy=0.153846 (voltage run)
+    # and i(vz)=-0.0769231 with 1 A into x (current run, solved by hand).
+    t = M.loop_gain([-0.8461538462], [0.1538461538], [-0.0769230769])
+    assert t[0].real == pytest.approx(10 / 3, rel=1e-6)
+    # the voltage ratio alone would read 5.5: the loading must be taken out
+    assert -(-0.8461538462) / 0.1538461538 == pytest.approx(5.5, rel=1e-6)
+    with pytest.raises(M.MeasureError):
+        M.loop_gain([1.0], [0.0], [1.0])
+    with pytest.raises(M.MeasureError):
+        M.loop_gain([1.0, 2.0], [1.0], [1.0])
