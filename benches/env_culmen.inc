@@ -46,3 +46,14 @@ Rtsel stsel tsel 1k
 Rten sten ten 1k
 XDUT vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0
 + t2_3 t2_2 t2_1 t2_0 tsel ten culmen
+* initial guess for the operating point: the biquads' nodes at the CM level (without it
+* Newton's gmin and source stepping fail on the loops' high DC gain and ngspice falls back
+* to a transient operating point); a guess only, it sets no node
+.nodeset v(xdut.xbq1.ap)=0.9 v(xdut.xbq1.an)=0.9 v(xdut.xbq1.bp)=0.9 v(xdut.xbq1.bn)=0.9
++ v(xdut.xbq1.o1p)=0.9 v(xdut.xbq1.o1n)=0.9 v(xdut.m1p)=0.9 v(xdut.m1n)=0.9
++ v(xdut.xbq2.ap)=0.9 v(xdut.xbq2.an)=0.9 v(xdut.xbq2.bp)=0.9 v(xdut.xbq2.bn)=0.9
++ v(xdut.xbq2.o1p)=0.9 v(xdut.xbq2.o1n)=0.9 v(voutp)=0.9 v(voutn)=0.9
+* and the bias block at its running state (the constant-gm core has a second, zero-current
+* solution; without this guess stepping fails there too)
+.nodeset v(xdut.xbias.ncore)=0.5 v(xdut.xbias.pcore)=0.88 v(xdut.xbias.nrb)=0.05
++ v(xdut.xbias.sd)=0.02 v(xdut.xbias.pref)=0.88 v(iref)=0.76

@@ -8,7 +8,9 @@ culmen_ota bench: open-loop differential AC with biquad-2 load, noise, operating
 * The loop is opened at the OTA inputs: each input is driven by the test source through an
 * ideal 1 F capacitor and gets its DC from the opposite output through 1 GOhm (bench only),
 * so the operating point is the closed DC loop and every AC frequency above 1e-9 Hz is open.
-* Bias pins: ideal 10 uA from vdd into ibg and ib. vcm: 0.9 V through 1 kOhm. Trim bits
+* Bias pins: ibg and ib from culmen_bias (ibg1, ib1; its other outputs into NMOS diodes as
+* their loads would take them), fed by 10 uA into iref with 10 MOhm in parallel, so that
+* ibg follows the constant-gm law and gbprc shows GBP tracking R*C (review R2). vcm: 0.9 V through 1 kOhm. Trim bits
 * through 1 kOhm. Load resistors are noiseless so .noise gives the OTA's own input noise.
 * Figures (GBP is |A| x f at 1 MHz, in the -20 dB/decade region where the filter works;
 * ugf is the unity-gain frequency, where the phase margin is read):
@@ -19,8 +21,17 @@ culmen_ota bench: open-loop differential AC with biquad-2 load, noise, operating
 
 Vsup vdd 0 {vdd}
 Vdd_ota vdd vdd_ota 0
-Iibg vdd ibg 10u
-Iib vdd ib 10u
+Iref vdd iref 10u
+Rref vdd iref 10meg
+XBIAS vdd 0 iref ibg ibg2 ibg3 ibg4 ib ib2 ib3 ib4 ibuf1 ibuf2 culmen_bias
+XLG2 ibg2 ibg2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLG3 ibg3 ibg3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLG4 ibg4 ibg4 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLB2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLB3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLB4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLF1 ibuf1 ibuf1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLF2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vcm0 vcmi 0 0.9
 Rvcm vcmi vcm 1k
 Vref vg 0 0.9
@@ -173,9 +184,9 @@ foreach code 0 8 15
     echo "c_unit_pf = $&cuf"
   end
   * GBP x R x C tracking (R2): normalised to tt code 8
-  * tt_norm = 6.319: gbprc_c8 before normalising, from the tt run of this deck with the
-  * first-cut culmen_ota (fixed Cc 55.2 x 55.2 um, unit 13 x 13 um)
-  let tt_norm = 6.319
+  * tt_norm = 6.342: gbprc_c8 before normalising, from the tt run of this deck (ibg from
+  * culmen_bias) with the first-cut culmen_ota (fixed Cc 55.2 x 55.2 um, unit 13 x 13 um)
+  let tt_norm = 6.342
   let gbprc = 2*pi*gbp*1e6*$runit*cuf*1e-12*kc/tt_norm
   echo "gbprc_c$code = $&gbprc"
   destroy

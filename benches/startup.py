@@ -11,10 +11,16 @@ core:
   outvdd_vcm_late  outputs at vdd, vcm late
   core0            the core's gate nets preset to their zero-current levels (NMOS gate
                    ncore at 0 V, PMOS gate pcore at vdd), outputs free, vcm early
+The operating point also gives ibg_track_err_pct: how far the current into each OTA's
+ibg pin lies from the constant-gm core's own branch current (the bias block's mirror is
+1:1), worst of the four; an OTA whose ibg pin were fed from a fixed ib copy instead
+would read about 30% off at ss_cold and ff_hot, where the core's current moves.
 settle_us: the time from the start of the ramp after which every OTA output CM stays
 within 20 mV of vcm AND every input-pair tail current stays within 5% of its value in
 the operating point (a separate DC solution at the same corner), to the end of a 40 us
-record; the worst case.  A case that never settles fails the bench.  Schematic figures.
+record; the worst case.  A signal still outside its band at the end of the record reads
+as the record's length, 40 us (a lower bound that fails the 20 us row), with a comment
+line naming it.  Schematic figures.
 """
 from __future__ import annotations
 
@@ -46,51 +52,65 @@ CASES = {  # name: (output preset, vcm late, core preset)
 }
 
 
-def ota_with_tail_probe() -> str:
-    """culmen_ota with a 0 V source in series with the tail's drain (XMTAIL)."""
-    text = (S.ROOT / "cells" / "culmen_ota.spice").read_text()
-    out, n = [], 0
+def probed(cell: str, probes: dict[str, str]) -> str:
+    """A cell's text with a 0 V source (named by probes[device]) in series with the
+    drain of each device named in probes; the devices themselves are unchanged."""
+    text = (S.ROOT / "cells" / f"{cell}.spice").read_text()
+    out, done = [], set()
     for ln in text.splitlines():
         tok = ln.split()
-        if tok and tok[0].upper() == "XMTAIL":
+        if tok and tok[0].upper() in probes:
             drain = tok[1]
-            tok[1] = drain + "_tp"
-            ln = " ".join(tok) + f"\nVtail {drain} {drain}_tp 0"
-            n += 1
+            tok[1] = drain + "_pr"
+            ln = " ".join(tok) + f"\n{probes[tok[0].upper()]} {drain} {drain}_pr 0"
+            done.add(tok[0].upper())
         out.append(ln)
-    if n != 1:
-        raise S.SpiceError("the OTA has no single XMTAIL: the tail probe needs it")
+    if done != set(probes):
+        raise S.SpiceError(f"{cell}: devices {sorted(set(probes) - done)} not found for probes")
     return "\n".join(out) + "\n"
+
+
+def ota_with_tail_probe() -> str:
+    """culmen_ota with probes on the tail (XMTAIL) and on the ibg diode (XMBG)."""
+    return probed("culmen_ota", {"XMTAIL": "Vtail", "XMBG": "Vibg"})
 
 
 def base(title: str, vdd: float) -> list[str]:
     netlist = pathlib.Path(S.env("SIGNOFF_NETLIST")).read_text()
     # the listed culmen_ota is replaced by the probed copy (the same devices)
-    netlist = re.sub(r"(?ims)^\.subckt\s+culmen_ota\b.*?^\.ends\b[^\n]*\n", "", netlist)
-    if ".subckt culmen_ota " in netlist.lower():
-        raise S.SpiceError("could not replace culmen_ota")
+    for cell in ("culmen_ota", "culmen_bias"):
+        netlist = re.sub(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n", "", netlist)
+        if f".subckt {cell} " in netlist.lower():
+            raise S.SpiceError(f"could not replace {cell}")
     env = S.environment()
     return [f"* CULMEN startup bench: {title}", S.header(), netlist, ota_with_tail_probe(),
+            probed("culmen_bias", {"XMA": "Vcore"}),
             *((S.ROOT / "cells" / f"{c}.spice").read_text() for c in ("culmen_bq1", "culmen_bq2",
                                                                      "culmen")),
             ".param code1=8 code2=8 tsel=1 ten=0", "Vd d 0 dc 0", env]
 
 
-def tails_op(vdd: float) -> dict[str, float]:
+def tails_op(vdd: float) -> tuple[dict[str, float], float]:
+    """Tail currents in the operating point, and the worst ibg tracking error (%)."""
     lines = base("operating point", vdd) + [".control", "op"]
     for k, inst in TAILS.items():
-        lines.append(f"let it = i(v.{inst}.vtail)")
-        lines.append(f"echo \"tailop {k} $&it\"")
-    lines += [".endc", ".end"]
+        lines += [f"let it = i(v.{inst}.vtail)", f"echo \"opval tail_{k} $&it\"",
+                  f"let ig = i(v.{inst}.vibg)", f"echo \"opval ibg_{k} $&ig\""]
+    lines += ["let ic = i(v.xdut.xbias.vcore)", "echo \"opval core $&ic\"", ".endc", ".end"]
     log = S.run("startup_op", "\n".join(lines) + "\n", [])
-    out = {}
+    val = {}
     for ln in log.splitlines():
         p = ln.split()
-        if len(p) == 3 and p[0] == "tailop":
-            out[p[1]] = float(p[2])
-    if sorted(out) != sorted(TAILS) or any(not (v > 0) for v in out.values()):
-        raise M.MeasureError(f"operating-point tail currents missing or not positive: {out}")
-    return out
+        if len(p) == 3 and p[0] == "opval":
+            val[p[1]] = float(p[2])
+    tails = {k: val.get(f"tail_{k}", float("nan")) for k in TAILS}
+    # a core left at zero current in the operating point would give tails near 0: the
+    # tails must be at least 30% of their nominal 8 x 10 uA for the comparison to mean
+    # anything
+    if any(not (v > 0.3 * 80e-6) for v in tails.values()) or not val.get("core", 0) > 0:
+        raise M.MeasureError(f"operating point without running tails or core: {val}")
+    err = max(abs(val[f"ibg_{k}"] / val["core"] - 1) for k in TAILS) * 100
+    return tails, err
 
 
 def case_deck(name: str, vdd: float) -> str:
@@ -123,15 +143,28 @@ def case_deck(name: str, vdd: float) -> str:
     return text + "\n" + "\n".join(ic + ctl) + "\n"
 
 
+def _settled(t, y, target: float, tol: float, what: str) -> float:
+    try:
+        return M.settle_time(t, y, target, tol)
+    except M.MeasureError:
+        if not abs(y[-1] - target) > tol:
+            raise
+        print(f"# {what}: not settled by the end of the record "
+              f"(last value {y[-1]:.4g}, target {target:.4g} +- {tol:.3g})")
+        return T_STOP
+
+
 def settle(name: str, op: dict[str, float], vdd: float) -> float:
     S.run(name, case_deck(name, vdd), [f"{name}.txt"])
     w = M.read_wrdata(S.workdir() / f"{name}.txt")
     t = w["time"]
+    if abs(t[-1] - T_STOP) > 1e-9:
+        raise M.MeasureError(f"{name}: the record ends at {t[-1]:.3g} s")
     worst = 0.0
     for k in OUTS:
-        worst = max(worst, M.settle_time(t, w[f"cm_{k}"], 0.0, 0.020))
+        worst = max(worst, _settled(t, w[f"cm_{k}"], 0.0, 0.020, f"{name} output CM {k}"))
     for k in TAILS:
-        worst = max(worst, M.settle_time(t, w[f"it_{k}"], op[k], 0.05 * op[k]))
+        worst = max(worst, _settled(t, w[f"it_{k}"], op[k], 0.05 * op[k], f"{name} tail {k}"))
     return worst
 
 
@@ -139,9 +172,10 @@ def main() -> int:
     figs = {}
     try:
         vdd = float(S.env("SIGNOFF_VDD"))
-        op = tails_op(vdd)
+        op, track = tails_op(vdd)
         for k, v in op.items():
             figs[f"tail_{k}_ua"] = v * 1e6
+        figs["ibg_track_err_pct"] = track
         for name in CASES:
             figs[f"settle_{name}_us"] = settle(name, op, vdd) * 1e6
         figs["settle_us"] = max(v for k, v in figs.items() if k.startswith("settle_"))

@@ -47,18 +47,24 @@ TARGETS = {  # biquad: (pole frequency in Hz, Q); low Q first in the cascade
 K1_LOSSY = 3.0      # specification: about 3 for lossy integrators
 K1_LOSSLESS = 1.0   # about 1 for lossless ones
 
-# Amplifier GBP used for the predistortion.  Figure from the OTA bench (benches/ota.sp,
-# gbp_mhz_c8, schematic, tt); see DESIGN_GBP_SOURCE.
-DESIGN_GBP_HZ = 9.23e6
-DESIGN_GBP_SOURCE = "OTA bench gbp_mhz_c8, schematic, tt"
+# Amplifier GBP used for the predistortion: the OTA's GBP with its Miller bank at C_nom
+# (the code where 0.745 + 0.041 code = 1), since the trim search puts the typical corner
+# there.  The OTA bench prints the GBP at code 8 (benches/ota.sp, gbp_mhz_c8, schematic,
+# tt); the Miller capacitance scales as the integrating one, so GBP(C_nom) is that figure
+# times 0.745 + 0.041 x 8 = 1.073.
+GBP_C8_HZ = 9.27e6
+DESIGN_GBP_HZ = GBP_C8_HZ * (0.745 + 0.041 * 8)
+DESIGN_GBP_SOURCE = "OTA bench gbp_mhz_c8 9.27 MHz x 1.073, schematic, tt"
 
 # Impedance levels (design review R1): the base resistor of each biquad.
-R_BASE = {"bq1": 18e3, "bq2": 8e3}
+R_BASE = {"bq1": 12e3, "bq2": 8e3}
 
 # Trim: C(code) = (0.745 + 0.041 code) C_nom; the fixed part and one bank unit.
 C_FIXED_SHARE = 0.745
 C_UNIT_SHARE = 0.041
-NOMINAL_CODE = 8    # the reset code; the nominal design sits at code 8
+# The typical corner's R and C give the specified poles at C = C_nom, so the search
+# lands near code 6.2 there and the bank's range 0.745..1.36 C_nom covers the kit's RC
+# spread of +29/-27% (architecture, "Budgets").
 
 # Kit element fits at tt, 27 C, from design/units.sp (ngspice on the kit's models):
 #   res_high_po, w = 1.41 um: R(l) = R_END + R_PER_UM * l   (2581 Ohm at 10 um, 9490 at 40)
@@ -241,9 +247,9 @@ def mim_side(c_farad: float) -> float:
 def _elements(name: str, f0h: float, qh: float, k: float) -> dict:
     w0h = 2 * math.pi * f0h
     r0 = R_BASE[name]
-    c = 1 / (w0h * r0)        # each integrating C at the nominal code 8
+    c = 1 / (w0h * r0)        # each integrating C at C_nom (typical corner)
     return {
-        "c_code8": c,
+        "c_nom": c,
         "rin": k * r0,        # DC gain R12/Rin = 1
         "r12": k * r0,        # feedback from the second integrator (tau1 = k/w0h)
         "r21": r0 / k,        # second integrator input (tau2 = 1/(k w0h))
@@ -257,7 +263,7 @@ def integrator_k1(el: dict, f0h: float) -> tuple[float, float]:
     w0h = 2 * math.pi * f0h
     g1 = 1 / el["rq"] + 1 / el["rin"] + 1 / el["r12"]
     g2 = 1 / el["r21"]
-    return g1 / (el["c_code8"] * w0h), g2 / (el["c_code8"] * w0h)
+    return g1 / (el["c_nom"] * w0h), g2 / (el["c_nom"] * w0h)
 
 
 def biquad_values(name: str, gbp_hz: float = DESIGN_GBP_HZ) -> dict:
@@ -276,8 +282,7 @@ def biquad_values(name: str, gbp_hz: float = DESIGN_GBP_HZ) -> dict:
         k1 = new
     else:
         raise SolverError("the integrators' K1 did not settle")
-    c = el["c_code8"]
-    cnom = c / (C_FIXED_SHARE + C_UNIT_SHARE * NOMINAL_CODE)
+    cnom = el["c_nom"]
     vals = {"f0": f0, "q": q, "f0_hat": f0h, "q_hat": qh, "alpha": gbp_hz / f0, "k": k,
             "k1_lossy": k1[0], "k1_lossless": k1[1],
             "c_nom": cnom, "c_fixed": C_FIXED_SHARE * cnom, "c_unit": C_UNIT_SHARE * cnom}

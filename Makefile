@@ -1,0 +1,46 @@
+# CULMEN: build and check.
+#   make        solve the predistorted R and C into the biquads, run the main benches at
+#               the typical corner and print their figures
+#   make test   unit tests (pytest), then `signoff run` on each configuration in signoff/
+#   make corners the main benches at every corner (longer; results in build/)
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_BENCHES := func filter thd testpath power stability startup
+
+.PHONY: all solve netlist sim table test pytest signoff corners clean
+
+all: solve sim table
+
+solve:
+	$(PYTHON) design/predistort.py
+
+# the netlists are the cells themselves (cells/*.spice); the solver writes the biquads'
+# generated parts, and this checks that they are current
+netlist: solve
+	$(PYTHON) design/predistort.py --check
+
+sim: netlist
+	@mkdir -p build
+	@set -e; for b in $(MAIN_BENCHES); do \
+	  echo "== $$b (tt)"; $(SIGNOFF) sim signoff/culmen.toml $$b --corner tt | tee build/sim_$$b.txt; \
+	done
+
+table:
+	@for b in $(MAIN_BENCHES); do grep -h "^row " build/sim_$$b.txt 2>/dev/null || true; done
+
+corners: netlist
+	@set -e; for c in tt ss_cold ff_hot; do for b in $(MAIN_BENCHES); do \
+	  echo "== $$b ($$c)"; $(SIGNOFF) sim signoff/culmen.toml $$b --corner $$c; \
+	done; done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+clean:
+	rm -rf build
