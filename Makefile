@@ -2,13 +2,17 @@
 #   make        solve the predistorted R and C into the biquads, run the main benches at
 #               the typical corner and print their figures
 #   make test   unit tests (pytest), then `signoff run` on each configuration in signoff/
-#   make corners the main benches at every corner (longer; results in build/)
+#   make corners     the main benches at every corner (longer; results in build/)
+#   make blocks      the block benches (ota, bias, trimbank, tmux, buffer) at every corner
+#   make noise-table the per-contributor noise table at ss_cold, 125 C (docs/)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := func filter thd testpath power stability startup
 
-.PHONY: all solve netlist sim table test pytest signoff corners clean
+BLOCK_BENCHES := ota bias trimbank tmux buffer
+
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table clean
 
 all: solve sim table
 
@@ -33,6 +37,19 @@ corners: netlist
 	@set -e; for c in tt ss_cold ff_hot; do for b in $(MAIN_BENCHES); do \
 	  echo "== $$b ($$c)"; $(SIGNOFF) sim signoff/culmen.toml $$b --corner $$c; \
 	done; done
+
+blocks:
+	@mkdir -p build
+	@set -e; for b in $(BLOCK_BENCHES); do \
+	  $(SIGNOFF) sim signoff/culmen.toml $$b --corner tt,ss_cold,ff_hot --out build/blocks_$$b \
+	    | tee build/blocks_$$b.txt; \
+	done
+
+NOISE_RUN := build/noise_ss_cold_125
+noise-table: netlist
+	$(SIGNOFF) sim signoff/culmen.toml filter --corner ss_cold --at temp=125 --out $(NOISE_RUN)
+	$(PYTHON) design/noise_table.py $(NOISE_RUN)/spec/filter/ss_cold_temp_125/atrun.sp \
+	  docs/noise_ss_cold_125.md "make noise-table: bench filter at ss_cold, 125 C, held code"
 
 test: pytest signoff
 

@@ -55,5 +55,23 @@ XDUT vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0
 + v(xdut.xbq2.o1p)=0.9 v(xdut.xbq2.o1n)=0.9 v(voutp)=0.9 v(voutn)=0.9
 * and the bias block at its running state (the constant-gm core has a second, zero-current
 * solution; without this guess stepping fails there too)
-.nodeset v(xdut.xbias.ncore)=0.5 v(xdut.xbias.pcore)=0.88 v(xdut.xbias.nrb)=0.05
-+ v(xdut.xbias.sd)=0.02 v(xdut.xbias.pref)=0.88 v(iref)=0.76
+.nodeset v(xdut.xbias.ncore)=0.52 v(xdut.xbias.pcore)={vdd-0.95} v(xdut.xbias.nrb)=0.04
++ v(xdut.xbias.sd)=0.02 v(xdut.xbias.pref)={vdd-0.98} v(iref)=0.78
+* and the trim banks' inner nodes (between a unit MIM and its switch: an off bit's node
+* floats near its virtual ground, about 0.9 V)
+.nodeset v(xdut.xbq1.xb1p.n0)=0.9 v(xdut.xbq1.xb1p.n1)=0.9 v(xdut.xbq1.xb1p.n2)=0.9 v(xdut.xbq1.xb1p.n3)=0.9
++ v(xdut.xbq1.xb1n.n0)=0.9 v(xdut.xbq1.xb1n.n1)=0.9 v(xdut.xbq1.xb1n.n2)=0.9 v(xdut.xbq1.xb1n.n3)=0.9
++ v(xdut.xbq1.xb2p.n0)=0.9 v(xdut.xbq1.xb2p.n1)=0.9 v(xdut.xbq1.xb2p.n2)=0.9 v(xdut.xbq1.xb2p.n3)=0.9
++ v(xdut.xbq1.xb2n.n0)=0.9 v(xdut.xbq1.xb2n.n1)=0.9 v(xdut.xbq1.xb2n.n2)=0.9 v(xdut.xbq1.xb2n.n3)=0.9
++ v(xdut.xbq1.x1.xtbp.n0)=0.9 v(xdut.xbq1.x1.xtbp.n1)=0.9 v(xdut.xbq1.x1.xtbp.n2)=0.9 v(xdut.xbq1.x1.xtbp.n3)=0.9
++ v(xdut.xbq1.x1.xtbn.n0)=0.9 v(xdut.xbq1.x1.xtbn.n1)=0.9 v(xdut.xbq1.x1.xtbn.n2)=0.9 v(xdut.xbq1.x1.xtbn.n3)=0.9
++ v(xdut.xbq1.x2.xtbp.n0)=0.9 v(xdut.xbq1.x2.xtbp.n1)=0.9 v(xdut.xbq1.x2.xtbp.n2)=0.9 v(xdut.xbq1.x2.xtbp.n3)=0.9
++ v(xdut.xbq1.x2.xtbn.n0)=0.9 v(xdut.xbq1.x2.xtbn.n1)=0.9 v(xdut.xbq1.x2.xtbn.n2)=0.9 v(xdut.xbq1.x2.xtbn.n3)=0.9
++ v(xdut.xbq2.xb1p.n0)=0.9 v(xdut.xbq2.xb1p.n1)=0.9 v(xdut.xbq2.xb1p.n2)=0.9 v(xdut.xbq2.xb1p.n3)=0.9
++ v(xdut.xbq2.xb1n.n0)=0.9 v(xdut.xbq2.xb1n.n1)=0.9 v(xdut.xbq2.xb1n.n2)=0.9 v(xdut.xbq2.xb1n.n3)=0.9
++ v(xdut.xbq2.xb2p.n0)=0.9 v(xdut.xbq2.xb2p.n1)=0.9 v(xdut.xbq2.xb2p.n2)=0.9 v(xdut.xbq2.xb2p.n3)=0.9
++ v(xdut.xbq2.xb2n.n0)=0.9 v(xdut.xbq2.xb2n.n1)=0.9 v(xdut.xbq2.xb2n.n2)=0.9 v(xdut.xbq2.xb2n.n3)=0.9
++ v(xdut.xbq2.x1.xtbp.n0)=0.9 v(xdut.xbq2.x1.xtbp.n1)=0.9 v(xdut.xbq2.x1.xtbp.n2)=0.9 v(xdut.xbq2.x1.xtbp.n3)=0.9
++ v(xdut.xbq2.x1.xtbn.n0)=0.9 v(xdut.xbq2.x1.xtbn.n1)=0.9 v(xdut.xbq2.x1.xtbn.n2)=0.9 v(xdut.xbq2.x1.xtbn.n3)=0.9
++ v(xdut.xbq2.x2.xtbp.n0)=0.9 v(xdut.xbq2.x2.xtbp.n1)=0.9 v(xdut.xbq2.x2.xtbp.n2)=0.9 v(xdut.xbq2.x2.xtbp.n3)=0.9
++ v(xdut.xbq2.x2.xtbn.n0)=0.9 v(xdut.xbq2.x2.xtbn.n1)=0.9 v(xdut.xbq2.x2.xtbn.n2)=0.9 v(xdut.xbq2.x2.xtbn.n3)=0.9

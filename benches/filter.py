@@ -116,6 +116,7 @@ def main() -> int:
         "atten5_db": run["atten_db"],
         "noise_uvrms": run["noise"] * 1e6,
         "dc_gain_db": run["dc_db"],
+        "op_fallbacks": len(S.FALLBACKS),
     }
     for k, v in figs.items():
         if not math.isfinite(v):

@@ -184,9 +184,9 @@ foreach code 0 8 15
     echo "c_unit_pf = $&cuf"
   end
   * GBP x R x C tracking (R2): normalised to tt code 8
-  * tt_norm = 6.342: gbprc_c8 before normalising, from the tt run of this deck (ibg from
-  * culmen_bias) with the first-cut culmen_ota (fixed Cc 55.2 x 55.2 um, unit 13 x 13 um)
-  let tt_norm = 6.342
+  * tt_norm = 6.0015: gbprc_c8 before normalising, from the tt run of this deck (ibg from
+  * culmen_bias) with culmen_ota's second cut (fixed Cc 64 x 64 um, unit 15.07 x 15.07 um)
+  let tt_norm = 6.0015
   let gbprc = 2*pi*gbp*1e6*$runit*cuf*1e-12*kc/tt_norm
   echo "gbprc_c$code = $&gbprc"
   destroy

@@ -23,6 +23,11 @@ ERROR_RE = re.compile(r"^\s*(error|.*fatal error|.*simulation interrupted|.*no s
                       r"|.*timestep too small|.*singular matrix|.*cannot compute)", re.I | re.M)
 
 
+# operating points that ngspice reached only by its transient fallback, by deck: the
+# benches print their count (op_fallbacks) so that such a run is seen
+FALLBACKS: list[str] = []
+
+
 class SpiceError(RuntimeError):
     """A simulation failed or left no result."""
 
@@ -91,4 +96,5 @@ def run(name: str, deck: str, outputs: list[str], timeout: int = 1500) -> str:
     for o in outputs:
         if not (d / o).is_file():
             raise SpiceError(f"{name}: no {o} written")
+    FALLBACKS.extend([name] * log.count("Transient op started"))
     return log

@@ -186,6 +186,7 @@ def main() -> int:
         b = M.read_wrdata(S.workdir() / "buffer.txt")
         figs["buf_overshoot_pct"] = max(M.overshoot_pct(b["time"], b["vp"], 2e-6),
                                         M.overshoot_pct(b["time"], b["vn"], 2e-6))
+        figs["op_fallbacks"] = len(S.FALLBACKS)
     except (M.MeasureError, S.SpiceError, OSError, ValueError, KeyError) as e:
         print(f"stability: {type(e).__name__}: {e}", file=sys.stderr)
         return 1

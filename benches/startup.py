@@ -179,6 +179,7 @@ def main() -> int:
         for name in CASES:
             figs[f"settle_{name}_us"] = settle(name, op, vdd) * 1e6
         figs["settle_us"] = max(v for k, v in figs.items() if k.startswith("settle_"))
+        figs["op_fallbacks"] = len(S.FALLBACKS)
     except (M.MeasureError, S.SpiceError, OSError, ValueError, KeyError) as e:
         print(f"startup: {type(e).__name__}: {e}", file=sys.stderr)
         for k, v in figs.items():

@@ -2,12 +2,25 @@
 * Ports: vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0
 *   inp/inn  - inputs (virtual grounds near vcm); outp = +A (inp - inn)
 *   vcm      - 0.9 V output common-mode reference (gates only, no DC load)
-*   ibg      - 10 uA sunk here, from the constant-gm core: sets the input-pair tail (x8)
-*   ib       - 10 uA sunk here, fixed: CMFB amplifier, cascode biases, keep-alive bleeds
+*   ibg      - 10 uA sunk here, from the constant-gm core: sets the input-pair tail (x10)
+*   ib       - 10 uA sunk here, fixed: cascode level shifter and keep-alive bleeds
 *   t3..t0   - Miller trim word: Cc(code) = (0.745 + 0.041 code) Cc_nom, as the filter's C
 *
+* Second cut (figures: bench ota at tt unless named; startup = bench startup, whole filter):
+*  - noise: tail 10 x ibg (was 8 x) in a pair 1.25x as wide at the same current density
+*    (the constant-gm law holds), injectors 4 x ibg at L = 8: vn 5.30 nV/rtHz at 10 kHz and
+*    3.88 at 1 MHz (first cut 6.12 and 4.39: -25% and -22% of noise power);
+*  - GBP at C_nom: Cc_nom 8.2 -> 11.1 pF (fixed MIM and bank unit scaled together):
+*    gbp_mhz_c8 8.77 (x 1.073 = 9.4 MHz at code 6.2);
+*  - CMFB accuracy: the CMFB tail is a replica of the stage-2 current (MR1/MR2) instead of
+*    a fixed copy of ib, so the sinks' nominal current follows stage 2 over process,
+*    temperature and ibg; the residual is the mirrors' Vds errors, centred by MF6:
+*    output CM minus vcm in the filter (startup, out0_vcm_early, end of record, worst of
+*    the four OTAs) +1.0 mV at tt, +2.8 mV at ss_cold, -3.9 mV at ff_hot (first cut -11,
+*    -26, +11 mV); settle_us 11.4 us at each of the three corners.
+*
 * Stage 1: lvt NMOS pair (not degenerated: noise), NMOS cascodes, PMOS current injection
-*   into the pair's drains so the loads carry a quarter of the pair's current (A0 >= 60 dB
+*   into the pair's drains so the loads carry a fifth of the pair's current (A0 >= 60 dB
 *   with the 2.7 kOhm load that holds stage 2 near 8 dB). PMOS loads are split
 *   halves cross-gated from both first-stage outputs: a diode for the common mode (it sets the
 *   first stage's CM locally, no CMFB there), a current source for the differential mode.
@@ -15,31 +28,34 @@
 *   about x8), NMOS sinks whose gate is the CMFB output: the CMFB acts on the OUTPUT stage and can
 *   take every output off either rail (sinks off: the PMOS pull up; sinks at twice their
 *   nominal current: they pull down).
-* CMFB: resistive sense (2 x 100 kOhm), lvt NMOS pair against vcm, run from ib alone, so the
-*   output CM is held at vcm even with ibg still zero (bleeds from ib keep stage 1's loads and
-*   so stage 2 conducting).
+* CMFB: resistive sense (2 x 100 kOhm), lvt NMOS pair against vcm, its tail a 1/10 replica
+*   of the stage-2 current (PMOS at the stage-2 gates x1/x2), so the balance point does not
+*   move with ibg (first cut: 2 (dI/I)/(gm/Id) with dI/I up to -28% at ss_cold). With ibg
+*   still zero the bleeds from ib keep stage 1's loads, stage 2 (~16 uA) and so the replica
+*   and the CMFB conducting: the sinks still span 0 to twice stage 2 (start-up, R7).
 * Compensation: Miller Cc (0.745 Cc_nom MIM + culmen_trimbank) from the first-stage output to
 *   node m, nulling resistor Rz from m to the output: the bank's switches sit at m, at the
 *   output's DC level (about vcm), where the native switch has its gate drive.
 * GBP = gm1 / (2 pi Cc): gm1 tracks 1/R (constant-gm core, same device, same L, same current
-*   density: 39 uA in W = 96 here, 10 uA in W = 24 in the core), Cc tracks the filter's MIM and
-*   its trim code, so GBP x R x C holds over process, temperature and code.
+*   density: 50 uA in W = 120 here, 10 uA in W = 24 in the core), Cc tracks the filter's MIM
+*   and its trim code, so GBP x R x C holds over process, temperature and code.
 .subckt culmen_ota vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0
 
 * ---- bias inputs -------------------------------------------------------------------------
 * ibg diode: 10 uA at 1.67 uA/um (L = 2 for output resistance, Vdsat ~0.15 V)
 XMBG ibg ibg vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ib diode: 10 uA, reference of every fixed NMOS current below (L = 2)
+* ib diode: 10 uA, reference of the fixed NMOS current MBN below (L = 2)
 XMBI ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- stage 1 -------------------------------------------------------------------------------
-* tail: 8 x ibg = 80 uA; W = 48 keeps Vdsat ~0.15 V so Vds (0.29 V at ss, -40 C, 1.62 V,
-* inputs at 0.9 V) stays >= Vdsat + 50 mV (R8)
-XMTAIL s ibg vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* input pair: lvt (headroom, R8), 39 uA each in W = 96, L = 1: gm/Id ~21, gm ~0.8 mS per side
-* (noise <= 9 nV/rtHz needs gm >= 0.55 mS); 96 um^2 of gate each for flicker noise
-XM1 d1 inp s vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XM2 d2 inn s vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* tail: 10 x ibg = 100 uA (noise: gm1 1.05 mS, was 0.83 at 8 x); W = 60 keeps the density
+* of MBG, Vdsat ~0.15 V: Vds - Vdsat 194 mV at ss_cold (bench ota, R8 needs >= 50)
+XMTAIL s ibg vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* input pair: lvt (headroom, R8), 50 uA each in W = 120, L = 1 (0.42 uA/um, the core's MA
+* density, so gm tracks 1/R): gm/Id ~21, gm1 1.05 mS (bench ota, tt); 120 um^2 of gate
+* each for flicker noise (input noise 81% from this pair at 10 kHz and 1 MHz, bench ota, tt)
+XM1 d1 inp s vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM2 d2 inn s vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * NMOS cascodes (~12 uA, see the injection below): gate vbn from the level shifter below, so the pair's
 * Vds tracks its own source node over corners (about Vgs(MLS) - Vgs(MC) ~ 0.2 V)
 XMC1 x1 vbn d1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -57,17 +73,20 @@ XMBL1 x1 nbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps
 XMBL2 x2 nbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBL0 nbl nbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBLP nbl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* current injection: PMOS sources push 30 uA (3 x ibg) into each drain of the pair, so the
-* NMOS cascodes and the PMOS loads carry only ~12 uA: loads of low gm (little noise) and
-* high output resistance (A0 >= 60 dB with no PMOS cascode, whose headroom vanishes at ff,
-* 125 C where the lvt PMOS threshold is ~0.2 V). Reference: ibg copy MGI into diode MPI.
+* current injection: PMOS sources push 40 uA (4 x ibg) into each drain of the pair, so the
+* NMOS cascodes and the PMOS loads carry only ~12 uA (as in the first cut): loads of low gm
+* (little noise) and high output resistance (A0 >= 60 dB with no PMOS cascode, whose
+* headroom vanishes at ff, 125 C where the lvt PMOS threshold is ~0.2 V).
+* Reference: ibg copy MGI into diode MPI.
 XMGI vpi ibg vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPI vpi vpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* injectors: long (L = 4) for low gm and large area (noise), Vsd ~1 V
-XMI1 d1 vpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMI2 d2 vpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* injector reference diode: same L as the injectors (ratio 1:4)
+XMPI vpi vpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* injectors: L = 8 (was 4) for low gm and large area: their share of the input noise fell
+* from 10% to 6% at 10 kHz (bench ota, tt); Vsd - Vdsat 778 mV at ss_cold, 591 at ff_hot
+XMI1 d1 vpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMI2 d2 vpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * split loads: ~12 uA per side, L = 3 (output resistance), W/L = 14.4 per side (same
-* density as stage 2's W/L = 120, so Vsg matches and stage 2 carries ~8x); each side one half
+* density as stage 2's W/L = 110, so Vsg matches and stage 2 carries ~8x); each side one half
 * gated from x1, one from x2: diode for the CM, current source for the DM
 XM3A x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.6 l=3 ad=6.26 as=6.26 pd=43.78 ps=43.78
 XM3B x1 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.6 l=3 ad=6.26 as=6.26 pd=43.78 ps=43.78
@@ -85,18 +104,20 @@ XMPN vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=
 * gm2 ~1 mS per side, for the 2.7 kOhm load and the second pole
 XM5P outp x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
 XM5N outn x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
-* NMOS sinks: gate = CMFB output vsk; 100 uA nominal at 4.2 uA/um (10 x MCF6)
+* NMOS sinks: gate = CMFB output vsk; 100 uA nominal at 4.2 uA/um (8.5 x MF6)
 XM6P outp vsk vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM6N outn vsk vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ---- compensation --------------------------------------------------------------------------
-* fixed part of Cc: 0.745 x Cc_nom = 0.745 x 8.2 pF = 6.1 pF (55.2 x 55.2 um MIM at 2 fF/um^2);
-* Cc_nom set for GBP = 9.4 MHz at code 8, tt (gm1 / 2 pi Cc less the loaded stage 2's share)
-XCCP x1 mp sky130_fd_pr__cap_mim_m3_1 w=55.2 l=55.2 mult=1
-XCCN x2 mn sky130_fd_pr__cap_mim_m3_1 w=55.2 l=55.2 mult=1
-* trim bank: unit 0.041 x Cc_nom = 0.34 pF (13 x 13 um), switches at m (near vcm)
-XTBP x1 mp vss t3 t2 t1 t0 culmen_trimbank wu=13 lu=13
-XTBN x2 mn vss t3 t2 t1 t0 culmen_trimbank wu=13 lu=13
+* fixed part of Cc: 0.745 x Cc_nom = 0.745 x 11.1 pF = 8.2 pF (64 x 64 um MIM at 2 fF/um^2);
+* Cc_nom set for GBP = 9.4 MHz at C_nom (code ~6.2), tt: bench ota gbp_mhz_c8 8.77 at tt
+* (8.76 x 1.073 = 9.4); Cc scaled with gm1 (x1.25 from the tail) from the first cut's 8.2 pF
+XCCP x1 mp sky130_fd_pr__cap_mim_m3_1 w=64 l=64 mult=1
+XCCN x2 mn sky130_fd_pr__cap_mim_m3_1 w=64 l=64 mult=1
+* trim bank: unit 0.041 x Cc_nom = 0.45 pF (15.07 x 15.07 um, scaled with the fixed MIM),
+* switches at m (near vcm)
+XTBP x1 mp vss t3 t2 t1 t0 culmen_trimbank wu=15.07 lu=15.07
+XTBN x2 mn vss t3 t2 t1 t0 culmen_trimbank wu=15.07 lu=15.07
 * nulling resistor: ~1.3 kOhm, a little above 1/gm2 (~1 kOhm): zero moved to the left half
 * plane, far enough out not to flatten the gain above the unity-gain frequency; 1.41 um wide high_po, as the filter's resistors
 XRZP mp outp vss sky130_fd_pr__res_high_po_1p41 l=5
@@ -109,12 +130,23 @@ XRSN outn vs vss sky130_fd_pr__res_high_po_0p35 l=96
 * compare pair: lvt (headroom at ss, -40 C: tail Vds ~0.28 V), 5 uA each, gm/Id ~20
 XMF1 f1 vs fs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMF2 f2 vcm fs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* CMFB tail: 10 uA from ib (1:1)
-XMFT fs ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CMFB tail: 1:1 copy of the replica diode MRD (~10 uA at tt, 8 at ss_cold, 13 at ff_hot),
+* so the sinks' nominal current (10 x tail) follows the stage-2 current
+XMFT fs vrd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stage-2 replica: two halves gated by x1 and x2 (the CM of the stage-2 gates; the DM
+* cancels, and the load on x1/x2 stays symmetric), each 1/20 of M5 (same type, L and
+* density): their sum is 1/10 of the stage-2 current, ~16 uA of stage 2 even with ibg = 0
+XMR1 vrd x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XMR2 vrd x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* replica diode (as the first cut's ib diode, L = 2)
+XMRD vrd vrd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS diode loads; MF5 mirrors the sense side x2 into the sink diode MF6
 XMF3 f1 f1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMF4 f2 f2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMF5 vsk f1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* sink diode: 10 uA nominal, 1/10 of each output sink (0 to 20 uA: sinks 0 to 200 uA)
-XMF6 vsk vsk vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* sink diode: 10 uA nominal (0 to 20 uA: sinks 0 to ~2 x stage 2). W = 2.81, not 2.4
+* (24/10): the sinks at Vds 0.9 V carry ~10% more per um than MF6 at its Vgs, and the
+* replica and MF5 mirrors ~+8% and +2% (L = 1, Vds differences; bench ota op, tt); 2.81
+* centres the filter's output CM (startup: +1.0 / +2.8 / -3.9 mV at tt / ss_cold / ff_hot)
+XMF6 vsk vsk vss vss sky130_fd_pr__nfet_01v8 w=2.81 l=1 ad=0.815 as=0.815 pd=6.2 ps=6.2
 .ends culmen_ota

@@ -7,7 +7,8 @@ integrator at the frequency variable
 
     s_hat = s + s^2/wGBP + K1 * s * |p_hat| / wGBP                        (1)
 
-(Multi-Standard CMOS Baseband Filters, section 4.3.1, eqs. 4.18-4.19), where |p_hat| is
+(R. M. Blattmann, Multi-Standard CMOS Baseband Filters for Wireless Communication
+Receiver, ETH Zurich thesis, 2016, section 4.3.1, eqs. 4.18-4.19), where |p_hat| is
 the pole frequency that the passive elements set (1/RC) and K1 is about 3 for a lossy
 integrator and about 1 for a lossless one.  With wGBP = alpha*|p| this is the
 specification's map from the target pole p to the prototype pole p_hat (the thesis's
@@ -18,11 +19,14 @@ eq. 4.22; the |p| that multiplies K1 there is the prototype's |p_hat|):
 (2) is implicit in |p_hat|; it has a positive solution only for alpha > K1 (the thesis,
 appendix C.1).  `prototype_pole` solves it in closed form.
 
-A Tow-Thomas biquad holds one lossy (K1 = 3) and one lossless (K1 = 1) integrator, so
-its two integrators see different transformations (1).  `design_biquad` therefore
-solves the biquad's own characteristic equation with (1) substituted per integrator,
-by Newton iteration started from the closed-form map, for the prototype (w0_hat, Q_hat)
-whose dominant poles are the targets.  `biquad_poles` is that forward model.
+A Tow-Thomas biquad holds one lossy (K1 about 3) and one lossless (K1 about 1)
+integrator, so its two integrators see different transformations (1).  `design_biquad`
+therefore solves the biquad's own characteristic equation with (1) substituted per
+integrator, by Newton iteration started from the closed-form map, for the prototype
+(w0_hat, Q_hat) whose dominant poles are the targets; `biquad_poles` is that forward
+model.  `biquad_values` starts from K1 = 3 and 1 and then takes each integrator's K1
+from its own elements (the conductance at its virtual ground over C, relative to
+|p_hat|), which node scaling moves, iterating to a fixed point.
 
 `main` writes the resulting resistors (res_high_po segments) and capacitors
 (cap_mim_m3_1 plus the trim bank) into cells/culmen_bq1.spice and cells/culmen_bq2.spice
@@ -52,9 +56,9 @@ K1_LOSSLESS = 1.0   # about 1 for lossless ones
 # there.  The OTA bench prints the GBP at code 8 (benches/ota.sp, gbp_mhz_c8, schematic,
 # tt); the Miller capacitance scales as the integrating one, so GBP(C_nom) is that figure
 # times 0.745 + 0.041 x 8 = 1.073.
-GBP_C8_HZ = 9.27e6
+GBP_C8_HZ = 8.768e6
 DESIGN_GBP_HZ = GBP_C8_HZ * (0.745 + 0.041 * 8)
-DESIGN_GBP_SOURCE = "OTA bench gbp_mhz_c8 9.27 MHz x 1.073, schematic, tt"
+DESIGN_GBP_SOURCE = "OTA bench gbp_mhz_c8 8.768 MHz x 1.073, schematic, tt"
 
 # Impedance levels (design review R1): the base resistor of each biquad.
 R_BASE = {"bq1": 12e3, "bq2": 8e3}

@@ -85,3 +85,31 @@ the schematic unless a line says otherwise.
     bypassed by 1 pF.
 19. **Overshoot 16-25% with a plain compensation capacitor.** Cause: its zero. Fix:
     5.6 kOhm in series with it: 5-7.5%.
+
+## Whole filter at the corners (first `signoff run`, then fixed)
+
+20. **Trim range short at ff_hot.** Symptom: the search stopped at code 15 with the cutoff
+    still 1.086 MHz at 27 C (ff_hot, first full run). Cause: the solver put the typical
+    corner's design at code 8 (C = 1.073 C_nom), so the bank's top (1.36 C_nom) reached
+    only 27% more C than typical, short of the kit's low-RC spread. Fix: the typical corner
+    is designed at C = C_nom (code about 6.2), as the architecture's trim budget assumes;
+    the OTA's Miller bank was rescaled so that its GBP is 9.4 MHz there.
+21. **Output CM 26 mV below vcm at ss_cold** (start-up row missed: the CM never entered
+    its 20 mV band). Cause: the CMFB's balance point moves by 2 (dI/I)/(gm/Id) when the
+    stage-2 current (which follows ibg) differs from the sinks' fixed nominal current.
+    Fix: the CMFB tail copies a 1/10 replica of the stage-2 current, so the sinks'
+    nominal follows stage 2; the mirrors' residual error was centred with MF6's width.
+    First attempt (sinks tracking without centring) made tt and ff_hot worse (-11 and
+    -17 mV); narrowing MF6 moved the CM the wrong way (a narrower sink diode means more
+    sink current). Result: +1.0 / +2.8 / -3.9 mV at tt / ss_cold / ff_hot (bench startup).
+22. **Noise 127.7 uVrms at ss_cold, 125 C** (limit 120). Cause: biquad 1 at 18 kOhm (its
+    R21 alone 14% of the noise power, node scaling puts it at 27 kOhm) and the OTAs at
+    6.1 nV/rtHz (40% of the power, biquad 2's first OTA 21%). Fix: biquad 1 at 12 kOhm;
+    OTA tail 10 x ibg and a wider pair (5.3 nV/rtHz at 10 kHz, 3.9 at 1 MHz, bench ota).
+23. **Operating point of the whole filter reached only by ngspice's transient fallback**
+    in every whole-filter deck (gmin and source stepping failed; signoff noted it).
+    Cause: the constant-gm core's second (zero-current) solution, the loops' high DC gain
+    and the trim banks' floating nodes. Fix: `.nodeset` guesses in
+    benches/env_culmen.inc (biquad nodes and bank nodes at 0.9 V, the core at its running
+    levels); the command benches print op_fallbacks, the count of decks that still fell
+    back.
