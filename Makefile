@@ -48,7 +48,7 @@ blocks:
 NOISE_RUN := build/noise_ss_cold_125
 noise-table: netlist
 	$(SIGNOFF) sim signoff/culmen.toml filter --corner ss_cold --at temp=125 --out $(NOISE_RUN)
-	$(PYTHON) design/noise_table.py $(NOISE_RUN)/spec/filter/ss_cold_temp_125/atrun.sp \
+	$(PYTHON) design/noise_table.py $(NOISE_RUN)/spec/filter/ss_cold_temp_125.0/atrun.sp \
 	  docs/noise_ss_cold_125.md "make noise-table: bench filter at ss_cold, 125 C, held code"
 
 test: pytest signoff

@@ -75,3 +75,8 @@ XDUT vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0
 + v(xdut.xbq2.x1.xtbn.n0)=0.9 v(xdut.xbq2.x1.xtbn.n1)=0.9 v(xdut.xbq2.x1.xtbn.n2)=0.9 v(xdut.xbq2.x1.xtbn.n3)=0.9
 + v(xdut.xbq2.x2.xtbp.n0)=0.9 v(xdut.xbq2.x2.xtbp.n1)=0.9 v(xdut.xbq2.x2.xtbp.n2)=0.9 v(xdut.xbq2.x2.xtbp.n3)=0.9
 + v(xdut.xbq2.x2.xtbn.n0)=0.9 v(xdut.xbq2.x2.xtbn.n1)=0.9 v(xdut.xbq2.x2.xtbn.n2)=0.9 v(xdut.xbq2.x2.xtbn.n3)=0.9
+* every node 1 GOhm to ground (ngspice rshunt): gives the trim banks' floating nodes (an
+* off bit's node between its MIM and its switch) a DC path, so that Newton's stepping
+* converges at every corner and sample; 1 nA/V, far below every bias current, and its
+* noise (4 fA/rtHz) far below the circuit's
+.option rshunt=1e9

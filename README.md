@@ -39,7 +39,33 @@ production trim. The specification and its locked rows are in `signoff/culmen.li
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from ngspice on the transistor schematic (no layout drawn yet), from
+the run `signoff run signoff/culmen.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C); the filter's
+rows also at -40, 27 and 125 C at each corner. Verdict of that run: SIGNOFF OPEN (the
+open items are the model and logic rows, listed in signoff/pending).
+
+| Row | Limit | Typical | Worst over the corners |
+|---|---|---|---|
+| Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.63 dB at tt, 27 C | 0.66 dB at ff_hot, -40 C |
+| -3 dB cutoff at the held trim | 0.90 - 1.10 MHz | 1.009 MHz at tt, 27 C (code 7) | 0.941 MHz at ss_cold, 125 C |
+| Attenuation at 5 MHz | >= 50 dB | 63.6 dB at tt, 27 C | 62.96 dB at ff_hot, -40 C |
+| Input-referred noise, 10 kHz - 1 MHz | <= 120 uVrms | 85.8 uVrms at tt, 27 C | 118.9 uVrms at ss_cold, 125 C |
+| THD, 0.8 Vppd at 200 kHz | <= -50 dBc | -67.2 dBc at tt | -64.5 dBc at ss_cold; -63.4 dBc worst of 10 mismatch samples at tt |
+| Output offset, sigma of 10 samples | (datasheet) | 3.44 mV at tt | (mismatch at tt only) |
+| Test path f0 / Q error, biquad 1 | <= 2 % | 0.19 % / 0.32 % at tt | 0.33 % / 0.57 % at ff_hot |
+| Test path f0 / Q error, biquad 2 | <= 2 % | 0.002 % / 0.019 % at tt | 0.003 % / 0.025 % at ff_hot |
+| Power, test buffers off | <= 3.6 mW at tt | 2.84 mW at tt | (specified at tt only) |
+| Gain of a 200 kHz tone, whole circuit | -1.0 to 1.5 dB (tt: -0.5 to 1.0) | 0.24 dB at tt | 0.17 - 0.33 dB over the corners |
+| Phase margin, four OTAs in place (DM) | >= 45 deg | 87.7 deg (biquad 2 second OTA) at tt | 77.4 deg, biquad 2 second OTA, ff_hot |
+| Phase margin, CM loops | >= 45 deg | 103.5 deg at tt | 99.4 deg at ss_cold |
+| Pad buffer overshoot, 50 mV step | <= 15 % | 5.4 % at tt | 7.0 % at ff_hot |
+| Start-up, supply ramp, worst preset case | <= 20 us | 11.38 us at tt | 11.44 us at ss_cold |
+| Model cutoff against transistors | <= 3 % | not built | |
+| Control logic bench, reset, slack, routing | 0 failures, slack >= 0 | not built | |
+
+docs/review.md maps each design-review finding to its test and result;
+docs/noise_ss_cold_125.md gives the noise by contributor.
 
 ## Use
 

@@ -107,9 +107,14 @@ the schematic unless a line says otherwise.
     6.1 nV/rtHz (40% of the power, biquad 2's first OTA 21%). Fix: biquad 1 at 12 kOhm;
     OTA tail 10 x ibg and a wider pair (5.3 nV/rtHz at 10 kHz, 3.9 at 1 MHz, bench ota).
 23. **Operating point of the whole filter reached only by ngspice's transient fallback**
-    in every whole-filter deck (gmin and source stepping failed; signoff noted it).
-    Cause: the constant-gm core's second (zero-current) solution, the loops' high DC gain
-    and the trim banks' floating nodes. Fix: `.nodeset` guesses in
-    benches/env_culmen.inc (biquad nodes and bank nodes at 0.9 V, the core at its running
-    levels); the command benches print op_fallbacks, the count of decks that still fell
-    back.
+    in every whole-filter deck (gmin and source stepping failed; signoff noted it, and a
+    start-up run at ss_cold read ibg tracking 1.98% off against 0.42% from a converged
+    operating point). Cause: the constant-gm core's second (zero-current) solution, the
+    loops' high DC gain and the trim banks' floating nodes (an off bit's node between its
+    MIM and its switch has only leakage to hold it). Fix: `.nodeset` guesses in
+    benches/env_culmen.inc (biquad and bank nodes at 0.9 V, the core at its running
+    levels) and 1 GOhm from every node to ground (ngspice rshunt): the corners' decks now
+    converge. Still open: the ten fixed-seed mismatch samples of bench thd and the
+    start-up bench's operating point at ss_cold still fall back (noted by signoff; the
+    command benches print op_fallbacks). Tried without success on a mismatch sample:
+    noopiter, more gmin and source steps, rshunt down to 10 MOhm, and an ideal bias block.
