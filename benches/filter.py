@@ -15,8 +15,6 @@ All figures are from the transistor schematic.
 """
 from __future__ import annotations
 
-import math
-import os
 import sys
 
 import numpy as np
@@ -118,12 +116,9 @@ def main() -> int:
         "dc_gain_db": run["dc_db"],
         "op_fallbacks": len(S.FALLBACKS),
     }
-    for k, v in figs.items():
-        if not math.isfinite(v):
-            print(f"filter: {k} is not finite", file=sys.stderr)
-            return 1
-        print(f"{k} = {v:.6g}")
-    print(f"# search at 27 C, 1.8 V (code: g100_db gt_db): " +
+    if M.emit("filter", figs):
+        return 1
+    print("# search at 27 C, 1.8 V (code: g100_db gt_db): " +
           " ".join(f"{c}:{g[0]:.2f}/{g[1]:.2f}" for c, g in sorted(table.items())))
     return 0
 

@@ -8,7 +8,8 @@ from __future__ import annotations
 
 import math
 import pathlib
-from typing import Callable, Sequence
+import sys
+from typing import Callable
 
 import numpy as np
 
@@ -258,6 +259,18 @@ def sar_search(measure: Callable[[int], tuple[float, float]], bits: int = 4,
     elif code == top:
         excess(code)
     return code, sorted(seen.items())
+
+
+def emit(bench: str, figs: dict[str, float]) -> int:
+    """Print figures as `name = number`; a figure that is not finite fails the bench
+    (exit status 1) before anything is printed."""
+    for k, v in figs.items():
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            print(f"{bench}: {k} is not finite", file=sys.stderr)
+            return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
 
 
 def load_or_fail(path) -> str:

@@ -96,11 +96,8 @@ def main(argv: list[str]) -> int:
     except (M.MeasureError, KeyError, ValueError, ZeroDivisionError) as e:
         print(f"post {argv[1]}: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
-    for k, v in figs.items():
-        if not math.isfinite(v):
-            print(f"post {argv[1]}: {k} is not finite", file=sys.stderr)
-            return 1
-        print(f"{k} = {v:.6g}")
+    if M.emit(f"post {argv[1]}", figs):
+        return 1
     return 0
 
 

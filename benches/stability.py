@@ -15,7 +15,6 @@ step (mux in the path, 20 pF pads).  Schematic figures.
 """
 from __future__ import annotations
 
-import math
 import pathlib
 import re
 import sys
@@ -190,11 +189,8 @@ def main() -> int:
     except (M.MeasureError, S.SpiceError, OSError, ValueError, KeyError) as e:
         print(f"stability: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
-    for k, v in figs.items():
-        if not math.isfinite(v):
-            print(f"stability: {k} is not finite", file=sys.stderr)
-            return 1
-        print(f"{k} = {v:.6g}")
+    if M.emit("stability", figs):
+        return 1
     return 0
 
 

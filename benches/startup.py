@@ -24,12 +24,10 @@ line naming it.  Schematic figures.
 """
 from __future__ import annotations
 
-import math
 import pathlib
 import re
 import sys
 
-import numpy as np
 
 import meas as M
 import spicerun as S
@@ -185,11 +183,8 @@ def main() -> int:
         for k, v in figs.items():
             print(f"# before the failure: {k} {v:.4g}", file=sys.stderr)
         return 1
-    for k, v in figs.items():
-        if not math.isfinite(v):
-            print(f"startup: {k} is not finite", file=sys.stderr)
-            return 1
-        print(f"{k} = {v:.6g}")
+    if M.emit("startup", figs):
+        return 1
     return 0
 
 

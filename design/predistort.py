@@ -35,7 +35,6 @@ between the generated markers.  Run: python3 design/predistort.py [--check]
 from __future__ import annotations
 
 import argparse
-import cmath
 import math
 import pathlib
 import sys

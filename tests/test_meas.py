@@ -217,3 +217,10 @@ def test_loop_gain_double_injection_known():
         M.loop_gain([1.0], [0.0], [1.0])
     with pytest.raises(M.MeasureError):
         M.loop_gain([1.0, 2.0], [1.0], [1.0])
+
+
+def test_emit_prints_or_fails(capsys):
+    assert M.emit("b", {"a_db": 1.5, "n": 3}) == 0
+    assert capsys.readouterr().out.splitlines() == ["a_db = 1.5", "n = 3"]
+    assert M.emit("b", {"a_db": 1.0, "x": float("nan")}) == 1
+    assert capsys.readouterr().out == ""      # nothing printed when a figure is bad

@@ -1,5 +1,4 @@
 """Tests of design/predistort.py: the specification's three checks and bad input."""
-import cmath
 import math
 
 import pytest
