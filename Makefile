@@ -3,14 +3,14 @@
 #               the typical corner and print their figures
 #   make test   unit tests (pytest), then `signoff run` on each configuration in signoff/
 #   make corners     the main benches at every corner (longer; results in build/)
-#   make blocks      the block benches (ota, bias, trimbank, tmux, buffer) at every corner
+#   make blocks      the block benches (ota, bias, trimbank, tmux, buffer, units) at every corner
 #   make noise-table the per-contributor noise table at ss_cold, 125 C (docs/)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := func filter thd testpath power stability startup
 
-BLOCK_BENCHES := ota bias trimbank tmux buffer
+BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
 .PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table clean
 

@@ -14,7 +14,8 @@ core:
 The operating point also gives ibg_track_err_pct: how far the current into each OTA's
 ibg pin lies from the constant-gm core's own branch current (the bias block's mirror is
 1:1), worst of the four; an OTA whose ibg pin were fed from a fixed ib copy instead
-would read about 30% off at ss_cold and ff_hot, where the core's current moves.
+reads well off at ss_cold and ff_hot, where the core's current moves (the planted fault
+tests/faults/bq2_tail_from_ib.patch reads 14% at ss_cold).
 settle_us: the time from the start of the ramp after which every OTA output CM stays
 within 20 mV of vcm AND every input-pair tail current stays within 5% of its value in
 the operating point (a separate DC solution at the same corner), to the end of a 40 us
@@ -27,7 +28,6 @@ from __future__ import annotations
 import pathlib
 import re
 import sys
-
 
 import meas as M
 import spicerun as S
@@ -103,9 +103,9 @@ def tails_op(vdd: float) -> tuple[dict[str, float], float]:
             val[p[1]] = float(p[2])
     tails = {k: val.get(f"tail_{k}", float("nan")) for k in TAILS}
     # a core left at zero current in the operating point would give tails near 0: the
-    # tails must be at least 30% of their nominal 8 x 10 uA for the comparison to mean
+    # tails must be at least 30% of their nominal 10 x 10 uA for the comparison to mean
     # anything
-    if any(not (v > 0.3 * 80e-6) for v in tails.values()) or not val.get("core", 0) > 0:
+    if any(not (v > 0.3 * 100e-6) for v in tails.values()) or not val.get("core", 0) > 0:
         raise M.MeasureError(f"operating point without running tails or core: {val}")
     err = max(abs(val[f"ibg_{k}"] / val["core"] - 1) for k in TAILS) * 100
     return tails, err

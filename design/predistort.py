@@ -69,7 +69,8 @@ C_UNIT_SHARE = 0.041
 # lands near code 6.2 there and the bank's range 0.745..1.36 C_nom covers the kit's RC
 # spread of +29/-27% (architecture, "Budgets").
 
-# Kit element fits at tt, 27 C, from design/units.sp (ngspice on the kit's models):
+# Kit element fits at tt, 27 C, from bench units (benches/units.sp, `signoff sim
+# signoff/culmen.toml units --corner tt`, ngspice on the kit's models):
 #   res_high_po, w = 1.41 um: R(l) = R_END + R_PER_UM * l   (2581 Ohm at 10 um, 9490 at 40)
 #   cap_mim_m3_1: C = CA * w*l + CP * 2(w+l)                (0.2060 pF 10x10, 1.818 pF 30x30)
 R_END = 278.0
