@@ -4,7 +4,7 @@
 #   make test   unit tests (pytest), then `signoff run` on each configuration in signoff/
 #   make corners     the main benches at every corner (longer; results in build/)
 #   make blocks      the block benches (ota, bias, trimbank, tmux, buffer, units) at every corner
-#   make noise-table the per-contributor noise table at ss_cold, 125 C (docs/)
+#   make noise-table the per-contributor noise table at ss_cold, 125 C (doc/)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -49,7 +49,7 @@ NOISE_RUN := build/noise_ss_cold_125
 noise-table: netlist
 	$(SIGNOFF) sim signoff/culmen.toml filter --corner ss_cold --at temp=125 --out $(NOISE_RUN)
 	$(PYTHON) design/noise_table.py $(NOISE_RUN)/spec/filter/ss_cold_temp_125.0/atrun.sp \
-	  docs/noise_ss_cold_125.md "make noise-table: bench filter at ss_cold, 125 C, held code"
+	  doc/noise_ss_cold_125.md "make noise-table: bench filter at ss_cold, 125 C, held code"
 
 test: pytest signoff
 

@@ -64,8 +64,8 @@ open items are the model and logic rows, listed in signoff/pending).
 | Model cutoff against transistors | <= 3 % | not built | |
 | Control logic bench, reset, slack, routing | 0 failures, slack >= 0 | not built | |
 
-docs/review.md maps each design-review finding to its test and result;
-docs/noise_ss_cold_125.md gives the noise by contributor.
+doc/review.md maps each design-review finding to its test and result;
+doc/noise_ss_cold_125.md gives the noise by contributor.
 
 ## Use
 
@@ -75,7 +75,7 @@ docs/noise_ss_cold_125.md gives the noise by contributor.
 `make test` is what CI runs (`.ci/run`, which installs numpy and pytest first and prints
 the open items). Longer runs: `make corners` (main benches at every corner), `make blocks`
 (block benches at every corner), `make noise-table` (per-contributor noise at ss_cold,
-125 C, into docs/).
+125 C, into doc/).
 
 The project needs `signoff`, the sign-off tool installed on its machines, and ngspice.
 `signoff run` ends with its verdict on its last line; only **SIGNOFF PASS** is signed off.
@@ -88,7 +88,7 @@ SIGNOFF OPEN means that everything that failed is on the list of open items,
 benches (`filter.py`, `stability.py`, `startup.py`) and the measurement code (`meas.py`,
 `post.py`) · `design/predistort.py` the predistortion solver · `signoff/` the sign-off
 configuration, the locked limits and the open items · `tests/` pytest, planted faults
-(`tests/faults/`) · `docs/` the review table (`review.md`), design failures
+(`tests/faults/`) · `doc/` the review table (`review.md`), design failures
 (`failures.md`) and the noise table.
 
 Reference: the predistortion and the GBP-tracking bias follow R. M. Blattmann,

@@ -10,11 +10,11 @@ is from ngspice on the transistor schematic (no layout is drawn yet) and names i
   and 125 C at each corner;
 - **run B**: `make blocks` (the block benches ota, bias, trimbank, tmux, buffer at the
   three corners);
-- **run C**: `make noise-table` (docs/noise_ss_cold_125.md).
+- **run C**: `make noise-table` (doc/noise_ss_cold_125.md).
 
 | # | Finding | Test or run | Result now |
 |---|---|---|---|
-| R1 | Resistor noise alone exceeds the limit at 25-30 kOhm | row `noise` at -40/27/125 C at every corner (run A); per-contributor table at ss_cold, 125 C (run C, docs/noise_ss_cold_125.md) | Met: worst 118.9 uVrms at ss_cold, 125 C (limit 120; thin margin), 85.8 at tt, 27 C. Biquad 1 at a 12 kOhm base (not the plan's 18 k: its R21 alone took 14% of the noise power at 18 k), biquad 2 at 8 kOhm. Resistors carry about 62% of the power, the OTAs 38% (biquad 2's first OTA 20%). Stretch 80 uVrms at tt: missed (85.8). |
+| R1 | Resistor noise alone exceeds the limit at 25-30 kOhm | row `noise` at -40/27/125 C at every corner (run A); per-contributor table at ss_cold, 125 C (run C, doc/noise_ss_cold_125.md) | Met: worst 118.9 uVrms at ss_cold, 125 C (limit 120; thin margin), 85.8 at tt, 27 C. Biquad 1 at a 12 kOhm base (not the plan's 18 k: its R21 alone took 14% of the noise power at 18 k), biquad 2 at 8 kOhm. Resistors carry about 62% of the power, the OTAs 38% (biquad 2's first OTA 20%). Stretch 80 uVrms at tt: missed (85.8). |
 | R2 | A degenerated pair cannot meet noise within power; GBP must track RC | bench `ota` (run B): gbprc_c0/c8/c15 = 2 pi GBP R_unit C_unit (0.745 + 0.041 code), normalised to tt code 8, ibg from culmen_bias | Within -4.5%/+1.3% of tt code 8 over the three corners and codes 0, 8, 15 (tt 1.013/1.000/0.985, ss_cold 0.988/0.971/0.955, ff_hot 1.008/1.000/0.988; target +-7%). -40/125 C alone at one process (the crossings) not run yet. Undegenerated lvt pair, 5.3 nV/rtHz at 10 kHz at tt. |
 | R3 | Trim search one-sided, wrong -3 dB reference | unit tests `tests/test_meas.py::test_sar_*` (synthetic monotonic tables, target just above and just below a code boundary; extremes; garbled input); bench `filter` prints code and fc27_mhz (run A) | Tests pass. Codes held: tt 7 (fc 1.009 MHz at 27 C), ss_cold 2 (0.996), ff_hot 15 (1.008): ff_hot uses the top code, so the bank's range is just enough there. Cutoff row met: 0.941 to 1.034 MHz over corners and -40/27/125 C. |
 | R4 | Test path cannot read biquad 2; buffer phase too large | bench `testpath` as defined (T(tsel 1)/T(tsel 0) for biquad 2), every corner (run A); bench `buffer` (run B) | Met: f0 errors at most 0.33% (bq1) and 0.003% (bq2), Q errors at most 0.57% and 0.025%. Buffer lag 0.16-0.26 degrees at 0.55 MHz (budget 0.6). |
@@ -29,4 +29,4 @@ is from ngspice on the transistor schematic (no layout is drawn yet) and names i
 Not yet shown (signoff/pending): the crossings of every block bench; the model, logic,
 layout and datasheet; the remaining three planted faults. The thd bench's ten mismatch
 samples and the start-up operating point at ss_cold still reach their operating point by
-ngspice's transient fallback (docs/failures.md, item 23).
+ngspice's transient fallback (doc/failures.md, item 23).
