@@ -27,15 +27,34 @@ production trim. The specification and its locked rows are in `signoff/culmen.li
  iref 10 uA --> culmen_bias: fixed 10 uA copies (ib*, ibuf*) and a constant-gm core (ibg*)
 ```
 
-| Cell (cells/) | What it is |
+| Cell (cells/) | Ports (order) | What it is |
+|---|---|---|
+| `culmen` | vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 tsel ten | the whole filter (top level) |
+| `culmen_bq1`, `culmen_bq2` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0 | Tow-Thomas biquads; R and C written by `design/predistort.py` |
+| `culmen_ota` | vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0 | two-stage Miller OTA, lvt NMOS pair, resistive-sense CMFB on the output stage, Miller bank |
+| `culmen_trimbank` | top bot vss t3 t2 t1 t0 | 4-bit binary MIM bank with native-NMOS switches at bot |
+| `culmen_bias` | vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 | 10 uA mirror tree and constant-gm core with its start-up |
+| `culmen_tmux` | vdd vss a_p a_n b_p b_n op on tsel ten | test mux and its gate logic |
+| `culmen_fvf` | vdd vss in out ib en | flipped-voltage-follower pad buffer |
+
+The pins of `culmen`:
+
+| Pin | Function |
 |---|---|
-| `culmen` | the whole filter (top level) |
-| `culmen_bq1`, `culmen_bq2` | Tow-Thomas biquads; R and C written by `design/predistort.py` |
-| `culmen_ota` | two-stage Miller OTA, lvt NMOS pair, resistive-sense CMFB on the output stage, Miller bank |
-| `culmen_trimbank` | 4-bit binary MIM bank with native-NMOS switches |
-| `culmen_bias` | 10 uA mirror tree and constant-gm core with its start-up |
-| `culmen_tmux` | test mux (native-NMOS switches and their logic) |
-| `culmen_fvf` | flipped-voltage-follower pad buffer |
+| vinp, vinn | filter input, common mode at vcm |
+| voutp, voutn | filter output to the ADC (2 pF per side) |
+| vcm | the receiver's 0.9 V reference; it drives gates only |
+| iref | sinks the 10 uA reference current |
+| tpp, tpn | test pads (20 pF each), driven when ten = 1 |
+| t1_3..t1_0, t2_3..t2_0 | trim words of biquad 1 and 2; code 0 is the least capacitance (highest fc) |
+| tsel | 0 reads biquad 1 at the pads, 1 reads biquad 2 (the filter output) |
+| ten | 1 enables the mux and the pad buffers; 0 cuts the buffers' current |
+
+Inside, every ib and ibg pin carries 10 uA sourced by `culmen_bias` and sunk by the OTA
+(ibg from the constant-gm core sets the input-pair tail, so gm tracks 1/R; ib is fixed).
+An OTA's outp is +A (inp - inn), and its Miller bank follows the same trim word as its
+biquad's integrating capacitors. The trim bank's top is the OTA output side, bot the
+virtual ground side where the native switches sit.
 
 ## Results
 
