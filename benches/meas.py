@@ -134,6 +134,147 @@ def f0_q(f, h) -> tuple[float, float]:
 
 
 # ---------------------------------------------------------------------------
+# Amplifier in place: two-port from two excitations, and its fitted model.
+
+def two_port_from_runs(vi1, vo1, io1, vi2, vo2, io2) -> dict[str, np.ndarray]:
+    """Open-loop gain A and output impedance Zo of an amplifier, per frequency, from two
+    runs with independent excitations: vo = A vi - Zo io, io the current out of the
+    output (DM port quantities)."""
+    arrs = [np.asarray(x, dtype=complex) for x in (vi1, vo1, io1, vi2, vo2, io2)]
+    n = arrs[0].shape
+    if arrs[0].ndim != 1 or arrs[0].size < 2 or any(x.shape != n for x in arrs):
+        raise MeasureError("two-port data missing or of unequal length")
+    if not all(np.all(np.isfinite(x)) for x in arrs):
+        raise MeasureError("two-port data not finite")
+    vi1, vo1, io1, vi2, vo2, io2 = arrs
+    det = -vi1 * io2 + vi2 * io1
+    if np.any(np.abs(det) <= 1e-12 * np.abs(vi1 * io2)):
+        raise MeasureError("the two runs are not independent")
+    a = (-vo1 * io2 + vo2 * io1) / det
+    zo = (vi1 * vo2 - vi2 * vo1) / det
+    return {"a": a, "zo": zo}
+
+
+def amplifier_gain(s, gbp_hz: float, a0: float, fz_hz: float, fp2_hz: float):
+    """Open-loop gain A0 (1 + s/wz) / ((1 + s A0/wGBP)(1 + s/wp2)).
+
+    fz_hz is signed: positive for a left-half-plane zero (the Miller stage's feed-forward
+    zero moved left by its nulling resistor), negative for a right-half-plane one.
+    """
+    s = np.asarray(s, dtype=complex)
+    wgbp, wz, wp2 = (2 * math.pi * x for x in (gbp_hz, fz_hz, fp2_hz))
+    return a0 * (1 + s / wz) / ((1 + s * a0 / wgbp) * (1 + s / wp2))
+
+
+def _levenberg(resid, x0: np.ndarray, iters: int = 200) -> np.ndarray:
+    x = np.array(x0, dtype=float)
+    r = resid(x)
+    lam = 1e-3
+    for _ in range(iters):
+        jac = np.empty((r.size, x.size))
+        for j in range(x.size):
+            d = np.zeros_like(x)
+            d[j] = 1e-6 * max(1.0, abs(x[j]))
+            jac[:, j] = (resid(x + d) - resid(x - d)) / (2 * d[j])
+        g = jac.T @ r
+        h = jac.T @ jac
+        step = np.linalg.solve(h + lam * np.diag(np.diag(h) + 1e-30), -g)
+        with np.errstate(all="ignore"):
+            r_new = resid(x + step)
+        if np.all(np.isfinite(r_new)) and r_new @ r_new < r @ r:
+            x, r = x + step, r_new
+            lam = max(lam / 3, 1e-9)
+            if np.max(np.abs(step)) < 1e-10:
+                break
+        else:
+            lam *= 4
+            if lam > 1e8:
+                break
+    return x
+
+
+def fit_amplifier(f, a, f_lo: float = 100.0, f_hi: float = 30e6) -> dict[str, float]:
+    """GBP, A0, feed-forward zero and second pole of an open-loop gain response.
+
+    Least squares on the complex logarithm of A (gain in nepers, phase in radians) from
+    f_lo to f_hi.  Fails when the band holds too few points or the fit leaves more than
+    0.05 Np (0.4 dB, 3 degrees) of error anywhere in it.
+    """
+    f, = _arrays(f, min_len=8)
+    a = np.asarray(a, dtype=complex)
+    if a.shape != f.shape or not np.all(np.isfinite(a)) or np.any(a == 0):
+        raise MeasureError("gain response missing or garbled")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("frequencies must rise and be positive")
+    sel = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(sel) < 12:
+        raise MeasureError("too few points in the fit band")
+    fs, la = f[sel], np.log(a[sel])
+    s = 2j * math.pi * fs
+    mid = int(np.argmin(np.abs(np.log(fs / math.sqrt(fs[0] * fs[-1])))))
+    gbp0 = abs(a[sel][mid]) * fs[mid]
+
+    def model(x):
+        gbp, a0, wz_inv, fp2 = np.exp(x[0]), np.exp(x[1]), x[2], np.exp(x[3])
+        wgbp, wp2 = 2 * math.pi * gbp, 2 * math.pi * fp2
+        return np.log(a0 * (1 + s * wz_inv * 1e-8) / ((1 + s * a0 / wgbp) * (1 + s / wp2)))
+
+    def resid(x):
+        d = model(x) - la
+        d = d.real + 1j * np.angle(np.exp(1j * d.imag))
+        return np.concatenate([d.real, d.imag])
+
+    # the zero and the second pole trade against each other: start from several pairs
+    best = None
+    for kz in (2.0, 4.0, -4.0):
+        for kp in (2.0, 4.0, 8.0):
+            x0 = np.array([math.log(gbp0), math.log(abs(a[sel][0]) * 2),
+                           1e8 / (2 * math.pi * kz * gbp0), math.log(kp * gbp0)])
+            with np.errstate(all="ignore"):
+                x = _levenberg(resid, x0)
+                cost = float(np.max(np.abs(resid(x))))
+            if math.isfinite(cost) and (best is None or cost < best[0]):
+                best = (cost, x)
+    if best is None:
+        raise MeasureError("the amplifier fit did not converge")
+    err, x = best
+    if not (np.all(np.isfinite(x)) and x[3] < 50 and err < 0.05):
+        raise MeasureError(f"the amplifier model does not fit the response (error {err:.3g} Np)")
+    tz = x[2] * 1e-8
+    return {"gbp_hz": math.exp(x[0]), "a0": math.exp(x[1]),
+            "fz_hz": (1 / (2 * math.pi * tz)) if tz != 0 else math.inf,
+            "fp2_hz": math.exp(x[3]), "fit_err_np": float(err)}
+
+
+def fit_output(f, zo, fp1_hz: float, f_lo: float = 100.0, f_hi: float = 30e6) -> dict[str, float]:
+    """Output impedance Zo = Ro + (Rdc - Ro)/(1 + s/wp1) + s Lo: the mid-band resistance
+    Ro that loads the RC network, its low-frequency value Rdc (the first pole wp1 from the
+    gain fit) and the inductive rise Lo of the nulled Miller stage.  Linear least squares;
+    fails when the model misses a point by more than 5%."""
+    f, = _arrays(f, min_len=8)
+    zo = np.asarray(zo, dtype=complex)
+    if zo.shape != f.shape or not np.all(np.isfinite(zo)):
+        raise MeasureError("output impedance missing or garbled")
+    if not (fp1_hz > 0 and math.isfinite(fp1_hz)):
+        raise MeasureError("first pole must be positive")
+    sel = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(sel) < 8:
+        raise MeasureError("too few points in the fit band")
+    s = 2j * math.pi * f[sel]
+    lp = 1 / (1 + s / (2 * math.pi * fp1_hz))
+    basis = np.column_stack([1 - lp, lp, s])
+    w = 1 / np.abs(zo[sel])
+    lhs = np.vstack([(basis * w[:, None]).real, (basis * w[:, None]).imag])
+    rhs = np.concatenate([(zo[sel] * w).real, (zo[sel] * w).imag])
+    sol, *_ = np.linalg.lstsq(lhs, rhs, rcond=None)
+    err = float(np.max(np.abs(basis @ sol - zo[sel]) / np.abs(zo[sel])))
+    if err > 0.05 or sol[0] <= 0:
+        raise MeasureError(f"the output model does not fit the impedance (error {err:.3g})")
+    return {"ro_ohm": float(sol[0]), "rdc_ohm": float(sol[1]), "lo_h": float(sol[2]),
+            "fit_err": err}
+
+
+# ---------------------------------------------------------------------------
 # Noise.
 
 def integrated_noise(f, density, f1: float, f2: float) -> float:

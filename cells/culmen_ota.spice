@@ -4,7 +4,7 @@
 *   vcm      - 0.9 V output common-mode reference (gates only, no DC load)
 *   ibg      - 10 uA sunk here, from the constant-gm core: sets the input-pair tail (x10)
 *   ib       - 10 uA sunk here, fixed: cascode level shifter and keep-alive bleeds
-*   t3..t0   - Miller trim word: Cc(code) = (0.745 + 0.041 code) Cc_nom, as the filter's C
+*   t3..t0   - Miller trim word: Cc(code) = (0.678 + 0.046 code) Cc_nom, as the filter's C
 *
 * Second cut (figures: bench ota at tt unless named; startup = bench startup, whole filter):
 *  - noise: tail 10 x ibg (was 8 x) in a pair 1.25x as wide at the same current density
@@ -33,7 +33,7 @@
 *   move with ibg (first cut: 2 (dI/I)/(gm/Id) with dI/I up to -28% at ss_cold). With ibg
 *   still zero the bleeds from ib keep stage 1's loads, stage 2 (~16 uA) and so the replica
 *   and the CMFB conducting: the sinks still span 0 to twice stage 2 (start-up, R7).
-* Compensation: Miller Cc (0.745 Cc_nom MIM + culmen_trimbank) from the first-stage output to
+* Compensation: Miller Cc (0.678 Cc_nom MIM + culmen_trimbank) from the first-stage output to
 *   node m, nulling resistor Rz from m to the output: the bank's switches sit at m, at the
 *   output's DC level (about vcm), where the native switch has its gate drive.
 * GBP = gm1 / (2 pi Cc): gm1 tracks 1/R (constant-gm core, same device, same L, same current
@@ -109,15 +109,13 @@ XM6P outp vsk vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 
 XM6N outn vsk vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ---- compensation --------------------------------------------------------------------------
-* fixed part of Cc: 0.745 x Cc_nom = 0.745 x 11.1 pF = 8.2 pF (64 x 64 um MIM at 2 fF/um^2);
-* Cc_nom set for GBP = 9.4 MHz at C_nom (code ~6.2), tt: bench ota gbp_mhz_c8 8.77 at tt
-* (8.76 x 1.073 = 9.4); Cc scaled with gm1 (x1.25 from the tail) from the first cut's 8.2 pF
-XCCP x1 mp sky130_fd_pr__cap_mim_m3_1 w=64 l=64 mult=1
-XCCN x2 mn sky130_fd_pr__cap_mim_m3_1 w=64 l=64 mult=1
-* trim bank: unit 0.041 x Cc_nom = 0.45 pF (15.07 x 15.07 um, scaled with the fixed MIM),
-* switches at m (near vcm)
-XTBP x1 mp vss t3 t2 t1 t0 culmen_trimbank wu=15.07 lu=15.07
-XTBN x2 mn vss t3 t2 t1 t0 culmen_trimbank wu=15.07 lu=15.07
+* fixed part of Cc: 0.678 x Cc_nom = 0.678 x 11.05 pF = 7.49 pF (61.05 um square MIM);
+* Cc_nom 11.05 pF sets the GBP at C_nom (code 7): bench integ, tt, fits 13.2 MHz unloaded
+XCCP x1 mp sky130_fd_pr__cap_mim_m3_1 w=61.05 l=61.05 mult=1
+XCCN x2 mn sky130_fd_pr__cap_mim_m3_1 w=61.05 l=61.05 mult=1
+* trim bank: unit 0.046 x Cc_nom = 0.508 pF (15.79 um square), switches at m (near vcm)
+XTBP x1 mp vss t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
+XTBN x2 mn vss t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
 * nulling resistor: ~1.3 kOhm, a little above 1/gm2 (~1 kOhm): zero moved to the left half
 * plane, far enough out not to flatten the gain above the unity-gain frequency; 1.41 um wide high_po, as the filter's resistors
 XRZP mp outp vss sky130_fd_pr__res_high_po_1p41 l=5

@@ -1,36 +1,19 @@
 #!/usr/bin/env python3
 """Predistortion solver for the CULMEN biquads.
 
-Each target pole p of the filter is realised with amplifiers of finite gain-bandwidth
-product.  An integrator whose amplifier has A(s) = wGBP/s behaves like the ideal
-integrator at the frequency variable
+We place each biquad's R and C so that its dominant poles, computed from the biquad's
+nodal equations with the fitted amplifiers in place (benches/integ.py), are the
+specification's targets.  The single-pole theory below (R. M. Blattmann, Multi-Standard
+CMOS Baseband Filters for Wireless Communication Receiver, ETH Zurich thesis, 2016,
+section 4.3.1, eqs. 4.18-4.22) only gives the Newton iteration its starting point:
 
-    s_hat = s + s^2/wGBP + K1 * s * |p_hat| / wGBP                        (1)
+    s_hat = s + s^2/wGBP + K1 s |p_hat| / wGBP                             (1)
+    p_hat = p + p^2/(alpha |p|) + K1 p |p_hat| / (alpha |p|)               (2)
 
-(R. M. Blattmann, Multi-Standard CMOS Baseband Filters for Wireless Communication
-Receiver, ETH Zurich thesis, 2016, section 4.3.1, eqs. 4.18-4.19), where |p_hat| is
-the pole frequency that the passive elements set (1/RC) and K1 is about 3 for a lossy
-integrator and about 1 for a lossless one.  With wGBP = alpha*|p| this is the
-specification's map from the target pole p to the prototype pole p_hat (the thesis's
-eq. 4.22; the |p| that multiplies K1 there is the prototype's |p_hat|):
+with K1 about 3 for a lossy integrator and 1 for a lossless one; (2) has a solution only
+for alpha > K1 (the thesis, appendix C.1).
 
-    p_hat = p + p^2/(alpha |p|) + K1 p |p_hat| / (alpha |p|)              (2)
-
-(2) is implicit in |p_hat|; it has a positive solution only for alpha > K1 (the thesis,
-appendix C.1).  `prototype_pole` solves it in closed form.
-
-A Tow-Thomas biquad holds one lossy (K1 about 3) and one lossless (K1 about 1)
-integrator, so its two integrators see different transformations (1).  `design_biquad`
-therefore solves the biquad's own characteristic equation with (1) substituted per
-integrator, by Newton iteration started from the closed-form map, for the prototype
-(w0_hat, Q_hat) whose dominant poles are the targets; `biquad_poles` is that forward
-model.  `biquad_values` starts from K1 = 3 and 1 and then takes each integrator's K1
-from its own elements (the conductance at its virtual ground over C, relative to
-|p_hat|), which node scaling moves, iterating to a fixed point.
-
-`main` writes the resulting resistors (res_high_po segments) and capacitors
-(cap_mim_m3_1 plus the trim bank) into cells/culmen_bq1.spice and cells/culmen_bq2.spice
-between the generated markers.  Run: python3 design/predistort.py [--check]
+Run: python3 design/predistort.py [--check]
 """
 from __future__ import annotations
 
@@ -41,6 +24,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import meas  # noqa: E402
+
 # ---------------------------------------------------------------------------
 # The specification's targets and constants.
 TARGETS = {  # biquad: (pole frequency in Hz, Q); low Q first in the cascade
@@ -50,24 +36,40 @@ TARGETS = {  # biquad: (pole frequency in Hz, Q); low Q first in the cascade
 K1_LOSSY = 3.0      # specification: about 3 for lossy integrators
 K1_LOSSLESS = 1.0   # about 1 for lossless ones
 
-# Amplifier GBP used for the predistortion: the OTA's GBP with its Miller bank at C_nom
-# (the code where 0.745 + 0.041 code = 1), since the trim search puts the typical corner
-# there.  The OTA bench prints the GBP at code 8 (benches/ota.sp, gbp_mhz_c8, schematic,
-# tt); the Miller capacitance scales as the integrating one, so GBP(C_nom) is that figure
-# times 0.745 + 0.041 x 8 = 1.073.
-GBP_C8_HZ = 8.768e6
-DESIGN_GBP_HZ = GBP_C8_HZ * (0.745 + 0.041 * 8)
-DESIGN_GBP_SOURCE = "OTA bench gbp_mhz_c8 8.768 MHz x 1.073, schematic, tt"
+# Fitted amplifiers, per side (half circuit), from bench integ at CODE_NOM: gain (GBP, A0,
+# feed-forward zero, second pole), output impedance Ro + (Rdc - Ro)/(1 + s/wp1) + s Lo,
+# input capacitance.  integ prints them as <place>_<name>.
+AMP_SOURCE = "bench integ, tt, 27 C, 1.8 V, code 7, schematic"
+AMPS = {
+    "bq1a": dict(gbp_hz=13.7058e6, a0=48671.0, fz_hz=23.718e6, fp2_hz=42.820e6,
+                 ro_ohm=1073.3, rdc_ohm=33466.0, lo_h=0.4064e-6, cin_f=0.7412e-12),
+    "bq1b": dict(gbp_hz=13.7063e6, a0=48668.0, fz_hz=23.718e6, fp2_hz=42.831e6,
+                 ro_ohm=1073.2, rdc_ohm=33463.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
+    "bq2a": dict(gbp_hz=13.7067e6, a0=48664.0, fz_hz=23.718e6, fp2_hz=42.839e6,
+                 ro_ohm=1073.2, rdc_ohm=33460.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
+    "bq2b": dict(gbp_hz=13.7065e6, a0=48664.0, fz_hz=23.718e6, fp2_hz=42.836e6,
+                 ro_ohm=1073.2, rdc_ohm=33460.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
+}
+
+# DC gain split: biquad 1 takes GAIN_BQ1, biquad 2 its inverse (noise of biquad 2 is
+# referred to the input through biquad 1's gain)
+GAIN_BQ1 = 1.5
+
+# Loads outside the fitted amplifiers, per side: the cells' estimated wire loads (virtual
+# ground, OTA output), the inter-block net and what each biquad's output drives
+C_WIRE_VG = 30e-15
+C_WIRE_OUT = 80e-15
+C_LOAD_OUT = {"bq1": 150e-15, "bq2": 150e-15 + 2e-12}
 
 # Impedance levels (design review R1): the base resistor of each biquad.
 R_BASE = {"bq1": 12e3, "bq2": 8e3}
 
-# Trim: C(code) = (0.745 + 0.041 code) C_nom; the fixed part and one bank unit.
-C_FIXED_SHARE = 0.745
-C_UNIT_SHARE = 0.041
-# The typical corner's R and C give the specified poles at C = C_nom, so the search
-# lands near code 6.2 there and the bank's range 0.745..1.36 C_nom covers the kit's RC
-# spread of +29/-27% (architecture, "Budgets").
+# Trim: C(code) = (0.678 + 0.046 code) C_nom, so C_nom is code 7; the fixed part and one
+# bank unit.  The bank spans 0.678..1.368 C_nom: the held code is 2 at ss_cold (RC +26%)
+# and 13 to 14 at ff_hot (RC -24%), and the layout's capacitance moves it down by about one.
+C_FIXED_SHARE = 0.678
+C_UNIT_SHARE = 0.046
+CODE_NOM = 7
 
 # Kit element fits at tt, 27 C, from bench units (benches/units.sp, `signoff sim
 # signoff/culmen.toml units --corner tt`, ngspice on the kit's models):
@@ -249,47 +251,148 @@ def mim_side(c_farad: float) -> float:
 
 
 def _elements(name: str, f0h: float, qh: float, k: float) -> dict:
+    """Elements of the prototype (f0h, Qh) at impedance level R_BASE, node scale k and the
+    biquad's DC gain g = R12/Rin: a gain above 1 raises R12 (R21 falls to hold the loop
+    and the first-integrator node), one below 1 raises Rin."""
     w0h = 2 * math.pi * f0h
     r0 = R_BASE[name]
-    c = 1 / (w0h * r0)        # each integrating C at C_nom (typical corner)
+    g = biquad_gain(name)
+    up = max(g, 1.0)
     return {
-        "c_nom": c,
-        "rin": k * r0,        # DC gain R12/Rin = 1
-        "r12": k * r0,        # feedback from the second integrator (tau1 = k/w0h)
-        "r21": r0 / k,        # second integrator input (tau2 = 1/(k w0h))
-        "rq": qh * r0,        # damping: w0h/qh = 1/(RQ C1), C1 = 1/(w0h r0)
+        "c_nom": 1 / (w0h * r0),    # each integrating C at C_nom (typical corner)
+        "rin": k * r0 * up / g,
+        "r12": k * r0 * up,
+        "r21": r0 / (k * up),
+        "rq": qh * r0,              # w0h/Qh = 1/(RQ C1)
     }
 
 
-def integrator_k1(el: dict, f0h: float) -> tuple[float, float]:
-    """K1 of each integrator from its elements: the conductance at its virtual ground
-    over C, relative to the prototype pole frequency (the thesis, eq. 4.18)."""
-    w0h = 2 * math.pi * f0h
-    g1 = 1 / el["rq"] + 1 / el["rin"] + 1 / el["r12"]
-    g2 = 1 / el["r21"]
-    return g1 / (el["c_nom"] * w0h), g2 / (el["c_nom"] * w0h)
+def biquad_gain(name: str) -> float:
+    return GAIN_BQ1 if name == "bq1" else 1 / GAIN_BQ1
 
 
-def biquad_values(name: str, gbp_hz: float = DESIGN_GBP_HZ) -> dict:
-    """Prototype and elements of one biquad.  K1 of each integrator starts at the
-    specification's 3 (lossy) and 1 (lossless) and is then taken from the elements
-    themselves (node scaling and the impedance level move it), to a fixed point."""
-    f0, q = TARGETS[name]
-    k = node_scale(name)
-    k1 = (K1_LOSSY, K1_LOSSLESS)
-    for _ in range(30):
-        f0h, qh = design_biquad(f0, q, gbp_hz, *k1)
-        el = _elements(name, f0h, qh, k)
-        new = integrator_k1(el, f0h)
-        if max(abs(a - b) for a, b in zip(new, k1)) < 1e-9:
+class Amplifier:
+    """A fitted OTA in the half circuit: Thevenin gain A(s) behind Zo(s), input Cin."""
+
+    def __init__(self, gbp_hz, a0, fz_hz, fp2_hz, ro_ohm, rdc_ohm, lo_h, cin_f):
+        vals = (gbp_hz, a0, fz_hz, fp2_hz, ro_ohm, rdc_ohm, lo_h, cin_f)
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vals):
+            raise SolverError("amplifier parameters must be finite numbers")
+        if min(gbp_hz, a0, fp2_hz, ro_ohm, rdc_ohm, cin_f) <= 0 or lo_h < 0 or fz_hz == 0:
+            raise SolverError("amplifier parameters out of range")
+        self.gbp_hz, self.a0, self.fz_hz, self.fp2_hz = gbp_hz, a0, fz_hz, fp2_hz
+        self.ro, self.rdc, self.lo, self.cin = ro_ohm, rdc_ohm, lo_h, cin_f
+
+    def gain(self, s: complex) -> complex:
+        return complex(meas.amplifier_gain(s, self.gbp_hz, self.a0, self.fz_hz, self.fp2_hz))
+
+    def zout(self, s: complex) -> complex:
+        wp1 = 2 * math.pi * self.gbp_hz / self.a0
+        return self.ro + (self.rdc - self.ro) / (1 + s / wp1) + s * self.lo
+
+
+def nodal_matrix(el: dict, amp1: Amplifier, amp2: Amplifier, c: float, g_ext: float,
+                 c_ext: float, s: complex) -> np.ndarray:
+    """Admittance matrix of the biquad's half circuit at s, nodes (a, o1, b, out): a and b
+    the virtual grounds (n side), o1 and out the OTA outputs (p side).  The crossed pair
+    R12 returns -out to a, and -a is the other side's a that R12 loads out with."""
+    g_in, g_q, g_12, g_21 = (1 / el[x] for x in ("rin", "rq", "r12", "r21"))
+    y_c = s * c
+    z1, z2 = amp1.zout(s), amp2.zout(s)
+    a1, a2 = amp1.gain(s), amp2.gain(s)
+    y_a = g_in + g_q + y_c + g_12 + s * (C_WIRE_VG + amp1.cin)
+    y_b = g_21 + y_c + s * (C_WIRE_VG + amp2.cin)
+    return np.array([
+        [-y_a, g_q + y_c, 0, -g_12],
+        [-a1 / z1 + g_q + y_c, -1 / z1 - g_q - y_c - g_21 - s * C_WIRE_OUT, g_21, 0],
+        [0, g_21, -y_b, y_c],
+        [-g_12, 0, -a2 / z2 + y_c, -1 / z2 - y_c - g_12 - g_ext - s * (C_WIRE_OUT + c_ext)],
+    ], dtype=complex)
+
+
+def nodal_pole(el: dict, amp1: Amplifier, amp2: Amplifier, c: float, g_ext: float,
+               c_ext: float, start: complex) -> complex:
+    """The root of det(Y(s)) that Newton's iteration reaches from start (rad/s)."""
+    w = abs(start)
+
+    def det(z: complex) -> complex:
+        y = nodal_matrix(el, amp1, amp2, c, g_ext, c_ext, z * w) * el["rq"]
+        return complex(np.linalg.det(y))
+
+    z = start / w
+    for _ in range(60):
+        h = 1e-6
+        d0 = det(z)
+        d1 = (det(z + h) - det(z - h)) / (2 * h)
+        if d1 == 0:
+            raise SolverError("the nodal determinant is flat")
+        step = d0 / d1
+        z -= step
+        if abs(step) < 1e-13:
             break
-        k1 = new
     else:
-        raise SolverError("the integrators' K1 did not settle")
+        raise SolverError("the nodal pole search did not converge")
+    if z.real >= 0:
+        raise SolverError("the biquad has a right-half-plane pole")
+    return complex(z.real * w, abs(z.imag) * w)
+
+
+def amplifiers(name: str) -> tuple[Amplifier, Amplifier]:
+    return Amplifier(**AMPS[name + "a"]), Amplifier(**AMPS[name + "b"])
+
+
+def external_load(name: str, k2: float | None = None) -> tuple[float, float]:
+    """Conductance and capacitance a biquad's output drives, per side: biquad 1 drives
+    biquad 2's Rin into its virtual ground."""
+    if name == "bq1":
+        el2 = biquad_values("bq2")
+        return 1 / el2["rin"], C_LOAD_OUT["bq1"]
+    return 0.0, C_LOAD_OUT["bq2"]
+
+
+def solve_biquad(name: str) -> tuple[float, float, dict]:
+    """Prototype (f0h, Qh) and elements whose dominant nodal pole is the target."""
+    f0, q = TARGETS[name]
+    p = pole_from_f0q(f0, q)
+    k = node_scale(name)
+    amp1, amp2 = amplifiers(name)
+    g_ext, c_ext = external_load(name)
+    # start: the single-pole map at the GBP loaded by Ro into the base resistance
+    gbp0 = amp2.gbp_hz * R_BASE[name] / (R_BASE[name] + 2 * amp2.ro)
+    f0h, qh = design_biquad(f0, q, gbp0)
+    x = np.array([math.log(f0h), math.log(qh)])
+    goal = np.array([math.log(abs(p)), math.log(q)])
+    seed = [p]
+
+    def fwd(v: np.ndarray) -> np.ndarray:
+        el = _elements(name, math.exp(v[0]), math.exp(v[1]), k)
+        pp = nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, seed[0])
+        return np.array([math.log(abs(pp)), math.log(abs(pp) / (-2 * pp.real))])
+
+    for _ in range(40):
+        err = fwd(x) - goal
+        if np.max(np.abs(err)) < 1e-10:
+            break
+        jac = np.empty((2, 2))
+        for j in range(2):
+            d = np.zeros(2)
+            d[j] = 1e-6
+            jac[:, j] = (fwd(x + d) - fwd(x - d)) / 2e-6
+        x = x - np.linalg.solve(jac, err)
+    else:
+        raise SolverError("the prototype search did not converge")
+    f0h, qh = math.exp(x[0]), math.exp(x[1])
+    return f0h, qh, _elements(name, f0h, qh, k)
+
+
+def biquad_values(name: str) -> dict:
+    """Prototype and elements of one biquad, predistorted for its fitted amplifiers."""
+    f0, q = TARGETS[name]
+    f0h, qh, el = solve_biquad(name)
     cnom = el["c_nom"]
-    vals = {"f0": f0, "q": q, "f0_hat": f0h, "q_hat": qh, "alpha": gbp_hz / f0, "k": k,
-            "k1_lossy": k1[0], "k1_lossless": k1[1],
-            "c_nom": cnom, "c_fixed": C_FIXED_SHARE * cnom, "c_unit": C_UNIT_SHARE * cnom}
+    vals = {"f0": f0, "q": q, "f0_hat": f0h, "q_hat": qh, "k": node_scale(name),
+            "gain": biquad_gain(name), "c_nom": cnom,
+            "c_fixed": C_FIXED_SHARE * cnom, "c_unit": C_UNIT_SHARE * cnom}
     vals.update(el)
     return vals
 
@@ -308,20 +411,29 @@ def _cap_lines(label: str, top: str, bot: str, vals: dict) -> list[str]:
     side = mim_side(vals["c_fixed"])
     unit = mim_side(vals["c_unit"])
     return [
-        f"* {label}: C_nom {vals['c_nom'] * 1e12:.3f} pF; fixed 0.745 C_nom, bank unit 0.041 C_nom",
+        f"* {label}: C_nom {vals['c_nom'] * 1e12:.3f} pF; fixed {C_FIXED_SHARE} C_nom, "
+        f"bank unit {C_UNIT_SHARE} C_nom",
         f"XC{label} {top} {bot} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
         f"XB{label} {top} {bot} vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
     ]
 
 
-def generated_block(name: str, gbp_hz: float = DESIGN_GBP_HZ) -> str:
-    v = biquad_values(name, gbp_hz)
+def _amp_line(place: str) -> str:
+    a = AMPS[place]
+    return (f"* {place}: GBP {a['gbp_hz'] / 1e6:.3f} MHz, A0 {a['a0']:.4g}, fz {a['fz_hz'] / 1e6:.2f} MHz, "
+            f"fp2 {a['fp2_hz'] / 1e6:.2f} MHz, Ro {a['ro_ohm']:.0f} Ohm (Rdc {a['rdc_ohm'] / 1e3:.1f} k, "
+            f"Lo {a['lo_h'] * 1e6:.3f} uH), Cin {a['cin_f'] * 1e12:.3f} pF")
+
+
+def generated_block(name: str) -> str:
+    v = biquad_values(name)
     lines = [
         BEGIN,
-        f"* target f0 {v['f0'] / 1e6:.4f} MHz, Q {v['q']:.3f}; amplifier GBP "
-        f"{gbp_hz / 1e6:.3f} MHz ({DESIGN_GBP_SOURCE}), alpha {v['alpha']:.2f}",
-        f"* prototype (predistorted) f0_hat {v['f0_hat'] / 1e6:.4f} MHz, Q_hat {v['q_hat']:.4f}; "
-        f"node scale k {v['k']:.4f}; K1 lossy {v['k1_lossy']:.3f}, lossless {v['k1_lossless']:.3f}",
+        f"* target f0 {v['f0'] / 1e6:.4f} MHz, Q {v['q']:.3f}, DC gain {v['gain']:.4f}; "
+        f"prototype f0_hat {v['f0_hat'] / 1e6:.4f} MHz, Q_hat {v['q_hat']:.4f}; node scale k {v['k']:.4f}",
+        f"* amplifiers fitted in place, per side ({AMP_SOURCE}):",
+        _amp_line(name + "a"),
+        _amp_line(name + "b"),
     ]
     # differential halves: p side feeds the n virtual ground (see the cell's header)
     for side, other in (("p", "n"), ("n", "p")):
@@ -359,9 +471,9 @@ def main(argv: list[str] | None = None) -> int:
         new = splice(text, generated_block(name))
         v = biquad_values(name)
         print(f"{name}: f0 {v['f0'] / 1e6:.4f} MHz Q {v['q']:.3f} -> prototype "
-              f"{v['f0_hat'] / 1e6:.4f} MHz Q {v['q_hat']:.4f}, alpha {v['alpha']:.2f}, "
-              f"C_nom {v['c_nom'] * 1e12:.2f} pF, k {v['k']:.3f}, "
-              f"K1 {v['k1_lossy']:.2f}/{v['k1_lossless']:.2f}")
+              f"{v['f0_hat'] / 1e6:.4f} MHz Q {v['q_hat']:.4f}, gain {v['gain']:.3f}, "
+              f"C_nom {v['c_nom'] * 1e12:.2f} pF, k {v['k']:.3f}, Rin {v['rin']:.0f}, "
+              f"R12 {v['r12']:.0f}, R21 {v['r21']:.0f}, RQ {v['rq']:.0f}")
         if new != text:
             if args.check:
                 stale.append(str(path.relative_to(root)))

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""CULMEN bench `integ`: each OTA's amplifier fitted in place, for the predistortion solver.
+
+The whole filter runs at the code where C = C_nom (design/predistort.py, CODE_NOM), with
+each OTA's pins brought out through 0 V probes and an idle DM current source at its
+outputs.  Two AC runs per OTA (the filter driven at its input; a current injected into
+the OTA's outputs with the input quiet) give, at each frequency, the open-loop gain A and
+the DM output impedance from vo = A vi - Zo io, and the input admittance from the probes.
+benches/meas.py (fit_amplifier, fit_output) fits them; the figures, per place bq1a (biquad
+1, first OTA) ... bq2b, are the parameters that predistort.py holds.
+"""
+from __future__ import annotations
+
+import pathlib
+import sys
+
+import numpy as np
+
+import meas as M
+import spicerun as S
+
+sys.path.insert(0, str(S.ROOT / "design"))
+import predistort as P  # noqa: E402
+
+PLACES = {"bq1a": ("bq1", "X1"), "bq1b": ("bq1", "X2"),
+          "bq2a": ("bq2", "X1"), "bq2b": ("bq2", "X2")}
+SWEEP = "ac dec 20 100 100meg"
+
+
+def probed_copy(bq: str) -> str:
+    """culmen_bqN with 0 V probes on every OTA pin of the signal path and idle injectors
+    at the OTA outputs."""
+    text = (S.ROOT / "cells" / f"culmen_{bq}.spice").read_text()
+    out, found = [], 0
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0] in ("X1", "X2") and tok[-1] == "culmen_ota":
+            inst = tok[0].lower()
+            nets = tok[3:7]
+            tok[3:7] = [n + "_q" for n in nets]
+            ln = " ".join(tok)
+            for n, kind in zip(nets, ("i", "i", "o", "o")):
+                ln += f"\nVq{inst}{kind}{n[-1]} {n} {n}_q dc 0"
+            for n in nets[2:]:
+                ln += f"\nIq{inst}{n[-1]} 0 {n}_q dc 0 ac 0"
+            found += 1
+        out.append(ln)
+    if found != 2:
+        raise S.SpiceError(f"{bq}: found {found} OTA instances, expected 2")
+    return "\n".join(out) + "\n"
+
+
+def deck(code: int) -> str:
+    netlist = pathlib.Path(S.env("SIGNOFF_NETLIST")).read_text()
+    parts = [f"* CULMEN integ bench: OTAs in place at code {code}", S.header(), netlist,
+             probed_copy("bq1"), probed_copy("bq2"),
+             (S.ROOT / "cells" / "culmen.spice").read_text(),
+             f".param code1={code} code2={code} tsel=1 ten=0", "Vd d 0 dc 0 ac 1",
+             S.environment()]
+    ctl = ["set wr_singlescale", "set wr_vecnames"]
+
+    def record(tag: str) -> list[str]:
+        lines = [SWEEP]
+        for place, (bq, inst) in PLACES.items():
+            pre, x = f"xdut.x{bq}", inst.lower()
+            ip, inn, op, on = (("ap", "an", "o1p", "o1n") if inst == "X1"
+                               else ("bp", "bn", "outp", "outn"))
+            lines += [
+                f"let vi = v({pre}.{ip}_q) - v({pre}.{inn}_q)",
+                f"let vo = v({pre}.{op}_q) - v({pre}.{on}_q)",
+                f"let ii = (i(v.{pre}.vq{x}ip) - i(v.{pre}.vq{x}in)) / 2",
+                f"let iq = -(i(v.{pre}.vq{x}op) - i(v.{pre}.vq{x}on)) / 2",
+                f"wrdata {tag}_{place}.txt vi vo ii iq"]
+        return lines
+
+    ctl += record("drive")
+    ctl += ["alter @vd[acmag] = 0"]
+    for place, (bq, inst) in PLACES.items():
+        pre, x = f"xdut.x{bq}", inst.lower()
+        op, on = ("p", "n")
+        src = [f"@i.{pre}.iq{x}{op}", f"@i.{pre}.iq{x}{on}"]
+        ctl += [f"alter {src[0]}[acmag] = 0.5", f"alter {src[1]}[acmag] = 0.5",
+                f"alter {src[1]}[acphase] = 180"]
+        ctl += record(f"inj{place}")
+        ctl += [f"alter {src[0]}[acmag] = 0", f"alter {src[1]}[acmag] = 0"]
+    return "\n".join(parts + [".control"] + ctl + [".endc", ".end"]) + "\n"
+
+
+def place_data(d: pathlib.Path, place: str) -> dict[str, np.ndarray]:
+    """A, Zo (DM) and Yin (DM) of one OTA at each frequency from its two runs."""
+    a = M.read_wrdata(d / f"drive_{place}.txt")
+    b = M.read_wrdata(d / f"inj{place}_{place}.txt")
+    f = np.real(a["frequency"])
+    # OTA output current: what leaves through the probe, less the injected 0.5 A
+    io_a = a["iq"]
+    io_b = b["iq"] - 0.5
+    return {"f": f, **M.two_port_from_runs(a["vi"], a["vo"], io_a, b["vi"], b["vo"], io_b),
+            "yin": a["ii"] / a["vi"]}
+
+
+def fit_place(data: dict[str, np.ndarray]) -> dict[str, float]:
+    """Per-side parameters of one OTA (half circuit: Ro and Lo half the DM port's, Cin
+    twice the DM port's)."""
+    f = data["f"]
+    a = M.fit_amplifier(f, data["a"])
+    z = M.fit_output(f, data["zo"], a["gbp_hz"] / a["a0"])
+    band = (f >= 1e5) & (f <= 1e7)
+    if np.count_nonzero(band) < 4:
+        raise M.MeasureError("too few points for the input capacitance")
+    cin = 2 * float(np.median(np.imag(data["yin"][band]) / (2 * np.pi * f[band])))
+    if not cin > 0:
+        raise M.MeasureError("input capacitance not positive")
+    return {"gbp_mhz": a["gbp_hz"] / 1e6, "a0_db": 20 * np.log10(a["a0"]),
+            "fz_mhz": a["fz_hz"] / 1e6, "fp2_mhz": a["fp2_hz"] / 1e6,
+            "ro_ohm": z["ro_ohm"] / 2, "rdc_kohm": z["rdc_ohm"] / 2e3, "lo_uh": z["lo_h"] / 2e-6,
+            "cin_pf": cin * 1e12, "fit_err_np": a["fit_err_np"]}
+
+
+def main() -> int:
+    figs = {}
+    try:
+        S.run("integ", deck(P.CODE_NOM), [f"{t}_{p}.txt" for p in PLACES
+                                         for t in ("drive", f"inj{p}")])
+        d = S.workdir()
+        for place in PLACES:
+            for key, val in fit_place(place_data(d, place)).items():
+                figs[f"{place}_{key}"] = float(val)
+        figs["op_fallbacks"] = len(S.FALLBACKS)
+    except (M.MeasureError, S.SpiceError, OSError, ValueError, KeyError) as e:
+        print(f"integ: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    if M.emit("integ", figs):
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
