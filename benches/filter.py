@@ -1,20 +1,17 @@
 #!/usr/bin/env python3
 """CULMEN bench `filter`: the production trim search, then the filter's figures.
 
-1. Search (architecture, "Trim"), at 27 C and 1.8 V on the corner's process, through the
-   test path as the tester reads it (tsel = 1, ten = 1, the pads): the gains at 100 kHz
-   and at the 27 C target 1.012 MHz are simulated (AC) for every code, the same code in
-   both words, in one ngspice run; the successive approximation (benches/meas.py,
-   sar_search) then takes its four MSB-first decisions and the nearer of codes n and n+1
-   from that table, as the tester's sequence would.
-2. At the held code, 27 C and 1.8 V: the cutoff (fc27_mhz).
-3. At the held code and the run's supply and temperature, test path off (ten = 0):
-   AC of the filter output for cutoff, ripple and attenuation at 5 MHz, and .noise
-   input-referred from 10 kHz to 1 MHz.
-All figures are from the transistor schematic.
+The search runs at 27 C and 1.8 V on the corner's process, through the test path as the
+tester reads it (tsel = 1, ten = 1, the pads): the gains at 100 kHz and at the 27 C target
+are simulated for every code in one ngspice run, and benches/meas.py (sar_search) takes
+the tester's decisions from that table.  At 27 C and 1.8 V we then read the cutoff at
+the held code (fc27_mhz) and at C_nom (fc_cnom_mhz, interpolated between the codes around
+it), and at the run's supply and temperature, test path off, the cutoff, ripple,
+attenuation and input-referred noise.  Schematic figures.
 """
 from __future__ import annotations
 
+import math
 import sys
 
 import numpy as np
@@ -22,7 +19,12 @@ import numpy as np
 import meas as M
 import spicerun as S
 
-TARGET_HZ = 1.012e6
+sys.path.insert(0, str(S.ROOT / "design"))
+import predistort as P  # noqa: E402
+
+# 27 C target: the centre of the cutoff's drift over temperature at a held code (+2.7% at
+# -40 C, -5.5% at 125 C: bench filter, tt), so an exact trim spans 1.00 MHz +-4.2%
+TARGET_HZ = 1.0146e6
 REF_HZ = 100e3
 
 
@@ -70,7 +72,7 @@ def search() -> tuple[int, dict]:
     if len(rows) != 32:
         raise M.MeasureError("search table incomplete")
     table = {c: (rows[(c, "ref")], rows[(c, "target")]) for c in range(16)}
-    return M.sar_search(lambda c: table[c])[0], table
+    return M.sar_search(lambda c: table[c], TARGET_HZ, ref_hz=REF_HZ)[0], table
 
 
 def response(tag: str, code: int, temp=None, vdd=None, noise=False) -> dict:
@@ -98,10 +100,25 @@ def response(tag: str, code: int, temp=None, vdd=None, noise=False) -> dict:
     return out
 
 
+def cutoff_at_cnom(fc_by_code: dict[int, float]) -> float:
+    """Cutoff at C = C_nom: 1/fc interpolated linearly in C between the two codes around
+    the code where C_FIXED_SHARE + C_UNIT_SHARE code = 1."""
+    x = (1 - P.C_FIXED_SHARE) / P.C_UNIT_SHARE
+    lo, hi = math.floor(x), math.ceil(x)
+    if lo == hi:
+        return fc_by_code[lo]
+    u = x - lo
+    return 1 / ((1 - u) / fc_by_code[lo] + u / fc_by_code[hi])
+
+
 def main() -> int:
     try:
         code, table = search()
         r27 = response("at27", code, temp=27, vdd=1.8)
+        x = (1 - P.C_FIXED_SHARE) / P.C_UNIT_SHARE
+        fc_nom = {}
+        for c in sorted({math.floor(x), math.ceil(x)}):
+            fc_nom[c] = r27["fc"] if c == code else response(f"nom{c}", c, temp=27, vdd=1.8)["fc"]
         run = response("atrun", code, noise=True)
     except (M.MeasureError, S.SpiceError, OSError, ValueError) as e:
         print(f"filter: {type(e).__name__}: {e}", file=sys.stderr)
@@ -109,6 +126,8 @@ def main() -> int:
     figs = {
         "code": code,
         "fc27_mhz": r27["fc"] / 1e6,
+        "residual_pct": (r27["fc"] / TARGET_HZ - 1) * 100,
+        "fc_cnom_mhz": cutoff_at_cnom(fc_nom) / 1e6,
         "fc_mhz": run["fc"] / 1e6,
         "ripple_db": run["ripple_db"],
         "atten5_db": run["atten_db"],

@@ -366,15 +366,63 @@ def settle_time(t, y, target: float, tol: float) -> float:
 # ---------------------------------------------------------------------------
 # Trim search (architecture, "Trim"): successive approximation, MSB first.
 
-def sar_search(measure: Callable[[int], tuple[float, float]], bits: int = 4,
-               drop_db: float = 2.59) -> tuple[int, list[tuple[int, float]]]:
-    """Trim code by successive approximation, then the nearer of codes n and n+1.
+# The specification's poles: the ideal response whose shape maps a gain reading at the
+# target frequency to a cutoff
+CHEBYSHEV_POLES = ((0.546e6, 0.71), (0.943e6, 2.94))
 
-    measure(code) returns (gain at 100 kHz, gain at the target frequency) in dB.  A bit
-    is kept when, with it set, the target-frequency gain is still above the 100 kHz gain
-    less drop_db (the cutoff is still above the target, so more capacitance is wanted).
-    The code kept is the nearer of n and n+1 by the distance of the target-frequency
-    gain from that threshold.  Returns the code and the (code, distance) trials.
+
+def _ideal_db(f, scale: float = 1.0) -> np.ndarray:
+    s = 2j * math.pi * np.asarray(f, dtype=float) / scale
+    h = np.ones_like(s)
+    for f0, q in CHEBYSHEV_POLES:
+        w0 = 2 * math.pi * f0
+        h = h * w0 * w0 / (s * s + s * w0 / q + w0 * w0)
+    return db(h)
+
+
+def _ideal_fc() -> float:
+    f = np.logspace(4, 7, 6001)
+    return lowpass_figures(f, 10 ** (_ideal_db(f) / 20), f_atten=5e6)["fc"]
+
+
+def cutoff_from_excess(excess_db: float, target_hz: float, ref_hz: float = 100e3,
+                       drop_db: float = 2.59) -> float:
+    """Cutoff of a filter of the specification's shape whose gain at target_hz stands
+    excess_db above its gain at ref_hz less drop_db: the shape is scaled in frequency
+    until it reads the same (bisection on the log of the scale)."""
+    if not (isinstance(excess_db, (int, float)) and math.isfinite(excess_db)):
+        raise MeasureError(f"excess {excess_db!r} is not a number")
+    if not (target_hz > ref_hz > 0):
+        raise MeasureError("the target frequency must lie above the reference")
+
+    def reading(scale: float) -> float:
+        g = _ideal_db([ref_hz, target_hz], scale)
+        return float(g[1] - (g[0] - drop_db))
+
+    lo, hi = math.log(0.5), math.log(2.0)
+    if not reading(math.exp(lo)) <= excess_db <= reading(math.exp(hi)):
+        raise MeasureError(f"excess {excess_db:.2f} dB lies outside the shape's range")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if reading(math.exp(mid)) < excess_db:
+            lo = mid
+        else:
+            hi = mid
+    return math.exp(0.5 * (lo + hi)) * _ideal_fc()
+
+
+def sar_search(measure: Callable[[int], tuple[float, float]], target_hz: float,
+               bits: int = 4, ref_hz: float = 100e3,
+               drop_db: float = 2.59) -> tuple[int, list[tuple[int, float]]]:
+    """Trim code by successive approximation, then the nearer of codes n and n+1 in
+    frequency.
+
+    measure(code) returns (gain at ref_hz, gain at target_hz) in dB.  A bit is kept when,
+    with it set, the target-frequency gain is still above the reference gain less
+    drop_db (the cutoff is still above the target, so more capacitance is wanted).  Codes
+    n and n+1 are then compared by the cutoffs that their readings give
+    (cutoff_from_excess), and the one nearer the target is kept.  Returns the code and the
+    (code, excess dB) trials.
     """
     seen: dict[int, float] = {}
 
@@ -393,11 +441,13 @@ def sar_search(measure: Callable[[int], tuple[float, float]], bits: int = 4,
         if excess(trial) > 0:
             code = trial
     top = (1 << bits) - 1
-    if code < top:
+    if code < top and excess(code) > 0:
         # n: the last code with the cutoff above target; n+1 the first below
-        if abs(excess(code + 1)) < abs(excess(code)):
+        fc_n = cutoff_from_excess(excess(code), target_hz, ref_hz, drop_db)
+        fc_up = cutoff_from_excess(excess(code + 1), target_hz, ref_hz, drop_db)
+        if abs(math.log(fc_up / target_hz)) < abs(math.log(fc_n / target_hz)):
             code = code + 1
-    elif code == top:
+    else:
         excess(code)
     return code, sorted(seen.items())
 

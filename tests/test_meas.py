@@ -120,38 +120,72 @@ def test_settle_time():
         M.settle_time(t, y + 0.1, 0.9, 0.02)   # ends outside the band
 
 
-def _table_measure(fcs, target=1.012e6):
-    """Synthetic filter from a monotonic table of cutoffs per code: the gain at the
-    target frequency is 2.59 dB below the 100 kHz gain exactly when fc equals the target,
-    and falls as (target/fc)^2 around it."""
-    def measure(code):
-        fc = fcs[code]
-        return -0.4, -0.4 - 2.59 * (target / fc) ** 2
-    return measure
+def _shape_measure(fcs, ref=100e3):
+    """A filter of the specification's shape at the cutoff fcs[code]: its gains (dB) at
+    ref and at the target, as the tester reads them."""
+    def measure_at(target):
+        def measure(code):
+            scale = fcs[code] / M._ideal_fc()
+            g = M._ideal_db([ref, target], scale)
+            return float(g[0]) - 0.1, float(g[1]) - 0.1      # a flat loss must cancel
+        return measure
+    return measure_at
 
 
-def test_sar_boundary_above_and_below():
-    # fc falls 4% a code; the target sits just above and just below a code boundary
-    base = [1.30e6 * 0.96 ** c for c in range(16)]
-    for tgt, expect_pair in ((base[7] * 0.999, (7, 8)), (base[7] * 1.001, (6, 7))):
-        code, trials = M.sar_search(_table_measure(base, tgt))
-        n = expect_pair[0]
-        # the nearer of n and n+1 in fc
-        nearer = min(expect_pair, key=lambda c: abs(base[c] - tgt))
-        assert code == nearer
-        assert n in dict(trials) and n + 1 in dict(trials)
+BASE = [1.30e6 * 0.96 ** c for c in range(16)]
+
+
+def test_cutoff_from_excess_known():
+    tgt = 1.015e6
+    for fc in (0.95e6, 1.0e6, 1.08e6):
+        code, trials = 0, None
+        g100, gt = _shape_measure([fc])(tgt)(0)
+        assert M.cutoff_from_excess(gt - (g100 - 2.59), tgt) == pytest.approx(fc, rel=1e-6)
+    # a higher reading means a higher cutoff
+    assert M.cutoff_from_excess(1.0, tgt) > M.cutoff_from_excess(-1.0, tgt)
+
+
+def test_sar_decides_by_frequency_either_side_of_boundary():
+    # the boundary between codes 7 and 8 in frequency is their geometric mean
+    edge = math.sqrt(BASE[7] * BASE[8])
+    for tgt, expect in ((edge * 1.002, 7), (edge * 0.998, 8)):
+        code, trials = M.sar_search(_shape_measure(BASE)(tgt), tgt)
+        assert code == expect
+        assert 7 in dict(trials) and 8 in dict(trials)
+    # same near a low code, where the dB table is steepest
+    edge = math.sqrt(BASE[1] * BASE[2])
+    assert M.sar_search(_shape_measure(BASE)(edge * 1.002), edge * 1.002)[0] == 1
+    assert M.sar_search(_shape_measure(BASE)(edge * 0.998), edge * 0.998)[0] == 2
+
+
+def test_sar_by_frequency_differs_from_by_db():
+    # codes 5 and 6 at +3.0% and -2.8% of the target: 6 is nearer in frequency, while
+    # its reading is farther in dB (the shape gives fewer dB a percent above the target)
+    tgt = 1.0146e6
+    fcs = [tgt * 1.030 * 1.06 ** (5 - c) if c <= 5 else tgt * 0.972 * 0.94 ** (c - 6)
+           for c in range(16)]
+    code, trials = M.sar_search(_shape_measure(fcs)(tgt), tgt)
+    ex = dict(trials)
+    assert abs(ex[5]) < abs(ex[6])
+    assert code == 6
 
 
 def test_sar_extremes():
-    hi = [3e6] * 16            # cutoff far above target at every code: keep all bits
-    assert M.sar_search(_table_measure(hi))[0] == 15
-    lo = [0.3e6] * 16          # far below at every code: no bit kept
-    assert M.sar_search(_table_measure(lo))[0] == 0
+    tgt = 1.015e6
+    assert M.sar_search(_shape_measure([1.9e6] * 16)(tgt), tgt)[0] == 15
+    assert M.sar_search(_shape_measure([0.6e6] * 16)(tgt), tgt)[0] == 0
 
 
-def test_sar_bad_measure():
+def test_sar_garbled_table():
     with pytest.raises(M.MeasureError):
-        M.sar_search(lambda c: (float("nan"), 0.0))
+        M.sar_search(lambda c: (float("nan"), 0.0), 1.015e6)
+    with pytest.raises(M.MeasureError):
+        M.sar_search(lambda c: (None, -3.0), 1.015e6)
+    # a reading far outside the filter's shape cannot give a cutoff
+    with pytest.raises(M.MeasureError):
+        M.cutoff_from_excess(40.0, 1.015e6)
+    with pytest.raises(M.MeasureError):
+        M.cutoff_from_excess(float("inf"), 1.015e6)
 
 
 def test_read_wrdata(tmp_path):
@@ -224,3 +258,61 @@ def test_emit_prints_or_fails(capsys):
     assert capsys.readouterr().out.splitlines() == ["a_db = 1.5", "n = 3"]
     assert M.emit("b", {"a_db": 1.0, "x": float("nan")}) == 1
     assert capsys.readouterr().out == ""      # nothing printed when a figure is bad
+
+
+FA = np.logspace(2, 8, 121)
+
+
+@pytest.mark.parametrize("fz", [23.6e6, -30e6])
+def test_fit_amplifier_known(fz):
+    s = 2j * math.pi * FA
+    a = M.amplifier_gain(s, 13.2e6, 4.9e4, fz, 43e6)
+    r = M.fit_amplifier(FA, a)
+    assert r["gbp_hz"] == pytest.approx(13.2e6, rel=1e-3)
+    assert r["a0"] == pytest.approx(4.9e4, rel=1e-3)
+    assert r["fz_hz"] == pytest.approx(fz, rel=1e-2)        # sign kept: LHP +, RHP -
+    assert r["fp2_hz"] == pytest.approx(43e6, rel=1e-2)
+
+
+def test_fit_amplifier_garbled():
+    s = 2j * math.pi * FA
+    a = M.amplifier_gain(s, 13.2e6, 4.9e4, 23.6e6, 43e6)
+    bad = a.copy()
+    bad[40] = np.nan
+    with pytest.raises(M.MeasureError):
+        M.fit_amplifier(FA, bad)
+    with pytest.raises(M.MeasureError):
+        M.fit_amplifier(FA[:6], a[:6])
+    # three more poles near the band: not this model
+    with pytest.raises(M.MeasureError):
+        M.fit_amplifier(FA, a / (1 + s / (2 * math.pi * 3e6)) ** 3)
+
+
+def test_fit_output_known():
+    s = 2j * math.pi * FA
+    fp1 = 270.0
+    z = 2140 + (67e3 - 2140) / (1 + s / (2 * math.pi * fp1)) + s * 0.81e-6
+    r = M.fit_output(FA, z, fp1)
+    assert r["ro_ohm"] == pytest.approx(2140, rel=1e-4)
+    assert r["rdc_ohm"] == pytest.approx(67e3, rel=1e-4)
+    assert r["lo_h"] == pytest.approx(0.81e-6, rel=1e-4)
+    with pytest.raises(M.MeasureError):
+        M.fit_output(FA, z * (1 + s / (2 * math.pi * 1e6)), fp1)   # a pole in the band
+    with pytest.raises(M.MeasureError):
+        M.fit_output(FA, z, float("nan"))
+
+
+def test_two_port_from_runs():
+    a = 1e4 / (1 + 1j * FA / 1e3)
+    zo = 2000 + 1j * FA * 1e-6
+    vi1, io1 = np.full(FA.size, 1 + 1j), np.full(FA.size, 0.3 + 0j)
+    vi2, io2 = np.full(FA.size, 0.1 + 0j), np.full(FA.size, 1 - 0.2j)
+    r = M.two_port_from_runs(vi1, a * vi1 - zo * io1, io1, vi2, a * vi2 - zo * io2, io2)
+    assert np.allclose(r["a"], a) and np.allclose(r["zo"], zo)
+    # swapped sign of the current: Zo comes out negated, not equal
+    r2 = M.two_port_from_runs(vi1, a * vi1 - zo * io1, -io1, vi2, a * vi2 - zo * io2, -io2)
+    assert np.allclose(r2["zo"], -zo)
+    with pytest.raises(M.MeasureError):       # two runs of one excitation
+        M.two_port_from_runs(vi1, a * vi1, io1, 2 * vi1, 2 * a * vi1, 2 * io1)
+    with pytest.raises(M.MeasureError):
+        M.two_port_from_runs(vi1[:5], a * vi1, io1, vi2, a * vi2, io2)

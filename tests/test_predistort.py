@@ -107,3 +107,56 @@ def test_element_fits():
     assert n == 4 and P.R_END + P.R_PER_UM * l_um == pytest.approx(7500, rel=1e-9)
     # MIM 30 x 30 um: 1.818 pF at tt
     assert P.mim_side(1.818e-12) == pytest.approx(30.0, abs=0.05)
+
+
+def _ideal_amp():
+    return P.Amplifier(gbp_hz=1e15, a0=1e12, fz_hz=1e18, fp2_hz=1e18, ro_ohm=1e-6,
+                       rdc_ohm=1e-6, lo_h=0.0, cin_f=1e-30)
+
+
+def test_nodal_ideal_amplifiers_give_ideal_poles():
+    el = {"rin": 8e3, "r12": 12e3, "r21": 9e3, "rq": 7e3}
+    c = 20e-12
+    w0 = 1 / math.sqrt(el["r12"] * el["r21"] * c * c)
+    q = el["rq"] * c * w0
+    p = P.pole_from_f0q(w0 / (2 * math.pi), q)
+    got = P.nodal_pole(el, _ideal_amp(), _ideal_amp(), c, 0.0, 0.0, p * 1.1)
+    # the wire loads are the only difference from the ideal loop
+    assert abs(got - p) / abs(p) < 2e-3
+    f0, qq = P.f0q_from_pole(got)
+    assert f0 == pytest.approx(w0 / (2 * math.pi), rel=2e-3)
+
+
+def test_nodal_finite_gbp_lowers_f0_raises_q():
+    el = {"rin": 8e3, "r12": 8e3, "r21": 8e3, "rq": 16e3}
+    c = 20e-12
+    w0 = 1 / (8e3 * c)
+    p = P.pole_from_f0q(w0 / (2 * math.pi), 2.0)
+    slow = P.Amplifier(gbp_hz=10 * w0 / (2 * math.pi), a0=1e5, fz_hz=1e18, fp2_hz=1e18,
+                       ro_ohm=1e-3, rdc_ohm=1e-3, lo_h=0.0, cin_f=1e-30)
+    got = P.nodal_pole(el, slow, slow, c, 0.0, 0.0, p)
+    f0, q = P.f0q_from_pole(got)
+    assert f0 < w0 / (2 * math.pi)
+    assert q > 2.0
+
+
+@pytest.mark.parametrize("name", ["bq1", "bq2"])
+def test_solved_biquads_meet_targets(name):
+    f0h, qh, el = P.solve_biquad(name)
+    amp1, amp2 = P.amplifiers(name)
+    g_ext, c_ext = P.external_load(name)
+    f0, q = P.TARGETS[name]
+    pp = P.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, P.pole_from_f0q(f0, q))
+    f0b, qb = P.f0q_from_pole(pp)
+    assert f0b == pytest.approx(f0, rel=1e-8)
+    assert qb == pytest.approx(q, rel=1e-8)
+    assert el["r12"] / el["rin"] == pytest.approx(P.biquad_gain(name), rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", [dict(gbp_hz=float("nan")), dict(ro_ohm=-1.0),
+                                 dict(fz_hz=0.0), dict(cin_f="1p")])
+def test_amplifier_rejects_garbled_parameters(bad):
+    args = dict(P.AMPS["bq2a"])
+    args.update(bad)
+    with pytest.raises(P.SolverError):
+        P.Amplifier(**args)
