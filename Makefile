@@ -46,8 +46,10 @@ blocks:
 	done
 
 NOISE_RUN := build/noise_ss_cold_125
+# sim judges every row at the one corner it runs, tt-only rows too, so its status is not
+# the table's: noise_table.py fails by itself when the run left no deck
 noise-table: netlist
-	$(SIGNOFF) sim signoff/culmen.toml filter --corner ss_cold --at temp=125 --out $(NOISE_RUN)
+	-$(SIGNOFF) sim signoff/culmen.toml filter --corner ss_cold --at temp=125 --out $(NOISE_RUN)
 	$(PYTHON) design/noise_table.py $(NOISE_RUN)/spec/filter/ss_cold_temp_125.0/atrun.sp \
 	  doc/noise_ss_cold_125.md "make noise-table: bench filter at ss_cold, 125 C, held code"
 

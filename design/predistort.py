@@ -341,7 +341,7 @@ def amplifiers(name: str) -> tuple[Amplifier, Amplifier]:
     return Amplifier(**AMPS[name + "a"]), Amplifier(**AMPS[name + "b"])
 
 
-def external_load(name: str, k2: float | None = None) -> tuple[float, float]:
+def external_load(name: str) -> tuple[float, float]:
     """Conductance and capacitance a biquad's output drives, per side: biquad 1 drives
     biquad 2's Rin into its virtual ground."""
     if name == "bq1":

@@ -118,3 +118,48 @@ the schematic unless a line says otherwise.
     start-up bench's operating point at ss_cold still fall back (noted by signoff; the
     command benches print op_fallbacks). Tried without success on a mismatch sample:
     noopiter, more gmin and source steps, rshunt down to 10 MOhm, and an ideal bias block.
+
+## Revision 3 margins: predistortion, noise and trim
+
+24. **Cutoff 4.4% above target at C_nom.** Symptom: with the solver's single-pole
+    amplifiers at the OTA bench's loaded GBP (9.4 MHz), the filter at tt read 1.009 MHz at
+    code 7 of the old bank, about 1.041 MHz at C_nom. Cause: the OTA is no single pole.
+    Fitted in place (bench integ, tt) it has an unloaded GBP of 13.7 MHz, a mid-band output
+    resistance of 1.07 kOhm a side (about 1/gm2), an input capacitance of 0.74 pF a side,
+    a left-half-plane zero at 23.7 MHz and a second pole at 43 MHz. Each integrator is
+    loaded by its own network, so one loaded GBP cannot stand for all four places. Fix:
+    bench integ fits each OTA as a two-port from two excitations in the whole filter, and
+    the solver places the dominant poles of each biquad's nodal equations with those
+    amplifiers. The cutoff at C_nom is now 1.0013 MHz (bench filter, tt, 27 C, schematic).
+25. **Amplifier fit ran its second pole to infinity.** Symptom: the least-squares fit of
+    the in-place gain left 0.12 Np of error with fp2 unbounded. Cause: the zero and the
+    second pole trade against each other, and a start with fp2 at 10 x GBP slid into the
+    valley where both leave the band. Fix: nine starts over zero and pole positions, the
+    best kept (0.032 Np over 100 Hz to 30 MHz).
+26. **Noise 85.8 uVrms at tt and 118.9 at ss_cold, 125 C.** Cause: biquad 2's noise
+    reaches the input through biquad 1's unity gain. Fix: a DC gain split, 1.5 in
+    biquad 1 (R12 raised, R21 lowered, Rin kept) and 1/1.5 in biquad 2 (Rin raised). Bench
+    filter: 76.0 at tt, 27 C; 100.4 at ss_cold, 125 C; 101.6 at the crossing of fast
+    transistors with high R and C at 125 C. THD at tt stays at -67.1 dBc (worst of 10
+    mismatch samples -65.3 dBc), and biquad 1's second OTA peaks at 45 uA against its
+    81 uA of stage-2 bias at ss_cold (bench drive).
+27. **Held code at the ends of the bank.** Symptom: codes 2 (ss_cold) and 15 (ff_hot)
+    with C(code) = (0.745 + 0.041 code) C_nom. Fix: (0.678 + 0.046 code) C_nom, the Miller
+    bank alike, so C_nom is code 7. Held codes at the schematic's corners and crossings,
+    searched at 27 C and 1.8 V: 7 (tt), 2 (ss_cold), 14 (ff_hot), 14 (ss, low R and C), 2
+    (ff, high R and C). The codes the RC spread asks for are 1.97 to 13.8, so the bank has
+    about half a code of room at each end before the layout's capacitance moves codes
+    down.
+28. **The 6% cutoff stretch is not held by the trim alone.** res_high_po drifts the
+    cutoff +2.7% at -40 C and -5.5% at 125 C (bench filter, tt, held code). With the 27 C
+    target at the drift's centre (1.0146 MHz), an exact trim reads 0.958 MHz at 125 C, so
+    the stretch leaves the trim a residual of -1.9%. The bank's half step is 1.7% at code 14
+    and 3.0% at code 2, and the decision between n and n+1, made from the specification's
+    ideal shape, reads the real filter's cutoff 0.2 to 0.8% high through the test path.
+    At ff_hot the search kept code 14 (residual -2.0%, 0.941 MHz at 125 C) where code 13
+    was nearer (+1.5%). The stretch is met at tt, ss_cold and ff_hot (under 0.2% of margin
+    at ff_hot) and missed at the crossing of fast transistors at 1.62 V and 125 C with
+    nominal R and C: code 7 is the nearer code there (-2.1% against +2.8% for code 6), and
+    the cutoff reads 0.936 MHz at 125 C. Meeting it by design needs a residual under 2% everywhere, that is a
+    finer bank step (u about 0.03, five bits) or a temperature-compensated resistor, which
+    the kit does not offer in ngspice.

@@ -3,22 +3,22 @@
 
 Run: make noise-table: bench filter at ss_cold, 125 C, held code. Schematic (transistors, kit models), ngspice .noise with its per-device
 summary at 200 points a decade; groups add both halves of each differential element.
-Total: 119.9 uVrms (ngspice's summary; the filter bench integrates the same
+Total: 101.0 uVrms (ngspice's summary; the filter bench integrates the same
 spectrum itself).
 
 | contributor | uVrms | share of power % |
 |---|---|---|
-| bq2 OTA 1 | 53.3 | 19.8 |
-| bq2 R21 | 42.9 | 12.8 |
-| bq1 R21 | 41.9 | 12.2 |
-| bq2 RIN | 40.3 | 11.3 |
-| bq2 R12 | 39.9 | 11.1 |
-| bq1 OTA 1 | 32.0 | 7.1 |
-| bq2 RQ | 28.6 | 5.7 |
-| bq1 OTA 2 | 28.4 | 5.6 |
-| bq2 OTA 2 | 27.6 | 5.3 |
-| bq1 RQ | 21.6 | 3.2 |
-| bq1 RIN | 20.5 | 2.9 |
-| bq1 R12 | 20.4 | 2.9 |
-| other (xbq1) | 2.3 | 0.0 |
-| other (xbq2) | 2.1 | 0.0 |
+| bq2 OTA 1 | 42.9 | 18.0 |
+| bq2 R21 | 37.8 | 14.0 |
+| bq2 R12 | 36.9 | 13.4 |
+| bq1 R21 | 32.5 | 10.3 |
+| bq2 RIN | 30.4 | 9.0 |
+| bq1 OTA 1 | 28.2 | 7.8 |
+| bq2 RQ | 25.9 | 6.6 |
+| bq2 OTA 2 | 24.2 | 5.7 |
+| bq1 RQ | 21.1 | 4.3 |
+| bq1 RIN | 20.5 | 4.1 |
+| bq1 OTA 2 | 19.9 | 3.9 |
+| bq1 R12 | 16.7 | 2.7 |
+| other (xbq2) | 2.0 | 0.0 |
+| other (xbq1) | 1.6 | 0.0 |
