@@ -193,7 +193,7 @@ def _levenberg(resid, x0: np.ndarray, iters: int = 200) -> np.ndarray:
     return x
 
 
-def fit_amplifier(f, a, f_lo: float = 100.0, f_hi: float = 30e6) -> dict[str, float]:
+def fit_amplifier(f, a, f_lo: float = 100.0, f_hi: float = 20e6) -> dict[str, float]:
     """GBP, A0, feed-forward zero and second pole of an open-loop gain response.
 
     Least squares on the complex logarithm of A (gain in nepers, phase in radians) from

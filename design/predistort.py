@@ -39,16 +39,16 @@ K1_LOSSLESS = 1.0   # about 1 for lossless ones
 # Fitted amplifiers, per side (half circuit), from bench integ at CODE_NOM: gain (GBP, A0,
 # feed-forward zero, second pole), output impedance Ro + (Rdc - Ro)/(1 + s/wp1) + s Lo,
 # input capacitance.  integ prints them as <place>_<name>.
-AMP_SOURCE = "bench integ, tt, 27 C, 1.8 V, code 7, schematic"
+AMP_SOURCE = "bench integ, tt, 27 C, 1.8 V, code 7, schematic, fit 100 Hz to 20 MHz"
 AMPS = {
-    "bq1a": dict(gbp_hz=13.7058e6, a0=48671.0, fz_hz=23.718e6, fp2_hz=42.820e6,
-                 ro_ohm=1073.3, rdc_ohm=33466.0, lo_h=0.4064e-6, cin_f=0.7412e-12),
-    "bq1b": dict(gbp_hz=13.7063e6, a0=48668.0, fz_hz=23.718e6, fp2_hz=42.831e6,
-                 ro_ohm=1073.2, rdc_ohm=33463.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
-    "bq2a": dict(gbp_hz=13.7067e6, a0=48664.0, fz_hz=23.718e6, fp2_hz=42.839e6,
-                 ro_ohm=1073.2, rdc_ohm=33460.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
-    "bq2b": dict(gbp_hz=13.7065e6, a0=48664.0, fz_hz=23.718e6, fp2_hz=42.836e6,
-                 ro_ohm=1073.2, rdc_ohm=33460.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
+    "bq1a": dict(gbp_hz=13.7022e6, a0=48671.0, fz_hz=23.843e6, fp2_hz=41.929e6,
+                 ro_ohm=1073.3, rdc_ohm=33472.0, lo_h=0.4064e-6, cin_f=0.7412e-12),
+    "bq1b": dict(gbp_hz=13.7027e6, a0=48668.0, fz_hz=23.843e6, fp2_hz=41.940e6,
+                 ro_ohm=1073.2, rdc_ohm=33469.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
+    "bq2a": dict(gbp_hz=13.7030e6, a0=48664.0, fz_hz=23.843e6, fp2_hz=41.947e6,
+                 ro_ohm=1073.2, rdc_ohm=33467.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
+    "bq2b": dict(gbp_hz=13.7029e6, a0=48664.0, fz_hz=23.843e6, fp2_hz=41.945e6,
+                 ro_ohm=1073.2, rdc_ohm=33467.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
 }
 
 # DC gain split: biquad 1 takes GAIN_BQ1, biquad 2 its inverse (noise of biquad 2 is

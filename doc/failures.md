@@ -135,7 +135,11 @@ the schematic unless a line says otherwise.
     the in-place gain left 0.12 Np of error with fp2 unbounded. Cause: the zero and the
     second pole trade against each other, and a start with fp2 at 10 x GBP slid into the
     valley where both leave the band. Fix: nine starts over zero and pole positions, the
-    best kept (0.032 Np over 100 Hz to 30 MHz).
+    best kept. At ff_hot the fit up to 30 MHz still missed by 0.059 Np (the OTA's further
+    poles sit within twice its 17 MHz GBP there), so the band ends at 20 MHz, which holds
+    the filter's dominant poles with room: 0.021 Np at tt, 0.038 at ff_hot. At ff_hot the
+    zero and the second pole then nearly cancel (11.5 and 12.2 MHz), so those two figures
+    are not separately meaningful at that corner.
 26. **Noise 85.8 uVrms at tt and 118.9 at ss_cold, 125 C.** Cause: biquad 2's noise
     reaches the input through biquad 1's unity gain. Fix: a DC gain split, 1.5 in
     biquad 1 (R12 raised, R21 lowered, Rin kept) and 1/1.5 in biquad 2 (Rin raised). Bench
