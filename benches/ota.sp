@@ -1,7 +1,7 @@
 culmen_ota bench: open-loop differential AC with biquad-2 load, noise, operating point
 * One culmen_ota with the load it sees in biquad 2 (the hardest place), per side:
 *  - three 8 kOhm resistors to virtual grounds near 0.9 V (2.7 kOhm),
-*  - the integrating capacitor 21 pF x (0.745 + 0.041 code) from the output to a replica of
+*  - the integrating capacitor 21 pF x (0.678 + 0.046 code) from the output to a replica of
 *    its own virtual ground (the OTA input on the other side of the loop), which is held by
 *    three 8 kOhm resistors to 0.9 V,
 *  - 2 pF of ADC load.
@@ -17,7 +17,7 @@ culmen_ota bench: open-loop differential AC with biquad-2 load, noise, operating
 *  gbp_mhz_c0/c8/c15, ugf_mhz_c0/c8/c15, pm_deg_c0/c8/c15, a0_db, itot_ua (OTA vdd pin,
 *  without the two 10 uA bias inputs, which the bias block supplies), vn_nv_1mhz,
 *  vn_nv_10khz, vocm_v, current-source headroom Vds - Vdsat in mV, r_unit_ohm, c_unit_pf,
-*  gbprc_c0/c8/c15 (2 pi GBP R_unit C_unit (0.745 + 0.041 code), normalised to tt code 8).
+*  gbprc_c0/c8/c15 (2 pi GBP R_unit C_unit (0.678 + 0.046 code), normalised to tt code 8).
 
 Vsup vdd 0 {vdd}
 Vdd_ota vdd vdd_ota 0
@@ -155,11 +155,11 @@ foreach code 0 8 15
     alter Vt1 dc = $vddval
     alter Vt0 dc = $vddval
   end
-  let cint = 21e-12*(0.745 + 0.041*$code)
+  let cint = 21e-12*(0.678 + 0.046*$code)
   alter Cintp = $&cint
   alter Cintn = $&cint
   ac dec 40 1 1e9
-  let kc = 0.745 + 0.041*$code
+  let kc = 0.678 + 0.046*$code
   let adm = v(outp) - v(outn)
   let mag = db(adm)
   let ph = 180/pi*cph(adm)
@@ -184,9 +184,9 @@ foreach code 0 8 15
     echo "c_unit_pf = $&cuf"
   end
   * GBP x R x C tracking (R2): normalised to tt code 8
-  * tt_norm = 6.0015: gbprc_c8 before normalising, from the tt run of this deck (ibg from
-  * culmen_bias) with culmen_ota's second cut (fixed Cc 64 x 64 um, unit 15.07 x 15.07 um)
-  let tt_norm = 6.0015
+  * tt_norm = 6.047: gbprc_c8 before normalising, from the tt run of this deck (ibg from
+  * culmen_bias) with culmen_ota's Miller bank of revision 3 (fixed Cc 61.05 um, unit 15.79 um)
+  let tt_norm = 6.047
   let gbprc = 2*pi*gbp*1e6*$runit*cuf*1e-12*kc/tt_norm
   echo "gbprc_c$code = $&gbprc"
   destroy

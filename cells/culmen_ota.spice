@@ -10,8 +10,8 @@
 *  - noise: tail 10 x ibg (was 8 x) in a pair 1.25x as wide at the same current density
 *    (the constant-gm law holds), injectors 4 x ibg at L = 8: vn 5.30 nV/rtHz at 10 kHz and
 *    3.88 at 1 MHz (first cut 6.12 and 4.39: -25% and -22% of noise power);
-*  - GBP at C_nom: Cc_nom 8.2 -> 11.1 pF (fixed MIM and bank unit scaled together):
-*    gbp_mhz_c8 8.77 (x 1.073 = 9.4 MHz at code 6.2);
+*  - GBP at C_nom: Cc_nom 8.2 -> 11.05 pF (fixed MIM and bank unit scaled together);
+*    revision 3 puts C_nom at code 7 (fixed 0.678, unit 0.046 Cc_nom);
 *  - CMFB accuracy: the CMFB tail is a replica of the stage-2 current (MR1/MR2) instead of
 *    a fixed copy of ib, so the sinks' nominal current follows stage 2 over process,
 *    temperature and ibg; the residual is the mirrors' Vds errors, centred by MF6:
