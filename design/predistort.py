@@ -66,7 +66,8 @@ R_BASE = {"bq1": 12e3, "bq2": 8e3}
 
 # Trim: C(code) = (0.678 + 0.046 code) C_nom, so C_nom is code 7; the fixed part and one
 # bank unit.  The bank spans 0.678..1.368 C_nom: the held code is 2 at ss_cold (RC +26%)
-# and 13 to 14 at ff_hot (RC -24%), and the layout's capacitance moves it down by about one.
+# and 14 at ff_hot (RC -24%, 13.4 asked), and the layout's capacitance moves it down by
+# about one.
 C_FIXED_SHARE = 0.678
 C_UNIT_SHARE = 0.046
 CODE_NOM = 7
