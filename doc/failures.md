@@ -159,7 +159,9 @@ the schematic unless a line says otherwise.
     target at the drift's centre (1.0146 MHz), an exact trim reads 0.958 MHz at 125 C, so
     the stretch leaves the trim a residual of -1.9%. The bank's half step is 1.7% at code 14
     and 3.0% at code 2, and the decision between n and n+1, made from the specification's
-    ideal shape, reads the real filter's cutoff 0.2 to 0.8% high through the test path.
+    ideal shape, reads the real filter's cutoff 0.2 to 0.8% high through the test path (at
+    tt, 0.17% from the filter's own shape, whose peak stands 0.08 dB higher above the
+    100 kHz gain than the ideal's, and 0.17% from the pad buffers' rise at 1 MHz).
     At ff_hot the search kept code 14 (residual -2.0%, 0.941 MHz at 125 C) where code 13
     was nearer (+1.5%). The stretch is met at tt, ss_cold and ff_hot (under 0.2% of margin
     at ff_hot) and missed at the crossing of fast transistors at 1.62 V and 125 C with
