@@ -138,7 +138,6 @@ BASE = [1.30e6 * 0.96 ** c for c in range(16)]
 def test_cutoff_from_excess_known():
     tgt = 1.015e6
     for fc in (0.95e6, 1.0e6, 1.08e6):
-        code, trials = 0, None
         g100, gt = _shape_measure([fc])(tgt)(0)
         assert M.cutoff_from_excess(gt - (g100 - 2.59), tgt) == pytest.approx(fc, rel=1e-6)
     # a higher reading means a higher cutoff
