@@ -57,24 +57,18 @@ XDUT vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0
 * solution; without this guess stepping fails there too)
 .nodeset v(xdut.xbias.ncore)=0.52 v(xdut.xbias.pcore)={vdd-0.95} v(xdut.xbias.nrb)=0.04
 + v(xdut.xbias.sd)=0.02 v(xdut.xbias.pref)={vdd-0.98} v(iref)=0.78
-* and the trim banks' inner nodes (between a unit MIM and its switch: an off bit's node
-* floats near its virtual ground, about 0.9 V)
-.nodeset v(xdut.xbq1.xb1p.n0)=0.9 v(xdut.xbq1.xb1p.n1)=0.9 v(xdut.xbq1.xb1p.n2)=0.9 v(xdut.xbq1.xb1p.n3)=0.9
-+ v(xdut.xbq1.xb1n.n0)=0.9 v(xdut.xbq1.xb1n.n1)=0.9 v(xdut.xbq1.xb1n.n2)=0.9 v(xdut.xbq1.xb1n.n3)=0.9
-+ v(xdut.xbq1.xb2p.n0)=0.9 v(xdut.xbq1.xb2p.n1)=0.9 v(xdut.xbq1.xb2p.n2)=0.9 v(xdut.xbq1.xb2p.n3)=0.9
-+ v(xdut.xbq1.xb2n.n0)=0.9 v(xdut.xbq1.xb2n.n1)=0.9 v(xdut.xbq1.xb2n.n2)=0.9 v(xdut.xbq1.xb2n.n3)=0.9
-+ v(xdut.xbq1.x1.xtbp.n0)=0.9 v(xdut.xbq1.x1.xtbp.n1)=0.9 v(xdut.xbq1.x1.xtbp.n2)=0.9 v(xdut.xbq1.x1.xtbp.n3)=0.9
-+ v(xdut.xbq1.x1.xtbn.n0)=0.9 v(xdut.xbq1.x1.xtbn.n1)=0.9 v(xdut.xbq1.x1.xtbn.n2)=0.9 v(xdut.xbq1.x1.xtbn.n3)=0.9
-+ v(xdut.xbq1.x2.xtbp.n0)=0.9 v(xdut.xbq1.x2.xtbp.n1)=0.9 v(xdut.xbq1.x2.xtbp.n2)=0.9 v(xdut.xbq1.x2.xtbp.n3)=0.9
-+ v(xdut.xbq1.x2.xtbn.n0)=0.9 v(xdut.xbq1.x2.xtbn.n1)=0.9 v(xdut.xbq1.x2.xtbn.n2)=0.9 v(xdut.xbq1.x2.xtbn.n3)=0.9
-+ v(xdut.xbq2.xb1p.n0)=0.9 v(xdut.xbq2.xb1p.n1)=0.9 v(xdut.xbq2.xb1p.n2)=0.9 v(xdut.xbq2.xb1p.n3)=0.9
-+ v(xdut.xbq2.xb1n.n0)=0.9 v(xdut.xbq2.xb1n.n1)=0.9 v(xdut.xbq2.xb1n.n2)=0.9 v(xdut.xbq2.xb1n.n3)=0.9
-+ v(xdut.xbq2.xb2p.n0)=0.9 v(xdut.xbq2.xb2p.n1)=0.9 v(xdut.xbq2.xb2p.n2)=0.9 v(xdut.xbq2.xb2p.n3)=0.9
-+ v(xdut.xbq2.xb2n.n0)=0.9 v(xdut.xbq2.xb2n.n1)=0.9 v(xdut.xbq2.xb2n.n2)=0.9 v(xdut.xbq2.xb2n.n3)=0.9
-+ v(xdut.xbq2.x1.xtbp.n0)=0.9 v(xdut.xbq2.x1.xtbp.n1)=0.9 v(xdut.xbq2.x1.xtbp.n2)=0.9 v(xdut.xbq2.x1.xtbp.n3)=0.9
-+ v(xdut.xbq2.x1.xtbn.n0)=0.9 v(xdut.xbq2.x1.xtbn.n1)=0.9 v(xdut.xbq2.x1.xtbn.n2)=0.9 v(xdut.xbq2.x1.xtbn.n3)=0.9
-+ v(xdut.xbq2.x2.xtbp.n0)=0.9 v(xdut.xbq2.x2.xtbp.n1)=0.9 v(xdut.xbq2.x2.xtbp.n2)=0.9 v(xdut.xbq2.x2.xtbp.n3)=0.9
-+ v(xdut.xbq2.x2.xtbn.n0)=0.9 v(xdut.xbq2.x2.xtbn.n1)=0.9 v(xdut.xbq2.x2.xtbn.n2)=0.9 v(xdut.xbq2.x2.xtbn.n3)=0.9
+* and every OTA's ground-referenced inner nodes at their tt levels: mismatch samples and
+* the slow cold corners fail Newton's stepping without them. The nodes that hang from a
+* PMOS (x1, x2, f1, f2, vbp, vpi) are left free because their level moves 0.16 V over
+* the corners, and a guess that far off stops the ss, -40 C operating point.
+.nodeset v(xdut.xbq1.x1.d1)=0.66 v(xdut.xbq1.x1.d2)=0.66 v(xdut.xbq1.x1.s)=0.35 v(xdut.xbq1.x1.fs)=0.34 v(xdut.xbq1.x1.vbn)=1.37 v(xdut.xbq1.x1.vrd)=0.77
++ v(xdut.xbq1.x1.vsk)=0.76 v(xdut.xbq1.x1.nbl)=0.97 v(xdut.xbq1.x1.mp)=0.9 v(xdut.xbq1.x1.mn)=0.9 v(xdut.xbq1.x1.vs)=0.9
+.nodeset v(xdut.xbq1.x2.d1)=0.66 v(xdut.xbq1.x2.d2)=0.66 v(xdut.xbq1.x2.s)=0.35 v(xdut.xbq1.x2.fs)=0.34 v(xdut.xbq1.x2.vbn)=1.37 v(xdut.xbq1.x2.vrd)=0.77
++ v(xdut.xbq1.x2.vsk)=0.76 v(xdut.xbq1.x2.nbl)=0.97 v(xdut.xbq1.x2.mp)=0.9 v(xdut.xbq1.x2.mn)=0.9 v(xdut.xbq1.x2.vs)=0.9
+.nodeset v(xdut.xbq2.x1.d1)=0.66 v(xdut.xbq2.x1.d2)=0.66 v(xdut.xbq2.x1.s)=0.35 v(xdut.xbq2.x1.fs)=0.34 v(xdut.xbq2.x1.vbn)=1.37 v(xdut.xbq2.x1.vrd)=0.77
++ v(xdut.xbq2.x1.vsk)=0.76 v(xdut.xbq2.x1.nbl)=0.97 v(xdut.xbq2.x1.mp)=0.9 v(xdut.xbq2.x1.mn)=0.9 v(xdut.xbq2.x1.vs)=0.9
+.nodeset v(xdut.xbq2.x2.d1)=0.66 v(xdut.xbq2.x2.d2)=0.66 v(xdut.xbq2.x2.s)=0.35 v(xdut.xbq2.x2.fs)=0.34 v(xdut.xbq2.x2.vbn)=1.37 v(xdut.xbq2.x2.vrd)=0.77
++ v(xdut.xbq2.x2.vsk)=0.76 v(xdut.xbq2.x2.nbl)=0.97 v(xdut.xbq2.x2.mp)=0.9 v(xdut.xbq2.x2.mn)=0.9 v(xdut.xbq2.x2.vs)=0.9
 * every node 1 GOhm to ground (ngspice rshunt): gives the trim banks' floating nodes (an
 * off bit's node between its MIM and its switch) a DC path, so that Newton's stepping
 * converges at every corner and sample; 1 nA/V, far below every bias current, and its

@@ -1,14 +1,10 @@
-culmen_tmux bench: on-resistance, isolation, bandwidth into the pad-buffer load, static current
-* Several culmen_tmux instances, each in one state (linear AC: no cross-talk between them).
-* Inputs: ideal sources, 0.9 V CM, differential AC 1 (0.5 per side); loads 200 fF on op and on.
-* Logic pins through 1 kOhm. Figures:
-*   bw_mhz       -3 dB frequency of (op-on)/(in_p-in_n) of the selected path (worse of a, b)
-*   iso_db       (op-on)/(x_p-x_n) of the unselected input at 1 MHz (worse of a, b)
-*   ron_*_ohm    Re(Z(op)) at 10 kHz with an AC current into op, inputs at 0.9 V (ron_a_ohm,
-*                ron_b_ohm) and at 1.1 V (ron_a_11_ohm, ron_b_11_ohm)
-*   idd_mux_ua   static supply current, worst of the states tsel 0, tsel 1, ten 0
-*   ileak_off_na off switch's leakage, channel 0.7 V against 1.1 V, gate 0 (worse direction)
-*   cin_*        capacitance seen by a biquad output (selected incl. the 200 fF load; unselected)
+culmen_tmux bench: Ron over the channel range, isolation, bandwidth, static current
+* One instance per state, so the linear AC runs share no signal. Inputs are ideal 0.9 V
+* sources with AC 0.5 per side, each output carries 200 fF (a pad buffer's gate and
+* wiring), and the logic pins go through 1 kOhm.
+* ron_max_ohm is the larger of the two paths' Ron anywhere from 0.5 to 1.3 V and
+* ron_swing_max_ohm the same over the 0.7-1.1 V of a full-scale output; ron_flat_pct is
+* max/min - 1 over the wide range.
 Vdd vdd 0 {vdd}
 * logic levels through 1 kOhm
 Rhi vdd hi 1k
@@ -57,25 +53,18 @@ Vbn_xoff bn_xoff 0 dc 0.9 ac 0.5 180
 Xxoff vdd_xoff 0 ap_xoff an_xoff bp_xoff bn_xoff op_xoff on_xoff lo lo culmen_tmux
 Clp_xoff op_xoff 0 200f
 Cln_xoff on_xoff 0 200f
-* ---- on-resistance: inputs DC at 0.9 V or 1.1 V, AC current of 1 A into op
-Xra9 vdd 0 cm9 cm9 cm9 cm9 op_ra9 on_ra9 lo hi culmen_tmux
-Xrb9 vdd 0 cm9 cm9 cm9 cm9 op_rb9 on_rb9 hi hi culmen_tmux
-Xra11 vdd 0 cm11 cm11 cm11 cm11 op_ra11 on_ra11 lo hi culmen_tmux
-Xrb11 vdd 0 cm11 cm11 cm11 cm11 op_rb11 on_rb11 hi hi culmen_tmux
-Vcm9 cm9 0 0.9
-Vcm11 cm11 0 1.1
-Ira9 0 op_ra9 dc 0 ac 1
-Irb9 0 op_rb9 dc 0 ac 1
-Ira11 0 op_ra11 dc 0 ac 1
-Irb11 0 op_rb11 dc 0 ac 1
-Clp_ra9 op_ra9 0 200f
-Clp_rb9 op_rb9 0 200f
-Clp_ra11 op_ra11 0 200f
-Clp_rb11 op_rb11 0 200f
-Cln_ra9 on_ra9 0 200f
-Cln_rb9 on_rb9 0 200f
-Cln_ra11 on_ra11 0 200f
-Cln_rb11 on_rb11 0 200f
+* ---- on-resistance over the channel range: every input at ch (swept 0.5 to 1.3 V);
+* 2 uA drawn from op in one instance and pushed into it in its twin, so that
+* Ron = (v(op+) - v(op-))/4 uA is a central difference
+Vch ch 0 0.9
+Xra1 vdd 0 ch ch ch ch op_ra1 on_ra1 lo hi culmen_tmux
+Xra2 vdd 0 ch ch ch ch op_ra2 on_ra2 lo hi culmen_tmux
+Xrb1 vdd 0 ch ch ch ch op_rb1 on_rb1 hi hi culmen_tmux
+Xrb2 vdd 0 ch ch ch ch op_rb2 on_rb2 hi hi culmen_tmux
+Ira1 op_ra1 0 2u
+Ira2 0 op_ra2 2u
+Irb1 op_rb1 0 2u
+Irb2 0 op_rb2 2u
 * ---- off-switch leakage: tsel 0, selected a at one end of the swing, unselected b at the other
 * (channel of the off switch between 0.7 and 1.1 V, gate 0 V); current drawn by the b source
 Vap_l1 ap_l1 0 1.1
@@ -148,18 +137,40 @@ if iso_b_db > iso
   let iso = iso_b_db
 end
 echo "iso_db = $&iso"
-let zra9 = real(v(op_ra9))
-let zrb9 = real(v(op_rb9))
-let zra11 = real(v(op_ra11))
-let zrb11 = real(v(op_rb11))
-meas ac ron_a_ohm find zra9 at=1e4
-meas ac ron_b_ohm find zrb9 at=1e4
-meas ac ron_a_11_ohm find zra11 at=1e4
-meas ac ron_b_11_ohm find zrb11 at=1e4
 let w = 2*pi*frequency
 let csel = imag(i(vap_xa)/0.5)/w*(-1e12)
 let cunsel2 = imag(i(vbp_xai)/0.5)/w*(-1e15)
 meas ac cin_sel_pf find csel at=1e6
 meas ac cin_unsel_ff find cunsel2 at=1e6
+
+* Ron over the channel range
+dc vch 0.5 1.3 0.01
+let ra = (v(op_ra2) - v(op_ra1))/4e-6
+let rb = (v(op_rb2) - v(op_rb1))/4e-6
+meas dc ron_a_max max ra
+meas dc ron_b_max max rb
+meas dc ron_a_min min ra
+meas dc ron_b_min min rb
+meas dc ron_a_swing max ra from=0.7 to=1.1
+meas dc ron_b_swing max rb from=0.7 to=1.1
+meas dc ron_a_09_ohm find ra at=0.9
+meas dc ron_b_09_ohm find rb at=0.9
+let rmax = ron_a_max
+if ron_b_max > rmax
+  let rmax = ron_b_max
+end
+let rmin = ron_a_min
+if ron_b_min < rmin
+  let rmin = ron_b_min
+end
+let rsw = ron_a_swing
+if ron_b_swing > rsw
+  let rsw = ron_b_swing
+end
+let flat = 100*(rmax/rmin - 1)
+echo "ron_max_ohm = $&rmax"
+echo "ron_min_ohm = $&rmin"
+echo "ron_swing_max_ohm = $&rsw"
+echo "ron_flat_pct = $&flat"
 .endc
 .end
