@@ -45,6 +45,19 @@ echo "idd_on_ua = $&idd_on_ua"
 echo "margin_mv = $&margin_mv"
 echo "margin_shunt_mv = $&margin_shunt_mv"
 echo "margin_m1_mv = $&margin_m1_mv"
+* the level-shift sink MN3 and the reference copy MNM, then the least of the three sources
+let margin_ls_mv = (v(xbp.g2) - @m.xbp.xmn3.msky130_fd_pr__nfet_01v8[vdsat])*1000
+let margin_ref_mv = (v(xbp.nsw) - @m.xbp.xmnm.msky130_fd_pr__nfet_01v8[vdsat])*1000
+let cs_margin_min_mv = margin_mv
+if margin_ls_mv < cs_margin_min_mv
+  let cs_margin_min_mv = margin_ls_mv
+end
+if margin_ref_mv < cs_margin_min_mv
+  let cs_margin_min_mv = margin_ref_mv
+end
+echo "margin_ls_mv = $&margin_ls_mv"
+echo "margin_ref_mv = $&margin_ref_mv"
+echo "cs_margin_min_mv = $&cs_margin_min_mv"
 
 * ---- linearity over +-0.2 V: spread of the incremental gain (DC sweep, p side) ----
 dc vsp 0.7 1.1 0.01

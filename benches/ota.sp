@@ -114,6 +114,14 @@ echo "bleed_margin_mv = $&m_bleed"
 echo "sink_margin_mv = $&m_sink"
 echo "stage2_margin_mv = $&m_m5"
 echo "cmfb_tail_margin_mv = $&m_cmt"
+* least headroom of the current sources (tail, injectors, loads, bleeds, sinks, CMFB tail)
+let m_cs = m_tail
+foreach m m_casp m_load m_bleed m_sink m_cmt
+  if $m < m_cs
+    let m_cs = $m
+  end
+end
+echo "cs_margin_min_mv = $&m_cs"
 let itail = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id]*1e6
 let i5 = abs(@m.xdut.xm5p.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let gm1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3

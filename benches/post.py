@@ -10,6 +10,7 @@ from __future__ import annotations
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -25,6 +26,18 @@ def _dir() -> pathlib.Path:
     if not d:
         raise M.MeasureError("SIGNOFF_DIR is not set")
     return pathlib.Path(d)
+
+
+def op_fallbacks(log: str) -> int:
+    """Operating points that ngspice reached only through its transient fallback, from
+    the deck's log.  A log without ngspice's circuit line is not a log of a run."""
+    if not re.search(r"^Circuit:", log, re.M):
+        raise M.MeasureError("the log holds no ngspice run")
+    return len(re.findall(r"^\s*Note: Transient op started", log, re.M))
+
+
+def fallbacks(d: pathlib.Path) -> dict[str, float]:
+    return {"op_fallbacks": op_fallbacks(M.load_or_fail(d / "run.log"))}
 
 
 def func(d: pathlib.Path) -> dict[str, float]:
@@ -84,7 +97,7 @@ def power(d: pathlib.Path) -> dict[str, float]:
     return {"power_mw": vdd * iavg * 1e3, "idd_ua": iavg * 1e6}
 
 
-BENCHES = {"func": func, "thd": thd, "testpath": testpath, "power": power}
+BENCHES = {"func": func, "thd": thd, "testpath": testpath, "power": power, "op": fallbacks}
 
 
 def main(argv: list[str]) -> int:
@@ -92,7 +105,9 @@ def main(argv: list[str]) -> int:
         print("usage: post.py " + "|".join(BENCHES), file=sys.stderr)
         return 2
     try:
-        figs = BENCHES[argv[1]](_dir())
+        d = _dir()
+        figs = BENCHES[argv[1]](d)
+        figs.update(fallbacks(d))
     except (M.MeasureError, KeyError, ValueError, ZeroDivisionError) as e:
         print(f"post {argv[1]}: {type(e).__name__}: {e}", file=sys.stderr)
         return 1

@@ -100,6 +100,13 @@ echo "tau_bit0_ns = $&tau0"
 echo "tau_bit1_ns = $&tau1"
 echo "tau_bit2_ns = $&tau2"
 echo "tau_bit3_ns = $&tau3"
+let taumax = tau0
+foreach tk tau1 tau2 tau3
+  if $tk > taumax
+    let taumax = $tk
+  end
+end
+echo "tau_max_ns = $&taumax"
 let cb3 = (c8 - c0)*1e-12
 set cb3v = "$&cb3"
 save v(xlk.n3) v(t_lk)

@@ -1,0 +1,41 @@
+"""Known-answer tests of benches/post.py (operating-point fallbacks)."""
+import pytest
+
+import meas as M
+import post
+
+HEAD = "\nNote: Compatibility modes selected: hs a\n\nCircuit: * run at tt, 1.8 v, 27 c\n\n"
+FALLBACK = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting source stepping\nWarning: source stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_clean_log_counts_zero():
+    assert post.op_fallbacks(HEAD + "Doing analysis at TEMP = 27.000000\n") == 0
+
+
+def test_each_fallback_counted_once():
+    assert post.op_fallbacks(HEAD + FALLBACK) == 1
+    assert post.op_fallbacks(HEAD + FALLBACK + "ac done\n" + FALLBACK) == 2
+
+
+def test_gmin_stepping_alone_is_no_fallback():
+    log = HEAD + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert post.op_fallbacks(log) == 0
+
+
+def test_log_without_a_run_fails():
+    with pytest.raises(M.MeasureError):
+        post.op_fallbacks("")
+    with pytest.raises(M.MeasureError):
+        post.op_fallbacks("Note: Transient op started\n")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(M.MeasureError):
+        post.fallbacks(tmp_path)
+
+
+def test_log_file_read(tmp_path):
+    (tmp_path / "run.log").write_text(HEAD + FALLBACK)
+    assert post.fallbacks(tmp_path) == {"op_fallbacks": 1}
