@@ -5,6 +5,7 @@
 #   make corners     the main benches at every corner (longer; results in build/)
 #   make blocks      the block benches (ota, bias, trimbank, tmux, buffer, units) at every corner
 #   make noise-table the per-contributor noise table at ss_cold, 125 C (doc/)
+#   make crossings   the block, filter, stability and start-up benches at the crossings (doc/crossings.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,7 +13,7 @@ MAIN_BENCHES := func filter thd testpath power stability startup
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings clean
 
 all: solve sim table
 
@@ -50,6 +51,21 @@ noise-table: netlist
 	$(SIGNOFF) sim signoff/culmen.toml filter --corner ss_cold --at temp=125 --out $(NOISE_RUN)
 	$(PYTHON) design/noise_table.py $(NOISE_RUN)/spec/filter/ss_cold_temp_125.0/atrun.sp \
 	  doc/noise_ss_cold_125.md "make noise-table: bench filter at ss_cold, 125 C, held code"
+
+# one signoff sim per crossing, at its own temperature (the filter's rows would otherwise
+# sweep -40, 27 and 125 C at each); a crossing whose run fails is still tabled
+CROSS_CONFIG := crossings/culmen_crossings.toml
+CROSS_RUNS := build/crossings
+CROSS_BENCHES := $(BLOCK_BENCHES) filter stability startup
+crossings: netlist
+	@mkdir -p $(CROSS_RUNS)
+	@for c in $$($(PYTHON) crossings/table.py --corners); do \
+	  n=$${c%%:*}; t=$${c##*:}; echo "== crossing $$n ($$t C)"; \
+	  $(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$n --at temp=$$t --samples 0 -j 2 \
+	    --out $(CROSS_RUNS)/$$n > $(CROSS_RUNS)/$$n.txt 2>&1; echo $$? > $(CROSS_RUNS)/$$n.rc; \
+	  grep -h "^row" $(CROSS_RUNS)/$$n.txt || true; \
+	done
+	$(PYTHON) crossings/table.py $(CROSS_RUNS) doc/crossings.md
 
 test: pytest signoff
 

@@ -34,7 +34,7 @@ production trim. The specification and its locked rows are in `signoff/culmen.li
 | `culmen_ota` | two-stage Miller OTA, lvt NMOS pair, resistive-sense CMFB on the output stage, Miller bank |
 | `culmen_trimbank` | 4-bit binary MIM bank with native-NMOS switches |
 | `culmen_bias` | 10 uA mirror tree and constant-gm core with its start-up |
-| `culmen_tmux` | test mux (native-NMOS switches and their logic) |
+| `culmen_tmux` | test mux (transmission gates of a native NMOS and an lvt PMOS, and their logic) |
 | `culmen_fvf` | flipped-voltage-follower pad buffer |
 
 ## Results

@@ -118,3 +118,24 @@ the schematic unless a line says otherwise.
     start-up bench's operating point at ss_cold still fall back (noted by signoff; the
     command benches print op_fallbacks). Tried without success on a mismatch sample:
     noopiter, more gmin and source steps, rshunt down to 10 MOhm, and an ideal bias block.
+
+## Test mux, operating points, mismatch and crossings
+
+24. **Test-mux Ron rose with the channel** (282 Ohm at 1.1 V, ss_cold, with native NMOS
+    alone; the native's body effect starves it as the channel rises). Fix: the
+    specification's transmission gate, an lvt PMOS (W 20, L 0.35) beside each native
+    switch with its gate from an inverter of the select. Bench tmux now reads 152-212 Ohm
+    over the whole 0.5-1.3 V channel range at tt, ss_cold and ff_hot.
+25. **Mismatch samples and the ss, -40 C operating points still fell back** (item 23's
+    open part). Cause: the nodesets put the trim banks' off nodes at 0.9 V, where the
+    true DC level (set by leakage and rshunt) is 0.44-0.50 V at tt and about 0.7 V at
+    ss_cold, and left every OTA's inner nodes to Newton's stepping, which fails once
+    mismatch offsets the pair. The fallback then left the off nodes of the Miller banks
+    at 1.1-1.2 V instead of 0.44 V, and that showed in the figures: the worst thd sample
+    read -63.4 dBc against -65.3 dBc from a true DC point, and the start-up bench's tail
+    reference gave 2.67% of ibg tracking error at ss_cold against 0.43%. Fix: no guess on
+    the banks' floating nodes, and guesses on each OTA's ground-referenced inner nodes at
+    their tt levels. Guessing the nodes that hang from a PMOS too (x1, f1, vbp, vpi) broke
+    the ss, -40 C points, because those levels move 0.16 V with the corner. An op-only
+    sweep of the whole filter (9 corners and crossings, codes 0, 4, 8, 12, 15, test path
+    on and off, and 10 samples at 5 settings) converged without a fallback.
