@@ -53,6 +53,7 @@ Vbn_xoff bn_xoff 0 dc 0.9 ac 0.5 180
 Xxoff vdd_xoff 0 ap_xoff an_xoff bp_xoff bn_xoff op_xoff on_xoff lo lo culmen_tmux
 Clp_xoff op_xoff 0 200f
 Cln_xoff on_xoff 0 200f
+
 * ---- on-resistance over the channel range: every input at ch (swept 0.5 to 1.3 V);
 * 2 uA drawn from op in one instance and pushed into it in its twin, so that
 * Ron = (v(op+) - v(op-))/4 uA is a central difference
@@ -65,8 +66,10 @@ Ira1 op_ra1 0 2u
 Ira2 0 op_ra2 2u
 Irb1 op_rb1 0 2u
 Irb2 0 op_rb2 2u
+
 * ---- off-switch leakage: tsel 0, selected a at one end of the swing, unselected b at the other
-* (channel of the off switch between 0.7 and 1.1 V, gate 0 V); current drawn by the b source
+* (the off switch's channel between 0.7 and 1.1 V, its gates at their off levels); current
+* drawn by the b source
 Vap_l1 ap_l1 0 1.1
 Vbp_l1 bp_l1 0 0.7
 Xl1 vdd 0 ap_l1 ap_l1 bp_l1 bp_l1 op_l1 on_l1 lo hi culmen_tmux
