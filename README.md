@@ -34,7 +34,7 @@ production trim. The specification and its locked rows are in `signoff/culmen.li
 | `culmen_ota` | vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0 | two-stage Miller OTA, lvt NMOS pair, resistive-sense CMFB on the output stage, Miller bank |
 | `culmen_trimbank` | top bot vss t3 t2 t1 t0 | 4-bit binary MIM bank with native-NMOS switches at bot |
 | `culmen_bias` | vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 | 10 uA mirror tree and constant-gm core with its start-up |
-| `culmen_tmux` | vdd vss a_p a_n b_p b_n op on tsel ten | test mux and its gate logic |
+| `culmen_tmux` | vdd vss a_p a_n b_p b_n op on tsel ten | test mux (transmission gates) and its gate logic |
 | `culmen_fvf` | vdd vss in out ib en | flipped-voltage-follower pad buffer |
 
 The pins of `culmen`:

@@ -169,3 +169,32 @@ the schematic unless a line says otherwise.
     the cutoff reads 0.936 MHz at 125 C. Meeting it by design needs a residual under 2% everywhere, that is a
     finer bank step (u about 0.03, five bits) or a temperature-compensated resistor, which
     the kit does not offer in ngspice.
+
+## Test mux, operating points, mismatch and crossings
+
+29. **Test-mux Ron rose with the channel** (282 Ohm at 1.1 V, ss_cold, with native NMOS
+    alone; the native's body effect starves it as the channel rises). Fix: the
+    specification's transmission gate, an lvt PMOS (W 20, L 0.35) beside each native
+    switch with its gate from an inverter of the select. Bench tmux now reads 152-212 Ohm
+    over the whole 0.5-1.3 V channel range at tt, ss_cold and ff_hot.
+30. **Mismatch samples and the ss, -40 C operating points still fell back** (item 23's
+    open part). Cause: the nodesets put the trim banks' off nodes at 0.9 V, where the
+    true DC level (set by leakage and rshunt) is 0.44-0.50 V at tt and about 0.7 V at
+    ss_cold, and left every OTA's inner nodes to Newton's stepping, which fails once
+    mismatch offsets the pair. The fallback then left the off nodes of the Miller banks
+    at 1.1-1.2 V instead of 0.44 V, and that showed in the figures: the worst thd sample
+    read -63.4 dBc against -65.3 dBc from a true DC point, and the start-up bench's tail
+    reference gave 2.67% of ibg tracking error at ss_cold against 0.43%. Fix: no guess on
+    the banks' floating nodes, and guesses on each OTA's ground-referenced inner nodes at
+    their tt levels. Guessing the nodes that hang from a PMOS too (x1, f1, vbp, vpi) broke
+    the ss, -40 C points, because those levels move 0.16 V with the corner. An op-only
+    sweep of the whole filter (9 corners and crossings, codes 0, 4, 8, 12, 15, test path
+    on and off, and 10 samples at 5 settings) converged without a fallback.
+31. **GBP x R x C 0.924 at code 15 at ff, 1.62 V, 125 C** (crossing fast_hot_lv; 0.938 at
+    code 8, row ota_gbprc_c15 asks 0.93-1.07; `make crossings`). Cause: gm1 x R holds
+    within 0.7% of tt there (bench ota: gm1 0.973 mS, R_unit 5211 Ohm), but GBP per gm1
+    falls 5.5%. The Miller capacitance is only partly effective because stage 2 runs near
+    8 dB of gain into the biquad's 2.7 kOhm, and stage 2's gm falls at 125 C on the low
+    supply. Not mended here (culmen_ota is outside this part). The filter at that crossing
+    still meets its rows at its held code 7 (cutoff 0.947 MHz, ripple 0.58 dB, phase
+    margins at least 83.8 deg), and the miss stays listed in doc/crossings.md.
