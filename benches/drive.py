@@ -17,8 +17,8 @@ import sys
 import numpy as np
 
 import integ
-import meas as M
-import spicerun as S
+import meas
+import spicerun
 
 TONE_HZ = 200e3
 AMPLITUDE = 0.386       # differential input peak, as bench thd
@@ -26,7 +26,7 @@ AMPLITUDE = 0.386       # differential input peak, as bench thd
 
 def ota_copy() -> str:
     """culmen_ota as culmen_ota_q with a probe in the drain of its p-side sink."""
-    text = (S.ROOT / "cells" / "culmen_ota.spice").read_text()
+    text = (spicerun.ROOT / "cells" / "culmen_ota.spice").read_text()
     text = re.sub(r"\bculmen_ota\b", "culmen_ota_q", text)
     out, n = [], 0
     for ln in text.splitlines():
@@ -37,7 +37,7 @@ def ota_copy() -> str:
             n += 1
         out.append(ln)
     if n != 1:
-        raise S.SpiceError("the OTA's sink XM6P was not found")
+        raise spicerun.SpiceError("the OTA's sink XM6P was not found")
     return "\n".join(out) + "\n"
 
 
@@ -45,20 +45,20 @@ def biquad_copy() -> str:
     text = integ.probed_copy("bq1")
     text, n = re.subn(r"^(X2 .*) culmen_ota$", r"\1 culmen_ota_q", text, flags=re.M)
     if n != 1:
-        raise S.SpiceError("biquad 1's second OTA was not found")
+        raise spicerun.SpiceError("biquad 1's second OTA was not found")
     return text
 
 
 def deck() -> str:
-    netlist = pathlib.Path(S.env("SIGNOFF_NETLIST")).read_text()
+    netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
     return "\n".join([
         "* CULMEN drive bench: biquad 1's second OTA at the THD tone",
-        S.header(), netlist, ota_copy(), biquad_copy(),
-        (S.ROOT / "cells" / "culmen_bq2.spice").read_text(),
-        (S.ROOT / "cells" / "culmen.spice").read_text(),
+        spicerun.header(), netlist, ota_copy(), biquad_copy(),
+        (spicerun.ROOT / "cells" / "culmen_bq2.spice").read_text(),
+        (spicerun.ROOT / "cells" / "culmen.spice").read_text(),
         ".param code1=8 code2=8 tsel=1 ten=1",
         f"Vd d 0 dc 0 sin(0 {AMPLITUDE} {TONE_HZ:g} 0 0 0)",
-        S.environment(),
+        spicerun.environment(),
         ".options reltol=1e-4",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "op",
@@ -73,24 +73,24 @@ def deck() -> str:
 
 def main() -> int:
     try:
-        log = S.run("drive", deck(), ["drive.txt"])
+        log = spicerun.run("drive", deck(), ["drive.txt"])
         m = re.search(r"^sinkbias\s+(\S+)", log, re.M)
         if not m:
-            raise M.MeasureError("no stage-2 bias in the log")
+            raise meas.MeasureError("no stage-2 bias in the log")
         i2 = abs(float(m.group(1)))
-        w = M.read_wrdata(S.workdir() / "drive.txt")
+        w = meas.read_wrdata(spicerun.workdir() / "drive.txt")
         t = np.real(w["time"])
         sel = (t >= 40e-6) & (t <= 40e-6 + 4 / TONE_HZ)
         if np.count_nonzero(sel) < 64 or not i2 > 0:
-            raise M.MeasureError("record too short or no stage-2 bias")
+            raise meas.MeasureError("record too short or no stage-2 bias")
         pk = max(float(np.max(np.abs(np.real(w["ip"][sel])))),
                  float(np.max(np.abs(np.real(w["in"][sel])))))
         figs = {"iout_pk_ua": pk * 1e6, "i2_ua": i2 * 1e6, "iout_ratio": pk / i2,
-                "op_fallbacks": len(S.FALLBACKS)}
-    except (M.MeasureError, S.SpiceError, OSError, ValueError) as e:
+                "op_fallbacks": len(spicerun.FALLBACKS)}
+    except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError) as e:
         print(f"drive: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
-    if M.emit("drive", figs):
+    if meas.emit("drive", figs):
         return 1
     return 0
 

@@ -16,11 +16,11 @@ import sys
 
 import numpy as np
 
-import meas as M
-import spicerun as S
+import meas
+import spicerun
 
-sys.path.insert(0, str(S.ROOT / "design"))
-import predistort as P  # noqa: E402
+sys.path.insert(0, str(spicerun.ROOT / "design"))
+import predistort  # noqa: E402
 
 # 27 C target: the centre of the cutoff's drift over temperature at a held code (+2.7% at
 # -40 C, -5.5% at 125 C: bench filter, tt), so an exact trim spans 1.00 MHz +-4.2%
@@ -31,10 +31,10 @@ REF_HZ = 100e3
 def deck(title: str, params: str, analysis: str, temp=None, vdd=None) -> str:
     return "\n".join([
         f"* CULMEN filter bench: {title}",
-        S.header(temp=temp, vdd=vdd),
-        S.cells(),
+        spicerun.header(temp=temp, vdd=vdd),
+        spicerun.cells(),
         params,
-        S.environment(),
+        spicerun.environment(),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -60,19 +60,19 @@ def search() -> tuple[int, dict]:
         ]
     text = deck("trim search at 27 C, 1.8 V", ".param code1=0 code2=0 tsel=1 ten=1\nVd d 0 dc 0 ac 1",
                 "\n".join(lines), temp=27, vdd=1.8)
-    log = S.run("search", text, [])
+    log = spicerun.run("search", text, [])
     rows: dict[tuple[int, str], float] = {}
     for ln in log.splitlines():
         if not ln.startswith("searchrow"):
             continue
         parts = ln.split()
         if len(parts) != 4 or parts[2] not in ("ref", "target"):
-            raise M.MeasureError(f"search table: unparsed line {ln!r}")
+            raise meas.MeasureError(f"search table: unparsed line {ln!r}")
         rows[(int(parts[1]), parts[2])] = float(parts[3])
     if len(rows) != 32:
-        raise M.MeasureError("search table incomplete")
+        raise meas.MeasureError("search table incomplete")
     table = {c: (rows[(c, "ref")], rows[(c, "target")]) for c in range(16)}
-    return M.sar_search(lambda c: table[c], TARGET_HZ, ref_hz=REF_HZ)[0], table
+    return meas.sar_search(lambda c: table[c], TARGET_HZ, ref_hz=REF_HZ)[0], table
 
 
 def response(tag: str, code: int, temp=None, vdd=None, noise=False) -> dict:
@@ -88,14 +88,14 @@ def response(tag: str, code: int, temp=None, vdd=None, noise=False) -> dict:
         outs.append(f"{tag}_noise.txt")
     text = deck(f"response at code {code}", f".param code1={code} code2={code} tsel=1 ten=0\n"
                 "Vd d 0 dc 0 ac 1", "\n".join(an), temp=temp, vdd=vdd)
-    S.run(tag, text, outs)
-    d = S.workdir()
-    ac = M.read_wrdata(d / f"{tag}_ac.txt")
+    spicerun.run(tag, text, outs)
+    d = spicerun.workdir()
+    ac = meas.read_wrdata(d / f"{tag}_ac.txt")
     f = np.real(ac["frequency"])
-    out = M.lowpass_figures(f, ac["vo"] / ac["vi"])
+    out = meas.lowpass_figures(f, ac["vo"] / ac["vi"])
     if noise:
-        nz = M.read_wrdata(d / f"{tag}_noise.txt")
-        out["noise"] = M.integrated_noise(np.real(nz["frequency"]), np.real(nz["inoise_spectrum"]),
+        nz = meas.read_wrdata(d / f"{tag}_noise.txt")
+        out["noise"] = meas.integrated_noise(np.real(nz["frequency"]), np.real(nz["inoise_spectrum"]),
                                           10e3, 1e6)
     return out
 
@@ -103,7 +103,7 @@ def response(tag: str, code: int, temp=None, vdd=None, noise=False) -> dict:
 def cutoff_at_cnom(fc_by_code: dict[int, float]) -> float:
     """Cutoff at C = C_nom: 1/fc interpolated linearly in C between the two codes around
     the code where C_FIXED_SHARE + C_UNIT_SHARE code = 1."""
-    x = (1 - P.C_FIXED_SHARE) / P.C_UNIT_SHARE
+    x = (1 - predistort.C_FIXED_SHARE) / predistort.C_UNIT_SHARE
     lo, hi = math.floor(x), math.ceil(x)
     if lo == hi:
         return fc_by_code[lo]
@@ -115,12 +115,12 @@ def main() -> int:
     try:
         code, table = search()
         r27 = response("at27", code, temp=27, vdd=1.8)
-        x = (1 - P.C_FIXED_SHARE) / P.C_UNIT_SHARE
+        x = (1 - predistort.C_FIXED_SHARE) / predistort.C_UNIT_SHARE
         fc_nom = {}
         for c in sorted({math.floor(x), math.ceil(x)}):
             fc_nom[c] = r27["fc"] if c == code else response(f"nom{c}", c, temp=27, vdd=1.8)["fc"]
         run = response("atrun", code, noise=True)
-    except (M.MeasureError, S.SpiceError, OSError, ValueError) as e:
+    except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError) as e:
         print(f"filter: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
     figs = {
@@ -133,9 +133,9 @@ def main() -> int:
         "atten5_db": run["atten_db"],
         "noise_uvrms": run["noise"] * 1e6,
         "dc_gain_db": run["dc_db"],
-        "op_fallbacks": len(S.FALLBACKS),
+        "op_fallbacks": len(spicerun.FALLBACKS),
     }
-    if M.emit("filter", figs):
+    if meas.emit("filter", figs):
         return 1
     print("# search at 27 C, 1.8 V (code: g100_db gt_db): " +
           " ".join(f"{c}:{g[0]:.2f}/{g[1]:.2f}" for c, g in sorted(table.items())))

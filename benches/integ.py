@@ -16,11 +16,11 @@ import sys
 
 import numpy as np
 
-import meas as M
-import spicerun as S
+import meas
+import spicerun
 
-sys.path.insert(0, str(S.ROOT / "design"))
-import predistort as P  # noqa: E402
+sys.path.insert(0, str(spicerun.ROOT / "design"))
+import predistort  # noqa: E402
 
 PLACES = {"bq1a": ("bq1", "X1"), "bq1b": ("bq1", "X2"),
           "bq2a": ("bq2", "X1"), "bq2b": ("bq2", "X2")}
@@ -30,7 +30,7 @@ SWEEP = "ac dec 20 100 100meg"
 def probed_copy(bq: str) -> str:
     """culmen_bqN with 0 V probes on every OTA pin of the signal path and idle injectors
     at the OTA outputs."""
-    text = (S.ROOT / "cells" / f"culmen_{bq}.spice").read_text()
+    text = (spicerun.ROOT / "cells" / f"culmen_{bq}.spice").read_text()
     out, found = [], 0
     for ln in text.splitlines():
         tok = ln.split()
@@ -46,17 +46,17 @@ def probed_copy(bq: str) -> str:
             found += 1
         out.append(ln)
     if found != 2:
-        raise S.SpiceError(f"{bq}: found {found} OTA instances, expected 2")
+        raise spicerun.SpiceError(f"{bq}: found {found} OTA instances, expected 2")
     return "\n".join(out) + "\n"
 
 
 def deck(code: int) -> str:
-    netlist = pathlib.Path(S.env("SIGNOFF_NETLIST")).read_text()
-    parts = [f"* CULMEN integ bench: OTAs in place at code {code}", S.header(), netlist,
+    netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
+    parts = [f"* CULMEN integ bench: OTAs in place at code {code}", spicerun.header(), netlist,
              probed_copy("bq1"), probed_copy("bq2"),
-             (S.ROOT / "cells" / "culmen.spice").read_text(),
+             (spicerun.ROOT / "cells" / "culmen.spice").read_text(),
              f".param code1={code} code2={code} tsel=1 ten=0", "Vd d 0 dc 0 ac 1",
-             S.environment()]
+             spicerun.environment()]
     ctl = ["set wr_singlescale", "set wr_vecnames"]
 
     def record(tag: str) -> list[str]:
@@ -88,13 +88,13 @@ def deck(code: int) -> str:
 
 def place_data(d: pathlib.Path, place: str) -> dict[str, np.ndarray]:
     """A, Zo (DM) and Yin (DM) of one OTA at each frequency from its two runs."""
-    a = M.read_wrdata(d / f"drive_{place}.txt")
-    b = M.read_wrdata(d / f"inj{place}_{place}.txt")
+    a = meas.read_wrdata(d / f"drive_{place}.txt")
+    b = meas.read_wrdata(d / f"inj{place}_{place}.txt")
     f = np.real(a["frequency"])
     # OTA output current: what leaves through the probe, less the injected 0.5 A
     io_a = a["iq"]
     io_b = b["iq"] - 0.5
-    return {"f": f, **M.two_port_from_runs(a["vi"], a["vo"], io_a, b["vi"], b["vo"], io_b),
+    return {"f": f, **meas.two_port_from_runs(a["vi"], a["vo"], io_a, b["vi"], b["vo"], io_b),
             "yin": a["ii"] / a["vi"]}
 
 
@@ -102,14 +102,14 @@ def fit_place(data: dict[str, np.ndarray]) -> dict[str, float]:
     """Per-side parameters of one OTA (half circuit: Ro and Lo half the DM port's, Cin
     twice the DM port's)."""
     f = data["f"]
-    a = M.fit_amplifier(f, data["a"])
-    z = M.fit_output(f, data["zo"], a["gbp_hz"] / a["a0"])
+    a = meas.fit_amplifier(f, data["a"])
+    z = meas.fit_output(f, data["zo"], a["gbp_hz"] / a["a0"])
     band = (f >= 1e5) & (f <= 1e7)
     if np.count_nonzero(band) < 4:
-        raise M.MeasureError("too few points for the input capacitance")
+        raise meas.MeasureError("too few points for the input capacitance")
     cin = 2 * float(np.median(np.imag(data["yin"][band]) / (2 * np.pi * f[band])))
     if not cin > 0:
-        raise M.MeasureError("input capacitance not positive")
+        raise meas.MeasureError("input capacitance not positive")
     return {"gbp_mhz": a["gbp_hz"] / 1e6, "a0_db": 20 * np.log10(a["a0"]),
             "fz_mhz": a["fz_hz"] / 1e6, "fp2_mhz": a["fp2_hz"] / 1e6,
             "ro_ohm": z["ro_ohm"] / 2, "rdc_kohm": z["rdc_ohm"] / 2e3, "lo_uh": z["lo_h"] / 2e-6,
@@ -119,17 +119,17 @@ def fit_place(data: dict[str, np.ndarray]) -> dict[str, float]:
 def main() -> int:
     figs = {}
     try:
-        S.run("integ", deck(P.CODE_NOM), [f"{t}_{p}.txt" for p in PLACES
+        spicerun.run("integ", deck(predistort.CODE_NOM), [f"{t}_{p}.txt" for p in PLACES
                                          for t in ("drive", f"inj{p}")])
-        d = S.workdir()
+        d = spicerun.workdir()
         for place in PLACES:
             for key, val in fit_place(place_data(d, place)).items():
                 figs[f"{place}_{key}"] = float(val)
-        figs["op_fallbacks"] = len(S.FALLBACKS)
-    except (M.MeasureError, S.SpiceError, OSError, ValueError, KeyError) as e:
+        figs["op_fallbacks"] = len(spicerun.FALLBACKS)
+    except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:
         print(f"integ: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
-    if M.emit("integ", figs):
+    if meas.emit("integ", figs):
         return 1
     return 0
 

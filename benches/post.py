@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import meas as M  # noqa: E402
+import meas  # noqa: E402
 
 TONE_HZ = 200e3
 
@@ -24,7 +24,7 @@ TONE_HZ = 200e3
 def _dir() -> pathlib.Path:
     d = os.environ.get("SIGNOFF_DIR")
     if not d:
-        raise M.MeasureError("SIGNOFF_DIR is not set")
+        raise meas.MeasureError("SIGNOFF_DIR is not set")
     return pathlib.Path(d)
 
 
@@ -32,52 +32,52 @@ def op_fallbacks(log: str) -> int:
     """Operating points that ngspice reached only through its transient fallback, from
     the deck's log.  A log without ngspice's circuit line is not a log of a run."""
     if not re.search(r"^Circuit:", log, re.M):
-        raise M.MeasureError("the log holds no ngspice run")
+        raise meas.MeasureError("the log holds no ngspice run")
     return len(re.findall(r"^\s*Note: Transient op started", log, re.M))
 
 
 def fallbacks(d: pathlib.Path) -> dict[str, float]:
-    return {"op_fallbacks": op_fallbacks(M.load_or_fail(d / "run.log"))}
+    return {"op_fallbacks": op_fallbacks(meas.load_or_fail(d / "run.log"))}
 
 
 def func(d: pathlib.Path) -> dict[str, float]:
     """Gain of the 200 kHz tone, input pins to filter output, two periods from 30 us."""
-    w = M.read_wrdata(d / "func.txt")
-    a_out = M.tone(w["time"], w["vo"], TONE_HZ, 30e-6, 2)[0]
-    a_in = M.tone(w["time"], w["vi"], TONE_HZ, 30e-6, 2)[0]
+    w = meas.read_wrdata(d / "func.txt")
+    a_out = meas.tone(w["time"], w["vo"], TONE_HZ, 30e-6, 2)[0]
+    a_in = meas.tone(w["time"], w["vi"], TONE_HZ, 30e-6, 2)[0]
     return {"gain_db": 20 * math.log10(a_out / a_in), "vout_pk_mv": 1e3 * a_out}
 
 
 def thd(d: pathlib.Path) -> dict[str, float]:
     """THD of the output over four periods from 40 us, and its DC offset (mV)."""
-    w = M.read_wrdata(d / "thd.txt")
+    w = meas.read_wrdata(d / "thd.txt")
     t, vo = w["time"], w["vo"]
-    a = M.tone(t, vo, TONE_HZ, 40e-6, 4, 7)
+    a = meas.tone(t, vo, TONE_HZ, 40e-6, 4, 7)
     t0, t1 = 40e-6, 40e-6 + 4 / TONE_HZ
     sel = (t >= t0) & (t <= t1)
     if np.count_nonzero(sel) < 16:
-        raise M.MeasureError("too few points for the offset")
+        raise meas.MeasureError("too few points for the offset")
     vos = np.trapezoid(vo[sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    return {"thd_dbc": M.thd_dbc(t, vo, TONE_HZ, 40e-6, 4, 7),
+    return {"thd_dbc": meas.thd_dbc(t, vo, TONE_HZ, 40e-6, 4, 7),
             "vout_ppd": 2 * a[0], "vos_mv": 1e3 * vos}
 
 
 def testpath(d: pathlib.Path) -> dict[str, float]:
     """Pole frequency and Q of each biquad read through the test path against its own
     nodes (architecture, bench testpath)."""
-    r0 = M.read_wrdata(d / "tp_sel0.txt")    # tsel 0: the pads carry biquad 1
-    r1 = M.read_wrdata(d / "tp_sel1.txt")    # tsel 1: the pads carry biquad 2's output
+    r0 = meas.read_wrdata(d / "tp_sel0.txt")    # tsel 0: the pads carry biquad 1
+    r1 = meas.read_wrdata(d / "tp_sel1.txt")    # tsel 1: the pads carry biquad 2's output
     f = np.real(r0["frequency"])
     if not np.allclose(f, np.real(r1["frequency"])):
-        raise M.MeasureError("the two sweeps differ")
+        raise meas.MeasureError("the two sweeps differ")
     t0 = r0["tp"] / r0["vi"]
     t1 = r1["tp"] / r1["vi"]
     h1 = r0["m1"] / r0["vi"]
     h2 = r0["vo"] / r0["m1"]
     out = {}
     for name, via, own in (("bq1", t0, h1), ("bq2", t1 / t0, h2)):
-        f0v, qv = M.f0_q(f, via)
-        f0i, qi = M.f0_q(f, own)
+        f0v, qv = meas.f0_q(f, via)
+        f0i, qi = meas.f0_q(f, own)
         out[f"f0_{name}_mhz"] = f0i / 1e6
         out[f"q_{name}"] = qi
         out[f"f0_err_{name}_pct"] = abs(f0v / f0i - 1) * 100
@@ -87,12 +87,12 @@ def testpath(d: pathlib.Path) -> dict[str, float]:
 
 def power(d: pathlib.Path) -> dict[str, float]:
     """Supply power from the mean vdd current over the last 10 us of a settled run."""
-    w = M.read_wrdata(d / "power.txt")
+    w = meas.read_wrdata(d / "power.txt")
     t, i = w["time"], w["idd"]
     vdd = float(np.mean(w["vdd"]))
     sel = t >= t[-1] - 10e-6
     if np.count_nonzero(sel) < 16:
-        raise M.MeasureError("too few points in the settled window")
+        raise meas.MeasureError("too few points in the settled window")
     iavg = np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
     return {"power_mw": vdd * iavg * 1e3, "idd_ua": iavg * 1e6}
 
@@ -108,10 +108,10 @@ def main(argv: list[str]) -> int:
         d = _dir()
         figs = BENCHES[argv[1]](d)
         figs.update(fallbacks(d))
-    except (M.MeasureError, KeyError, ValueError, ZeroDivisionError) as e:
+    except (meas.MeasureError, KeyError, ValueError, ZeroDivisionError) as e:
         print(f"post {argv[1]}: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
-    if M.emit(f"post {argv[1]}", figs):
+    if meas.emit(f"post {argv[1]}", figs):
         return 1
     return 0
 

@@ -21,8 +21,8 @@ import sys
 
 import numpy as np
 
-import meas as M
-import spicerun as S
+import meas
+import spicerun
 
 PLACES = {  # figure: (biquad, OTA instance, its output nets)
     "bq1a": ("bq1", "X1", ("o1p", "o1n")),
@@ -39,27 +39,27 @@ CMFB_LOADS = ("XM6P", "XM6N")
 
 def ota_copy(place: str) -> str:
     """culmen_ota as culmen_ota_PLACE with its CMFB loop broken at vsk (sources idle)."""
-    text = (S.ROOT / "cells" / "culmen_ota.spice").read_text()
+    text = (spicerun.ROOT / "cells" / "culmen_ota.spice").read_text()
     text = re.sub(r"\bculmen_ota\b", f"culmen_ota_{place}", text)
     out, n = [], 0
     for ln in text.splitlines():
         tok = ln.split()
         if tok and tok[0].upper() in CMFB_LOADS:
             if CMFB_NET not in tok[1:]:
-                raise S.SpiceError(f"{tok[0]} has no gate on {CMFB_NET}")
+                raise spicerun.SpiceError(f"{tok[0]} has no gate on {CMFB_NET}")
             tok = [f"{CMFB_NET}_b" if t == CMFB_NET else t for t in tok]
             ln, n = " ".join(tok), n + 1
         if ln.lower().startswith(".ends"):
             out += [f"Vzc {CMFB_NET}_b {CMFB_NET} dc 0 ac 0", f"Izc 0 {CMFB_NET} dc 0 ac 0"]
         out.append(ln)
     if n != len(CMFB_LOADS):
-        raise S.SpiceError("the OTA's CMFB loads were not found: the CM break needs them")
+        raise spicerun.SpiceError("the OTA's CMFB loads were not found: the CM break needs them")
     return "\n".join(out) + "\n"
 
 
 def biquad_copy(bq: str) -> str:
     """culmen_bqN with each OTA's outputs broken (sources idle) and its own OTA copy."""
-    text = (S.ROOT / "cells" / f"culmen_{bq}.spice").read_text()
+    text = (spicerun.ROOT / "cells" / f"culmen_{bq}.spice").read_text()
     out = []
     found = 0
     for ln in text.splitlines():
@@ -67,7 +67,7 @@ def biquad_copy(bq: str) -> str:
         for fig, (b, inst, (op, on)) in PLACES.items():
             if b == bq and tok and tok[0] == inst and tok[-1] == "culmen_ota":
                 if tok[5:7] != [op, on]:
-                    raise S.SpiceError(f"{bq} {inst}: outputs are not {op} {on}")
+                    raise spicerun.SpiceError(f"{bq} {inst}: outputs are not {op} {on}")
                 tok[5:7] = [op + "_d", on + "_d"]
                 tok[-1] = f"culmen_ota_{fig}"
                 ln = " ".join(tok)
@@ -76,18 +76,18 @@ def biquad_copy(bq: str) -> str:
                 found += 1
         out.append(ln)
     if found != 2:
-        raise S.SpiceError(f"{bq}: found {found} OTA instances, expected 2")
+        raise spicerun.SpiceError(f"{bq}: found {found} OTA instances, expected 2")
     return "\n".join(out) + "\n"
 
 
 def loop_deck(code: int) -> str:
-    netlist = pathlib.Path(S.env("SIGNOFF_NETLIST")).read_text()
-    parts = [f"* CULMEN stability bench: loop gains at code {code}", S.header(), netlist]
+    netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
+    parts = [f"* CULMEN stability bench: loop gains at code {code}", spicerun.header(), netlist]
     parts += [ota_copy(p) for p in PLACES]
     parts += [biquad_copy("bq1"), biquad_copy("bq2"),
-              (S.ROOT / "cells" / "culmen.spice").read_text(),
+              (spicerun.ROOT / "cells" / "culmen.spice").read_text(),
               f".param code1={code} code2={code} tsel=1 ten=0", "Vd d 0 dc 0",
-              S.environment()]
+              spicerun.environment()]
     ctl = ["set wr_singlescale", "set wr_vecnames"]
     sweep = "ac dec 40 10 1g"
     for fig, (bq, inst, (op, on)) in PLACES.items():
@@ -119,26 +119,26 @@ def loop_deck(code: int) -> str:
 
 
 def margins(code: int) -> dict[str, tuple[float, float]]:
-    d = S.workdir()
+    d = spicerun.workdir()
     files = [f"{m}_{fig}_{k}.txt" for fig in PLACES for m in ("dm", "cm") for k in ("v", "i")]
-    S.run(f"loops_c{code}", loop_deck(code), files)
+    spicerun.run(f"loops_c{code}", loop_deck(code), files)
     out = {}
     for fig in PLACES:
         for m, inj in (("dm", 1.0), ("cm", 1.0)):
-            v = M.read_wrdata(d / f"{m}_{fig}_v.txt")
-            i = M.read_wrdata(d / f"{m}_{fig}_i.txt")
+            v = meas.read_wrdata(d / f"{m}_{fig}_v.txt")
+            i = meas.read_wrdata(d / f"{m}_{fig}_i.txt")
             f = np.real(v["frequency"])
-            t = M.loop_gain(v["vx"], v["vy"], i["iv"], inj)
-            pm, fu = M.phase_margin(f, t)
+            t = meas.loop_gain(v["vx"], v["vy"], i["iv"], inj)
+            pm, fu = meas.phase_margin(f, t)
             out[f"{m}_{fig}"] = (pm, fu)
     return out
 
 
 def buffer_deck() -> str:
-    netlist = pathlib.Path(S.env("SIGNOFF_NETLIST")).read_text()
+    netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
     return "\n".join([
         "* CULMEN stability bench: pad buffers, 50 mV step through the mux into 20 pF",
-        S.header(), netlist,
+        spicerun.header(), netlist,
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref 10u",
         "Rref vdd iref 10meg",
@@ -181,15 +181,15 @@ def main() -> int:
             for key, (pm, fu) in sorted(res[c].items()):
                 figs[f"{key}_c{c}_deg"] = pm
                 figs[f"{key}_c{c}_fu_mhz"] = fu / 1e6
-        S.run("buffer", buffer_deck(), ["buffer.txt"])
-        b = M.read_wrdata(S.workdir() / "buffer.txt")
-        figs["buf_overshoot_pct"] = max(M.overshoot_pct(b["time"], b["vp"], 2e-6),
-                                        M.overshoot_pct(b["time"], b["vn"], 2e-6))
-        figs["op_fallbacks"] = len(S.FALLBACKS)
-    except (M.MeasureError, S.SpiceError, OSError, ValueError, KeyError) as e:
+        spicerun.run("buffer", buffer_deck(), ["buffer.txt"])
+        b = meas.read_wrdata(spicerun.workdir() / "buffer.txt")
+        figs["buf_overshoot_pct"] = max(meas.overshoot_pct(b["time"], b["vp"], 2e-6),
+                                        meas.overshoot_pct(b["time"], b["vn"], 2e-6))
+        figs["op_fallbacks"] = len(spicerun.FALLBACKS)
+    except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:
         print(f"stability: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
-    if M.emit("stability", figs):
+    if meas.emit("stability", figs):
         return 1
     return 0
 

@@ -29,8 +29,8 @@ import pathlib
 import re
 import sys
 
-import meas as M
-import spicerun as S
+import meas
+import spicerun
 
 T_STOP = 40e-6
 OUTS = {  # OTA: (p net, n net) in the whole filter
@@ -53,7 +53,7 @@ CASES = {  # name: (output preset, vcm late, core preset)
 def probed(cell: str, probes: dict[str, str]) -> str:
     """A cell's text with a 0 V source (named by probes[device]) in series with the
     drain of each device named in probes; the devices themselves are unchanged."""
-    text = (S.ROOT / "cells" / f"{cell}.spice").read_text()
+    text = (spicerun.ROOT / "cells" / f"{cell}.spice").read_text()
     out, done = [], set()
     for ln in text.splitlines():
         tok = ln.split()
@@ -64,7 +64,7 @@ def probed(cell: str, probes: dict[str, str]) -> str:
             done.add(tok[0].upper())
         out.append(ln)
     if done != set(probes):
-        raise S.SpiceError(f"{cell}: devices {sorted(set(probes) - done)} not found for probes")
+        raise spicerun.SpiceError(f"{cell}: devices {sorted(set(probes) - done)} not found for probes")
     return "\n".join(out) + "\n"
 
 
@@ -74,16 +74,16 @@ def ota_with_tail_probe() -> str:
 
 
 def base(title: str, vdd: float) -> list[str]:
-    netlist = pathlib.Path(S.env("SIGNOFF_NETLIST")).read_text()
+    netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
     # the listed culmen_ota is replaced by the probed copy (the same devices)
     for cell in ("culmen_ota", "culmen_bias"):
         netlist = re.sub(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n", "", netlist)
         if f".subckt {cell} " in netlist.lower():
-            raise S.SpiceError(f"could not replace {cell}")
-    env = S.environment()
-    return [f"* CULMEN startup bench: {title}", S.header(), netlist, ota_with_tail_probe(),
+            raise spicerun.SpiceError(f"could not replace {cell}")
+    env = spicerun.environment()
+    return [f"* CULMEN startup bench: {title}", spicerun.header(), netlist, ota_with_tail_probe(),
             probed("culmen_bias", {"XMA": "Vcore"}),
-            *((S.ROOT / "cells" / f"{c}.spice").read_text() for c in ("culmen_bq1", "culmen_bq2",
+            *((spicerun.ROOT / "cells" / f"{c}.spice").read_text() for c in ("culmen_bq1", "culmen_bq2",
                                                                      "culmen")),
             ".param code1=8 code2=8 tsel=1 ten=0", "Vd d 0 dc 0", env]
 
@@ -95,7 +95,7 @@ def tails_op(vdd: float) -> tuple[dict[str, float], float]:
         lines += [f"let it = i(v.{inst}.vtail)", f"echo \"opval tail_{k} $&it\"",
                   f"let ig = i(v.{inst}.vibg)", f"echo \"opval ibg_{k} $&ig\""]
     lines += ["let ic = i(v.xdut.xbias.vcore)", "echo \"opval core $&ic\"", ".endc", ".end"]
-    log = S.run("startup_op", "\n".join(lines) + "\n", [])
+    log = spicerun.run("startup_op", "\n".join(lines) + "\n", [])
     val = {}
     for ln in log.splitlines():
         p = ln.split()
@@ -106,7 +106,7 @@ def tails_op(vdd: float) -> tuple[dict[str, float], float]:
     # tails must be at least 30% of their nominal 10 x 10 uA for the comparison to mean
     # anything
     if any(not (v > 0.3 * 100e-6) for v in tails.values()) or not val.get("core", 0) > 0:
-        raise M.MeasureError(f"operating point without running tails or core: {val}")
+        raise meas.MeasureError(f"operating point without running tails or core: {val}")
     err = max(abs(val[f"ibg_{k}"] / val["core"] - 1) for k in TAILS) * 100
     return tails, err
 
@@ -119,7 +119,7 @@ def case_deck(name: str, vdd: float) -> str:
     vcm = "pwl(0 0 10u 0 11u 0.9)" if vcm_late else "0.9"
     text, n2 = re.subn(r"(?m)^Vcmr vcmr 0 0\.9$", f"Vcmr vcmr 0 {vcm}", text)
     if n1 != 1 or n2 != 1:
-        raise S.SpiceError("the environment's vdd or vcm source was not found")
+        raise spicerun.SpiceError("the environment's vdd or vcm source was not found")
     ic = []
     if preset is not None:
         level = "0" if preset == "0" else f"{vdd:g}"
@@ -143,8 +143,8 @@ def case_deck(name: str, vdd: float) -> str:
 
 def _settled(t, y, target: float, tol: float, what: str) -> float:
     try:
-        return M.settle_time(t, y, target, tol)
-    except M.MeasureError:
+        return meas.settle_time(t, y, target, tol)
+    except meas.MeasureError:
         if not abs(y[-1] - target) > tol:
             raise
         print(f"# {what}: not settled by the end of the record "
@@ -153,11 +153,11 @@ def _settled(t, y, target: float, tol: float, what: str) -> float:
 
 
 def settle(name: str, op: dict[str, float], vdd: float) -> float:
-    S.run(name, case_deck(name, vdd), [f"{name}.txt"])
-    w = M.read_wrdata(S.workdir() / f"{name}.txt")
+    spicerun.run(name, case_deck(name, vdd), [f"{name}.txt"])
+    w = meas.read_wrdata(spicerun.workdir() / f"{name}.txt")
     t = w["time"]
     if abs(t[-1] - T_STOP) > 1e-9:
-        raise M.MeasureError(f"{name}: the record ends at {t[-1]:.3g} s")
+        raise meas.MeasureError(f"{name}: the record ends at {t[-1]:.3g} s")
     worst = 0.0
     for k in OUTS:
         worst = max(worst, _settled(t, w[f"cm_{k}"], 0.0, 0.020, f"{name} output CM {k}"))
@@ -169,7 +169,7 @@ def settle(name: str, op: dict[str, float], vdd: float) -> float:
 def main() -> int:
     figs = {}
     try:
-        vdd = float(S.env("SIGNOFF_VDD"))
+        vdd = float(spicerun.env("SIGNOFF_VDD"))
         op, track = tails_op(vdd)
         for k, v in op.items():
             figs[f"tail_{k}_ua"] = v * 1e6
@@ -177,13 +177,13 @@ def main() -> int:
         for name in CASES:
             figs[f"settle_{name}_us"] = settle(name, op, vdd) * 1e6
         figs["settle_us"] = max(v for k, v in figs.items() if k.startswith("settle_"))
-        figs["op_fallbacks"] = len(S.FALLBACKS)
-    except (M.MeasureError, S.SpiceError, OSError, ValueError, KeyError) as e:
+        figs["op_fallbacks"] = len(spicerun.FALLBACKS)
+    except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:
         print(f"startup: {type(e).__name__}: {e}", file=sys.stderr)
         for k, v in figs.items():
             print(f"# before the failure: {k} {v:.4g}", file=sys.stderr)
         return 1
-    if M.emit("startup", figs):
+    if meas.emit("startup", figs):
         return 1
     return 0
 

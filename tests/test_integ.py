@@ -5,14 +5,14 @@ import numpy as np
 import pytest
 
 import integ
-import meas as M
+import meas
 
 F = np.logspace(2, 8, 121)
 
 
 def _data(ro_dm=2140.0, cin_port=0.371e-12):
     s = 2j * math.pi * F
-    a = M.amplifier_gain(s, 13.7e6, 4.87e4, 23.8e6, 42e6)
+    a = meas.amplifier_gain(s, 13.7e6, 4.87e4, 23.8e6, 42e6)
     fp1 = 13.7e6 / 4.87e4
     zo = ro_dm + (67e3 - ro_dm) / (1 + s / (2 * math.pi * fp1)) + s * 0.81e-6
     return {"f": F, "a": a, "zo": zo, "yin": s * cin_port}
@@ -30,11 +30,11 @@ def test_fit_place_per_side():
 def test_fit_place_garbled():
     d = _data()
     d["yin"] = -d["yin"]                      # a negative capacitance is no OTA input
-    with pytest.raises(M.MeasureError):
+    with pytest.raises(meas.MeasureError):
         integ.fit_place(d)
     d = _data()
     d["zo"] = d["zo"][:50]
-    with pytest.raises(M.MeasureError):
+    with pytest.raises(meas.MeasureError):
         integ.fit_place(d)
 
 

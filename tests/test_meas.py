@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-import meas as M
+import meas
 
 F = np.logspace(3, 7.5, 2000)
 
@@ -19,7 +19,7 @@ def butter1(f, fc):
 
 
 def test_lowpass_first_order_known_answer():
-    r = M.lowpass_figures(F, butter1(F, 1e6))
+    r = meas.lowpass_figures(F, butter1(F, 1e6))
     # -3.000 dB (not -3.01) of a first-order pole lies at sqrt(10^0.3 - 1) fc
     assert r["fc"] == pytest.approx(1e6 * math.sqrt(10 ** 0.3 - 1), rel=1e-4)
     # first order at 5 MHz: 10 log10(26) = 14.15 dB
@@ -32,7 +32,7 @@ def test_lowpass_first_order_known_answer():
 def test_lowpass_peaked_uses_peak_reference():
     # Q = 2: 6.02 dB of peaking near f0; -3 dB below the peak lies above f0
     h = lp2(F, 1e6, 2.0)
-    r = M.lowpass_figures(F, h)
+    r = meas.lowpass_figures(F, h)
     assert r["peak_db"] == pytest.approx(20 * math.log10(2 / math.sqrt(1 - 1 / 16)), abs=0.02)
     g = 20 * np.log10(abs(lp2(np.array([r["fc"]]), 1e6, 2.0)[0]))
     assert g == pytest.approx(r["peak_db"] - 3, abs=0.01)
@@ -42,22 +42,22 @@ def test_lowpass_peaked_uses_peak_reference():
 
 
 def test_lowpass_garbled():
-    with pytest.raises(M.MeasureError):
-        M.lowpass_figures(F[:5], butter1(F[:5], 1e6))
+    with pytest.raises(meas.MeasureError):
+        meas.lowpass_figures(F[:5], butter1(F[:5], 1e6))
     bad = butter1(F, 1e6)
     bad[10] = np.nan
-    with pytest.raises(M.MeasureError):
-        M.lowpass_figures(F, bad)
-    with pytest.raises(M.MeasureError):
-        M.lowpass_figures(F[::-1], butter1(F, 1e6)[::-1])
-    with pytest.raises(M.MeasureError):   # never falls 3 dB
-        M.lowpass_figures(F, np.ones_like(F))
+    with pytest.raises(meas.MeasureError):
+        meas.lowpass_figures(F, bad)
+    with pytest.raises(meas.MeasureError):
+        meas.lowpass_figures(F[::-1], butter1(F, 1e6)[::-1])
+    with pytest.raises(meas.MeasureError):   # never falls 3 dB
+        meas.lowpass_figures(F, np.ones_like(F))
 
 
 @pytest.mark.parametrize("f0,q", [(0.546e6, 0.71), (0.943e6, 2.94)])
 def test_f0_q_known(f0, q):
     h = lp2(F, f0, q, gain=0.8)            # a flat gain must cancel
-    f0m, qm = M.f0_q(F, h)
+    f0m, qm = meas.f0_q(F, h)
     assert f0m == pytest.approx(f0, rel=1e-3)
     assert qm == pytest.approx(q, rel=2e-3)
 
@@ -65,34 +65,34 @@ def test_f0_q_known(f0, q):
 def test_f0_q_sign_of_phase_error():
     # an extra lag (a pole at 30 MHz) moves the -90 degree point down, not up
     h = lp2(F, 0.546e6, 0.71) * butter1(F, 30e6)
-    f0m, _ = M.f0_q(F, h)
+    f0m, _ = meas.f0_q(F, h)
     assert f0m < 0.546e6
-    with pytest.raises(M.MeasureError):
-        M.f0_q(F, butter1(F, 1e6))     # a first order never reaches -90
+    with pytest.raises(meas.MeasureError):
+        meas.f0_q(F, butter1(F, 1e6))     # a first order never reaches -90
 
 
 def test_integrated_noise_white():
     # 10 nV/rtHz over 10 kHz..1 MHz: 10n * sqrt(990e3) = 9.95 uV
     d = np.full_like(F, 10e-9)
-    assert M.integrated_noise(F, d, 10e3, 1e6) == pytest.approx(9.95e-6, rel=1e-3)
+    assert meas.integrated_noise(F, d, 10e3, 1e6) == pytest.approx(9.95e-6, rel=1e-3)
     d2 = np.where(F < 1e5, 20e-9, 10e-9)
     # the louder band must count more: unequal halves in both orders
-    lo = M.integrated_noise(F, d2, 10e3, 1e5)
-    hi = M.integrated_noise(F, d2, 1e5, 1e6)
+    lo = meas.integrated_noise(F, d2, 10e3, 1e5)
+    hi = meas.integrated_noise(F, d2, 1e5, 1e6)
     assert lo > 20e-9 * math.sqrt(85e3) and hi < 10.5e-9 * math.sqrt(900e3)
-    with pytest.raises(M.MeasureError):
-        M.integrated_noise(F, d, 100, 1e6)      # below the sweep
+    with pytest.raises(meas.MeasureError):
+        meas.integrated_noise(F, d, 100, 1e6)      # below the sweep
 
 
 def test_tone_and_thd():
     t = np.linspace(0, 20e-6, 20001)
     x = 0.4 * np.sin(2 * math.pi * 200e3 * t) + 0.004 * np.sin(2 * math.pi * 600e3 * t)
-    a = M.tone(t, x, 200e3, 10e-6, 2, 3)
+    a = meas.tone(t, x, 200e3, 10e-6, 2, 3)
     assert a[0] == pytest.approx(0.4, rel=1e-3)
     assert a[2] == pytest.approx(0.004, rel=1e-2)
-    assert M.thd_dbc(t, x, 200e3, 10e-6, 2) == pytest.approx(-40.0, abs=0.1)
-    with pytest.raises(M.MeasureError):
-        M.tone(t, x, 200e3, 15e-6, 2)          # record too short
+    assert meas.thd_dbc(t, x, 200e3, 10e-6, 2) == pytest.approx(-40.0, abs=0.1)
+    with pytest.raises(meas.MeasureError):
+        meas.tone(t, x, 200e3, 15e-6, 2)          # record too short
 
 
 def test_overshoot_rising_and_falling():
@@ -105,19 +105,19 @@ def test_overshoot_rising_and_falling():
     expect = 100 * math.exp(-math.pi * z / math.sqrt(1 - z * z))   # 16.3 %
     up = 0.5 + 0.05 * resp
     down = 0.5 - 0.05 * resp
-    assert M.overshoot_pct(t, up, ts) == pytest.approx(expect, rel=0.02)
-    assert M.overshoot_pct(t, down, ts) == pytest.approx(expect, rel=0.02)
-    with pytest.raises(M.MeasureError):
-        M.overshoot_pct(t, np.full_like(t, 0.5), ts)
+    assert meas.overshoot_pct(t, up, ts) == pytest.approx(expect, rel=0.02)
+    assert meas.overshoot_pct(t, down, ts) == pytest.approx(expect, rel=0.02)
+    with pytest.raises(meas.MeasureError):
+        meas.overshoot_pct(t, np.full_like(t, 0.5), ts)
 
 
 def test_settle_time():
     t = np.linspace(0, 20e-6, 2001)
     y = 0.9 + 0.5 * np.exp(-t / 2e-6)
     # 0.5 exp(-t/2u) = 0.02 -> t = 2u ln 25 = 6.44 us
-    assert M.settle_time(t, y, 0.9, 0.02) == pytest.approx(2e-6 * math.log(25), rel=1e-3)
-    with pytest.raises(M.MeasureError):
-        M.settle_time(t, y + 0.1, 0.9, 0.02)   # ends outside the band
+    assert meas.settle_time(t, y, 0.9, 0.02) == pytest.approx(2e-6 * math.log(25), rel=1e-3)
+    with pytest.raises(meas.MeasureError):
+        meas.settle_time(t, y + 0.1, 0.9, 0.02)   # ends outside the band
 
 
 def _shape_measure(fcs, ref=100e3):
@@ -125,8 +125,8 @@ def _shape_measure(fcs, ref=100e3):
     ref and at the target, as the tester reads them."""
     def measure_at(target):
         def measure(code):
-            scale = fcs[code] / M._ideal_fc()
-            g = M._ideal_db([ref, target], scale)
+            scale = fcs[code] / meas._ideal_fc()
+            g = meas._ideal_db([ref, target], scale)
             return float(g[0]) - 0.1, float(g[1]) - 0.1      # a flat loss must cancel
         return measure
     return measure_at
@@ -139,22 +139,22 @@ def test_cutoff_from_excess_known():
     tgt = 1.015e6
     for fc in (0.95e6, 1.0e6, 1.08e6):
         g100, gt = _shape_measure([fc])(tgt)(0)
-        assert M.cutoff_from_excess(gt - (g100 - 2.59), tgt) == pytest.approx(fc, rel=1e-6)
+        assert meas.cutoff_from_excess(gt - (g100 - 2.59), tgt) == pytest.approx(fc, rel=1e-6)
     # a higher reading means a higher cutoff
-    assert M.cutoff_from_excess(1.0, tgt) > M.cutoff_from_excess(-1.0, tgt)
+    assert meas.cutoff_from_excess(1.0, tgt) > meas.cutoff_from_excess(-1.0, tgt)
 
 
 def test_sar_decides_by_frequency_either_side_of_boundary():
     # the boundary between codes 7 and 8 in frequency is their geometric mean
     edge = math.sqrt(BASE[7] * BASE[8])
     for tgt, expect in ((edge * 1.002, 7), (edge * 0.998, 8)):
-        code, trials = M.sar_search(_shape_measure(BASE)(tgt), tgt)
+        code, trials = meas.sar_search(_shape_measure(BASE)(tgt), tgt)
         assert code == expect
         assert 7 in dict(trials) and 8 in dict(trials)
     # same near a low code, where the dB table is steepest
     edge = math.sqrt(BASE[1] * BASE[2])
-    assert M.sar_search(_shape_measure(BASE)(edge * 1.002), edge * 1.002)[0] == 1
-    assert M.sar_search(_shape_measure(BASE)(edge * 0.998), edge * 0.998)[0] == 2
+    assert meas.sar_search(_shape_measure(BASE)(edge * 1.002), edge * 1.002)[0] == 1
+    assert meas.sar_search(_shape_measure(BASE)(edge * 0.998), edge * 0.998)[0] == 2
 
 
 def test_sar_by_frequency_differs_from_by_db():
@@ -163,7 +163,7 @@ def test_sar_by_frequency_differs_from_by_db():
     tgt = 1.0146e6
     fcs = [tgt * 1.030 * 1.06 ** (5 - c) if c <= 5 else tgt * 0.972 * 0.94 ** (c - 6)
            for c in range(16)]
-    code, trials = M.sar_search(_shape_measure(fcs)(tgt), tgt)
+    code, trials = meas.sar_search(_shape_measure(fcs)(tgt), tgt)
     ex = dict(trials)
     assert abs(ex[5]) < abs(ex[6])
     assert code == 6
@@ -171,37 +171,37 @@ def test_sar_by_frequency_differs_from_by_db():
 
 def test_sar_extremes():
     tgt = 1.015e6
-    assert M.sar_search(_shape_measure([1.9e6] * 16)(tgt), tgt)[0] == 15
-    assert M.sar_search(_shape_measure([0.6e6] * 16)(tgt), tgt)[0] == 0
+    assert meas.sar_search(_shape_measure([1.9e6] * 16)(tgt), tgt)[0] == 15
+    assert meas.sar_search(_shape_measure([0.6e6] * 16)(tgt), tgt)[0] == 0
 
 
 def test_sar_garbled_table():
-    with pytest.raises(M.MeasureError):
-        M.sar_search(lambda c: (float("nan"), 0.0), 1.015e6)
-    with pytest.raises(M.MeasureError):
-        M.sar_search(lambda c: (None, -3.0), 1.015e6)
+    with pytest.raises(meas.MeasureError):
+        meas.sar_search(lambda c: (float("nan"), 0.0), 1.015e6)
+    with pytest.raises(meas.MeasureError):
+        meas.sar_search(lambda c: (None, -3.0), 1.015e6)
     # a reading far outside the filter's shape cannot give a cutoff
-    with pytest.raises(M.MeasureError):
-        M.cutoff_from_excess(40.0, 1.015e6)
-    with pytest.raises(M.MeasureError):
-        M.cutoff_from_excess(float("inf"), 1.015e6)
+    with pytest.raises(meas.MeasureError):
+        meas.cutoff_from_excess(40.0, 1.015e6)
+    with pytest.raises(meas.MeasureError):
+        meas.cutoff_from_excess(float("inf"), 1.015e6)
 
 
 def test_read_wrdata(tmp_path):
     p = tmp_path / "d.txt"
     # ngspice's AC layout: a complex vector's name stands over both of its columns
     p.write_text(" frequency v(b) v(b) v(a) v(a)\n 1e3 0.9 -0.06 1 0\n 1e4 0.5 -0.5 1 0\n")
-    d = M.read_wrdata(p)
+    d = meas.read_wrdata(p)
     assert d["v(b)"][1] == pytest.approx(0.5 - 0.5j)
     assert d["v(a)"][0] == pytest.approx(1.0 + 0j)
     assert d["frequency"][1] == pytest.approx(1e4)
     p.write_text(" time v(a)\n 0 1\n 1e-9 2\n")
-    assert list(M.read_wrdata(p)["v(a)"]) == [1.0, 2.0]
+    assert list(meas.read_wrdata(p)["v(a)"]) == [1.0, 2.0]
     p.write_text(" time v(a)\n 0 x\n")
-    with pytest.raises(M.MeasureError):
-        M.read_wrdata(p)
-    with pytest.raises(M.MeasureError):
-        M.read_wrdata(tmp_path / "none.txt")
+    with pytest.raises(meas.MeasureError):
+        meas.read_wrdata(p)
+    with pytest.raises(meas.MeasureError):
+        meas.read_wrdata(tmp_path / "none.txt")
 
 
 def two_pole_loop(f, t0, f1, f2):
@@ -213,15 +213,15 @@ def test_phase_margin_two_pole():
     # T0 = 1000, poles at 1 kHz and 10 MHz: unity near 1 MHz x ...; compute exactly
     f = np.logspace(1, 9, 8001)
     t = two_pole_loop(f, 1000, 1e3, 10e6)
-    pm, fu = M.phase_margin(f, t)
+    pm, fu = meas.phase_margin(f, t)
     exact_ph = -math.degrees(math.atan(fu / 1e3) + math.atan(fu / 10e6))
     assert abs(abs(two_pole_loop(np.array([fu]), 1000, 1e3, 10e6)[0]) - 1) < 1e-3
     assert pm == pytest.approx(180 + exact_ph, abs=0.05)
     # a second pole closer in must give less margin (order check, both ways)
-    pm2, _ = M.phase_margin(f, two_pole_loop(f, 1000, 1e3, 2e6))
+    pm2, _ = meas.phase_margin(f, two_pole_loop(f, 1000, 1e3, 2e6))
     assert pm2 < pm
-    with pytest.raises(M.MeasureError):
-        M.phase_margin(f, 0.5 * np.ones_like(f))
+    with pytest.raises(meas.MeasureError):
+        meas.phase_margin(f, 0.5 * np.ones_like(f))
 
 
 def test_phase_margin_double_integrator_loop():
@@ -230,10 +230,10 @@ def test_phase_margin_double_integrator_loop():
     f = np.logspace(1, 9, 8001)
     s = 1j * f
     t = 1e6 * (s + 1e5) / (s * s)
-    pm, fu = M.phase_margin(f, t)
+    pm, fu = meas.phase_margin(f, t)
     assert pm == pytest.approx(math.degrees(math.atan(fu / 1e5)), abs=0.1)
     # an unstable loop reads a negative margin
-    pm_bad, _ = M.phase_margin(f, 1e6 * 1e5 / (s * s) * (1 / (1 + s / 1e5)))
+    pm_bad, _ = meas.phase_margin(f, 1e6 * 1e5 / (s * s) * (1 / (1 + s / 1e5)))
     assert pm_bad < 0
 
 
@@ -242,20 +242,20 @@ def test_loop_gain_double_injection_known():
     # True return ratio A R2/(Ro+R1+R2) = 10/3 with A = 10 and 1 kOhm each; the two
     # injections of ngspice on that loop gave vx=-0.846154, vy=0.153846 (voltage run)
     # and i(vz)=-0.0769231 with 1 A into x (current run, solved by hand).
-    t = M.loop_gain([-0.8461538462], [0.1538461538], [-0.0769230769])
+    t = meas.loop_gain([-0.8461538462], [0.1538461538], [-0.0769230769])
     assert t[0].real == pytest.approx(10 / 3, rel=1e-6)
     # the voltage ratio alone would read 5.5: the loading must be taken out
     assert -(-0.8461538462) / 0.1538461538 == pytest.approx(5.5, rel=1e-6)
-    with pytest.raises(M.MeasureError):
-        M.loop_gain([1.0], [0.0], [1.0])
-    with pytest.raises(M.MeasureError):
-        M.loop_gain([1.0, 2.0], [1.0], [1.0])
+    with pytest.raises(meas.MeasureError):
+        meas.loop_gain([1.0], [0.0], [1.0])
+    with pytest.raises(meas.MeasureError):
+        meas.loop_gain([1.0, 2.0], [1.0], [1.0])
 
 
 def test_emit_prints_or_fails(capsys):
-    assert M.emit("b", {"a_db": 1.5, "n": 3}) == 0
+    assert meas.emit("b", {"a_db": 1.5, "n": 3}) == 0
     assert capsys.readouterr().out.splitlines() == ["a_db = 1.5", "n = 3"]
-    assert M.emit("b", {"a_db": 1.0, "x": float("nan")}) == 1
+    assert meas.emit("b", {"a_db": 1.0, "x": float("nan")}) == 1
     assert capsys.readouterr().out == ""      # nothing printed when a figure is bad
 
 
@@ -265,8 +265,8 @@ FA = np.logspace(2, 8, 121)
 @pytest.mark.parametrize("fz", [23.6e6, -30e6])
 def test_fit_amplifier_known(fz):
     s = 2j * math.pi * FA
-    a = M.amplifier_gain(s, 13.2e6, 4.9e4, fz, 43e6)
-    r = M.fit_amplifier(FA, a)
+    a = meas.amplifier_gain(s, 13.2e6, 4.9e4, fz, 43e6)
+    r = meas.fit_amplifier(FA, a)
     assert r["gbp_hz"] == pytest.approx(13.2e6, rel=1e-3)
     assert r["a0"] == pytest.approx(4.9e4, rel=1e-3)
     assert r["fz_hz"] == pytest.approx(fz, rel=1e-2)        # sign kept: LHP +, RHP -
@@ -275,30 +275,30 @@ def test_fit_amplifier_known(fz):
 
 def test_fit_amplifier_garbled():
     s = 2j * math.pi * FA
-    a = M.amplifier_gain(s, 13.2e6, 4.9e4, 23.6e6, 43e6)
+    a = meas.amplifier_gain(s, 13.2e6, 4.9e4, 23.6e6, 43e6)
     bad = a.copy()
     bad[40] = np.nan
-    with pytest.raises(M.MeasureError):
-        M.fit_amplifier(FA, bad)
-    with pytest.raises(M.MeasureError):
-        M.fit_amplifier(FA[:6], a[:6])
+    with pytest.raises(meas.MeasureError):
+        meas.fit_amplifier(FA, bad)
+    with pytest.raises(meas.MeasureError):
+        meas.fit_amplifier(FA[:6], a[:6])
     # three more poles near the band: not this model
-    with pytest.raises(M.MeasureError):
-        M.fit_amplifier(FA, a / (1 + s / (2 * math.pi * 3e6)) ** 3)
+    with pytest.raises(meas.MeasureError):
+        meas.fit_amplifier(FA, a / (1 + s / (2 * math.pi * 3e6)) ** 3)
 
 
 def test_fit_output_known():
     s = 2j * math.pi * FA
     fp1 = 270.0
     z = 2140 + (67e3 - 2140) / (1 + s / (2 * math.pi * fp1)) + s * 0.81e-6
-    r = M.fit_output(FA, z, fp1)
+    r = meas.fit_output(FA, z, fp1)
     assert r["ro_ohm"] == pytest.approx(2140, rel=1e-4)
     assert r["rdc_ohm"] == pytest.approx(67e3, rel=1e-4)
     assert r["lo_h"] == pytest.approx(0.81e-6, rel=1e-4)
-    with pytest.raises(M.MeasureError):
-        M.fit_output(FA, z * (1 + s / (2 * math.pi * 1e6)), fp1)   # a pole in the band
-    with pytest.raises(M.MeasureError):
-        M.fit_output(FA, z, float("nan"))
+    with pytest.raises(meas.MeasureError):
+        meas.fit_output(FA, z * (1 + s / (2 * math.pi * 1e6)), fp1)   # a pole in the band
+    with pytest.raises(meas.MeasureError):
+        meas.fit_output(FA, z, float("nan"))
 
 
 def test_two_port_from_runs():
@@ -306,12 +306,12 @@ def test_two_port_from_runs():
     zo = 2000 + 1j * FA * 1e-6
     vi1, io1 = np.full(FA.size, 1 + 1j), np.full(FA.size, 0.3 + 0j)
     vi2, io2 = np.full(FA.size, 0.1 + 0j), np.full(FA.size, 1 - 0.2j)
-    r = M.two_port_from_runs(vi1, a * vi1 - zo * io1, io1, vi2, a * vi2 - zo * io2, io2)
+    r = meas.two_port_from_runs(vi1, a * vi1 - zo * io1, io1, vi2, a * vi2 - zo * io2, io2)
     assert np.allclose(r["a"], a) and np.allclose(r["zo"], zo)
     # swapped sign of the current: Zo comes out negated, not equal
-    r2 = M.two_port_from_runs(vi1, a * vi1 - zo * io1, -io1, vi2, a * vi2 - zo * io2, -io2)
+    r2 = meas.two_port_from_runs(vi1, a * vi1 - zo * io1, -io1, vi2, a * vi2 - zo * io2, -io2)
     assert np.allclose(r2["zo"], -zo)
-    with pytest.raises(M.MeasureError):       # two runs of one excitation
-        M.two_port_from_runs(vi1, a * vi1, io1, 2 * vi1, 2 * a * vi1, 2 * io1)
-    with pytest.raises(M.MeasureError):
-        M.two_port_from_runs(vi1[:5], a * vi1, io1, vi2, a * vi2, io2)
+    with pytest.raises(meas.MeasureError):       # two runs of one excitation
+        meas.two_port_from_runs(vi1, a * vi1, io1, 2 * vi1, 2 * a * vi1, 2 * io1)
+    with pytest.raises(meas.MeasureError):
+        meas.two_port_from_runs(vi1[:5], a * vi1, io1, vi2, a * vi2, io2)

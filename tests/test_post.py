@@ -1,7 +1,7 @@
 """Known-answer tests of benches/post.py (operating-point fallbacks)."""
 import pytest
 
-import meas as M
+import meas
 import post
 
 HEAD = "\nNote: Compatibility modes selected: hs a\n\nCircuit: * run at tt, 1.8 v, 27 c\n\n"
@@ -25,14 +25,14 @@ def test_gmin_stepping_alone_is_no_fallback():
 
 
 def test_log_without_a_run_fails():
-    with pytest.raises(M.MeasureError):
+    with pytest.raises(meas.MeasureError):
         post.op_fallbacks("")
-    with pytest.raises(M.MeasureError):
+    with pytest.raises(meas.MeasureError):
         post.op_fallbacks("Note: Transient op started\n")
 
 
 def test_missing_log_fails(tmp_path):
-    with pytest.raises(M.MeasureError):
+    with pytest.raises(meas.MeasureError):
         post.fallbacks(tmp_path)
 
 

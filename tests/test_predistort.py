@@ -3,18 +3,18 @@ import math
 
 import pytest
 
-import predistort as P
+import predistort
 
 TARGETS = [(0.943e6, 2.94), (0.546e6, 0.71)]
 
 
 @pytest.mark.parametrize("f0,q", TARGETS)
 def test_large_alpha_returns_ideal_poles(f0, q):
-    p = P.pole_from_f0q(f0, q)
+    p = predistort.pole_from_f0q(f0, q)
     for k1 in (1.0, 3.0):
-        ph = P.prototype_pole(p, 1e7, k1)
+        ph = predistort.prototype_pole(p, 1e7, k1)
         assert abs(ph - p) / abs(p) < 1e-5
-    f0h, qh = P.design_biquad(f0, q, 1e13)
+    f0h, qh = predistort.design_biquad(f0, q, 1e13)
     assert f0h == pytest.approx(f0, rel=1e-5)
     assert qh == pytest.approx(q, rel=1e-5)
 
@@ -22,17 +22,17 @@ def test_large_alpha_returns_ideal_poles(f0, q):
 @pytest.mark.parametrize("f0,q", TARGETS)
 @pytest.mark.parametrize("alpha", [10.0, 17.2, 5.0])
 def test_forward_map_reproduces_targets(f0, q, alpha):
-    p = P.pole_from_f0q(f0, q)
+    p = predistort.pole_from_f0q(f0, q)
     for k1 in (1.0, 3.0):
-        ph = P.prototype_pole(p, alpha, k1)
-        back = P.target_pole(ph, alpha * abs(p), k1)
+        ph = predistort.prototype_pole(p, alpha, k1)
+        back = predistort.target_pole(ph, alpha * abs(p), k1)
         assert abs(back - p) / abs(p) < 1e-9
         # predistortion raises the prototype pole frequency (it makes up for the lag)
         assert abs(ph) > abs(p)
     gbp = alpha * f0
-    f0h, qh = P.design_biquad(f0, q, gbp)
-    pp = P.biquad_poles(2 * math.pi * f0h, qh, 2 * math.pi * gbp)
-    f0b, qb = P.f0q_from_pole(pp)
+    f0h, qh = predistort.design_biquad(f0, q, gbp)
+    pp = predistort.biquad_poles(2 * math.pi * f0h, qh, 2 * math.pi * gbp)
+    f0b, qb = predistort.f0q_from_pole(pp)
     assert f0b == pytest.approx(f0, rel=1e-9)
     assert qb == pytest.approx(q, rel=1e-9)
 
@@ -40,13 +40,13 @@ def test_forward_map_reproduces_targets(f0, q, alpha):
 def test_known_prototype_bq2():
     # map (2) at alpha = 10, K1 = 3 for 0.943 MHz, Q 2.94, solved independently of the
     # closed form by fixed-point iteration on |p_hat| (it contracts since K1/alpha < 1)
-    p = P.pole_from_f0q(0.943e6, 2.94)
+    p = predistort.pole_from_f0q(0.943e6, 2.94)
     b = p + p * p / (10 * abs(p))
     a = 3 * p / (10 * abs(p))
     r = abs(p)
     for _ in range(200):
         r = abs(b + a * r)
-    ph = P.prototype_pole(p, 10.0, 3.0)
+    ph = predistort.prototype_pole(p, 10.0, 3.0)
     assert abs(ph) == pytest.approx(r, rel=1e-9)
     assert abs(ph) / abs(p) == pytest.approx(1.409, rel=1e-3)
     assert ph.real < 0 and ph.imag > 0
@@ -54,63 +54,63 @@ def test_known_prototype_bq2():
 
 def test_real_pole_closed_form():
     # real pole p = -1: p_hat = -(1 - 1/alpha)/(1 - K1/alpha) from (2)
-    ph = P.prototype_pole(complex(-1.0, 0.0), 10.0, 3.0)
+    ph = predistort.prototype_pole(complex(-1.0, 0.0), 10.0, 3.0)
     assert ph.real == pytest.approx(-(0.9 / 0.7), rel=1e-12)
     assert abs(ph.imag) < 1e-12
 
 
 @pytest.mark.parametrize("alpha,k1", [(3.0, 3.0), (2.0, 3.0), (1.0, 1.0), (0.5, 1.0)])
 def test_alpha_at_or_below_k1_rejected(alpha, k1):
-    with pytest.raises(P.SolverError):
-        P.prototype_pole(P.pole_from_f0q(1e6, 2.94), alpha, k1)
+    with pytest.raises(predistort.SolverError):
+        predistort.prototype_pole(predistort.pole_from_f0q(1e6, 2.94), alpha, k1)
 
 
 def test_design_rejects_low_gbp():
-    with pytest.raises(P.SolverError):
-        P.design_biquad(0.943e6, 2.94, 2.5 * 0.943e6)   # alpha 2.5 < K1 = 3
+    with pytest.raises(predistort.SolverError):
+        predistort.design_biquad(0.943e6, 2.94, 2.5 * 0.943e6)   # alpha 2.5 < K1 = 3
 
 
 @pytest.mark.parametrize("bad", [float("nan"), -1.0, 0.0, "9.4e6", None])
 def test_garbled_input_fails(bad):
-    with pytest.raises(P.SolverError):
-        P.design_biquad(0.943e6, 2.94, bad)
-    with pytest.raises(P.SolverError):
-        P.pole_from_f0q(bad, 2.94)
+    with pytest.raises(predistort.SolverError):
+        predistort.design_biquad(0.943e6, 2.94, bad)
+    with pytest.raises(predistort.SolverError):
+        predistort.pole_from_f0q(bad, 2.94)
 
 
 def test_right_half_plane_pole_rejected():
-    with pytest.raises(P.SolverError):
-        P.prototype_pole(complex(1.0, 1.0), 10.0, 3.0)
+    with pytest.raises(predistort.SolverError):
+        predistort.prototype_pole(complex(1.0, 1.0), 10.0, 3.0)
 
 
 def test_splice_needs_markers():
-    with pytest.raises(P.SolverError):
-        P.splice(".subckt x a b\n.ends\n", "block")
+    with pytest.raises(predistort.SolverError):
+        predistort.splice(".subckt x a b\n.ends\n", "block")
 
 
 def test_missing_cell_file_fails(tmp_path):
     (tmp_path / "cells").mkdir()
     with pytest.raises(FileNotFoundError):
-        P.main(["--root", str(tmp_path)])
+        predistort.main(["--root", str(tmp_path)])
 
 
 def test_cells_match_solver():
     # the committed biquads hold what the solver writes now
-    assert P.main(["--check"]) == 0
+    assert predistort.main(["--check"]) == 0
 
 
 def test_element_fits():
     # res_high_po_1p41: 20 um -> 278 + 230.3*20 = 4884 Ohm (the kit gave 4884 at tt)
-    n, l_um = P.resistor_length(4884.0)
+    n, l_um = predistort.resistor_length(4884.0)
     assert n == 1 and l_um == pytest.approx(20.0, abs=0.01)
-    n, l_um = P.resistor_length(30e3)
-    assert n == 4 and P.R_END + P.R_PER_UM * l_um == pytest.approx(7500, rel=1e-9)
+    n, l_um = predistort.resistor_length(30e3)
+    assert n == 4 and predistort.R_END + predistort.R_PER_UM * l_um == pytest.approx(7500, rel=1e-9)
     # MIM 30 x 30 um: 1.818 pF at tt
-    assert P.mim_side(1.818e-12) == pytest.approx(30.0, abs=0.05)
+    assert predistort.mim_side(1.818e-12) == pytest.approx(30.0, abs=0.05)
 
 
 def _ideal_amp():
-    return P.Amplifier(gbp_hz=1e15, a0=1e12, fz_hz=1e18, fp2_hz=1e18, ro_ohm=1e-6,
+    return predistort.Amplifier(gbp_hz=1e15, a0=1e12, fz_hz=1e18, fp2_hz=1e18, ro_ohm=1e-6,
                        rdc_ohm=1e-6, lo_h=0.0, cin_f=1e-30)
 
 
@@ -119,11 +119,11 @@ def test_nodal_ideal_amplifiers_give_ideal_poles():
     c = 20e-12
     w0 = 1 / math.sqrt(el["r12"] * el["r21"] * c * c)
     q = el["rq"] * c * w0
-    p = P.pole_from_f0q(w0 / (2 * math.pi), q)
-    got = P.nodal_pole(el, _ideal_amp(), _ideal_amp(), c, 0.0, 0.0, p * 1.1)
+    p = predistort.pole_from_f0q(w0 / (2 * math.pi), q)
+    got = predistort.nodal_pole(el, _ideal_amp(), _ideal_amp(), c, 0.0, 0.0, p * 1.1)
     # the wire loads are the only difference from the ideal loop
     assert abs(got - p) / abs(p) < 2e-3
-    f0, qq = P.f0q_from_pole(got)
+    f0, qq = predistort.f0q_from_pole(got)
     assert f0 == pytest.approx(w0 / (2 * math.pi), rel=2e-3)
 
 
@@ -131,32 +131,32 @@ def test_nodal_finite_gbp_lowers_f0_raises_q():
     el = {"rin": 8e3, "r12": 8e3, "r21": 8e3, "rq": 16e3}
     c = 20e-12
     w0 = 1 / (8e3 * c)
-    p = P.pole_from_f0q(w0 / (2 * math.pi), 2.0)
-    slow = P.Amplifier(gbp_hz=10 * w0 / (2 * math.pi), a0=1e5, fz_hz=1e18, fp2_hz=1e18,
+    p = predistort.pole_from_f0q(w0 / (2 * math.pi), 2.0)
+    slow = predistort.Amplifier(gbp_hz=10 * w0 / (2 * math.pi), a0=1e5, fz_hz=1e18, fp2_hz=1e18,
                        ro_ohm=1e-3, rdc_ohm=1e-3, lo_h=0.0, cin_f=1e-30)
-    got = P.nodal_pole(el, slow, slow, c, 0.0, 0.0, p)
-    f0, q = P.f0q_from_pole(got)
+    got = predistort.nodal_pole(el, slow, slow, c, 0.0, 0.0, p)
+    f0, q = predistort.f0q_from_pole(got)
     assert f0 < w0 / (2 * math.pi)
     assert q > 2.0
 
 
 @pytest.mark.parametrize("name", ["bq1", "bq2"])
 def test_solved_biquads_meet_targets(name):
-    f0h, qh, el = P.solve_biquad(name)
-    amp1, amp2 = P.amplifiers(name)
-    g_ext, c_ext = P.external_load(name)
-    f0, q = P.TARGETS[name]
-    pp = P.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, P.pole_from_f0q(f0, q))
-    f0b, qb = P.f0q_from_pole(pp)
+    f0h, qh, el = predistort.solve_biquad(name)
+    amp1, amp2 = predistort.amplifiers(name)
+    g_ext, c_ext = predistort.external_load(name)
+    f0, q = predistort.TARGETS[name]
+    pp = predistort.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, predistort.pole_from_f0q(f0, q))
+    f0b, qb = predistort.f0q_from_pole(pp)
     assert f0b == pytest.approx(f0, rel=1e-8)
     assert qb == pytest.approx(q, rel=1e-8)
-    assert el["r12"] / el["rin"] == pytest.approx(P.biquad_gain(name), rel=1e-12)
+    assert el["r12"] / el["rin"] == pytest.approx(predistort.biquad_gain(name), rel=1e-12)
 
 
 @pytest.mark.parametrize("bad", [dict(gbp_hz=float("nan")), dict(ro_ohm=-1.0),
                                  dict(fz_hz=0.0), dict(cin_f="1p")])
 def test_amplifier_rejects_garbled_parameters(bad):
-    args = dict(P.AMPS["bq2a"])
+    args = dict(predistort.AMPS["bq2a"])
     args.update(bad)
-    with pytest.raises(P.SolverError):
-        P.Amplifier(**args)
+    with pytest.raises(predistort.SolverError):
+        predistort.Amplifier(**args)
