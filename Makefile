@@ -5,6 +5,7 @@
 #   make corners     the main benches at every corner (longer; results in build/)
 #   make blocks      the block benches (ota, bias, trimbank, tmux, buffer, units) at every corner
 #   make noise-table the per-contributor noise table at ss_cold, 125 C (doc/)
+#   make layout      draw biquad 2 in Magic (build/layout/) from layout/culmen_bq2.tcl
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,7 +13,7 @@ MAIN_BENCHES := func filter thd testpath power stability startup
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table layout clean
 
 all: solve sim table
 
@@ -56,7 +57,13 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/culmen_bq2.tcl < /dev/null
+
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 clean:

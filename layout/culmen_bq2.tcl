@@ -1,0 +1,601 @@
+# culmen_bq2 drawn in Magic from the kit's device generators: run from the project root,
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/culmen_bq2.tcl
+# Sizes come from the cells' netlists, so a new solve or resize redraws.
+#
+# Every cell is built the same way. Devices stand in rows, and every terminal leaves its
+# device as a straight metal-2 column: drains, sources, resistor tops and substrate taps go
+# up, gates, resistor bottoms and MIM plates go down. Each column ends on a metal-3 track of
+# its net in the channel between two rows. A net that has tracks in several channels, or is
+# a port, also gets a vertical metal-4 spine at the cell's left edge.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+snap internal
+box 0 0 1um 1um
+set UNIT [expr {double([lindex [box values] 2])}]
+
+# ---------------------------------------------------------------------------------------
+# netlists
+
+proc read_subckt {file name} {
+    set fh [open $file]
+    set lines {}
+    foreach line [split [read $fh] "\n"] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $fh
+    set inside 0
+    set elements {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string match "\\**" [lindex $words 0]]} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} { set inside 1; continue }
+        if {!$inside} continue
+        if {$first eq ".ends"} break
+        if {![string match "x*" $first]} continue
+        set nets {}
+        set model ""
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[string first "=" $word] > 0} {
+                lassign [split $word "="] key value
+                dict set params $key $value
+            } elseif {$model eq "" && ([string match "sky130_*" $word] || [string match "culmen_*" $word])} {
+                set model $word
+            } elseif {$model eq ""} {
+                lappend nets $word
+            }
+        }
+        dict set elements [string range [lindex $words 0] 1 end] \
+            [dict create nets $nets model $model params $params]
+    }
+    return $elements
+}
+
+# value of a parameter, with {expressions} of the subcircuit's own parameters
+proc param_value {text vars} {
+    set text [string trim $text "{}'"]
+    dict for {key value} $vars {
+        set text [regsub -all "\\m$key\\M" $text $value]
+    }
+    return [expr "double($text)"]
+}
+
+set ota [read_subckt [file join $root cells culmen_ota.spice] culmen_ota]
+set bank [read_subckt [file join $root cells culmen_trimbank.spice] culmen_trimbank]
+set bq2 [read_subckt [file join $root cells culmen_bq2.spice] culmen_bq2]
+
+# ---------------------------------------------------------------------------------------
+# painting, in um on the 5 nm grid
+
+proc g {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [format %.3fum [g $x0]] [format %.3fum [g $y0]] [format %.3fum [g $x1]] [format %.3fum [g $y1]]
+    paint $layer
+}
+
+# via1 0.32 square: 0.085 of metal 1 and 2 round the cut
+proc via1 {x y} { rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
+proc via2 {x y} { rect via2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}] }
+proc via3 {x y} { rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+
+proc instance_box {name} {
+    global UNIT
+    select cell $name
+    set values [box values]
+    select clear
+    set result {}
+    foreach value $values { lappend result [expr {$value / $UNIT}] }
+    return $result
+}
+
+# ---------------------------------------------------------------------------------------
+# elements of a row: each returns its size and its terminals {net side x y}, from the
+# lower-left corner (x, y) of its place
+
+set instance_count 0
+proc new_name {prefix} {
+    global instance_count
+    incr instance_count
+    return "${prefix}_$instance_count"
+}
+
+# MOS of one finger, gate contacts at both ends: source and drain strips at +-(L/2 + 0.145),
+# the lower gate pad 0.16 um (NMOS) or 0.205 um (PMOS) below the diffusion
+proc mos {model w l source gate drain tap x y} {
+    set name [new_name m]
+    set extra {}
+    if {$tap ne ""} { set extra {viagl 100} }
+    box [format %.3fum [g $x]] [format %.3fum [g $y]] [format %.3fum [g $x]] [format %.3fum [g $y]]
+    magic::gencell sky130::$model $name w [g $w] l [g $l] nf 1 {*}$extra
+    lassign [instance_box $name] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set width [expr {2.0 * ($cx - $x)}]
+    set height [expr {2.0 * ($cy - $y)}]
+    set strip [expr {[g $l] / 2.0 + 0.145}]
+    set top [expr {$cy + [g $w] / 2.0}]
+    set pad [expr {[string match "*pfet*" $model] ? 0.205 : 0.16}]
+    set bottom [expr {$cy - [g $w] / 2.0 - $pad}]
+    set terminals [list \
+        [list $source up [expr {$cx - $strip}] [expr {$top - 0.16}]] \
+        [list $drain up [expr {$cx + $strip}] [expr {$top - 0.16}]] \
+        [list $gate down $cx [expr {$bottom - 0.16}]]]
+    if {$tap ne ""} {
+        lappend terminals [list $tap up $x [expr {$cy + $height / 2.0 - 0.2}]]
+    }
+    return [list $width $height $terminals]
+}
+
+# high-po resistor, its ends' metal-1 pads from l/2 to l/2 + 2.05
+proc res {model l bottom top tap x y} {
+    set name [new_name r]
+    set extra {}
+    if {$tap ne ""} { set extra {viagl 100} }
+    box [format %.3fum [g $x]] [format %.3fum [g $y]] [format %.3fum [g $x]] [format %.3fum [g $y]]
+    magic::gencell sky130::$model $name l [g $l] {*}$extra
+    lassign [instance_box $name] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set width [expr {2.0 * ($cx - $x)}]
+    set height [expr {2.0 * ($cy - $y)}]
+    set end [expr {[g $l] / 2.0 + 1.5}]
+    set terminals [list [list $top up $cx [expr {$cy + $end}]] [list $bottom down $cx [expr {$cy - $end}]]]
+    if {$tap ne ""} {
+        lappend terminals [list $tap up $x [expr {$cy + $height / 2.0 - 0.2}]]
+    }
+    return [list $width $height $terminals]
+}
+
+# MIM square of side w with its lower-left corner at (x, y): metal 3 (the bottom plate)
+# spans w + 1.86 by w + 0.4 from there, the capm w by w from (x + 0.2, y + 0.2). The top
+# plate leaves by a metal-4 tab and a metal-3 island below the plate, the bottom plate by a
+# metal-3 tab; "lane" moves the bottom plate's column right for MIMs stacked above. Other
+# metal 3 keeps 1.2 um from a bottom plate and 1.34 um from a capm (capm.2b, capm.11).
+proc mim {w top bot lane with_top x y} {
+    set name [new_name c]
+    box [format %.3fum [g $x]] [format %.3fum [g $y]] [format %.3fum [g $x]] [format %.3fum [g $y]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [g $w] l [g $w] wmax 0 lmax 0
+    lassign [instance_box $name] x0 y0 x1 y1
+    # the instance box is the metal 3 of the plate
+    set px $x0
+    set py $y0
+    set terminals {}
+    if {$with_top} {
+        set tx [expr {$px + 2.3}]
+        rect metal4 [expr {$tx - 0.3}] [expr {$py - 1.75}] [expr {$tx + 0.3}] [expr {$py + 0.8}]
+        rect metal3 [expr {$tx - 0.3}] [expr {$py - 2.6}] [expr {$tx + 0.3}] [expr {$py - 1.25}]
+        via3 $tx [expr {$py - 1.5}]
+        lappend terminals [list $top down $tx [expr {$py - 2.3}] metal3]
+    }
+    set bx [expr {$px + 4.3 + 0.8 * $lane}]
+    rect metal3 [expr {$bx - 0.3}] [expr {$py - 1.3}] [expr {$bx + 0.3}] [expr {$py + 0.1}]
+    lappend terminals [list $bot down $bx [expr {$py - 1.0}] metal3]
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] $terminals]
+}
+
+# ---------------------------------------------------------------------------------------
+# rows, channels and spines
+
+# Each row is a list of element calls, "mos ..." etc. without the place. Elements are
+# placed left to right with "gap" between them; "lift" raises them above the channel
+# below (MIM rows: their tabs hang below the plates).
+proc build {rows ports {macros {}} {x_margin 1.0}} {
+    # nets that leave each row up and down, in order of first use
+    set row_up {}
+    set row_down {}
+    foreach row $rows {
+        set up {}
+        set down {}
+        foreach element [dict get $row elements] {
+            foreach {net side} [lindex $element 0] {
+                if {$side eq "up"} { if {$net ni $up} { lappend up $net } } \
+                else { if {$net ni $down} { lappend down $net } }
+            }
+        }
+        lappend row_up $up
+        lappend row_down $down
+    }
+
+    # tracks: channel k lies below row k; its lower part takes row k-1's up nets, its upper
+    # part row k's down nets
+    set n [llength $rows]
+    set channel_nets {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set lower [expr {$k > 0 ? [lindex $row_up [expr {$k - 1}]] : {}}]
+        set upper [expr {$k < $n ? [lindex $row_down $k] : {}}]
+        lappend channel_nets [list $lower $upper]
+    }
+    set track_count [dict create]
+    foreach pair $channel_nets {
+        foreach part $pair { foreach net $part { dict incr track_count $net } }
+    }
+    foreach macro $macros {
+        dict for {port net} [lindex $macro 2] { dict incr track_count $net }
+    }
+    set spines {}
+    dict for {net count} $track_count {
+        if {$count > 1 || $net in $ports} { lappend spines $net }
+    }
+    set spine_x [dict create]
+    set i 0
+    foreach net $spines {
+        dict set spine_x $net [expr {1.0 + 0.8 * $i}]
+        incr i
+    }
+    set x_start [expr {1.0 + 0.8 * [llength $spines] + $x_margin}]
+
+    # macros (placed cells) stacked below the rows, their ports met by stubs from the spines
+    set tracks {}
+    set columns {}
+    set track_span [dict create]
+    set y_bottom 0.0
+    foreach macro $macros {
+        lassign $macro cell name portmap info
+        set y_bottom [expr {$y_bottom - [dict get $info height] - 4.0}]
+        box [format %.3fum [g $x_start]] [format %.3fum [g $y_bottom]] [format %.3fum [g $x_start]] [format %.3fum [g $y_bottom]]
+        getcell $cell
+        identify $name
+        lassign [instance_box $name] x0 y0 x1 y1
+        lassign [dict get $info bbox] lx0 ly0 lx1 ly1
+        set ox [expr {$x0 - $lx0}]
+        set oy [expr {$y0 - $ly0}]
+        dict for {port net} $portmap {
+            set ty [expr {$oy + [dict get $info port_y $port]}]
+            lappend tracks [list $net $ty]
+            dict lappend track_span "$net $ty" [expr {$ox + 0.3}]
+        }
+    }
+
+    # place rows and channels bottom up
+    set y 0.0
+    set x_end $x_start
+    for {set k 0} {$k <= $n} {incr k} {
+        lassign [lindex $channel_nets $k] lower upper
+        set y [expr {$y + 0.8}]
+        set channel_tracks [dict create]
+        foreach part [list $lower $upper] side {up down} {
+            foreach net $part {
+                dict set channel_tracks $side $net [expr {$y + 0.2}]
+                lappend tracks [list $net [expr {$y + 0.2}]]
+                set y [expr {$y + 0.8}]
+            }
+        }
+        set y [expr {$y + 0.8}]
+        # the previous row's up columns end here
+        if {$k > 0} {
+            foreach terminal $pending_up {
+                lassign $terminal net side x ty layer
+                lappend columns [list $net $x $ty [dict get $channel_tracks up $net] $layer]
+            }
+        }
+        if {$k == $n} break
+        set row [lindex $rows $k]
+        set gap [dict get $row gap]
+        set lift [dict get $row lift]
+        set x $x_start
+        set height 0.0
+        set pending_up {}
+        foreach element [dict get $row elements] {
+            lassign [{*}[lindex $element 1] $x [expr {$y + $lift}]] width h terminals
+            set x [expr {$x + $width + $gap}]
+            set height [expr {max($height, $h + 2.0 * $lift)}]
+            foreach terminal $terminals {
+                lassign $terminal net side tx ty layer
+                if {$side eq "up"} {
+                    lappend pending_up $terminal
+                } else {
+                    lappend columns [list $net $tx $ty [dict get $channel_tracks down $net] $layer]
+                }
+            }
+        }
+        set x_end [expr {max($x_end, $x)}]
+        # one nwell under a PMOS row, so the one tapped guard ring biases every device
+        if {[string match "*pfet*" [lindex [dict get $row elements] 0 1 1]]} {
+            rect nwell [expr {$x_start - 0.6}] [expr {$y - 0.6}] [expr {$x - $gap + 0.6}] [expr {$y + $height + 0.6}]
+        }
+        set y [expr {$y + $height}]
+    }
+
+    # metal-2 columns, from a via on the terminal (metal 1, or metal 3 for a MIM) to the track
+    foreach column $columns {
+        lassign $column net x y0 y1 layer
+        rect metal2 [expr {$x - 0.16}] [expr {min($y0, $y1) - 0.16}] [expr {$x + 0.16}] [expr {max($y0, $y1) + 0.16}]
+        if {$layer eq "metal3"} { via2 $x $y0 } else { via1 $x $y0 }
+        via2 $x $y1
+        dict lappend track_span "$net $y1" $x
+    }
+
+    # metal-3 tracks, from the spine (or the cell's edge for a port) to the last column
+    set port_y [dict create]
+    foreach track $tracks {
+        lassign $track net ty
+        set xs [dict get $track_span "$net $ty"]
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $spine_x $net]} {
+            set left [dict get $spine_x $net]
+            via3 $left $ty
+        }
+        if {$net in $ports} {
+            set left 0.2
+            if {![dict exists $port_y $net]} { dict set port_y $net $ty }
+        }
+        rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {$right + 0.2}] [expr {$ty + 0.2}]
+    }
+
+    # metal-4 spines
+    foreach net $spines {
+        set ys {}
+        foreach track $tracks { if {[lindex $track 0] eq $net} { lappend ys [lindex $track 1] } }
+        set sx [dict get $spine_x $net]
+        rect metal4 [expr {$sx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$sx + 0.2}] [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, [tcl::mathfunc::min {*}$ys] + 0.6)}]
+    }
+    # port labels on the spines
+    set index 0
+    foreach net $ports {
+        set sx [dict get $spine_x $net]
+        set ty [dict get $port_y $net]
+        box [format %.3fum [g [expr {$sx - 0.2}]]] [format %.3fum [g [expr {$ty - 0.2}]]] \
+            [format %.3fum [g [expr {$sx + 0.2}]]] [format %.3fum [g [expr {$ty + 0.2}]]]
+        label $net c metal4
+        port make [incr index]
+    }
+
+    set ys {}
+    foreach track $tracks { lappend ys [lindex $track 1] }
+    return [dict create port_y $port_y spine_x $spine_x y_top [expr {$y + 1.0}] \
+        y_ports [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]]
+}
+
+# ---------------------------------------------------------------------------------------
+# row elements: {{net side ...} {call without the place}}
+
+proc supply_of {model} { return [expr {[string match "*pfet*" $model] ? "vdd" : "vss"}] }
+
+proc e_mos {model w l source gate drain {tap ""}} {
+    set nets [list $source up $drain up $gate down]
+    if {$tap ne ""} { lappend nets $tap up }
+    return [list $nets [list mos $model $w $l $source $gate $drain $tap]]
+}
+
+proc e_res {model l bottom top {tap ""}} {
+    set nets [list $bottom down $top up]
+    if {$tap ne ""} { lappend nets $tap up }
+    return [list $nets [list res $model $l $bottom $top $tap]]
+}
+
+proc e_mim {w top bot} {
+    return [list [list $top down $bot down] [list mim $w $top $bot 0 1]]
+}
+
+# a bank's unit MIMs, three high, filled column by column from the most significant bit;
+# stacked top plates are joined in metal 4, and each column's lowest unit brings the top
+# plate down
+proc mim_grid {w top units x y} {
+    set pitch_x [expr {[g $w] + 1.86 + 1.4}]
+    set pitch_y [expr {[g $w] + 0.4 + 2.6}]
+    set terminals {}
+    set i 0
+    foreach bot $units {
+        set column [expr {$i / 3}]
+        set level [expr {$i % 3}]
+        set ux [expr {$x + $column * $pitch_x}]
+        set uy [expr {$y + $level * $pitch_y}]
+        lassign [mim $w $top $bot $level [expr {$level == 0}] $ux $uy] width height unit_terminals
+        lappend terminals {*}$unit_terminals
+        if {$level > 0} {
+            rect metal4 [expr {$ux + 7.0}] [expr {$uy - $pitch_y + [g $w]}] [expr {$ux + 9.0}] [expr {$uy + 1.0}]
+        }
+        incr i
+    }
+    set columns [expr {($i + 2) / 3}]
+    return [list [expr {$columns * $pitch_x - 1.4}] [expr {3 * $pitch_y - 2.6}] $terminals]
+}
+
+proc e_grid {w top units} {
+    set nets [list $top down]
+    foreach unit $units { lappend nets $unit down }
+    return [list $nets [list mim_grid $w $top $units]]
+}
+
+# a trim bank's switches and unit MIMs, from the culmen_trimbank cell: nets of the
+# instance's internal nodes are prefixed with its name
+proc bank_parts {instance} {
+    global bank
+    lassign [dict get $instance nets] top bot vss t3 t2 t1 t0
+    set params [dict get $instance params]
+    set vars [dict create wu [dict get $params wu] lu [dict get $params lu]]
+    set map [dict create top $top bot $bot vss $vss t3 $t3 t2 $t2 t1 $t1 t0 $t0]
+    set switches {}
+    set units {}
+    dict for {name element} $bank {
+        set nets {}
+        foreach net [dict get $element nets] {
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "[dict get $instance name]_$net"}]
+        }
+        set p [dict get $element params]
+        if {[string match "*cap_mim*" [dict get $element model]]} {
+            lappend units [lindex $nets 1]
+        } else {
+            lassign $nets drain gate source body
+            set w [param_value [dict get $p w] $vars]
+            set l [param_value [dict get $p l] $vars]
+            set m [expr {[dict exists $p m] ? int([param_value [dict get $p m] $vars]) : 1}]
+            lappend switches [list [dict get $element model] $w $l $source $gate $drain $m \
+                [lindex [dict get $element nets] 1]]
+        }
+    }
+    # most significant bit first
+    set units [lsort -decreasing -command unit_order $units]
+    return [dict create switches [lsort -decreasing -integer -index 6 $switches] units $units \
+        w [param_value [dict get $params wu] $vars]]
+}
+proc unit_order {a b} { return [string compare $a $b] }
+
+# named instance of a netlist, with its name
+proc named {netlist name} {
+    set element [dict get $netlist $name]
+    dict set element name $name
+    return $element
+}
+
+# a row from tokens: a device name takes one unit (its width split evenly over its
+# tokens), "d" a dummy sized as its neighbour, "NAME:k" one finger of bit k of bank NAME
+proc device_row {netlist tokens {banks {}}} {
+    set counts [dict create]
+    foreach token $tokens { dict incr counts $token }
+    set elements {}
+    set resolved {}
+    set segment [dict create]
+    foreach token $tokens {
+        if {$token eq "d"} { lappend resolved d; continue }
+        if {[string match "*:*" $token]} {
+            lassign [split $token ":"] bank_name bit
+            set parts [dict get $banks $bank_name]
+            set found {}
+            foreach switch [dict get $parts switches] {
+                if {[lindex $switch 7] eq "t$bit"} { set found $switch }
+            }
+            lassign $found model w l source gate drain m
+            lappend resolved [list mos $model $w $l $source $gate $drain]
+            continue
+        }
+        set element [dict get $netlist $token]
+        set model [dict get $element model]
+        set p [dict get $element params]
+        set n [dict get $counts $token]
+        if {[string match "*res_*" $model]} {
+            # series segments: the ends alternate between the channels
+            lassign [dict get $element nets] a b
+            set k [expr {[dict exists $segment $token] ? [dict get $segment $token] : 0}]
+            dict set segment $token [expr {$k + 1}]
+            set lo [expr {$k == 0 ? $a : "${token}_s$k"}]
+            set hi [expr {$k == $n - 1 ? $b : "${token}_s[expr {$k + 1}]"}]
+            if {$k % 2} { lassign [list $hi $lo] lo hi }
+            lappend resolved [list res $model [expr {[dict get $p l] / double($n)}] $lo $hi]
+        } else {
+            lassign [dict get $element nets] drain gate source body
+            lappend resolved [list mos $model [expr {[dict get $p w] / double($n)}] [dict get $p l] $source $gate $drain]
+        }
+    }
+    set last [expr {[llength $resolved] - 1}]
+    set i 0
+    foreach item $resolved {
+        set tap [expr {$i == 0}]
+        if {$item eq "d"} {
+            set j [expr {$i == $last ? $i - 1 : $i + 1}]
+            while {[lindex $resolved $j] eq "d"} { incr j [expr {$i == $last ? -1 : 1}] }
+            set item [lindex $resolved $j]
+            set supply [supply_of [lindex $item 1]]
+            if {[lindex $item 0] eq "mos"} {
+                set item [lreplace $item 4 6 $supply $supply $supply]
+            } else {
+                set item [lreplace $item 3 4 $supply $supply]
+            }
+        }
+        set kind [lindex $item 0]
+        set args [lrange $item 1 end]
+        if {$tap} { lappend args [supply_of [lindex $item 1]] }
+        lappend elements [e_$kind {*}$args]
+        incr i
+    }
+    return $elements
+}
+
+# devices stand 0.7 um apart: guard rings of unequal height do not overlap, and nwells merge
+proc row {elements {gap 0.7} {lift 0.0}} {
+    return [dict create elements $elements gap $gap lift $lift]
+}
+
+proc repeat {count args} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} { lappend out {*}$args }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------
+# culmen_ota
+
+load culmen_ota
+set ota_banks [dict create \
+    TBP [bank_parts [named $ota TBP]] \
+    TBN [bank_parts [named $ota TBN]]]
+set ota_rows [list \
+    [row [device_row $ota {d MBI MBN MBL1 MBL0 MBL2 MLS MTAIL MTAIL MGI MTAIL MBG MTAIL MTAIL MRD MFT d}]] \
+    [row [device_row $ota {d M6P M6N MF6 M6N M6P d MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 d}]] \
+    [row [device_row $ota [list d {*}[repeat 5 M1 M2 M2 M1] d MF1 MF2 MF2 MF1 d]]] \
+    [row [device_row $ota {d MI1 MI2 MI2 MI1 MPI MI1 MI2 MI2 MI1 d MBP MPN MBLP d}]] \
+    [row [device_row $ota {d M3A M3B M4A M4B M4B M4A M3B M3A d MR1 MR2 d MF3 MF5 MF4 d}]] \
+    [row [device_row $ota [list d {*}[repeat 5 M5P M5N M5N M5P] d]]] \
+    [row [device_row $ota [list d {*}[repeat 8 TBP:3] {*}[repeat 4 TBP:2] {*}[repeat 2 TBP:1] TBP:0 \
+        TBN:0 {*}[repeat 2 TBN:1] {*}[repeat 4 TBN:2] {*}[repeat 8 TBN:3] d] $ota_banks]] \
+    [row [device_row $ota {d RZP RZN d RSP RSP RSP RSP RSN RSN RSN RSN d}]]]
+foreach side {P N} {
+    set fixed [dict get $ota CC$side]
+    lassign [dict get $fixed nets] top bot
+    set parts [dict get $ota_banks TB$side]
+    lappend ota_rows [row [list \
+        [e_mim [dict get $fixed params w] $top $bot] \
+        [e_grid [dict get $parts w] $top [dict get $parts units]]] 1.4 3.0]
+}
+set ota_ports {vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0}
+set ota_info [build $ota_rows $ota_ports]
+select top cell
+set ota_bbox {}
+foreach value [box values] { lappend ota_bbox [expr {$value / $UNIT}] }
+dict set ota_info bbox $ota_bbox
+dict set ota_info height [expr {[lindex $ota_bbox 3] - [lindex $ota_bbox 1]}]
+
+# ---------------------------------------------------------------------------------------
+# culmen_bq2
+
+load culmen_bq2
+set bq2_banks [dict create]
+foreach name {B1p B1n B2p B2n} { dict set bq2_banks $name [bank_parts [named $bq2 $name]] }
+
+set switch_tokens d
+foreach name {B1p B1n B2p B2n} {
+    lappend switch_tokens {*}[repeat 8 $name:3] {*}[repeat 4 $name:2] {*}[repeat 2 $name:1] $name:0
+}
+lappend switch_tokens d
+
+set bq2_rows [list \
+    [row [device_row $bq2 {d rinp_0 rinn_0 r12p_0 r12n_0 rqp_0 rqp_1 rqn_0 rqn_1 r21p_0 r21n_0 d}]] \
+    [row [device_row $bq2 $switch_tokens $bq2_banks]]]
+foreach pair {{1p 1n} {2p 2n}} {
+    set elements {}
+    foreach side $pair {
+        set fixed [dict get $bq2 C$side]
+        lassign [dict get $fixed nets] top bot
+        set parts [dict get $bq2_banks B$side]
+        lappend elements [e_mim [dict get $fixed params w] $top $bot] \
+            [e_grid [dict get $parts w] $top [dict get $parts units]]
+    }
+    lappend bq2_rows [row $elements 1.4 3.0]
+}
+
+set macros {}
+foreach name {1 2} {
+    set portmap [dict create]
+    foreach port $ota_ports net [dict get $bq2 $name nets] { dict set portmap $port $net }
+    lappend macros [list culmen_ota X$name $portmap $ota_info]
+}
+set bq2_ports {vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0}
+set bq2_info [build $bq2_rows $bq2_ports $macros]
+
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts [format "culmen_bq2: %.1f x %.1f um" [expr {($x1 - $x0) / $UNIT}] [expr {($y1 - $y0) / $UNIT}]]
+
+cd $out
+writeall force
+quit -noprompt
