@@ -598,4 +598,5 @@ puts [format "culmen_bq2: %.1f x %.1f um" [expr {($x1 - $x0) / $UNIT}] [expr {($
 
 cd $out
 writeall force
+gds write culmen_bq2.gds
 quit -noprompt
