@@ -1,7 +1,8 @@
 culmen_bq2 bench: biquad 2 alone, pole frequency and Q at code 8
-* Drive: 100 Ohm per side at CM 0.9 V, 1 V differential AC. Bias: culmen_bias from a 10 uA
-* reference, its ib3/ibg3 and ib4/ibg4 into the biquad as in the filter, the other outputs into
-* the diodes that load them there. Trim pins through 1 kOhm. Load: the ADC's 2 pF per side.
+* Drive: 100 Ohm per side at CM 0.9 V, 1 V differential AC. Bias: four PMOS copies of a
+* 10 uA reference push ib1, ib2, ibg1 and ibg2 into the biquad (fixed currents, the same for
+* the schematic and the extracted layout). Trim pins through 1 kOhm. Load: the ADC's 2 pF
+* per side.
 * Figures: f0_mhz where the differential phase, taken from its DC value, reaches -90 degrees,
 * and q = |H(f0)| / |H(0)|.
 
@@ -9,16 +10,14 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcmr vcmr 0 0.9
 Rvcm vcmr vcm 1k
-Iref vdd iref 10u
-Rref vdd iref 10meg
 
-Xbias vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 culmen_bias
-XLG1 ibg1 ibg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XLG2 ibg2 ibg2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XLB1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLB2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLU1 ibuf1 ibuf1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLU2 ibuf2 ibuf2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias mirror
+Iref pref 0 10u
+XPR pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB1 ib1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB2 ib2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPG1 ibg1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPG2 ibg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * code 8
 Vhi shi 0 {vdd}
@@ -32,7 +31,7 @@ Vinn einn vcmr dc 0 ac 0.5 180
 Rsp einp inp 100
 Rsn einn inn 100
 
-Xdut vdd vss inp inn outp outn vcm ib3 ib4 ibg3 ibg4 t3 t2 t1 t0 culmen_bq2
+Xdut vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0 culmen_bq2
 Cp outp 0 2p
 Cn outn 0 2p
 

@@ -571,16 +571,12 @@ lappend switch_tokens d
 set bq2_rows [list \
     [row [device_row $bq2 {d rinp_0 rinn_0 r12p_0 r12n_0 rqp_0 rqp_1 rqn_0 rqn_1 r21p_0 r21n_0 d}]] \
     [row [device_row $bq2 $switch_tokens $bq2_banks]]]
-foreach pair {{1p 1n} {2p 2n}} {
-    set elements {}
-    foreach side $pair {
-        set fixed [dict get $bq2 C$side]
-        lassign [dict get $fixed nets] top bot
-        set parts [dict get $bq2_banks B$side]
-        lappend elements [e_mim [dict get $fixed params w] $top $bot] \
-            [e_grid [dict get $parts w] $top [dict get $parts units]]
-    }
-    lappend bq2_rows [row $elements 1.4 3.0]
+foreach side {1p 1n 2p 2n} {
+    set fixed [dict get $bq2 C$side]
+    lassign [dict get $fixed nets] top bot
+    set parts [dict get $bq2_banks B$side]
+    lappend bq2_rows [row [list [e_mim [dict get $fixed params w] $top $bot] \
+        [e_grid [dict get $parts w] $top [dict get $parts units]]] 1.4 3.0]
 }
 
 set macros {}

@@ -118,3 +118,32 @@ the schematic unless a line says otherwise.
     start-up bench's operating point at ss_cold still fall back (noted by signoff; the
     command benches print op_fallbacks). Tried without success on a mismatch sample:
     noopiter, more gmin and source steps, rshunt down to 10 MOhm, and an ideal bias block.
+
+## Layout of biquad 2 (layout/culmen_bq2.tcl)
+
+1. **Diffusion contacts too close between abutted devices.** Symptom: 293 licon.2 errors
+   (KLayout and Magic) in the first OTA. Cause: the generators' guard rings are meant to
+   overlap only between devices of equal height; rings of unequal height overlapped with
+   their contacts off pitch. Fix: devices stand 0.7 um apart in every row, which also cleared
+   hvntm.2 between neighbouring native switches.
+2. **PMOS bodies unmatched in LVS.** Symptom: with the 0.7 um gap, 17 PMOS bodies were on
+   separate well nets. Cause: the generators' nwells no longer met, and only the first
+   device of a row has its guard ring tied to vdd. Fix: one nwell is painted under each PMOS
+   row.
+3. **Metal 3 near the MIMs.** Symptom: capm.11 and capm.2b_a errors at the bank units and
+   above the fixed MIMs. Cause: the unit pitch left 0.8 um from a capm to the next unit's
+   plate, and the channel above a MIM row started 1 um from the plates. Fix: 1.4 um between
+   MIMs, the top plate's metal-3 island 1.25 um below its own plate, and a MIM row keeps its
+   lift (3 um) above as well as below.
+4. **Short metal-4 spines.** Symptom: met4.4a (minimum area) on the spines of the trim
+   pins in the OTA, which have a single track. Fix: a spine is at least 0.8 um long.
+5. **Extracted biquad 2 about 5% low in f0 (open).** Symptom: bench bq2 at code 8 reads
+   0.851 MHz extracted against 0.892 MHz on the schematic at tt (0.954 of it; 0.957 at
+   ss_cold, 0.949 at ff_hot), Q 3.06 against 2.97. Cause: Magic's extraction adds the
+   metal-3 to metal-4 overlap under every MIM (0.084 fF/um^2, 561 fF across each 80.6 um
+   integrating MIM, 355 fF across each 64 um Miller MIM) on top of the MIM device, whose
+   model already holds the plate capacitance; this alone is about 4.5% of each capacitor at code 8.
+   The rest of the wiring is small (the virtual grounds carry 130 to 150 fF to vss, mostly
+   the bottom plates). Fix: none in the layout; the rows of signoff/culmen_bq2.toml hold the
+   drawn biquad to 0.94-1.06 of the schematic, and the review's 1% target for R18 is not met
+   with this extraction.
