@@ -1,12 +1,4 @@
-# culmen_bq2 drawn in Magic from the kit's device generators: run from the project root,
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/culmen_bq2.tcl
-# Sizes come from the cells' netlists, so a new solve or resize redraws.
-#
-# Every cell is built the same way. Devices stand in rows, and every terminal leaves its
-# device as a straight metal-2 column: drains, sources, resistor tops and substrate taps go
-# up, gates, resistor bottoms and MIM plates go down. Each column ends on a metal-3 track of
-# its net in the channel between two rows. A net that has tracks in several channels, or is
-# a port, also gets a vertical metal-4 spine at the cell's left edge.
+# culmen_bq2 and its OTA drawn from the kit's device generators (make layout)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
@@ -184,9 +176,13 @@ proc mim {w top bot lane with_top x y} {
 # ---------------------------------------------------------------------------------------
 # rows, channels and spines
 
-# Each row is a list of element calls, "mos ..." etc. without the place. Elements are
-# placed left to right with "gap" between them; "lift" raises them above the channel
-# below (MIM rows: their tabs hang below the plates).
+# A cell is built from rows of elements, placed left to right "gap" apart ("lift" raises a
+# MIM row so its tabs clear the channel below). Every terminal leaves its element as a
+# straight metal-2 column, up for drains, sources, resistor tops and taps, down for gates,
+# resistor bottoms and MIM plates, and ends on a metal-3 track of its net in the channel
+# between two rows. A net with tracks in several channels, or a port, also has a metal-4
+# spine at the cell's left edge; a port's tracks run on to the edge, where the level above
+# meets them. Placed cells ("macros") are stacked below the rows.
 proc build {rows ports {macros {}} {x_margin 1.0}} {
     # nets that leave each row up and down, in order of first use
     set row_up {}
@@ -377,7 +373,7 @@ proc e_mim {w top bot} {
     return [list [list $top down $bot down] [list mim $w $top $bot 0 1]]
 }
 
-# a bank's unit MIMs, three high, filled column by column from the most significant bit;
+# a bank's unit MIMs, four high, filled column by column from the most significant bit;
 # stacked top plates are joined in metal 4, and each column's lowest unit brings the top
 # plate down
 proc mim_grid {w top units x y} {
@@ -386,8 +382,8 @@ proc mim_grid {w top units x y} {
     set terminals {}
     set i 0
     foreach bot $units {
-        set column [expr {$i / 3}]
-        set level [expr {$i % 3}]
+        set column [expr {$i / 4}]
+        set level [expr {$i % 4}]
         set ux [expr {$x + $column * $pitch_x}]
         set uy [expr {$y + $level * $pitch_y}]
         lassign [mim $w $top $bot $level [expr {$level == 0}] $ux $uy] width height unit_terminals
@@ -397,8 +393,8 @@ proc mim_grid {w top units x y} {
         }
         incr i
     }
-    set columns [expr {($i + 2) / 3}]
-    return [list [expr {$columns * $pitch_x - 1.4}] [expr {3 * $pitch_y - 2.6}] $terminals]
+    set columns [expr {($i + 3) / 4}]
+    return [list [expr {$columns * $pitch_x - 1.4}] [expr {4 * $pitch_y - 2.6}] $terminals]
 }
 
 proc e_grid {w top units} {
