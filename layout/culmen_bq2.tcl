@@ -183,7 +183,7 @@ proc mim {w top bot lane with_top x y} {
 # between two rows. A net with tracks in several channels, or a port, also has a metal-4
 # spine at the cell's left edge; a port's tracks run on to the edge, where the level above
 # meets them. Placed cells ("macros") are stacked below the rows.
-proc build {rows ports {macros {}} {x_margin 1.0}} {
+proc build {rows ports {macros {}} {quiet {}}} {
     # nets that leave each row up and down, in order of first use
     set row_up {}
     set row_down {}
@@ -220,13 +220,21 @@ proc build {rows ports {macros {}} {x_margin 1.0}} {
     dict for {net count} $track_count {
         if {$count > 1 || $net in $ports} { lappend spines $net }
     }
+    # virtual grounds ("quiet") take the spines nearest the rows, 2 um clear of any other
     set spine_x [dict create]
-    set i 0
+    set x 1.0
     foreach net $spines {
-        dict set spine_x $net [expr {1.0 + 0.8 * $i}]
-        incr i
+        if {$net in $quiet} continue
+        dict set spine_x $net $x
+        set x [expr {$x + 0.8}]
     }
-    set x_start [expr {1.0 + 0.8 * [llength $spines] + $x_margin}]
+    foreach net $spines {
+        if {$net ni $quiet} continue
+        set x [expr {$x + 1.6}]
+        dict set spine_x $net $x
+        set x [expr {$x + 0.8}]
+    }
+    set x_start [expr {$x + 1.6}]
 
     # macros (placed cells) stacked below the rows, their ports met by stubs from the spines
     set tracks {}
@@ -544,7 +552,7 @@ foreach side {P N} {
         [e_grid [dict get $parts w] $top [dict get $parts units]]] 1.4 3.0]
 }
 set ota_ports {vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0}
-set ota_info [build $ota_rows $ota_ports]
+set ota_info [build $ota_rows $ota_ports {} {inp inn}]
 select top cell
 set ota_bbox {}
 foreach value [box values] { lappend ota_bbox [expr {$value / $UNIT}] }
@@ -582,7 +590,7 @@ foreach name {1 2} {
     lappend macros [list culmen_ota X$name $portmap $ota_info]
 }
 set bq2_ports {vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0}
-set bq2_info [build $bq2_rows $bq2_ports $macros]
+set bq2_info [build $bq2_rows $bq2_ports $macros {ap an bp bn}]
 
 select top cell
 lassign [box values] x0 y0 x1 y1
