@@ -226,7 +226,7 @@ proc build {rows ports {macros {}} {quiet {}}} {
     foreach net $spines {
         if {$net in $quiet} continue
         dict set spine_x $net $x
-        set x [expr {$x + 0.8}]
+        set x [expr {$x + 0.7}]
     }
     foreach net $spines {
         if {$net ni $quiet} continue
@@ -269,7 +269,7 @@ proc build {rows ports {macros {}} {quiet {}}} {
             foreach net $part {
                 dict set channel_tracks $side $net [expr {$y + 0.2}]
                 lappend tracks [list $net [expr {$y + 0.2}]]
-                set y [expr {$y + 0.8}]
+                set y [expr {$y + 0.7}]
             }
         }
         set y [expr {$y + 0.8}]
@@ -453,7 +453,8 @@ proc named {netlist name} {
 }
 
 # a row from tokens: a device name takes one unit (its width split evenly over its
-# tokens), "d" a dummy sized as its neighbour, "NAME:k" one finger of bit k of bank NAME
+# tokens), "d" a dummy sized as its right neighbour ("dl" as its left one, and the last
+# as its left), "NAME:k" one finger of bit k of bank NAME
 proc device_row {netlist tokens {banks {}}} {
     set counts [dict create]
     foreach token $tokens { dict incr counts $token }
@@ -461,7 +462,7 @@ proc device_row {netlist tokens {banks {}}} {
     set resolved {}
     set segment [dict create]
     foreach token $tokens {
-        if {$token eq "d"} { lappend resolved d; continue }
+        if {$token in {d dl}} { lappend resolved $token; continue }
         if {[string match "*:*" $token]} {
             lassign [split $token ":"] bank_name bit
             set parts [dict get $banks $bank_name]
@@ -495,9 +496,10 @@ proc device_row {netlist tokens {banks {}}} {
     set i 0
     foreach item $resolved {
         set tap [expr {$i == 0}]
-        if {$item eq "d"} {
-            set j [expr {$i == $last ? $i - 1 : $i + 1}]
-            while {[lindex $resolved $j] eq "d"} { incr j [expr {$i == $last ? -1 : 1}] }
+        if {$item in {d dl}} {
+            set step [expr {$i == $last || $item eq "dl" ? -1 : 1}]
+            set j [expr {$i + $step}]
+            while {[lindex $resolved $j] in {d dl}} { incr j $step }
             set item [lindex $resolved $j]
             set supply [supply_of [lindex $item 1]]
             if {[lindex $item 0] eq "mos"} {
@@ -535,14 +537,14 @@ set ota_banks [dict create \
     TBN [bank_parts [named $ota TBN]]]
 set ota_rows [list \
     [row [device_row $ota {d MBI MBN MBL1 MBL0 MBL2 MLS MTAIL MTAIL MGI MTAIL MBG MTAIL MTAIL MRD MFT d}]] \
-    [row [device_row $ota {d M6P M6N MF6 M6N M6P d MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 d}]] \
+    [row [device_row $ota {d M6P M6N MF6 M6N M6P d MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 dl
+        d RZP RZN d RSP RSP RSP RSP RSN RSN RSN RSN d}]] \
     [row [device_row $ota [list d {*}[repeat 5 M1 M2 M2 M1] d MF1 MF2 MF2 MF1 d]]] \
     [row [device_row $ota {d MI1 MI2 MI2 MI1 MPI MI1 MI2 MI2 MI1 d MBP MPN MBLP d}]] \
     [row [device_row $ota {d M3A M3B M4A M4B M4B M4A M3B M3A d MR1 MR2 d MF3 MF5 MF4 d}]] \
     [row [device_row $ota [list d {*}[repeat 5 M5P M5N M5N M5P] d]]] \
     [row [device_row $ota [list d {*}[repeat 8 TBP:3] {*}[repeat 4 TBP:2] {*}[repeat 2 TBP:1] TBP:0 \
-        TBN:0 {*}[repeat 2 TBN:1] {*}[repeat 4 TBN:2] {*}[repeat 8 TBN:3] d] $ota_banks]] \
-    [row [device_row $ota {d RZP RZN d RSP RSP RSP RSP RSN RSN RSN RSN d}]]]
+        TBN:0 {*}[repeat 2 TBN:1] {*}[repeat 4 TBN:2] {*}[repeat 8 TBN:3] d] $ota_banks]]]
 foreach side {P N} {
     set fixed [dict get $ota CC$side]
     lassign [dict get $fixed nets] top bot
