@@ -574,8 +574,17 @@ foreach name {B1p B1n B2p B2n} {
 }
 lappend switch_tokens d
 
+# the solver's resistor segments, each p segment beside its n twin, dummies at the ends
+set resistor_tokens d
+dict for {name element} $bq2 {
+    if {[string match "*res_high_po*" [dict get $element model]] && [regexp {^(r\w+)p_(\d+)$} $name -> base k]} {
+        lappend resistor_tokens $name ${base}n_$k
+    }
+}
+lappend resistor_tokens d
+
 set bq2_rows [list \
-    [row [device_row $bq2 {d rinp_0 rinn_0 r12p_0 r12n_0 rqp_0 rqp_1 rqn_0 rqn_1 r21p_0 r21n_0 d}]] \
+    [row [device_row $bq2 $resistor_tokens]] \
     [row [device_row $bq2 $switch_tokens $bq2_banks]]]
 foreach side {1p 1n 2p 2n} {
     set fixed [dict get $bq2 C$side]
