@@ -209,31 +209,56 @@ proc build {rows ports {macros {}} {quiet {}}} {
         set upper [expr {$k < $n ? [lindex $row_down $k] : {}}]
         lappend channel_nets [list $lower $upper]
     }
+    # each net's reach, in channels (the placed cells count as channels -1, -2, ... below)
     set track_count [dict create]
+    set reach [dict create]
+    set k 0
     foreach pair $channel_nets {
-        foreach part $pair { foreach net $part { dict incr track_count $net } }
+        foreach part $pair {
+            foreach net $part {
+                dict incr track_count $net
+                dict lappend reach $net $k
+            }
+        }
+        incr k
     }
+    set k -1
     foreach macro $macros {
-        dict for {port net} [lindex $macro 2] { dict incr track_count $net }
+        dict for {port net} [lindex $macro 2] {
+            dict incr track_count $net
+            dict lappend reach $net $k
+        }
+        incr k -1
     }
     set spines {}
     dict for {net count} $track_count {
-        if {$count > 1 || $net in $ports} { lappend spines $net }
+        if {$count > 1 || $net in $ports} {
+            set ks [dict get $reach $net]
+            lappend spines [list $net [tcl::mathfunc::min {*}$ks] [tcl::mathfunc::max {*}$ks]]
+        }
     }
-    # virtual grounds ("quiet") take the spines nearest the rows, 2 um clear of any other
+
+    # spines whose reaches do not meet share a column; virtual grounds ("quiet") take the
+    # columns nearest the rows, 2 um clear of any other
     set spine_x [dict create]
-    set x 1.0
-    foreach net $spines {
+    set ends {}
+    foreach spine [lsort -integer -index 1 $spines] {
+        lassign $spine net lo hi
         if {$net in $quiet} continue
-        dict set spine_x $net $x
-        set x [expr {$x + 0.7}]
+        set column 0
+        while {$column < [llength $ends] && [lindex $ends $column] >= $lo} { incr column }
+        if {$column == [llength $ends]} { lappend ends $hi } else { lset ends $column $hi }
+        dict set spine_x $net [expr {1.0 + 0.7 * $column}]
     }
-    foreach net $spines {
+    set x [expr {1.0 + 0.7 * [llength $ends]}]
+    foreach spine $spines {
+        lassign $spine net
         if {$net ni $quiet} continue
         set x [expr {$x + 1.6}]
         dict set spine_x $net $x
         set x [expr {$x + 0.8}]
     }
+    set spines [dict keys $spine_x]
     set x_start [expr {$x + 1.6}]
 
     # macros (placed cells) stacked below the rows, their ports met by stubs from the spines
