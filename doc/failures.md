@@ -139,16 +139,16 @@ the schematic unless a line says otherwise.
    pins in the OTA, which have a single track. Fix: a spine is at least 0.8 um long.
 5. **Extracted biquad 2 about 5% low in f0 (open).** Symptom: bench bq2 at code 8 reads
    0.851 MHz extracted against 0.892 MHz on the schematic at tt (0.954 of it; 0.958 at
-   ss_cold, 0.950 at ff_hot), Q 3.052 against 2.972 (`signoff sim signoff/culmen_bq2.toml bq2
+   ss_cold, 0.950 at ff_hot), Q 3.050 against 2.972 (`signoff sim signoff/culmen_bq2.toml bq2
    --corner tt`, with and without `--schematic`). Cause: Magic's extraction adds the metal-3
    to metal-4 overlap under every MIM (0.084 fF/um^2, 560 fF across each 80.6 um integrating
-   MIM, 357 fF across each 64 um Miller MIM, 7.0 pF of the 15.5 pF extracted) on top of the
+   MIM, 357 fF across each 64 um Miller MIM, 7.0 pF of the 15.4 pF extracted) on top of the
    MIM device, whose model already holds the plate capacitance; this alone is about 4.5% of
    each capacitor at code 8. With those 40 capacitors deleted by hand from the extracted
    netlist of that run (a check only, not the signed netlist), f0 is 0.888 MHz (-0.4%) and
-   Q 3.058 (+2.9%). Of the rest, the virtual grounds carry 220 to 320 fF each, mostly their
+   Q 3.057 (+2.9%). Of the rest, the virtual grounds carry 220 to 320 fF each, mostly their
    MIM bottom plates to vss, because the schematic puts each MIM's top plate on the OTA
-   output; deleting every capacitor on ap, an, bp and bn as well brings Q to 3.034. Fix:
+   output; deleting every capacitor on ap, an, bp and bn as well brings Q to 3.033. Fix:
    none in the layout. The rows of signoff/culmen_bq2.toml hold the drawn biquad to
    0.94-1.06 of the schematic's f0. The review's 1% target for R18 is not met with this
    extraction, and Q is 2.9% high even without the double count.
