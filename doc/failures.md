@@ -198,3 +198,37 @@ the schematic unless a line says otherwise.
     supply. Not mended here (culmen_ota is outside this part). The filter at that crossing
     still meets its rows at its held code 7 (cutoff 0.947 MHz, ripple 0.58 dB, phase
     margins at least 83.8 deg), and the miss stays listed in doc/crossings.md.
+
+## Layout of biquad 2 (layout/culmen_bq2.tcl)
+
+32. **Diffusion contacts too close between abutted devices.** Symptom: 293 licon.2 errors
+   (KLayout and Magic) in the first OTA. Cause: the generators' guard rings are meant to
+   overlap only between devices of equal height; rings of unequal height overlapped with
+   their contacts off pitch. Fix: devices stand 0.7 um apart in every row, which also cleared
+   hvntm.2 between neighbouring native switches.
+33. **PMOS bodies unmatched in LVS.** Symptom: with the 0.7 um gap, 17 PMOS bodies were on
+   separate well nets. Cause: the generators' nwells no longer met, and only the first
+   device of a row has its guard ring tied to vdd. Fix: one nwell is painted under each PMOS
+   row.
+34. **Metal 3 near the MIMs.** Symptom: capm.11 and capm.2b_a errors at the bank units and
+   above the fixed MIMs. Cause: the unit pitch left 0.8 um from a capm to the next unit's
+   plate, and the channel above a MIM row started 1 um from the plates. Fix: 1.4 um between
+   MIMs, the top plate's metal-3 island 1.25 um below its own plate, and a MIM row keeps its
+   lift (3 um) above as well as below.
+35. **Short metal-4 spines.** Symptom: met4.4a (minimum area) on the spines of the trim
+   pins in the OTA, which have a single track. Fix: a spine is at least 0.8 um long.
+36. **Extracted biquad 2 about 5% low in f0 (open).** Symptom: bench bq2 at code 8 reads
+   0.851 MHz extracted against 0.892 MHz on the schematic at tt (0.954 of it; 0.958 at
+   ss_cold, 0.950 at ff_hot), Q 3.050 against 2.972 (`signoff sim signoff/culmen_bq2.toml bq2
+   --corner tt`, with and without `--schematic`). Cause: Magic's extraction adds the metal-3
+   to metal-4 overlap under every MIM (0.084 fF/um^2, 560 fF across each 80.6 um integrating
+   MIM, 357 fF across each 64 um Miller MIM, 7.0 pF of the 15.4 pF extracted) on top of the
+   MIM device, whose model already holds the plate capacitance; this alone is about 4.5% of
+   each capacitor at code 8. With those 40 capacitors deleted by hand from the extracted
+   netlist of that run (a check only, not the signed netlist), f0 is 0.888 MHz (-0.4%) and
+   Q 3.057 (+2.9%). Of the rest, the virtual grounds carry 220 to 320 fF each, mostly their
+   MIM bottom plates to vss, because the schematic puts each MIM's top plate on the OTA
+   output; deleting every capacitor on ap, an, bp and bn as well brings Q to 3.033. Fix:
+   none in the layout. The rows of signoff/culmen_bq2.toml hold the drawn biquad to
+   0.94-1.06 of the schematic's f0. The review's 1% target for R18 is not met with this
+   extraction, and Q is 2.9% high even without the double count.
