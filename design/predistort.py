@@ -414,7 +414,8 @@ def _cap_lines(label: str, top: str, bot: str, vals: dict) -> list[str]:
     return [
         f"* {label}: C_nom {vals['c_nom'] * 1e12:.3f} pF; fixed {C_FIXED_SHARE} C_nom, "
         f"bank unit {C_UNIT_SHARE} C_nom",
-        f"XC{label} {top} {bot} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
+        # top plate on the virtual ground, bottom plate (larger parasitic) on the driven output
+        f"XC{label} {bot} {top} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
         f"XB{label} {top} {bot} vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
     ]
 
