@@ -53,9 +53,8 @@ def deck() -> str:
     netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
     return "\n".join([
         "* CULMEN drive bench: biquad 1's second OTA at the THD tone",
-        spicerun.header(), netlist, ota_copy(), biquad_copy(),
-        (spicerun.ROOT / "cells" / "culmen_bq2.spice").read_text(),
-        (spicerun.ROOT / "cells" / "culmen.spice").read_text(),
+        spicerun.header(), ota_copy(), biquad_copy(),
+        spicerun.cells(netlist, provided=("culmen_bq1",)),
         ".param code1=8 code2=8 tsel=1 ten=1",
         f"Vd d 0 dc 0 sin(0 {AMPLITUDE} {TONE_HZ:g} 0 0 0)",
         spicerun.environment(),

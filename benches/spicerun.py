@@ -61,11 +61,19 @@ def header(temp: float | None = None, vdd: float | None = None) -> str:
     return text
 
 
-def cells() -> str:
-    """The listed leaf cells, then the levels above them (biquads and top)."""
-    parts = [pathlib.Path(env("SIGNOFF_NETLIST")).read_text()]
+def defines(netlist: str, name: str) -> bool:
+    return re.search(rf"(?im)^\.subckt\s+{name}\s", netlist) is not None
+
+
+def cells(netlist: str | None = None, provided: tuple[str, ...] = ()) -> str:
+    """The listed cells, then the levels above them (biquads and top) that neither the
+    listed netlist (a drawn biquad comes extracted) nor the caller (`provided`) defines."""
+    if netlist is None:
+        netlist = pathlib.Path(env("SIGNOFF_NETLIST")).read_text()
+    parts = [netlist]
     for name in ("culmen_bq1", "culmen_bq2", "culmen"):
-        parts.append((ROOT / "cells" / f"{name}.spice").read_text())
+        if name not in provided and not defines(netlist, name):
+            parts.append((ROOT / "cells" / f"{name}.spice").read_text())
     return "\n".join(parts)
 
 
@@ -98,3 +106,135 @@ def run(name: str, deck: str, outputs: list[str], timeout: int = 1500) -> str:
             raise SpiceError(f"{name}: no {o} written")
     FALLBACKS.extend([name] * log.count("Transient op started"))
     return log
+
+
+# ---------------------------------------------------------------------------
+# Flat (extracted) subcircuits: a drawn block arrives as one flat subcircuit whose inner
+# nets carry their instance path (x1.d1 becomes x1_d1) and whose devices are renumbered,
+# so benches find devices by their nets.
+
+def _subckt_span(lines: list[str], cell: str) -> tuple[int, int]:
+    start = end = None
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if start is None and len(tok) > 1 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            start = i
+        elif start is not None and tok and tok[0].lower() == ".ends":
+            end = i
+            break
+    if start is None or end is None:
+        raise SpiceError(f"the netlist holds no subcircuit {cell}")
+    return start, end
+
+
+def _terminals(tok: list[str]) -> int:
+    """How many of an element line's tokens after the name are nets."""
+    if tok[0][0] in "cCrRvViI":
+        return 2
+    for i, t in enumerate(tok[1:], 1):
+        if "=" in t:
+            break
+        if t.startswith("sky130_fd_pr__"):
+            return i - 1
+    raise SpiceError(f"element line not understood: {' '.join(tok)}")
+
+
+def _ports(lines: list[str], start: int) -> set[str]:
+    tok = lines[start].split()
+    i = start + 1
+    while i < len(lines) and lines[i].startswith("+"):
+        tok += lines[i][1:].split()
+        i += 1
+    return {t for t in tok[2:] if "=" not in t}
+
+
+def split_net(netlist: str, cell: str, net: str, inside: str, stop: set[str]) -> str:
+    """Split `net` of the flat subcircuit `cell` in two: the elements on the side of the
+    inner block whose nets start with `inside` (e.g. "x1_") move to net + "_d", the rest
+    stay.  An element is on the inner side when a path through its other nets reaches an
+    inner net without crossing `net`, the subcircuit's ports or the nets in `stop`."""
+    lines = netlist.splitlines()
+    start, end = _subckt_span(lines, cell)
+    barrier = _ports(lines, start) | set(stop) | {net}
+    elements = {}
+    for i in range(start + 1, end):
+        tok = lines[i].split()
+        if not tok or tok[0].startswith("*") or tok[0].startswith("."):
+            continue
+        if tok[0].startswith("+"):
+            raise SpiceError(f"continued element lines are not read: {lines[i]}")
+        elements[i] = tok[1:1 + _terminals(tok)]
+    by_net: dict[str, list[int]] = {}
+    for i, nets in elements.items():
+        for n in set(nets):
+            by_net.setdefault(n, []).append(i)
+    if net not in by_net:
+        raise SpiceError(f"{cell} has no net {net}")
+
+    def inner_side(i: int) -> bool:
+        seen, todo = set(), [n for n in elements[i] if n not in barrier]
+        while todo:
+            n = todo.pop()
+            if n in seen:
+                continue
+            seen.add(n)
+            if n.startswith(inside):
+                return True
+            for j in by_net.get(n, []):
+                todo += [m for m in elements[j] if m not in barrier and m not in seen]
+        return False
+
+    moved = 0
+    for i in by_net[net]:
+        if inner_side(i):
+            tok = lines[i].split()
+            k = _terminals(tok)
+            tok[1:1 + k] = [net + "_d" if t == net else t for t in tok[1:1 + k]]
+            lines[i] = " ".join(tok)
+            moved += 1
+    if moved == 0 or moved == len(by_net[net]):
+        raise SpiceError(f"{cell}: net {net} has no element on both sides of {inside}")
+    return "\n".join(lines) + "\n"
+
+
+def rewire(netlist: str, cell: str, pick, position: int, new: str) -> tuple[str, int]:
+    """In the flat subcircuit `cell`, put terminal `position` (0 = first) of every element
+    for which pick(nets, model) is true on net `new`; returns the netlist and the count."""
+    lines = netlist.splitlines()
+    start, end = _subckt_span(lines, cell)
+    count = 0
+    for i in range(start + 1, end):
+        tok = lines[i].split()
+        if not tok or tok[0][0] in "*.+":
+            continue
+        k = _terminals(tok)
+        model = tok[1 + k] if tok[0][0] in "xX" else ""
+        if pick(tok[1:1 + k], model):
+            tok[1 + position] = new
+            lines[i] = " ".join(tok)
+            count += 1
+    return "\n".join(lines) + "\n", count
+
+
+def add_lines(netlist: str, cell: str, extra: list[str]) -> str:
+    """Lines added at the end of the subcircuit `cell`."""
+    lines = netlist.splitlines()
+    _, end = _subckt_span(lines, cell)
+    return "\n".join(lines[:end] + extra + lines[end:]) + "\n"
+
+
+def is_flat(netlist: str, cell: str) -> bool:
+    """True when the netlist defines `cell` with no subcircuit of the project inside
+    (an extracted layout); False when it does not define it or defines the schematic."""
+    if not defines(netlist, cell):
+        return False
+    lines = netlist.splitlines()
+    start, end = _subckt_span(lines, cell)
+    return not any(ln.split() and ln.split()[0][0] in "xX" and ln.split()[-1].startswith("culmen_")
+                   for ln in lines[start + 1:end])
+
+
+def drop_subckt(netlist: str, cell: str) -> str:
+    lines = netlist.splitlines()
+    start, end = _subckt_span(lines, cell)
+    return "\n".join(lines[:start] + lines[end + 1:]) + "\n"

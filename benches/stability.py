@@ -80,12 +80,57 @@ def biquad_copy(bq: str) -> str:
     return "\n".join(out) + "\n"
 
 
+# biquad 2 is drawn: its extracted netlist is flat, with the OTAs' inner nets named
+# x1_*, x2_*, so its breaks are made on nets rather than on instance lines
+FLAT_STOP = {"ap", "an", "bp", "bn", "o1p", "o1n"}
+
+
+def broken_flat(netlist: str, cell: str = "culmen_bq2") -> str:
+    """The flat biquad with each OTA's outputs and CMFB broken as in biquad_copy and
+    ota_copy (sources idle)."""
+    for fig, (bq, inst, (op, on)) in PLACES.items():
+        if f"culmen_{bq}" != cell:
+            continue
+        inner = inst.lower() + "_"
+        for n in (op, on):
+            netlist = spicerun.split_net(netlist, cell, n, inner, FLAT_STOP)
+        vsk = inner + CMFB_NET
+        netlist, count = spicerun.rewire(
+            netlist, cell,
+            lambda nets, model, vsk=vsk, outs=(op + "_d", on + "_d"):
+                "fet" in model and nets[1] == vsk and nets[0] in outs,
+            1, vsk + "_b")
+        if count < 2:
+            raise spicerun.SpiceError(f"{cell} {inst}: the CMFB sinks were not found")
+        netlist = spicerun.add_lines(netlist, cell, [
+            f"Vz{inst}p {op} {op}_d dc 0 ac 0", f"Vz{inst}n {on} {on}_d dc 0 ac 0",
+            f"Iz{inst}p 0 {op}_d dc 0 ac 0", f"Iz{inst}n 0 {on}_d dc 0 ac 0",
+            f"Vzc_{inst} {vsk}_b {vsk} dc 0 ac 0", f"Izc_{inst} 0 {vsk} dc 0 ac 0"])
+    return netlist
+
+
+def cm_names(bq: str, inst: str, flat: bool) -> tuple[str, str, str, str]:
+    """CMFB break of one OTA: voltage source, current source, driver net, load net."""
+    if flat:
+        pre, tag = f"xdut.x{bq}", f"_{inst.lower()}"
+        vsk = f"{pre}.{inst.lower()}_{CMFB_NET}"
+        return f"v.{pre}.vzc{tag}", f"i.{pre}.izc{tag}", vsk, vsk + "_b"
+    ota = f"xdut.x{bq}.{inst.lower()}"
+    return f"v.{ota}.vzc", f"i.{ota}.izc", f"{ota}.{CMFB_NET}", f"{ota}.{CMFB_NET}_b"
+
+
 def loop_deck(code: int) -> str:
     netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
+    flat = {bq for bq in ("bq1", "bq2") if spicerun.is_flat(netlist, f"culmen_{bq}")}
+    for bq in ("bq1", "bq2"):
+        if bq in flat:
+            netlist = broken_flat(netlist, f"culmen_{bq}")
+        elif spicerun.defines(netlist, f"culmen_{bq}"):
+            netlist = spicerun.drop_subckt(netlist, f"culmen_{bq}")
     parts = [f"* CULMEN stability bench: loop gains at code {code}", spicerun.header(), netlist]
     parts += [ota_copy(p) for p in PLACES]
-    parts += [biquad_copy("bq1"), biquad_copy("bq2"),
-              (spicerun.ROOT / "cells" / "culmen.spice").read_text(),
+    parts += [biquad_copy(bq) for bq in ("bq1", "bq2") if bq not in flat]
+    parts += [(spicerun.ROOT / "cells" / "culmen.spice").read_text(),
               f".param code1={code} code2={code} tsel=1 ten=0", "Vd d 0 dc 0",
               spicerun.environment()]
     ctl = ["set wr_singlescale", "set wr_vecnames"]
@@ -108,13 +153,13 @@ def loop_deck(code: int) -> str:
                 f"let iv = i(v.{pre}.vz{inst.lower()}p) - i(v.{pre}.vz{inst.lower()}n)",
                 f"wrdata dm_{fig}_i.txt iv",
                 f"alter {izp}[acmag] = 0", f"alter {izn}[acmag] = 0"]
-        ota = f"{pre}.{inst.lower()}"
-        ctl += [f"alter @v.{ota}.vzc[acmag] = 1", sweep,
-                f"let vx = v({ota}.{CMFB_NET})", f"let vy = v({ota}.{CMFB_NET}_b)",
+        vzc, izc, drive, load = cm_names(bq, inst, bq in flat)
+        ctl += [f"alter @{vzc}[acmag] = 1", sweep,
+                f"let vx = v({drive})", f"let vy = v({load})",
                 f"wrdata cm_{fig}_v.txt vx vy",
-                f"alter @v.{ota}.vzc[acmag] = 0", f"alter @i.{ota}.izc[acmag] = 1", sweep,
-                f"let iv = i(v.{ota}.vzc)", f"wrdata cm_{fig}_i.txt iv",
-                f"alter @i.{ota}.izc[acmag] = 0"]
+                f"alter @{vzc}[acmag] = 0", f"alter @{izc}[acmag] = 1", sweep,
+                f"let iv = i({vzc})", f"wrdata cm_{fig}_i.txt iv",
+                f"alter @{izc}[acmag] = 0"]
     return "\n".join(parts + [".control"] + ctl + [".endc", ".end"]) + "\n"
 
 

@@ -39,8 +39,8 @@ OUTS = {  # OTA: (p net, n net) in the whole filter
     "bq2a": ("xdut.xbq2.o1p", "xdut.xbq2.o1n"),
     "bq2b": ("voutp", "voutn"),
 }
-TAILS = {"bq1a": "xdut.xbq1.x1", "bq1b": "xdut.xbq1.x2",
-         "bq2a": "xdut.xbq2.x1", "bq2b": "xdut.xbq2.x2"}
+TAILS = {"bq1a": ("bq1", "X1", "ibg1"), "bq1b": ("bq1", "X2", "ibg2"),
+         "bq2a": ("bq2", "X1", "ibg1"), "bq2b": ("bq2", "X2", "ibg2")}
 CASES = {  # name: (output preset, vcm late, core preset)
     "out0_vcm_early": ("0", False, False),
     "out0_vcm_late": ("0", True, False),
@@ -73,27 +73,65 @@ def ota_with_tail_probe() -> str:
     return probed("culmen_ota", {"XMTAIL": "Vtail", "XMBG": "Vibg"})
 
 
-def base(title: str, vdd: float) -> list[str]:
+def flat_tail_probes(netlist: str, cell: str) -> str:
+    """Probes on the tail and the ibg diode of each OTA of a flat (extracted) biquad: the
+    tail is every NMOS finger with its gate on the ibg pin and its drain on the pair's
+    source node, the diode every finger with drain and gate on the ibg pin."""
+    extra = []
+    for bq, inst, ibg in TAILS.values():
+        if f"culmen_{bq}" != cell:
+            continue
+        tag = inst.lower()
+        for source, drain in (("vtail", f"{tag}_s"), ("vibg", ibg)):
+            netlist, count = spicerun.rewire(
+                netlist, cell,
+                lambda nets, model, drain=drain, ibg=ibg:
+                    "nfet" in model and nets[0] == drain and nets[1] == ibg,
+                0, f"{drain}_pr")
+            if count == 0:
+                raise spicerun.SpiceError(f"{cell} {inst}: no device for the {source} probe")
+            extra.append(f"{source}_{tag} {drain} {drain}_pr 0")
+    return spicerun.add_lines(netlist, cell, extra)
+
+
+def probe_source(key: str, flat: set[str]) -> tuple[str, str]:
+    """ngspice names of the tail and ibg probes of one OTA."""
+    bq, inst, _ = TAILS[key]
+    if bq in flat:
+        return f"v.xdut.x{bq}.vtail_{inst.lower()}", f"v.xdut.x{bq}.vibg_{inst.lower()}"
+    return f"v.xdut.x{bq}.{inst.lower()}.vtail", f"v.xdut.x{bq}.{inst.lower()}.vibg"
+
+
+def listed() -> tuple[str, set[str]]:
+    """The listed netlist with the flat biquads probed, and the set of flat biquads."""
     netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
+    flat = {bq for bq in ("bq1", "bq2") if spicerun.is_flat(netlist, f"culmen_{bq}")}
+    for bq in flat:
+        netlist = flat_tail_probes(netlist, f"culmen_{bq}")
+    return netlist, flat
+
+
+def base(title: str, vdd: float) -> list[str]:
+    netlist, _ = listed()
     # the listed culmen_ota is replaced by the probed copy (the same devices)
     for cell in ("culmen_ota", "culmen_bias"):
         netlist = re.sub(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n", "", netlist)
         if f".subckt {cell} " in netlist.lower():
             raise spicerun.SpiceError(f"could not replace {cell}")
     env = spicerun.environment()
-    return [f"* CULMEN startup bench: {title}", spicerun.header(), netlist, ota_with_tail_probe(),
-            probed("culmen_bias", {"XMA": "Vcore"}),
-            *((spicerun.ROOT / "cells" / f"{c}.spice").read_text() for c in ("culmen_bq1", "culmen_bq2",
-                                                                     "culmen")),
+    return [f"* CULMEN startup bench: {title}", spicerun.header(), ota_with_tail_probe(),
+            probed("culmen_bias", {"XMA": "Vcore"}), spicerun.cells(netlist),
             ".param code1=8 code2=8 tsel=1 ten=0", "Vd d 0 dc 0", env]
 
 
 def tails_op(vdd: float) -> tuple[dict[str, float], float]:
     """Tail currents in the operating point, and the worst ibg tracking error (%)."""
     lines = base("operating point", vdd) + [".control", "op"]
-    for k, inst in TAILS.items():
-        lines += [f"let it = i(v.{inst}.vtail)", f"echo \"opval tail_{k} $&it\"",
-                  f"let ig = i(v.{inst}.vibg)", f"echo \"opval ibg_{k} $&ig\""]
+    _, flat = listed()
+    for k in TAILS:
+        tail, ibg = probe_source(k, flat)
+        lines += [f"let it = i({tail})", f"echo \"opval tail_{k} $&it\"",
+                  f"let ig = i({ibg})", f"echo \"opval ibg_{k} $&ig\""]
     lines += ["let ic = i(v.xdut.xbias.vcore)", "echo \"opval core $&ic\"", ".endc", ".end"]
     log = spicerun.run("startup_op", "\n".join(lines) + "\n", [])
     val = {}
@@ -132,8 +170,9 @@ def case_deck(name: str, vdd: float) -> str:
     for k, (p, n) in OUTS.items():
         lets.append(f"let cm_{k} = (v({p}) + v({n}))/2 - v(vcm)")
         saves.append(f"cm_{k}")
-    for k, inst in TAILS.items():
-        lets.append(f"let it_{k} = i(v.{inst}.vtail)")
+    _, flat = listed()
+    for k in TAILS:
+        lets.append(f"let it_{k} = i({probe_source(k, flat)[0]})")
         saves.append(f"it_{k}")
     ctl = [".control", "set wr_singlescale", "set wr_vecnames",
            f"tran 20n {T_STOP:g} 0 20n uic", *lets,

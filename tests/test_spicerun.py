@@ -1,0 +1,71 @@
+import pytest
+
+import spicerun
+
+FLAT = """* a flat block
+.subckt blk a b out vdd vss
+X0 out x1_g vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=1 l=1
+X1 x1_g x1_g vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1
+X2 out net_1 vss sky130_fd_pr__res_high_po_1p41 l=10
+X3 net_1 x1_vs vss sky130_fd_pr__res_high_po_1p41 l=10
+X4 out mid vss sky130_fd_pr__res_high_po_1p41 l=10
+X5 mid a vss sky130_fd_pr__res_high_po_1p41 l=10
+X6 a out sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X7 a x1_g vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1
+Cw0 out vss 1f
+Cw1 out x1_g 1f
+.ends blk
+"""
+
+
+def nets_of(text, name):
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0] == name:
+            return tok[1:]
+    raise KeyError(name)
+
+
+def test_split_moves_the_inner_side_only():
+    out = spicerun.split_net(FLAT, "blk", "out", "x1_", set())
+    for name in ("X0", "X2", "Cw1"):
+        assert "out_d" in nets_of(out, name) and "out" not in nets_of(out, name)[:2]
+    for name in ("X4", "X6", "Cw0"):
+        assert "out" in nets_of(out, name) and "out_d" not in nets_of(out, name)
+    # the path from X4 through mid ends at the port a, which the inner gate X7 also
+    # touches: ports stop the search
+    assert nets_of(out, "X5") == nets_of(FLAT, "X5")
+
+
+def test_split_fails_without_two_sides():
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.split_net(FLAT, "blk", "out", "x9_", set())
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.split_net(FLAT, "blk", "nonet", "x1_", set())
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.split_net(FLAT, "other", "out", "x1_", set())
+
+
+def test_rewire_and_add_lines():
+    text, count = spicerun.rewire(FLAT, "blk", lambda nets, model: "nfet" in model and nets[1] == "x1_g",
+                                  0, "probe")
+    assert count == 2
+    assert nets_of(text, "X1")[0] == "probe" and nets_of(text, "X7")[0] == "probe"
+    assert nets_of(text, "X0")[0] == "out"
+    text = spicerun.add_lines(text, "blk", ["Vp x1_g probe 0"])
+    lines = text.splitlines()
+    assert lines.index("Vp x1_g probe 0") == lines.index(".ends blk") - 1
+
+
+def test_flat_or_schematic():
+    schematic = ".subckt top a b\nX1 a b culmen_ota\n.ends top\n"
+    assert spicerun.is_flat(FLAT, "blk")
+    assert not spicerun.is_flat(schematic, "top")
+    assert not spicerun.is_flat(FLAT, "top")
+    assert not spicerun.defines(spicerun.drop_subckt(FLAT, "blk"), "blk")
+
+
+def test_garbled_element_line_fails():
+    bad = FLAT.replace("Cw0 out vss 1f", "X9 out vss nomodel w=1")
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.split_net(bad, "blk", "out", "x1_", set())
