@@ -52,9 +52,15 @@ def probed_copy(bq: str) -> str:
 
 def deck(code: int) -> str:
     netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
+    # The solver's amplifiers are the schematic's; the drawn biquad's own shift is taken
+    # by the solver's layout correction, so an extracted biquad is replaced here.
+    copies = []
+    for bq in ("bq1", "bq2"):
+        if spicerun.defines(netlist, f"culmen_{bq}"):
+            netlist = spicerun.drop_subckt(netlist, f"culmen_{bq}")
+        copies.append(probed_copy(bq))
     parts = [f"* CULMEN integ bench: OTAs in place at code {code}", spicerun.header(), netlist,
-             probed_copy("bq1"), probed_copy("bq2"),
-             (spicerun.ROOT / "cells" / "culmen.spice").read_text(),
+             *copies, (spicerun.ROOT / "cells" / "culmen.spice").read_text(),
              f".param code1={code} code2={code} tsel=1 ten=0", "Vd d 0 dc 0 ac 1",
              spicerun.environment()]
     ctl = ["set wr_singlescale", "set wr_vecnames"]

@@ -18,6 +18,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import meas  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 TONE_HZ = 200e3
 
 
@@ -82,7 +83,26 @@ def testpath(d: pathlib.Path) -> dict[str, float]:
         out[f"q_{name}"] = qi
         out[f"f0_err_{name}_pct"] = abs(f0v / f0i - 1) * 100
         out[f"q_err_{name}_pct"] = abs(qv / qi - 1) * 100
+    r7 = meas.read_wrdata(d / "tp_c7.txt")
+    f0, q = meas.f0_q(np.real(r7["frequency"]), r7["vo"] / r7["m1"])
+    f0d, qd = design_figures(ROOT / "cells" / "culmen_bq2.spice")
+    out["f0_bq2_c7_mhz"] = f0 / 1e6
+    out["q_bq2_c7"] = q
+    out["f0_bq2_design_err_pct"] = (f0 / f0d - 1) * 100
+    out["q_bq2_design_err_pct"] = (q / qd - 1) * 100
     return out
+
+
+DESIGN_RE = re.compile(r"^\* design at C_nom, tt: f0 ([0-9.]+) MHz at -90 degrees, Q ([0-9.]+) ",
+                       re.M)
+
+
+def design_figures(cell: pathlib.Path) -> tuple[float, float]:
+    """f0 (Hz) and Q that design/predistort.py wrote into a biquad's generated part."""
+    m = DESIGN_RE.search(meas.load_or_fail(cell))
+    if not m:
+        raise meas.MeasureError(f"{cell.name} holds no design figures")
+    return float(m.group(1)) * 1e6, float(m.group(2))
 
 
 def power(d: pathlib.Path) -> dict[str, float]:

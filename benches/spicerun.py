@@ -148,9 +148,10 @@ def _ports(lines: list[str], start: int) -> set[str]:
     return {t for t in tok[2:] if "=" not in t}
 
 
-def split_net(netlist: str, cell: str, net: str, inside: str, stop: set[str]) -> str:
+def split_net(netlist: str, cell: str, net: str, inside: str, stop: set[str],
+              suffix: str = "_d") -> str:
     """Split `net` of the flat subcircuit `cell` in two: the elements on the side of the
-    inner block whose nets start with `inside` (e.g. "x1_") move to net + "_d", the rest
+    inner block whose nets start with `inside` (e.g. "x1_") move to net + suffix, the rest
     stay.  An element is on the inner side when a path through its other nets reaches an
     inner net without crossing `net`, the subcircuit's ports or the nets in `stop`."""
     lines = netlist.splitlines()
@@ -189,7 +190,7 @@ def split_net(netlist: str, cell: str, net: str, inside: str, stop: set[str]) ->
         if inner_side(i):
             tok = lines[i].split()
             k = _terminals(tok)
-            tok[1:1 + k] = [net + "_d" if t == net else t for t in tok[1:1 + k]]
+            tok[1:1 + k] = [net + suffix if t == net else t for t in tok[1:1 + k]]
             lines[i] = " ".join(tok)
             moved += 1
     if moved == 0 or moved == len(by_net[net]):

@@ -56,10 +56,16 @@ AMPS = {
 GAIN_BQ1 = 1.5
 
 # Loads outside the fitted amplifiers, per side: the cells' estimated wire loads (virtual
-# ground, OTA output), the inter-block net and what each biquad's output drives
-C_WIRE_VG = 30e-15
-C_WIRE_OUT = 80e-15
+# ground, OTA output), the inter-block net and what each biquad's output drives. Biquad 2
+# is drawn, so its schematic holds no wire loads; its layout is taken by LAYOUT_SHIFT.
+C_WIRE = {"bq1": (30e-15, 80e-15), "bq2": (0.0, 0.0)}
 C_LOAD_OUT = {"bq1": 150e-15, "bq2": 150e-15 + 2e-12}
+
+# Layout shift of a drawn biquad: its extracted f0 and Q over those of the solver's model
+# of its schematic, at C_nom, tt (bench testpath, f0 at -90 degrees and |H(f0)|/|H(0)| of
+# its own output over its input). The schematic is aimed at the targets over this shift so
+# that the drawn biquad lands on them.
+LAYOUT_SHIFT = {"bq2": dict(f0=1.0, q=1.0, source="none measured yet")}
 
 # Impedance levels (design review R1): the base resistor of each biquad.
 R_BASE = {"bq1": 12e3, "bq2": 8e3}
@@ -293,7 +299,7 @@ class Amplifier:
 
 
 def nodal_matrix(el: dict, amp1: Amplifier, amp2: Amplifier, c: float, g_ext: float,
-                 c_ext: float, s: complex) -> np.ndarray:
+                 c_ext: float, s: complex, wire: tuple[float, float] = C_WIRE["bq1"]) -> np.ndarray:
     """Admittance matrix of the biquad's half circuit at s, nodes (a, o1, b, out): a and b
     the virtual grounds (n side), o1 and out the OTA outputs (p side).  The crossed pair
     R12 returns -out to a, and -a is the other side's a that R12 loads out with."""
@@ -301,23 +307,24 @@ def nodal_matrix(el: dict, amp1: Amplifier, amp2: Amplifier, c: float, g_ext: fl
     y_c = s * c
     z1, z2 = amp1.zout(s), amp2.zout(s)
     a1, a2 = amp1.gain(s), amp2.gain(s)
-    y_a = g_in + g_q + y_c + g_12 + s * (C_WIRE_VG + amp1.cin)
-    y_b = g_21 + y_c + s * (C_WIRE_VG + amp2.cin)
+    c_vg, c_out = wire
+    y_a = g_in + g_q + y_c + g_12 + s * (c_vg + amp1.cin)
+    y_b = g_21 + y_c + s * (c_vg + amp2.cin)
     return np.array([
         [-y_a, g_q + y_c, 0, -g_12],
-        [-a1 / z1 + g_q + y_c, -1 / z1 - g_q - y_c - g_21 - s * C_WIRE_OUT, g_21, 0],
+        [-a1 / z1 + g_q + y_c, -1 / z1 - g_q - y_c - g_21 - s * c_out, g_21, 0],
         [0, g_21, -y_b, y_c],
-        [-g_12, 0, -a2 / z2 + y_c, -1 / z2 - y_c - g_12 - g_ext - s * (C_WIRE_OUT + c_ext)],
+        [-g_12, 0, -a2 / z2 + y_c, -1 / z2 - y_c - g_12 - g_ext - s * (c_out + c_ext)],
     ], dtype=complex)
 
 
 def nodal_pole(el: dict, amp1: Amplifier, amp2: Amplifier, c: float, g_ext: float,
-               c_ext: float, start: complex) -> complex:
+               c_ext: float, start: complex, wire: tuple[float, float] = C_WIRE["bq1"]) -> complex:
     """The root of det(Y(s)) that Newton's iteration reaches from start (rad/s)."""
     w = abs(start)
 
     def det(z: complex) -> complex:
-        y = nodal_matrix(el, amp1, amp2, c, g_ext, c_ext, z * w) * el["rq"]
+        y = nodal_matrix(el, amp1, amp2, c, g_ext, c_ext, z * w, wire) * el["rq"]
         return complex(np.linalg.det(y))
 
     z = start / w
@@ -351,9 +358,13 @@ def external_load(name: str) -> tuple[float, float]:
     return 0.0, C_LOAD_OUT["bq2"]
 
 
-def solve_biquad(name: str) -> tuple[float, float, dict]:
-    """Prototype (f0h, Qh) and elements whose dominant nodal pole is the target."""
+def solve_biquad(name: str, shifted: bool = True) -> tuple[float, float, dict]:
+    """Prototype (f0h, Qh) and elements whose dominant nodal pole is the target, aimed
+    past the layout shift of a drawn biquad unless shifted is False."""
     f0, q = TARGETS[name]
+    if shifted and name in LAYOUT_SHIFT:
+        f0 /= LAYOUT_SHIFT[name]["f0"]
+        q /= LAYOUT_SHIFT[name]["q"]
     p = pole_from_f0q(f0, q)
     k = node_scale(name)
     amp1, amp2 = amplifiers(name)
@@ -367,7 +378,7 @@ def solve_biquad(name: str) -> tuple[float, float, dict]:
 
     def fwd(v: np.ndarray) -> np.ndarray:
         el = _elements(name, math.exp(v[0]), math.exp(v[1]), k)
-        pp = nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, seed[0])
+        pp = nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, seed[0], C_WIRE[name])
         return np.array([math.log(abs(pp)), math.log(abs(pp) / (-2 * pp.real))])
 
     for _ in range(40):
@@ -384,6 +395,26 @@ def solve_biquad(name: str) -> tuple[float, float, dict]:
         raise SolverError("the prototype search did not converge")
     f0h, qh = math.exp(x[0]), math.exp(x[1])
     return f0h, qh, _elements(name, f0h, qh, k)
+
+
+def biquad_response(name: str, el: dict, freqs: np.ndarray) -> np.ndarray:
+    """Output over input of the biquad's half circuit at C_nom, driven through Rin."""
+    amp1, amp2 = amplifiers(name)
+    g_ext, c_ext = external_load(name)
+    drive = np.array([-1 / el["rin"], 0, 0, 0], dtype=complex)
+    out = []
+    for f in freqs:
+        y = nodal_matrix(el, amp1, amp2, el["c_nom"], g_ext, c_ext, 2j * math.pi * f, C_WIRE[name])
+        out.append(np.linalg.solve(y, drive)[3])
+    return np.array(out)
+
+
+def design_figures(name: str) -> tuple[float, float]:
+    """f0 (-90 degrees) and Q (|H(f0)|/|H(0)|) that the biquad is meant to show at C_nom,
+    tt: the solver's model with elements aimed at the targets themselves."""
+    _, _, el = solve_biquad(name, shifted=False)
+    freqs = np.logspace(4, 7.5, 1401)
+    return meas.f0_q(freqs, biquad_response(name, el, freqs))
 
 
 def biquad_values(name: str) -> dict:
@@ -433,6 +464,15 @@ def generated_block(name: str) -> str:
         BEGIN,
         f"* target f0 {v['f0'] / 1e6:.4f} MHz, Q {v['q']:.3f}, DC gain {v['gain']:.4f}; "
         f"prototype f0_hat {v['f0_hat'] / 1e6:.4f} MHz, Q_hat {v['q_hat']:.4f}; node scale k {v['k']:.4f}",
+    ]
+    if name in LAYOUT_SHIFT:
+        shift = LAYOUT_SHIFT[name]
+        f0d, qd = design_figures(name)
+        lines += [
+            f"* layout shift taken: f0 x {shift['f0']:.4f}, Q x {shift['q']:.4f} ({shift['source']})",
+            f"* design at C_nom, tt: f0 {f0d / 1e6:.4f} MHz at -90 degrees, Q {qd:.4f} = |H(f0)|/|H(0)|",
+        ]
+    lines += [
         f"* amplifiers fitted in place, per side ({AMP_SOURCE}):",
         _amp_line(name + "a"),
         _amp_line(name + "b"),

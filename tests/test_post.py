@@ -39,3 +39,15 @@ def test_missing_log_fails(tmp_path):
 def test_log_file_read(tmp_path):
     (tmp_path / "run.log").write_text(HEAD + FALLBACK)
     assert post.fallbacks(tmp_path) == {"op_fallbacks": 1}
+
+
+def test_design_figures_read_and_garbled(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text("* design at C_nom, tt: f0 0.9171 MHz at -90 degrees, Q 3.0091 = |H(f0)|/|H(0)|\n")
+    f0, q = post.design_figures(cell)
+    assert f0 == pytest.approx(0.9171e6) and q == pytest.approx(3.0091)
+    cell.write_text("* design at C_nom, tt: f0 MHz\n")
+    with pytest.raises(meas.MeasureError):
+        post.design_figures(cell)
+    with pytest.raises(meas.MeasureError):
+        post.design_figures(tmp_path / "missing.spice")

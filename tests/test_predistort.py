@@ -142,11 +142,12 @@ def test_nodal_finite_gbp_lowers_f0_raises_q():
 
 @pytest.mark.parametrize("name", ["bq1", "bq2"])
 def test_solved_biquads_meet_targets(name):
-    f0h, qh, el = predistort.solve_biquad(name)
+    f0h, qh, el = predistort.solve_biquad(name, shifted=False)
     amp1, amp2 = predistort.amplifiers(name)
     g_ext, c_ext = predistort.external_load(name)
     f0, q = predistort.TARGETS[name]
-    pp = predistort.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, predistort.pole_from_f0q(f0, q))
+    pp = predistort.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, predistort.pole_from_f0q(f0, q),
+                               predistort.C_WIRE[name])
     f0b, qb = predistort.f0q_from_pole(pp)
     assert f0b == pytest.approx(f0, rel=1e-8)
     assert qb == pytest.approx(q, rel=1e-8)
@@ -160,3 +161,27 @@ def test_amplifier_rejects_garbled_parameters(bad):
     args.update(bad)
     with pytest.raises(predistort.SolverError):
         predistort.Amplifier(**args)
+
+
+def test_layout_shift_aims_the_schematic_past_it(monkeypatch):
+    f0, q = predistort.TARGETS["bq2"]
+    monkeypatch.setitem(predistort.LAYOUT_SHIFT, "bq2", dict(f0=0.96, q=1.03, source="test"))
+    _, _, el = predistort.solve_biquad("bq2")
+    amp1, amp2 = predistort.amplifiers("bq2")
+    g_ext, c_ext = predistort.external_load("bq2")
+    pp = predistort.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, predistort.pole_from_f0q(f0, q),
+                               predistort.C_WIRE["bq2"])
+    f0b, qb = predistort.f0q_from_pole(pp)
+    assert f0b == pytest.approx(f0 / 0.96, rel=1e-6)
+    assert qb == pytest.approx(q / 1.03, rel=1e-6)
+
+
+def test_design_figures_near_the_pole():
+    # the -90 degree point and the peak ratio of a Q 2.94 pole pair with far amplifier
+    # poles stay within a few % of the pole's own f0 and Q
+    f0d, qd = predistort.design_figures("bq2")
+    assert f0d == pytest.approx(predistort.TARGETS["bq2"][0], rel=0.05)
+    assert qd == pytest.approx(predistort.TARGETS["bq2"][1], rel=0.05)
+    h = predistort.biquad_response("bq2", predistort.solve_biquad("bq2", shifted=False)[2],
+                                   [1e3])
+    assert abs(h[0]) == pytest.approx(predistort.biquad_gain("bq2"), rel=0.01)
