@@ -26,7 +26,7 @@ solve:
 netlist: solve
 	$(PYTHON) design/predistort.py --check
 
-sim: netlist
+sim: netlist layout
 	@mkdir -p build
 	@set -e; for b in $(MAIN_BENCHES); do \
 	  echo "== $$b (tt)"; $(SIGNOFF) sim signoff/culmen.toml $$b --corner tt | tee build/sim_$$b.txt; \
@@ -35,12 +35,12 @@ sim: netlist
 table:
 	@for b in $(MAIN_BENCHES); do grep -h "^row " build/sim_$$b.txt 2>/dev/null || true; done
 
-corners: netlist
+corners: netlist layout
 	@set -e; for c in tt ss_cold ff_hot; do for b in $(MAIN_BENCHES); do \
 	  echo "== $$b ($$c)"; $(SIGNOFF) sim signoff/culmen.toml $$b --corner $$c; \
 	done; done
 
-blocks:
+blocks: layout
 	@mkdir -p build
 	@set -e; for b in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF) sim signoff/culmen.toml $$b --corner tt,ss_cold,ff_hot --out build/blocks_$$b \
@@ -50,7 +50,7 @@ blocks:
 NOISE_RUN := build/noise_ss_cold_125
 # sim judges every row at the one corner it runs, tt-only rows too, so its status is not
 # the table's: noise_table.py fails by itself when the run left no deck
-noise-table: netlist
+noise-table: netlist layout
 	-$(SIGNOFF) sim signoff/culmen.toml filter --corner ss_cold --at temp=125 --out $(NOISE_RUN)
 	$(PYTHON) design/noise_table.py $(NOISE_RUN)/spec/filter/ss_cold_temp_125.0/atrun.sp \
 	  doc/noise_ss_cold_125.md "make noise-table: bench filter at ss_cold, 125 C, held code"
@@ -60,7 +60,7 @@ noise-table: netlist
 CROSS_CONFIG := crossings/culmen_crossings.toml
 CROSS_RUNS := build/crossings
 CROSS_BENCHES := $(BLOCK_BENCHES) filter stability startup
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p $(CROSS_RUNS)
 	@for c in $$($(PYTHON) crossings/table.py --corners); do \
 	  n=$${c%%:*}; t=$${c##*:}; echo "== crossing $$n ($$t C)"; \

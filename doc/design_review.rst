@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan of CULMEN was reviewed before the first circuit was built (R1 to R9) and read a
+second time (R10, R11); the first circuit was then reviewed against its netlists, its
+benches and its sign-off run (R12 to R23). Each row gives the failing case that was
+shown, how severe it is, the fix (or the reason for none) and the test or run that now
+covers it, with its result.
+
+Severity: **high** breaks a binding row or the product's function, **medium** leaves a
+row without margin or without evidence, **low** concerns the record or the style.
+
+Figures come from these runs. Unless a row says otherwise they are from ngspice with
+biquad 2 extracted from its layout (capacitance) and every other block as its schematic.
+
+- **run A**: ``signoff run signoff/culmen.toml`` at tt (1.8 V, 27 C), ss_cold (ss,
+  1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C); the filter's
+  rows also at -40, 27 and 125 C at each corner; 10 fixed-seed mismatch samples at tt.
+- **run B**: ``signoff run signoff/culmen_bq2.toml`` (biquad 2 drawn: DRC, LVS, its own
+  bench at the three corners, the layout fault).
+- **run C**: ``make crossings`` (doc/crossings.md): the block, filter, stability and
+  start-up benches at six crossings of process, supply, temperature and passives.
+- **run D**: ``make noise-table`` (doc/noise_ss_cold_125.md), schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 24 18 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R1
+     - Resistor noise alone exceeds 120 uVrms at 25-30 kOhm (135 uV at 125 C, up to 158 uV at high R).
+     - high
+     - Noise budgeted at ss, high R, 125 C; biquad 1 at 12 kOhm, biquad 2 at 8 kOhm.
+     - Row noise at -40/27/125 C at every corner (run A); per-contributor table (run D).
+     - R1_RESULT
+   * - R2
+     - A degenerated input pair cannot meet noise within the power limit; GBP must track RC.
+     - high
+     - Constant-gm core with a res_high_po Rb sets the input-pair tails; undegenerated lvt pair; Miller bank on the trim word.
+     - Rows ota_gbprc_c0/c8/c15 (GBP x R x C within 7% of tt code 8) at every corner (run A) and at the crossings (run C).
+     - R2_RESULT
+   * - R3
+     - The trim search was one-sided and used the wrong -3 dB reference (up to +5.2% at code 0).
+     - high
+     - Decision against the 100 kHz gain less 2.59 dB; the nearer of codes n and n+1, now by interpolated cutoff (R14).
+     - Unit tests of the search in tests/test_meas.py; bench filter prints code and fc27_mhz (run A).
+     - R3_RESULT
+   * - R4
+     - The test path could not read biquad 2 (the pads carry H1 H2), and the buffer's phase lag cost 1.3-1.6% of f0.
+     - high
+     - Biquad 2 read as T(tsel 1)/T(tsel 0); buffer lag at most 0.6 deg at 0.55 MHz.
+     - Bench testpath at every corner and 10 samples; row buffer_phase (run A).
+     - R4_RESULT
+   * - R5
+     - Switches near 0.9 V have no gate drive at ss, -40 C, 1.62 V.
+     - high
+     - Native nfet_03v3_nvt switches at the virtual grounds; the mux a transmission gate (R20).
+     - Rows trimbank_ron_msb, trimbank_tau, tmux_ron at every corner (run A) and at the crossings (run C).
+     - R5_RESULT
+   * - R6
+     - Phase margin was budgeted at nominal but is tested at ff, 125 C, code 0.
+     - high
+     - OTA sized at the worst corner and code; CM loop on the output stage.
+     - Bench stability at codes 0 and 15, every corner, loop gains in place (biquad 2 broken in its extracted netlist) (run A).
+     - R6_RESULT
+   * - R7
+     - A common-mode latch at the supply ramp.
+     - high
+     - CMFB on the output stage that can pull every output off a rail; bleeds keep stage 2 alive.
+     - Bench startup: outputs preset to 0 and to vdd, vcm early and late, every corner (run A) and the crossings (run C).
+     - R7_RESULT
+   * - R8
+     - Nodes one Vgs below 0.9 V run out of headroom at ss, -40 C.
+     - medium
+     - lvt input and CMFB pairs; native follower in the pad buffer.
+     - Rows ota_headroom and buffer_headroom (least Vds - Vdsat at least 50 mV) at every corner (run A) and at the crossings (run C).
+     - R8_RESULT
+   * - R9
+     - Area and work beyond their budgets.
+     - medium
+     - Area budget 0.25 mm2; an ordered plan with the open parts listed in signoff/pending.
+     - culmen_bq2.area_um2 (run B).
+     - R9_RESULT
+   * - R10
+     - The start-up bench passed with the constant-gm core dead.
+     - high
+     - Case core0 and a settle time that includes every input-pair tail.
+     - Row startup_core_dead (run A).
+     - R10_RESULT
+   * - R11
+     - The biquads' ports could not carry the constant-gm currents to the OTAs.
+     - high
+     - ibg1 and ibg2 on the biquads, sourced by culmen_bias.
+     - Row ibg_tracking; planted fault bq2_tail_from_ib (run A, faults).
+     - R11_RESULT
+   * - R12
+     - Noise 118.9 uVrms at ss_cold, 125 C against 120, and 85.8 at tt against the 80 stretch.
+     - high
+     - DC gain split 1.5/0.667 between the biquads, carried by the solver (R12 raised, Rin kept).
+     - Rows noise_budget (108 uV, every corner and temperature) and noise_budget_tt (80 uV) (run A); crossings (run C); run D.
+     - R12_RESULT
+   * - R13
+     - The held codes reached 2 and 15, the ends of the bank.
+     - medium
+     - C(code) = (0.678 + 0.046 code) C_nom, the Miller bank alike, so C_nom is code 7.
+     - Row trim_code (1 to 14) at every corner (run A) and the crossings (run C).
+     - R13_RESULT
+   * - R14
+     - The 6% cutoff stretch rested on luck: a "nearer by dB" decision and an uncentred 27 C target.
+     - medium
+     - The search keeps n or n+1 by interpolated cutoff; the 27 C target 1.0146 MHz sits at the centre of the measured drift.
+     - Row trim_residual (3%) and the stretch row cutoff_6pct (run A, run C); analysis in doc/failures.md, item 28.
+     - R14_RESULT
+   * - R15
+     - Operating points were reached by ngspice's transient fallback.
+     - medium
+     - Nodesets on each OTA's ground-referenced inner nodes (by extracted names in biquad 2), none on the banks' floating nodes.
+     - Rows op_fallbacks_* on every bench, every corner, and with 10 samples (run A); crossings (run C).
+     - R15_RESULT
+   * - R16
+     - Mismatch covered THD and offset only.
+     - medium
+     - The filter bench (search, cutoff, ripple, noise) and testpath run 10 fixed-seed samples.
+     - Rows *_mismatch (run A).
+     - R16_RESULT
+   * - R17
+     - The review's block evidence (GBP tracking, switch Ron, headroom) was outside CI.
+     - medium
+     - Rows on the block decks at every corner.
+     - Rows ota_*, buffer_*, trimbank_*, tmux_ron (run A).
+     - R17_RESULT
+   * - R18
+     - Biquad 2 extracted alone detunes it from biquad 1 (one LSB of shift costs up to 0.3 dB of ripple).
+     - high
+     - Drawn with matching; MIM top plates on the virtual grounds and reduced top-plate contact cover; the solver aims biquad 2 past its measured layout shift.
+     - Rows bq2_f0_layout and bq2_q_layout (extracted against the design figures, 1%) and the ripple row with biquad 2 extracted (run A); run B.
+     - R18_RESULT
+   * - R19
+     - The review table was docs/review.md and the cells opened with long headers and history.
+     - low
+     - This table; cells in the house style; history in doc/failures.md.
+     - Reading.
+     - Done: cells open with one line and carry labels and one-line reasons; ports are in the README's cell table.
+   * - R20
+     - The specification's mux is a transmission gate; native NMOS alone rose to 282 Ohm at 1.1 V.
+     - medium
+     - Native NMOS in parallel with an lvt PMOS, each with its own gate drive.
+     - Bench tmux prints Ron over 0.5-1.3 V at every corner; row tmux_ron; testpath (run A).
+     - R20_RESULT
+   * - R21
+     - A gain split overloads biquad 1 and its THD.
+     - medium
+     - G1 = 1.5 (not 2); THD budget -56 dBc including mismatch.
+     - Rows thd_budget, thd_budget_mismatch and bq1_drive (biquad 1's peak output current against its stage-2 bias) (run A).
+     - R21_RESULT
+   * - R22
+     - The single-pole predistortion missed the transistors by 4.4%, hidden by one code of trim.
+     - high
+     - Each OTA fitted in place as a two-port (bench integ) and the solver places the poles of each biquad's nodal equations.
+     - Row cutoff_cnom (cutoff at C_nom, 27 C, 1.8 V, within 1.5% of 1.00 MHz at tt) (run A).
+     - R22_RESULT
+   * - R23
+     - Logic bridged at XSPICE defaults would drive the pins at 1.0 V, unseen by func.
+     - high
+     - Not built yet: the control logic and its d_cosim run come with the model and logic work.
+     - Listed in signoff/pending (logic).
+     - Open.
