@@ -51,9 +51,9 @@ NOISE_RUN := build/noise_ss_cold_125
 # sim judges every row at the one corner it runs, tt-only rows too, so its status is not
 # the table's: noise_table.py fails by itself when the run left no deck
 noise-table: netlist layout
-	-$(SIGNOFF) sim signoff/culmen.toml filter --corner ss_cold --at temp=125 --out $(NOISE_RUN)
+	-$(SIGNOFF) sim signoff/culmen.toml filter --corner ss_cold --at temp=125 --samples 0 --schematic --out $(NOISE_RUN)
 	$(PYTHON) design/noise_table.py $(NOISE_RUN)/spec/filter/ss_cold_temp_125.0/atrun.sp \
-	  doc/noise_ss_cold_125.md "make noise-table: bench filter at ss_cold, 125 C, held code"
+	  doc/noise_ss_cold_125.md "make noise-table: bench filter at ss_cold, 125 C, held code, every block as its schematic (extraction adds capacitance, no noise source)"
 
 # one signoff sim per crossing, at its own temperature (the filter's rows would otherwise
 # sweep -40, 27 and 125 C at each); a crossing whose run fails is still tabled
