@@ -147,29 +147,34 @@ proc res {model l bottom top tap x y} {
 }
 
 # MIM square of side w with its lower-left corner at (x, y): metal 3 (the bottom plate)
-# spans w + 1.86 by w + 0.4 from there, the capm w by w from (x + 0.2, y + 0.2). The top
-# plate leaves by a metal-4 tab and a metal-3 island below the plate, the bottom plate by a
-# metal-3 tab; "lane" moves the bottom plate's column right for MIMs stacked above. Other
-# metal 3 keeps 1.2 um from a bottom plate and 1.34 um from a capm (capm.2b, capm.11).
-proc mim {w top bot lane with_top x y} {
+# spans w + 1.86 by w + 0.4 from there, the capm w by w from (x + 0.2, y + 0.2). Its
+# metal 4 and vias cover only a strip 5% of w wide at the plate's left edge: Magic's
+# extraction counts the metal-3 to metal-4 overlap under the plate on top of the MIM model.
+# The top plate leaves by a metal-4 tab from that strip to a metal-3 island 1.25 um below
+# the plate in column "lane", the bottom plate by a metal-3 tab. Other metal 3 keeps
+# 1.2 um from a capm grown by 0.14 (capm.2b_a).
+set COVER +5
+proc mim {w top bot lane with_bot x y} {
+    global COVER
     set name [new_name c]
     box [format %.3fum [g $x]] [format %.3fum [g $y]] [format %.3fum [g $x]] [format %.3fum [g $y]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [g $w] l [g $w] wmax 0 lmax 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [g $w] l [g $w] wmax 0 lmax 0 ccov $COVER
     lassign [instance_box $name] x0 y0 x1 y1
     # the instance box is the metal 3 of the plate
     set px $x0
     set py $y0
-    set terminals {}
-    if {$with_top} {
-        set tx [expr {$px + 2.3}]
-        rect metal4 [expr {$tx - 0.3}] [expr {$py - 1.75}] [expr {$tx + 0.3}] [expr {$py + 0.8}]
-        rect metal3 [expr {$tx - 0.3}] [expr {$py - 2.6}] [expr {$tx + 0.3}] [expr {$py - 1.25}]
-        via3 $tx [expr {$py - 1.5}]
-        lappend terminals [list $top down $tx [expr {$py - 2.3}] metal3]
+    set strip [expr {$px + 0.4 + max(0.6, ([g $w] - 0.4) * abs($COVER) / 100.0) / 2.0}]
+    set tx [expr {$px + 2.3 + 0.8 * $lane}]
+    rect metal4 [expr {$strip - 0.3}] [expr {$py - 1.75}] [expr {$strip + 0.3}] [expr {$py + 0.8}]
+    rect metal4 [expr {$strip - 0.3}] [expr {$py - 1.75}] [expr {$tx + 0.3}] [expr {$py - 1.25}]
+    rect metal3 [expr {$tx - 0.3}] [expr {$py - 2.6}] [expr {$tx + 0.3}] [expr {$py - 1.25}]
+    via3 $tx [expr {$py - 1.5}]
+    set terminals [list [list $top down $tx [expr {$py - 2.3}] metal3]]
+    if {$with_bot} {
+        set bx [expr {$px + 5.8}]
+        rect metal3 [expr {$bx - 0.3}] [expr {$py - 1.3}] [expr {$bx + 0.3}] [expr {$py + 0.1}]
+        lappend terminals [list $bot down $bx [expr {$py - 1.0}] metal3]
     }
-    set bx [expr {$px + 4.3 + 0.8 * $lane}]
-    rect metal3 [expr {$bx - 0.3}] [expr {$py - 1.3}] [expr {$bx + 0.3}] [expr {$py + 0.1}]
-    lappend terminals [list $bot down $bx [expr {$py - 1.0}] metal3]
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] $terminals]
 }
 
@@ -406,34 +411,36 @@ proc e_mim {w top bot} {
     return [list [list $top down $bot down] [list mim $w $top $bot 0 1]]
 }
 
-# a bank's unit MIMs, four high, filled column by column from the most significant bit;
-# stacked top plates are joined in metal 4, and each column's lowest unit brings the top
-# plate down
-proc mim_grid {w top units x y} {
+# a bank's unit MIMs, four high, filled column by column from the most significant bit.
+# Every unit's top plate (its switch node) leaves in its own column, one lane per level;
+# the bottom plates are the bank's shared node, joined in metal 3 up each column and
+# brought down once per column. The 3.8 um between units holds a top plate's island.
+proc mim_grid {w shared units x y} {
+    set gap 3.8
     set pitch_x [expr {[g $w] + 1.86 + 1.4}]
-    set pitch_y [expr {[g $w] + 0.4 + 2.6}]
+    set pitch_y [expr {[g $w] + 0.4 + $gap}]
     set terminals {}
     set i 0
-    foreach bot $units {
+    foreach top $units {
         set column [expr {$i / 4}]
         set level [expr {$i % 4}]
         set ux [expr {$x + $column * $pitch_x}]
         set uy [expr {$y + $level * $pitch_y}]
-        lassign [mim $w $top $bot $level [expr {$level == 0}] $ux $uy] width height unit_terminals
+        lassign [mim $w $top $shared $level [expr {$level == 0}] $ux $uy] width height unit_terminals
         lappend terminals {*}$unit_terminals
         if {$level > 0} {
-            rect metal4 [expr {$ux + 7.0}] [expr {$uy - $pitch_y + [g $w]}] [expr {$ux + 9.0}] [expr {$uy + 1.0}]
+            rect metal3 [expr {$ux + [g $w] + 1.0}] [expr {$uy - $gap}] [expr {$ux + [g $w] + 1.86}] $uy
         }
         incr i
     }
     set columns [expr {($i + 3) / 4}]
-    return [list [expr {$columns * $pitch_x - 1.4}] [expr {4 * $pitch_y - 2.6}] $terminals]
+    return [list [expr {$columns * $pitch_x - 1.4}] [expr {4 * $pitch_y - $gap}] $terminals]
 }
 
-proc e_grid {w top units} {
-    set nets [list $top down]
+proc e_grid {w shared units} {
+    set nets [list $shared down]
     foreach unit $units { lappend nets $unit down }
-    return [list $nets [list mim_grid $w $top $units]]
+    return [list $nets [list mim_grid $w $shared $units]]
 }
 
 # a trim bank's switches and unit MIMs, from the culmen_trimbank cell: nets of the
@@ -453,7 +460,7 @@ proc bank_parts {instance} {
         }
         set p [dict get $element params]
         if {[string match "*cap_mim*" [dict get $element model]]} {
-            lappend units [lindex $nets 1]
+            lappend units [lindex $nets 0]
         } else {
             lassign $nets drain gate source body
             set w [param_value [dict get $p w] $vars]
@@ -466,7 +473,7 @@ proc bank_parts {instance} {
     # most significant bit first
     set units [lsort -decreasing -command unit_order $units]
     return [dict create switches [lsort -decreasing -integer -index 6 $switches] units $units \
-        w [param_value [dict get $params wu] $vars]]
+        shared $top w [param_value [dict get $params wu] $vars]]
 }
 proc unit_order {a b} { return [string compare $a $b] }
 
@@ -576,7 +583,7 @@ foreach side {P N} {
     set parts [dict get $ota_banks TB$side]
     lappend ota_rows [row [list \
         [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] $top [dict get $parts units]]] 1.4 3.0]
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units]]] 1.4 3.0]
 }
 set ota_ports {vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0}
 set ota_info [build $ota_rows $ota_ports {} {inp inn}]
@@ -616,7 +623,7 @@ foreach side {1p 1n 2p 2n} {
     lassign [dict get $fixed nets] top bot
     set parts [dict get $bq2_banks B$side]
     lappend bq2_rows [row [list [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] $top [dict get $parts units]]] 1.4 3.0]
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units]]] 1.4 3.0]
 }
 
 set macros {}
