@@ -182,20 +182,23 @@ proc mim {w top bot lane with_bot x y} {
 # rows, channels and spines
 
 # A cell is built from rows of elements, placed left to right "gap" apart ("lift" raises a
-# MIM row so its tabs clear the channel below). Every terminal leaves its element as a
+# MIM row so its tabs clear the channel below, "above" keeps the channel above 1.2 um from
+# its capm). Every terminal leaves its element as a
 # straight metal-2 column, up for drains, sources, resistor tops and taps, down for gates,
 # resistor bottoms and MIM plates, and ends on a metal-3 track of its net in the channel
 # between two rows. A net with tracks in several channels, or a port, also has a metal-4
 # spine at the cell's left edge; a port's tracks run on to the edge, where the level above
-# meets them. Placed cells ("macros") are stacked below the rows.
-proc build {rows ports {macros {}} {quiet {}}} {
+# meets them. A row can also be one placed cell ("macro"), whose ports are met by stubs from
+# the spines; "flip" turns it upside down.
+proc build {rows ports {quiet {}}} {
     # nets that leave each row up and down, in order of first use
     set row_up {}
     set row_down {}
     foreach row $rows {
         set up {}
         set down {}
-        foreach element [dict get $row elements] {
+        if {[dict exists $row macro]} { set elements {} } else { set elements [dict get $row elements] }
+        foreach element $elements {
             foreach {net side} [lindex $element 0] {
                 if {$side eq "up"} { if {$net ni $up} { lappend up $net } } \
                 else { if {$net ni $down} { lappend down $net } }
@@ -214,7 +217,7 @@ proc build {rows ports {macros {}} {quiet {}}} {
         set upper [expr {$k < $n ? [lindex $row_down $k] : {}}]
         lappend channel_nets [list $lower $upper]
     }
-    # each net's reach, in channels (the placed cells count as channels -1, -2, ... below)
+    # each net's reach: channel k counts as 2k, a placed cell in row k as 2k + 1
     set track_count [dict create]
     set reach [dict create]
     set k 0
@@ -222,18 +225,20 @@ proc build {rows ports {macros {}} {quiet {}}} {
         foreach part $pair {
             foreach net $part {
                 dict incr track_count $net
-                dict lappend reach $net $k
+                dict lappend reach $net [expr {2 * $k}]
             }
         }
         incr k
     }
-    set k -1
-    foreach macro $macros {
-        dict for {port net} [lindex $macro 2] {
-            dict incr track_count $net
-            dict lappend reach $net $k
+    set k 0
+    foreach row $rows {
+        if {[dict exists $row macro]} {
+            dict for {port net} [lindex [dict get $row macro] 2] {
+                dict incr track_count $net
+                dict lappend reach $net [expr {2 * $k + 1}]
+            }
         }
-        incr k -1
+        incr k
     }
     set spines {}
     dict for {net count} $track_count {
@@ -244,7 +249,8 @@ proc build {rows ports {macros {}} {quiet {}}} {
     }
 
     # spines whose reaches do not meet share a column; virtual grounds ("quiet") take the
-    # columns nearest the rows, 2 um clear of any other
+    # columns nearest the rows, 2 um clear of any other, and share one only with a virtual
+    # ground a whole row or channel apart
     set spine_x [dict create]
     set ends {}
     foreach spine [lsort -integer -index 1 $spines] {
@@ -256,37 +262,22 @@ proc build {rows ports {macros {}} {quiet {}}} {
         dict set spine_x $net [expr {1.0 + 0.7 * $column}]
     }
     set x [expr {1.0 + 0.7 * [llength $ends]}]
-    foreach spine $spines {
-        lassign $spine net
+    set ends {}
+    foreach spine [lsort -integer -index 1 $spines] {
+        lassign $spine net lo hi
         if {$net ni $quiet} continue
-        set x [expr {$x + 1.6}]
-        dict set spine_x $net $x
-        set x [expr {$x + 0.8}]
+        set column 0
+        while {$column < [llength $ends] && [lindex $ends $column] >= $lo - 1} { incr column }
+        if {$column == [llength $ends]} { lappend ends $hi } else { lset ends $column $hi }
+        dict set spine_x $net [expr {$x + 1.6 + 2.4 * $column}]
     }
+    set x [expr {$x + 2.4 * [llength $ends]}]
     set spines [dict keys $spine_x]
     set x_start [expr {$x + 1.6}]
 
-    # macros (placed cells) stacked below the rows, their ports met by stubs from the spines
     set tracks {}
     set columns {}
     set track_span [dict create]
-    set y_bottom 0.0
-    foreach macro $macros {
-        lassign $macro cell name portmap info
-        set y_bottom [expr {$y_bottom - [dict get $info height] - 4.0}]
-        box [format %.3fum [g $x_start]] [format %.3fum [g $y_bottom]] [format %.3fum [g $x_start]] [format %.3fum [g $y_bottom]]
-        getcell $cell
-        identify $name
-        lassign [instance_box $name] x0 y0 x1 y1
-        lassign [dict get $info bbox] lx0 ly0 lx1 ly1
-        set ox [expr {$x0 - $lx0}]
-        set oy [expr {$y0 - $ly0}]
-        dict for {port net} $portmap {
-            set ty [expr {$oy + [dict get $info port_y $port]}]
-            lappend tracks [list $net $ty]
-            dict lappend track_span "$net $ty" [expr {$ox + 0.3}]
-        }
-    }
 
     # place rows and channels bottom up
     set y 0.0
@@ -312,15 +303,39 @@ proc build {rows ports {macros {}} {quiet {}}} {
         }
         if {$k == $n} break
         set row [lindex $rows $k]
+        set pending_up {}
+        if {[dict exists $row macro]} {
+            lassign [dict get $row macro] cell name portmap info flip
+            box [format %.3fum [g $x_start]] [format %.3fum [g $y]] [format %.3fum [g $x_start]] [format %.3fum [g $y]]
+            getcell $cell
+            identify $name
+            if {$flip} { upsidedown }
+            lassign [instance_box $name] x0 y0 x1 y1
+            select cell $name
+            move [format %.3fum [g [expr {$x_start - $x0}]]] [format %.3fum [g [expr {$y - $y0}]]]
+            select clear
+            lassign [instance_box $name] x0 y0 x1 y1
+            lassign [dict get $info bbox] lx0 ly0 lx1 ly1
+            dict for {port net} $portmap {
+                set py [dict get $info port_y $port]
+                set ty [expr {$flip ? $y0 + $ly1 - $py : $y0 + $py - $ly0}]
+                lappend tracks [list $net $ty]
+                dict lappend track_span "$net $ty" [expr {$x0 - $lx0 + 0.3}]
+            }
+            set x_end [expr {max($x_end, $x1)}]
+            set y $y1
+            continue
+        }
         set gap [dict get $row gap]
         set lift [dict get $row lift]
+        set above [dict get $row above]
         set x $x_start
         set height 0.0
         set pending_up {}
         foreach element [dict get $row elements] {
             lassign [{*}[lindex $element 1] $x [expr {$y + $lift}]] width h terminals
             set x [expr {$x + $width + $gap}]
-            set height [expr {max($height, $h + 2.0 * $lift)}]
+            set height [expr {max($height, $h + $lift + $above)}]
             foreach terminal $terminals {
                 lassign $terminal net side tx ty layer
                 if {$side eq "up"} {
@@ -550,8 +565,9 @@ proc device_row {netlist tokens {banks {}}} {
 }
 
 # devices stand 0.7 um apart: guard rings of unequal height do not overlap, and nwells merge
-proc row {elements {gap 0.7} {lift 0.0}} {
-    return [dict create elements $elements gap $gap lift $lift]
+proc row {elements {gap 0.7} {lift 0.0} {above ""}} {
+    if {$above eq ""} { set above $lift }
+    return [dict create elements $elements gap $gap lift $lift above $above]
 }
 
 proc repeat {count args} {
@@ -583,10 +599,10 @@ foreach side {P N} {
     set parts [dict get $ota_banks TB$side]
     lappend ota_rows [row [list \
         [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units]]] 1.4 3.0]
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units]]] 1.4 3.0 0.6]
 }
 set ota_ports {vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0}
-set ota_info [build $ota_rows $ota_ports {} {inp inn}]
+set ota_info [build $ota_rows $ota_ports {inp inn}]
 select top cell
 set ota_bbox {}
 foreach value [box values] { lappend ota_bbox [expr {$value / $UNIT}] }
@@ -600,40 +616,59 @@ load culmen_bq2
 set bq2_banks [dict create]
 foreach name {B1p B1n B2p B2n} { dict set bq2_banks $name [bank_parts [named $bq2 $name]] }
 
-set switch_tokens d
-foreach name {B1p B1n B2p B2n} {
-    lappend switch_tokens {*}[repeat 8 $name:3] {*}[repeat 4 $name:2] {*}[repeat 2 $name:1] $name:0
+# a bank's switches, most significant bit first, dummies at the ends
+proc switch_tokens {name} {
+    return [list d {*}[repeat 8 $name:3] {*}[repeat 4 $name:2] {*}[repeat 2 $name:1] $name:0 d]
 }
-lappend switch_tokens d
 
-# the solver's resistor segments, each p segment beside its n twin, dummies at the ends
-set resistor_tokens d
-dict for {name element} $bq2 {
-    if {[string match "*res_high_po*" [dict get $element model]] && [regexp {^(r\w+)p_(\d+)$} $name -> base k]} {
-        lappend resistor_tokens $name ${base}n_$k
+# the solver's resistor segments of the given resistors, each p segment beside its n twin,
+# dummies at the ends
+proc resistor_tokens {netlist bases} {
+    set tokens d
+    dict for {name element} $netlist {
+        if {[string match "*res_high_po*" [dict get $element model]] &&
+            [regexp {^(r\w+)p_(\d+)$} $name -> base k] && $base in $bases} {
+            lappend tokens $name ${base}n_$k
+        }
     }
+    return [lappend tokens d]
 }
-lappend resistor_tokens d
 
-set bq2_rows [list \
-    [row [device_row $bq2 $resistor_tokens]] \
-    [row [device_row $bq2 $switch_tokens $bq2_banks]]]
-foreach side {1p 1n 2p 2n} {
+proc mim_row {side} {
+    global bq2 bq2_banks
     set fixed [dict get $bq2 C$side]
     lassign [dict get $fixed nets] top bot
     set parts [dict get $bq2_banks B$side]
-    lappend bq2_rows [row [list [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units]]] 1.4 3.0]
+    return [row [list [e_mim [dict get $fixed params w] $top $bot] \
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units]]] 1.4 3.0 0.6]
 }
 
-set macros {}
-foreach name {1 2} {
+proc ota_row {name flip} {
+    global bq2 ota_ports ota_info
     set portmap [dict create]
     foreach port $ota_ports net [dict get $bq2 $name nets] { dict set portmap $port $net }
-    lappend macros [list culmen_ota X$name $portmap $ota_info]
+    return [dict create macro [list culmen_ota X$name $portmap $ota_info $flip]]
 }
+
+# Each integrator's amplifier sits next to its own switches and capacitors, and each bank's
+# switches right below its units, so a virtual ground reaches only its amplifier's inputs,
+# one or two rows of switches and resistor ends, and its fixed MIM. X1 is turned upside
+# down to bring its inputs near its top.
+set bq2_rows [list \
+    [ota_row 1 1] \
+    [row [concat [device_row $bq2 [resistor_tokens $bq2 {rin rq r12}]] \
+        [device_row $bq2 [switch_tokens B1p] $bq2_banks]]] \
+    [mim_row 1p] \
+    [row [device_row $bq2 [switch_tokens B1n] $bq2_banks]] \
+    [mim_row 1n] \
+    [row [concat [device_row $bq2 [resistor_tokens $bq2 {r21}]] \
+        [device_row $bq2 [switch_tokens B2n] $bq2_banks]]] \
+    [mim_row 2n] \
+    [row [device_row $bq2 [switch_tokens B2p] $bq2_banks]] \
+    [mim_row 2p] \
+    [ota_row 2 0]]
 set bq2_ports {vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0}
-set bq2_info [build $bq2_rows $bq2_ports $macros {ap an bp bn}]
+set bq2_info [build $bq2_rows $bq2_ports {ap an bp bn}]
 
 select top cell
 lassign [box values] x0 y0 x1 y1
