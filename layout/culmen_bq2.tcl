@@ -426,19 +426,19 @@ proc e_mim {w top bot} {
     return [list [list $top down $bot down] [list mim $w $top $bot 0 1]]
 }
 
-# a bank's unit MIMs, four high, filled column by column from the most significant bit.
+# a bank's unit MIMs, "levels" high, filled column by column from the most significant bit.
 # Every unit's top plate (its switch node) leaves in its own column, one lane per level;
 # the bottom plates are the bank's shared node, joined in metal 3 up each column and
 # brought down once per column. The 3.8 um between units holds a top plate's island.
-proc mim_grid {w shared units x y} {
+proc mim_grid {w shared units levels x y} {
     set gap 3.8
     set pitch_x [expr {[g $w] + 1.86 + 1.4}]
     set pitch_y [expr {[g $w] + 0.4 + $gap}]
     set terminals {}
     set i 0
     foreach top $units {
-        set column [expr {$i / 4}]
-        set level [expr {$i % 4}]
+        set column [expr {$i / $levels}]
+        set level [expr {$i % $levels}]
         set ux [expr {$x + $column * $pitch_x}]
         set uy [expr {$y + $level * $pitch_y}]
         lassign [mim $w $top $shared $level [expr {$level == 0}] $ux $uy] width height unit_terminals
@@ -448,14 +448,14 @@ proc mim_grid {w shared units x y} {
         }
         incr i
     }
-    set columns [expr {($i + 3) / 4}]
-    return [list [expr {$columns * $pitch_x - 1.4}] [expr {4 * $pitch_y - $gap}] $terminals]
+    set columns [expr {($i + $levels - 1) / $levels}]
+    return [list [expr {$columns * $pitch_x - 1.4}] [expr {$levels * $pitch_y - $gap}] $terminals]
 }
 
-proc e_grid {w shared units} {
+proc e_grid {w shared units levels} {
     set nets [list $shared down]
     foreach unit $units { lappend nets $unit down }
-    return [list $nets [list mim_grid $w $shared $units]]
+    return [list $nets [list mim_grid $w $shared $units $levels]]
 }
 
 # a trim bank's switches and unit MIMs, from the culmen_trimbank cell: nets of the
@@ -599,7 +599,7 @@ foreach side {P N} {
     set parts [dict get $ota_banks TB$side]
     lappend ota_rows [row [list \
         [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units]]] 1.4 3.0 0.6]
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 3]] 1.4 3.0 0.6]
 }
 set ota_ports {vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0}
 set ota_info [build $ota_rows $ota_ports {inp inn}]
@@ -640,7 +640,7 @@ proc mim_row {side} {
     lassign [dict get $fixed nets] top bot
     set parts [dict get $bq2_banks B$side]
     return [row [list [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units]]] 1.4 3.0 0.6]
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 4]] 1.4 3.0 0.6]
 }
 
 proc ota_row {name flip} {
