@@ -232,3 +232,44 @@ the schematic unless a line says otherwise.
    none in the layout. The rows of signoff/culmen_bq2.toml hold the drawn biquad to
    0.94-1.06 of the schematic's f0. The review's 1% target for R18 is not met with this
    extraction, and Q is 2.9% high even without the double count.
+37. **Bank units after the plate swap.** Symptom: LVS failed once culmen_trimbank put each
+   unit's top plate on its own switch node and every bottom plate on the shared port.
+   Cause: the script still joined the units' top plates in metal 4. Fix: each unit's top
+   plate leaves by its own metal-4 tab to a metal-3 island, in a lane of its own level,
+   and the bottom plates are joined in metal 3 up each column and brought down once per
+   column. An island between two stacked units must keep 1.2 um from the lower unit's capm
+   grown by 0.14 (capm.2b_a), so the units now stand 3.8 um apart instead of 2.6.
+38. **MIM double count of item 36.** Fix: every MIM, in the biquad and in the OTA, is drawn
+   with ccov +5, so its metal 4 and vias cover a strip 5% of w wide at the plate's left
+   edge, and the top-plate tab leaves from that strip. With the floorplan unchanged,
+   culmen_bq2.wiring_fF fell from 16,206 fF at full cover to 9,622 fF (`signoff run
+   signoff/culmen_bq2.toml --only pex`), and the extracted wiring between the two plates of
+   an integrating MIM (an to o1p, for example) is now 35 fF. With this and item 37, the
+   extracted f0 at code 8 is 0.991 of the schematic's at every corner (0.95 to 0.96 in item
+   36).
+39. **Virtual grounds on long spines.** Symptom: the metal-4 spines of ap, an, bp and bn
+   were 351 to 997 um long, because both amplifiers sat below all the rows. Fix: the cell
+   is stacked by integrator. X1 is placed upside down at the bottom, so its inputs face
+   its own rows, then come its resistors and switches, its two MIM rows, the second
+   integrator's rows with r21, and X2 on top. Each bank's switches are in a row right under
+   its units, so the switch nodes stay in one channel. The spines are now 134 to 306 um
+   long, and each virtual ground carries 148 to 204 fF of extracted wiring.
+40. **Extracted Q 1.6 to 4% high (open).** Symptom: bench bq2 at code 8 reads Q 3.062
+   extracted against 2.994 on the schematic at tt (1.022), 2.651 against 2.610 at ss_cold
+   (1.016) and 4.071 against 3.916 at ff_hot (1.039), while f0 is within 1% (`signoff run
+   signoff/culmen_bq2.toml`, and `signoff sim signoff/culmen_bq2.toml bq2 --schematic`).
+   Cause: mostly the wiring inside the two amplifiers. As a check on the extracted
+   netlist of that run at tt (not the signed netlist), deleting every capacitor on an x1_*
+   or x2_* net gives Q 3.024 (1.010), deleting those on the first-stage outputs x1 and x2
+   alone gives 3.039, those on the virtual grounds 3.056, and all wiring 3.018 (1.008).
+   Each first-stage output carries 383 fF of wiring, and in culmen_ota it also holds the
+   bottom plates of its Miller trim bank, whose shared port is x1 or x2. Fix: none yet.
+   The Q rows of signoff/culmen_bq2.toml hold the tightest half-percent band met at each
+   corner, so R18's 1% is not met on Q.
+41. **Area over budget (open).** Symptom: the block is 200.3 x 1200.2 um (0.240 mm2,
+   culmen_bq2.area_um2 of `signoff run signoff/culmen_bq2.toml`) against a share of about
+   0.10 mm2. Cause: the capm alone covers 0.081 mm2, and each amplifier is 179.6 x 319.4 um.
+   The rest is spine strips (20 um wide at the cell's edge and 21 um in each OTA), channels
+   and the narrow rows of switches and resistors. Fix, in part: the Miller banks are three
+   units high (each OTA was 160.5 x 338.4 um), and a MIM row keeps 0.6 um above its plates
+   instead of 3 um. Reaching the share needs smaller capacitors or a denser amplifier.
