@@ -258,14 +258,21 @@ the schematic unless a line says otherwise.
    extracted against 2.994 on the schematic at tt (1.022), 2.651 against 2.610 at ss_cold
    (1.016) and 4.071 against 3.916 at ff_hot (1.039), while f0 is within 1% (`signoff run
    signoff/culmen_bq2.toml`, and `signoff sim signoff/culmen_bq2.toml bq2 --schematic`).
-   Cause: mostly the wiring inside the two amplifiers. As a check on the extracted
-   netlist of that run at tt (not the signed netlist), deleting every capacitor on an x1_*
-   or x2_* net gives Q 3.024 (1.010), deleting those on the first-stage outputs x1 and x2
-   alone gives 3.039, those on the virtual grounds 3.056, and all wiring 3.018 (1.008).
-   Each first-stage output carries 383 fF of wiring, and in culmen_ota it also holds the
-   bottom plates of its Miller trim bank, whose shared port is x1 or x2. Fix: none yet.
-   The Q rows of signoff/culmen_bq2.toml hold the tightest half-percent band met at each
-   corner, so R18's 1% is not met on Q.
+   Cause, in two parts. First, cells/culmen_ota.spice gives each transistor as one wide
+   device (M1 w=120), while the layout draws fingers (ten of w=12), and the kit's model
+   bins differ. With culmen_ota's devices written as the drawn fingers (w=12 m=10 and so
+   on, a hand-edited copy of the schematic deck of that run), the schematic reads Q 3.019
+   at tt, 2.634 at ss_cold and 3.933 at ff_hot, and f0 0.8758, 0.7334 and 1.0371 MHz.
+   Against those, the extracted Q is 1.014, 1.007 and 1.035, and f0 0.992 to 0.993.
+   Second, the wiring inside the two amplifiers. As a check on the extracted netlist of
+   the same run (not the signed netlist), rerun by hand with ngspice, which reads Q 3.061 at
+   tt and 4.067 at ff_hot as it stands, deleting every capacitor on an x1_* or x2_* net
+   brings Q to 3.024 at tt and 3.947 at ff_hot, deleting those on the first-stage outputs
+   x1 and x2 alone to 3.039 and 3.998, those on the virtual grounds to 3.056 and 4.051,
+   and all wiring to 3.018 and 3.931. The effect is spread over many nets, so no single
+   route carries it. Fix: none yet. Writing the OTA's devices as their fingers would remove
+   the first part. The Q rows of signoff/culmen_bq2.toml hold the tightest half-percent
+   band met at each corner, so R18's 1% is not met on Q.
 41. **Area over budget (open).** Symptom: the block is 200.3 x 1200.2 um (0.240 mm2,
    culmen_bq2.area_um2 of `signoff run signoff/culmen_bq2.toml`) against a share of about
    0.10 mm2. Cause: the capm alone covers 0.081 mm2, and each amplifier is 179.6 x 319.4 um.
