@@ -148,12 +148,13 @@ proc res {model l bottom top tap x y} {
 
 # MIM square of side w with its lower-left corner at (x, y): metal 3 (the bottom plate)
 # spans w + 1.86 by w + 0.4 from there, the capm w by w from (x + 0.2, y + 0.2). Its
-# metal 4 and vias cover only a strip 5% of w wide at the plate's left edge: Magic's
-# extraction counts the metal-3 to metal-4 overlap under the plate on top of the MIM model.
+# metal 4 and vias cover only a strip 2% of w wide (at least 0.32 um) at the plate's left
+# edge, because Magic's extraction counts the metal-3 to metal-4 overlap under the plate on
+# top of the MIM model.
 # The top plate leaves by a metal-4 tab from that strip to a metal-3 island 1.25 um below
 # the plate in column "lane", the bottom plate by a metal-3 tab. Other metal 3 keeps
 # 1.2 um from a capm grown by 0.14 (capm.2b_a).
-set COVER +5
+set COVER +2
 proc mim {w top bot lane with_bot x y} {
     global COVER
     set name [new_name c]
