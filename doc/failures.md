@@ -254,7 +254,7 @@ the schematic unless a line says otherwise.
    its own rows, then come its resistors and switches, its two MIM rows, the second
    integrator's rows with r21, and X2 on top. Each bank's switches are in a row right under
    its units, so the switch nodes stay in one channel. The spines are now 134 to 306 um
-   long, and each virtual ground carries 148 to 204 fF of extracted wiring.
+   long, and each virtual ground carries 132 to 188 fF of extracted wiring.
 40. **Extracted Q 1.6 to 4% high (open).** Symptom: bench bq2 at code 8 reads Q 3.062
    extracted against 2.994 on the schematic at tt (1.023), 2.652 against 2.610 at ss_cold
    (1.016) and 4.072 against 3.916 at ff_hot (1.040), while f0 is within 1% (`signoff run
