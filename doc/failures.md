@@ -243,8 +243,8 @@ the schematic unless a line says otherwise.
    with ccov +2, so its metal 4 and vias cover a strip 2% of w wide (at least 0.32 um) at
    the plate's left edge, and the top-plate tab leaves from that strip. With the floorplan
    unchanged, culmen_bq2.wiring_fF fell from 16,206 fF at full cover to 9,622 fF at ccov +5
-   (`signoff run signoff/culmen_bq2.toml --only pex`), and in the final floorplan from 9,232
-   fF at +5 to 9,035 fF at +2. The extracted wiring between the two plates of an
+   (`signoff run signoff/culmen_bq2.toml --only pex`). The signed layout, at +2 and with
+   the floorplan of items 39 and 41, has 9,106 fF. The extracted wiring between the two plates of an
    integrating MIM (an to o1p, for example) is now 19 fF. With this and item 37, the
    extracted f0 at code 8 is 0.992 to 0.993 of the schematic's at every corner (0.95 to
    0.96 in item 36).
@@ -253,10 +253,10 @@ the schematic unless a line says otherwise.
    is stacked by integrator. X1 is placed upside down at the bottom, so its inputs face
    its own rows, then come its resistors and switches, its two MIM rows, the second
    integrator's rows with r21, and X2 on top. Each bank's switches are in a row right under
-   its units, so the switch nodes stay in one channel. The spines are now 134 to 306 um
+   its units, so the switch nodes stay in one channel. The spines are now 127 to 300 um
    long, and each virtual ground carries 132 to 188 fF of extracted wiring.
 40. **Extracted Q 1.6 to 4% high (open).** Symptom: bench bq2 at code 8 reads Q 3.062
-   extracted against 2.994 on the schematic at tt (1.023), 2.652 against 2.610 at ss_cold
+   extracted against 2.994 on the schematic at tt (1.023), 2.651 against 2.610 at ss_cold
    (1.016) and 4.072 against 3.916 at ff_hot (1.040), while f0 is within 1% (`signoff run
    signoff/culmen_bq2.toml`, and `signoff sim signoff/culmen_bq2.toml bq2 --schematic`).
    Cause, in two parts. First, cells/culmen_ota.spice gives each transistor as one wide
@@ -267,17 +267,19 @@ the schematic unless a line says otherwise.
    Against those, the extracted Q is 1.014, 1.007 and 1.035, and f0 0.993 to 0.994.
    Second, the wiring inside the two amplifiers. As a check on the extracted netlist of
    the same run (not the signed netlist), rerun by hand with ngspice, which reads Q 3.062 at
-   tt and 4.068 at ff_hot as it stands, deleting every capacitor on an x1_* or x2_* net
-   brings Q to 3.026 at tt and 3.952 at ff_hot, deleting those on the first-stage outputs
-   x1 and x2 alone to 3.041 and 4.003, those on the virtual grounds to 3.055 and 4.049,
-   and all wiring to 3.018 and 3.931. The effect is spread over many nets, so no single
+   tt and 4.067 at ff_hot as it stands, deleting every capacitor on an x1_* or x2_* net
+   brings Q to 3.025 at tt and 3.950 at ff_hot, deleting those on the first-stage outputs
+   x1 and x2 alone to 3.040 and 4.001, those on the virtual grounds to 3.055 and 4.049,
+   and all wiring to 3.017 and 3.930. The effect is spread over many nets, so no single
    route carries it. Fix: none yet. Writing the OTA's devices as their fingers would remove
    the first part. The Q rows of signoff/culmen_bq2.toml hold the tightest half-percent
    band met at each corner, so R18's 1% is not met on Q.
-41. **Area over budget (open).** Symptom: the block is 200.3 x 1200.2 um (0.240 mm2,
+41. **Area over budget (open).** Symptom: the block is 200.3 x 1153.3 um (0.231 mm2,
    culmen_bq2.area_um2 of `signoff run signoff/culmen_bq2.toml`) against a share of about
-   0.10 mm2. Cause: the capm alone covers 0.081 mm2, and each amplifier is 179.6 x 319.4 um.
-   The rest is spine strips (20 um wide at the cell's edge and 21 um in each OTA), channels
-   and the narrow rows of switches and resistors. Fix, in part: the Miller banks are three
-   units high (each OTA was 160.5 x 338.4 um), and a MIM row keeps 0.6 um above its plates
-   instead of 3 um. Reaching the share needs smaller capacitors or a denser amplifier.
+   0.10 mm2. Cause: the capm alone covers 0.081 mm2, and each amplifier is 179.6 x 295.9 um.
+   The rest is spine strips (about 21 um wide at the cell's edge and in each OTA), channels and
+   the narrow rows of switches and resistors. Fix, in part: in the OTA the Miller banks are
+   three units high, the output stage and the mirror share a row, the sense resistors are
+   drawn in eight segments of 12 um instead of four of 24 um, and a MIM row keeps 0.6 um
+   above its plates instead of 3 um (each OTA was 160.5 x 338.4 um). Reaching the share
+   needs smaller capacitors or a denser amplifier.
