@@ -276,10 +276,10 @@ the schematic unless a line says otherwise.
    band met at each corner, so R18's 1% is not met on Q.
 41. **Area over budget (open).** Symptom: the block is 200.3 x 1153.3 um (0.231 mm2,
    culmen_bq2.area_um2 of `signoff run signoff/culmen_bq2.toml`) against a share of about
-   0.10 mm2. Cause: the capm alone covers 0.081 mm2, and each amplifier is 179.6 x 295.9 um.
-   The rest is spine strips (about 21 um wide at the cell's edge and in each OTA), channels and
-   the narrow rows of switches and resistors. Fix, in part: in the OTA the Miller banks are
-   three units high, the output stage and the mirror share a row, the sense resistors are
-   drawn in eight segments of 12 um instead of four of 24 um, and a MIM row keeps 0.6 um
-   above its plates instead of 3 um (each OTA was 160.5 x 338.4 um). Reaching the share
-   needs smaller capacitors or a denser amplifier.
+   0.10 mm2. Cause: the capm alone covers 0.081 mm2, and each amplifier is 179.6 x 295.9
+   um. The rest is spine strips (about 21 um wide at the cell's edge and in each OTA),
+   channels and the narrow rows of switches and resistors. Fix, in part: in the OTA the
+   Miller banks are three units high, the output stage and the mirror share a row, the
+   sense resistors are drawn in eight segments of 12 um instead of four of 24 um, and a
+   MIM row keeps 0.6 um above its plates instead of 3 um (each OTA was 160.5 x 338.4 um).
+   Reaching the share needs smaller capacitors or a denser amplifier.
