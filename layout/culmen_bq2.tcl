@@ -147,13 +147,12 @@ proc res {model l bottom top tap x y} {
 }
 
 # MIM square of side w with its lower-left corner at (x, y): metal 3 (the bottom plate)
-# spans w + 1.86 by w + 0.4 from there, the capm w by w from (x + 0.2, y + 0.2). Its
-# metal 4 and vias cover only a strip 2% of w wide (at least 0.32 um) at the plate's left
-# edge, because Magic's extraction counts the metal-3 to metal-4 overlap under the plate on
-# top of the MIM model.
-# The top plate leaves by a metal-4 tab from that strip to a metal-3 island 1.25 um below
-# the plate in column "lane", the bottom plate by a metal-3 tab. Other metal 3 keeps
-# 1.2 um from a capm grown by 0.14 (capm.2b_a).
+# spans w + 1.86 by w + 0.4 from there, the capm w by w from (x + 0.2, y + 0.2). The top
+# plate leaves by a metal-4 tab to a metal-3 island 1.25 um below the plate in column
+# "lane", the bottom plate by a metal-3 tab. Other metal 3 keeps 1.2 um from a capm grown
+# by 0.14 (capm.2b_a). Metal 4 and its vias cover only a strip 2% of w wide (at least
+# 0.32 um) at the plate's left edge, because Magic's extraction counts the metal-3 to
+# metal-4 overlap under the plate on top of the MIM model.
 set COVER +2
 proc mim {w top bot lane with_bot x y} {
     global COVER
@@ -184,13 +183,13 @@ proc mim {w top bot lane with_bot x y} {
 
 # A cell is built from rows of elements, placed left to right "gap" apart ("lift" raises a
 # MIM row so its tabs clear the channel below, "above" keeps the channel above 1.2 um from
-# its capm). Every terminal leaves its element as a
-# straight metal-2 column, up for drains, sources, resistor tops and taps, down for gates,
-# resistor bottoms and MIM plates, and ends on a metal-3 track of its net in the channel
-# between two rows. A net with tracks in several channels, or a port, also has a metal-4
-# spine at the cell's left edge; a port's tracks run on to the edge, where the level above
-# meets them. A row can also be one placed cell ("macro"), whose ports are met by stubs from
-# the spines; "flip" turns it upside down.
+# its capm). Every terminal leaves its element as a straight metal-2 column, up for
+# drains, sources, resistor tops and taps, down for gates, resistor bottoms and MIM
+# plates, and ends on a metal-3 track of its net in the channel between two rows. A net
+# with tracks in several channels, or a port, also has a metal-4 spine at the cell's left
+# edge; a port's tracks run on to the edge, where the level above meets them. A row can
+# also be one placed cell ("macro"), whose ports are met by stubs from the spines; "flip"
+# turns it upside down.
 proc build {rows ports {quiet {}}} {
     # nets that leave each row up and down, in order of first use
     set row_up {}
@@ -332,7 +331,6 @@ proc build {rows ports {quiet {}}} {
         set above [dict get $row above]
         set x $x_start
         set height 0.0
-        set pending_up {}
         foreach element [dict get $row elements] {
             lassign [{*}[lindex $element 1] $x [expr {$y + $lift}]] width h terminals
             set x [expr {$x + $width + $gap}]
