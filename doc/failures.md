@@ -239,22 +239,24 @@ the schematic unless a line says otherwise.
    and the bottom plates are joined in metal 3 up each column and brought down once per
    column. An island between two stacked units must keep 1.2 um from the lower unit's capm
    grown by 0.14 (capm.2b_a), so the units now stand 3.8 um apart instead of 2.6.
-38. **MIM double count of item 36.** Fix: every MIM, in the biquad and in the OTA, is drawn
-   with ccov +2, so its metal 4 and vias cover a strip 2% of w wide (at least 0.32 um) at
-   the plate's left edge, and the top-plate tab leaves from that strip. With the floorplan
-   unchanged, culmen_bq2.wiring_fF fell from 16,206 fF at full cover to 9,622 fF at ccov +5
-   (`signoff run signoff/culmen_bq2.toml --only pex`). The signed layout, at +2 and with
-   the floorplan of items 39 and 41, has 9,106 fF. The extracted wiring between the two plates of an
-   integrating MIM (an to o1p, for example) is now 19 fF. With this and item 37, the
-   extracted f0 at code 8 is 0.992 to 0.993 of the schematic's at every corner (0.95 to
-   0.96 in item 36).
+38. **MIM double count of item 36.** Fix: every MIM, in the biquad and in the OTA, is
+   drawn with ccov +2, so its metal 4 and vias cover a strip 2% of w wide (at least 0.32
+   um) at the plate's left edge, and the top-plate tab leaves from that strip. With the
+   floorplan unchanged, culmen_bq2.wiring_fF fell from 16,206 fF at full cover to 9,622 fF
+   at ccov +5 (`signoff run signoff/culmen_bq2.toml --only pex`). The signed layout, at +2
+   and with the floorplan of items 39 and 41, has 9,106 fF. The extracted wiring between
+   the two plates of an integrating MIM (an to o1p, for example) is now 19 fF. With this
+   and item 37, the extracted f0 at code 8 is 0.992 to 0.993 of the schematic's at every
+   corner (0.95 to 0.96 in item 36).
 39. **Virtual grounds on long spines.** Symptom: the metal-4 spines of ap, an, bp and bn
-   were 351 to 997 um long, because both amplifiers sat below all the rows. Fix: the cell
-   is stacked by integrator. X1 is placed upside down at the bottom, so its inputs face
-   its own rows, then come its resistors and switches, its two MIM rows, the second
-   integrator's rows with r21, and X2 on top. Each bank's switches are in a row right under
-   its units, so the switch nodes stay in one channel. The spines are now 127 to 300 um
-   long, and each virtual ground carries 132 to 188 fF of extracted wiring.
+   were 351 to 997 um long in the GDS of the earlier script, because both amplifiers sat
+   below all the rows. Fix: the cell is stacked by integrator. X1 is placed upside down at
+   the bottom, so its inputs face its own rows, then come its resistors and switches, its
+   two MIM rows, the second integrator's rows with r21, and X2 on top. Each bank's
+   switches are in a row right under its units, so the switch nodes stay in one channel.
+   The spines are now 127 to 300 um long (`make layout`), and each virtual ground carries
+   132 to 188 fF of wiring in the extracted netlist of `signoff run
+   signoff/culmen_bq2.toml`.
 40. **Extracted Q 1.6 to 4% high (open).** Symptom: bench bq2 at code 8 reads Q 3.062
    extracted against 2.994 on the schematic at tt (1.023), 2.651 against 2.610 at ss_cold
    (1.016) and 4.072 against 3.916 at ff_hot (1.040), while f0 is within 1% (`signoff run
@@ -265,15 +267,15 @@ the schematic unless a line says otherwise.
    on, a hand-edited copy of the schematic deck of that run), the schematic reads Q 3.019
    at tt, 2.634 at ss_cold and 3.933 at ff_hot, and f0 0.8758, 0.7334 and 1.0371 MHz.
    Against those, the extracted Q is 1.014, 1.007 and 1.035, and f0 0.993 to 0.994.
-   Second, the wiring inside the two amplifiers. As a check on the extracted netlist of
-   the same run (not the signed netlist), rerun by hand with ngspice, which reads Q 3.062 at
-   tt and 4.067 at ff_hot as it stands, deleting every capacitor on an x1_* or x2_* net
-   brings Q to 3.025 at tt and 3.950 at ff_hot, deleting those on the first-stage outputs
-   x1 and x2 alone to 3.040 and 4.001, those on the virtual grounds to 3.055 and 4.049,
-   and all wiring to 3.017 and 3.930. The effect is spread over many nets, so no single
-   route carries it. Fix: none yet. Writing the OTA's devices as their fingers would remove
-   the first part. The Q rows of signoff/culmen_bq2.toml hold the tightest half-percent
-   band met at each corner, so R18's 1% is not met on Q.
+   Second, the wiring inside the two amplifiers. As a check on hand-edited copies of the
+   extracted netlist of the same run, rerun with ngspice (3.062 at tt and 4.067 at ff_hot
+   unedited), deleting every capacitor on an x1_* or x2_* net brings Q to 3.025 at tt and
+   3.950 at ff_hot, deleting those on the first-stage outputs x1 and x2 alone to 3.040 and
+   4.001, those on the virtual grounds to 3.055 and 4.049, and all wiring to 3.017 and
+   3.930. The effect is spread over many nets, so no single route carries it. Fix: none
+   yet. Writing the OTA's devices as their fingers would remove the first part. The Q rows
+   of signoff/culmen_bq2.toml hold the tightest half-percent band met at each corner, so
+   R18's 1% is not met on Q.
 41. **Area over budget (open).** Symptom: the block is 200.3 x 1153.3 um (0.231 mm2,
    culmen_bq2.area_um2 of `signoff run signoff/culmen_bq2.toml`) against a share of about
    0.10 mm2. Cause: the capm alone covers 0.081 mm2, and each amplifier is 179.6 x 295.9
