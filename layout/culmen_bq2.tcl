@@ -148,28 +148,33 @@ proc res {model l bottom top tap x y} {
 
 # MIM square of side w with its lower-left corner at (x, y): metal 3 (the bottom plate)
 # spans w + 1.86 by w + 0.4 from there, the capm w by w from (x + 0.2, y + 0.2). The top
-# plate leaves by a metal-4 tab and a metal-3 island below the plate, the bottom plate by a
-# metal-3 tab; "lane" moves the bottom plate's column right for MIMs stacked above. Other
-# metal 3 keeps 1.2 um from a bottom plate and 1.34 um from a capm (capm.2b, capm.11).
-proc mim {w top bot lane with_top x y} {
+# plate leaves by a metal-4 tab to a metal-3 island 1.25 um below the plate in column
+# "lane", the bottom plate by a metal-3 tab. Other metal 3 keeps 1.2 um from a capm grown
+# by 0.14 (capm.2b_a). Metal 4 and its vias cover only a strip 2% of w wide (at least
+# 0.32 um) at the plate's left edge, because Magic's extraction counts the metal-3 to
+# metal-4 overlap under the plate on top of the MIM model.
+set COVER +2
+proc mim {w top bot lane with_bot x y} {
+    global COVER
     set name [new_name c]
     box [format %.3fum [g $x]] [format %.3fum [g $y]] [format %.3fum [g $x]] [format %.3fum [g $y]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [g $w] l [g $w] wmax 0 lmax 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [g $w] l [g $w] wmax 0 lmax 0 ccov $COVER
     lassign [instance_box $name] x0 y0 x1 y1
     # the instance box is the metal 3 of the plate
     set px $x0
     set py $y0
-    set terminals {}
-    if {$with_top} {
-        set tx [expr {$px + 2.3}]
-        rect metal4 [expr {$tx - 0.3}] [expr {$py - 1.75}] [expr {$tx + 0.3}] [expr {$py + 0.8}]
-        rect metal3 [expr {$tx - 0.3}] [expr {$py - 2.6}] [expr {$tx + 0.3}] [expr {$py - 1.25}]
-        via3 $tx [expr {$py - 1.5}]
-        lappend terminals [list $top down $tx [expr {$py - 2.3}] metal3]
+    set strip [expr {$px + 0.4 + max(0.6, ([g $w] - 0.4) * abs($COVER) / 100.0) / 2.0}]
+    set tx [expr {$px + 2.3 + 0.8 * $lane}]
+    rect metal4 [expr {$strip - 0.3}] [expr {$py - 1.75}] [expr {$strip + 0.3}] [expr {$py + 0.8}]
+    rect metal4 [expr {$strip - 0.3}] [expr {$py - 1.75}] [expr {$tx + 0.3}] [expr {$py - 1.25}]
+    rect metal3 [expr {$tx - 0.3}] [expr {$py - 2.6}] [expr {$tx + 0.3}] [expr {$py - 1.25}]
+    via3 $tx [expr {$py - 1.5}]
+    set terminals [list [list $top down $tx [expr {$py - 2.3}] metal3]]
+    if {$with_bot} {
+        set bx [expr {$px + 5.8}]
+        rect metal3 [expr {$bx - 0.3}] [expr {$py - 1.3}] [expr {$bx + 0.3}] [expr {$py + 0.1}]
+        lappend terminals [list $bot down $bx [expr {$py - 1.0}] metal3]
     }
-    set bx [expr {$px + 4.3 + 0.8 * $lane}]
-    rect metal3 [expr {$bx - 0.3}] [expr {$py - 1.3}] [expr {$bx + 0.3}] [expr {$py + 0.1}]
-    lappend terminals [list $bot down $bx [expr {$py - 1.0}] metal3]
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] $terminals]
 }
 
@@ -177,20 +182,23 @@ proc mim {w top bot lane with_top x y} {
 # rows, channels and spines
 
 # A cell is built from rows of elements, placed left to right "gap" apart ("lift" raises a
-# MIM row so its tabs clear the channel below). Every terminal leaves its element as a
-# straight metal-2 column, up for drains, sources, resistor tops and taps, down for gates,
-# resistor bottoms and MIM plates, and ends on a metal-3 track of its net in the channel
-# between two rows. A net with tracks in several channels, or a port, also has a metal-4
-# spine at the cell's left edge; a port's tracks run on to the edge, where the level above
-# meets them. Placed cells ("macros") are stacked below the rows.
-proc build {rows ports {macros {}} {quiet {}}} {
+# MIM row so its tabs clear the channel below, "above" keeps the channel above 1.2 um from
+# its capm). Every terminal leaves its element as a straight metal-2 column, up for
+# drains, sources, resistor tops and taps, down for gates, resistor bottoms and MIM
+# plates, and ends on a metal-3 track of its net in the channel between two rows. A net
+# with tracks in several channels, or a port, also has a metal-4 spine at the cell's left
+# edge; a port's tracks run on to the edge, where the level above meets them. A row can
+# also be one placed cell ("macro"), whose ports are met by stubs from the spines; "flip"
+# turns it upside down.
+proc build {rows ports {quiet {}}} {
     # nets that leave each row up and down, in order of first use
     set row_up {}
     set row_down {}
     foreach row $rows {
         set up {}
         set down {}
-        foreach element [dict get $row elements] {
+        if {[dict exists $row macro]} { set elements {} } else { set elements [dict get $row elements] }
+        foreach element $elements {
             foreach {net side} [lindex $element 0] {
                 if {$side eq "up"} { if {$net ni $up} { lappend up $net } } \
                 else { if {$net ni $down} { lappend down $net } }
@@ -209,7 +217,7 @@ proc build {rows ports {macros {}} {quiet {}}} {
         set upper [expr {$k < $n ? [lindex $row_down $k] : {}}]
         lappend channel_nets [list $lower $upper]
     }
-    # each net's reach, in channels (the placed cells count as channels -1, -2, ... below)
+    # each net's reach: channel k counts as 2k, a placed cell in row k as 2k + 1
     set track_count [dict create]
     set reach [dict create]
     set k 0
@@ -217,18 +225,20 @@ proc build {rows ports {macros {}} {quiet {}}} {
         foreach part $pair {
             foreach net $part {
                 dict incr track_count $net
-                dict lappend reach $net $k
+                dict lappend reach $net [expr {2 * $k}]
             }
         }
         incr k
     }
-    set k -1
-    foreach macro $macros {
-        dict for {port net} [lindex $macro 2] {
-            dict incr track_count $net
-            dict lappend reach $net $k
+    set k 0
+    foreach row $rows {
+        if {[dict exists $row macro]} {
+            dict for {port net} [lindex [dict get $row macro] 2] {
+                dict incr track_count $net
+                dict lappend reach $net [expr {2 * $k + 1}]
+            }
         }
-        incr k -1
+        incr k
     }
     set spines {}
     dict for {net count} $track_count {
@@ -239,7 +249,8 @@ proc build {rows ports {macros {}} {quiet {}}} {
     }
 
     # spines whose reaches do not meet share a column; virtual grounds ("quiet") take the
-    # columns nearest the rows, 2 um clear of any other
+    # columns nearest the rows, 2 um clear of any other, and share one only with a virtual
+    # ground a whole row or channel apart
     set spine_x [dict create]
     set ends {}
     foreach spine [lsort -integer -index 1 $spines] {
@@ -251,37 +262,22 @@ proc build {rows ports {macros {}} {quiet {}}} {
         dict set spine_x $net [expr {1.0 + 0.7 * $column}]
     }
     set x [expr {1.0 + 0.7 * [llength $ends]}]
-    foreach spine $spines {
-        lassign $spine net
+    set ends {}
+    foreach spine [lsort -integer -index 1 $spines] {
+        lassign $spine net lo hi
         if {$net ni $quiet} continue
-        set x [expr {$x + 1.6}]
-        dict set spine_x $net $x
-        set x [expr {$x + 0.8}]
+        set column 0
+        while {$column < [llength $ends] && [lindex $ends $column] >= $lo - 1} { incr column }
+        if {$column == [llength $ends]} { lappend ends $hi } else { lset ends $column $hi }
+        dict set spine_x $net [expr {$x + 1.6 + 2.4 * $column}]
     }
+    set x [expr {$x + 2.4 * [llength $ends]}]
     set spines [dict keys $spine_x]
     set x_start [expr {$x + 1.6}]
 
-    # macros (placed cells) stacked below the rows, their ports met by stubs from the spines
     set tracks {}
     set columns {}
     set track_span [dict create]
-    set y_bottom 0.0
-    foreach macro $macros {
-        lassign $macro cell name portmap info
-        set y_bottom [expr {$y_bottom - [dict get $info height] - 4.0}]
-        box [format %.3fum [g $x_start]] [format %.3fum [g $y_bottom]] [format %.3fum [g $x_start]] [format %.3fum [g $y_bottom]]
-        getcell $cell
-        identify $name
-        lassign [instance_box $name] x0 y0 x1 y1
-        lassign [dict get $info bbox] lx0 ly0 lx1 ly1
-        set ox [expr {$x0 - $lx0}]
-        set oy [expr {$y0 - $ly0}]
-        dict for {port net} $portmap {
-            set ty [expr {$oy + [dict get $info port_y $port]}]
-            lappend tracks [list $net $ty]
-            dict lappend track_span "$net $ty" [expr {$ox + 0.3}]
-        }
-    }
 
     # place rows and channels bottom up
     set y 0.0
@@ -307,15 +303,38 @@ proc build {rows ports {macros {}} {quiet {}}} {
         }
         if {$k == $n} break
         set row [lindex $rows $k]
+        set pending_up {}
+        if {[dict exists $row macro]} {
+            lassign [dict get $row macro] cell name portmap info flip
+            box [format %.3fum [g $x_start]] [format %.3fum [g $y]] [format %.3fum [g $x_start]] [format %.3fum [g $y]]
+            getcell $cell
+            identify $name
+            if {$flip} { upsidedown }
+            lassign [instance_box $name] x0 y0 x1 y1
+            select cell $name
+            move [format %.3fum [g [expr {$x_start - $x0}]]] [format %.3fum [g [expr {$y - $y0}]]]
+            select clear
+            lassign [instance_box $name] x0 y0 x1 y1
+            lassign [dict get $info bbox] lx0 ly0 lx1 ly1
+            dict for {port net} $portmap {
+                set py [dict get $info port_y $port]
+                set ty [expr {$flip ? $y0 + $ly1 - $py : $y0 + $py - $ly0}]
+                lappend tracks [list $net $ty]
+                dict lappend track_span "$net $ty" [expr {$x0 - $lx0 + 0.3}]
+            }
+            set x_end [expr {max($x_end, $x1)}]
+            set y $y1
+            continue
+        }
         set gap [dict get $row gap]
         set lift [dict get $row lift]
+        set above [dict get $row above]
         set x $x_start
         set height 0.0
-        set pending_up {}
         foreach element [dict get $row elements] {
             lassign [{*}[lindex $element 1] $x [expr {$y + $lift}]] width h terminals
             set x [expr {$x + $width + $gap}]
-            set height [expr {max($height, $h + 2.0 * $lift)}]
+            set height [expr {max($height, $h + $lift + $above)}]
             foreach terminal $terminals {
                 lassign $terminal net side tx ty layer
                 if {$side eq "up"} {
@@ -406,34 +425,36 @@ proc e_mim {w top bot} {
     return [list [list $top down $bot down] [list mim $w $top $bot 0 1]]
 }
 
-# a bank's unit MIMs, four high, filled column by column from the most significant bit;
-# stacked top plates are joined in metal 4, and each column's lowest unit brings the top
-# plate down
-proc mim_grid {w top units x y} {
+# a bank's unit MIMs, "levels" high, filled column by column from the most significant bit.
+# Every unit's top plate (its switch node) leaves in its own column, one lane per level;
+# the bottom plates are the bank's shared node, joined in metal 3 up each column and
+# brought down once per column. The 3.8 um between units holds a top plate's island.
+proc mim_grid {w shared units levels x y} {
+    set gap 3.8
     set pitch_x [expr {[g $w] + 1.86 + 1.4}]
-    set pitch_y [expr {[g $w] + 0.4 + 2.6}]
+    set pitch_y [expr {[g $w] + 0.4 + $gap}]
     set terminals {}
     set i 0
-    foreach bot $units {
-        set column [expr {$i / 4}]
-        set level [expr {$i % 4}]
+    foreach top $units {
+        set column [expr {$i / $levels}]
+        set level [expr {$i % $levels}]
         set ux [expr {$x + $column * $pitch_x}]
         set uy [expr {$y + $level * $pitch_y}]
-        lassign [mim $w $top $bot $level [expr {$level == 0}] $ux $uy] width height unit_terminals
+        lassign [mim $w $top $shared $level [expr {$level == 0}] $ux $uy] width height unit_terminals
         lappend terminals {*}$unit_terminals
         if {$level > 0} {
-            rect metal4 [expr {$ux + 7.0}] [expr {$uy - $pitch_y + [g $w]}] [expr {$ux + 9.0}] [expr {$uy + 1.0}]
+            rect metal3 [expr {$ux + [g $w] + 1.0}] [expr {$uy - $gap}] [expr {$ux + [g $w] + 1.86}] $uy
         }
         incr i
     }
-    set columns [expr {($i + 3) / 4}]
-    return [list [expr {$columns * $pitch_x - 1.4}] [expr {4 * $pitch_y - 2.6}] $terminals]
+    set columns [expr {($i + $levels - 1) / $levels}]
+    return [list [expr {$columns * $pitch_x - 1.4}] [expr {$levels * $pitch_y - $gap}] $terminals]
 }
 
-proc e_grid {w top units} {
-    set nets [list $top down]
+proc e_grid {w shared units levels} {
+    set nets [list $shared down]
     foreach unit $units { lappend nets $unit down }
-    return [list $nets [list mim_grid $w $top $units]]
+    return [list $nets [list mim_grid $w $shared $units $levels]]
 }
 
 # a trim bank's switches and unit MIMs, from the culmen_trimbank cell: nets of the
@@ -453,7 +474,7 @@ proc bank_parts {instance} {
         }
         set p [dict get $element params]
         if {[string match "*cap_mim*" [dict get $element model]]} {
-            lappend units [lindex $nets 1]
+            lappend units [lindex $nets 0]
         } else {
             lassign $nets drain gate source body
             set w [param_value [dict get $p w] $vars]
@@ -466,7 +487,7 @@ proc bank_parts {instance} {
     # most significant bit first
     set units [lsort -decreasing -command unit_order $units]
     return [dict create switches [lsort -decreasing -integer -index 6 $switches] units $units \
-        w [param_value [dict get $params wu] $vars]]
+        shared $top w [param_value [dict get $params wu] $vars]]
 }
 proc unit_order {a b} { return [string compare $a $b] }
 
@@ -543,8 +564,9 @@ proc device_row {netlist tokens {banks {}}} {
 }
 
 # devices stand 0.7 um apart: guard rings of unequal height do not overlap, and nwells merge
-proc row {elements {gap 0.7} {lift 0.0}} {
-    return [dict create elements $elements gap $gap lift $lift]
+proc row {elements {gap 0.7} {lift 0.0} {above ""}} {
+    if {$above eq ""} { set above $lift }
+    return [dict create elements $elements gap $gap lift $lift above $above]
 }
 
 proc repeat {count args} {
@@ -562,12 +584,12 @@ set ota_banks [dict create \
     TBN [bank_parts [named $ota TBN]]]
 set ota_rows [list \
     [row [device_row $ota {d MBI MBN MBL1 MBL0 MBL2 MLS MTAIL MTAIL MGI MTAIL MBG MTAIL MTAIL MRD MFT d}]] \
-    [row [device_row $ota {d M6P M6N MF6 M6N M6P d MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 dl
-        d RZP RZN d RSP RSP RSP RSP RSN RSN RSN RSN d}]] \
+    [row [device_row $ota [list d M6P M6N MF6 M6N M6P d MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 dl \
+        d RZP RZN d {*}[repeat 8 RSP] {*}[repeat 8 RSN] d]]] \
     [row [device_row $ota [list d {*}[repeat 5 M1 M2 M2 M1] d MF1 MF2 MF2 MF1 d]]] \
     [row [device_row $ota {d MI1 MI2 MI2 MI1 MPI MI1 MI2 MI2 MI1 d MBP MPN MBLP d}]] \
-    [row [device_row $ota {d M3A M3B M4A M4B M4B M4A M3B M3A d MR1 MR2 d MF3 MF5 MF4 d}]] \
-    [row [device_row $ota [list d {*}[repeat 5 M5P M5N M5N M5P] d]]] \
+    [row [concat [device_row $ota [list d {*}[repeat 5 M5P M5N M5N M5P] d]] \
+        [device_row $ota {d M3A M3B M4A M4B M4B M4A M3B M3A d MR1 MR2 d MF3 MF5 MF4 d}]]] \
     [row [device_row $ota [list d {*}[repeat 8 TBP:3] {*}[repeat 4 TBP:2] {*}[repeat 2 TBP:1] TBP:0 \
         TBN:0 {*}[repeat 2 TBN:1] {*}[repeat 4 TBN:2] {*}[repeat 8 TBN:3] d] $ota_banks]]]
 foreach side {P N} {
@@ -576,10 +598,10 @@ foreach side {P N} {
     set parts [dict get $ota_banks TB$side]
     lappend ota_rows [row [list \
         [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] $top [dict get $parts units]]] 1.4 3.0]
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 3]] 1.4 3.0 0.6]
 }
 set ota_ports {vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0}
-set ota_info [build $ota_rows $ota_ports {} {inp inn}]
+set ota_info [build $ota_rows $ota_ports {inp inn}]
 select top cell
 set ota_bbox {}
 foreach value [box values] { lappend ota_bbox [expr {$value / $UNIT}] }
@@ -593,40 +615,59 @@ load culmen_bq2
 set bq2_banks [dict create]
 foreach name {B1p B1n B2p B2n} { dict set bq2_banks $name [bank_parts [named $bq2 $name]] }
 
-set switch_tokens d
-foreach name {B1p B1n B2p B2n} {
-    lappend switch_tokens {*}[repeat 8 $name:3] {*}[repeat 4 $name:2] {*}[repeat 2 $name:1] $name:0
+# a bank's switches, most significant bit first, dummies at the ends
+proc switch_tokens {name} {
+    return [list d {*}[repeat 8 $name:3] {*}[repeat 4 $name:2] {*}[repeat 2 $name:1] $name:0 d]
 }
-lappend switch_tokens d
 
-# the solver's resistor segments, each p segment beside its n twin, dummies at the ends
-set resistor_tokens d
-dict for {name element} $bq2 {
-    if {[string match "*res_high_po*" [dict get $element model]] && [regexp {^(r\w+)p_(\d+)$} $name -> base k]} {
-        lappend resistor_tokens $name ${base}n_$k
+# the solver's resistor segments of the given resistors, each p segment beside its n twin,
+# dummies at the ends
+proc resistor_tokens {netlist bases} {
+    set tokens d
+    dict for {name element} $netlist {
+        if {[string match "*res_high_po*" [dict get $element model]] &&
+            [regexp {^(r\w+)p_(\d+)$} $name -> base k] && $base in $bases} {
+            lappend tokens $name ${base}n_$k
+        }
     }
+    return [lappend tokens d]
 }
-lappend resistor_tokens d
 
-set bq2_rows [list \
-    [row [device_row $bq2 $resistor_tokens]] \
-    [row [device_row $bq2 $switch_tokens $bq2_banks]]]
-foreach side {1p 1n 2p 2n} {
+proc mim_row {side} {
+    global bq2 bq2_banks
     set fixed [dict get $bq2 C$side]
     lassign [dict get $fixed nets] top bot
     set parts [dict get $bq2_banks B$side]
-    lappend bq2_rows [row [list [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] $top [dict get $parts units]]] 1.4 3.0]
+    return [row [list [e_mim [dict get $fixed params w] $top $bot] \
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 4]] 1.4 3.0 0.6]
 }
 
-set macros {}
-foreach name {1 2} {
+proc ota_row {name flip} {
+    global bq2 ota_ports ota_info
     set portmap [dict create]
     foreach port $ota_ports net [dict get $bq2 $name nets] { dict set portmap $port $net }
-    lappend macros [list culmen_ota X$name $portmap $ota_info]
+    return [dict create macro [list culmen_ota X$name $portmap $ota_info $flip]]
 }
+
+# Each integrator's amplifier sits next to its own switches and capacitors, and each bank's
+# switches right below its units, so a virtual ground reaches only its amplifier's inputs,
+# one or two rows of switches and resistor ends, and its fixed MIM. X1 is turned upside
+# down to bring its inputs near its top.
+set bq2_rows [list \
+    [ota_row 1 1] \
+    [row [concat [device_row $bq2 [resistor_tokens $bq2 {rin rq r12}]] \
+        [device_row $bq2 [switch_tokens B1p] $bq2_banks]]] \
+    [mim_row 1p] \
+    [row [device_row $bq2 [switch_tokens B1n] $bq2_banks]] \
+    [mim_row 1n] \
+    [row [concat [device_row $bq2 [resistor_tokens $bq2 {r21}]] \
+        [device_row $bq2 [switch_tokens B2n] $bq2_banks]]] \
+    [mim_row 2n] \
+    [row [device_row $bq2 [switch_tokens B2p] $bq2_banks]] \
+    [mim_row 2p] \
+    [ota_row 2 0]]
 set bq2_ports {vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0}
-set bq2_info [build $bq2_rows $bq2_ports $macros {ap an bp bn}]
+set bq2_info [build $bq2_rows $bq2_ports {ap an bp bn}]
 
 select top cell
 lassign [box values] x0 y0 x1 y1
