@@ -65,7 +65,8 @@ C_LOAD_OUT = {"bq1": 150e-15, "bq2": 150e-15 + 2e-12}
 # of its schematic, at C_nom, tt (bench testpath, f0 at -90 degrees and |H(f0)|/|H(0)| of
 # its own output over its input). The schematic is aimed at the targets over this shift so
 # that the drawn biquad lands on them.
-LAYOUT_SHIFT = {"bq2": dict(f0=1.0, q=1.0, source="none measured yet")}
+LAYOUT_SHIFT = {"bq2": dict(f0=1 - 0.006575, q=1 + 0.011201,
+                           source="bench testpath, tt, code 7, extracted against the design")}
 
 # Impedance levels (design review R1): the base resistor of each biquad.
 R_BASE = {"bq1": 12e3, "bq2": 8e3}
