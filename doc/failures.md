@@ -217,7 +217,7 @@ the schematic unless a line says otherwise.
    lift (3 um) above as well as below.
 35. **Short metal-4 spines.** Symptom: met4.4a (minimum area) on the spines of the trim
    pins in the OTA, which have a single track. Fix: a spine is at least 0.8 um long.
-36. **Extracted biquad 2 about 5% low in f0 (open).** Symptom: bench bq2 at code 8 reads
+36. **Extracted biquad 2 about 5% low in f0** (closed by item 38). Symptom: bench bq2 at code 8 reads
    0.851 MHz extracted against 0.892 MHz on the schematic at tt (0.954 of it; 0.958 at
    ss_cold, 0.950 at ff_hot), Q 3.050 against 2.972 (`signoff sim signoff/culmen_bq2.toml bq2
    --corner tt`, with and without `--schematic`). Cause: Magic's extraction adds the metal-3
@@ -257,7 +257,7 @@ the schematic unless a line says otherwise.
    The spines are now 127 to 300 um long (`make layout`), and each virtual ground carries
    132 to 188 fF of wiring in the extracted netlist of `signoff run
    signoff/culmen_bq2.toml`.
-40. **Extracted Q 1.6 to 4% high (open).** Symptom: bench bq2 at code 8 reads Q 3.062
+40. **Extracted Q 1.6 to 4% high.** Symptom: bench bq2 at code 8 reads Q 3.062
    extracted against 2.994 on the schematic at tt (1.023), 2.651 against 2.610 at ss_cold
    (1.016) and 4.072 against 3.916 at ff_hot (1.040), while f0 is within 1% (`signoff run
    signoff/culmen_bq2.toml`, and `signoff sim signoff/culmen_bq2.toml bq2 --schematic`).
@@ -272,10 +272,9 @@ the schematic unless a line says otherwise.
    unedited), deleting every capacitor on an x1_* or x2_* net brings Q to 3.025 at tt and
    3.950 at ff_hot, deleting those on the first-stage outputs x1 and x2 alone to 3.040 and
    4.001, those on the virtual grounds to 3.055 and 4.049, and all wiring to 3.017 and
-   3.930. The effect is spread over many nets, so no single route carries it. Fix: none
-   yet. Writing the OTA's devices as their fingers would remove the first part. The Q rows
-   of signoff/culmen_bq2.toml hold the tightest half-percent band met at each corner, so
-   R18's 1% is not met on Q.
+   3.930. The effect is spread over many nets, so no single route carries it. Fix: the
+   solver takes the shift (item 42). Writing the OTA's devices as their fingers would
+   remove the first part at its source; that is not done yet.
 41. **Area over budget (open).** Symptom: the block is 200.3 x 1153.3 um (0.231 mm2,
    culmen_bq2.area_um2 of `signoff run signoff/culmen_bq2.toml`) against a share of about
    0.10 mm2. Cause: the capm alone covers 0.081 mm2, and each amplifier is 179.6 x 295.9
@@ -285,3 +284,11 @@ the schematic unless a line says otherwise.
    sense resistors are drawn in eight segments of 12 um instead of four of 24 um, and a
    MIM row keeps 0.6 um above its plates instead of 3 um (each OTA was 160.5 x 338.4 um).
    Reaching the share needs smaller capacitors or a denser amplifier.
+42. **Drawn biquad 2 off its design by -0.66% in f0 and +1.12% in Q** at C_nom, tt, in the
+   whole filter (bench testpath, f0 at -90 degrees and |H(f0)|/|H(0)| of its own output
+   over its input, against the design figures of design/predistort.py). Cause: items 38
+   to 40, what is left of the layout after the plate and cover fixes. Fix: the solver aims
+   biquad 2's schematic at the targets over that shift (LAYOUT_SHIFT in
+   design/predistort.py), so the drawn biquad lands on them: -0.03% in f0 and +0.05% in Q
+   after one pass (rows bq2_f0_layout and bq2_q_layout). The shift is measured again
+   whenever the layout or the amplifier changes.
