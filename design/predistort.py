@@ -177,6 +177,22 @@ def biquad_poles(w0h: float, qh: float, wgbp: float,
     return complex(min(upper, key=abs))
 
 
+def _newton(fwd, x: np.ndarray, goal: np.ndarray, step: float, tol: float, iters: int,
+            what: str) -> np.ndarray:
+    """Newton's iteration on fwd(x) = goal with a central-difference Jacobian."""
+    for _ in range(iters):
+        err = fwd(x) - goal
+        if np.max(np.abs(err)) < tol:
+            return x
+        jac = np.empty((x.size, x.size))
+        for j in range(x.size):
+            d = np.zeros(x.size)
+            d[j] = step
+            jac[:, j] = (fwd(x + d) - fwd(x - d)) / (2 * step)
+        x = x - np.linalg.solve(jac, err)
+    raise SolverError(f"{what} did not converge")
+
+
 def design_biquad(f0: float, q: float, gbp_hz: float,
                   k1_lossy: float = K1_LOSSY, k1_lossless: float = K1_LOSSLESS) -> tuple[float, float]:
     """Prototype (f0_hat, Q_hat) whose finite-GBP poles are the target (f0, Q)."""
@@ -198,18 +214,7 @@ def design_biquad(f0: float, q: float, gbp_hz: float,
             raise SolverError("the prototype gives an unstable pole")
         return np.array([math.log(abs(pp)), math.log(abs(pp) / (-2 * pp.real))])
 
-    for _ in range(50):
-        err = fwd(x) - goal
-        if np.max(np.abs(err)) < 1e-12:
-            break
-        jac = np.empty((2, 2))
-        for j in range(2):
-            d = np.zeros(2)
-            d[j] = 1e-7
-            jac[:, j] = (fwd(x + d) - fwd(x - d)) / 2e-7
-        x = x - np.linalg.solve(jac, err)
-    else:
-        raise SolverError("Newton iteration did not converge")
+    x = _newton(fwd, x, goal, 1e-7, 1e-12, 50, "Newton iteration")
     return math.exp(x[0]) / (2 * math.pi), math.exp(x[1])
 
 
@@ -382,18 +387,7 @@ def solve_biquad(name: str, shifted: bool = True) -> tuple[float, float, dict]:
         pp = nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, seed[0], C_WIRE[name])
         return np.array([math.log(abs(pp)), math.log(abs(pp) / (-2 * pp.real))])
 
-    for _ in range(40):
-        err = fwd(x) - goal
-        if np.max(np.abs(err)) < 1e-10:
-            break
-        jac = np.empty((2, 2))
-        for j in range(2):
-            d = np.zeros(2)
-            d[j] = 1e-6
-            jac[:, j] = (fwd(x + d) - fwd(x - d)) / 2e-6
-        x = x - np.linalg.solve(jac, err)
-    else:
-        raise SolverError("the prototype search did not converge")
+    x = _newton(fwd, x, goal, 1e-6, 1e-10, 40, "the prototype search")
     f0h, qh = math.exp(x[0]), math.exp(x[1])
     return f0h, qh, _elements(name, f0h, qh, k)
 

@@ -37,109 +37,109 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - Noise budgeted at ss, high R, 125 C; biquad 1 at 12 kOhm, biquad 2 at 8 kOhm.
      - Row noise at -40/27/125 C at every corner (run A); per-contributor table (run D).
-     - R1_RESULT
+     - Met: noise at most 100.7 uVrms (ss_cold, 125 C), 76.2 at tt, 27 C (run A). Resistors carry about 64% of the noise power and the OTAs 35% (run D).
    * - R2
      - A degenerated input pair cannot meet noise within the power limit; GBP must track RC.
      - high
      - Constant-gm core with a res_high_po Rb sets the input-pair tails; undegenerated lvt pair; Miller bank on the trim word.
      - Rows ota_gbprc_c0/c8/c15 (GBP x R x C within 7% of tt code 8) at every corner (run A) and at the crossings (run C).
-     - R2_RESULT
+     - Met at the corners: GBP x R x C 0.957 to 1.005 over codes 0, 8, 15 (run A). Crossings: see R2 in run C.
    * - R3
      - The trim search was one-sided and used the wrong -3 dB reference (up to +5.2% at code 0).
      - high
      - Decision against the 100 kHz gain less 2.59 dB; the nearer of codes n and n+1, now by interpolated cutoff (R14).
      - Unit tests of the search in tests/test_meas.py; bench filter prints code and fc27_mhz (run A).
-     - R3_RESULT
+     - Tests pass. Held codes 7 (tt), 2 (ss_cold), 14 (ff_hot); cutoff 0.941 to 1.051 MHz over the corners and temperatures (run A).
    * - R4
      - The test path could not read biquad 2 (the pads carry H1 H2), and the buffer's phase lag cost 1.3-1.6% of f0.
      - high
      - Biquad 2 read as T(tsel 1)/T(tsel 0); buffer lag at most 0.6 deg at 0.55 MHz.
      - Bench testpath at every corner and 10 samples; row buffer_phase (run A).
-     - R4_RESULT
+     - Met: f0 and Q errors at most 0.33% and 0.57% (biquad 1), 0.005% and 0.036% (biquad 2), over the corners and 10 samples; buffer lag at most 0.26 deg (run A).
    * - R5
      - Switches near 0.9 V have no gate drive at ss, -40 C, 1.62 V.
      - high
      - Native nfet_03v3_nvt switches at the virtual grounds; the mux a transmission gate (R20).
      - Rows trimbank_ron_msb, trimbank_tau, tmux_ron at every corner (run A) and at the crossings (run C).
-     - R5_RESULT
+     - Met: trim MSB switch at most 89 Ohm, Ron x C at most 0.54 ns; mux at most 212 Ohm over 0.5-1.3 V (run A).
    * - R6
      - Phase margin was budgeted at nominal but is tested at ff, 125 C, code 0.
      - high
      - OTA sized at the worst corner and code; CM loop on the output stage.
      - Bench stability at codes 0 and 15, every corner, loop gains in place (biquad 2 broken in its extracted netlist) (run A).
-     - R6_RESULT
+     - Met: DM margin at least 66.5 deg (biquad 2's second OTA, ff_hot, extracted), CM margin at least 98.0 deg (run A).
    * - R7
      - A common-mode latch at the supply ramp.
      - high
      - CMFB on the output stage that can pull every output off a rail; bleeds keep stage 2 alive.
      - Bench startup: outputs preset to 0 and to vdd, vcm early and late, every corner (run A) and the crossings (run C).
-     - R7_RESULT
+     - Met: settle at most 11.41 us over the corners (run A).
    * - R8
      - Nodes one Vgs below 0.9 V run out of headroom at ss, -40 C.
      - medium
      - lvt input and CMFB pairs; native follower in the pad buffer.
      - Rows ota_headroom and buffer_headroom (least Vds - Vdsat at least 50 mV) at every corner (run A) and at the crossings (run C).
-     - R8_RESULT
+     - Met: OTA at least 126 mV, buffer at least 181 mV over the corners (run A).
    * - R9
      - Area and work beyond their budgets.
      - medium
      - Area budget 0.25 mm2; an ordered plan with the open parts listed in signoff/pending.
      - culmen_bq2.area_um2 (run B).
-     - R9_RESULT
+     - Not met on area: biquad 2 alone is 0.231 mm2 against about 0.10 mm2 of the 0.25 mm2 budget (run B; doc/failures.md, item 41). The plan's order is kept and the open parts are listed.
    * - R10
      - The start-up bench passed with the constant-gm core dead.
      - high
      - Case core0 and a settle time that includes every input-pair tail.
      - Row startup_core_dead (run A).
-     - R10_RESULT
+     - Met: 8.5 to 9.1 us (run A).
    * - R11
      - The biquads' ports could not carry the constant-gm currents to the OTAs.
      - high
      - ibg1 and ibg2 on the biquads, sourced by culmen_bias.
      - Row ibg_tracking; planted fault bq2_tail_from_ib (run A, faults).
-     - R11_RESULT
+     - Met: at most 0.43% (run A). The planted fault, now at the top level (biquad 2's ibg1 pin on ib3), is caught (run A, faults).
    * - R12
      - Noise 118.9 uVrms at ss_cold, 125 C against 120, and 85.8 at tt against the 80 stretch.
      - high
      - DC gain split 1.5/0.667 between the biquads, carried by the solver (R12 raised, Rin kept).
      - Rows noise_budget (108 uV, every corner and temperature) and noise_budget_tt (80 uV) (run A); crossings (run C); run D.
-     - R12_RESULT
+     - Met: at most 100.7 uVrms at every corner and temperature, 76.2 at tt; power 2.81 mW (run A).
    * - R13
      - The held codes reached 2 and 15, the ends of the bank.
      - medium
      - C(code) = (0.678 + 0.046 code) C_nom, the Miller bank alike, so C_nom is code 7.
      - Row trim_code (1 to 14) at every corner (run A) and the crossings (run C).
-     - R13_RESULT
+     - Met: held codes 2 to 14 at the corners (run A).
    * - R14
      - The 6% cutoff stretch rested on luck: a "nearer by dB" decision and an uncentred 27 C target.
      - medium
      - The search keeps n or n+1 by interpolated cutoff; the 27 C target 1.0146 MHz sits at the centre of the measured drift.
      - Row trim_residual (3%) and the stretch row cutoff_6pct (run A, run C); analysis in doc/failures.md, item 28.
-     - R14_RESULT
+     - Residual -2.0% to +1.5% (run A). The 6% stretch is met at the three corners (0.941 MHz at ff_hot, 125 C) and missed at one crossing; the analysis is in doc/failures.md, item 28.
    * - R15
      - Operating points were reached by ngspice's transient fallback.
      - medium
      - Nodesets on each OTA's ground-referenced inner nodes (by extracted names in biquad 2), none on the banks' floating nodes.
      - Rows op_fallbacks_* on every bench, every corner, and with 10 samples (run A); crossings (run C).
-     - R15_RESULT
+     - Met: no fallback in any bench, corner or sample (run A).
    * - R16
      - Mismatch covered THD and offset only.
      - medium
      - The filter bench (search, cutoff, ripple, noise) and testpath run 10 fixed-seed samples.
      - Rows *_mismatch (run A).
-     - R16_RESULT
+     - Met: over 10 samples cutoff 0.997 to 1.005 MHz, ripple at most 0.80 dB, noise at most 76.6 uVrms, test-path errors at most 0.35% (run A).
    * - R17
      - The review's block evidence (GBP tracking, switch Ron, headroom) was outside CI.
      - medium
      - Rows on the block decks at every corner.
      - Rows ota_*, buffer_*, trimbank_*, tmux_ron (run A).
-     - R17_RESULT
+     - Met at every corner (run A); the crossings are in run C.
    * - R18
      - Biquad 2 extracted alone detunes it from biquad 1 (one LSB of shift costs up to 0.3 dB of ripple).
      - high
      - Drawn with matching; MIM top plates on the virtual grounds and reduced top-plate contact cover; the solver aims biquad 2 past its measured layout shift.
      - Rows bq2_f0_layout and bq2_q_layout (extracted against the design figures, 1%) and the ripple row with biquad 2 extracted (run A); run B.
-     - R18_RESULT
+     - Met: biquad 2 extracted against its design at C_nom, tt: f0 -0.03%, Q +0.05%; ripple at most 0.80 dB with biquad 2 extracted (run A). Against its own schematic, the drawn biquad's f0 is 0.992-0.993 and its Q 1.016-1.040 of the schematic's at code 8 (run B; doc/failures.md, items 38-42).
    * - R19
      - The review table was docs/review.md and the cells opened with long headers and history.
      - low
@@ -151,19 +151,19 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - medium
      - Native NMOS in parallel with an lvt PMOS, each with its own gate drive.
      - Bench tmux prints Ron over 0.5-1.3 V at every corner; row tmux_ron; testpath (run A).
-     - R20_RESULT
+     - Met: Ron 152-212 Ohm over the channel range at the corners; test-path rows met (run A).
    * - R21
      - A gain split overloads biquad 1 and its THD.
      - medium
      - G1 = 1.5 (not 2); THD budget -56 dBc including mismatch.
      - Rows thd_budget, thd_budget_mismatch and bq1_drive (biquad 1's peak output current against its stage-2 bias) (run A).
-     - R21_RESULT
+     - Met: THD at most -63.2 dBc, worst sample -65.0 dBc; biquad 1's second OTA peaks at 0.55 of its stage-2 bias at ss_cold (run A).
    * - R22
      - The single-pole predistortion missed the transistors by 4.4%, hidden by one code of trim.
      - high
      - Each OTA fitted in place as a two-port (bench integ) and the solver places the poles of each biquad's nodal equations.
      - Row cutoff_cnom (cutoff at C_nom, 27 C, 1.8 V, within 1.5% of 1.00 MHz at tt) (run A).
-     - R22_RESULT
+     - Met: 1.0017 MHz at tt (run A).
    * - R23
      - Logic bridged at XSPICE defaults would drive the pins at 1.0 V, unseen by func.
      - high

@@ -58,57 +58,75 @@ virtual ground side where the native switches sit.
 
 ## Results
 
-Every figure is from ngspice on the transistor schematic (no layout drawn yet), from
-the run `signoff run signoff/culmen.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C); the filter's
-rows also at -40, 27 and 125 C at each corner. Verdict of that run: SIGNOFF OPEN (the
-open items are the model and logic rows, listed in signoff/pending).
+The figures below come from one run of `signoff run signoff/culmen.toml` (run A) at the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
+1.98 V, 125 C, low R and C), with the filter's rows also at -40, 27 and 125 C at each
+corner and 10 fixed-seed mismatch samples at tt. Biquad 2 is simulated from its extracted
+layout (Magic, capacitance) in every bench; every other block is its transistor
+schematic. Verdict of that run: SIGNOFF OPEN, with only the model and logic rows open
+(signoff/pending).
 
-| Row | Limit | Typical | Worst over the corners |
+| Row | Limit | tt, 27 C | Worst over corners and temperatures |
 |---|---|---|---|
-| Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.63 dB at tt, 27 C | 0.66 dB at ff_hot, -40 C |
-| -3 dB cutoff at the held trim | 0.90 - 1.10 MHz | 1.009 MHz at tt, 27 C (code 7) | 0.941 MHz at ss_cold, 125 C |
-| Attenuation at 5 MHz | >= 50 dB | 63.6 dB at tt, 27 C | 62.96 dB at ff_hot, -40 C |
-| Input-referred noise, 10 kHz - 1 MHz | <= 120 uVrms | 85.8 uVrms at tt, 27 C | 118.9 uVrms at ss_cold, 125 C |
-| THD, 0.8 Vppd at 200 kHz | <= -50 dBc | -67.2 dBc at tt | -64.5 dBc at ss_cold; -63.4 dBc worst of 10 mismatch samples at tt |
-| Output offset, sigma of 10 samples | (datasheet) | 3.44 mV at tt | (mismatch at tt only) |
-| Test path f0 / Q error, biquad 1 | <= 2 % | 0.19 % / 0.32 % at tt | 0.33 % / 0.57 % at ff_hot |
-| Test path f0 / Q error, biquad 2 | <= 2 % | 0.002 % / 0.019 % at tt | 0.003 % / 0.025 % at ff_hot |
-| Power, test buffers off | <= 3.6 mW at tt | 2.84 mW at tt | (specified at tt only) |
-| Gain of a 200 kHz tone, whole circuit | -1.0 to 1.5 dB (tt: -0.5 to 1.0) | 0.24 dB at tt | 0.17 - 0.33 dB over the corners |
-| Phase margin, four OTAs in place (DM) | >= 45 deg | 87.7 deg (biquad 2 second OTA) at tt | 77.4 deg, biquad 2 second OTA, ff_hot |
-| Phase margin, CM loops | >= 45 deg | 103.5 deg at tt | 99.4 deg at ss_cold |
-| Pad buffer overshoot, 50 mV step | <= 15 % | 5.4 % at tt | 7.0 % at ff_hot |
-| Start-up, supply ramp, worst preset case | <= 20 us | 11.38 us at tt | 11.44 us at ss_cold |
+| Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.67 dB | 0.80 dB at ss_cold, 27 C; 0.80 dB worst of 10 samples |
+| -3 dB cutoff at the held trim | 0.90 - 1.10 MHz | 1.002 MHz | 0.941 MHz at ff_hot, 125 C; 1.051 MHz at ss_cold, -40 C |
+| Cutoff at C_nom (code 7), 27 C, 1.8 V | 0.985 - 1.015 MHz (own row) | 1.0017 MHz | (typical only) |
+| Attenuation at 5 MHz | >= 50 dB | 62.96 dB | 62.30 dB at ss_cold, -40 C |
+| Input-referred noise, 10 kHz - 1 MHz | <= 120 uVrms (budget 108) | 76.2 uVrms (stretch 80 met) | 100.7 uVrms at ss_cold, 125 C |
+| THD, 0.8 Vppd at 200 kHz | <= -50 dBc (budget -56) | -66.0 dBc | -63.2 dBc at ff_hot; -65.0 dBc worst of 10 samples |
+| Output offset, untrimmed, sigma of 10 samples | (datasheet) | 2.83 mV | (mismatch at tt only) |
+| Test path f0 / Q error, biquad 1 | <= 2 % | 0.19 % / 0.32 % | 0.33 % / 0.57 % at ff_hot |
+| Test path f0 / Q error, biquad 2 | <= 2 % | 0.004 % / 0.028 % | 0.005 % / 0.036 % at ff_hot |
+| Power, test buffers off | <= 3.6 mW (budget 3.4) | 2.81 mW | (specified at tt only) |
+| Gain of a 200 kHz tone, whole circuit | -1.0 to 1.5 dB (tt: -0.5 to 1.0) | 0.32 dB | 0.22 - 0.44 dB over the corners |
+| Phase margin, four OTAs in place (DM) | >= 45 deg | 76.7 deg (biquad 2, second OTA) | 66.5 deg, biquad 2 second OTA, ff_hot |
+| Phase margin, CM loops | >= 45 deg | 101.9 deg | 98.0 deg at ss_cold |
+| Pad buffer overshoot, 50 mV step | <= 15 % | 5.4 % | 7.0 % at ff_hot |
+| Start-up, supply ramp, worst preset case | <= 20 us | 11.40 us | 11.41 us at ff_hot |
+| Held trim code (searched at 27 C, 1.8 V) | 1 - 14 (own row) | 7 | 2 at ss_cold, 14 at ff_hot |
+| Biquad 2 extracted against its design, f0 / Q at C_nom | 1 % (own rows) | -0.03 % / +0.05 % | (typical only) |
 | Model cutoff against transistors | <= 3 % | not built | |
 | Control logic bench, reset, slack, routing | 0 failures, slack >= 0 | not built | |
 
-doc/review.md maps each design-review finding to its test and result;
-doc/noise_ss_cold_125.md gives the noise by contributor.
+Every other row of the configuration (operating points without ngspice's transient
+fallback, mismatch, GBP tracking, switch resistance, headroom) is met as well;
+doc/design_review.rst lists them by review finding.
+
+Biquad 2 is drawn by layout/culmen_bq2.tcl. `signoff run signoff/culmen_bq2.toml` (run B)
+ends SIGNOFF PASS: zero DRC errors, an LVS match, its f0 within 1% and Q within 5% of the
+schematic's at code 8 at each corner, and the planted layout fault caught. The block is
+200.3 x 1153.3 um (culmen_bq2.area_um2 = 230,640 um2, over the architecture's area budget:
+doc/failures.md, item 41) with 9.09 pF of extracted wiring capacitance.
+
+CROSSINGS_LINE
+
+![biquad 2 as drawn](doc/culmen_bq2_layout.png)
 
 ## Use
 
-    make          # solve R and C into the biquads, run the main benches at tt, print the rows
+    make          # solve R and C into the biquads, draw biquad 2, run the main benches at tt
     make test     # unit tests (pytest), then `signoff run` on each configuration in signoff/
 
 `make test` is what CI runs (`.ci/run`, which installs numpy and pytest first and prints
-the open items). Longer runs: `make corners` (main benches at every corner), `make blocks`
-(block benches at every corner), `make noise-table` (per-contributor noise at ss_cold,
-125 C, into doc/).
+the open items); it draws the layout before signing. Longer runs: `make corners` (main
+benches at every corner), `make blocks` (block benches at every corner), `make
+noise-table` (per-contributor noise at ss_cold, 125 C, into doc/) and `make crossings`
+(doc/crossings.md).
 
-The project needs `signoff`, the sign-off tool installed on its machines, and ngspice.
-`signoff run` ends with its verdict on its last line; only **SIGNOFF PASS** is signed off.
-SIGNOFF OPEN means that everything that failed is on the list of open items,
+The project needs `signoff`, the sign-off tool installed on its machines, ngspice and
+Magic. `signoff run` ends with its verdict on its last line; only **SIGNOFF PASS** is
+signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 `signoff/pending`, which CI prints: rows not yet met and parts not yet built.
 
 ## Files
 
-`cells/` the SPICE subcircuits, one block a file · `benches/` ngspice decks, the command
-benches (`filter.py`, `stability.py`, `startup.py`) and the measurement code (`meas.py`,
-`post.py`) · `design/predistort.py` the predistortion solver · `signoff/` the sign-off
-configuration, the locked limits and the open items · `tests/` pytest, planted faults
-(`tests/faults/`) · `doc/` the review table (`review.md`), design failures
-(`failures.md`) and the noise table.
+`cells/` the SPICE subcircuits, one block a file · `layout/` the Magic script of biquad 2
+and its picture script · `benches/` ngspice decks, the command benches and the
+measurement code (`meas.py`, `post.py`, `spicerun.py`) · `design/predistort.py` the
+predistortion solver · `signoff/` the sign-off configurations, the locked limits and the
+open items · `crossings/` the configuration and table of the crossings · `tests/` pytest
+and the planted faults (`tests/faults/`) · `doc/` the review table
+(`design_review.rst`), design failures (`failures.md`), the noise table and the crossings.
 
 Reference: the predistortion and the GBP-tracking bias follow R. M. Blattmann,
 *Multi-Standard CMOS Baseband Filters for Wireless Communication Receiver*, doctoral
