@@ -127,7 +127,8 @@ def write(runs: pathlib.Path, out: pathlib.Path) -> list[str]:
         "# CULMEN at the crossings",
         "",
         "The filter and its blocks were run once at each crossing of the specification's "
-        "ranges that the three sign-off corners leave out. Every figure is from ngspice on the "
+        "ranges that the three sign-off corners leave out. Every figure is from ngspice, with "
+        "biquad 2 from its extracted layout (capacitance) and every other block as its "
         "transistor schematic, from `make crossings` (configuration "
         "`crossings/culmen_crossings.toml`, one `signoff sim` of the benches "
         + ", ".join(BENCHES) + " at each corner, at the corner's own temperature, "

@@ -43,7 +43,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - Constant-gm core with a res_high_po Rb sets the input-pair tails; undegenerated lvt pair; Miller bank on the trim word.
      - Rows ota_gbprc_c0/c8/c15 (GBP x R x C within 7% of tt code 8) at every corner (run A) and at the crossings (run C).
-     - Met at the corners: GBP x R x C 0.957 to 1.005 over codes 0, 8, 15 (run A). Crossings: see R2 in run C.
+     - Met at the corners: GBP x R x C 0.957 to 1.005 over codes 0, 8, 15 (run A). Missed at one crossing: 0.926 at code 15 at ff, 1.62 V, 125 C against 0.93 (run C); the filter meets every row there (doc/failures.md, item 31).
    * - R3
      - The trim search was one-sided and used the wrong -3 dB reference (up to +5.2% at code 0).
      - high
@@ -61,7 +61,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - Native nfet_03v3_nvt switches at the virtual grounds; the mux a transmission gate (R20).
      - Rows trimbank_ron_msb, trimbank_tau, tmux_ron at every corner (run A) and at the crossings (run C).
-     - Met: trim MSB switch at most 89 Ohm, Ron x C at most 0.54 ns; mux at most 212 Ohm over 0.5-1.3 V (run A).
+     - Met: trim MSB switch at most 89 Ohm, Ron x C at most 0.54 ns; mux at most 212 Ohm over 0.5-1.3 V (run A); at the crossings 130 Ohm and 290 Ohm (ss, 1.62 V, 125 C) (run C).
    * - R6
      - Phase margin was budgeted at nominal but is tested at ff, 125 C, code 0.
      - high
@@ -73,13 +73,13 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - CMFB on the output stage that can pull every output off a rail; bleeds keep stage 2 alive.
      - Bench startup: outputs preset to 0 and to vdd, vcm early and late, every corner (run A) and the crossings (run C).
-     - Met: settle at most 11.41 us over the corners (run A).
+     - Met: settle at most 11.41 us over the corners (run A) and 11.53 us over the crossings (run C).
    * - R8
      - Nodes one Vgs below 0.9 V run out of headroom at ss, -40 C.
      - medium
      - lvt input and CMFB pairs; native follower in the pad buffer.
      - Rows ota_headroom and buffer_headroom (least Vds - Vdsat at least 50 mV) at every corner (run A) and at the crossings (run C).
-     - Met: OTA at least 126 mV, buffer at least 181 mV over the corners (run A).
+     - Met: OTA at least 126 mV, buffer at least 181 mV over the corners (run A); OTA 106 mV at ss, 1.62 V, 125 C (run C).
    * - R9
      - Area and work beyond their budgets.
      - medium
@@ -103,13 +103,13 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - DC gain split 1.5/0.667 between the biquads, carried by the solver (R12 raised, Rin kept).
      - Rows noise_budget (108 uV, every corner and temperature) and noise_budget_tt (80 uV) (run A); crossings (run C); run D.
-     - Met: at most 100.7 uVrms at every corner and temperature, 76.2 at tt; power 2.81 mW (run A).
+     - Met: at most 100.7 uVrms at every corner and temperature, 76.2 at tt; power 2.81 mW (run A); at most 99.6 uVrms at the crossings (run C).
    * - R13
      - The held codes reached 2 and 15, the ends of the bank.
      - medium
      - C(code) = (0.678 + 0.046 code) C_nom, the Miller bank alike, so C_nom is code 7.
      - Row trim_code (1 to 14) at every corner (run A) and the crossings (run C).
-     - Met: held codes 2 to 14 at the corners (run A).
+     - Met: held codes 2 to 14 at the corners (run A) and at the crossings (run C).
    * - R14
      - The 6% cutoff stretch rested on luck: a "nearer by dB" decision and an uncentred 27 C target.
      - medium
@@ -121,7 +121,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - medium
      - Nodesets on each OTA's ground-referenced inner nodes (by extracted names in biquad 2), none on the banks' floating nodes.
      - Rows op_fallbacks_* on every bench, every corner, and with 10 samples (run A); crossings (run C).
-     - Met: no fallback in any bench, corner or sample (run A).
+     - Met: no fallback in any bench, corner, sample or crossing (run A, run C).
    * - R16
      - Mismatch covered THD and offset only.
      - medium
@@ -133,7 +133,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - medium
      - Rows on the block decks at every corner.
      - Rows ota_*, buffer_*, trimbank_*, tmux_ron (run A).
-     - Met at every corner (run A); the crossings are in run C.
+     - Met at every corner (run A) and at every crossing but the GBP tracking miss of R2 (run C).
    * - R18
      - Biquad 2 extracted alone detunes it from biquad 1 (one LSB of shift costs up to 0.3 dB of ripple).
      - high

@@ -2,7 +2,7 @@
 
 # CULMEN at the crossings
 
-The filter and its blocks were run once at each crossing of the specification's ranges that the three sign-off corners leave out. Every figure is from ngspice on the transistor schematic, from `make crossings` (configuration `crossings/culmen_crossings.toml`, one `signoff sim` of the benches ota, bias, trimbank, tmux, buffer, units, filter, stability, startup at each corner, at the corner's own temperature, without mismatch samples). The trim code is searched at 27 C and 1.8 V on the corner's process and held, as at the sign-off corners.
+The filter and its blocks were run once at each crossing of the specification's ranges that the three sign-off corners leave out. Every figure is from ngspice, with biquad 2 from its extracted layout (capacitance) and every other block as its transistor schematic, from `make crossings` (configuration `crossings/culmen_crossings.toml`, one `signoff sim` of the benches ota, bias, trimbank, tmux, buffer, units, filter, stability, startup at each corner, at the corner's own temperature, without mismatch samples). The trim code is searched at 27 C and 1.8 V on the corner's process and held, as at the sign-off corners.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -19,20 +19,23 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 
 | Row | Limit | slow_cold | slow_hot | fast_cold_lv | fast_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
-| ripple | at most 1.2 | 0.5981 met | 0.5927 met | 0.5859 met | 0.5777 met | 0.5983 met | 0.6413 met |
-| cutoff | at least 0.9, at most 1.1 | 1.039 met | 0.9593 met | 1.026 met | 0.9466 met | 1.021 met | 1.035 met |
-| cutoff_6pct (stretch) | at least 0.94, at most 1.06 | 1.039 met | 0.9593 met | 1.026 met | 0.9466 met | 1.021 met | 1.035 met |
-| atten_5mhz | at least 50 | 63.37 met | 64.96 met | 63.47 met | 65.08 met | 63.21 met | 62.7 met |
-| noise | at most 120 | 71.55 met | 109.5 met | 72.85 met | 111.9 met | 78.7 met | 88.85 met |
-| pm_bq1_int1 | at least 45 | 103.8 met | 97.54 met | 101.4 met | 95.58 met | 95.81 met | 101.6 met |
-| pm_bq1_int2 | at least 45 | 97.56 met | 91.28 met | 95.21 met | 89.32 met | 89.52 met | 95.67 met |
-| pm_bq2_int1 | at least 45 | 107 met | 101.3 met | 104.9 met | 99.57 met | 99.86 met | 104.7 met |
-| pm_bq2_int2 | at least 45 | 92.97 met | 85.93 met | 90.37 met | 83.77 met | 83.25 met | 90.83 met |
-| pm_cmfb | at least 45 | 99.62 met | 103.9 met | 101.1 met | 105.7 met | 103.2 met | 104.1 met |
+| ripple | at most 1.2 | 0.8228 met | 0.8233 met | 0.7468 met | 0.7879 met | 0.8282 met | 0.601 met |
+| cutoff | at least 0.9, at most 1.1 | 1.03 met | 0.9496 met | 1.017 met | 0.937 met | 1.007 met | 1.016 met |
+| cutoff_6pct (stretch) | at least 0.94, at most 1.06 | 1.03 met | 0.9496 met | 1.017 met | 0.937 **missed** | 1.007 met | 1.016 met |
+| atten_5mhz | at least 50 | 62.84 met | 64.12 met | 62.94 met | 64.2 met | 62.65 met | 62.46 met |
+| noise | at most 120 | 63.51 met | 97.49 met | 64.64 met | 99.63 met | 70.13 met | 79.8 met |
+| pm_bq1_int1 | at least 45 | 100.9 met | 94.53 met | 98.47 met | 92.53 met | 92.61 met | 98.78 met |
+| pm_bq1_int2 | at least 45 | 96.64 met | 89.92 met | 94.12 met | 87.83 met | 87.84 met | 94.63 met |
+| pm_bq2_int1 | at least 45 | 95.28 met | 89.49 met | 93.79 met | 88.28 met | 87.05 met | 93.89 met |
+| pm_bq2_int2 | at least 45 | 81.9 met | 75.13 met | 80.19 met | 73.77 met | 71.64 met | 80.81 met |
+| pm_cmfb | at least 45 | 98.08 met | 101.8 met | 99.71 met | 103.7 met | 101.3 met | 102.8 met |
 | buffer_overshoot | at most 15 | 5.435 met | 6.019 met | 5.169 met | 5.691 met | 6.96 met | 4.395 met |
-| startup | at most 20 | 11.35 met | 11.5 met | 11.33 met | 11.45 met | 11.33 met | 11.48 met |
-| startup_core_dead | at most 20 | 9.08 met | 8.578 met | 9.003 met | 8.531 met | 8.846 met | 8.799 met |
+| startup | at most 20 | 11.34 met | 11.53 met | 11.29 met | 11.44 met | 11.32 met | 11.45 met |
+| startup_core_dead | at most 20 | 9.077 met | 8.603 met | 8.999 met | 8.54 met | 8.875 met | 8.822 met |
 | ibg_tracking | at most 5 | 0.4208 met | 0.3997 met | 0.3999 met | 0.3972 met | 0.3452 met | 0.3424 met |
+| trim_code | at least 1, at most 14 | 7 met | 7 met | 7 met | 7 met | 14 met | 2 met |
+| trim_residual | at least -3, at most 3 | -0.6574 met | -0.6574 met | -1.956 met | -1.956 met | -0.7432 met | 0.1174 met |
+| noise_budget | at most 108 | 63.51 met | 97.49 met | 64.64 met | 99.63 met | 70.13 met | 79.8 met |
 | op_fallbacks_filter | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_stability | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_startup | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
@@ -42,9 +45,9 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 | op_fallbacks_buffer | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_tmux | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_units | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| ota_gbprc_c0 | at least 0.93, at most 1.07 | 0.996 met | 0.9636 met | 0.9873 met | 0.9505 met | 1.022 met | 0.9942 met |
-| ota_gbprc_c8 | at least 0.93, at most 1.07 | 0.9833 met | 0.9514 met | 0.9747 met | 0.9383 met | 1.014 met | 0.9768 met |
-| ota_gbprc_c15 | at least 0.93, at most 1.07 | 0.9697 met | 0.937 met | 0.9609 met | 0.9237 **missed** | 1.003 met | 0.9596 met |
+| ota_gbprc_c0 | at least 0.93, at most 1.07 | 0.9882 met | 0.9557 met | 0.9794 met | 0.9426 met | 1.014 met | 0.9864 met |
+| ota_gbprc_c8 | at least 0.93, at most 1.07 | 0.9833 met | 0.9514 met | 0.9747 met | 0.9384 met | 1.014 met | 0.9767 met |
+| ota_gbprc_c15 | at least 0.93, at most 1.07 | 0.9718 met | 0.9389 met | 0.9629 met | 0.9256 **missed** | 1.005 met | 0.9614 met |
 | ota_headroom | at least 50 | 144.2 met | 105.9 met | 182.2 met | 147.1 met | 112 met | 183.9 met |
 | buffer_headroom | at least 50 | 181.5 met | 178.1 met | 211.8 met | 202.6 met | 406.2 met | 363.5 met |
 | buffer_phase | at most 0.6 | 0.1509 met | 0.3049 met | 0.1525 met | 0.3012 met | 0.1854 met | 0.2017 met |
@@ -56,11 +59,11 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 
 | Bench | Figure | slow_cold | slow_hot | fast_cold_lv | fast_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
-| ota | gbp_mhz_c8 | 8.931 | 7.94 | 8.717 | 7.711 | 11.82 | 6.685 |
-| ota | pm_deg_c0 | 89.26 | 83.27 | 87.12 | 81.59 | 82.8 | 86.25 |
+| ota | gbp_mhz_c8 | 9.232 | 8.208 | 9.01 | 7.97 | 12.22 | 6.909 |
+| ota | pm_deg_c0 | 87.91 | 81.94 | 85.76 | 80.29 | 81.2 | 85.04 |
 | ota | a0_db | 71.03 | 68.4 | 71.41 | 63.19 | 72.57 | 69.65 |
-| ota | gbprc_c0 | 0.996 | 0.9636 | 0.9873 | 0.9505 | 1.022 | 0.9942 |
-| ota | gbprc_c15 | 0.9697 | 0.937 | 0.9609 | 0.9237 | 1.003 | 0.9596 |
+| ota | gbprc_c0 | 0.9882 | 0.9557 | 0.9794 | 0.9426 | 1.014 | 0.9864 |
+| ota | gbprc_c15 | 0.9718 | 0.9389 | 0.9629 | 0.9256 | 1.005 | 0.9614 |
 | ota | cs_margin_min_mv | 144.2 | 105.9 | 182.2 | 147.1 | 112 | 183.9 |
 | ota | itot_ua | 311.4 | 394.7 | 318.3 | 396.8 | 413.7 | 317.2 |
 | bias | ibg1_ua | 8.199 | 11.39 | 8.457 | 11.56 | 11.75 | 8.854 |
@@ -81,24 +84,28 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 | buffer | idd_on_ua | 298.5 | 307 | 300.3 | 307.8 | 311 | 311 |
 | units | r40_ohm | 9155 | 9982 | 9298 | 1.014e+04 | 8031 | 1.089e+04 |
 | units | c30x30_pf | 1.818 | 1.818 | 1.818 | 1.818 | 1.608 | 2.04 |
-| filter | code | 7 | 7 | 7 | 7 | 15 | 1 |
-| filter | fc27_mhz | 1.015 | 1.015 | 1.003 | 1.003 | 1.021 | 1.035 |
-| filter | fc_mhz | 1.039 | 0.9593 | 1.026 | 0.9466 | 1.021 | 1.035 |
-| filter | ripple_db | 0.5981 | 0.5927 | 0.5859 | 0.5777 | 0.5983 | 0.6413 |
-| filter | atten5_db | 63.37 | 64.96 | 63.47 | 65.08 | 63.21 | 62.7 |
-| filter | noise_uvrms | 71.55 | 109.5 | 72.85 | 111.9 | 78.7 | 88.85 |
-| stability | pm_bq1a_deg | 103.8 | 97.54 | 101.4 | 95.58 | 95.81 | 101.6 |
-| stability | pm_bq1b_deg | 97.56 | 91.28 | 95.21 | 89.32 | 89.52 | 95.67 |
-| stability | pm_bq2a_deg | 107 | 101.3 | 104.9 | 99.57 | 99.86 | 104.7 |
-| stability | pm_bq2b_deg | 92.97 | 85.93 | 90.37 | 83.77 | 83.25 | 90.83 |
-| stability | pm_cm_deg | 99.62 | 103.9 | 101.1 | 105.7 | 103.2 | 104.1 |
+| filter | code | 7 | 7 | 7 | 7 | 14 | 2 |
+| filter | fc27_mhz | 1.008 | 1.008 | 0.9948 | 0.9948 | 1.007 | 1.016 |
+| filter | fc_mhz | 1.03 | 0.9496 | 1.017 | 0.937 | 1.007 | 1.016 |
+| filter | ripple_db | 0.8228 | 0.8233 | 0.7468 | 0.7879 | 0.8282 | 0.601 |
+| filter | atten5_db | 62.84 | 64.12 | 62.94 | 64.2 | 62.65 | 62.46 |
+| filter | noise_uvrms | 63.51 | 97.49 | 64.64 | 99.63 | 70.13 | 79.8 |
+| stability | pm_bq1a_deg | 100.9 | 94.53 | 98.47 | 92.53 | 92.61 | 98.78 |
+| stability | pm_bq1b_deg | 96.64 | 89.92 | 94.12 | 87.83 | 87.84 | 94.63 |
+| stability | pm_bq2a_deg | 95.28 | 89.49 | 93.79 | 88.28 | 87.05 | 93.89 |
+| stability | pm_bq2b_deg | 81.9 | 75.13 | 80.19 | 73.77 | 71.64 | 80.81 |
+| stability | pm_cm_deg | 98.08 | 101.8 | 99.71 | 103.7 | 101.3 | 102.8 |
 | stability | buf_overshoot_pct | 5.435 | 6.019 | 5.169 | 5.691 | 6.96 | 4.395 |
-| startup | settle_us | 11.35 | 11.5 | 11.33 | 11.45 | 11.33 | 11.48 |
-| startup | settle_core0_us | 9.08 | 8.578 | 9.003 | 8.531 | 8.846 | 8.799 |
+| startup | settle_us | 11.34 | 11.53 | 11.29 | 11.44 | 11.32 | 11.45 |
+| startup | settle_core0_us | 9.077 | 8.603 | 8.999 | 8.54 | 8.875 | 8.822 |
 | startup | ibg_track_err_pct | 0.4208 | 0.3997 | 0.3999 | 0.3972 | 0.3452 | 0.3424 |
 
 ## Misses
 
-`signoff sim` ended with a non-zero status at fast_hot_lv (a row missed there, or a bench failed).
+`signoff sim` ended with a non-zero status at slow_hot, fast_hot_lv, ss_rc_low, ff_rc_high (a row missed there, or a bench failed).
 
-- ota_gbprc_c15 at fast_hot_lv: 0.9237 **missed** (limit at least 0.93, at most 1.07)
+- ota_gbprc_c15 at fast_hot_lv: 0.9256 **missed** (limit at least 0.93, at most 1.07)
+
+Stretch rows missed (they gate nothing):
+
+- cutoff_6pct at fast_hot_lv: 0.937 **missed** (limit at least 0.94, at most 1.06)

@@ -190,14 +190,16 @@ the schematic unless a line says otherwise.
     the ss, -40 C points, because those levels move 0.16 V with the corner. An op-only
     sweep of the whole filter (9 corners and crossings, codes 0, 4, 8, 12, 15, test path
     on and off, and 10 samples at 5 settings) converged without a fallback.
-31. **GBP x R x C 0.924 at code 15 at ff, 1.62 V, 125 C** (crossing fast_hot_lv; 0.938 at
-    code 8, row ota_gbprc_c15 asks 0.93-1.07; `make crossings`). Cause: gm1 x R holds
-    within 0.7% of tt there (bench ota: gm1 0.973 mS, R_unit 5211 Ohm), but GBP per gm1
-    falls 5.5%. The Miller capacitance is only partly effective because stage 2 runs near
-    8 dB of gain into the biquad's 2.7 kOhm, and stage 2's gm falls at 125 C on the low
-    supply. Not mended here (culmen_ota is outside this part). The filter at that crossing
-    still meets its rows at its held code 7 (cutoff 0.947 MHz, ripple 0.58 dB, phase
-    margins at least 83.8 deg), and the miss stays listed in doc/crossings.md.
+31. **GBP x R x C 0.926 at code 15 at ff, 1.62 V, 125 C** (crossing fast_hot_lv; 0.938 at
+    code 8; row ota_gbprc_c15 asks 0.93-1.07; `make crossings`, biquad 2 extracted). Cause:
+    gm1 x R holds within 0.7% of tt there (bench ota: gm1 0.973 mS, R_unit 5211 Ohm), but
+    GBP per gm1 falls 5.5%. The Miller capacitance is only partly effective because stage 2
+    runs near 8 dB of gain into the biquad's 2.7 kOhm, and stage 2's gm falls at 125 C on
+    the low supply. Not mended: raising stage 2's gain means more stage-2 current or a new
+    amplifier fit, solve and layout for a 0.4% miss at one crossing of a design target. The
+    filter at that crossing meets every row at its held code 7 (cutoff 0.937 MHz at 125 C,
+    ripple 0.79 dB, phase margins at least 73.8 deg); the 6% stretch is missed there
+    (item 28). The miss stays listed in doc/crossings.md and doc/design_review.rst (R2).
 
 ## Layout of biquad 2 (layout/culmen_bq2.tcl)
 
