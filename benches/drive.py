@@ -6,7 +6,8 @@ The whole filter runs the thd bench's tone (code 8, 0.8 Vppd at the output, 200 
 with 0 V probes on biquad 1's OTA pins (benches/integ.py) and one in the drain of the
 stage-2 sink of that OTA (a copy of culmen_ota).  Stage 2 is class A: the output can sink
 at most its bias, so iout_pk_ua over i2_ua is the margin that the gain split of biquad 1
-spends.  Schematic figures.
+spends.  Biquad 2 comes from its extracted layout where signoff lists it, the rest from the
+schematics.
 """
 from __future__ import annotations
 

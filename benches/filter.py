@@ -7,7 +7,8 @@ are simulated for every code in one ngspice run, and benches/meas.py (sar_search
 the tester's decisions from that table.  At 27 C and 1.8 V we then read the cutoff at
 the held code (fc27_mhz) and at C_nom (fc_cnom_mhz, interpolated between the codes around
 it), and at the run's supply and temperature, test path off, the cutoff, ripple,
-attenuation and input-referred noise.  Schematic figures.
+attenuation and input-referred noise.  Biquad 2 comes from its extracted layout where signoff lists it, the rest from the
+schematics.
 """
 from __future__ import annotations
 

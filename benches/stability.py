@@ -11,7 +11,8 @@ The break sources are added to copies of the cell text made in the run folder; t
 carry no signal (0 V, 0 A) but the one being measured.  Figures: pm_bq1a_deg (biquad 1,
 first OTA) ... pm_bq2b_deg, the worse of codes 0 and 15; pm_cm_deg, the worst CM margin
 of the four OTAs; and buf_overshoot_pct, the worse pad buffer's overshoot of a 50 mV
-step (mux in the path, 20 pF pads).  Schematic figures.
+step (mux in the path, 20 pF pads).  Biquad 2 comes from its extracted layout where signoff lists it, the rest from the
+schematics.
 """
 from __future__ import annotations
 

@@ -21,7 +21,8 @@ within 20 mV of vcm AND every input-pair tail current stays within 5% of its val
 the operating point (a separate DC solution at the same corner), to the end of a 40 us
 record; the worst case.  A signal still outside its band at the end of the record reads
 as the record's length, 40 us (a lower bound that fails the 20 us row), with a comment
-line naming it.  Schematic figures.
+line naming it.  Biquad 2 comes from its extracted layout where signoff lists it, the rest from the
+schematics.
 """
 from __future__ import annotations
 
