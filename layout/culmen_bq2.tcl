@@ -185,48 +185,90 @@ proc mim {w top bot lane with_bot x y} {
 # MIM row so its tabs clear the channel below, "above" keeps the channel above 1.2 um from
 # its capm). Every terminal leaves its element as a straight metal-2 column, up for
 # drains, sources, resistor tops and taps, down for gates, resistor bottoms and MIM
-# plates, and ends on a metal-3 track of its net in the channel between two rows. A net
+# plates, and ends on a metal-3 track of its net in the channel between two rows. Tracks
+# on the same side of a channel share a height where their spans keep 1 um apart. A net
 # with tracks in several channels, or a port, also has a metal-4 spine at the cell's left
 # edge; a port's tracks run on to the edge, where the level above meets them. A row can
 # also be one placed cell ("macro"), whose ports are met by stubs from the spines; "flip"
 # turns it upside down.
-proc build {rows ports {quiet {}}} {
-    # nets that leave each row up and down, in order of first use
+
+# a row's elements from (x, y): their terminals, the row's height and its right end
+proc place_row {row x_start y} {
+    set gap [dict get $row gap]
+    set lift [dict get $row lift]
+    set above [dict get $row above]
+    set x $x_start
+    set height 0.0
+    set terminals {}
+    foreach element [dict get $row elements] {
+        lassign [{*}[lindex $element 1] $x [expr {$y + $lift}]] width h element_terminals
+        lappend terminals {*}$element_terminals
+        set x [expr {$x + $width + $gap}]
+        set height [expr {max($height, $h + $lift + $above)}]
+    }
+    # one nwell under a PMOS row, so the one tapped guard ring biases every device
+    if {[string match "*pfet*" [lindex [dict get $row elements] 0 1 1]]} {
+        rect nwell [expr {$x_start - 0.6}] [expr {$y - 0.6}] [expr {$x - $gap + 0.6}] [expr {$y + $height + 0.6}]
+    }
+    return [list $terminals $height $x]
+}
+
+proc build {cell rows ports {quiet {}}} {
+    set n [llength $rows]
+
+    # each row drawn once in a scratch cell, apart from the others: the x of its columns, up
+    # and down by net
+    load build_probe
     set row_up {}
     set row_down {}
+    set probe_y 0.0
     foreach row $rows {
-        set up {}
-        set down {}
-        if {[dict exists $row macro]} { set elements {} } else { set elements [dict get $row elements] }
-        foreach element $elements {
-            foreach {net side} [lindex $element 0] {
-                if {$side eq "up"} { if {$net ni $up} { lappend up $net } } \
-                else { if {$net ni $down} { lappend down $net } }
+        set probe_y [expr {$probe_y + 500.0}]
+        set up [dict create]
+        set down [dict create]
+        if {![dict exists $row macro]} {
+            foreach terminal [lindex [place_row $row 0.0 $probe_y] 0] {
+                lassign $terminal net side x
+                if {$side eq "up"} { dict lappend up $net $x } else { dict lappend down $net $x }
             }
         }
         lappend row_up $up
         lappend row_down $down
     }
+    load $cell
+    cellname delete build_probe
 
-    # tracks: channel k lies below row k; its lower part takes row k-1's up nets, its upper
-    # part row k's down nets
-    set n [llength $rows]
-    set channel_nets {}
+    # channel k lies below row k: its lower tracks take row k-1's up columns, its upper
+    # tracks row k's down columns. A net on both sides has one track between them, unless
+    # its up columns would come near its own down columns or those of such a track below it.
+    set channels {}
     for {set k 0} {$k <= $n} {incr k} {
         set lower [expr {$k > 0 ? [lindex $row_up [expr {$k - 1}]] : {}}]
         set upper [expr {$k < $n ? [lindex $row_down $k] : {}}]
-        lappend channel_nets [list $lower $upper]
+        set shared {}
+        dict for {net xs} $lower {
+            if {![dict exists $upper $net]} continue
+            set clear 1
+            foreach a $xs {
+                foreach b [dict get $upper $net] { if {abs($a - $b) > 0.01 && abs($a - $b) < 0.8} { set clear 0 } }
+                foreach other $shared {
+                    foreach b [dict get $upper $other] { if {abs($a - $b) < 0.8} { set clear 0 } }
+                }
+            }
+            if {$clear} { lappend shared $net }
+        }
+        lappend channels [list $lower $shared $upper]
     }
+
     # each net's reach: channel k counts as 2k, a placed cell in row k as 2k + 1
     set track_count [dict create]
     set reach [dict create]
     set k 0
-    foreach pair $channel_nets {
-        foreach part $pair {
-            foreach net $part {
-                dict incr track_count $net
-                dict lappend reach $net [expr {2 * $k}]
-            }
+    foreach channel $channels {
+        lassign $channel lower shared upper
+        foreach net [lsort -unique [concat [dict keys $lower] [dict keys $upper]]] {
+            dict incr track_count $net [expr {$net in $shared ? 1 : [dict exists $lower $net] + [dict exists $upper $net]}]
+            dict lappend reach $net [expr {2 * $k}]
         }
         incr k
     }
@@ -275,39 +317,63 @@ proc build {rows ports {quiet {}}} {
     set spines [dict keys $spine_x]
     set x_start [expr {$x + 1.6}]
 
-    set tracks {}
+    # track heights in each channel: lower side, shared tracks, upper side
+    set layouts {}
+    foreach channel $channels {
+        lassign $channel lower shared upper
+        set offsets [dict create]
+        set y 0.8
+        foreach side {up both down} group [list $lower $shared $upper] {
+            set spans {}
+            foreach net [expr {$side eq "both" ? $group : [dict keys $group]}] {
+                if {$side ne "both" && $net in $shared} continue
+                set xs [expr {$side eq "both" ? [concat [dict get $lower $net] [dict get $upper $net]] \
+                    : [dict get $group $net]}]
+                set left [expr {[dict exists $spine_x $net] || $net in $ports ? -1e9 : [tcl::mathfunc::min {*}$xs]}]
+                lappend spans [list $net $left [tcl::mathfunc::max {*}$xs]]
+            }
+            if {$side ne "both"} { set spans [lsort -real -index 1 $spans] }
+            set ends {}
+            foreach span $spans {
+                lassign $span net left right
+                set slot 0
+                while {$side ne "both" && $slot < [llength $ends] && [lindex $ends $slot] + 1.0 > $left} { incr slot }
+                if {$side eq "both"} { set slot [llength $ends] }
+                if {$slot == [llength $ends]} { lappend ends $right } else { lset ends $slot $right }
+                foreach key [expr {$side eq "both" ? {up down} : $side}] {
+                    dict set offsets "$key $net" [expr {$y + 0.2 + 0.7 * $slot}]
+                }
+            }
+            set y [expr {$y + 0.7 * [llength $ends]}]
+        }
+        lappend layouts [list $offsets [expr {$y + 0.8}]]
+    }
+
+    set tracks [dict create]
     set columns {}
     set track_span [dict create]
 
     # place rows and channels bottom up
     set y 0.0
     set x_end $x_start
+    set pending_up {}
     for {set k 0} {$k <= $n} {incr k} {
-        lassign [lindex $channel_nets $k] lower upper
-        set y [expr {$y + 0.8}]
-        set channel_tracks [dict create]
-        foreach part [list $lower $upper] side {up down} {
-            foreach net $part {
-                dict set channel_tracks $side $net [expr {$y + 0.2}]
-                lappend tracks [list $net [expr {$y + 0.2}]]
-                set y [expr {$y + 0.7}]
-            }
-        }
-        set y [expr {$y + 0.8}]
+        lassign [lindex $layouts $k] offsets height
+        set channel_y $y
+        dict for {key offset} $offsets { dict set tracks "[lindex $key 1] [expr {$y + $offset}]" 1 }
         # the previous row's up columns end here
-        if {$k > 0} {
-            foreach terminal $pending_up {
-                lassign $terminal net side x ty layer
-                lappend columns [list $net $x $ty [dict get $channel_tracks up $net] $layer]
-            }
+        foreach terminal $pending_up {
+            lassign $terminal net side x ty layer
+            lappend columns [list $net $x $ty [expr {$y + [dict get $offsets "up $net"]}] $layer]
         }
+        set y [expr {$y + $height}]
         if {$k == $n} break
         set row [lindex $rows $k]
         set pending_up {}
         if {[dict exists $row macro]} {
-            lassign [dict get $row macro] cell name portmap info flip
+            lassign [dict get $row macro] macro_cell name portmap info flip
             box [format %.3fum [g $x_start]] [format %.3fum [g $y]] [format %.3fum [g $x_start]] [format %.3fum [g $y]]
-            getcell $cell
+            getcell $macro_cell
             identify $name
             if {$flip} { upsidedown }
             lassign [instance_box $name] x0 y0 x1 y1
@@ -319,38 +385,26 @@ proc build {rows ports {quiet {}}} {
             dict for {port net} $portmap {
                 set py [dict get $info port_y $port]
                 set ty [expr {$flip ? $y0 + $ly1 - $py : $y0 + $py - $ly0}]
-                lappend tracks [list $net $ty]
+                dict set tracks "$net $ty" 1
                 dict lappend track_span "$net $ty" [expr {$x0 - $lx0 + 0.3}]
             }
             set x_end [expr {max($x_end, $x1)}]
             set y $y1
             continue
         }
-        set gap [dict get $row gap]
-        set lift [dict get $row lift]
-        set above [dict get $row above]
-        set x $x_start
-        set height 0.0
-        foreach element [dict get $row elements] {
-            lassign [{*}[lindex $element 1] $x [expr {$y + $lift}]] width h terminals
-            set x [expr {$x + $width + $gap}]
-            set height [expr {max($height, $h + $lift + $above)}]
-            foreach terminal $terminals {
-                lassign $terminal net side tx ty layer
-                if {$side eq "up"} {
-                    lappend pending_up $terminal
-                } else {
-                    lappend columns [list $net $tx $ty [dict get $channel_tracks down $net] $layer]
-                }
+        lassign [place_row $row $x_start $y] terminals row_height x
+        foreach terminal $terminals {
+            lassign $terminal net side tx ty layer
+            if {$side eq "up"} {
+                lappend pending_up $terminal
+            } else {
+                lappend columns [list $net $tx $ty [expr {$channel_y + [dict get $offsets "down $net"]}] $layer]
             }
         }
         set x_end [expr {max($x_end, $x)}]
-        # one nwell under a PMOS row, so the one tapped guard ring biases every device
-        if {[string match "*pfet*" [lindex [dict get $row elements] 0 1 1]]} {
-            rect nwell [expr {$x_start - 0.6}] [expr {$y - 0.6}] [expr {$x - $gap + 0.6}] [expr {$y + $height + 0.6}]
-        }
-        set y [expr {$y + $height}]
+        set y [expr {$y + $row_height}]
     }
+    set tracks [dict keys $tracks]
 
     # metal-2 columns, from a via on the terminal (metal 1, or metal 3 for a MIM) to the track
     foreach column $columns {
@@ -507,6 +561,7 @@ proc device_row {netlist tokens {banks {}}} {
     set elements {}
     set resolved {}
     set segment [dict create]
+    set resistor_tops {}
     foreach token $tokens {
         if {$token in {d dl}} { lappend resolved $token; continue }
         if {[string match "*:*" $token]} {
@@ -532,6 +587,9 @@ proc device_row {netlist tokens {banks {}}} {
             set lo [expr {$k == 0 ? $a : "${token}_s$k"}]
             set hi [expr {$k == $n - 1 ? $b : "${token}_s[expr {$k + 1}]"}]
             if {$k % 2} { lassign [list $hi $lo] lo hi }
+            # the solver's segments in series turn over in turn, so their joints stay in one channel
+            if {$n == 1 && $lo in $resistor_tops} { lassign [list $hi $lo] lo hi }
+            lappend resistor_tops $hi
             lappend resolved [list res $model [expr {[dict get $p l] / double($n)}] $lo $hi]
         } else {
             lassign [dict get $element nets] drain gate source body
@@ -601,7 +659,7 @@ foreach side {P N} {
         [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 3]] 1.4 3.0 0.6]
 }
 set ota_ports {vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0}
-set ota_info [build $ota_rows $ota_ports {inp inn}]
+set ota_info [build culmen_ota $ota_rows $ota_ports {inp inn}]
 select top cell
 set ota_bbox {}
 foreach value [box values] { lappend ota_bbox [expr {$value / $UNIT}] }
@@ -667,7 +725,7 @@ set bq2_rows [list \
     [mim_row 2p] \
     [ota_row 2 0]]
 set bq2_ports {vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0}
-set bq2_info [build $bq2_rows $bq2_ports {ap an bp bn}]
+set bq2_info [build culmen_bq2 $bq2_rows $bq2_ports {ap an bp bn}]
 
 select top cell
 lassign [box values] x0 y0 x1 y1
