@@ -222,14 +222,22 @@ proc build {cell rows ports {quiet {}}} {
     set row_up {}
     set row_down {}
     set probe_y 0.0
+    set width 0.0
+    set net_x [dict create]
     foreach row $rows {
         set probe_y [expr {$probe_y + 500.0}]
         set up [dict create]
         set down [dict create]
-        if {![dict exists $row macro]} {
-            foreach terminal [lindex [place_row $row 0.0 $probe_y] 0] {
+        if {[dict exists $row macro]} {
+            lassign [dict get [lindex [dict get $row macro] 3] bbox] lx0 ly0 lx1 ly1
+            set width [expr {max($width, $lx1 - $lx0)}]
+        } else {
+            lassign [place_row $row 0.0 $probe_y] terminals height x
+            set width [expr {max($width, $x - [dict get $row gap])}]
+            foreach terminal $terminals {
                 lassign $terminal net side x
                 if {$side eq "up"} { dict lappend up $net $x } else { dict lappend down $net $x }
+                dict lappend net_x $net $x
             }
         }
         lappend row_up $up
@@ -290,6 +298,18 @@ proc build {cell rows ports {quiet {}}} {
         }
     }
 
+    # A net whose columns lie mostly in the right half, and is neither a port nor quiet, has
+    # its spine at the right edge, so tracks from both edges can share a height.
+    set right_side {}
+    foreach spine $spines {
+        set net [lindex $spine 0]
+        if {$net in $ports || $net in $quiet} continue
+        set xs [dict get $net_x $net]
+        if {[tcl::mathop::+ {*}$xs] > $width / 2.0 * [llength $xs]} {
+            lappend right_side $net
+        }
+    }
+
     # spines whose reaches do not meet share a column; virtual grounds ("quiet") take the
     # columns nearest the rows, 2 um clear of any other, and share one only with a virtual
     # ground a whole row or channel apart
@@ -297,7 +317,7 @@ proc build {cell rows ports {quiet {}}} {
     set ends {}
     foreach spine [lsort -integer -index 1 $spines] {
         lassign $spine net lo hi
-        if {$net in $quiet} continue
+        if {$net in $quiet || $net in $right_side} continue
         set column 0
         while {$column < [llength $ends] && [lindex $ends $column] >= $lo} { incr column }
         if {$column == [llength $ends]} { lappend ends $hi } else { lset ends $column $hi }
@@ -314,8 +334,17 @@ proc build {cell rows ports {quiet {}}} {
         dict set spine_x $net [expr {$x + 1.6 + 2.4 * $column}]
     }
     set x [expr {$x + 2.4 * [llength $ends]}]
-    set spines [dict keys $spine_x]
     set x_start [expr {$x + 1.6}]
+    set ends {}
+    foreach spine [lsort -integer -index 1 $spines] {
+        lassign $spine net lo hi
+        if {$net ni $right_side} continue
+        set column 0
+        while {$column < [llength $ends] && [lindex $ends $column] >= $lo} { incr column }
+        if {$column == [llength $ends]} { lappend ends $hi } else { lset ends $column $hi }
+        dict set spine_x $net [expr {$x_start + $width + 1.0 + 0.7 * $column}]
+    }
+    set spines [dict keys $spine_x]
 
     # track heights in each channel: lower side, shared tracks, upper side
     set layouts {}
@@ -329,8 +358,14 @@ proc build {cell rows ports {quiet {}}} {
                 if {$side ne "both" && $net in $shared} continue
                 set xs [expr {$side eq "both" ? [concat [dict get $lower $net] [dict get $upper $net]] \
                     : [dict get $group $net]}]
-                set left [expr {[dict exists $spine_x $net] || $net in $ports ? -1e9 : [tcl::mathfunc::min {*}$xs]}]
-                lappend spans [list $net $left [tcl::mathfunc::max {*}$xs]]
+                set left [tcl::mathfunc::min {*}$xs]
+                set right [tcl::mathfunc::max {*}$xs]
+                if {$net in $right_side} {
+                    set right 1e9
+                } elseif {[dict exists $spine_x $net] || $net in $ports} {
+                    set left -1e9
+                }
+                lappend spans [list $net $left $right]
             }
             if {$side ne "both"} { set spans [lsort -real -index 1 $spans] }
             set ends {}
@@ -415,14 +450,17 @@ proc build {cell rows ports {quiet {}}} {
         dict lappend track_span "$net $y1" $x
     }
 
-    # metal-3 tracks, from the spine (or the cell's edge for a port) to the last column
+    # metal-3 tracks, from the spine (or the cell's edge for a port) to the farthest column
     set port_y [dict create]
     foreach track $tracks {
         lassign $track net ty
         set xs [dict get $track_span "$net $ty"]
         set left [tcl::mathfunc::min {*}$xs]
         set right [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $spine_x $net]} {
+        if {$net in $right_side} {
+            set right [dict get $spine_x $net]
+            via3 $right $ty
+        } elseif {[dict exists $spine_x $net]} {
             set left [dict get $spine_x $net]
             via3 $left $ty
         }
