@@ -680,14 +680,14 @@ set ota_banks [dict create \
     TBN [bank_parts [named $ota TBN]]]
 set ota_rows [list \
     [row [device_row $ota {d MBI MBN MBL1 MBL0 MBL2 MLS MTAIL MTAIL MGI MTAIL MBG MTAIL MTAIL MRD MFT d}]] \
-    [row [device_row $ota [list d M6P M6N MF6 M6N M6P d MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 dl \
-        d RZP RZN d {*}[repeat 8 RSP] {*}[repeat 8 RSN] d]]] \
-    [row [device_row $ota [list d {*}[repeat 5 M1 M2 M2 M1] d MF1 MF2 MF2 MF1 d]]] \
+    [row [concat [device_row $ota {d M6P M6N MF6 M6N M6P d MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 dl}] \
+        [device_row $ota [list d {*}[repeat 5 M1 M2 M2 M1] d MF1 MF2 MF2 MF1 d]]]] \
     [row [device_row $ota {d MI1 MI2 MI2 MI1 MPI MI1 MI2 MI2 MI1 d MBP MPN MBLP d}]] \
     [row [concat [device_row $ota [list d {*}[repeat 5 M5P M5N M5N M5P] d]] \
         [device_row $ota {d M3A M3B M4A M4B M4B M4A M3B M3A d MR1 MR2 d MF3 MF5 MF4 d}]]] \
-    [row [device_row $ota [list d {*}[repeat 8 TBP:3] {*}[repeat 4 TBP:2] {*}[repeat 2 TBP:1] TBP:0 \
-        TBN:0 {*}[repeat 2 TBN:1] {*}[repeat 4 TBN:2] {*}[repeat 8 TBN:3] d] $ota_banks]]]
+    [row [concat [device_row $ota [list d RZP RZN d {*}[repeat 8 RSP] {*}[repeat 8 RSN] d]] \
+        [device_row $ota [list d {*}[repeat 8 TBP:3] {*}[repeat 4 TBP:2] {*}[repeat 2 TBP:1] TBP:0 \
+            TBN:0 {*}[repeat 2 TBN:1] {*}[repeat 4 TBN:2] {*}[repeat 8 TBN:3] d] $ota_banks]]]]
 foreach side {P N} {
     set fixed [dict get $ota CC$side]
     lassign [dict get $fixed nets] top bot
