@@ -222,7 +222,7 @@ proc build {cell rows ports {quiet {}}} {
     set row_up {}
     set row_down {}
     set probe_y 0.0
-    set width 0.0
+    set widths {}
     set net_x [dict create]
     foreach row $rows {
         set probe_y [expr {$probe_y + 500.0}]
@@ -230,10 +230,10 @@ proc build {cell rows ports {quiet {}}} {
         set down [dict create]
         if {[dict exists $row macro]} {
             lassign [dict get [lindex [dict get $row macro] 3] bbox] lx0 ly0 lx1 ly1
-            set width [expr {max($width, $lx1 - $lx0)}]
+            lappend widths [expr {$lx1 - $lx0}]
         } else {
             lassign [place_row $row 0.0 $probe_y] terminals height x
-            set width [expr {max($width, $x - [dict get $row gap])}]
+            lappend widths [expr {$x - [dict get $row gap]}]
             foreach terminal $terminals {
                 lassign $terminal net side x
                 if {$side eq "up"} { dict lappend up $net $x } else { dict lappend down $net $x }
@@ -298,15 +298,23 @@ proc build {cell rows ports {quiet {}}} {
         }
     }
 
-    # A net whose columns lie mostly in the right half, and is neither a port nor quiet, has
-    # its spine at the right edge, so tracks from both edges can share a height.
+    # A net whose columns lie mostly in the right half of the rows it passes, none of them
+    # the widest, and is neither a port nor quiet, has its spine just right of those rows,
+    # so tracks from both sides can share a height.
+    set width [tcl::mathfunc::max {*}$widths]
     set right_side {}
+    set right_x 0.0
     foreach spine $spines {
-        set net [lindex $spine 0]
+        lassign $spine net lo hi
         if {$net in $ports || $net in $quiet} continue
+        set passed 0.0
+        for {set k [expr {$lo / 2}]} {2 * $k + 1 <= $hi} {incr k} {
+            set passed [expr {max($passed, [lindex $widths $k])}]
+        }
         set xs [dict get $net_x $net]
-        if {[tcl::mathop::+ {*}$xs] > $width / 2.0 * [llength $xs]} {
+        if {$passed < $width - 1.0 && [tcl::mathop::+ {*}$xs] > $passed / 2.0 * [llength $xs]} {
             lappend right_side $net
+            set right_x [expr {max($right_x, $passed)}]
         }
     }
 
@@ -342,7 +350,7 @@ proc build {cell rows ports {quiet {}}} {
         set column 0
         while {$column < [llength $ends] && [lindex $ends $column] >= $lo} { incr column }
         if {$column == [llength $ends]} { lappend ends $hi } else { lset ends $column $hi }
-        dict set spine_x $net [expr {$x_start + $width + 1.0 + 0.7 * $column}]
+        dict set spine_x $net [expr {$x_start + $right_x + 1.0 + 0.7 * $column}]
     }
     set spines [dict keys $spine_x]
 
@@ -458,8 +466,10 @@ proc build {cell rows ports {quiet {}}} {
         set left [tcl::mathfunc::min {*}$xs]
         set right [tcl::mathfunc::max {*}$xs]
         if {$net in $right_side} {
-            set right [dict get $spine_x $net]
-            via3 $right $ty
+            set sx [dict get $spine_x $net]
+            set left [expr {min($left, $sx)}]
+            set right [expr {max($right, $sx)}]
+            via3 $sx $ty
         } elseif {[dict exists $spine_x $net]} {
             set left [dict get $spine_x $net]
             via3 $left $ty
