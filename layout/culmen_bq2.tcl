@@ -359,7 +359,7 @@ proc build {cell rows ports {quiet {}}} {
     foreach channel $channels {
         lassign $channel lower shared upper
         set offsets [dict create]
-        set y 0.8
+        set y 0.4
         foreach side {up both down} group [list $lower $shared $upper] {
             set spans {}
             foreach net [expr {$side eq "both" ? $group : [dict keys $group]}] {
@@ -389,7 +389,7 @@ proc build {cell rows ports {quiet {}}} {
             }
             set y [expr {$y + 0.7 * [llength $ends]}]
         }
-        lappend layouts [list $offsets [expr {$y + 0.8}]]
+        lappend layouts [list $offsets [expr {$y + 0.4}]]
     }
 
     set tracks [dict create]
@@ -704,7 +704,7 @@ foreach side {P N} {
     set parts [dict get $ota_banks TB$side]
     lappend ota_rows [row [list \
         [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 3]] 1.4 3.0 0.6]
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 3]] 1.4 3.0 1.0]
 }
 set ota_ports {vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0}
 set ota_info [build culmen_ota $ota_rows $ota_ports {inp inn}]
@@ -745,7 +745,7 @@ proc mim_row {side} {
     lassign [dict get $fixed nets] top bot
     set parts [dict get $bq2_banks B$side]
     return [row [list [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 4]] 1.4 3.0 0.6]
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 4]] 1.4 3.0 1.0]
 }
 
 proc ota_row {name flip} {
