@@ -187,8 +187,8 @@ proc mim {w top bot lane with_bot x y} {
 # drains, sources, resistor tops and taps, down for gates, resistor bottoms and MIM
 # plates, and ends on a metal-3 track of its net in the channel between two rows. Tracks
 # on the same side of a channel share a height where their spans keep 1 um apart. A net
-# with tracks in several channels, or a port, also has a metal-4 spine at the cell's left
-# edge; a port's tracks run on to the edge, where the level above meets them. A row can
+# with tracks in several channels, or a port, also has a metal-4 spine, most at the cell's
+# left edge; a port's tracks run on to the edge, where the level above meets them. A row can
 # also be one placed cell ("macro"), whose ports are met by stubs from the spines; "flip"
 # turns it upside down.
 
@@ -486,8 +486,10 @@ proc build {cell rows ports {quiet {}}} {
         set ys {}
         foreach track $tracks { if {[lindex $track 0] eq $net} { lappend ys [lindex $track 1] } }
         set sx [dict get $spine_x $net]
-        rect metal4 [expr {$sx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-            [expr {$sx + 0.2}] [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, [tcl::mathfunc::min {*}$ys] + 0.6)}]
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y1 [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $y0 + 0.8)}]
+        rect metal4 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $y1
+        if {$net in $quiet} { puts [format "%s: spine of %s %.1f um" $cell $net [expr {$y1 - $y0}]] }
     }
     # port labels on the spines
     set index 0
