@@ -292,3 +292,30 @@ the schematic unless a line says otherwise.
    design/predistort.py), so the drawn biquad lands on them: -0.03% in f0 and +0.05% in Q
    after one pass (rows bq2_f0_layout and bq2_q_layout). The shift is measured again
    whenever the layout or the amplifier changes.
+43. **Channels and spines of the drawn biquad (area, item 41 continued).** Symptom: about
+   a fifth of the block's height (0.231 mm2) was routing channels. Cause: every net
+   leaving a row took a track of its own across the channel, a net leaving both rows
+   beside a channel took two tracks joined by a spine, the joint of the solver's two
+   series segments landed in two channels, and every spine stood in the strip at the
+   cell's left edge. Fix: tracks on one side of a channel share a height where their spans
+   keep 1 um apart, a net on both sides has one track when its columns keep clear of the
+   others, the solver's segments in series are turned over in turn, the spines of nets
+   that lie in a cell's right half stand just right of the narrower rows they pass, and
+   the channels keep 0.4 um from the rows (the MIM rows 1 um above their plates, so the
+   capm clearance is unchanged). The OTA has five transistor rows instead of six: the
+   cascode sinks beside the input pair, the sense resistors beside the Miller bank
+   switches. Each amplifier is now 174.7 x 255.2 um and the block 192.8 x 1047.7 um
+   (202,042 um2, -12%), with culmen_bq2.wiring_fF 8,200 (9,094 before) in `signoff run
+   signoff/culmen_bq2.toml`. The virtual-ground spines are 76 um (an), 191 um (ap), 246 um
+   (bn) and 245 um (bp), against 127, 246, 299 and 297 um before (`make layout`). The
+   extracted bench bq2 at code 8 reads f0 0.87647, 0.73450 and 1.0372 MHz and Q 3.0314,
+   2.6272 and 4.0274 at tt, ss_cold and ff_hot (0.87578, 0.73394, 1.0364 and 3.0312,
+   2.6270, 4.0296 before), and in the whole filter (`signoff sim signoff/culmen.toml
+   testpath --corner tt`, biquad 2 extracted) rows bq2_f0_layout and bq2_q_layout read
+   -0.002% and -0.09%, so LAYOUT_SHIFT still holds. We also tried abutting MOS of one
+   model, so their guard rings merge, with the OTA in four transistor rows: each amplifier
+   was 16 um shorter but the block 6 um wider, because the right-hand spines no longer fit
+   beside the rows, and was not kept. The block is still about twice its share. The rest
+   is in the elements themselves: the capacitors (0.081 mm2 of capm) and a separate guard
+   ring round every finger, so the share needs multi-finger devices with shared diffusion
+   or smaller capacitors.
