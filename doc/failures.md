@@ -316,8 +316,8 @@ the schematic unless a line says otherwise.
    model, so their guard rings merge, with the OTA in four transistor rows. Each amplifier
    was 16 um shorter, but its left spine strip grew by 5 um, so the block came to 196.1 x
    1020.4 um (200,056 um2), and the abutment failed licon.2 where rings of unequal height
-   touch and hvntm.2 between the native switches (598 and 252 errors in Magic), as in item
-   32. It was not kept. The block is still about twice its share. The rest is in the
-   elements themselves: the capacitors (0.081 mm2 of capm) and a separate guard ring round
-   every finger, so the share needs multi-finger devices with shared diffusion or smaller
-   capacitors.
+   touch and hvntm.2 between the native switches (598 and 252 errors in Magic), which is
+   item 32 again. It was not kept. The block is still about twice its share. The rest is
+   in the elements themselves: the capacitors (0.081 mm2 of capm) and a separate guard
+   ring round every finger, so the share needs multi-finger devices with shared diffusion
+   or smaller capacitors.
