@@ -85,7 +85,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - medium
      - Area budget 0.25 mm2; an ordered plan with the open parts listed in signoff/pending.
      - culmen_bq2.area_um2 (run B).
-     - Not met on area: biquad 2 alone is 0.231 mm2 against about 0.10 mm2 of the 0.25 mm2 budget (run B; doc/failures.md, item 41). The plan's order is kept and the open parts are listed.
+     - Not met on area: biquad 2 alone is 0.202 mm2 against about 0.10 mm2 of the 0.25 mm2 budget, of which 0.081 mm2 is MIM plate (run B; doc/failures.md, items 41 and 43). The plan's order is kept and the open parts are listed.
    * - R10
      - The start-up bench passed with the constant-gm core dead.
      - high

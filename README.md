@@ -95,8 +95,9 @@ doc/design_review.rst lists them by review finding.
 Biquad 2 is drawn by layout/culmen_bq2.tcl. `signoff run signoff/culmen_bq2.toml` (run B)
 ends SIGNOFF PASS: zero DRC errors, an LVS match, its f0 within 1% and Q within 5% of the
 schematic's at code 8 at each corner, and the planted layout fault caught. The block is
-200.3 x 1153.3 um (culmen_bq2.area_um2 = 230,640 um2, over the architecture's area budget:
-doc/failures.md, item 41) with 9.09 pF of extracted wiring capacitance.
+192.8 x 1047.7 um (culmen_bq2.area_um2 = 202,042 um2, twice its share of the
+architecture's area budget: doc/failures.md, items 41 and 43) with 8.20 pF of extracted
+wiring capacitance.
 
 At the crossings that the three corners leave out (ss and ff at 1.62 V, -40 and 125 C;
 ss with low R and C, ff with high R and C), `make crossings` (run C, biquad 2 extracted)
