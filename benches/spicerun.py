@@ -152,19 +152,25 @@ def split_net(netlist: str, cell: str, net: str, inside: str, stop: set[str],
               suffix: str = "_d") -> str:
     """Split `net` of the flat subcircuit `cell` in two: the elements on the side of the
     inner block whose nets start with `inside` (e.g. "x1_") move to net + suffix, the rest
-    stay.  An element is on the inner side when a path through its other nets reaches an
-    inner net without crossing `net`, the subcircuit's ports or the nets in `stop`."""
+    stay.  An element is on the inner side when one of its own nets is an inner net, or
+    when a path from its other nets through transistors and resistors reaches one without
+    crossing `net`, the subcircuit's ports or the nets in `stop`.  Capacitors carry no
+    such path: wiring capacitance couples a network net to an inner one in a dense layout."""
     lines = netlist.splitlines()
     start, end = _subckt_span(lines, cell)
     barrier = _ports(lines, start) | set(stop) | {net}
     elements = {}
+    capacitive = set()
     for i in range(start + 1, end):
         tok = lines[i].split()
         if not tok or tok[0].startswith("*") or tok[0].startswith("."):
             continue
         if tok[0].startswith("+"):
             raise SpiceError(f"continued element lines are not read: {lines[i]}")
-        elements[i] = tok[1:1 + _terminals(tok)]
+        k = _terminals(tok)
+        elements[i] = tok[1:1 + k]
+        if tok[0][0] in "cC" or (tok[0][0] in "xX" and "cap_" in tok[1 + k]):
+            capacitive.add(i)
     by_net: dict[str, list[int]] = {}
     for i, nets in elements.items():
         for n in set(nets):
@@ -173,6 +179,8 @@ def split_net(netlist: str, cell: str, net: str, inside: str, stop: set[str],
         raise SpiceError(f"{cell} has no net {net}")
 
     def inner_side(i: int) -> bool:
+        if any(n.startswith(inside) for n in elements[i]):
+            return True
         seen, todo = set(), [n for n in elements[i] if n not in barrier]
         while todo:
             n = todo.pop()
@@ -182,7 +190,8 @@ def split_net(netlist: str, cell: str, net: str, inside: str, stop: set[str],
             if n.startswith(inside):
                 return True
             for j in by_net.get(n, []):
-                todo += [m for m in elements[j] if m not in barrier and m not in seen]
+                if j not in capacitive:
+                    todo += [m for m in elements[j] if m not in barrier and m not in seen]
         return False
 
     moved = 0

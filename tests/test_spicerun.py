@@ -12,8 +12,11 @@ X4 out mid vss sky130_fd_pr__res_high_po_1p41 l=10
 X5 mid a vss sky130_fd_pr__res_high_po_1p41 l=10
 X6 a out sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X7 a x1_g vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1
+X8 mid2 out sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X9 mid2 a vss vss sky130_fd_pr__nfet_03v3_nvt ad=1 pd=1 as=1 ps=1 w=1 l=0.5
 Cw0 out vss 1f
 Cw1 out x1_g 1f
+Cw2 mid2 x1_g 1f
 .ends blk
 """
 
@@ -30,7 +33,8 @@ def test_split_moves_the_inner_side_only():
     out = spicerun.split_net(FLAT, "blk", "out", "x1_", set())
     for name in ("X0", "X2", "Cw1"):
         assert "out_d" in nets_of(out, name) and "out" not in nets_of(out, name)[:2]
-    for name in ("X4", "X6", "Cw0"):
+    # X8 reaches the inner net x1_g only through the wiring capacitance Cw2
+    for name in ("X4", "X6", "X8", "Cw0"):
         assert "out" in nets_of(out, name) and "out_d" not in nets_of(out, name)
     # the path from X4 through mid ends at the port a, which the inner gate X7 also
     # touches: ports stop the search

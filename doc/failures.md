@@ -323,3 +323,14 @@ the schematic unless a line says otherwise.
    in the elements themselves: the capacitors (0.081 mm2 of capm) and a separate guard
    ring round every finger, so the share needs multi-finger devices with shared diffusion
    or smaller capacitors.
+
+## Benches with the drawn biquad
+
+44. **Phase margin of biquad 2's second OTA fell from 77 to 59 deg** with the denser
+    layout of item 43 (bench stability, tt), while biquad 2's own f0 and Q did not move.
+    Cause: the loop break of a flat extracted biquad (benches/spicerun.py, split_net) put
+    the integrating bank's units on the amplifier's side, because its search crossed the
+    wiring capacitance that the denser floorplan placed between a bank's switch node and
+    an amplifier net. Fix: the search follows transistors and resistors only; a test case
+    with such a coupling capacitor was added (tests/test_spicerun.py). The margin reads
+    77.0 deg at tt and 66.7 deg at ff_hot again.
