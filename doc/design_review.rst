@@ -49,7 +49,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - Decision against the 100 kHz gain less 2.59 dB; the nearer of codes n and n+1, now by interpolated cutoff (R14).
      - Unit tests of the search in tests/test_meas.py; bench filter prints code and fc27_mhz (run A).
-     - Tests pass. Held codes 7 (tt), 2 (ss_cold), 14 (ff_hot); cutoff 0.941 to 1.051 MHz over the corners and temperatures (run A).
+     - Tests pass. Held codes 7 (tt), 2 (ss_cold), 14 (ff_hot); cutoff 0.942 to 1.053 MHz over the corners and temperatures (run A).
    * - R4
      - The test path could not read biquad 2 (the pads carry H1 H2), and the buffer's phase lag cost 1.3-1.6% of f0.
      - high
@@ -67,13 +67,13 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - OTA sized at the worst corner and code; CM loop on the output stage.
      - Bench stability at codes 0 and 15, every corner, loop gains in place (biquad 2 broken in its extracted netlist) (run A).
-     - Met: DM margin at least 66.5 deg (biquad 2's second OTA, ff_hot, extracted), CM margin at least 98.0 deg (run A).
+     - Met: DM margin at least 66.7 deg (biquad 2's second OTA, ff_hot, extracted), CM margin at least 98.8 deg (run A).
    * - R7
      - A common-mode latch at the supply ramp.
      - high
      - CMFB on the output stage that can pull every output off a rail; bleeds keep stage 2 alive.
      - Bench startup: outputs preset to 0 and to vdd, vcm early and late, every corner (run A) and the crossings (run C).
-     - Met: settle at most 11.41 us over the corners (run A) and 11.53 us over the crossings (run C).
+     - Met: settle at most 11.47 us over the corners (run A) and 11.53 us over the crossings (run C).
    * - R8
      - Nodes one Vgs below 0.9 V run out of headroom at ss, -40 C.
      - medium
@@ -115,7 +115,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - medium
      - The search keeps n or n+1 by interpolated cutoff; the 27 C target 1.0146 MHz sits at the centre of the measured drift.
      - Row trim_residual (3%) and the stretch row cutoff_6pct (run A, run C); analysis in doc/failures.md, item 28.
-     - Residual -2.0% to +1.5% (run A). The 6% stretch is met at the three corners (0.941 MHz at ff_hot, 125 C) and missed at one crossing; the analysis is in doc/failures.md, item 28.
+     - Residual -2.0% to +1.6% (run A). The 6% stretch is met at the three corners (0.942 MHz at ff_hot, 125 C) and missed at one crossing; the analysis is in doc/failures.md, item 28.
    * - R15
      - Operating points were reached by ngspice's transient fallback.
      - medium
@@ -127,7 +127,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - medium
      - The filter bench (search, cutoff, ripple, noise) and testpath run 10 fixed-seed samples.
      - Rows *_mismatch (run A).
-     - Met: over 10 samples cutoff 0.997 to 1.005 MHz, ripple at most 0.80 dB, noise at most 76.6 uVrms, test-path errors at most 0.35% (run A).
+     - Met: over 10 samples cutoff 0.997 to 1.010 MHz, ripple at most 0.88 dB, noise at most 76.8 uVrms, test-path errors at most 0.35% (run A).
    * - R17
      - The review's block evidence (GBP tracking, switch Ron, headroom) was outside CI.
      - medium
@@ -139,7 +139,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - Drawn with matching; MIM top plates on the virtual grounds and reduced top-plate contact cover; the solver aims biquad 2 past its measured layout shift.
      - Rows bq2_f0_layout and bq2_q_layout (extracted against the design figures, 1%) and the ripple row with biquad 2 extracted (run A); run B.
-     - Met: biquad 2 extracted against its design at C_nom, tt: f0 -0.03%, Q +0.05%; ripple at most 0.80 dB with biquad 2 extracted (run A). Against its own schematic, the drawn biquad's f0 is 0.992-0.993 and its Q 1.016-1.040 of the schematic's at code 8 (run B; doc/failures.md, items 38-42).
+     - Met: biquad 2 extracted against its design at C_nom, tt: f0 -0.002%, Q -0.09%; ripple at most 0.78 dB over the corners and 0.88 dB over the samples with biquad 2 extracted (run A). Against its own schematic, the drawn biquad's f0 is 0.992-0.993 and its Q 1.016-1.040 of the schematic's at code 8 (run B; doc/failures.md, items 38-42).
    * - R19
      - The review table was docs/review.md and the cells opened with long headers and history.
      - low
@@ -157,13 +157,13 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - medium
      - G1 = 1.5 (not 2); THD budget -56 dBc including mismatch.
      - Rows thd_budget, thd_budget_mismatch and bq1_drive (biquad 1's peak output current against its stage-2 bias) (run A).
-     - Met: THD at most -63.2 dBc, worst sample -65.0 dBc; biquad 1's second OTA peaks at 0.55 of its stage-2 bias at ss_cold (run A).
+     - Met: THD at most -63.2 dBc, worst sample -65.1 dBc; biquad 1's second OTA peaks at 0.55 of its stage-2 bias at ss_cold (run A).
    * - R22
      - The single-pole predistortion missed the transistors by 4.4%, hidden by one code of trim.
      - high
      - Each OTA fitted in place as a two-port (bench integ) and the solver places the poles of each biquad's nodal equations.
      - Row cutoff_cnom (cutoff at C_nom, 27 C, 1.8 V, within 1.5% of 1.00 MHz at tt) (run A).
-     - Met: 1.0017 MHz at tt (run A).
+     - Met: 1.0018 MHz at tt (run A).
    * - R23
      - Logic bridged at XSPICE defaults would drive the pins at 1.0 V, unseen by func.
      - high

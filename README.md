@@ -68,23 +68,23 @@ schematic. Verdict of that run: SIGNOFF OPEN, with only the model and logic rows
 
 | Row | Limit | tt, 27 C | Worst over corners and temperatures |
 |---|---|---|---|
-| Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.67 dB | 0.80 dB at ss_cold, 27 C; 0.80 dB worst of 10 samples |
-| -3 dB cutoff at the held trim | 0.90 - 1.10 MHz | 1.002 MHz | 0.941 MHz at ff_hot, 125 C; 1.051 MHz at ss_cold, -40 C |
-| Cutoff at C_nom (code 7), 27 C, 1.8 V | 0.985 - 1.015 MHz (own row) | 1.0017 MHz | (typical only) |
-| Attenuation at 5 MHz | >= 50 dB | 62.96 dB | 62.30 dB at ss_cold, -40 C |
+| Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.66 dB | 0.78 dB at ss_cold, 27 C; 0.88 dB worst of 10 samples |
+| -3 dB cutoff at the held trim | 0.90 - 1.10 MHz | 1.002 MHz | 0.942 MHz at ff_hot, 125 C; 1.053 MHz at ss_cold, -40 C |
+| Cutoff at C_nom (code 7), 27 C, 1.8 V | 0.985 - 1.015 MHz (own row) | 1.0018 MHz | (typical only) |
+| Attenuation at 5 MHz | >= 50 dB | 62.97 dB | 62.30 dB at ss_cold, -40 C |
 | Input-referred noise, 10 kHz - 1 MHz | <= 120 uVrms (budget 108) | 76.2 uVrms (stretch 80 met) | 100.7 uVrms at ss_cold, 125 C |
-| THD, 0.8 Vppd at 200 kHz | <= -50 dBc (budget -56) | -66.0 dBc | -63.2 dBc at ff_hot; -65.0 dBc worst of 10 samples |
-| Output offset, untrimmed, sigma of 10 samples | (datasheet) | 2.83 mV | (mismatch at tt only) |
+| THD, 0.8 Vppd at 200 kHz | <= -50 dBc (budget -56) | -66.0 dBc | -63.2 dBc at ff_hot; -65.1 dBc worst of 10 samples |
+| Output offset, untrimmed, sigma of 10 samples | (datasheet) | 1.81 mV | (mismatch at tt only) |
 | Test path f0 / Q error, biquad 1 | <= 2 % | 0.19 % / 0.32 % | 0.33 % / 0.57 % at ff_hot |
 | Test path f0 / Q error, biquad 2 | <= 2 % | 0.004 % / 0.028 % | 0.005 % / 0.036 % at ff_hot |
 | Power, test buffers off | <= 3.6 mW (budget 3.4) | 2.81 mW | (specified at tt only) |
 | Gain of a 200 kHz tone, whole circuit | -1.0 to 1.5 dB (tt: -0.5 to 1.0) | 0.32 dB | 0.22 - 0.44 dB over the corners |
-| Phase margin, four OTAs in place (DM) | >= 45 deg | 76.7 deg (biquad 2, second OTA) | 66.5 deg, biquad 2 second OTA, ff_hot |
-| Phase margin, CM loops | >= 45 deg | 101.9 deg | 98.0 deg at ss_cold |
+| Phase margin, four OTAs in place (DM) | >= 45 deg | 77.0 deg (biquad 2, second OTA) | 66.7 deg, biquad 2 second OTA, ff_hot |
+| Phase margin, CM loops | >= 45 deg | 102.9 deg | 98.8 deg at ss_cold |
 | Pad buffer overshoot, 50 mV step | <= 15 % | 5.4 % | 7.0 % at ff_hot |
-| Start-up, supply ramp, worst preset case | <= 20 us | 11.40 us | 11.41 us at ff_hot |
+| Start-up, supply ramp, worst preset case | <= 20 us | 11.42 us | 11.47 us at ss_cold |
 | Held trim code (searched at 27 C, 1.8 V) | 1 - 14 (own row) | 7 | 2 at ss_cold, 14 at ff_hot |
-| Biquad 2 extracted against its design, f0 / Q at C_nom | 1 % (own rows) | -0.03 % / +0.05 % | (typical only) |
+| Biquad 2 extracted against its design, f0 / Q at C_nom | 1 % (own rows) | -0.002 % / -0.09 % | (typical only) |
 | Model cutoff against transistors | <= 3 % | not built | |
 | Control logic bench, reset, slack, routing | 0 failures, slack >= 0 | not built | |
 
