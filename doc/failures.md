@@ -292,7 +292,8 @@ the schematic unless a line says otherwise.
    to 40, what is left of the layout after the plate and cover fixes. Fix: the solver aims
    biquad 2's schematic at the targets over that shift (LAYOUT_SHIFT in
    design/predistort.py), so the drawn biquad lands on them: -0.03% in f0 and +0.05% in Q
-   after one pass (rows bq2_f0_layout and bq2_q_layout). The shift is measured again
+   after one pass (rows bq2_f0_layout and bq2_q_layout), and -0.002% and -0.09% with the
+   denser layout of item 43, without a new solve. The shift is measured again
    whenever the layout or the amplifier changes.
 43. **Channels and spines of the drawn biquad (area, item 41 continued).** Symptom: about
    a fifth of the block's height (0.231 mm2) was routing channels. Cause: every net
