@@ -7,6 +7,7 @@
 #   make noise-table the per-contributor noise table at ss_cold, 125 C (doc/)
 #   make crossings   the block, filter, stability and start-up benches at the crossings (doc/crossings.md)
 #   make layout      draw biquad 2 in Magic (build/layout/) from layout/culmen_bq2.tcl
+#   make picture     the layout's picture in doc/ (KLayout's Python module)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -14,7 +15,7 @@ MAIN_BENCHES := func filter thd testpath power stability startup
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture clean
 
 all: solve sim table
 
@@ -80,6 +81,11 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/culmen_bq2.tcl < /dev/null
+
+# KLayout's module lives in the Python that $PYTHON_EXE names
+PYTHON_EXE ?= python3
+picture: layout
+	$(PYTHON_EXE) layout/plot.py
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

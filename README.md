@@ -117,8 +117,8 @@ analysis.
 `make test` is what CI runs (`.ci/run`, which installs numpy and pytest first and prints
 the open items); it draws the layout before signing. Longer runs: `make corners` (main
 benches at every corner), `make blocks` (block benches at every corner), `make
-noise-table` (per-contributor noise at ss_cold, 125 C, into doc/) and `make crossings`
-(doc/crossings.md).
+noise-table` (per-contributor noise at ss_cold, 125 C, into doc/), `make crossings`
+(doc/crossings.md) and `make picture` (doc/culmen_bq2_layout.png).
 
 The project needs `signoff`, the sign-off tool installed on its machines, ngspice and
 Magic. `signoff run` ends with its verdict on its last line; only **SIGNOFF PASS** is
