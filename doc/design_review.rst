@@ -73,7 +73,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - CMFB on the output stage that can pull every output off a rail; bleeds keep stage 2 alive.
      - Bench startup: outputs preset to 0 and to vdd, vcm early and late, every corner (run A) and the crossings (run C).
-     - Met: settle at most 11.47 us over the corners (run A) and 11.53 us over the crossings (run C).
+     - Met: settle at most 11.47 us over the corners (run A) and 11.56 us over the crossings (run C).
    * - R8
      - Nodes one Vgs below 0.9 V run out of headroom at ss, -40 C.
      - medium

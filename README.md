@@ -102,7 +102,7 @@ wiring capacitance.
 At the crossings that the three corners leave out (ss and ff at 1.62 V, -40 and 125 C;
 ss with low R and C, ff with high R and C), `make crossings` (run C, biquad 2 extracted)
 meets every row of the filter, its stability, start-up and blocks, with held codes 2 to
-14, noise at most 99.6 uVrms and ripple at most 0.83 dB. It misses the 6% cutoff stretch
+14, noise at most 99.6 uVrms and ripple at most 0.81 dB. It misses the 6% cutoff stretch
 (0.937 MHz at ff, 1.62 V, 125 C) and the GBP-tracking target at code 15 there (0.926
 against 0.93); doc/crossings.md has the table and doc/failures.md (items 28 and 31) the
 analysis.

@@ -19,23 +19,23 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 
 | Row | Limit | slow_cold | slow_hot | fast_cold_lv | fast_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
-| ripple | at most 1.2 | 0.8228 met | 0.8233 met | 0.7468 met | 0.7879 met | 0.8282 met | 0.601 met |
-| cutoff | at least 0.9, at most 1.1 | 1.03 met | 0.9496 met | 1.017 met | 0.937 met | 1.007 met | 1.016 met |
-| cutoff_6pct (stretch) | at least 0.94, at most 1.06 | 1.03 met | 0.9496 met | 1.017 met | 0.937 **missed** | 1.007 met | 1.016 met |
-| atten_5mhz | at least 50 | 62.84 met | 64.12 met | 62.94 met | 64.2 met | 62.65 met | 62.46 met |
-| noise | at most 120 | 63.51 met | 97.49 met | 64.64 met | 99.63 met | 70.13 met | 79.8 met |
+| ripple | at most 1.2 | 0.8109 met | 0.8107 met | 0.7353 met | 0.7755 met | 0.8137 met | 0.5814 met |
+| cutoff | at least 0.9, at most 1.1 | 1.03 met | 0.9498 met | 1.017 met | 0.9371 met | 1.008 met | 1.017 met |
+| cutoff_6pct (stretch) | at least 0.94, at most 1.06 | 1.03 met | 0.9498 met | 1.017 met | 0.9371 **missed** | 1.008 met | 1.017 met |
+| atten_5mhz | at least 50 | 62.84 met | 64.13 met | 62.94 met | 64.21 met | 62.66 met | 62.46 met |
+| noise | at most 120 | 63.51 met | 97.49 met | 64.63 met | 99.63 met | 70.13 met | 79.79 met |
 | pm_bq1_int1 | at least 45 | 100.9 met | 94.53 met | 98.47 met | 92.53 met | 92.61 met | 98.78 met |
-| pm_bq1_int2 | at least 45 | 96.64 met | 89.92 met | 94.12 met | 87.83 met | 87.84 met | 94.63 met |
-| pm_bq2_int1 | at least 45 | 95.28 met | 89.49 met | 93.79 met | 88.28 met | 87.05 met | 93.89 met |
-| pm_bq2_int2 | at least 45 | 81.9 met | 75.13 met | 80.19 met | 73.77 met | 71.64 met | 80.81 met |
-| pm_cmfb | at least 45 | 98.08 met | 101.8 met | 99.71 met | 103.7 met | 101.3 met | 102.8 met |
+| pm_bq1_int2 | at least 45 | 96.69 met | 89.97 met | 94.17 met | 87.88 met | 87.91 met | 94.68 met |
+| pm_bq2_int1 | at least 45 | 95.71 met | 89.94 met | 94.23 met | 88.74 met | 87.55 met | 94.32 met |
+| pm_bq2_int2 | at least 45 | 82.16 met | 75.39 met | 80.46 met | 74.03 met | 71.92 met | 81.07 met |
+| pm_cmfb | at least 45 | 99.02 met | 103 met | 100.4 met | 104.9 met | 102.6 met | 103.5 met |
 | buffer_overshoot | at most 15 | 5.435 met | 6.019 met | 5.169 met | 5.691 met | 6.96 met | 4.395 met |
-| startup | at most 20 | 11.34 met | 11.53 met | 11.29 met | 11.44 met | 11.32 met | 11.45 met |
-| startup_core_dead | at most 20 | 9.077 met | 8.603 met | 8.999 met | 8.54 met | 8.875 met | 8.822 met |
+| startup | at most 20 | 11.38 met | 11.56 met | 11.34 met | 11.46 met | 11.39 met | 11.49 met |
+| startup_core_dead | at most 20 | 9.077 met | 8.603 met | 9.029 met | 8.521 met | 8.857 met | 8.813 met |
 | ibg_tracking | at most 5 | 0.4208 met | 0.3997 met | 0.3999 met | 0.3972 met | 0.3452 met | 0.3424 met |
 | trim_code | at least 1, at most 14 | 7 met | 7 met | 7 met | 7 met | 14 met | 2 met |
-| trim_residual | at least -3, at most 3 | -0.6574 met | -0.6574 met | -1.956 met | -1.956 met | -0.7432 met | 0.1174 met |
-| noise_budget | at most 108 | 63.51 met | 97.49 met | 64.64 met | 99.63 met | 70.13 met | 79.8 met |
+| trim_residual | at least -3, at most 3 | -0.6455 met | -0.6455 met | -1.945 met | -1.945 met | -0.6698 met | 0.228 met |
+| noise_budget | at most 108 | 63.51 met | 97.49 met | 64.63 met | 99.63 met | 70.13 met | 79.79 met |
 | op_fallbacks_filter | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_stability | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_startup | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
@@ -85,19 +85,19 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 | units | r40_ohm | 9155 | 9982 | 9298 | 1.014e+04 | 8031 | 1.089e+04 |
 | units | c30x30_pf | 1.818 | 1.818 | 1.818 | 1.818 | 1.608 | 2.04 |
 | filter | code | 7 | 7 | 7 | 7 | 14 | 2 |
-| filter | fc27_mhz | 1.008 | 1.008 | 0.9948 | 0.9948 | 1.007 | 1.016 |
-| filter | fc_mhz | 1.03 | 0.9496 | 1.017 | 0.937 | 1.007 | 1.016 |
-| filter | ripple_db | 0.8228 | 0.8233 | 0.7468 | 0.7879 | 0.8282 | 0.601 |
-| filter | atten5_db | 62.84 | 64.12 | 62.94 | 64.2 | 62.65 | 62.46 |
-| filter | noise_uvrms | 63.51 | 97.49 | 64.64 | 99.63 | 70.13 | 79.8 |
+| filter | fc27_mhz | 1.008 | 1.008 | 0.9949 | 0.9949 | 1.008 | 1.017 |
+| filter | fc_mhz | 1.03 | 0.9498 | 1.017 | 0.9371 | 1.008 | 1.017 |
+| filter | ripple_db | 0.8109 | 0.8107 | 0.7353 | 0.7755 | 0.8137 | 0.5814 |
+| filter | atten5_db | 62.84 | 64.13 | 62.94 | 64.21 | 62.66 | 62.46 |
+| filter | noise_uvrms | 63.51 | 97.49 | 64.63 | 99.63 | 70.13 | 79.79 |
 | stability | pm_bq1a_deg | 100.9 | 94.53 | 98.47 | 92.53 | 92.61 | 98.78 |
-| stability | pm_bq1b_deg | 96.64 | 89.92 | 94.12 | 87.83 | 87.84 | 94.63 |
-| stability | pm_bq2a_deg | 95.28 | 89.49 | 93.79 | 88.28 | 87.05 | 93.89 |
-| stability | pm_bq2b_deg | 81.9 | 75.13 | 80.19 | 73.77 | 71.64 | 80.81 |
-| stability | pm_cm_deg | 98.08 | 101.8 | 99.71 | 103.7 | 101.3 | 102.8 |
+| stability | pm_bq1b_deg | 96.69 | 89.97 | 94.17 | 87.88 | 87.91 | 94.68 |
+| stability | pm_bq2a_deg | 95.71 | 89.94 | 94.23 | 88.74 | 87.55 | 94.32 |
+| stability | pm_bq2b_deg | 82.16 | 75.39 | 80.46 | 74.03 | 71.92 | 81.07 |
+| stability | pm_cm_deg | 99.02 | 103 | 100.4 | 104.9 | 102.6 | 103.5 |
 | stability | buf_overshoot_pct | 5.435 | 6.019 | 5.169 | 5.691 | 6.96 | 4.395 |
-| startup | settle_us | 11.34 | 11.53 | 11.29 | 11.44 | 11.32 | 11.45 |
-| startup | settle_core0_us | 9.077 | 8.603 | 8.999 | 8.54 | 8.875 | 8.822 |
+| startup | settle_us | 11.38 | 11.56 | 11.34 | 11.46 | 11.39 | 11.49 |
+| startup | settle_core0_us | 9.077 | 8.603 | 9.029 | 8.521 | 8.857 | 8.813 |
 | startup | ibg_track_err_pct | 0.4208 | 0.3997 | 0.3999 | 0.3972 | 0.3452 | 0.3424 |
 
 ## Misses
@@ -108,4 +108,4 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 
 Stretch rows missed (they gate nothing):
 
-- cutoff_6pct at fast_hot_lv: 0.937 **missed** (limit at least 0.94, at most 1.06)
+- cutoff_6pct at fast_hot_lv: 0.9371 **missed** (limit at least 0.94, at most 1.06)

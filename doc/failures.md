@@ -198,7 +198,7 @@ the schematic unless a line says otherwise.
     the low supply. Not mended: raising stage 2's gain means more stage-2 current or a new
     amplifier fit, solve and layout for a 0.4% miss at one crossing of a design target. The
     filter at that crossing meets every row at its held code 7 (cutoff 0.937 MHz at 125 C,
-    ripple 0.79 dB, phase margins at least 73.8 deg); the 6% stretch is missed there
+    ripple 0.78 dB, phase margins at least 74.0 deg); the 6% stretch is missed there
     (item 28). The miss stays listed in doc/crossings.md and doc/design_review.rst (R2).
 
 ## Layout of biquad 2 (layout/culmen_bq2.tcl)
