@@ -79,8 +79,13 @@ pytest:
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Magic's own chatter goes to build/layout.log; the cell's size and its virtual-ground
+# spines are printed, and the whole log when Magic fails
 layout:
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/culmen_bq2.tcl < /dev/null
+	@mkdir -p build
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/culmen_bq2.tcl < /dev/null \
+	  > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@grep "^culmen_bq2:" build/layout.log
 
 # KLayout's module lives in the Python that $PYTHON_EXE names
 PYTHON_EXE ?= python3
