@@ -99,19 +99,24 @@ proc new_name {prefix} {
     return "${prefix}_$instance_count"
 }
 
-# MOS of one finger, gate contacts at both ends: source and drain strips at +-(L/2 + 0.145),
-# the lower gate pad 0.16 um (NMOS) or 0.205 um (PMOS) below the diffusion
-proc mos {model w l source gate drain tap x y} {
-    set name [new_name m]
-    set extra {}
-    if {$tap ne ""} { set extra {viagl 100} }
+# a generated device with its lower-left corner at (x, y): its box, and the centre and
+# size of its place
+proc generate {prefix model x y args} {
+    set name [new_name $prefix]
     box [format %.3fum [g $x]] [format %.3fum [g $y]] [format %.3fum [g $x]] [format %.3fum [g $y]]
-    magic::gencell sky130::$model $name w [g $w] l [g $l] nf 1 {*}$extra
+    magic::gencell sky130::$model $name {*}$args
     lassign [instance_box $name] x0 y0 x1 y1
     set cx [expr {($x0 + $x1) / 2.0}]
     set cy [expr {($y0 + $y1) / 2.0}]
-    set width [expr {2.0 * ($cx - $x)}]
-    set height [expr {2.0 * ($cy - $y)}]
+    return [list $x0 $y0 $x1 $y1 $cx $cy [expr {2.0 * ($cx - $x)}] [expr {2.0 * ($cy - $y)}]]
+}
+
+# MOS of one finger, gate contacts at both ends: source and drain strips at +-(L/2 + 0.145),
+# the lower gate pad 0.16 um (NMOS) or 0.205 um (PMOS) below the diffusion
+proc mos {model w l source gate drain tap x y} {
+    set extra {}
+    if {$tap ne ""} { set extra {viagl 100} }
+    lassign [generate m $model $x $y w [g $w] l [g $l] nf 1 {*}$extra] - - - - cx cy width height
     set strip [expr {[g $l] / 2.0 + 0.145}]
     set top [expr {$cy + [g $w] / 2.0}]
     set pad [expr {[string match "*pfet*" $model] ? 0.205 : 0.16}]
@@ -128,16 +133,9 @@ proc mos {model w l source gate drain tap x y} {
 
 # high-po resistor, its ends' metal-1 pads from l/2 to l/2 + 2.05
 proc res {model l bottom top tap x y} {
-    set name [new_name r]
     set extra {}
     if {$tap ne ""} { set extra {viagl 100} }
-    box [format %.3fum [g $x]] [format %.3fum [g $y]] [format %.3fum [g $x]] [format %.3fum [g $y]]
-    magic::gencell sky130::$model $name l [g $l] {*}$extra
-    lassign [instance_box $name] x0 y0 x1 y1
-    set cx [expr {($x0 + $x1) / 2.0}]
-    set cy [expr {($y0 + $y1) / 2.0}]
-    set width [expr {2.0 * ($cx - $x)}]
-    set height [expr {2.0 * ($cy - $y)}]
+    lassign [generate r $model $x $y l [g $l] {*}$extra] - - - - cx cy width height
     set end [expr {[g $l] / 2.0 + 1.5}]
     set terminals [list [list $top up $cx [expr {$cy + $end}]] [list $bottom down $cx [expr {$cy - $end}]]]
     if {$tap ne ""} {
@@ -156,10 +154,8 @@ proc res {model l bottom top tap x y} {
 set COVER +2
 proc mim {w top bot lane with_bot x y} {
     global COVER
-    set name [new_name c]
-    box [format %.3fum [g $x]] [format %.3fum [g $y]] [format %.3fum [g $x]] [format %.3fum [g $y]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w [g $w] l [g $w] wmax 0 lmax 0 ccov $COVER
-    lassign [instance_box $name] x0 y0 x1 y1
+    lassign [generate c sky130_fd_pr__cap_mim_m3_1 $x $y w [g $w] l [g $w] wmax 0 lmax 0 \
+        ccov $COVER] x0 y0 x1 y1
     # the instance box is the metal 3 of the plate
     set px $x0
     set py $y0
