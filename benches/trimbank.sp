@@ -1,5 +1,5 @@
 culmen_trimbank bench: unit, bank capacitance at codes 0 1 2 4 8 15, switch Ron, bit time constants, off leakage
-* One culmen_trimbank per code (biquad 2's unit, 0.041 x 21 pF = 0.86 pF: wu = lu = 20.6 um),
+* One culmen_trimbank per code (biquad 2's unit, 0.046 x 18.6 pF = 0.86 pF: wu = lu = 20.6 um),
 * top and bot biased at 0.9 V, AC drive on top, current read at bot (the virtual ground):
 *   Y = I(bot)/V(top),  C_eff = Im(Y)/w at 1 MHz,  Ron_k = Re(1/(Y(2^k) - Y(0))),
 *   tau_k = Ron_k x (C(2^k) - C(0)).
