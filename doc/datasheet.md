@@ -1,0 +1,152 @@
+# CULMEN datasheet
+
+CULMEN is the channel-select lowpass for the I path of a direct-conversion receiver, in
+SKY130 at 1.8 V. It is a fourth-order Chebyshev filter (0.5 dB ripple, -3 dB cutoff
+1.00 MHz, 0 dB DC gain) built as two fully differential active-RC Tow-Thomas biquads.
+The R and C values are predistorted for amplifiers that run at alpha = GBP/|p| = 10, and
+the amplifiers' GBP tracks the RC product over process, temperature and trim code, so the
+response holds its shape when the cutoff is trimmed. Each biquad has a 4-bit MIM trim
+bank, and a mux with two pad buffers brings either biquad's output to two test pads for
+the production trim. A small hold register (`culmen_ctl`) keeps the trim words and the
+test-path settings.
+
+![response over corners](response.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
+| vinp, vinn | in | differential input, common mode at vcm |
+| voutp, voutn | out | differential output to the ADC, 2 pF per side |
+| vcm | in | the receiver's 0.9 V reference; it drives gates only |
+| iref | in | sinks the 10 uA reference current |
+| tpp, tpn | out | test pads (20 pF each), driven when ten = 1 |
+| t1_3..t1_0 | in | trim word of biquad 1 (code 0 is the least capacitance, highest cutoff) |
+| t2_3..t2_0 | in | trim word of biquad 2 |
+| tsel | in | 0 reads biquad 1 at the pads, 1 reads biquad 2 (the filter output) |
+| ten | in | 1 enables the mux and the pad buffers; 0 cuts the buffers' current |
+
+The logic pins are CMOS levels at vdd. In a product they come from `culmen_ctl`, whose
+own pins are:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | register clock |
+| rst_n | in | asynchronous reset, active low: trims 1000, tsel 0, ten 0 |
+| ld | in | load strobe, sampled on the rising clock edge |
+| d_trim1[3:0], d_trim2[3:0], d_tsel, d_ten | in | values taken on a load |
+| trim1[3:0], trim2[3:0], tsel, ten | out | to t1_*, t2_*, tsel and ten |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| vcm | | 0.9 | | V |
+| iref (sunk) | | 10 | | uA |
+| Input common mode | | vcm | | V |
+| Source resistance, per side | | 100 | | Ohm |
+| Output load, per side | | 2 | | pF |
+| Pad load, each | | 20 | | pF |
+| Output swing for the THD figure | | 0.8 | | Vppd |
+
+The figures below hold at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (slow
+transistors, high R and C, 1.62 V, -40 C) and ff_hot (fast transistors, low R and C,
+1.98 V, 125 C), and for the filter's rows at -40, 27 and 125 C at each of them.
+
+## Trim procedure
+
+The kit's R and C spread by about +29 % and -27 %, so every part is trimmed once at
+test. Both words get the same code. The tester reads biquad 2 (the filter output) at the
+pads.
+
+1. Set tsel = 1 and ten = 1 (through `culmen_ctl`: drive d_tsel = 1, d_ten = 1 and the
+   trial code, and pulse ld).
+2. Apply a differential sine at 100 kHz and read its gain from the input pins to the pads
+   (tpp - tpn). Then apply 1.0146 MHz (the 27 C target, see below) and read its gain.
+   Any amplitude up to 0.4 Vppd at the input keeps the reading linear.
+3. Search the 4 bits by successive approximation, MSB first. With a trial bit set, keep
+   it when the 1.0146 MHz gain is still above the 100 kHz gain less 2.59 dB (the cutoff
+   is still above the target, so more capacitance is wanted), otherwise clear it. The
+   2.59 dB is the specification's -3 dB point below the passband maximum, referred to
+   the 100 kHz gain of the ideal shape.
+4. Compare the result n with n + 1: convert each reading to a cutoff with the ideal
+   shape, and keep the code whose cutoff is nearer the target.
+5. Hold that code in both words and set ten = 0 (the buffers then draw no current).
+
+The search runs at 27 C and 1.8 V. The target is 1.0146 MHz rather than 1.00 MHz because
+the cutoff at a held code drifts +2.7 % at -40 C and -5.5 % at 125 C (bench filter, tt,
+schematic), and 1.0146 MHz centres that span on 1.00 MHz. The search is what bench
+`filter` runs at every corner.
+
+| Corner | Held code | Cutoff at 27 C, 1.8 V | Against the target |
+|---|---|---|---|
+| tt | 7 | 1.0018 MHz | -1.26 % |
+| ss_cold | 2 | 1.0307 MHz | +1.58 % |
+| ff_hot | 14 | 0.9947 MHz | -1.96 % |
+
+(bench filter, run A; the codes are searched at 27 C and 1.8 V on each corner's process,
+R and C.)
+
+The trim law is C(code) = (0.678 + 0.046 code) C_nom with C_nom at code 7, the same in
+the amplifiers' Miller banks. At tt and C_nom the cutoff is 1.0018 MHz.
+
+## Performance
+
+Sources: run A is `signoff run signoff/culmen.toml` (biquad 2 simulated from its
+extracted layout, capacitance only, and every other block from its transistor
+schematic); run B is `signoff run signoff/culmen_bq2.toml` (biquad 2 alone, extracted);
+run C is `make crossings` (schematic, biquad 2 extracted); run M is bench `model` in run
+A. Limits are the specification's.
+
+| Figure | Limit | tt | Worst | Source |
+|---|---|---|---|---|
+| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.78 dB (ss_cold, 27 C); 0.88 dB worst of 10 mismatch samples | run A |
+| -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run A |
+| Attenuation at 5 MHz below DC | >= 50 dB | 62.97 dB | 62.30 dB (ss_cold, -40 C) | run A |
+| Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.2 uVrms | 100.7 uVrms (ss_cold, 125 C) | run A (.noise) |
+| THD, 0.8 Vppd at 200 kHz | <= -50 dBc | -66.0 dBc | -63.2 dBc (ff_hot); -65.1 dBc worst of 10 samples | run A |
+| Power, pad buffers off | <= 3.6 mW | 2.81 mW | (tt only) | run A |
+| Gain of a 200 kHz tone, whole circuit in a transient | -1.0 to 1.5 dB | 0.32 dB | 0.22 to 0.44 dB | run A |
+| Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.57 % (ff_hot) | run A |
+| Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run A |
+| Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.0 deg | 66.7 deg (ff_hot) | run A |
+| Start-up after a supply ramp | <= 20 us | 11.42 us | 11.47 us (ss_cold) | run A |
+
+At the crossings of run C (ss and ff at 1.62 V, -40 and 125 C; ss with low R and C; ff
+with high R and C) every row above is met. The cutoff there spans 0.937 to 1.05 MHz.
+
+The noise density below is flat at about 55 nV/rtHz across the band at tt and rises
+below 10 kHz from the amplifiers' flicker noise.
+
+![input-referred noise density](noise.png)
+
+## Output offset
+
+The output offset is not trimmed. Over 10 fixed-seed mismatch samples at tt (run A,
+bench thd) its differential sigma is 1.81 mV.
+
+## Supply current
+
+At tt, 1.8 V, with the pad buffers off, the whole circuit draws 1.56 mA (bench power,
+run A). By block, from the block benches of run A at tt:
+
+| Block | Count | Each | Total |
+|---|---|---|---|
+| Amplifier `culmen_ota` (vdd pin, without its two 10 uA bias inputs) | 4 | 358 uA | 1.43 mA |
+| Bias `culmen_bias` (its core and the ten 10 uA outputs) | 1 | | 0.13 mA |
+| Pad buffer `culmen_fvf`, ten = 1 only | 2 | 311 uA | 0.62 mA |
+| Mux `culmen_tmux` | 1 | leakage | |
+
+With the buffers on during the trim the total is about 2.2 mA.
+
+## Area
+
+Biquad 2 is drawn: 192.8 x 1047.7 um, 0.202 mm2 (run B), of which 0.081 mm2 is MIM
+plate. The rest is not drawn and is estimated: biquad 1 holds 20 % more fixed MIM than
+biquad 2, so about 0.24 mm2; the bias block, mux and pad buffers about 0.02 mm2. The
+whole filter is therefore about 0.46 mm2, against the architecture's 0.25 mm2 target.
+
+![biquad 2 as drawn](culmen_bq2_layout.png)
