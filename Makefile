@@ -8,6 +8,7 @@
 #   make crossings   the block, filter, stability and start-up benches at the crossings (doc/crossings.md)
 #   make layout      draw biquad 2 in Magic (build/layout/) from layout/culmen_bq2.tcl
 #   make picture     the layout's picture in doc/ (KLayout's Python module)
+#   make plots       the datasheet's response and noise plots from a signoff run (PLOT_RUN)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,7 +16,7 @@ MAIN_BENCHES := func filter thd testpath power stability startup
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture plots clean
 
 all: solve sim table
 
@@ -91,6 +92,11 @@ layout:
 PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# matplotlib; the run folder of `signoff run signoff/culmen.toml`
+PLOT_RUN ?= build/signoff/culmen
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUN)
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
