@@ -8,6 +8,9 @@
 #   make crossings   the block, filter, stability and start-up benches at the crossings (doc/crossings.md)
 #   make layout      draw biquad 2 in Magic (build/layout/) from layout/culmen_bq2.tcl
 #   make picture     the layout's picture in doc/ (KLayout's Python module)
+#   make ctl-sim     the control logic's testbench in Icarus (bench ctl_bench)
+#   make ctl-flow    the control logic through the stock OpenROAD flow (bench ctl_flow);
+#                    CTL_FLOW_DIR names its run folder, which must lie outside the repository
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,7 +18,7 @@ MAIN_BENCHES := func filter thd testpath power stability startup
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture ctl-sim ctl-flow clean
 
 all: solve sim table
 
@@ -91,6 +94,13 @@ layout:
 PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) layout/plot.py
+
+ctl-sim:
+	bash tb/run.sh
+
+# with no CTL_FLOW_DIR the flow takes a fresh temporary folder
+ctl-flow:
+	bash flow/run.sh $(CTL_FLOW_DIR)
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

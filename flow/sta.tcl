@@ -10,6 +10,7 @@ set_propagated_clock [all_clocks]
 read_spef $::env(CTL_RESULTS)/6_final.spef
 
 set report [open $::env(CTL_REPORT) w]
+puts $report "# flow/sta.tcl, routed culmen_ctl"
 puts $report "liberty $::env(CTL_LIB)"
 close $report
 

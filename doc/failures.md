@@ -335,3 +335,20 @@ the schematic unless a line says otherwise.
     an amplifier net. Fix: the search follows transistors and resistors only; a test case
     with such a coupling capacitor was added (tests/test_spicerun.py). The margin reads
     77.0 deg at tt and 66.7 deg at ff_hot again.
+
+## Control logic (tb/, flow/)
+
+45. **Every cycle counted as unknown.** Symptom: the first run of ctl_bench gave
+    x_outputs = 4282, while every output printed as 0 or 1. Cause: in Icarus 13,
+    `$isunknown` of a concatenation returns 1 even when every bit is known (on a single
+    vector it is right). Fix: the testbench reduces the outputs with XOR and compares the
+    result with `1'bx`, which catches X and Z alike.
+46. **A register without a reset value passed the reset test.** Symptom: with ten left
+    out of the reset branch (a trial edit of the RTL), x_outputs stayed 0. Cause: the
+    testbench loaded the register before the first reset, so ten was never unknown.
+    Fix: the register powers up with ld low, so that only the reset sets it. The same edit
+    now gives x_outputs = 3.
+47. **Both slacks read 0.** Symptom: the first flow run printed setup and hold slack of
+    0.0000 ns. Cause: flow/sta.tcl formatted `sta::worst_slack_cmd`, which returns
+    seconds. Fix: `report_worst_slack -digits 4`, which prints in the SDC's unit (77.32 and
+    0.187 ns), and flow/ctl_figures.py requires exactly one such line for each kind.
