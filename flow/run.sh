@@ -19,6 +19,12 @@ elif [ -n "${SIGNOFF_DIR:-}" ] && mkdir -p "$SIGNOFF_DIR" && ! inside "$(cd "$SI
   work=$(cd "$SIGNOFF_DIR" && pwd)
 else
   work=$(mktemp -d "${TMPDIR:-/tmp}/culmen_ctl_flow.XXXXXX")
+  # Under signoff the logs and reports move to its run folder, and the 40 MB of the
+  # flow's own folder go, so that repeated runs do not fill the disk.
+  if [ -n "${SIGNOFF_DIR:-}" ]; then
+    trap 'cp "$work"/*.log "$work"/*.rpt "$work"/orfs/reports/sky130hd/culmen_ctl/base/5_route_drc.rpt \
+      "$SIGNOFF_DIR"/ 2>/dev/null || true; rm -rf "$work"' EXIT
+  fi
 fi
 echo "ctl_flow: running in $work"
 
