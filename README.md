@@ -187,7 +187,10 @@ hold margin. After routing, flow/sta.tcl reads the routed database and its extra
 SPEF into OpenSTA with one Liberty at a time. Setup slack is the worst of setup and
 recovery at the slow corner, hold slack the worst of hold and removal at the fast one,
 and the route violations are the detailed router's final DRC count, which must agree
-with its log.
+with its log. The routed block is 70 x 70 um with 837 um2 of cells: ten flip-flops, ten
+muxes, 22 port buffers, three clock buffers and 11 hold delay cells. The delay cells sit
+on rst_n and the data inputs, because an input may change right at the clock pin's edge
+while the tree delays the registers' clock by about 0.4 ns.
 
 | Figure | Value | Run |
 |---|---|---|
