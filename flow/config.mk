@@ -1,5 +1,5 @@
-# culmen_ctl through the stock ORFS flow; flow/run.sh copies this folder to the run folder
-# and sets CTL_RUN to it
+# culmen_ctl through the stock ORFS flow; flow/run.sh copies this file, the SDC and the RTL
+# to the run folder and sets CTL_RUN to it
 export DESIGN_NAME = culmen_ctl
 export DESIGN_NICKNAME = culmen_ctl
 export PLATFORM = sky130hd
@@ -13,7 +13,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# The core is far larger than its 20-odd cells need, because the platform's met4 and met5
+# The core is far larger than the cells need, because the platform's met4 and met5
 # straps stand 27 um apart and the grid needs two of each.
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5 5 65 65
