@@ -14,7 +14,7 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The core is far larger than the cells need, because the platform's met4 and met5
-# straps stand 27 um apart and the grid needs two of each.
+# straps stand 27 um apart from a 13.6 um offset: a 25 um core stops pdngen (PDN-0185).
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5 5 65 65
 export PLACE_DENSITY = 0.35

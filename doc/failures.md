@@ -352,3 +352,8 @@ the schematic unless a line says otherwise.
     0.0000 ns. Cause: flow/sta.tcl formatted `sta::worst_slack_cmd`, which returns
     seconds. Fix: `report_worst_slack -digits 4`, which prints in the SDC's unit (77.32 and
     0.187 ns), and flow/ctl_figures.py requires exactly one such line for each kind.
+48. **The power grid did not fit a small core.** Symptom: with a 35 x 35 um die (25 um
+    core) the flow stopped in pdngen with PDN-0185, too little width for the met4
+    straps. Cause: the platform's grid puts met4 and met5 straps 27 um apart from a
+    13.6 um offset, whatever the block's size. Fix: flow/config.mk gives a 70 x 70 um die
+    with a 60 um core, which holds the straps (25% of it is cells).
