@@ -7,7 +7,6 @@ file or measurement that fails exits non-zero, so the run fails rather than pass
 """
 from __future__ import annotations
 
-import math
 import os
 import pathlib
 import re
@@ -39,14 +38,6 @@ def op_fallbacks(log: str) -> int:
 
 def fallbacks(d: pathlib.Path) -> dict[str, float]:
     return {"op_fallbacks": op_fallbacks(meas.load_or_fail(d / "run.log"))}
-
-
-def func(d: pathlib.Path) -> dict[str, float]:
-    """Gain of the 200 kHz tone, input pins to filter output, two periods from 30 us."""
-    w = meas.read_wrdata(d / "func.txt")
-    a_out = meas.tone(w["time"], w["vo"], TONE_HZ, 30e-6, 2)[0]
-    a_in = meas.tone(w["time"], w["vi"], TONE_HZ, 30e-6, 2)[0]
-    return {"gain_db": 20 * math.log10(a_out / a_in), "vout_pk_mv": 1e3 * a_out}
 
 
 def thd(d: pathlib.Path) -> dict[str, float]:
@@ -117,7 +108,7 @@ def power(d: pathlib.Path) -> dict[str, float]:
     return {"power_mw": vdd * iavg * 1e3, "idd_ua": iavg * 1e6}
 
 
-BENCHES = {"func": func, "thd": thd, "testpath": testpath, "power": power, "op": fallbacks}
+BENCHES = {"thd": thd, "testpath": testpath, "power": power, "op": fallbacks}
 
 
 def main(argv: list[str]) -> int:

@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""CULMEN bench `func`: the whole circuit with its pins driven by culmen_ctl.
+
+The register (rtl/culmen_ctl.sv) runs in Icarus through XSPICE d_cosim. After reset the
+bench loads trim code 5 into both biquads (tsel 1, ten 1), then its complement 10, so
+every trim pin switches. Two tones pass through the filter meanwhile: 200 kHz in the
+passband and 1.9 MHz on the skirt. From each code's window we read the 200 kHz gain, the
+cutoff that the skirt tone gives on the specification's shape, the pads against the
+filter output and the logic pins against the rails of the loaded word. Biquad 2 comes
+from its extracted layout where signoff lists it.
+"""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+import sys
+import threading
+
+import numpy as np
+
+import meas
+import spicerun
+
+sys.path.insert(0, str(spicerun.ROOT / "design"))
+import predistort  # noqa: E402
+
+TONE_HZ = 200e3
+SKIRT_HZ = 1.9e6
+TONE_V = 0.4
+SKIRT_V = 0.2
+CODES = (5, 10)
+
+CLOCK_S = 1e-6
+RESET_END_S = 1.2e-6
+LOADS_S = (2.5e-6, 31.5e-6)
+WINDOWS_S = ((20e-6, 30e-6), (50e-6, 60e-6))
+STOP_S = 60e-6
+
+RTL = "rtl/culmen_ctl.sv"
+COMPILED = "ctl"
+PINS = ("13", "12", "11", "10", "23", "22", "21", "20", "tsel", "ten")
+PIN_NETS = ("t1_3", "t1_2", "t1_1", "t1_0", "t2_3", "t2_2", "t2_1", "t2_0", "tsel", "ten")
+
+# The co-simulation's own complaints come as XSPICE instance messages. A missing or
+# wrong compiled file gives only a warning and a run that hangs, so any of them stops
+# the run at once.
+COSIM_RE = re.compile(r"mismatched XSPICE/co-simulator|unable to open input file"
+                      r"|^\s*Instance: \S+\s+Message:", re.I | re.M)
+
+
+def trim_law(code: int) -> float:
+    """Integrating capacitance over C_nom at a trim code."""
+    return predistort.C_FIXED_SHARE + predistort.C_UNIT_SHARE * code
+
+
+def environment() -> str:
+    """The bench environment without its held logic-pin sources; the 1 kOhm pin
+    resistors stay and the logic drives their far ends (s13 ... sten)."""
+    kept, dropped = [], []
+    for ln in spicerun.environment().splitlines():
+        tok = ln.split()
+        if tok and tok[0].upper() in {f"V{p.upper()}" for p in PINS}:
+            dropped.append(tok[0])
+            continue
+        kept.append(ln)
+    if len(dropped) != len(PINS):
+        raise spicerun.SpiceError(f"the environment holds {len(dropped)} held pin sources, "
+                                  f"expected {len(PINS)}")
+    return "\n".join(kept)
+
+
+def pwl(points: list[tuple[float, int]]) -> str:
+    """A logic waveform at 0 / vdd with 1 ns edges: (time, level) steps from level at 0."""
+    out = [f"0 {{vdd*{points[0][1]}}}"]
+    for t, level in points[1:]:
+        out.append(f"{t:.9g} {{vdd*{1 - level}}} {t + 1e-9:.9g} {{vdd*{level}}}")
+    return "pwl(" + " ".join(out) + ")"
+
+
+def word(code: int, tsel: int = 1, ten: int = 1) -> list[int]:
+    """d_trim1, d_trim2 (MSB first), d_tsel, d_ten."""
+    bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
+    return bits + bits + [tsel, ten]
+
+
+def logic() -> str:
+    lines = ["* control logic: stimuli at 0 / vdd through adc_bridge, culmen_ctl in Icarus,",
+             "* dac_bridge from 0 to vdd into the pin resistors",
+             f"Vclk lclk 0 pulse(0 {{vdd}} {CLOCK_S / 2:.9g} 1n 1n {CLOCK_S / 2 - 1e-9:.9g} {CLOCK_S:.9g})",
+             f"Vrst lrst 0 {pwl([(0, 0), (RESET_END_S, 1)])}"]
+    ld = [(0, 0)]
+    for t in LOADS_S:
+        ld += [(t - 0.3e-6, 1), (t + 0.3e-6, 0)]
+    lines.append(f"Vld lld 0 {pwl(ld)}")
+    first, second = word(CODES[0]), word(CODES[1])
+    data = []
+    for i, (a, b) in enumerate(zip(first, second)):
+        steps = [(0, a)] if a == b else [(0, a), (LOADS_S[1] - 0.4e-6, b)]
+        lines.append(f"Vd{i} ld{i} 0 {pwl(steps)}")
+        data.append(f"ld{i}")
+    analog_in = ["lclk", "lrst", "lld"] + data
+    digital_in = ["clk", "rst_n", "ld"] + [f"d{i}" for i in range(len(data))]
+    digital_out = [f"q{p}" for p in PINS]
+    lines += [
+        f"Ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in",
+        f"Actl [{' '.join(digital_in)}] [{' '.join(digital_out)}] culmen_ctl",
+        f"Aout [{' '.join(digital_out)}] [{' '.join('s' + p for p in PINS)}] logic_out",
+        ".model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}"
+        " rise_delay=100p fall_delay=100p",
+        "* clock to output of a register flop",
+        f".model culmen_ctl d_cosim simulation=\"ivlng\" sim_args=[\"{COMPILED}\"] delay=400p",
+        ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}"
+        " t_rise=1n t_fall=1n",
+    ]
+    return "\n".join(lines)
+
+
+def deck() -> str:
+    tones = (f"Vd d dskirt dc 0 sin(0 {TONE_V:g} {TONE_HZ:g} 0 0 0)\n"
+             f"Vskirt dskirt 0 dc 0 sin(0 {SKIRT_V:g} {SKIRT_HZ:g} 0 0 0)")
+    return "\n".join([
+        "* CULMEN func bench: the whole circuit, its pins driven by culmen_ctl",
+        spicerun.header(),
+        spicerun.cells(),
+        environment(),
+        logic(),
+        tones,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save vdd vinp vinn voutp voutn tpp tpn " + " ".join(PIN_NETS),
+        f"tran 10n {STOP_S:.9g} 0 10n",
+        "let vi = v(vinp) - v(vinn)",
+        "let vo = v(voutp) - v(voutn)",
+        "let tp = v(tpp) - v(tpn)",
+        "let supply = v(vdd)",
+        *[f"let pin_{n} = v({n})" for n in PIN_NETS],
+        "wrdata func.txt vi vo tp supply " + " ".join(f"pin_{n}" for n in PIN_NETS),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def compile_rtl() -> None:
+    d = spicerun.workdir()
+    (d / COMPILED).unlink(missing_ok=True)
+    p = subprocess.run(["iverilog", "-g2012", "-o", COMPILED, str(spicerun.ROOT / RTL)],
+                       cwd=d, capture_output=True, text=True, timeout=120)
+    if p.returncode != 0 or not (d / COMPILED).is_file():
+        raise spicerun.SpiceError(f"iverilog failed: {p.stdout}{p.stderr}".strip())
+
+
+def simulate(text: str, timeout: int = 1500) -> str:
+    """Run the deck like spicerun.run, but stop ngspice on the first co-simulation message."""
+    d = spicerun.workdir()
+    (d / "func.txt").unlink(missing_ok=True)
+    (d / "func.sp").write_text(text)
+    proc = subprocess.Popen(["ngspice", "-b", "func.sp"], cwd=d, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    lines: list[str] = []
+    stopped = threading.Event()
+
+    def read() -> None:
+        for ln in proc.stdout:
+            lines.append(ln)
+            if COSIM_RE.search(ln):
+                stopped.set()
+                proc.kill()
+
+    reader = threading.Thread(target=read, daemon=True)
+    reader.start()
+    try:
+        proc.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.wait()
+        raise spicerun.SpiceError(f"func: ngspice timed out after {timeout} s") from None
+    finally:
+        reader.join(timeout=10)
+    log = "".join(lines)
+    (d / "func.log").write_text(log)
+    if stopped.is_set():
+        raise spicerun.SpiceError("func: co-simulation: " + COSIM_RE.search(log).group(0).strip())
+    if proc.returncode != 0:
+        raise spicerun.SpiceError(f"func: ngspice exited {proc.returncode}")
+    m = spicerun.ERROR_RE.search(log)
+    if m:
+        raise spicerun.SpiceError(f"func: {m.group(0).strip()}")
+    if not (d / "func.txt").is_file():
+        raise spicerun.SpiceError("func: no func.txt written")
+    spicerun.FALLBACKS.extend(["func"] * log.count("Transient op started"))
+    return log
+
+
+def window_figures(w: dict, t0: float, t1: float) -> dict[str, float]:
+    """Gains of both tones over one window: input to output, and output to pads (dB)."""
+    span = t1 - t0
+    out = {}
+    for key, freq in (("tone", TONE_HZ), ("skirt", SKIRT_HZ)):
+        periods = round(span * freq)
+        if abs(periods - span * freq) > 1e-6:
+            raise meas.MeasureError(f"the window does not hold whole periods of {freq:g} Hz")
+        amp = {v: meas.tone(w["time"], w[v], freq, t0, periods)[0] for v in ("vi", "vo", "tp")}
+        if min(amp.values()) <= 0:
+            raise meas.MeasureError(f"no {freq:g} Hz tone in the window")
+        out[f"{key}_db"] = 20 * math.log10(amp["vo"] / amp["vi"])
+        out[f"{key}_pad_db"] = 20 * math.log10(amp["tp"] / amp["vo"])
+    out["fc_hz"] = meas.cutoff_from_excess(out["skirt_db"] - out["tone_db"], SKIRT_HZ,
+                                           ref_hz=TONE_HZ, drop_db=0.0)
+    return out
+
+
+def pin_error(w: dict, t0: float, t1: float, levels: list[int]) -> float:
+    """Largest distance (V) of a logic pin's mean over the window from the rail of its
+    loaded level."""
+    t = w["time"]
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 16 or t[-1] < t1:
+        raise meas.MeasureError("too few points in the window for the pins")
+
+    def mean(v):
+        return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+    vdd = mean(w["supply"])
+    if vdd <= 0:
+        raise meas.MeasureError("no supply in the record")
+    return max(abs(mean(w[f"pin_{n}"]) - vdd * level) for n, level in zip(PIN_NETS, levels))
+
+
+def figures(w: dict) -> dict[str, float]:
+    """Figures of the two code windows; the 200 kHz gain and the pads from the second."""
+    for key in ("time", "vi", "vo", "tp", "supply", *(f"pin_{n}" for n in PIN_NETS)):
+        if key not in w:
+            raise meas.MeasureError(f"the record has no {key}")
+    first, second = (window_figures(w, *span) for span in WINDOWS_S)
+    pins = max(pin_error(w, *span, word(code)) for span, code in zip(WINDOWS_S, CODES))
+    ratio = first["fc_hz"] / second["fc_hz"]
+    law = trim_law(CODES[1]) / trim_law(CODES[0])
+    return {
+        "gain_db": second["tone_db"],
+        "gain_first_db": first["tone_db"],
+        "fc_first_mhz": first["fc_hz"] / 1e6,
+        "fc_second_mhz": second["fc_hz"] / 1e6,
+        "trim_ratio": ratio,
+        "trim_err_pct": (ratio / law - 1) * 100,
+        "pad_db": second["tone_pad_db"],
+        "pad_skirt_db": second["skirt_pad_db"],
+        "pin_err_mv": pins * 1e3,
+    }
+
+
+def main() -> int:
+    try:
+        compile_rtl()
+        simulate(deck())
+        figs = figures(meas.read_wrdata(spicerun.workdir() / "func.txt"))
+        figs["op_fallbacks"] = len(spicerun.FALLBACKS)
+    except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:
+        print(f"func: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    if meas.emit("func", figs):
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
