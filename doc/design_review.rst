@@ -21,6 +21,9 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
 - **run C**: ``make crossings`` (doc/crossings.md): the block, filter, stability and
   start-up benches at six crossings of process, supply, temperature and passives.
 - **run D**: ``make noise-table`` (doc/noise_ss_cold_125.md), schematic.
+- **run E**: ``signoff sim signoff/culmen.toml func`` at tt, ss_cold and ff_hot, one run
+  a corner (bench func with culmen_ctl in Icarus), and the same bench in copies with
+  dac_bridge at its defaults and with reset held.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +170,6 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
    * - R23
      - Logic bridged at XSPICE defaults would drive the pins at 1.0 V, unseen by func.
      - high
-     - Not built yet: the control logic and its d_cosim run come with the model and logic work.
-     - Listed in signoff/pending (logic).
-     - Open.
+     - Bench func runs culmen_ctl in Icarus (d_cosim), bridges it at 0 and vdd with 1 ns edges into the 1 kOhm pins, loads codes 5 and 10 after reset (tsel 1, ten 1) and fails on any co-simulation message; fault func_pins_at_1v0 puts the pins at 1.0 V.
+     - Rows function_tt, function, func_trim_law (cutoff ratio of the two codes against the trim law, 2%), func_pins (50 mV), func_pads and func_pads_skirt (pads against the output, -3 to 0 dB) (run E).
+     - Met: gain 0.27-0.57 dB, cutoff ratio -0.81% to -0.20% off the law, pins within 2 uV of the rails, pads -1.40 to -1.63 dB at 200 kHz (run E). With reset held, func_trim_law (-20.2%), func_pins and both pad rows fail at every corner; with dac_bridge at its defaults, func_pins fails at every corner (620-980 mV) and the pad rows at ff_hot, while the trims still switch (run E; doc/failures.md, item 45).

@@ -78,7 +78,8 @@ schematic. Verdict of that run: SIGNOFF OPEN, with only the model and logic rows
 | Test path f0 / Q error, biquad 1 | <= 2 % | 0.19 % / 0.32 % | 0.33 % / 0.57 % at ff_hot |
 | Test path f0 / Q error, biquad 2 | <= 2 % | 0.004 % / 0.028 % | 0.005 % / 0.036 % at ff_hot |
 | Power, test buffers off | <= 3.6 mW (budget 3.4) | 2.81 mW | (specified at tt only) |
-| Gain of a 200 kHz tone, whole circuit | -1.0 to 1.5 dB (tt: -0.5 to 1.0) | 0.32 dB | 0.22 - 0.44 dB over the corners |
+| Gain of a 200 kHz tone, whole circuit, logic in the loop (code 10) | -1.0 to 1.5 dB (tt: -0.5 to 1.0) | 0.39 dB (run E) | 0.27 - 0.57 dB over the corners (run E) |
+| Cutoff ratio of codes 5 and 10 loaded through culmen_ctl, against the trim law | 2 % (own row) | -0.81 % (run E) | -0.81 to -0.20 % (run E) |
 | Phase margin, four OTAs in place (DM) | >= 45 deg | 77.0 deg (biquad 2, second OTA) | 66.7 deg, biquad 2 second OTA, ff_hot |
 | Phase margin, CM loops | >= 45 deg | 102.9 deg | 98.8 deg at ss_cold |
 | Pad buffer overshoot, 50 mV step | <= 15 % | 5.4 % | 7.0 % at ff_hot |
@@ -91,6 +92,11 @@ schematic. Verdict of that run: SIGNOFF OPEN, with only the model and logic rows
 Every other row of the configuration (operating points without ngspice's transient
 fallback, mismatch, GBP tracking, switch resistance, headroom) is met as well;
 doc/design_review.rst lists them by review finding.
+
+The lines marked run E come from `signoff sim signoff/culmen.toml func`, one run at each
+corner, after the control logic was put in the loop: culmen_ctl runs in Icarus through
+d_cosim and drives the pins at 0 and vdd. In that run the logic pins sit within 2 uV of
+their rails and the pads read 1.40 to 1.63 dB below the filter output.
 
 Biquad 2 is drawn by layout/culmen_bq2.tcl. `signoff run signoff/culmen_bq2.toml` (run B)
 ends SIGNOFF PASS: zero DRC errors, an LVS match, its f0 within 1% and Q within 5% of the
@@ -120,10 +126,11 @@ benches at every corner), `make blocks` (block benches at every corner), `make
 noise-table` (per-contributor noise at ss_cold, 125 C, into doc/), `make crossings`
 (doc/crossings.md) and `make picture` (doc/culmen_bq2_layout.png).
 
-The project needs `signoff`, the sign-off tool installed on its machines, ngspice and
-Magic. `signoff run` ends with its verdict on its last line; only **SIGNOFF PASS** is
-signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
-`signoff/pending`, which CI prints: rows not yet met and parts not yet built.
+The project needs `signoff`, the sign-off tool installed on its machines, ngspice (with
+its Icarus bridge, ivlng), Icarus Verilog and Magic. `signoff run` ends with its verdict
+on its last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+that failed is on the list of open items, `signoff/pending`, which CI prints: rows not yet
+met and parts not yet built.
 
 ## Files
 

@@ -335,3 +335,25 @@ the schematic unless a line says otherwise.
     an amplifier net. Fix: the search follows transistors and resistors only; a test case
     with such a coupling capacitor was added (tests/test_spicerun.py). The margin reads
     77.0 deg at tt and 66.7 deg at ff_hot again.
+
+## Control logic in the whole-circuit bench
+
+45. **Bench func passed with the logic held in reset.** Symptom: func read only the
+    200 kHz gain at code 8 with the logic pins held by ideal sources, so a register stuck
+    in reset, or one bridged at XSPICE's 1.0 V high level, passed (R23). Cause: the tone
+    sits in the passband, where the code moves the gain by less than the ripple, and no
+    figure looked at the pins or the pads. Fix: func runs culmen_ctl in Icarus through
+    d_cosim, bridges its outputs at 0 and vdd, loads codes 5 and 10 in turn and reads the
+    cutoff ratio, the pads and the pin levels (rows func_trim_law, func_pads,
+    func_pads_skirt, func_pins). In copies of the bench run by `signoff sim` at tt,
+    ss_cold and ff_hot (biquad 2 extracted), with reset held func_trim_law reads -20.2%
+    and the pads -67 to -89 dB. With dac_bridge at its defaults the pins sit at
+    1.0 V and func_pins reads 620 to 980 mV; the pads die at ff_hot (-54 dB, MPE on), but
+    the trim switches still work at tt and ss_cold (trim ratio within 0.6% of the law),
+    so the cutoff shift that the review expected at ss_cold was not seen.
+46. **d_cosim hangs when Icarus finds no compiled file.** Symptom: with sim_args naming
+    a missing file, ngspice printed "Unable to open input file" and "mismatched
+    XSPICE/co-simulator input counts: 13/0", then waited without using the CPU. Cause:
+    the co-simulator never starts, and ngspice waits for it. Fix: func compiles the RTL
+    into its run folder itself and stops ngspice at the first co-simulation message, so
+    the run fails at once instead of at its time-out.
