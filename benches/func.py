@@ -97,10 +97,10 @@ def logic() -> str:
     data = []
     for i, (a, b) in enumerate(zip(first, second)):
         steps = [(0, a)] if a == b else [(0, a), (LOADS_S[1] - 0.4e-6, b)]
-        lines.append(f"Vd{i} ld{i} 0 {pwl(steps)}")
-        data.append(f"ld{i}")
+        lines.append(f"Vdata{i} ldata{i} 0 {pwl(steps)}")
+        data.append(f"ldata{i}")
     analog_in = ["lclk", "lrst", "lld"] + data
-    digital_in = ["clk", "rst_n", "ld"] + [f"d{i}" for i in range(len(data))]
+    digital_in = ["clk", "rst_n", "ld"] + [f"data{i}" for i in range(len(data))]
     digital_out = [f"q{p}" for p in PINS]
     lines += [
         f"Ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in",
