@@ -517,3 +517,89 @@ def phase_margin(f, t) -> tuple[float, float]:
     ph_u = float(np.interp(math.log10(fu), np.log10(f), ph))
     ph_u -= 360.0 * math.ceil(ph_u / 360.0)
     return 180.0 + ph_u, fu
+
+
+# ---------------------------------------------------------------------------
+# Behavioural model parameters (bench model).
+
+def unit_fits(r10_ohm: float, r40_ohm: float, c10_f: float, c30_f: float) -> dict[str, float]:
+    """Straight-line kit fits through the unit bench's four figures: R(l) = r_end +
+    r_per_um l for res_high_po_1p41 of 10 and 40 um, C = ca w l + cp 2 (w + l) for square
+    cap_mim_m3_1 of 10 and 30 um."""
+    vals = (r10_ohm, r40_ohm, c10_f, c30_f)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in vals):
+        raise MeasureError(f"unit figures must be positive numbers: {vals!r}")
+    r_per_um = (r40_ohm - r10_ohm) / 30.0
+    r_end = r10_ohm - 10.0 * r_per_um
+    # 100 ca + 40 cp = c10, 900 ca + 120 cp = c30
+    ca, cp = np.linalg.solve([[100.0, 40.0], [900.0, 120.0]], [c10_f, c30_f])
+    if not (r_per_um > 0 and ca > 0 and cp >= 0):
+        raise MeasureError("unit figures give a non-physical fit")
+    return {"r_end": float(r_end), "r_per_um": float(r_per_um), "ca": float(ca), "cp": float(cp)}
+
+
+def fit_tanh(vid, vod) -> dict[str, float]:
+    """Saturation of an open-loop DC transfer: vod = vsat tanh(a0 (vid - vos) / vsat).
+
+    The sweep must reach past both saturations: |vod| beyond 90% of its extremes at each
+    end, where the slope has fallen below a tenth of its value at the crossing.  Fails when the fit misses a point by more than 10% of vsat.
+    """
+    vid, vod = _arrays(vid, vod, min_len=16)
+    if np.any(np.diff(vid) <= 0):
+        raise MeasureError("the input sweep must rise")
+    top, bottom = float(np.max(vod)), float(np.min(vod))
+    if not (top > 0 > bottom):
+        raise MeasureError("the transfer does not cross zero")
+    i = int(np.nonzero(np.diff(np.sign(vod)) != 0)[0][0])
+    vos0 = float(vid[i] - vod[i] * (vid[i + 1] - vid[i]) / (vod[i + 1] - vod[i]))
+    slope = float((vod[i + 1] - vod[i]) / (vid[i + 1] - vid[i]))
+    if not slope > 0:
+        raise MeasureError("the transfer does not rise through zero")
+    vsat0 = 0.5 * (top - bottom)
+    k = max(2, vid.size // 20)
+    ends = [(vod[k] - vod[0]) / (vid[k] - vid[0]), (vod[-1] - vod[-1 - k]) / (vid[-1] - vid[-1 - k])]
+    if not (vod[0] < -0.9 * vsat0 and vod[-1] > 0.9 * vsat0 and max(ends) < 0.1 * slope):
+        raise MeasureError("the sweep does not reach both saturations")
+    scale = vsat0 / slope
+
+    def resid(x):
+        vsat, a0, vos = math.exp(x[0]), math.exp(x[1]), x[2] * scale
+        return (vsat * np.tanh(a0 * (vid - vos) / vsat) - vod) / vsat0
+
+    with np.errstate(all="ignore"):
+        x = _levenberg(resid, np.array([math.log(vsat0), math.log(slope), vos0 / scale]))
+        err = float(np.max(np.abs(resid(x))))
+    vsat = math.exp(x[0])
+    if not (math.isfinite(err) and err * vsat0 <= 0.1 * vsat):
+        raise MeasureError(f"tanh does not fit the transfer (error {err:.3g} of vsat)")
+    return {"vsat": vsat, "a0": math.exp(x[1]), "vos": float(x[2] * scale), "fit_err": err * vsat0 / vsat}
+
+
+def fit_flicker(f, density, f_lo: float = 1e3, f_hi: float = 1e6) -> dict[str, float]:
+    """White level, flicker corner and flicker slope of an input noise density (V/rtHz):
+    density^2 = sw (1 + (fcorner / f)^ef), least squares on the log of the square from
+    f_lo to f_hi.  Fails when the fit misses a point by more than 10% in the square or
+    the slope lies outside 0.5 to 2."""
+    f, d = _arrays(f, density, min_len=8)
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("frequencies must rise and be positive")
+    sel = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(sel) < 8:
+        raise MeasureError("too few points in the fit band")
+    fs, p = f[sel], d[sel] ** 2
+    if not np.all(p > 0):
+        raise MeasureError("noise density must be positive")
+    basis = np.column_stack([np.ones(p.size), 1 / fs]) / p[:, None]
+    (sw0, kf0), *_ = np.linalg.lstsq(basis, np.ones(p.size), rcond=None)
+    if not (sw0 > 0 and kf0 > 0):
+        raise MeasureError("the noise density has no white floor under a flicker part")
+
+    def resid(x):
+        return np.log(math.exp(x[0]) * (1 + (math.exp(x[1]) / fs) ** x[2]) / p)
+
+    with np.errstate(all="ignore"):
+        x = _levenberg(resid, np.array([math.log(sw0), math.log(kf0 / sw0), 1.0]))
+        err = float(np.max(np.abs(np.expm1(resid(x)))))
+    if not (math.isfinite(err) and err <= 0.1 and 0.5 <= x[2] <= 2.0):
+        raise MeasureError(f"white and flicker noise do not fit the density (error {err:.3g})")
+    return {"sw": math.exp(x[0]), "fcorner": math.exp(x[1]), "ef": float(x[2]), "fit_err": err}

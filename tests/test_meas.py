@@ -315,3 +315,66 @@ def test_two_port_from_runs():
         meas.two_port_from_runs(vi1, a * vi1, io1, 2 * vi1, 2 * a * vi1, 2 * io1)
     with pytest.raises(meas.MeasureError):
         meas.two_port_from_runs(vi1[:5], a * vi1, io1, vi2, a * vi2, io2)
+
+
+def test_unit_fits_known():
+    k = meas.unit_fits(2581.0, 9490.2, 0.20605e-12, 1.818e-12)
+    assert k["r_per_um"] == pytest.approx(230.31, rel=1e-4)
+    assert k["r_end"] == pytest.approx(277.9, rel=1e-3)
+    assert k["ca"] == pytest.approx(2.0e-15, rel=1e-3)
+    assert k["cp"] == pytest.approx(0.152e-15, rel=1e-2)
+
+
+def test_unit_fits_order_and_garbled():
+    # 40 um shorter than 10 um is no resistor
+    with pytest.raises(meas.MeasureError):
+        meas.unit_fits(9490.2, 2581.0, 0.20605e-12, 1.818e-12)
+    with pytest.raises(meas.MeasureError):
+        meas.unit_fits(2581.0, float("nan"), 0.20605e-12, 1.818e-12)
+    with pytest.raises(meas.MeasureError):
+        meas.unit_fits(2581.0, 9490.2, 0.20605e-12, -1.818e-12)
+
+
+def test_fit_tanh_known():
+    v = np.linspace(-300e-6, 300e-6, 601)
+    r = meas.fit_tanh(v, 1.6 * np.tanh(4.8e4 * (v - 5e-6) / 1.6))
+    assert r["vsat"] == pytest.approx(1.6, rel=1e-4)
+    assert r["a0"] == pytest.approx(4.8e4, rel=1e-4)
+    assert r["vos"] == pytest.approx(5e-6, abs=1e-8)
+    # a halved swing is seen as such
+    r = meas.fit_tanh(v, 0.8 * np.tanh(4.8e4 * v / 0.8))
+    assert r["vsat"] == pytest.approx(0.8, rel=1e-4)
+
+
+def test_fit_tanh_inverted_or_short_sweep_fails():
+    v = np.linspace(-300e-6, 300e-6, 601)
+    with pytest.raises(meas.MeasureError):
+        meas.fit_tanh(v, -1.6 * np.tanh(4.8e4 * v / 1.6))
+    short = np.linspace(-10e-6, 10e-6, 41)
+    with pytest.raises(meas.MeasureError):
+        meas.fit_tanh(short, 1.6 * np.tanh(4.8e4 * short / 1.6))
+    with pytest.raises(meas.MeasureError):
+        meas.fit_tanh(v, 1.6 * np.tanh(4.8e4 * v / 1.6)
+                      + 0.6 * np.sin(2 * math.pi * v / 100e-6) * np.exp(-(v / 100e-6) ** 2))
+
+
+def test_fit_flicker_known():
+    f = np.logspace(2, 7, 101)
+    r = meas.fit_flicker(f, np.sqrt(64e-18 * (1 + 20e3 / f)))
+    assert math.sqrt(r["sw"]) == pytest.approx(8e-9, rel=1e-4)
+    assert r["fcorner"] == pytest.approx(20e3, rel=1e-3)
+    assert r["ef"] == pytest.approx(1.0, abs=1e-3)
+    r = meas.fit_flicker(f, np.sqrt(64e-18 * (1 + (5e3 / f) ** 1.2)))
+    assert r["fcorner"] == pytest.approx(5e3, rel=1e-3)
+    assert r["ef"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_fit_flicker_garbled():
+    f = np.logspace(2, 7, 101)
+    d = np.sqrt(64e-18 * (1 + 20e3 / f))
+    with pytest.raises(meas.MeasureError):
+        meas.fit_flicker(f[::-1], d)
+    with pytest.raises(meas.MeasureError):
+        meas.fit_flicker(f, d[:50])
+    with pytest.raises(meas.MeasureError):                 # a rising density is no flicker floor
+        meas.fit_flicker(f, np.sqrt(64e-18 * (1 + f / 1e5)))
