@@ -538,11 +538,19 @@ def unit_fits(r10_ohm: float, r40_ohm: float, c10_f: float, c30_f: float) -> dic
     return {"r_end": float(r_end), "r_per_um": float(r_per_um), "ca": float(ca), "cp": float(cp)}
 
 
-def fit_tanh(vid, vod) -> dict[str, float]:
-    """Saturation of an open-loop DC transfer: vod = vsat tanh(a0 (vid - vos) / vsat).
+def rapp(x, vsat: float, p: float):
+    """Rapp's saturation: x / (1 + |x/vsat|^p)^(1/p), odd, with unit slope at zero; p
+    sets the knee (p = 2 is near tanh's, a large p a hard clip)."""
+    x = np.asarray(x, dtype=float)
+    return x / (1 + np.abs(x / vsat) ** p) ** (1 / p)
+
+
+def fit_saturation(vid, vod) -> dict[str, float]:
+    """Saturation of an open-loop DC transfer: vod = rapp(a0 (vid - vos), vsat, p).
 
     The sweep must reach past both saturations: |vod| beyond 90% of its extremes at each
-    end, where the slope has fallen below a tenth of its value at the crossing.  Fails when the fit misses a point by more than 10% of vsat.
+    end, where the slope has fallen below a tenth of its value at the crossing.  Fails
+    when the fit misses a point of the knee by more than 5% of vsat or p leaves 1 to 10.
     """
     vid, vod = _arrays(vid, vod, min_len=16)
     if np.any(np.diff(vid) <= 0):
@@ -562,17 +570,34 @@ def fit_tanh(vid, vod) -> dict[str, float]:
         raise MeasureError("the sweep does not reach both saturations")
     scale = vsat0 / slope
 
-    def resid(x):
-        vsat, a0, vos = math.exp(x[0]), math.exp(x[1]), x[2] * scale
-        return (vsat * np.tanh(a0 * (vid - vos) / vsat) - vod) / vsat0
+    # The gain is the slope through the crossing, and the knee is fitted where the output
+    # stays within 1.5 times its swing of that line. The slow creep beyond, with the output
+    # devices in triode, is left out: the filter never works there.
+    j = min(max(int(np.argmin(np.abs(vid - vos0))), 1), vid.size - 2)
+    a0 = float((vod[j + 1] - vod[j - 1]) / (vid[j + 1] - vid[j - 1]))
+    sel = np.abs(a0 * (vid - vos0)) <= 1.5 * vsat0
+    if np.count_nonzero(sel) < 12:
+        raise MeasureError("too few points in the knee")
+    vs, ys = vid[sel], vod[sel]
 
-    with np.errstate(all="ignore"):
-        x = _levenberg(resid, np.array([math.log(vsat0), math.log(slope), vos0 / scale]))
-        err = float(np.max(np.abs(resid(x))))
-    vsat = math.exp(x[0])
-    if not (math.isfinite(err) and err * vsat0 <= 0.1 * vsat):
-        raise MeasureError(f"tanh does not fit the transfer (error {err:.3g} of vsat)")
-    return {"vsat": vsat, "a0": math.exp(x[1]), "vos": float(x[2] * scale), "fit_err": err * vsat0 / vsat}
+    def resid(x):
+        vsat, vos, p = math.exp(x[0]), x[1] * scale, math.exp(x[2])
+        return (rapp(a0 * (vs - vos), vsat, p) - ys) / vsat0
+
+    best = None
+    for p0 in (1.5, 2.5, 4.0):
+        with np.errstate(all="ignore"):
+            x = _levenberg(resid, np.array([math.log(vsat0), vos0 / scale, math.log(p0)]))
+            err = float(np.max(np.abs(resid(x))))
+        if math.isfinite(err) and (best is None or err < best[0]):
+            best = (err, x)
+    if best is None:
+        raise MeasureError("the saturation fit did not converge")
+    err, x = best
+    vsat, p = math.exp(x[0]), math.exp(x[2])
+    if not (err * vsat0 <= 0.05 * vsat and 1.0 <= p <= 10.0):
+        raise MeasureError(f"the saturation does not fit the transfer (error {err:.3g}, p {p:.3g})")
+    return {"vsat": vsat, "a0": a0, "vos": float(x[1] * scale), "p": p, "fit_err": err * vsat0 / vsat}
 
 
 def fit_flicker(f, density, f_lo: float = 1e3, f_hi: float = 1e6) -> dict[str, float]:

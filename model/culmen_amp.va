@@ -1,6 +1,6 @@
 // culmen_amp: the culmen_ota as fitted in place, fully differential
 //   A(s)  = A0 (1 + s/wz) / ((1 + s A0/wGBP)(1 + s/wp2))       on vd = v(inp) - v(inn) + vn
-//   vth   = vsat tanh(x / vsat), x the linear output of A(s)   (DM Thevenin voltage)
+//   vth   = x / (1 + |x/vsat|^knee)^(1/knee), x = A(s) vd     (DM Thevenin voltage, Rapp)
 //   Zo(s) = Ro + (Rdc - Ro)/(1 + s/wp1) + s Lo                 per side, wp1 = wGBP/A0
 //   Cin per side to ref; vn^2 = sw (1 + (fcorner/f)^ef) in V^2/Hz
 `include "constants.vams"
@@ -9,9 +9,7 @@
 module culmen_amp(inp, inn, outp, outn, ref);
     inout inp, inn, outp, outn, ref;
     electrical inp, inn, outp, outn, ref;
-    electrical x1, x, vn, tp, tn, mp, mn, qp, qn;
-    branch (qp, outp) indp;
-    branch (qn, outn) indn;
+    electrical x1, x, vn, tp, tn, mp, mn, qp, qn, gp, gn;
 
     parameter real gbp = 13.7e6 from (0:inf);
     parameter real a0 = 4.87e4 from (0:inf);
@@ -22,11 +20,12 @@ module culmen_amp(inp, inn, outp, outn, ref);
     parameter real lo = 0.41e-6 from [0:inf);
     parameter real cin = 0.74e-12 from [0:inf);
     parameter real vsat = 1.5 from (0:inf);
+    parameter real knee = 3.8 from [1:inf);
     parameter real sw = 1e-16 from [0:inf);
     parameter real fcorner = 1e4 from [0:inf);
     parameter real ef = 1.0 from (0:inf);
 
-    real wp1, wz, wp2, r1, c1, vth;
+    real wp1, wz, wp2, r1, c1, u, vth, rg;
 
     analog begin
         wp1 = 2 * `M_PI * gbp / a0;
@@ -34,6 +33,7 @@ module culmen_amp(inp, inn, outp, outn, ref);
         wp2 = 2 * `M_PI * fp2;
         r1 = rdc - ro;
         c1 = 1 / (wp1 * r1);
+        rg = ro;
 
         // input noise across 1 Ohm
         I(vn) <+ V(vn);
@@ -45,7 +45,9 @@ module culmen_amp(inp, inn, outp, outn, ref);
         I(x) <+ V(x) + ddt(V(x)) / wp2 - V(x1) - ddt(V(x1)) / wz;
 
         // output nonlinearity
-        vth = vsat * tanh(V(x) / vsat);
+        // pow's derivative is taken as knee pow(u, knee)/u, so u is kept off zero
+        u = abs(V(x)) / vsat + 1e-12;
+        vth = V(x) / pow(1 + pow(u, knee), 1 / knee);
         V(tp, ref) <+ 0.5 * vth;
         V(tn, ref) <+ -0.5 * vth;
 
@@ -54,8 +56,11 @@ module culmen_amp(inp, inn, outp, outn, ref);
         I(tn, mn) <+ V(tn, mn) / ro;
         I(mp, qp) <+ V(mp, qp) / r1 + c1 * ddt(V(mp, qp));
         I(mn, qn) <+ V(mn, qn) / r1 + c1 * ddt(V(mn, qn));
-        V(indp) <+ lo * ddt(I(indp));
-        V(indn) <+ lo * ddt(I(indn));
+        // Lo as a gyrator: v(gp) = rg i, so that every state is a node voltage
+        I(qp, outp) <+ V(gp) / rg;
+        I(qn, outn) <+ V(gn) / rg;
+        I(gp) <+ (V(qp, outp) - lo / rg * ddt(V(gp))) / rg;
+        I(gn) <+ (V(qn, outn) - lo / rg * ddt(V(gn))) / rg;
 
         I(inp, ref) <+ cin * ddt(V(inp, ref));
         I(inn, ref) <+ cin * ddt(V(inn, ref));

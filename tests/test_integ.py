@@ -46,3 +46,14 @@ def test_probed_copy_brings_out_every_pin():
         assert f"Iq{inst}p 0 " in text and f"Iq{inst}n 0 " in text
     assert "X1 vdd vss ap_q an_q o1p_q o1n_q " in text
     assert "X2 vdd vss bp_q bn_q outp_q outn_q " in text
+
+
+def test_fit_place_output_band():
+    d = _data()
+    s = 2j * math.pi * F
+    # an output pole a decade off the gain's shows below 10 kHz only
+    d["zo"] = 2140.0 + (67e3 - 2140.0) / (1 + s / (2 * math.pi * 2.81e3)) + s * 0.81e-6
+    with pytest.raises(meas.MeasureError):
+        integ.fit_place(d)
+    r = integ.fit_place(d, zo_from_hz=1e5)
+    assert r["ro_ohm"] == pytest.approx(1070.0, rel=2e-2)

@@ -335,27 +335,36 @@ def test_unit_fits_order_and_garbled():
         meas.unit_fits(2581.0, 9490.2, 0.20605e-12, -1.818e-12)
 
 
-def test_fit_tanh_known():
+def test_rapp_shape():
+    assert meas.rapp(0.01, 1.5, 4.0) == pytest.approx(0.01, rel=1e-6)
+    assert meas.rapp(100.0, 1.5, 4.0) == pytest.approx(1.5, rel=1e-6)
+    assert meas.rapp(-1.5, 1.5, 2.0) == pytest.approx(-1.5 / math.sqrt(2), rel=1e-9)
+
+
+def test_fit_saturation_known():
     v = np.linspace(-300e-6, 300e-6, 601)
-    r = meas.fit_tanh(v, 1.6 * np.tanh(4.8e4 * (v - 5e-6) / 1.6))
-    assert r["vsat"] == pytest.approx(1.6, rel=1e-4)
-    assert r["a0"] == pytest.approx(4.8e4, rel=1e-4)
+    r = meas.fit_saturation(v, meas.rapp(4.8e4 * (v - 5e-6), 1.6, 3.5))
+    assert r["vsat"] == pytest.approx(1.6, rel=1e-3)
+    assert r["p"] == pytest.approx(3.5, rel=1e-2)
+    assert r["a0"] == pytest.approx(4.8e4, rel=1e-3)
     assert r["vos"] == pytest.approx(5e-6, abs=1e-8)
-    # a halved swing is seen as such
-    r = meas.fit_tanh(v, 0.8 * np.tanh(4.8e4 * v / 0.8))
-    assert r["vsat"] == pytest.approx(0.8, rel=1e-4)
+    # a halved swing is seen as such, and a softer knee
+    r = meas.fit_saturation(v, meas.rapp(4.8e4 * v, 0.8, 2.0))
+    assert r["vsat"] == pytest.approx(0.8, rel=5e-3)
+    assert r["p"] == pytest.approx(2.0, rel=2e-2)
 
 
-def test_fit_tanh_inverted_or_short_sweep_fails():
+def test_fit_saturation_inverted_or_short_sweep_fails():
     v = np.linspace(-300e-6, 300e-6, 601)
     with pytest.raises(meas.MeasureError):
-        meas.fit_tanh(v, -1.6 * np.tanh(4.8e4 * v / 1.6))
+        meas.fit_saturation(v, -meas.rapp(4.8e4 * v, 1.6, 3.5))
     short = np.linspace(-10e-6, 10e-6, 41)
     with pytest.raises(meas.MeasureError):
-        meas.fit_tanh(short, 1.6 * np.tanh(4.8e4 * short / 1.6))
+        meas.fit_saturation(short, meas.rapp(4.8e4 * short, 1.6, 3.5))
     with pytest.raises(meas.MeasureError):
-        meas.fit_tanh(v, 1.6 * np.tanh(4.8e4 * v / 1.6)
-                      + 0.6 * np.sin(2 * math.pi * v / 100e-6) * np.exp(-(v / 100e-6) ** 2))
+        # a dip in the knee is no saturation of this kind
+        meas.fit_saturation(v, meas.rapp(4.8e4 * v, 1.6, 3.5)
+                            * (1 - 0.3 * np.exp(-((np.abs(v) - 30e-6) / 10e-6) ** 2)))
 
 
 def test_fit_flicker_known():

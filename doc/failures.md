@@ -335,3 +335,24 @@ the schematic unless a line says otherwise.
     an amplifier net. Fix: the search follows transistors and resistors only; a test case
     with such a coupling capacitor was added (tests/test_spicerun.py). The margin reads
     77.0 deg at tt and 66.7 deg at ff_hot again.
+
+## Model
+
+45. **The model's THD read 12 dB worse than the transistors'** (bench model, tt: -53.7
+    against -65.7 dBc). Cause: the tanh fitted to the OTA's whole open-loop DC sweep bent
+    early to follow the slow creep of the output beyond its knee (output devices in
+    triode), so it compressed 10.7% at 0.95 V where the OTA compresses 4.6%. Fix: Rapp's
+    form x / (1 + |x/vsat|^knee)^(1/knee), with the gain taken from the slope through the
+    crossing and the knee fitted only within 1.5 times the swing (vsat 1.54 V, knee 3.8
+    at tt). The model reads -65.4 dBc at tt and -58.4 against -59.4 dBc at ss_cold. At
+    ff_hot it still reads -61.2 against -72.2 dBc, the model being the worse.
+46. **The in-place output impedance failed its fit at ss_cold** (6.2% against 5%), while
+    it fits at tt. Cause: at ss_cold the output's first pole parts from the gain's first
+    pole, which the fit of Zo takes as given, and the misfit lies between 1 and 10 kHz.
+    Fix: the model bench fits Zo from 10 kHz up, the band the filter works in (integ
+    keeps 100 Hz for the solver).
+47. **The model's transient stopped at 50 ps at ff_hot** ("timestep too small" at an
+    output node of the amplifier) while its AC ran. Cause: Lo was written as a voltage
+    branch with ddt of its own current, whose state ngspice did not start consistently
+    from the operating point, and small changes of any parameter moved the failure.
+    Fix: Lo as a gyrator, so every state of the module is a node voltage.
