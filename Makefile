@@ -8,6 +8,8 @@
 #   make crossings   the block, filter, stability and start-up benches at the crossings (doc/crossings.md)
 #   make layout      draw biquad 2 in Magic (build/layout/) from layout/culmen_bq2.tcl
 #   make picture     the layout's picture in doc/ (KLayout's Python module)
+#   make trim-sweep  the model's cutoff and ripple at every code and corner (doc/trim_sweep.*)
+#   make thd-long    1 ms THD records on the model and the transistors, and a blocker (doc/thd_long.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,7 +17,7 @@ MAIN_BENCHES := func filter thd testpath power stability startup
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture trim-sweep thd-long clean
 
 all: solve sim table
 
@@ -91,6 +93,20 @@ layout:
 PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# records on the Verilog-A model (bench model_sweep, model_long); a corner whose run fails
+# leaves no figures, and model/record.py fails on it
+SWEEP_RUN := build/trim_sweep
+trim-sweep: netlist layout
+	-$(SIGNOFF) sim signoff/culmen.toml model_sweep --corner tt,ss_cold,ff_hot -j 1 --out $(SWEEP_RUN)
+	$(PYTHON) model/record.py sweep $(SWEEP_RUN) doc/trim_sweep.md doc/trim_sweep.png \
+	  "make trim-sweep: signoff sim signoff/culmen.toml model_sweep --corner tt,ss_cold,ff_hot"
+
+LONG_RUN := build/thd_long
+thd-long: netlist layout
+	-$(SIGNOFF) sim signoff/culmen.toml model_long --corner tt -j 1 --out $(LONG_RUN)
+	$(PYTHON) model/record.py long $(LONG_RUN) doc/thd_long.md \
+	  "make thd-long: signoff sim signoff/culmen.toml model_long --corner tt"
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

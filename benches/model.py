@@ -19,6 +19,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -36,7 +37,6 @@ PLACE_OF = {("bq1", "X1"): "bq1a", ("bq1", "X2"): "bq1b",
 TONE_HZ = 200e3
 TONE_PEAK = 0.386          # differential input peak, as benches/thd.sp
 MODEL_NETS = {"m1p", "m1n", "voutp", "voutn"}
-ALPHA_TARGET_PCT = 7.0
 
 
 class NetlistError(ValueError):
@@ -202,24 +202,19 @@ def ota_noise(code: int) -> dict[str, float]:
     return meas.fit_flicker(np.real(w["frequency"]), 2 * np.real(w["inoise_spectrum"]))
 
 
-def _thd_from(path: pathlib.Path) -> float:
-    w = meas.read_wrdata(path)
-    return meas.thd_dbc(w["time"], w["vo"], TONE_HZ, 40e-6, 4, 7)
+def thd_of(w: dict[str, np.ndarray], periods: int = 4) -> float:
+    return meas.thd_dbc(w["time"], w["vo"], TONE_HZ, 40e-6, periods, 7)
 
 
-TRAN = [".options reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames",
-        "tran 5n 60u 0 5n", "let vo = v(voutp) - v(voutn)"]
-
-
-def trans_thd(code: int) -> float:
-    """THD of the transistor filter at 0.8 Vppd, 200 kHz, with thd.sp's settings."""
+def trans_tran(tag: str, code: int, sources: list[str], stop: float = 60e-6,
+               step: float = 5e-9) -> dict[str, np.ndarray]:
+    """The transistor filter with thd.sp's settings (buffers on, tsel = 1)."""
     text = "\n".join([
-        "* CULMEN model bench: transistor THD", spicerun.header(), spicerun.cells(),
-        f".param code1={code} code2={code} tsel=1 ten=1",
-        f"Vd d 0 dc 0 sin(0 {TONE_PEAK} {TONE_HZ:g} 0 0 0)", spicerun.environment(),
-        *TRAN, "wrdata tthd.txt vo", ".endc", ".end"]) + "\n"
-    spicerun.run("tthd", text, ["tthd.txt"])
-    return _thd_from(spicerun.workdir() / "tthd.txt")
+        "* CULMEN model bench: transistor transient", spicerun.header(), spicerun.cells(),
+        f".param code1={code} code2={code} tsel=1 ten=1", spicerun.environment(),
+        *tran_lines(tag, sources, stop, step), ".end"]) + "\n"
+    spicerun.run(tag, text, [f"{tag}.txt"])
+    return meas.read_wrdata(spicerun.workdir() / f"{tag}.txt")
 
 
 # ---------------------------------------------------------------------------
@@ -255,26 +250,49 @@ def model_deck(title: str, code: int, cards: list[str], kit: dict, body: list[st
         *body, ".end"]) + "\n"
 
 
-def model_runs(code: int, cards: list[str], kit: dict) -> dict[str, float]:
+def model_setup() -> pathlib.Path:
     d = spicerun.workdir()
     osdi = compile_model(d)
     (d / "culmen_model.spice").write_text(netlist())
-    ac = ["Vd d 0 dc 0 ac 1", ".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames",
+    return osdi
+
+
+def model_ac(tag: str, code: int, cards: list[str], kit: dict, osdi: pathlib.Path,
+             noise: bool = True) -> dict[str, float]:
+    an = ["Vd d 0 dc 0 ac 1", ".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames",
           "ac dec 100 1k 20meg", "let vo = v(voutp) - v(voutn)", "let vi = v(vinp) - v(vinn)",
-          "wrdata mac.txt vo vi",
-          "noise v(voutp,voutn) vd dec 50 1k 20meg", "setplot noise1",
-          "wrdata mnoise.txt inoise_spectrum", ".endc"]
-    spicerun.run("mac", model_deck("AC and noise", code, cards, kit, ac), ["mac.txt", "mnoise.txt"])
-    w = meas.read_wrdata(d / "mac.txt")
+          f"wrdata {tag}_ac.txt vo vi"]
+    outs = [f"{tag}_ac.txt"]
+    if noise:
+        an += ["noise v(voutp,voutn) vd dec 50 1k 20meg", "setplot noise1",
+               f"wrdata {tag}_noise.txt inoise_spectrum"]
+        outs.append(f"{tag}_noise.txt")
+    spicerun.run(tag, model_deck(f"AC at code {code}", code, cards, kit, an + [".endc"]), outs)
+    d = spicerun.workdir()
+    w = meas.read_wrdata(d / f"{tag}_ac.txt")
     out = meas.lowpass_figures(np.real(w["frequency"]), w["vo"] / w["vi"])
-    nz = meas.read_wrdata(d / "mnoise.txt")
-    out["noise"] = meas.integrated_noise(np.real(nz["frequency"]), np.real(nz["inoise_spectrum"]),
-                                         10e3, 1e6)
-    tran = [f"Vd d 0 dc 0 sin(0 {TONE_PEAK} {TONE_HZ:g} 0 0 0)", TRAN[0], TRAN[1],
-            f"pre_osdi {osdi}", *TRAN[2:], "wrdata mthd.txt vo", ".endc"]
-    spicerun.run("mthd", model_deck("THD", code, cards, kit, tran), ["mthd.txt"])
-    out["thd"] = _thd_from(d / "mthd.txt")
+    if noise:
+        nz = meas.read_wrdata(d / f"{tag}_noise.txt")
+        out["noise"] = meas.integrated_noise(np.real(nz["frequency"]),
+                                             np.real(nz["inoise_spectrum"]), 10e3, 1e6)
     return out
+
+
+def tran_lines(tag: str, sources: list[str], stop: float, step: float, osdi=None) -> list[str]:
+    return [*sources, ".options reltol=1e-4", ".control", *([f"pre_osdi {osdi}"] if osdi else []),
+            "set wr_singlescale", "set wr_vecnames", f"tran {step:g} {stop:g} 0 {step:g}",
+            "let vo = v(voutp) - v(voutn)", f"wrdata {tag}.txt vo", ".endc"]
+
+
+def model_tran(tag: str, code: int, cards: list[str], kit: dict, osdi: pathlib.Path,
+               sources: list[str], stop: float = 60e-6, step: float = 5e-9) -> dict[str, np.ndarray]:
+    spicerun.run(tag, model_deck("transient", code, cards, kit,
+                                 tran_lines(tag, sources, stop, step, osdi)), [f"{tag}.txt"])
+    return meas.read_wrdata(spicerun.workdir() / f"{tag}.txt")
+
+
+def drive(peak: float, freq: float, node: str = "0") -> list[str]:
+    return [f"Vd d {node} dc 0 sin(0 {peak:g} {freq:g} 0 0 0)"]
 
 
 # ---------------------------------------------------------------------------
@@ -299,32 +317,29 @@ def alpha_error_pct(place: str, fit: dict, kit: dict, code: int) -> float:
     return 100 * (fit["gbp_mhz"] * 1e6 * rc(kit, code) / design - 1)
 
 
-def main(argv: list[str]) -> int:
-    if len(argv) == 2 and argv[0] == "--netlist":
-        pathlib.Path(argv[1]).write_text(netlist())
-        return 0
-    figs: dict[str, float] = {}
-    try:
-        code, _ = filt.search()
-        figs["code"] = code
-        kit = units()
-        spicerun.run("integ", integ.deck(code), [f"{t}_{p}.txt" for p in integ.PLACES
-                                                 for t in ("drive", f"inj{p}")])
-        d = spicerun.workdir()
-        # Zo from the filter's band up: below it the output's first pole parts from the
-        # gain's at ss_cold, by 6% in |Zo| at 3 kHz
-        fits = {p: integ.fit_place(integ.place_data(d, p), zo_from_hz=10e3) for p in integ.PLACES}
-        dc = ota_transfer(code)
-        noise = ota_noise(code)
-        trans = filt.response("trans", code, noise=True)
-        thd_trans = trans_thd(code)
-        cards = [amp_card(p, fits[p], dc, noise) for p in integ.PLACES]
-        model = model_runs(code, cards, kit)
-    except (meas.MeasureError, spicerun.SpiceError, NetlistError, OSError, ValueError,
-            KeyError, StopIteration) as e:
-        print(f"model: {type(e).__name__}: {e}", file=sys.stderr)
-        return 1
-    figs.update({
+def fit_places(code: int) -> dict[str, dict]:
+    spicerun.run("integ", integ.deck(code), [f"{t}_{p}.txt" for p in integ.PLACES
+                                             for t in ("drive", f"inj{p}")])
+    d = spicerun.workdir()
+    # Zo from the filter's band up: below it the output's first pole parts from the
+    # gain's at ss_cold, by 6% in |Zo| at 3 kHz
+    return {p: integ.fit_place(integ.place_data(d, p), zo_from_hz=10e3) for p in integ.PLACES}
+
+
+def bench() -> dict[str, float]:
+    code, _ = filt.search()
+    kit = units()
+    fits = fit_places(code)
+    dc = ota_transfer(code)
+    noise = ota_noise(code)
+    trans = filt.response("trans", code, noise=True)
+    thd_trans = thd_of(trans_tran("tthd", code, drive(TONE_PEAK, TONE_HZ)))
+    cards = [amp_card(p, fits[p], dc, noise) for p in integ.PLACES]
+    osdi = model_setup()
+    model = model_ac("mac", code, cards, kit, osdi)
+    thd_model = thd_of(model_tran("mthd", code, cards, kit, osdi, drive(TONE_PEAK, TONE_HZ)))
+    figs = {
+        "code": code,
         "fc_err_pct": 100 * abs(model["fc"] / trans["fc"] - 1),
         "fc_model_mhz": model["fc"] / 1e6,
         "fc_trans_mhz": trans["fc"] / 1e6,
@@ -332,12 +347,11 @@ def main(argv: list[str]) -> int:
         "ripple_trans_db": trans["ripple_db"],
         "noise_model_uvrms": model["noise"] * 1e6,
         "noise_trans_uvrms": trans["noise"] * 1e6,
-        "thd_model_dbc": model["thd"],
+        "thd_model_dbc": thd_model,
         "thd_trans_dbc": thd_trans,
-    })
+    }
     alpha = {p: alpha_error_pct(p, fits[p], kit, code) for p in integ.PLACES}
-    worst = max(alpha, key=lambda p: abs(alpha[p]))
-    figs["alpha_err_worst_pct"] = abs(alpha[worst])
+    figs["alpha_err_worst_pct"] = max(abs(a) for a in alpha.values())
     for p in integ.PLACES:
         figs[f"{p}_alpha_err_pct"] = alpha[p]
         for key, val in fits[p].items():
@@ -348,12 +362,96 @@ def main(argv: list[str]) -> int:
         "vn_corner_khz": noise["fcorner"] / 1e3, "vn_flicker_slope": noise["ef"],
         "r_end_ohm": kit["r_end"], "r_per_um_ohm": kit["r_per_um"],
         "ca_ff_um2": kit["ca"] * 1e15, "cp_ff_um": kit["cp"] * 1e15,
-        "op_fallbacks": len(spicerun.FALLBACKS),
     })
-    if meas.emit("model", figs):
+    return figs
+
+
+def sweep() -> dict[str, float]:
+    """Cutoff and ripple of the model at every code, each code with its amplifiers fitted
+    in place at that code (the Miller banks follow the word); saturation and noise do
+    not bear on them and are taken at C_nom."""
+    kit = units()
+    dc = ota_transfer(predistort.CODE_NOM)
+    noise = ota_noise(predistort.CODE_NOM)
+    osdi = model_setup()
+    figs = {}
+    for code in range(16):
+        fits = fit_places(code)
+        cards = [amp_card(p, fits[p], dc, noise) for p in integ.PLACES]
+        r = model_ac(f"mac{code}", code, cards, kit, osdi, noise=False)
+        figs[f"fc_c{code}_mhz"] = r["fc"] / 1e6
+        figs[f"ripple_c{code}_db"] = r["ripple_db"]
+    return figs
+
+
+LONG_START = 40e-6
+LONG_PERIODS = 200                 # 1 ms of the 200 kHz tone
+BLOCKER_HZ = 5e6
+BLOCKER_DB = 30.0
+
+
+def long_records() -> dict[str, float]:
+    """At the held code: THD of a coherent 1 ms record on the model and on the
+    transistors (and the ratio of their run times), and a 5 MHz blocker 30 dB above a
+    200 kHz wanted tone on the model."""
+    code, _ = filt.search()
+    kit = units()
+    fits = fit_places(code)
+    dc = ota_transfer(code)
+    noise = ota_noise(code)
+    cards = [amp_card(p, fits[p], dc, noise) for p in integ.PLACES]
+    osdi = model_setup()
+    stop = LONG_START + LONG_PERIODS / TONE_HZ
+    tone = drive(TONE_PEAK, TONE_HZ)
+    figs = {"code": code, "record_ms": (stop - LONG_START) * 1e3}
+
+    # blocker: the wanted tone 30 dB under the full-scale tone, the blocker at full scale
+    wanted = TONE_PEAK * 10 ** (-BLOCKER_DB / 20)
+    order = int(round(2 * BLOCKER_HZ / TONE_HZ)) + 1
+    alone = model_tran("mwanted", code, cards, kit, osdi, drive(wanted, TONE_HZ), stop, 1e-9)
+    a0 = meas.tone(alone["time"], alone["vo"], TONE_HZ, LONG_START, LONG_PERIODS, 1)[0]
+    both = model_tran("mblock", code, cards, kit, osdi,
+                      drive(wanted, TONE_HZ, "db")
+                      + [f"Vb db 0 dc 0 sin(0 {TONE_PEAK:g} {BLOCKER_HZ:g} 0 0 0)"], stop, 1e-9)
+    amps = meas.tone(both["time"], both["vo"], TONE_HZ, LONG_START, LONG_PERIODS, order)
+    figs["wanted_gain_change_db"] = 20 * math.log10(amps[0] / a0)
+    k = int(round(BLOCKER_HZ / TONE_HZ))
+    for name, h in (("im2_low", k - 1), ("im2_high", k + 1), ("im3_low", k - 2),
+                    ("im3_high", k + 2), ("im3_far_low", 2 * k - 1), ("im3_far_high", 2 * k + 1)):
+        figs[f"{name}_dbc"] = 20 * math.log10(amps[h - 1] / amps[0])
+    figs["blocker_out_dbc"] = 20 * math.log10(amps[k - 1] / amps[0])
+
+    start = time.perf_counter()
+    w = model_tran("mlong", code, cards, kit, osdi, tone, stop)
+    figs["model_run_s"] = time.perf_counter() - start
+    figs["thd_model_dbc"] = thd_of(w, LONG_PERIODS)
+    start = time.perf_counter()
+    w = trans_tran("tlong", code, tone, stop)
+    figs["trans_run_s"] = time.perf_counter() - start
+    figs["thd_trans_dbc"] = thd_of(w, LONG_PERIODS)
+    figs["speed_ratio"] = figs["trans_run_s"] / figs["model_run_s"]
+    return figs
+
+
+MODES = {"": ("model", bench), "--sweep": ("model_sweep", sweep), "--long": ("model_long", long_records)}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) == 2 and argv[0] == "--netlist":
+        pathlib.Path(argv[1]).write_text(netlist())
+        return 0
+    if len(argv) > 1 or (argv and argv[0] not in MODES):
+        print("usage: model.py [--sweep | --long | --netlist FILE]", file=sys.stderr)
+        return 2
+    name, run = MODES[argv[0] if argv else ""]
+    try:
+        figs = run()
+    except (meas.MeasureError, spicerun.SpiceError, NetlistError, OSError, ValueError,
+            KeyError, StopIteration) as e:
+        print(f"{name}: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
-    print(f"# worst alpha error at {worst}; tracking target +-{ALPHA_TARGET_PCT:g}%")
-    return 0
+    figs["op_fallbacks"] = len(spicerun.FALLBACKS)
+    return 1 if meas.emit(name, figs) else 0
 
 
 if __name__ == "__main__":

@@ -21,6 +21,8 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
 - **run C**: ``make crossings`` (doc/crossings.md): the block, filter, stability and
   start-up benches at six crossings of process, supply, temperature and passives.
 - **run D**: ``make noise-table`` (doc/noise_ss_cold_125.md), schematic.
+- **run M**: ``signoff sim signoff/culmen.toml model --corner C`` for C = tt, ss_cold and
+  ff_hot (bench model: the transistor filter against the Verilog-A model at the held code).
 
 .. list-table::
    :header-rows: 1
@@ -162,8 +164,8 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - The single-pole predistortion missed the transistors by 4.4%, hidden by one code of trim.
      - high
      - Each OTA fitted in place as a two-port (bench integ) and the solver places the poles of each biquad's nodal equations.
-     - Row cutoff_cnom (cutoff at C_nom, 27 C, 1.8 V, within 1.5% of 1.00 MHz at tt) (run A).
-     - Met: 1.0018 MHz at tt (run A).
+     - Row cutoff_cnom (cutoff at C_nom, 27 C, 1.8 V, within 1.5% of 1.00 MHz at tt) (run A); rows model_cutoff and model_alpha (run M), with the planted fault bq1_cc_bits_reversed.
+     - Met: 1.0018 MHz at tt (run A). The model built on the fitted amplifiers misses the transistors' cutoff by 0.34%, 0.41% and 0.49% at tt, ss_cold and ff_hot, and the worst in-place alpha error is 0.00%, 5.01% and 2.28% (run M).
    * - R23
      - Logic bridged at XSPICE defaults would drive the pins at 1.0 V, unseen by func.
      - high

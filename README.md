@@ -85,8 +85,12 @@ schematic. Verdict of that run: SIGNOFF OPEN, with only the model and logic rows
 | Start-up, supply ramp, worst preset case | <= 20 us | 11.42 us | 11.47 us at ss_cold |
 | Held trim code (searched at 27 C, 1.8 V) | 1 - 14 (own row) | 7 | 2 at ss_cold, 14 at ff_hot |
 | Biquad 2 extracted against its design, f0 / Q at C_nom | 1 % (own rows) | -0.002 % / -0.09 % | (typical only) |
-| Model cutoff against transistors | <= 3 % | not built | |
+| Model cutoff against transistors | <= 3 % | 0.34 % (run M) | 0.49 % at ff_hot (run M) |
 | Control logic bench, reset, slack, routing | 0 failures, slack >= 0 | not built | |
+
+The model rows come from run M, `signoff sim signoff/culmen.toml model --corner C` at each
+of the three corners (model/README.md): the transistor filter (biquad 2 extracted) against
+the Verilog-A model at the held code. It was not part of run A.
 
 Every other row of the configuration (operating points without ngspice's transient
 fallback, mismatch, GBP tracking, switch resistance, headroom) is met as well;
@@ -118,7 +122,8 @@ analysis.
 the open items); it draws the layout before signing. Longer runs: `make corners` (main
 benches at every corner), `make blocks` (block benches at every corner), `make
 noise-table` (per-contributor noise at ss_cold, 125 C, into doc/), `make crossings`
-(doc/crossings.md) and `make picture` (doc/culmen_bq2_layout.png).
+(doc/crossings.md), `make picture` (doc/culmen_bq2_layout.png), and on the model `make
+trim-sweep` (doc/trim_sweep.md) and `make thd-long` (doc/thd_long.md).
 
 The project needs `signoff`, the sign-off tool installed on its machines, ngspice and
 Magic. `signoff run` ends with its verdict on its last line; only **SIGNOFF PASS** is
@@ -130,7 +135,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
 `cells/` the SPICE subcircuits, one block a file · `layout/` the Magic script of biquad 2
 and its picture script · `benches/` ngspice decks, the command benches and the
 measurement code (`meas.py`, `post.py`, `spicerun.py`) · `design/predistort.py` the
-predistortion solver · `signoff/` the sign-off configurations, the locked limits and the
+predistortion solver · `model/` the Verilog-A amplifier, the model's netlist and the
+script of its records · `signoff/` the sign-off configurations, the locked limits and the
 open items · `crossings/` the configuration and table of the crossings · `tests/` pytest
 and the planted faults (`tests/faults/`) · `doc/` the review table
 (`design_review.rst`), design failures (`failures.md`), the noise table and the crossings.
