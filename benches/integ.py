@@ -104,12 +104,12 @@ def place_data(d: pathlib.Path, place: str) -> dict[str, np.ndarray]:
             "yin": a["ii"] / a["vi"]}
 
 
-def fit_place(data: dict[str, np.ndarray], zo_from_hz: float = 100.0) -> dict[str, float]:
+def fit_place(data: dict[str, np.ndarray], from_hz: float = 100.0) -> dict[str, float]:
     """Per-side parameters of one OTA (half circuit: Ro and Lo half the DM port's, Cin
-    twice the DM port's); the output impedance is fitted from zo_from_hz up."""
+    twice the DM port's); gain and output impedance are fitted from from_hz up."""
     f = data["f"]
-    a = meas.fit_amplifier(f, data["a"])
-    z = meas.fit_output(f, data["zo"], a["gbp_hz"] / a["a0"], f_lo=zo_from_hz)
+    a = meas.fit_amplifier(f, data["a"], f_lo=from_hz)
+    z = meas.fit_output(f, data["zo"], a["gbp_hz"] / a["a0"], f_lo=from_hz)
     band = (f >= 1e5) & (f <= 1e7)
     if np.count_nonzero(band) < 4:
         raise meas.MeasureError("too few points for the input capacitance")

@@ -321,9 +321,10 @@ def fit_places(code: int) -> dict[str, dict]:
     spicerun.run("integ", integ.deck(code), [f"{t}_{p}.txt" for p in integ.PLACES
                                              for t in ("drive", f"inj{p}")])
     d = spicerun.workdir()
-    # Zo from the filter's band up: below it the output's first pole parts from the
-    # gain's at ss_cold, by 6% in |Zo| at 3 kHz
-    return {p: integ.fit_place(integ.place_data(d, p), zo_from_hz=10e3) for p in integ.PLACES}
+    # Fitted from the filter's band up. Below it the output's first pole parts from the
+    # gain's at ss_cold (6% in |Zo| at 3 kHz), and at code 0 a doublet near 1 kHz would
+    # take 1.8% off the gain in the band.
+    return {p: integ.fit_place(integ.place_data(d, p), from_hz=10e3) for p in integ.PLACES}
 
 
 def bench() -> dict[str, float]:

@@ -55,5 +55,5 @@ def test_fit_place_output_band():
     d["zo"] = 2140.0 + (67e3 - 2140.0) / (1 + s / (2 * math.pi * 2.81e3)) + s * 0.81e-6
     with pytest.raises(meas.MeasureError):
         integ.fit_place(d)
-    r = integ.fit_place(d, zo_from_hz=1e5)
+    r = integ.fit_place(d, from_hz=1e5)
     assert r["ro_ohm"] == pytest.approx(1070.0, rel=2e-2)
