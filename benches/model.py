@@ -375,9 +375,17 @@ def sweep() -> dict[str, float]:
     dc = ota_transfer(predistort.CODE_NOM)
     noise = ota_noise(predistort.CODE_NOM)
     osdi = model_setup()
-    figs = {}
+    figs = {"unfitted_codes": 0}
     for code in range(16):
-        fits = fit_places(code)
+        # A code whose amplifiers do not fit is recorded as such (ff_hot, code 0: GBP
+        # above the fit band leaves the second pole unidentified), not left out unseen.
+        try:
+            fits = fit_places(code)
+        except meas.MeasureError as e:
+            print(f"# code {code}: {e}")
+            figs["unfitted_codes"] += 1
+            figs[f"unfitted_c{code}"] = 1
+            continue
         cards = [amp_card(p, fits[p], dc, noise) for p in integ.PLACES]
         r = model_ac(f"mac{code}", code, cards, kit, osdi, noise=False)
         figs[f"fc_c{code}_mhz"] = r["fc"] / 1e6

@@ -34,3 +34,21 @@ def test_missing_figure_or_log_fails(tmp_path):
     _run(tmp_path, "model_long", "tt", {"code": 7})
     with pytest.raises(record.RecordError):
         record.long(tmp_path, tmp_path / "l.md", "a test run")
+
+
+def test_sweep_marks_unfitted_code(tmp_path):
+    for c in record.CORNERS:
+        figs = {f"fc_c{k}_mhz": 1.3 - 0.04 * k for k in range(1, 16)}
+        figs.update({f"ripple_c{k}_db": 0.5 for k in range(1, 16)})
+        if c == "ff_hot":
+            figs["unfitted_c0"] = 1
+        else:
+            figs.update({"fc_c0_mhz": 1.3, "ripple_c0_db": 0.5})
+        _run(tmp_path, "model_sweep", c, figs)
+    md = tmp_path / "t.md"
+    record.sweep(tmp_path, md, tmp_path / "t.png", "a test run")
+    assert "| 0 | 1.3000 | 1.3000 | no fit |" in md.read_text()
+    # a code missing without the mark still fails
+    (tmp_path / "spec" / "model_sweep" / "tt" / "command.log").write_text("fc_c0_mhz = 1.3\n")
+    with pytest.raises(record.RecordError):
+        record.sweep(tmp_path, md, tmp_path / "t.png", "a test run")

@@ -356,3 +356,11 @@ the schematic unless a line says otherwise.
     branch with ddt of its own current, whose state ngspice did not start consistently
     from the operating point, and small changes of any parameter moved the failure.
     Fix: Lo as a gyrator, so every state of the module is a node voltage.
+48. **The in-place gain fit failed at code 0 in the trim sweep** (0.060 Np at tt, 0.093 Np
+    at ff_hot, against 0.05). Cause: with the least Miller capacitance the gain has a
+    pole-zero doublet near 1 kHz that the four-parameter A(s) cannot follow, and the fit
+    traded it for a gain 1.8% low through the filter's band. Fix: the model bench fits
+    gain and Zo from 10 kHz up (0.011 and 0.024 Np at code 0). A0 is then an
+    extrapolation (89.8 dB at tt, code 0, against 93.7 dB fitted from 100 Hz at code 7),
+    which does not move the cutoff. The alpha error at tt, code 7, reads 0.59% against
+    the solver's GBP, which is fitted from 100 Hz.

@@ -8,7 +8,7 @@ differential, with the OTA's saturation and input noise added:
 
 | Parameter | Meaning | Unit | Fitted from |
 |---|---|---|---|
-| gbp, a0, fz, fp2 | A(s) = A0 (1 + s/wz) / ((1 + s A0/wGBP)(1 + s/wp2)) on the differential input | Hz, V/V | the OTA in place, at the held code |
+| gbp, a0, fz, fp2 | A(s) = A0 (1 + s/wz) / ((1 + s A0/wGBP)(1 + s/wp2)) on the differential input | Hz, V/V | the OTA in place at the held code, 10 kHz to 20 MHz |
 | ro, rdc, lo | Zo(s) = Ro + (Rdc - Ro)/(1 + s/wp1) + s Lo per side, wp1 = wGBP/A0 | Ohm, H | the OTA in place, 10 kHz to 30 MHz |
 | cin | input capacitance per side | F | the OTA in place |
 | vsat, knee | output saturation x / (1 + \|x/vsat\|^knee)^(1/knee) of the differential Thevenin voltage (Rapp's form) | V | open-loop DC sweep of culmen_ota, unloaded |
