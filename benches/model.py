@@ -9,7 +9,9 @@ the cells) at that code and print both sets of figures.  Biquad 2 of the transis
 filter is its extracted layout where signoff lists it; the fitted amplifiers and the
 model's R and C are the schematics'.
 
-Run with --netlist FILE to write the model's netlist alone.
+With --sweep it prints the model's cutoff and ripple at every code (make trim-sweep), with
+--long the 1 ms THD records and the blocker (make thd-long), and with --netlist FILE it
+writes the model's netlist alone.
 """
 from __future__ import annotations
 
@@ -118,11 +120,15 @@ def netlist(root: pathlib.Path = spicerun.ROOT) -> str:
 
 
 def amp_card(place: str, fit: dict, sat: dict, noise: dict) -> str:
+    if not (fit["lo_uh"] >= 0 and fit["rdc_kohm"] * 1e3 > fit["ro_ohm"]):
+        raise meas.MeasureError(f"{place}: output fit has no passive model (Lo {fit['lo_uh']:.3g} uH, "
+                                f"Rdc {fit['rdc_kohm']:.3g} k, Ro {fit['ro_ohm']:.3g})")
     return (f".model amp_{place} culmen_amp gbp={fit['gbp_mhz'] * 1e6:.6g} "
             f"a0={10 ** (fit['a0_db'] / 20):.6g} fz={fit['fz_mhz'] * 1e6:.6g} "
             f"fp2={fit['fp2_mhz'] * 1e6:.6g} ro={fit['ro_ohm']:.6g} rdc={fit['rdc_kohm'] * 1e3:.6g} "
-            f"lo={max(fit['lo_uh'], 0.0) * 1e-6:.6g} cin={fit['cin_pf'] * 1e-12:.6g} "
-            f"vsat={sat['vsat']:.6g} knee={sat['p']:.4g} sw={noise['sw']:.6g} fcorner={noise['fcorner']:.6g} ef={noise['ef']:.4g}")
+            f"lo={fit['lo_uh'] * 1e-6:.6g} cin={fit['cin_pf'] * 1e-12:.6g} "
+            f"vsat={sat['vsat']:.6g} knee={sat['p']:.4g} sw={noise['sw']:.6g} "
+            f"fcorner={noise['fcorner']:.6g} ef={noise['ef']:.4g}")
 
 
 # ---------------------------------------------------------------------------
@@ -377,7 +383,7 @@ def sweep() -> dict[str, float]:
     osdi = model_setup()
     figs = {"unfitted_codes": 0}
     for code in range(16):
-        # A code whose amplifiers do not fit is recorded as such (ff_hot, code 0: GBP
+        # A code whose amplifiers do not fit is recorded as such (ff_hot, codes 0 to 3: GBP
         # above the fit band leaves the second pole unidentified), not left out unseen.
         try:
             fits = fit_places(code)

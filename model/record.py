@@ -110,6 +110,12 @@ def long(run: pathlib.Path, md: pathlib.Path, how: str) -> None:
         f"| 4.8 and 5.2 MHz, second order (dBc) | {get('im2_low_dbc'):.1f}, {get('im2_high_dbc'):.1f} |",
         f"| 4.6 and 5.4 MHz, third order (dBc) | {get('im3_low_dbc'):.1f}, {get('im3_high_dbc'):.1f} |",
         f"| 9.8 and 10.2 MHz, third order (dBc) | {get('im3_far_low_dbc'):.1f}, {get('im3_far_high_dbc'):.1f} |",
+        "",
+        "Products far below -150 dBc are the simulation's floor, not a property of the circuit. "
+        "The model has no even-order term, being fully differential, and its saturation "
+        "departs from a straight line as |x|^(1 + knee) with knee near 4, so a blocker "
+        "of a few tens of millivolts at the amplifiers' outputs makes no product the model "
+        "can show. The transistors were not run with the blocker.",
     ]
     md.write_text("\n".join(lines) + "\n")
 

@@ -67,3 +67,13 @@ def test_amp_card_units():
 def test_committed_netlist_is_current():
     committed = (model.spicerun.ROOT / "model" / "culmen_model.spice").read_text()
     assert committed == model.netlist(), "run python3 benches/model.py --netlist model/culmen_model.spice"
+
+
+def test_amp_card_refuses_active_output():
+    fit = {"gbp_mhz": 13.7, "a0_db": 80.0, "fz_mhz": 23.8, "fp2_mhz": 41.9, "ro_ohm": 1073.0,
+           "rdc_kohm": 33.5, "lo_uh": -0.1, "cin_pf": 0.741}
+    with pytest.raises(model.meas.MeasureError):
+        model.amp_card("bq1a", fit, {"vsat": 1.6, "p": 3.5}, {"sw": 1e-16, "fcorner": 2e4, "ef": 1.0})
+    fit.update(lo_uh=0.4, rdc_kohm=0.9)
+    with pytest.raises(model.meas.MeasureError):
+        model.amp_card("bq1a", fit, {"vsat": 1.6, "p": 3.5}, {"sw": 1e-16, "fcorner": 2e4, "ef": 1.0})
