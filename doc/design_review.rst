@@ -165,7 +165,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - Each OTA fitted in place as a two-port (bench integ) and the solver places the poles of each biquad's nodal equations.
      - Row cutoff_cnom (cutoff at C_nom, 27 C, 1.8 V, within 1.5% of 1.00 MHz at tt) (run A); rows model_cutoff and model_alpha (run M), with the planted fault bq1_cc_bits_reversed.
-     - Met: 1.0018 MHz at tt (run A). The model built on the fitted amplifiers misses the transistors' cutoff by 0.34%, 0.41% and 0.49% at tt, ss_cold and ff_hot, and the worst in-place alpha error is 0.00%, 5.01% and 2.28% (run M).
+     - Met: 1.0018 MHz at tt (run A). The model built on the fitted amplifiers misses the transistors' cutoff by 0.37%, 0.45% and 0.51% at tt, ss_cold and ff_hot, and the worst in-place alpha error is 0.59%, 4.22% and 2.42% (run M). The planted fault fails model_alpha at 23.9%, 14.5% and 35.1%.
    * - R23
      - Logic bridged at XSPICE defaults would drive the pins at 1.0 V, unseen by func.
      - high

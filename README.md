@@ -85,12 +85,14 @@ schematic. Verdict of that run: SIGNOFF OPEN, with only the model and logic rows
 | Start-up, supply ramp, worst preset case | <= 20 us | 11.42 us | 11.47 us at ss_cold |
 | Held trim code (searched at 27 C, 1.8 V) | 1 - 14 (own row) | 7 | 2 at ss_cold, 14 at ff_hot |
 | Biquad 2 extracted against its design, f0 / Q at C_nom | 1 % (own rows) | -0.002 % / -0.09 % | (typical only) |
-| Model cutoff against transistors | <= 3 % | 0.34 % (run M) | 0.49 % at ff_hot (run M) |
+| Model cutoff against transistors | <= 3 % | 0.37 % (run M) | 0.51 % at ff_hot (run M) |
 | Control logic bench, reset, slack, routing | 0 failures, slack >= 0 | not built | |
 
 The model rows come from run M, `signoff sim signoff/culmen.toml model --corner C` at each
 of the three corners (model/README.md): the transistor filter (biquad 2 extracted) against
-the Verilog-A model at the held code. It was not part of run A.
+the Verilog-A model at the held code. It was not part of run A. Its own row model_alpha,
+the worst in-place alpha error against the 7% tracking target, reads 0.59%, 4.22% and
+2.42% at tt, ss_cold and ff_hot.
 
 Every other row of the configuration (operating points without ngspice's transient
 fallback, mismatch, GBP tracking, switch resistance, headroom) is met as well;

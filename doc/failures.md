@@ -344,8 +344,9 @@ the schematic unless a line says otherwise.
     triode), so it compressed 10.7% at 0.95 V where the OTA compresses 4.6%. Fix: Rapp's
     form x / (1 + |x/vsat|^knee)^(1/knee), with the gain taken from the slope through the
     crossing and the knee fitted only within 1.5 times the swing (vsat 1.54 V, knee 3.8
-    at tt). The model reads -65.4 dBc at tt and -58.4 against -59.4 dBc at ss_cold. At
-    ff_hot it still reads -61.2 against -72.2 dBc, the model being the worse.
+    at tt). The model reads -65.5 against -65.7 dBc at tt and -58.5 against -59.4 dBc at
+    ss_cold. At ff_hot it still reads -61.2 against -72.2 dBc, the model being the worse
+    (`signoff sim signoff/culmen.toml model` at each corner).
 46. **The in-place output impedance failed its fit at ss_cold** (6.2% against 5%), while
     it fits at tt. Cause: at ss_cold the output's first pole parts from the gain's first
     pole, which the fit of Zo takes as given, and the misfit lies between 1 and 10 kHz.
