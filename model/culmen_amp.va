@@ -45,7 +45,8 @@ module culmen_amp(inp, inn, outp, outn, ref);
         I(x) <+ V(x) + ddt(V(x)) / wp2 - V(x1) - ddt(V(x1)) / wz;
 
         // output nonlinearity
-        // pow's derivative is taken as knee pow(u, knee)/u, so u is kept off zero
+        // u is kept off zero: at u = 0 the compiled derivative of pow is wrong, and the
+        // filter's cutoff moved by 0.17% against the linear amplifier
         u = abs(V(x)) / vsat + 1e-12;
         vth = V(x) / pow(1 + pow(u, knee), 1 / knee);
         V(tp, ref) <+ 0.5 * vth;
