@@ -365,3 +365,9 @@ the schematic unless a line says otherwise.
     extrapolation (89.8 dB at tt, code 0, against 93.7 dB fitted from 100 Hz at code 7),
     which does not move the cutoff. The alpha error at tt, code 7, reads 0.59% against
     the solver's GBP, which is fitted from 100 Hz.
+49. **The model's cutoff moved by 0.17% when the saturation's offset was taken out**
+    (1.00373 against 1.00547 MHz at tt, the deck of the tt run of bench model). Cause:
+    with every amplifier at x = 0 in the operating point, the derivative that OpenVAF
+    compiles for pow(|x|/vsat, knee) is wrong at zero, so the small-signal gain was not
+    exactly A(s). Fix: |x|/vsat + 1e-12, which gives the cutoff of the linear amplifier
+    to the last digit.
