@@ -94,19 +94,19 @@ PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) layout/plot.py
 
-# records on the Verilog-A model (bench model_sweep, model_long); a corner whose run fails
+# records on the Verilog-A model (model/culmen_records.toml); a corner whose run fails
 # leaves no figures, and model/record.py fails on it
 SWEEP_RUN := build/trim_sweep
 trim-sweep: netlist layout
-	-$(SIGNOFF) sim signoff/culmen.toml model_sweep --corner tt,ss_cold,ff_hot -j 1 --out $(SWEEP_RUN)
+	-$(SIGNOFF) sim model/culmen_records.toml model_sweep --corner tt,ss_cold,ff_hot -j 1 --out $(SWEEP_RUN)
 	$(PYTHON) model/record.py sweep $(SWEEP_RUN) doc/trim_sweep.md doc/trim_sweep.png \
-	  "make trim-sweep: signoff sim signoff/culmen.toml model_sweep --corner tt,ss_cold,ff_hot"
+	  "make trim-sweep: signoff sim model/culmen_records.toml model_sweep --corner tt,ss_cold,ff_hot"
 
 LONG_RUN := build/thd_long
 thd-long: netlist layout
-	-$(SIGNOFF) sim signoff/culmen.toml model_long --corner tt -j 1 --out $(LONG_RUN)
+	-$(SIGNOFF) sim model/culmen_records.toml model_long --corner tt -j 1 --out $(LONG_RUN)
 	$(PYTHON) model/record.py long $(LONG_RUN) doc/thd_long.md \
-	  "make thd-long: signoff sim signoff/culmen.toml model_long --corner tt"
+	  "make thd-long: signoff sim model/culmen_records.toml model_long --corner tt"
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
