@@ -213,13 +213,13 @@ def thd_of(w: dict[str, np.ndarray], periods: int = 4) -> float:
 
 
 def trans_tran(tag: str, code: int, sources: list[str], stop: float = 60e-6,
-               step: float = 5e-9) -> dict[str, np.ndarray]:
+               step: float = 5e-9, timeout: int = 1500) -> dict[str, np.ndarray]:
     """The transistor filter with thd.sp's settings (buffers on, tsel = 1)."""
     text = "\n".join([
         "* CULMEN model bench: transistor transient", spicerun.header(), spicerun.cells(),
         f".param code1={code} code2={code} tsel=1 ten=1", spicerun.environment(),
         *tran_lines(tag, sources, stop, step), ".end"]) + "\n"
-    spicerun.run(tag, text, [f"{tag}.txt"])
+    spicerun.run(tag, text, [f"{tag}.txt"], timeout=timeout)
     return meas.read_wrdata(spicerun.workdir() / f"{tag}.txt")
 
 
@@ -441,7 +441,8 @@ def long_records() -> dict[str, float]:
     figs["model_run_s"] = time.perf_counter() - start
     figs["thd_model_dbc"] = thd_of(w, LONG_PERIODS)
     start = time.perf_counter()
-    w = trans_tran("tlong", code, tone, stop)
+    # 1322 s on an idle machine; the bench's 45 minutes bound the rest
+    w = trans_tran("tlong", code, tone, stop, timeout=2400)
     figs["trans_run_s"] = time.perf_counter() - start
     figs["thd_trans_dbc"] = thd_of(w, LONG_PERIODS)
     figs["speed_ratio"] = figs["trans_run_s"] / figs["model_run_s"]
