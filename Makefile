@@ -12,6 +12,8 @@
 #   make ctl-sim     the control logic's testbench in Icarus (bench ctl_bench)
 #   make ctl-flow    the control logic through the stock OpenROAD flow (bench ctl_flow);
 #                    CTL_FLOW_DIR names its run folder, which must lie outside the repository
+#   make trim-sweep  the model's cutoff and ripple at every code and corner (doc/trim_sweep.*)
+#   make thd-long    1 ms THD records on the model and the transistors, and a blocker (doc/thd_long.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -19,7 +21,7 @@ MAIN_BENCHES := func filter thd testpath power stability startup
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture plots ctl-sim ctl-flow clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture plots ctl-sim ctl-flow trim-sweep thd-long clean
 
 all: solve sim table
 
@@ -107,6 +109,20 @@ ctl-sim:
 # with no CTL_FLOW_DIR the flow takes a fresh temporary folder
 ctl-flow:
 	bash flow/run.sh $(CTL_FLOW_DIR)
+
+# records on the Verilog-A model (model/culmen_records.toml); a corner whose run fails
+# leaves no figures, and model/record.py fails on it
+SWEEP_RUN := build/trim_sweep
+trim-sweep: netlist layout
+	-$(SIGNOFF) sim model/culmen_records.toml model_sweep --corner tt,ss_cold,ff_hot -j 1 --out $(SWEEP_RUN)
+	$(PYTHON) model/record.py sweep $(SWEEP_RUN) doc/trim_sweep.md doc/trim_sweep.png \
+	  "make trim-sweep: signoff sim model/culmen_records.toml model_sweep --corner tt,ss_cold,ff_hot"
+
+LONG_RUN := build/thd_long
+thd-long: netlist layout
+	-$(SIGNOFF) sim model/culmen_records.toml model_long --corner tt -j 1 --out $(LONG_RUN)
+	$(PYTHON) model/record.py long $(LONG_RUN) doc/thd_long.md \
+	  "make thd-long: signoff sim model/culmen_records.toml model_long --corner tt"
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

@@ -379,3 +379,39 @@ the schematic unless a line says otherwise.
     the co-simulator never starts, and ngspice waits for it. Fix: func compiles the RTL
     into its run folder itself and stops ngspice at the first co-simulation message, so
     the run fails at once instead of at its time-out.
+
+## Model
+
+51. **The model's THD read 12 dB worse than the transistors'** (bench model, tt: -53.7
+    against -65.7 dBc). Cause: the tanh fitted to the OTA's whole open-loop DC sweep bent
+    early to follow the slow creep of the output beyond its knee (output devices in
+    triode), so it compressed 10.7% at 0.95 V where the OTA compresses 4.6%. Fix: Rapp's
+    form x / (1 + |x/vsat|^knee)^(1/knee), with the gain taken from the slope through the
+    crossing and the knee fitted only within 1.5 times the swing (vsat 1.54 V, knee 3.8
+    at tt). The model reads -65.5 against -65.7 dBc at tt and -58.5 against -59.4 dBc at
+    ss_cold. At ff_hot it still reads -61.2 against -72.2 dBc, the model being the worse
+    (`signoff sim signoff/culmen.toml model` at each corner).
+52. **The in-place output impedance failed its fit at ss_cold** (6.2% against 5%), while
+    it fits at tt. Cause: at ss_cold the output's first pole parts from the gain's first
+    pole, which the fit of Zo takes as given, and the misfit lies between 1 and 10 kHz.
+    Fix: the model bench fits Zo from 10 kHz up, the band the filter works in (integ
+    keeps 100 Hz for the solver).
+53. **The model's transient stopped at 50 ps at ff_hot** ("timestep too small" at an
+    output node of the amplifier) while its AC ran. Cause: Lo was written as a voltage
+    branch with ddt of its own current, whose state ngspice did not start consistently
+    from the operating point, and small changes of any parameter moved the failure.
+    Fix: Lo as a gyrator, so every state of the module is a node voltage.
+54. **The in-place gain fit failed at code 0 in the trim sweep** (0.060 Np at tt, 0.093 Np
+    at ff_hot, against 0.05). Cause: with the least Miller capacitance the gain has a
+    pole-zero doublet near 1 kHz that the four-parameter A(s) cannot follow, and the fit
+    traded it for a gain 1.8% low through the filter's band. Fix: the model bench fits
+    gain and Zo from 10 kHz up (0.011 and 0.024 Np at code 0). A0 is then an
+    extrapolation (89.8 dB at tt, code 0, against 93.7 dB fitted from 100 Hz at code 7),
+    which does not move the cutoff. The alpha error at tt, code 7, reads 0.59% against
+    the solver's GBP, which is fitted from 100 Hz.
+55. **The model's cutoff moved by 0.17% when the saturation's offset was taken out**
+    (1.00373 against 1.00547 MHz at tt, the deck of the tt run of bench model). Cause:
+    with every amplifier at x = 0 in the operating point, the derivative that OpenVAF
+    compiles for pow(|x|/vsat, knee) is wrong at zero, so the small-signal gain was not
+    exactly A(s). Fix: |x|/vsat + 1e-12, which gives the cutoff of the linear amplifier
+    to the last digit.
