@@ -16,6 +16,8 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
 - **run A**: ``signoff run signoff/culmen.toml`` at tt (1.8 V, 27 C), ss_cold (ss,
   1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C); the filter's
   rows also at -40, 27 and 125 C at each corner; 10 fixed-seed mismatch samples at tt.
+  Its last run, with the model, the logic and func with the logic in the loop, ended
+  SIGNOFF PASS and repeated the figures of runs E and M to the digits given here.
 - **run B**: ``signoff run signoff/culmen_bq2.toml`` (biquad 2 drawn: DRC, LVS, its own
   bench at the three corners, the layout fault).
 - **run C**: ``make crossings`` (doc/crossings.md): the block, filter, stability and

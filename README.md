@@ -9,7 +9,8 @@ Miller banks follow the same word, so GBP tracks the trimmed RC), the amplifiers
 pairs are biased from a constant-gm core so their gm tracks 1/R, and a mux with two
 flipped-voltage-follower pad buffers brings either biquad's output to test pads for the
 production trim. The specification and its locked rows are in `signoff/culmen.limits.toml`
-(an equal copy of the project's locked limits).
+(an equal copy of the project's locked limits). The datasheet, with the tester's trim
+procedure, is doc/datasheet.md.
 
 ```
              t1_3..t1_0                       t2_3..t2_0
@@ -63,8 +64,9 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (
 1.98 V, 125 C, low R and C), with the filter's rows also at -40, 27 and 125 C at each
 corner and 10 fixed-seed mismatch samples at tt. Biquad 2 is simulated from its extracted
 layout (Magic, capacitance) in every bench; every other block is its transistor
-schematic. Verdict of that run: SIGNOFF OPEN, with only the model and logic rows open
-(signoff/pending).
+schematic. The control logic runs as RTL in Icarus inside bench func, and through its
+own testbench and the stock OpenROAD flow (benches ctl_bench and ctl_flow). Verdict of
+that run: SIGNOFF PASS, in 15 min 14 s on 8 cores, with its four planted faults caught.
 
 | Row | Limit | tt, 27 C | Worst over corners and temperatures |
 |---|---|---|---|
@@ -78,31 +80,30 @@ schematic. Verdict of that run: SIGNOFF OPEN, with only the model and logic rows
 | Test path f0 / Q error, biquad 1 | <= 2 % | 0.19 % / 0.32 % | 0.33 % / 0.57 % at ff_hot |
 | Test path f0 / Q error, biquad 2 | <= 2 % | 0.004 % / 0.028 % | 0.005 % / 0.036 % at ff_hot |
 | Power, test buffers off | <= 3.6 mW (budget 3.4) | 2.81 mW | (specified at tt only) |
-| Gain of a 200 kHz tone, whole circuit, logic in the loop (code 10) | -1.0 to 1.5 dB (tt: -0.5 to 1.0) | 0.39 dB (run E) | 0.27 - 0.57 dB over the corners (run E) |
-| Cutoff ratio of codes 5 and 10 loaded through culmen_ctl, against the trim law | 2 % (own row) | -0.81 % (run E) | -0.81 to -0.20 % (run E) |
+| Gain of a 200 kHz tone, whole circuit, logic in the loop (code 10) | -1.0 to 1.5 dB (tt: -0.5 to 1.0) | 0.39 dB | 0.27 - 0.57 dB over the corners |
+| Cutoff ratio of codes 5 and 10 loaded through culmen_ctl, against the trim law | 2 % (own row) | -0.81 % | -0.81 to -0.20 % |
 | Phase margin, four OTAs in place (DM) | >= 45 deg | 77.0 deg (biquad 2, second OTA) | 66.7 deg, biquad 2 second OTA, ff_hot |
 | Phase margin, CM loops | >= 45 deg | 102.9 deg | 98.8 deg at ss_cold |
 | Pad buffer overshoot, 50 mV step | <= 15 % | 5.4 % | 7.0 % at ff_hot |
 | Start-up, supply ramp, worst preset case | <= 20 us | 11.42 us | 11.47 us at ss_cold |
 | Held trim code (searched at 27 C, 1.8 V) | 1 - 14 (own row) | 7 | 2 at ss_cold, 14 at ff_hot |
 | Biquad 2 extracted against its design, f0 / Q at C_nom | 1 % (own rows) | -0.002 % / -0.09 % | (typical only) |
-| Model cutoff against transistors | <= 3 % | 0.37 % (run M) | 0.51 % at ff_hot (run M) |
-| Control logic bench, reset, slack, routing | 0 failures, slack >= 0 | met in its own runs, not in run A (Control logic, below) | |
+| Model cutoff against transistors | <= 3 % | 0.37 % | 0.51 % at ff_hot |
+| Model's in-place alpha error (worst OTA, held code) | 7 % (own row) | 0.59 % | 4.22 % at ss_cold |
+| Control logic bench: failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | (no corner) |
+| Control logic, routed: setup / hold slack, route violations | >= 0 ns, 0 | 77.32 / 0.187 ns, 0 | (slow and fast Liberty) |
 
-The model rows come from run M, `signoff sim signoff/culmen.toml model --corner C` at each
-of the three corners (model/README.md): the transistor filter (biquad 2 extracted) against
-the Verilog-A model at the held code. It was not part of run A. Its own row model_alpha,
-the worst in-place alpha error against the 7% tracking target, reads 0.59%, 4.22% and
-2.42% at tt, ss_cold and ff_hot.
+The model rows compare the transistor filter (biquad 2 extracted) with the Verilog-A
+model at the held code, at each corner (bench model, model/README.md). The model's
+cutoff error reads 0.37 %, 0.45 % and 0.51 % at tt, ss_cold and ff_hot.
 
 Every other row of the configuration (operating points without ngspice's transient
 fallback, mismatch, GBP tracking, switch resistance, headroom) is met as well;
 doc/design_review.rst lists them by review finding.
 
-The lines marked run E come from `signoff sim signoff/culmen.toml func`, one run at each
-corner, after the control logic was put in the loop: culmen_ctl runs in Icarus through
-d_cosim and drives the pins at 0 and vdd. In that run the logic pins sit within 2 uV of
-their rails and the pads read 1.40 to 1.63 dB below the filter output.
+In bench func, culmen_ctl runs in Icarus through d_cosim and drives the pins at 0 and
+vdd; the logic pins sit within 2 uV of their rails and the pads read 1.40 to 1.63 dB
+below the filter output.
 
 Biquad 2 is drawn by layout/culmen_bq2.tcl. `signoff run signoff/culmen_bq2.toml` (run B)
 ends SIGNOFF PASS: zero DRC errors, an LVS match, its f0 within 1% and Q within 5% of the
@@ -130,14 +131,33 @@ analysis.
 the open items); it draws the layout before signing. Longer runs: `make corners` (main
 benches at every corner), `make blocks` (block benches at every corner), `make
 noise-table` (per-contributor noise at ss_cold, 125 C, into doc/), `make crossings`
-(doc/crossings.md), `make picture` (doc/culmen_bq2_layout.png), and on the model `make
-trim-sweep` (doc/trim_sweep.md) and `make thd-long` (doc/thd_long.md).
+(doc/crossings.md), `make picture` (doc/culmen_bq2_layout.png), `make plots` (the
+datasheet's response and noise plots from a signoff run), `make ctl-sim` and `make
+ctl-flow` (the control logic), and on the model `make trim-sweep` (doc/trim_sweep.md)
+and `make thd-long` (doc/thd_long.md).
 
 The project needs `signoff`, the sign-off tool installed on its machines, ngspice (with
-its Icarus bridge, ivlng), Icarus Verilog and Magic. `signoff run` ends with its verdict
+its Icarus bridge, ivlng), Icarus Verilog, OpenVAF, Magic, and OpenROAD with the
+OpenROAD flow scripts for sky130hd. matplotlib is needed only by `make plots` and the
+model's records. `signoff run` ends with its verdict
 on its last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed is on the list of open items, `signoff/pending`, which CI prints: rows not yet
 met and parts not yet built.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| Transistor schematic, every block | cells/*.spice | by hand; R and C of the biquads by design/predistort.py |
+| Layout of biquad 2 | build/layout/culmen_bq2.gds, .mag | `make layout` from layout/culmen_bq2.tcl |
+| Extracted biquad 2 (capacitance) | build/signoff/ | signoff (Magic), used in every whole-filter bench |
+| Behavioural model | model/culmen_amp.va, model/culmen_model.spice | by hand; the netlist by benches/model.py from the cells |
+| Control logic, RTL | rtl/culmen_ctl.sv | by hand |
+| Control logic, routed | the flow's run folder, outside the repository | `make ctl-flow` (stock ORFS flow, sky130hd) |
+| Datasheet | doc/datasheet.md | by hand, plots by `make plots`, `make trim-sweep` and `make picture` |
+
+Only the sources are committed: GDS, extracted netlists, the routed block and waveforms
+are built into build/ or a run folder.
 
 ## Files
 
@@ -149,7 +169,8 @@ predistortion solver · `model/` the Verilog-A amplifier, the model's netlist an
 script of its records · `signoff/` the sign-off configurations, the locked limits and the
 open items · `crossings/` the configuration and table of the crossings · `tests/` pytest
 and the planted faults (`tests/faults/`) · `doc/` the review table
-(`design_review.rst`), design failures (`failures.md`), the noise table and the crossings.
+(`design_review.rst`), design failures (`failures.md`), the datasheet (`datasheet.md`),
+the noise table, the crossings and the model's records.
 
 Reference: the predistortion and the GBP-tracking bias follow R. M. Blattmann,
 *Multi-Standard CMOS Baseband Filters for Wireless Communication Receiver*, doctoral

@@ -66,7 +66,8 @@ pads.
    trial code, and pulse ld).
 2. Apply a differential sine at 100 kHz and read its gain from the input pins to the pads
    (tpp - tpn). Then apply 1.0146 MHz (the 27 C target, see below) and read its gain.
-   Any amplitude up to 0.4 Vppd at the input keeps the reading linear.
+   The readings are small-signal gains; any level up to 0.8 Vppd differential, the level
+   of the THD figure, serves.
 3. Search the 4 bits by successive approximation, MSB first. With a trial bit set, keep
    it when the 1.0146 MHz gain is still above the 100 kHz gain less 2.59 dB (the cutoff
    is still above the target, so more capacitance is wanted), otherwise clear it. The
@@ -78,7 +79,7 @@ pads.
 
 The search runs at 27 C and 1.8 V. The target is 1.0146 MHz rather than 1.00 MHz because
 the cutoff at a held code drifts +2.7 % at -40 C and -5.5 % at 125 C (bench filter, tt,
-schematic), and 1.0146 MHz centres that span on 1.00 MHz. The search is what bench
+run A), and 1.0146 MHz centres that span on 1.00 MHz. The search is what bench
 `filter` runs at every corner.
 
 | Corner | Held code | Cutoff at 27 C, 1.8 V | Against the target |
@@ -95,25 +96,30 @@ the amplifiers' Miller banks. At tt and C_nom the cutoff is 1.0018 MHz.
 
 ## Performance
 
-Sources: run A is `signoff run signoff/culmen.toml` (biquad 2 simulated from its
-extracted layout, capacitance only, and every other block from its transistor
-schematic); run B is `signoff run signoff/culmen_bq2.toml` (biquad 2 alone, extracted);
-run C is `make crossings` (schematic, biquad 2 extracted); run M is bench `model` in run
-A. Limits are the specification's.
+Runs: run A is `signoff run signoff/culmen.toml`, which ended SIGNOFF PASS. Its figures
+come from the transistors, with biquad 2 simulated from its extracted layout
+(capacitance only) and every other block from its schematic, and from the Verilog-A
+model where the source column says so. Run B is `signoff run signoff/culmen_bq2.toml`
+(biquad 2 alone, extracted), run C is `make crossings` (transistors, biquad 2
+extracted), and runs S and L are the model's records `make trim-sweep` and `make
+thd-long`. Limits are the specification's.
 
 | Figure | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.78 dB (ss_cold, 27 C); 0.88 dB worst of 10 mismatch samples | run A |
-| -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run A |
-| Attenuation at 5 MHz below DC | >= 50 dB | 62.97 dB | 62.30 dB (ss_cold, -40 C) | run A |
-| Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.2 uVrms | 100.7 uVrms (ss_cold, 125 C) | run A (.noise) |
-| THD, 0.8 Vppd at 200 kHz | <= -50 dBc | -66.0 dBc | -63.2 dBc (ff_hot); -65.1 dBc worst of 10 samples | run A |
-| Power, pad buffers off | <= 3.6 mW | 2.81 mW | (tt only) | run A |
-| Gain of a 200 kHz tone, whole circuit in a transient | -1.0 to 1.5 dB | 0.32 dB | 0.22 to 0.44 dB | run A |
-| Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.57 % (ff_hot) | run A |
-| Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run A |
-| Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.0 deg | 66.7 deg (ff_hot) | run A |
-| Start-up after a supply ramp | <= 20 us | 11.42 us | 11.47 us (ss_cold) | run A |
+| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.78 dB (ss_cold, 27 C); 0.88 dB worst of 10 mismatch samples | run A, transistors |
+| -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run A, transistors |
+| Attenuation at 5 MHz below DC | >= 50 dB | 62.97 dB | 62.30 dB (ss_cold, -40 C) | run A, transistors |
+| Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.2 uVrms | 100.7 uVrms (ss_cold, 125 C) | run A, transistors (.noise) |
+| THD, 0.8 Vppd at 200 kHz, code 8 | <= -50 dBc | -66.0 dBc | -63.2 dBc (ff_hot); -65.1 dBc worst of 10 samples | run A, transistors |
+| Power, pad buffers off | <= 3.6 mW | 2.81 mW | (tt only) | run A, transistors |
+| Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.27 to 0.57 dB | run A, transistors and RTL (bench func) |
+| Cutoff ratio of codes 5 and 10 loaded through `culmen_ctl`, against the trim law | +-2 % | -0.81 % | -0.81 to -0.20 % | run A, bench func |
+| Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.57 % (ff_hot) | run A, transistors |
+| Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run A, transistors |
+| Pad buffers against the filter output, 200 kHz | -3 to 0 dB | -1.49 dB | -1.63 dB (ff_hot) | run A, bench func |
+| Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.0 deg | 66.7 deg (ff_hot) | run A, transistors |
+| Start-up after a supply ramp | <= 20 us | 11.42 us | 11.47 us (ss_cold) | run A, transistors |
+| Model cutoff against the transistors | <= 3 % | 0.37 % | 0.51 % (ff_hot) | run A, bench model |
 
 At the crossings of run C (ss and ff at 1.62 V, -40 and 125 C; ss with low R and C; ff
 with high R and C) every row above is met. The cutoff there spans 0.937 to 1.05 MHz.
@@ -150,3 +156,59 @@ biquad 2, so about 0.24 mm2; the bias block, mux and pad buffers about 0.02 mm2.
 whole filter is therefore about 0.46 mm2, against the architecture's 0.25 mm2 target.
 
 ![biquad 2 as drawn](culmen_bq2_layout.png)
+
+## Behavioural model
+
+model/culmen_amp.va is a Verilog-A model of the amplifier (OpenVAF), and
+model/culmen_model.spice is the filter built from four of them with ideal R and C. Bench
+`model` fits every parameter at the run's corner and held code: the amplifier's gain,
+output impedance and input capacitance in place, its saturation from a DC sweep, its
+noise from .noise, and R and C from the kit's unit elements. It then compares the model
+with the transistors at the same code, supply and temperature (run A):
+
+| Corner | Code | Cutoff, model / transistors | Error | Noise, model / transistors | THD at 0.8 Vppd, model / transistors |
+|---|---|---|---|---|---|
+| tt | 7 | 1.0055 / 1.0018 MHz | 0.37 % | 75.8 / 76.2 uVrms | -65.5 / -65.7 dBc |
+| ss_cold | 2 | 1.0572 / 1.0525 MHz | 0.45 % | 65.6 / 66.0 uVrms | -58.5 / -59.4 dBc |
+| ff_hot | 14 | 0.9468 / 0.9420 MHz | 0.51 % | 91.1 / 91.6 uVrms | -61.2 / -72.2 dBc |
+
+The model's ripple reads about 0.15 dB below the transistors' at every corner, and its
+THD is pessimistic at ff_hot by 11 dB (doc/failures.md, item 51). The model is meant for
+records too long for the transistors: the trim sweep below (run S, every code at every
+corner, the corner's own supply and temperature) and the long records (run L).
+
+![cutoff against code, model](trim_sweep.png)
+
+At ff_hot the in-place fit of the amplifiers fails at codes 0 to 3, so the model was not
+run there (doc/trim_sweep.md). Those codes lie far above the 1.00 MHz band at that
+corner and are never held.
+
+Over a coherent 1 ms record at tt, code 7, the model gives -65.5 dBc for the 0.8 Vppd
+200 kHz tone and the transistors -66.7 dBc. The model ran that record 464 times faster
+than the transistors, both in one run of `make thd-long` (ngspice run time 4.4 s against
+2059 s). With a 5 MHz blocker at full-scale input 30 dB above a 200 kHz wanted tone, the
+model shows no change of the wanted tone's gain (below 0.0001 dB) and every
+intermodulation product below -185 dBc, the simulation's floor. This says that the
+amplifiers' saturation does not act at that level, and nothing about the transistors'
+weak nonlinearity, which the model does not carry. The transistors were not run with
+the blocker (doc/thd_long.md).
+
+## Control logic
+
+`culmen_ctl` is a synthesisable hold register (rtl/culmen_ctl.sv). It was checked by its
+self-checking Icarus testbench against a reference model (4,348 checks, no failure, no
+unknown output after reset) and taken through the PDK's stock OpenROAD flow on sky130hd
+with a 100 ns clock, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and
+a 5 % derate (run A):
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow Liberty, routed | 77.32 ns |
+| Worst hold slack, fast Liberty, routed | 0.187 ns |
+| Detailed-route DRC violations | 0 |
+| Block size | 70 x 70 um, 837 um2 of cells |
+
+Note that the slow Liberty is at 1.60 V, just below the 1.62 V supply minimum, and that
+the kit has no 125 C Liberty. In bench func the register runs in Icarus inside the
+whole-circuit transient (d_cosim), with its outputs driven at 0 and vdd through the 1 kOhm
+pin resistors.
