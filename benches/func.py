@@ -15,7 +15,6 @@ import math
 import re
 import subprocess
 import sys
-import threading
 
 import numpy as np
 
@@ -151,48 +150,6 @@ def compile_rtl() -> None:
         raise spicerun.SpiceError(f"iverilog failed: {p.stdout}{p.stderr}".strip())
 
 
-def simulate(text: str, timeout: int = 1500) -> str:
-    """Run the deck like spicerun.run, but stop ngspice on the first co-simulation message."""
-    d = spicerun.workdir()
-    (d / "func.txt").unlink(missing_ok=True)
-    (d / "func.sp").write_text(text)
-    proc = subprocess.Popen(["ngspice", "-b", "func.sp"], cwd=d, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    lines: list[str] = []
-    stopped = threading.Event()
-
-    def read() -> None:
-        for ln in proc.stdout:
-            lines.append(ln)
-            if COSIM_RE.search(ln):
-                stopped.set()
-                proc.kill()
-
-    reader = threading.Thread(target=read, daemon=True)
-    reader.start()
-    try:
-        proc.wait(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        proc.kill()
-        proc.wait()
-        raise spicerun.SpiceError(f"func: ngspice timed out after {timeout} s") from None
-    finally:
-        reader.join(timeout=10)
-    log = "".join(lines)
-    (d / "func.log").write_text(log)
-    if stopped.is_set():
-        raise spicerun.SpiceError("func: co-simulation: " + COSIM_RE.search(log).group(0).strip())
-    if proc.returncode != 0:
-        raise spicerun.SpiceError(f"func: ngspice exited {proc.returncode}")
-    m = spicerun.ERROR_RE.search(log)
-    if m:
-        raise spicerun.SpiceError(f"func: {m.group(0).strip()}")
-    if not (d / "func.txt").is_file():
-        raise spicerun.SpiceError("func: no func.txt written")
-    spicerun.FALLBACKS.extend(["func"] * log.count("Transient op started"))
-    return log
-
-
 def window_figures(w: dict, t0: float, t1: float) -> dict[str, float]:
     """Gains of both tones over one window: input to output, and output to pads (dB)."""
     span = t1 - t0
@@ -253,7 +210,7 @@ def figures(w: dict) -> dict[str, float]:
 def main() -> int:
     try:
         compile_rtl()
-        simulate(deck())
+        spicerun.run("func", deck(), ["func.txt"], stop_on=COSIM_RE)
         figs = figures(meas.read_wrdata(spicerun.workdir() / "func.txt"))
         figs["op_fallbacks"] = len(spicerun.FALLBACKS)
     except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:

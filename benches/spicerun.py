@@ -11,6 +11,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = """set num_threads=1
@@ -83,21 +84,43 @@ def environment() -> str:
     return "\n".join(ln for ln in text.splitlines() if not ln.lower().startswith(".include"))
 
 
-def run(name: str, deck: str, outputs: list[str], timeout: int = 1500) -> str:
-    """Write deck NAME.sp in the work folder, run ngspice on it and return its log."""
+def run(name: str, deck: str, outputs: list[str], timeout: int = 1500,
+        stop_on: re.Pattern | None = None) -> str:
+    """Write deck NAME.sp in the work folder, run ngspice on it and return its log.
+    A log line that matches stop_on kills the run at once and fails it (XSPICE's
+    co-simulation can hang after its only message)."""
     d = workdir()
     for o in outputs:
         (d / o).unlink(missing_ok=True)
     (d / f"{name}.sp").write_text(deck)
+    proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    lines: list[str] = []
+    stopped: list[str] = []
+
+    def read() -> None:
+        for ln in proc.stdout:
+            lines.append(ln)
+            if stop_on is not None and not stopped and stop_on.search(ln):
+                stopped.append(ln.strip())
+                proc.kill()
+
+    reader = threading.Thread(target=read, daemon=True)
+    reader.start()
     try:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, capture_output=True,
-                           text=True, timeout=timeout)
+        proc.wait(timeout=timeout)
     except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.wait()
         raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from None
-    log = p.stdout + p.stderr
+    finally:
+        reader.join(timeout=10)
+    log = "".join(lines)
     (d / f"{name}.log").write_text(log)
-    if p.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited {p.returncode}")
+    if stopped:
+        raise SpiceError(f"{name}: stopped on: {stopped[0]}")
+    if proc.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {proc.returncode}")
     m = ERROR_RE.search(log)
     if m:
         raise SpiceError(f"{name}: {m.group(0).strip()}")

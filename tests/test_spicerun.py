@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 import spicerun
@@ -73,3 +75,35 @@ def test_garbled_element_line_fails():
     bad = FLAT.replace("Cw0 out vss 1f", "X9 out vss nomodel w=1")
     with pytest.raises(spicerun.SpiceError):
         spicerun.split_net(bad, "blk", "out", "x1_", set())
+
+
+RC_DECK = """* rc
+V1 a 0 dc 1
+R1 a b 1k
+C1 b 0 1n
+.control
+echo "marker line"
+tran 1n {stop}
+wrdata rc.txt v(b)
+.endc
+.end
+"""
+
+
+def test_run_writes_its_output(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    log = spicerun.run("rc", RC_DECK.format(stop="1u"), ["rc.txt"])
+    assert "marker line" in log and (tmp_path / "rc.txt").is_file()
+
+
+def test_run_stops_on_a_matching_line(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spicerun.SpiceError, match="stopped on: marker line"):
+        spicerun.run("rc", RC_DECK.format(stop="10"), ["rc.txt"], timeout=60,
+                     stop_on=re.compile("marker"))
+
+
+def test_run_fails_on_a_missing_output(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spicerun.SpiceError, match="no other.txt"):
+        spicerun.run("rc", RC_DECK.format(stop="1u"), ["rc.txt", "other.txt"])
