@@ -193,6 +193,20 @@ def _levenberg(resid, x0: np.ndarray, iters: int = 200) -> np.ndarray:
     return x
 
 
+def _best_start(resid, starts, what: str) -> tuple[float, np.ndarray]:
+    """Levenberg-Marquardt from each start; the result with the least worst residual."""
+    best = None
+    for x0 in starts:
+        with np.errstate(all="ignore"):
+            x = _levenberg(resid, np.asarray(x0, dtype=float))
+            err = float(np.max(np.abs(resid(x))))
+        if math.isfinite(err) and (best is None or err < best[0]):
+            best = (err, x)
+    if best is None:
+        raise MeasureError(f"the {what} fit did not converge")
+    return best
+
+
 def fit_amplifier(f, a, f_lo: float = 100.0, f_hi: float = 20e6) -> dict[str, float]:
     """GBP, A0, feed-forward zero and second pole of an open-loop gain response.
 
@@ -225,19 +239,10 @@ def fit_amplifier(f, a, f_lo: float = 100.0, f_hi: float = 20e6) -> dict[str, fl
         return np.concatenate([d.real, d.imag])
 
     # the zero and the second pole trade against each other: start from several pairs
-    best = None
-    for kz in (2.0, 4.0, -4.0):
-        for kp in (2.0, 4.0, 8.0):
-            x0 = np.array([math.log(gbp0), math.log(abs(a[sel][0]) * 2),
-                           1e8 / (2 * math.pi * kz * gbp0), math.log(kp * gbp0)])
-            with np.errstate(all="ignore"):
-                x = _levenberg(resid, x0)
-                cost = float(np.max(np.abs(resid(x))))
-            if math.isfinite(cost) and (best is None or cost < best[0]):
-                best = (cost, x)
-    if best is None:
-        raise MeasureError("the amplifier fit did not converge")
-    err, x = best
+    starts = [[math.log(gbp0), math.log(abs(a[sel][0]) * 2),
+               1e8 / (2 * math.pi * kz * gbp0), math.log(kp * gbp0)]
+              for kz in (2.0, 4.0, -4.0) for kp in (2.0, 4.0, 8.0)]
+    err, x = _best_start(resid, starts, "amplifier")
     if not (np.all(np.isfinite(x)) and x[3] < 50 and err < 0.05):
         raise MeasureError(f"the amplifier model does not fit the response (error {err:.3g} Np)")
     tz = x[2] * 1e-8
@@ -584,16 +589,8 @@ def fit_saturation(vid, vod) -> dict[str, float]:
         vsat, vos, p = math.exp(x[0]), x[1] * scale, math.exp(x[2])
         return (rapp(a0 * (vs - vos), vsat, p) - ys) / vsat0
 
-    best = None
-    for p0 in (1.5, 2.5, 4.0):
-        with np.errstate(all="ignore"):
-            x = _levenberg(resid, np.array([math.log(vsat0), vos0 / scale, math.log(p0)]))
-            err = float(np.max(np.abs(resid(x))))
-        if math.isfinite(err) and (best is None or err < best[0]):
-            best = (err, x)
-    if best is None:
-        raise MeasureError("the saturation fit did not converge")
-    err, x = best
+    starts = [[math.log(vsat0), vos0 / scale, math.log(p0)] for p0 in (1.5, 2.5, 4.0)]
+    err, x = _best_start(resid, starts, "saturation")
     vsat, p = math.exp(x[0]), math.exp(x[2])
     if not (err * vsat0 <= 0.05 * vsat and 1.0 <= p <= 10.0):
         raise MeasureError(f"the saturation does not fit the transfer (error {err:.3g}, p {p:.3g})")
