@@ -1,6 +1,7 @@
 * Bench environment of the whole filter (architecture, "Bench environment"), included by
 * the decks of benches/. The including deck sets .param code1 code2 tsel ten and drives
-* node d (the differential stimulus, volts) against ground.
+* node d (the differential stimulus, volts) against ground. The gain step gstep (0..3,
+* g1 g0) is 0 here; a deck changes it with alterparam.
 .include $ROOT/cells/culmen_bq1.spice
 .include $ROOT/cells/culmen_bq2.spice
 .include $ROOT/cells/culmen.spice
@@ -23,6 +24,7 @@ Cadcn voutn 0 2p
 Cpadp tpp 0 20p
 Cpadn tpn 0 20p
 * logic pins through 1 kOhm (held levels; bit k of a code is floor(code/2^k) mod 2)
+.param gstep=0
 .func bit(c, k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
 V13 s13 0 {vdd*bit(code1,3)}
 V12 s12 0 {vdd*bit(code1,2)}
@@ -32,6 +34,8 @@ V23 s23 0 {vdd*bit(code2,3)}
 V22 s22 0 {vdd*bit(code2,2)}
 V21 s21 0 {vdd*bit(code2,1)}
 V20 s20 0 {vdd*bit(code2,0)}
+Vg1 sg1 0 {vdd*bit(gstep,1)}
+Vg0 sg0 0 {vdd*bit(gstep,0)}
 Vtsel stsel 0 {vdd*tsel}
 Vten sten 0 {vdd*ten}
 R13 s13 t1_3 1k
@@ -42,10 +46,12 @@ R23 s23 t2_3 1k
 R22 s22 t2_2 1k
 R21 s21 t2_1 1k
 R20 s20 t2_0 1k
+Rg1 sg1 g1 1k
+Rg0 sg0 g0 1k
 Rtsel stsel tsel 1k
 Rten sten ten 1k
 XDUT vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0
-+ t2_3 t2_2 t2_1 t2_0 tsel ten culmen
++ t2_3 t2_2 t2_1 t2_0 tsel ten g1 g0 culmen
 * initial guess for the operating point: the biquads' nodes at the CM level (without it
 * Newton's gmin and source stepping fail on the loops' high DC gain and ngspice falls back
 * to a transient operating point); a guess only, it sets no node

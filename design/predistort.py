@@ -51,6 +51,30 @@ AMPS = {
                  ro_ohm=1073.2, rdc_ohm=33467.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
 }
 
+# Gain steps of biquad 1 (design review R27): its input resistor is four branches per side
+# of conductance 1, 1, 2 and 4 x 1/Rin0, the first always on, and step n (g1 g0 = n) switches
+# in the next n of them, so the gain is 1, 2, 4 or 8 times the 0 dB step's.
+GAIN_BRANCHES = (1, 1, 2, 4)
+
+# Every branch ends in a native switch at the virtual ground, 16 um of width per unit of
+# conductance (the fixed branch an always-on replica), so every branch has the same Ron/R
+# and a step is a ratio of matched resistors. The unit resistor is Rin0 less the unit
+# switch's Ron at tt (bench units: gsw_ron_ohm, gate at 1.8 V, channel at 0.9 V).
+SWITCH_W_UM = 16.0
+SWITCH_RON_OHM = 139.4
+
+# Gain switches at biquad 1's first virtual ground, per side: seven unit widths off (63 fF
+# in an ngspice AC run of the device at tt), the replica and the sections' switches.
+C_SWITCH_VG = {"bq1": 0.15e-12, "bq2": 0.0}
+
+# A section of C1 is cut off through a native switch at the virtual ground, sized as the
+# trim bank's switches (4 um per 0.86 pF at the top code), so its Ron C stays near 0.5 ns.
+SECTION_W_PER_F = 4.0 / 0.86e-12
+
+# Biquad 1's first OTA fitted in place at steps 1, 2 and 3 (bench integ, same conditions
+# as AMPS): the solver sizes each step's sections of C1 with it.
+AMPS_STEP = {1: AMPS["bq1a"], 2: AMPS["bq1a"], 3: AMPS["bq1a"]}
+
 # DC gain split: biquad 1 takes GAIN_BQ1, biquad 2 its inverse (noise of biquad 2 is
 # referred to the input through biquad 1's gain)
 GAIN_BQ1 = 1.5
@@ -305,32 +329,37 @@ class Amplifier:
 
 
 def nodal_matrix(el: dict, amp1: Amplifier, amp2: Amplifier, c: float, g_ext: float,
-                 c_ext: float, s: complex, wire: tuple[float, float] = C_WIRE["bq1"]) -> np.ndarray:
+                 c_ext: float, s: complex, wire: tuple[float, float] = C_WIRE["bq1"],
+                 c1: float | None = None, c_sw: float = 0.0) -> np.ndarray:
     """Admittance matrix of the biquad's half circuit at s, nodes (a, o1, b, out): a and b
     the virtual grounds (n side), o1 and out the OTA outputs (p side).  The crossed pair
-    R12 returns -out to a, and -a is the other side's a that R12 loads out with."""
+    R12 returns -out to a, and -a is the other side's a that R12 loads out with.  c is
+    each integrating capacitor, c1 the first one where it differs (a gain step's sections
+    cut off), c_sw the gain switches' capacitance at the first virtual ground."""
     g_in, g_q, g_12, g_21 = (1 / el[x] for x in ("rin", "rq", "r12", "r21"))
+    y_c1 = s * (c if c1 is None else c1)
     y_c = s * c
     z1, z2 = amp1.zout(s), amp2.zout(s)
     a1, a2 = amp1.gain(s), amp2.gain(s)
     c_vg, c_out = wire
-    y_a = g_in + g_q + y_c + g_12 + s * (c_vg + amp1.cin)
+    y_a = g_in + g_q + y_c1 + g_12 + s * (c_vg + c_sw + amp1.cin)
     y_b = g_21 + y_c + s * (c_vg + amp2.cin)
     return np.array([
-        [-y_a, g_q + y_c, 0, -g_12],
-        [-a1 / z1 + g_q + y_c, -1 / z1 - g_q - y_c - g_21 - s * c_out, g_21, 0],
+        [-y_a, g_q + y_c1, 0, -g_12],
+        [-a1 / z1 + g_q + y_c1, -1 / z1 - g_q - y_c1 - g_21 - s * c_out, g_21, 0],
         [0, g_21, -y_b, y_c],
         [-g_12, 0, -a2 / z2 + y_c, -1 / z2 - y_c - g_12 - g_ext - s * (c_out + c_ext)],
     ], dtype=complex)
 
 
 def nodal_pole(el: dict, amp1: Amplifier, amp2: Amplifier, c: float, g_ext: float,
-               c_ext: float, start: complex, wire: tuple[float, float] = C_WIRE["bq1"]) -> complex:
+               c_ext: float, start: complex, wire: tuple[float, float] = C_WIRE["bq1"],
+               c1: float | None = None, c_sw: float = 0.0) -> complex:
     """The root of det(Y(s)) that Newton's iteration reaches from start (rad/s)."""
     w = abs(start)
 
     def det(z: complex) -> complex:
-        y = nodal_matrix(el, amp1, amp2, c, g_ext, c_ext, z * w, wire) * el["rq"]
+        y = nodal_matrix(el, amp1, amp2, c, g_ext, c_ext, z * w, wire, c1, c_sw) * el["rq"]
         return complex(np.linalg.det(y))
 
     z = start / w
@@ -351,8 +380,10 @@ def nodal_pole(el: dict, amp1: Amplifier, amp2: Amplifier, c: float, g_ext: floa
     return complex(z.real * w, abs(z.imag) * w)
 
 
-def amplifiers(name: str) -> tuple[Amplifier, Amplifier]:
-    return Amplifier(**AMPS[name + "a"]), Amplifier(**AMPS[name + "b"])
+def amplifiers(name: str, step: int = 0) -> tuple[Amplifier, Amplifier]:
+    """The biquad's two fitted OTAs; biquad 1's first one as fitted at the gain step."""
+    first = AMPS_STEP[step] if (name == "bq1" and step) else AMPS[name + "a"]
+    return Amplifier(**first), Amplifier(**AMPS[name + "b"])
 
 
 def external_load(name: str) -> tuple[float, float]:
@@ -384,7 +415,8 @@ def solve_biquad(name: str, shifted: bool = True) -> tuple[float, float, dict]:
 
     def fwd(v: np.ndarray) -> np.ndarray:
         el = _elements(name, math.exp(v[0]), math.exp(v[1]), k)
-        pp = nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, seed[0], C_WIRE[name])
+        pp = nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, seed[0], C_WIRE[name],
+                        c_sw=C_SWITCH_VG[name])
         return np.array([math.log(abs(pp)), math.log(abs(pp) / (-2 * pp.real))])
 
     x = _newton(fwd, x, goal, 1e-6, 1e-10, 40, "the prototype search")
@@ -392,14 +424,112 @@ def solve_biquad(name: str, shifted: bool = True) -> tuple[float, float, dict]:
     return f0h, qh, _elements(name, f0h, qh, k)
 
 
-def biquad_response(name: str, el: dict, freqs: np.ndarray) -> np.ndarray:
-    """Output over input of the biquad's half circuit at C_nom, driven through Rin."""
-    amp1, amp2 = amplifiers(name)
-    g_ext, c_ext = external_load(name)
-    drive = np.array([-1 / el["rin"], 0, 0, 0], dtype=complex)
+def step_conductance(step: int) -> int:
+    """Input conductance of biquad 1 at a gain step, in units of 1/Rin0."""
+    if not (isinstance(step, int) and 0 <= step < len(GAIN_BRANCHES)):
+        raise SolverError(f"gain step {step!r} is not one of 0..{len(GAIN_BRANCHES) - 1}")
+    return sum(GAIN_BRANCHES[:step + 1])
+
+
+def _target_response(name: str, freqs: np.ndarray) -> np.ndarray:
+    f0, q = TARGETS[name]
+    s = 1j * np.asarray(freqs) / f0
+    return 1 / (s * s + s / q + 1)
+
+
+def cascade_cutoff(h1) -> float:
+    """-3 dB cutoff (Hz), below the passband maximum, of biquad 1's response h1(freqs)
+    in cascade with biquad 2's target; bisection on a continuous response, so a solver
+    can iterate on it."""
+    def gain(f):
+        return np.abs(np.asarray(h1(np.atleast_1d(f))) * _target_response("bq2", np.atleast_1d(f)))
+
+    grid = np.logspace(4, math.log10(3e6), 241)
+    g = gain(grid)
+    if not np.all(np.isfinite(g)) or g[0] <= 0:
+        raise SolverError("the cascade's response is garbled")
+    i = int(np.argmax(g))
+    lo, hi = math.log10(grid[max(i - 1, 0)]), math.log10(grid[min(i + 1, grid.size - 1)])
+    for _ in range(80):    # golden section on the peak
+        a, b = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
+        if gain(10 ** a)[0] > gain(10 ** b)[0]:
+            hi = b
+        else:
+            lo = a
+    level = gain(10 ** lo)[0] / math.sqrt(2)
+    above = np.nonzero((grid > 10 ** lo) & (g < level))[0]
+    if above.size == 0:
+        raise SolverError("the cascade never falls 3 dB below its peak")
+    hi = math.log10(grid[above[0]])
+    lo = max(lo, math.log10(grid[above[0] - 1]))
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        if gain(10 ** mid)[0] > level:
+            lo = mid
+        else:
+            hi = mid
+    return 10 ** (0.5 * (lo + hi))
+
+
+def removal_for_step(h1_at, step: int, c1: float, gbp_hz: float, rin: float) -> float:
+    """Share of C1 that a gain step must cut off so that the cascade's cutoff is the 0 dB
+    step's. h1_at(freqs, step, removed) is biquad 1's response; the search starts from the
+    first-order figure dG/(wt C1) and refuses a step that would remove all of C1."""
+    if step == 0:
+        return 0.0
+    fc0 = cascade_cutoff(lambda f: h1_at(f, 0, 0.0))
+    dg = (step_conductance(step) - 1) / rin
+    x = dg / (2 * math.pi * gbp_hz * c1)
+    if not 0 < x < 0.9:
+        raise SolverError(f"gain step {step}: dG/wt is {x:.0%} of C1, so its section would "
+                          "take all of C1")
+
+    def err(v: float) -> float:
+        return math.log(cascade_cutoff(lambda f: h1_at(f, step, v)) / fc0)
+
+    x_prev, e_prev = x, err(x)
+    x = x * 1.02
+    for _ in range(40):
+        e = err(x)
+        if abs(e) < 1e-10:
+            break
+        if e == e_prev:
+            raise SolverError(f"gain step {step}: the cutoff does not follow C1")
+        x, x_prev, e_prev = x - e * (x - x_prev) / (e - e_prev), x, e
+        if not 0 < x < 0.95:
+            raise SolverError(f"gain step {step}: its section would take {x:.0%} of C1")
+    else:
+        raise SolverError(f"gain step {step}: the section search did not converge")
+    return x
+
+
+def section_shares() -> list[float]:
+    """Share of C1 cut off at each gain step 1..3 (cumulative), from biquad 1's elements
+    at the 0 dB step and its first OTA fitted at each step."""
+    _, _, el = solve_biquad("bq1")
     out = []
-    for f in freqs:
-        y = nodal_matrix(el, amp1, amp2, el["c_nom"], g_ext, c_ext, 2j * math.pi * f, C_WIRE[name])
+    for step in range(1, len(GAIN_BRANCHES)):
+        x = removal_for_step(lambda f, st, v: biquad_response("bq1", el, f, st, v), step,
+                             el["c_nom"], AMPS_STEP[step]["gbp_hz"], el["rin"])
+        if out and x <= out[-1]:
+            raise SolverError(f"gain step {step} removes less of C1 than the step below it")
+        out.append(x)
+    return out
+
+
+def biquad_response(name: str, el: dict, freqs: np.ndarray, step: int = 0,
+                    removed: float = 0.0) -> np.ndarray:
+    """Output over input of the biquad's half circuit at C_nom, driven through Rin, at a
+    gain step with the share `removed` of C1 cut off."""
+    amp1, amp2 = amplifiers(name, step)
+    g_ext, c_ext = external_load(name)
+    el = dict(el, rin=el["rin"] / step_conductance(step))
+    drive = np.array([-1 / el["rin"], 0, 0, 0], dtype=complex)
+    c1 = el["c_nom"] * (1 - removed)
+    out = []
+    for f in np.atleast_1d(freqs):
+        y = nodal_matrix(el, amp1, amp2, el["c_nom"], g_ext, c_ext, 2j * math.pi * f, C_WIRE[name],
+                         c1, C_SWITCH_VG[name])
         out.append(np.linalg.solve(y, drive)[3])
     return np.array(out)
 
@@ -434,20 +564,74 @@ def _res_lines(label: str, a: str, b: str, r_ohm: float) -> list[str]:
     return out
 
 
-def _cap_lines(label: str, top: str, bot: str, vals: dict) -> list[str]:
-    side = mim_side(vals["c_fixed"])
-    unit = mim_side(vals["c_unit"])
+def _cap_lines(label: str, top: str, bot: str, vals: dict, share: float = 1.0) -> list[str]:
+    """An integrating capacitor (fixed part and trim bank), or the share of one that is
+    left when a gain step's sections stand apart."""
+    side = mim_side(share * vals["c_fixed"])
+    unit = mim_side(share * vals["c_unit"])
+    head = (f"* {label}: C_nom {vals['c_nom'] * 1e12:.3f} pF; fixed {C_FIXED_SHARE} C_nom, "
+            f"bank unit {C_UNIT_SHARE} C_nom")
+    if share != 1.0:
+        head += f"; {share:.4f} of it here, the rest in the gain sections"
     return [
-        f"* {label}: C_nom {vals['c_nom'] * 1e12:.3f} pF; fixed {C_FIXED_SHARE} C_nom, "
-        f"bank unit {C_UNIT_SHARE} C_nom",
+        head,
         # top plate on the virtual ground, bottom plate (larger parasitic) on the driven output
         f"XC{label} {bot} {top} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
         f"XB{label} {top} {bot} vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
     ]
 
 
-def _amp_line(place: str) -> str:
-    a = AMPS[place]
+def _switch_line(label: str, drain: str, gate: str, source: str, w_um: float, m: int = 1) -> str:
+    w = round(w_um, 2)
+    return (f"X{label} {drain} {gate} {source} vss sky130_fd_pr__nfet_03v3_nvt w={w:g} l=0.5 "
+            f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g} "
+            f"m={m} mult={m}")
+
+
+def _gain_input_lines(side: str, inp: str, vg: str, rin: float) -> list[str]:
+    """Biquad 1's input resistor as its gain branches: unit resistors of Rin0 less the
+    unit switch's Ron, each branch's switch at the virtual ground (the fixed branch's
+    always on)."""
+    n, l_um = resistor_length(rin - SWITCH_RON_OHM)
+    if n != 1:
+        raise SolverError("a gain branch's unit resistor must be one segment")
+    out = [f"* rin{side}: {rin:.1f} Ohm = unit res_high_po_1p41 l={l_um:.3f} and a "
+           f"{SWITCH_W_UM:g} um native switch ({SWITCH_RON_OHM:g} Ohm at tt); branches "
+           f"of {', '.join(str(b) for b in GAIN_BRANCHES)} units"]
+    for k, units in enumerate(GAIN_BRANCHES):
+        node = f"rin{side}_{k}"
+        gate = "vdd" if k == 0 else f"e{k}"
+        for u in range(units):
+            out.append(f"Xrin{side}_{k}{chr(97 + u)} {inp} {node} vss "
+                       f"sky130_fd_pr__res_high_po_1p41 l={l_um:.3f}")
+        out.append(_switch_line(f"Srin{side}_{k}", node, gate, vg, SWITCH_W_UM, units))
+    return out
+
+
+def _section_lines(label: str, vg: str, driven: str, vals: dict, shares: list[float]) -> list[str]:
+    """The gain sections of C1: section k follows the trim law and is cut off from the
+    virtual ground when step k or above is set."""
+    out = []
+    prev = 0.0
+    for k, cum in enumerate(shares, 1):
+        share = cum - prev
+        prev = cum
+        node = f"c{label}_s{k}"
+        c_top = share * vals["c_nom"] * (C_FIXED_SHARE + 15 * C_UNIT_SHARE)
+        side = mim_side(share * vals["c_fixed"])
+        unit = mim_side(share * vals["c_unit"])
+        out += [
+            f"* {label} section {k}: {share:.4f} of C1, off from step {k} up",
+            f"XC{label}_s{k} {node} {driven} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
+            f"XB{label}_s{k} {driven} {node} vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
+            _switch_line(f"S{label}_s{k}", node, f"e{k}b", vg, SECTION_W_PER_F * c_top),
+        ]
+    return out
+
+
+def _amp_line(place) -> str:
+    a = AMPS_STEP[place] if isinstance(place, int) else AMPS[place]
+    place = f"step {place}" if isinstance(place, int) else place
     return (f"* {place}: GBP {a['gbp_hz'] / 1e6:.3f} MHz, A0 {a['a0']:.4g}, fz {a['fz_hz'] / 1e6:.2f} MHz, "
             f"fp2 {a['fp2_hz'] / 1e6:.2f} MHz, Ro {a['ro_ohm']:.0f} Ohm (Rdc {a['rdc_ohm'] / 1e3:.1f} k, "
             f"Lo {a['lo_h'] * 1e6:.3f} uH), Cin {a['cin_f'] * 1e12:.3f} pF")
@@ -472,13 +656,25 @@ def generated_block(name: str) -> str:
         _amp_line(name + "a"),
         _amp_line(name + "b"),
     ]
+    shares = section_shares() if name == "bq1" else []
+    if shares:
+        lines += [f"* first OTA at gain step {k}:" + _amp_line(k)[1:].split(":", 1)[1] for k in AMPS_STEP]
+        lines.append("* share of C1 cut off at steps 1-3 (the cascade's cutoff held at the 0 dB "
+                     "step's): " + ", ".join(f"{x:.4f}" for x in shares))
     # differential halves: p side feeds the n virtual ground (see the cell's header)
     for side, other in (("p", "n"), ("n", "p")):
-        lines += _res_lines(f"rin{side}", f"in{side}", f"a{other}", v["rin"])
+        if shares:
+            lines += _gain_input_lines(side, f"in{side}", f"a{other}", v["rin"])
+        else:
+            lines += _res_lines(f"rin{side}", f"in{side}", f"a{other}", v["rin"])
         lines += _res_lines(f"rq{side}", f"o1{side}", f"a{other}", v["rq"])
         lines += _res_lines(f"r12{side}", f"out{other}", f"a{other}", v["r12"])
         lines += _res_lines(f"r21{side}", f"o1{side}", f"b{other}", v["r21"])
-        lines += _cap_lines(f"1{side}", f"o1{side}", f"a{other}", v)
+        if shares:
+            lines += _cap_lines(f"1{side}", f"o1{side}", f"a{other}", v, 1 - shares[-1])
+            lines += _section_lines(f"1{side}", f"a{other}", f"o1{side}", v, shares)
+        else:
+            lines += _cap_lines(f"1{side}", f"o1{side}", f"a{other}", v)
         lines += _cap_lines(f"2{side}", f"out{side}", f"b{other}", v)
     lines.append(END)
     return "\n".join(lines) + "\n"

@@ -147,7 +147,7 @@ def test_solved_biquads_meet_targets(name):
     g_ext, c_ext = predistort.external_load(name)
     f0, q = predistort.TARGETS[name]
     pp = predistort.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, predistort.pole_from_f0q(f0, q),
-                               predistort.C_WIRE[name])
+                               predistort.C_WIRE[name], c_sw=predistort.C_SWITCH_VG[name])
     f0b, qb = predistort.f0q_from_pole(pp)
     assert f0b == pytest.approx(f0, rel=1e-8)
     assert qb == pytest.approx(q, rel=1e-8)

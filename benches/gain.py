@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""CULMEN bench `gain`: the four gain steps of biquad 1 at the held trim code.
+
+The trim is searched once at the 0 dB step (27 C, 1.8 V, the corner's process, as bench
+filter does) and held at every step. At the run's supply and temperature one ngspice run
+then takes the AC response from the input pins to the output at each step and the
+input-referred noise at 0 and 18 dB, and a transient gives the THD of a 200 kHz tone at
+0.8 Vppd out of the 18 dB step. Biquad 2 comes from its extracted layout where signoff
+lists it.
+"""
+from __future__ import annotations
+
+import math
+import sys
+
+import numpy as np
+
+import meas
+import spicerun
+import filter as filter_bench
+
+STEPS = (0, 1, 2, 3)
+STEP_DB = 20 * math.log10(2)
+REF_HZ = 100e3
+TONE_HZ = 200e3
+# 0.8 Vppd out at 18 dB: thd.sp's 0.386 V peak at 0 dB over the step's gain of 8
+TONE_PEAK_V = 0.386 / 8
+# two settling periods' worth of the bias and CM loops, then two coherent periods
+THD_START_S = 20e-6
+THD_PERIODS = 2
+
+
+def responses(code: int) -> dict[int, dict]:
+    """AC from the pins at every step in one run, then the input-referred noise of each
+    step in a run of its own (ngspice numbers the plots of repeated noise analyses
+    unpredictably)."""
+    params = f".param code1={code} code2={code} tsel=1 ten=0\nVd d 0 dc 0 ac 1"
+    an = []
+    for step in STEPS:
+        an += [f"alterparam gstep = {step}", "reset",
+               "ac dec 100 1k 20meg",
+               "let vo = v(voutp) - v(voutn)",
+               "let vi = v(vinp) - v(vinn)",
+               f"wrdata ac{step}.txt vo vi"]
+    spicerun.run("steps", filter_bench.deck(f"gain steps at code {code}", params, "\n".join(an)),
+                 [f"ac{step}.txt" for step in STEPS])
+    for step in STEPS:
+        an = [f"alterparam gstep = {step}", "reset",
+              "noise v(voutp,voutn) vd dec 50 1k 20meg",
+              "setplot noise1",
+              f"wrdata noise{step}.txt inoise_spectrum"]
+        spicerun.run(f"noise{step}", filter_bench.deck(f"noise at gain step {step}, code {code}",
+                                                       params, "\n".join(an)),
+                     [f"noise{step}.txt"])
+    d = spicerun.workdir()
+    out = {}
+    for step in STEPS:
+        ac = meas.read_wrdata(d / f"ac{step}.txt")
+        f = np.real(ac["frequency"])
+        h = ac["vo"] / ac["vi"]
+        fig = meas.lowpass_figures(f, h)
+        fig["ref_db"] = float(np.interp(math.log10(REF_HZ), np.log10(f), meas.db(np.abs(h))))
+        nz = meas.read_wrdata(d / f"noise{step}.txt")
+        fig["noise"] = meas.integrated_noise(np.real(nz["frequency"]),
+                                             np.real(nz["inoise_spectrum"]), 10e3, 1e6)
+        out[step] = fig
+    return out
+
+
+def step_figures(res: dict[int, dict]) -> dict[str, float]:
+    """Worst step error against 6.02 dB a step, worst cutoff shift against the 0 dB
+    step's (signed), worst ripple."""
+    if sorted(res) != list(STEPS):
+        raise meas.MeasureError("a gain step is missing")
+    base = res[0]
+    errs = [res[k]["ref_db"] - base["ref_db"] - k * STEP_DB for k in STEPS[1:]]
+    shifts = [(res[k]["fc"] / base["fc"] - 1) * 100 for k in STEPS[1:]]
+    return {
+        "step_err_db": max(errs, key=abs),
+        "fc_shift_pct": max(shifts, key=abs),
+        "ripple_db": max(res[k]["ripple_db"] for k in STEPS),
+    }
+
+
+def thd_18db(code: int) -> float:
+    stop = THD_START_S + THD_PERIODS / TONE_HZ
+    an = ["alterparam gstep = 3", "reset",
+          f"tran 5n {stop:.9g} 0 5n",
+          "let vo = v(voutp) - v(voutn)",
+          "wrdata thd18.txt vo"]
+    text = filter_bench.deck(f"THD at 18 dB, code {code}",
+                             f".param code1={code} code2={code} tsel=1 ten=0\n"
+                             f"Vd d 0 dc 0 sin(0 {TONE_PEAK_V:.6g} {TONE_HZ:g} 0 0 0)\n"
+                             ".options reltol=1e-4",
+                             "\n".join(an))
+    spicerun.run("thd18", text, ["thd18.txt"])
+    w = meas.read_wrdata(spicerun.workdir() / "thd18.txt")
+    return meas.thd_dbc(np.real(w["time"]), np.real(w["vo"]), TONE_HZ, THD_START_S, THD_PERIODS, 7)
+
+
+def main() -> int:
+    try:
+        code, _ = filter_bench.search()
+        res = responses(code)
+        figs = {"code": code, **step_figures(res)}
+        for k in STEPS:
+            figs[f"gain{k}_db"] = res[k]["ref_db"]
+            figs[f"fc{k}_mhz"] = res[k]["fc"] / 1e6
+            figs[f"ripple{k}_db"] = res[k]["ripple_db"]
+            figs[f"noise{k}_uvrms"] = res[k]["noise"] * 1e6
+        figs["noise18_uvrms"] = res[3]["noise"] * 1e6
+        figs["thd_dbc"] = thd_18db(code)
+        figs["op_fallbacks"] = len(spicerun.FALLBACKS)
+    except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:
+        print(f"gain: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    if meas.emit("gain", figs):
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
