@@ -2,15 +2,17 @@
 """CULMEN bench `gain`: the four gain steps of biquad 1 at the held trim code.
 
 The trim is searched once at the 0 dB step (27 C, 1.8 V, the corner's process, as bench
-filter does) and held at every step. At the run's supply and temperature one ngspice run
-then takes the AC response from the input pins to the output at each step and the
-input-referred noise at 0 and 18 dB, and a transient gives the THD of a 200 kHz tone at
-0.8 Vppd out of the 18 dB step. Biquad 2 comes from its extracted layout where signoff
+filter does) and held at every step. At the run's supply and temperature we take the AC
+response from the input pins to the output and the input-referred noise at each step.
+Transients give the THD of a 200 kHz tone at 0.8 Vppd
+out of the 18 dB step at bench thd's code 8, where the 0 dB step's THD rows are taken,
+and at the held code at 0 and 18 dB. Biquad 2 comes from its extracted layout where signoff
 lists it.
 """
 from __future__ import annotations
 
 import math
+import re
 import sys
 
 import numpy as np
@@ -23,9 +25,11 @@ STEPS = (0, 1, 2, 3)
 STEP_DB = 20 * math.log10(2)
 REF_HZ = 100e3
 TONE_HZ = 200e3
-# 0.8 Vppd out at 18 dB: thd.sp's 0.386 V peak at 0 dB over the step's gain of 8
-TONE_PEAK_V = 0.386 / 8
-# two settling periods' worth of the bias and CM loops, then two coherent periods
+OUT_PEAK_V = 0.4
+# bench thd's code: the THD rows of the 0 dB step are taken there
+THD_CODE = 8
+MISMATCH_RE = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", re.M)
+# THD over two whole periods after 20 us of settling
 THD_START_S = 20e-6
 THD_PERIODS = 2
 
@@ -82,20 +86,31 @@ def step_figures(res: dict[int, dict]) -> dict[str, float]:
     }
 
 
-def thd_18db(code: int) -> float:
+def thd(tag: str, code: int, step: int) -> float:
+    """THD of a 200 kHz tone set for 0.8 Vppd at the output: an AC point of the same
+    circuit gives the source's gain to the output (the 100 Ohm source resistance takes
+    0.8 dB at the 18 dB step's 1 kOhm input), and the tone's amplitude is set from it."""
     stop = THD_START_S + THD_PERIODS / TONE_HZ
-    an = ["alterparam gstep = 3", "reset",
+    an = [f"alterparam gstep = {step}", "reset",
+          f"ac lin 1 {TONE_HZ:g} {TONE_HZ:g}",
+          f"let peak = {OUT_PEAK_V:g} / abs(v(voutp) - v(voutn))",
+          f'echo "tonepeak $&peak"',
+          f"alter @vd[sin] = [ 0 $&peak {TONE_HZ:g} 0 0 0 ]",
           f"tran 5n {stop:.9g} 0 5n",
           "let vo = v(voutp) - v(voutn)",
-          "wrdata thd18.txt vo"]
-    text = filter_bench.deck(f"THD at 18 dB, code {code}",
+          f"wrdata {tag}.txt vo"]
+    text = filter_bench.deck(f"THD at gain step {step}, code {code}",
                              f".param code1={code} code2={code} tsel=1 ten=0\n"
-                             f"Vd d 0 dc 0 sin(0 {TONE_PEAK_V:.6g} {TONE_HZ:g} 0 0 0)\n"
+                             f"Vd d 0 dc 0 ac 1 sin(0 0.01 {TONE_HZ:g} 0 0 0)\n"
                              ".options reltol=1e-4",
                              "\n".join(an))
-    spicerun.run("thd18", text, ["thd18.txt"])
-    w = meas.read_wrdata(spicerun.workdir() / "thd18.txt")
-    return meas.thd_dbc(np.real(w["time"]), np.real(w["vo"]), TONE_HZ, THD_START_S, THD_PERIODS, 7)
+    spicerun.run(tag, text, [f"{tag}.txt"])
+    w = meas.read_wrdata(spicerun.workdir() / f"{tag}.txt")
+    t, vo = np.real(w["time"]), np.real(w["vo"])
+    amp = meas.tone(t, vo, TONE_HZ, THD_START_S, THD_PERIODS)[0]
+    if abs(amp / OUT_PEAK_V - 1) > 0.05:
+        raise meas.MeasureError(f"{tag}: the tone is {2 * amp:.3f} Vppd at the output, not 0.8")
+    return meas.thd_dbc(t, vo, TONE_HZ, THD_START_S, THD_PERIODS, 7)
 
 
 def main() -> int:
@@ -109,7 +124,11 @@ def main() -> int:
             figs[f"ripple{k}_db"] = res[k]["ripple_db"]
             figs[f"noise{k}_uvrms"] = res[k]["noise"] * 1e6
         figs["noise18_uvrms"] = res[3]["noise"] * 1e6
-        figs["thd_dbc"] = thd_18db(code)
+        # a mismatch sample is run for its step error alone
+        if not MISMATCH_RE.search(spicerun.header()):
+            figs["thd_dbc"] = thd("thd18", THD_CODE, 3)
+            figs["thd_held0_dbc"] = thd("thdheld0", code, 0)
+            figs["thd_held18_dbc"] = thd("thdheld18", code, 3)
         figs["op_fallbacks"] = len(spicerun.FALLBACKS)
     except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:
         print(f"gain: {type(e).__name__}: {e}", file=sys.stderr)

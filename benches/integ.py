@@ -6,6 +6,7 @@ each OTA's pins brought out through 0 V probes and an idle DM current source at 
 outputs.  Two AC runs per OTA (the filter driven at its input; a current injected into
 the OTA's outputs with the input quiet) give, at each frequency, the open-loop gain A and
 the DM output impedance from vo = A vi - Zo io, and the input admittance from the probes.
+Biquad 1's first OTA is fitted again at gain steps 1 to 3 (bq1a_stepN_*).
 benches/meas.py (fit_amplifier, fit_output) fits them; the figures, per place bq1a (biquad
 1, first OTA) ... bq2b, are the parameters that predistort.py holds.
 """
@@ -25,6 +26,7 @@ import predistort  # noqa: E402
 PLACES = {"bq1a": ("bq1", "X1"), "bq1b": ("bq1", "X2"),
           "bq2a": ("bq2", "X1"), "bq2b": ("bq2", "X2")}
 SWEEP = "ac dec 20 100 100meg"
+STEPS = (0, 1, 2, 3)
 
 
 def probed_copy(bq: str) -> str:
@@ -65,9 +67,10 @@ def deck(code: int) -> str:
              spicerun.environment()]
     ctl = ["set wr_singlescale", "set wr_vecnames"]
 
-    def record(tag: str) -> list[str]:
+    def record(tag: str, places=tuple(PLACES)) -> list[str]:
         lines = [SWEEP]
-        for place, (bq, inst) in PLACES.items():
+        for place in places:
+            bq, inst = PLACES[place]
             pre, x = f"xdut.x{bq}", inst.lower()
             ip, inn, op, on = (("ap", "an", "o1p", "o1n") if inst == "X1"
                                else ("bp", "bn", "outp", "outn"))
@@ -89,13 +92,24 @@ def deck(code: int) -> str:
                 f"alter {src[1]}[acphase] = 180"]
         ctl += record(f"inj{place}")
         ctl += [f"alter {src[0]}[acmag] = 0", f"alter {src[1]}[acmag] = 0"]
+
+    # biquad 1's first OTA again at each gain step, where its virtual ground sees more
+    # input conductance and fewer sections of C1
+    src = ["@i.xdut.xbq1.iqx1p", "@i.xdut.xbq1.iqx1n"]
+    for step in STEPS[1:]:
+        ctl += [f"alterparam gstep = {step}", "reset"]
+        ctl += record(f"drive{step}", ("bq1a",))
+        ctl += ["alter @vd[acmag] = 0", f"alter {src[0]}[acmag] = 0.5",
+                f"alter {src[1]}[acmag] = 0.5", f"alter {src[1]}[acphase] = 180"]
+        ctl += record(f"inj{step}bq1a", ("bq1a",))
     return "\n".join(parts + [".control"] + ctl + [".endc", ".end"]) + "\n"
 
 
-def place_data(d: pathlib.Path, place: str) -> dict[str, np.ndarray]:
+def place_data(d: pathlib.Path, place: str, step: int = 0) -> dict[str, np.ndarray]:
     """A, Zo (DM) and Yin (DM) of one OTA at each frequency from its two runs."""
-    a = meas.read_wrdata(d / f"drive_{place}.txt")
-    b = meas.read_wrdata(d / f"inj{place}_{place}.txt")
+    tag = str(step) if step else ""
+    a = meas.read_wrdata(d / f"drive{tag}_{place}.txt")
+    b = meas.read_wrdata(d / f"inj{tag}{place}_{place}.txt")
     f = np.real(a["frequency"])
     # OTA output current: what leaves through the probe, less the injected 0.5 A
     io_a = a["iq"]
@@ -125,12 +139,16 @@ def fit_place(data: dict[str, np.ndarray], from_hz: float = 100.0) -> dict[str, 
 def main() -> int:
     figs = {}
     try:
-        spicerun.run("integ", deck(predistort.CODE_NOM), [f"{t}_{p}.txt" for p in PLACES
-                                         for t in ("drive", f"inj{p}")])
+        outs = [f"{t}_{p}.txt" for p in PLACES for t in ("drive", f"inj{p}")]
+        outs += [f"{t}_bq1a.txt" for s in STEPS[1:] for t in (f"drive{s}", f"inj{s}bq1a")]
+        spicerun.run("integ", deck(predistort.CODE_NOM), outs)
         d = spicerun.workdir()
         for place in PLACES:
             for key, val in fit_place(place_data(d, place)).items():
                 figs[f"{place}_{key}"] = float(val)
+        for step in STEPS[1:]:
+            for key, val in fit_place(place_data(d, "bq1a", step)).items():
+                figs[f"bq1a_step{step}_{key}"] = float(val)
         figs["op_fallbacks"] = len(spicerun.FALLBACKS)
     except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:
         print(f"integ: {type(e).__name__}: {e}", file=sys.stderr)

@@ -10,7 +10,8 @@ codes 0 and 15, by Middlebrook's double injection (benches/meas.py, loop_gain):
 The break sources are added to copies of the cell text made in the run folder; they
 carry no signal (0 V, 0 A) but the one being measured.  Figures: pm_bq1a_deg (biquad 1,
 first OTA) ... pm_bq2b_deg, the worse of codes 0 and 15; pm_cm_deg, the worst CM margin
-of the four OTAs; and buf_overshoot_pct, the worse pad buffer's overshoot of a 50 mV
+of the four OTAs; pm_bq1a_18db_deg and pm_bq1b_18db_deg, biquad 1's at the 18 dB gain
+step; and buf_overshoot_pct, the worse pad buffer's overshoot of a 50 mV
 step (mux in the path, 20 pF pads).  Biquad 2 comes from its extracted layout where signoff lists it, the rest from the
 schematics.
 """
@@ -31,6 +32,7 @@ PLACES = {  # figure: (biquad, OTA instance, its output nets)
     "bq2a": ("bq2", "X1", ("o1p", "o1n")),
     "bq2b": ("bq2", "X2", ("outp", "outn")),
 }
+GAIN_PLACES = ("bq1a", "bq1b")
 # a biquad's output ports are nets of the top level inside the whole filter
 PORT_NETS = {("bq1", "outp"): "xdut.m1p", ("bq1", "outn"): "xdut.m1n",
              ("bq2", "outp"): "voutp", ("bq2", "outn"): "voutn"}
@@ -120,7 +122,7 @@ def cm_names(bq: str, inst: str, flat: bool) -> tuple[str, str, str, str]:
     return f"v.{ota}.vzc", f"i.{ota}.izc", f"{ota}.{CMFB_NET}", f"{ota}.{CMFB_NET}_b"
 
 
-def loop_deck(code: int) -> str:
+def loop_deck(code: int, step: int = 0, places=tuple(PLACES)) -> str:
     netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
     flat = {bq for bq in ("bq1", "bq2") if spicerun.is_flat(netlist, f"culmen_{bq}")}
     for bq in ("bq1", "bq2"):
@@ -128,15 +130,19 @@ def loop_deck(code: int) -> str:
             netlist = broken_flat(netlist, f"culmen_{bq}")
         elif spicerun.defines(netlist, f"culmen_{bq}"):
             netlist = spicerun.drop_subckt(netlist, f"culmen_{bq}")
-    parts = [f"* CULMEN stability bench: loop gains at code {code}", spicerun.header(), netlist]
+    parts = [f"* CULMEN stability bench: loop gains at code {code}, gain step {step}",
+             spicerun.header(), netlist]
     parts += [ota_copy(p) for p in PLACES]
     parts += [biquad_copy(bq) for bq in ("bq1", "bq2") if bq not in flat]
     parts += [(spicerun.ROOT / "cells" / "culmen.spice").read_text(),
               f".param code1={code} code2={code} tsel=1 ten=0", "Vd d 0 dc 0",
               spicerun.environment()]
     ctl = ["set wr_singlescale", "set wr_vecnames"]
+    if step:
+        ctl += [f"alterparam gstep = {step}", "reset"]
     sweep = "ac dec 40 10 1g"
-    for fig, (bq, inst, (op, on)) in PLACES.items():
+    for fig in places:
+        bq, inst, (op, on) = PLACES[fig]
         pre = f"xdut.x{bq}"
         vzp, vzn = f"@v.{pre}.vz{inst.lower()}p", f"@v.{pre}.vz{inst.lower()}n"
         izp, izn = f"@i.{pre}.iz{inst.lower()}p", f"@i.{pre}.iz{inst.lower()}n"
@@ -164,12 +170,12 @@ def loop_deck(code: int) -> str:
     return "\n".join(parts + [".control"] + ctl + [".endc", ".end"]) + "\n"
 
 
-def margins(code: int) -> dict[str, tuple[float, float]]:
+def margins(code: int, step: int = 0, places=tuple(PLACES)) -> dict[str, tuple[float, float]]:
     d = spicerun.workdir()
-    files = [f"{m}_{fig}_{k}.txt" for fig in PLACES for m in ("dm", "cm") for k in ("v", "i")]
-    spicerun.run(f"loops_c{code}", loop_deck(code), files)
+    files = [f"{m}_{fig}_{k}.txt" for fig in places for m in ("dm", "cm") for k in ("v", "i")]
+    spicerun.run(f"loops_c{code}_g{step}", loop_deck(code, step, places), files)
     out = {}
-    for fig in PLACES:
+    for fig in places:
         for m, inj in (("dm", 1.0), ("cm", 1.0)):
             v = meas.read_wrdata(d / f"{m}_{fig}_v.txt")
             i = meas.read_wrdata(d / f"{m}_{fig}_i.txt")
@@ -227,6 +233,14 @@ def main() -> int:
             for key, (pm, fu) in sorted(res[c].items()):
                 figs[f"{key}_c{c}_deg"] = pm
                 figs[f"{key}_c{c}_fu_mhz"] = fu / 1e6
+        # biquad 1 at the 18 dB step: its first OTA's feedback factor falls with the
+        # input conductance, and the sections leave less of C1
+        res18 = {c: margins(c, 3, GAIN_PLACES) for c in (0, 15)}
+        for fig in GAIN_PLACES:
+            figs[f"pm_{fig}_18db_deg"] = min(res18[c][f"dm_{fig}"][0] for c in res18)
+            figs[f"pm_cm_{fig}_18db_deg"] = min(res18[c][f"cm_{fig}"][0] for c in res18)
+            for c in res18:
+                figs[f"dm_{fig}_18db_c{c}_fu_mhz"] = res18[c][f"dm_{fig}"][1] / 1e6
         spicerun.run("buffer", buffer_deck(), ["buffer.txt"])
         b = meas.read_wrdata(spicerun.workdir() / "buffer.txt")
         figs["buf_overshoot_pct"] = max(meas.overshoot_pct(b["time"], b["vp"], 2e-6),

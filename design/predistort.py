@@ -71,9 +71,16 @@ C_SWITCH_VG = {"bq1": 0.15e-12, "bq2": 0.0}
 # trim bank's switches (4 um per 0.86 pF at the top code), so its Ron C stays near 0.5 ns.
 SECTION_W_PER_F = 4.0 / 0.86e-12
 
-# Biquad 1's first OTA fitted in place at steps 1, 2 and 3 (bench integ, same conditions
-# as AMPS): the solver sizes each step's sections of C1 with it.
-AMPS_STEP = {1: AMPS["bq1a"], 2: AMPS["bq1a"], 3: AMPS["bq1a"]}
+# Biquad 1's first OTA fitted in place at steps 1, 2 and 3 (bench integ, bq1a_stepN_*, same
+# conditions as AMPS): the solver sizes each step's sections of C1 with it.
+AMPS_STEP = {
+    1: dict(gbp_hz=13.7021e6, a0=48676.0, fz_hz=23.843e6, fp2_hz=41.921e6,
+             ro_ohm=1073.4, rdc_ohm=33474.8, lo_h=0.4064e-6, cin_f=0.7412e-12),
+    2: dict(gbp_hz=13.7019e6, a0=48678.3, fz_hz=23.843e6, fp2_hz=41.916e6,
+             ro_ohm=1073.4, rdc_ohm=33476.2, lo_h=0.4063e-6, cin_f=0.7411e-12),
+    3: dict(gbp_hz=13.7017e6, a0=48679.4, fz_hz=23.843e6, fp2_hz=41.912e6,
+             ro_ohm=1073.5, rdc_ohm=33477.3, lo_h=0.4063e-6, cin_f=0.7410e-12),
+}
 
 # DC gain split: biquad 1 takes GAIN_BQ1, biquad 2 its inverse (noise of biquad 2 is
 # referred to the input through biquad 1's gain)

@@ -1,6 +1,8 @@
 """Tests of design/predistort.py: the specification's three checks and bad input."""
 import math
 
+import numpy as np
+
 import pytest
 
 import predistort
@@ -185,3 +187,88 @@ def test_design_figures_near_the_pole():
     h = predistort.biquad_response("bq2", predistort.solve_biquad("bq2", shifted=False)[2],
                                    [1e3])
     assert abs(h[0]) == pytest.approx(predistort.biquad_gain("bq2"), rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Gain steps of biquad 1 (design review R27)
+
+AS_BUILT = {"rin": 8002.6, "rq": 7672.1, "r12": 12003.9, "r21": 11996.1}
+C_AS_BUILT = 22.291e-12
+
+
+def _single_pole(gbp_hz=13.7e6):
+    return predistort.Amplifier(gbp_hz=gbp_hz, a0=1e12, fz_hz=1e15, fp2_hz=1e15, ro_ohm=1e-6,
+                                rdc_ohm=1e-6, lo_h=0.0, cin_f=1e-21)
+
+
+def _review_pole(step, c1):
+    el = dict(AS_BUILT, rin=AS_BUILT["rin"] / predistort.step_conductance(step))
+    amp = _single_pole()
+    p = predistort.nodal_pole(el, amp, amp, C_AS_BUILT, 0.0, 0.0,
+                              predistort.pole_from_f0q(0.55e6, 0.7), (0.0, 0.0), c1=c1)
+    return predistort.f0q_from_pole(p)
+
+
+def test_review_case_single_pole_amplifiers():
+    # the review's check: 13.7 MHz single-pole amplifiers on the as-built R and C
+    f0, q = _review_pole(0, None)
+    assert f0 == pytest.approx(0.5502e6, abs=100) and q == pytest.approx(0.697, abs=5e-4)
+    f0, q = _review_pole(3, None)
+    assert f0 == pytest.approx(0.4615e6, abs=100) and q == pytest.approx(0.825, abs=5e-4)
+    # 18 dB with dG/wt (10.2 pF) taken out of C1
+    dg = 7 / AS_BUILT["rin"]
+    removed = dg / (2 * math.pi * 13.7e6)
+    assert removed == pytest.approx(10.2e-12, rel=0.01)
+    f0, q = _review_pole(3, C_AS_BUILT - removed)
+    assert f0 == pytest.approx(0.5438e6, abs=100) and q == pytest.approx(0.6969, abs=5e-4)
+
+
+def test_step_conductance_and_bad_steps():
+    assert [predistort.step_conductance(k) for k in range(4)] == [1, 2, 4, 8]
+    for bad in (-1, 4, 1.0, "3", None):
+        with pytest.raises(predistort.SolverError):
+            predistort.step_conductance(bad)
+
+
+def _review_h1(gbp_hz):
+    amp = _single_pole(gbp_hz)
+
+    def h1(freqs, step, removed):
+        el = dict(AS_BUILT, rin=AS_BUILT["rin"] / predistort.step_conductance(step))
+        drive = np.array([-1 / el["rin"], 0, 0, 0], dtype=complex)
+        return np.array([np.linalg.solve(predistort.nodal_matrix(
+            el, amp, amp, C_AS_BUILT, 0.0, 0.0, 2j * math.pi * f, (0.0, 0.0),
+            C_AS_BUILT * (1 - removed)), drive)[3] for f in freqs])
+    return h1
+
+
+def test_removal_holds_the_cascade_cutoff():
+    h1 = _review_h1(13.7e6)
+    fc0 = predistort.cascade_cutoff(lambda f: h1(f, 0, 0.0))
+    first_order = [(predistort.step_conductance(k) - 1) / AS_BUILT["rin"] / (2 * math.pi * 13.7e6)
+                   / C_AS_BUILT for k in (1, 2, 3)]
+    got = [predistort.removal_for_step(h1, k, C_AS_BUILT, 13.7e6, AS_BUILT["rin"]) for k in (1, 2, 3)]
+    for k, x in zip((1, 2, 3), got):
+        assert predistort.cascade_cutoff(lambda f: h1(f, k, x)) == pytest.approx(fc0, rel=1e-8)
+    # near the first-order dG/wt, a little above it, and growing with the step
+    for x, x1 in zip(got, first_order):
+        assert x1 < x < 1.3 * x1
+    assert got == sorted(got)
+    # without the removal the 18 dB step's cutoff falls by more than 2%
+    assert predistort.cascade_cutoff(lambda f: h1(f, 3, 0.0)) < 0.98 * fc0
+
+
+def test_step_that_would_take_all_of_c1_is_refused():
+    # a 3 MHz amplifier: dG/wt at 18 dB is 46 pF, twice C1
+    h1 = _review_h1(3e6)
+    with pytest.raises(predistort.SolverError, match="all of C1"):
+        predistort.removal_for_step(h1, 3, C_AS_BUILT, 3e6, AS_BUILT["rin"])
+
+
+def test_cascade_cutoff_of_the_target():
+    # biquad 1 at its target (unity DC gain) with biquad 2's target: the 1.00 MHz filter
+    f0, q = predistort.TARGETS["bq1"]
+    h1 = lambda f: 1 / ((1j * np.asarray(f) / f0) ** 2 + 1j * np.asarray(f) / f0 / q + 1)  # noqa: E731
+    assert predistort.cascade_cutoff(h1) == pytest.approx(1.0e6, rel=0.01)
+    with pytest.raises(predistort.SolverError):
+        predistort.cascade_cutoff(lambda f: np.full(len(f), np.nan))
