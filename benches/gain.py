@@ -4,9 +4,8 @@
 The trim is searched once at the 0 dB step (27 C, 1.8 V, the corner's process, as bench
 filter does) and held at every step. At the run's supply and temperature we take the AC
 response from the input pins to the output and the input-referred noise at each step.
-Transients give the THD of a 200 kHz tone at 0.8 Vppd
-out of the 18 dB step at bench thd's code 8, where the 0 dB step's THD rows are taken,
-and at the held code at 0 and 18 dB. Biquad 2 comes from its extracted layout where signoff
+A transient gives the THD of a 200 kHz tone at 0.8 Vppd
+out of the 18 dB step. Biquad 2 comes from its extracted layout where signoff
 lists it.
 """
 from __future__ import annotations
@@ -26,12 +25,12 @@ STEP_DB = 20 * math.log10(2)
 REF_HZ = 100e3
 TONE_HZ = 200e3
 OUT_PEAK_V = 0.4
-# bench thd's code: the THD rows of the 0 dB step are taken there
-THD_CODE = 8
 MISMATCH_RE = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", re.M)
-# THD over two whole periods after 20 us of settling
-THD_START_S = 20e-6
-THD_PERIODS = 2
+# THD over four periods from 40 us, as bench thd: the trim banks' off nodes start where the
+# bench's 1 GOhm node shunts hold them and pump up through their switches for tens of us
+# (doc/failures.md), so a shorter wait reads the settling as distortion
+THD_START_S = 40e-6
+THD_PERIODS = 4
 
 
 def responses(code: int) -> dict[int, dict]:
@@ -96,7 +95,7 @@ def thd(tag: str, code: int, step: int) -> float:
           f"let peak = {OUT_PEAK_V:g} / abs(v(voutp) - v(voutn))",
           f'echo "tonepeak $&peak"',
           f"alter @vd[sin] = [ 0 $&peak {TONE_HZ:g} 0 0 0 ]",
-          f"tran 5n {stop:.9g} 0 5n",
+          f"tran 10n {stop:.9g} 0 10n",
           "let vo = v(voutp) - v(voutn)",
           f"wrdata {tag}.txt vo"]
     text = filter_bench.deck(f"THD at gain step {step}, code {code}",
@@ -126,9 +125,7 @@ def main() -> int:
         figs["noise18_uvrms"] = res[3]["noise"] * 1e6
         # a mismatch sample is run for its step error alone
         if not MISMATCH_RE.search(spicerun.header()):
-            figs["thd_dbc"] = thd("thd18", THD_CODE, 3)
-            figs["thd_held0_dbc"] = thd("thdheld0", code, 0)
-            figs["thd_held18_dbc"] = thd("thdheld18", code, 3)
+            figs["thd_dbc"] = thd("thd18", code, 3)
         figs["op_fallbacks"] = len(spicerun.FALLBACKS)
     except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:
         print(f"gain: {type(e).__name__}: {e}", file=sys.stderr)

@@ -19,8 +19,8 @@ CORNERS = {"tt": "tt, 27 C, 1.8 V", "ss_cold": "ss, high R C, -40 C, 1.62 V",
 STAMP = {"Software": "doc/plots.py (generated)"}
 
 
-def corner_data(run: pathlib.Path, corner: str, name: str) -> dict:
-    path = run / "spec" / "filter" / corner / name
+def corner_data(run: pathlib.Path, corner: str, name: str, bench: str = "filter") -> dict:
+    path = run / "spec" / bench / corner / name
     if not path.is_file():
         raise meas.MeasureError(f"{path} is missing: run signoff on signoff/culmen.toml first")
     return meas.read_wrdata(path)
@@ -78,15 +78,33 @@ def noise(run: pathlib.Path, png: pathlib.Path) -> None:
     plt.close(fig)
 
 
+def steps(run: pathlib.Path, png: pathlib.Path) -> None:
+    fig, ax = figure()
+    for step, label in enumerate(("00: 0 dB", "01: 6.02 dB", "10: 12.04 dB", "11: 18.06 dB")):
+        ac = corner_data(run, "tt", f"ac{step}.txt", "gain")
+        f = np.real(ac["frequency"])
+        ax.semilogx(f, 20 * np.log10(np.abs(ac["vo"] / ac["vi"])), label=f"g1 g0 = {label}")
+    ax.set_xlim(1e4, 2e7)
+    ax.set_ylim(-70, 30)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain from the input pins (dB)")
+    ax.set_title("Gain steps at the held code, tt (schematic, biquad 2 extracted)", fontsize=9)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(png, metadata=STAMP)
+    plt.close(fig)
+
+
 def main(argv: list[str]) -> int:
     run = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "culmen"
     try:
         response(run, ROOT / "doc" / "response.png")
         noise(run, ROOT / "doc" / "noise.png")
+        steps(run, ROOT / "doc" / "gain_steps.png")
     except (meas.MeasureError, OSError, KeyError) as e:
         print(f"plots: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
-    print("wrote doc/response.png doc/noise.png")
+    print("wrote doc/response.png doc/noise.png doc/gain_steps.png")
     return 0
 
 

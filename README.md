@@ -13,12 +13,13 @@ production trim. The specification and its locked rows are in `signoff/culmen.li
 procedure, is doc/datasheet.md.
 
 ```
-             t1_3..t1_0                       t2_3..t2_0
-                 |                                |
- vinp ---+  +----v-------------+     +------------v-----+
+          g1 g0  t1_3..t1_0                   t2_3..t2_0
+              |      |                            |
+ vinp ---+  +-v------v---------+     +------------v-----+
  vinn ---+->| culmen_bq1       |-m1->| culmen_bq2       |-+--> voutp/voutn (ADC, 2 pF/side)
          |  | 0.546 MHz, Q 0.71|  |  | 0.943 MHz, Q 2.94| |
- vcm ----+  | 2 x culmen_ota   |  |  | 2 x culmen_ota   | |
+ vcm ----+  | x1 x2 x4 x8 (Rin)|  |  | 2 x culmen_ota   | |
+            | 2 x culmen_ota   |  |  |                  | |
             +------------------+  |  +------------------+ |
                                   +---------+   +---------+
                                         +---v---v---+     tsel, ten
@@ -30,8 +31,9 @@ procedure, is doc/datasheet.md.
 
 | Cell (cells/) | Ports (order) | What it is |
 |---|---|---|
-| `culmen` | vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 tsel ten | the whole filter (top level) |
-| `culmen_bq1`, `culmen_bq2` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0 | Tow-Thomas biquads; R and C written by `design/predistort.py` |
+| `culmen` | vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 tsel ten g1 g0 | the whole filter (top level) |
+| `culmen_bq1` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0 g1 g0 | Tow-Thomas biquad with the gain-step input branches, the sections of C1 and their decode; R and C written by `design/predistort.py` |
+| `culmen_bq2` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0 | Tow-Thomas biquad; R and C written by `design/predistort.py` |
 | `culmen_ota` | vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0 | two-stage Miller OTA, lvt NMOS pair, resistive-sense CMFB on the output stage, Miller bank |
 | `culmen_trimbank` | top bot vss t3 t2 t1 t0 | 4-bit binary MIM bank with native-NMOS switches at bot |
 | `culmen_bias` | vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 | 10 uA mirror tree and constant-gm core with its start-up |
@@ -50,6 +52,7 @@ The pins of `culmen`:
 | t1_3..t1_0, t2_3..t2_0 | trim words of biquad 1 and 2; code 0 is the least capacitance (highest fc) |
 | tsel | 0 reads biquad 1 at the pads, 1 reads biquad 2 (the filter output) |
 | ten | 1 enables the mux and the pad buffers; 0 cuts the buffers' current |
+| g1, g0 | gain step: 00 is 0 dB, 01, 10 and 11 add 6.02, 12.04 and 18.06 dB |
 
 Inside, every ib and ibg pin carries 10 uA sourced by `culmen_bias` and sunk by the OTA
 (ibg from the constant-gm core sets the input-pair tail, so gm tracks 1/R; ib is fixed).
