@@ -17,14 +17,77 @@ def test_netlist_from_cells():
     bq2 = text[text.index(".subckt culmen_bq2_model"):text.index(".ends culmen_bq2_model")]
     assert len(re.findall(r"(?m)^Cw", bq1)) == 8          # biquad 1's wire loads
     assert not re.findall(r"(?m)^Cw", bq2)                # biquad 2 is drawn
-    for part in (bq1, bq2):
-        assert len(re.findall(r"(?m)^CB\S+ .*\{code\*", part)) == 4
-        assert len(re.findall(r"(?m)^CC", part)) == 4
+    # every trim bank and MIM of the cells: biquad 1 has three C1 sections a side
+    for part, banks in ((bq1, 10), (bq2, 4)):
+        assert len(re.findall(r"(?m)^CB\S+ .*\{code\*", part)) == banks
+        assert len(re.findall(r"(?m)^CC", part)) == banks
     # every resistor segment of the cell, none of the OTA's pins on a bias net
     cell = (model.spicerun.ROOT / "cells" / "culmen_bq2.spice").read_text()
     assert len(re.findall(r"(?m)^R", bq2)) == len(re.findall(r"(?m)^X.* sky130_fd_pr__res_high_po_1p41 ", cell))
     assert "N1 ap an o1p o1n vcm amp_bq2a" in bq2
     assert re.search(r"(?m)^Cwm1p m1p 0 150f$", text)
+
+
+def _bq1():
+    return model.biquad_model("bq1", (model.spicerun.ROOT / "cells" / "culmen_bq1.spice").read_text())
+
+
+def test_gain_switches():
+    bq1 = _bq1()
+    assert bq1.splitlines()[0] == ".subckt culmen_bq1_model inp inn outp outn vcm code=7 gstep=0"
+    assert ".subckt culmen_bq2_model inp inn outp outn vcm code=7\n" in model.netlist()
+    # the fixed branch always on, branch 2 (m=2) on from step 2 up at half a unit's Ron
+    assert "RSrinp_0 rinp_0 an {gsw_ron*1}" in bq1
+    assert "RSrinp_2 rinp_2 an {gstep >= 2 ? gsw_ron*0.5 : 1e+12}" in bq1
+    assert "RSrinn_3 rinn_3 ap {gstep >= 3 ? gsw_ron*0.25 : 1e+12}" in bq1
+    # C1's section 1 (11.6 um) stays in below step 1 only
+    assert "RS1p_s1 c1p_s1 an {gstep < 1 ? gsw_ron*1.37931 : 1e+12}" in bq1
+    assert len(re.findall(r"(?m)^RS", bq1)) == 14
+
+
+def _value(bq1, name, gstep, ron=100.0):
+    expr = re.search(rf"(?m)^{name} \S+ \S+ \{{(.*)\}}$", bq1).group(1)
+    expr = re.sub(r"(.+) \? (.+) : (.+)", r"(\2 if \1 else \3)", expr)
+    return eval(expr, {"gstep": gstep, "gsw_ron": ron})
+
+
+@pytest.mark.parametrize("gstep", [0, 1, 2, 3])
+def test_switch_on_and_off_at_step(gstep):
+    bq1 = _bq1()
+    for k in (1, 2, 3):
+        branch = _value(bq1, f"RSrinp_{k}", gstep)
+        section = _value(bq1, f"RS1n_s{k}", gstep)
+        assert (branch < 1e3) == (gstep >= k)
+        assert (section < 1e3) == (gstep < k)
+        assert min(branch, section) < 1e3 and max(branch, section) >= 1e12
+    assert _value(bq1, "RSrinp_3", 3) == pytest.approx(25.0)
+
+
+def test_decode_left_out():
+    bq1 = _bq1()
+    cell = (model.spicerun.ROOT / "cells" / "culmen_bq1.spice").read_text()
+    decode = re.findall(r"(?m)^X(\S+) .* sky130_fd_pr__[pn]fet_01v8 ", cell)
+    assert len(decode) == 16
+    assert not [name for name in decode if re.search(rf"(?m)^\S{name} ", bq1)]
+    assert "gain decode of the cell (16 devices) left out" in bq1
+    assert "pfet" not in bq1 and "nfet" not in bq1
+
+
+def test_netlist_refuses_unknown_device():
+    cell = (model.spicerun.ROOT / "cells" / "culmen_bq1.spice").read_text()
+    # a 1.8 V device on a signal net is not logic
+    bad = cell.replace("XE1N e1 e1b vss vss", "XE1N o1p e1b vss vss")
+    with pytest.raises(model.NetlistError):
+        model.biquad_model("bq1", bad)
+    # a switch whose gate is no gain line
+    bad = cell.replace("XSrinp_1 rinp_1 e1 an", "XSrinp_1 rinp_1 tsel an")
+    with pytest.raises(model.NetlistError):
+        model.biquad_model("bq1", bad)
+    # a device the model has no element for
+    bad = cell.replace("XSrinp_1 rinp_1 e1 an vss sky130_fd_pr__nfet_03v3_nvt",
+                       "XSrinp_1 rinp_1 e1 an vss sky130_fd_pr__nfet_g5v0d10v5")
+    with pytest.raises(model.NetlistError):
+        model.biquad_model("bq1", bad)
 
 
 def test_netlist_refuses_unknown_line():

@@ -415,3 +415,13 @@ the schematic unless a line says otherwise.
     compiles for pow(|x|/vsat, knee) is wrong at zero, so the small-signal gain was not
     exactly A(s). Fix: |x|/vsat + 1e-12, which gives the cutoff of the linear amplifier
     to the last digit.
+56. **The planted fault bq1_cc_bits_reversed no longer applied** once biquad 1 had its
+    gain steps ("patch does not apply" on cells/culmen_bq1.spice). Cause: the patch's
+    context lines were the cell's old comment and wire loads, which the gain decode moved.
+    Fix: the patch was made again from the current cell, with the same one-line change.
+57. **Two THD periods from 20 us read 5.6 dB high on the transistors** (bench model, tt:
+    -60.9 against -66.5 dBc over four periods from 40 us), while the model read the same
+    in both. Cause: the transistor filter settles slowly after the tone starts; one
+    period at a time reads -57.4 dBc at 15 us, -65.6 dBc at 40 us and -67.3 dBc at
+    55 us. Fix: the record stays at four periods from 40 us, and the run is shortened
+    by a 10 ns step instead (at most 0.004 dB against 5 ns at tt, ss_cold and ff_hot).
