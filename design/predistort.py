@@ -59,9 +59,9 @@ GAIN_BRANCHES = (1, 1, 2, 4)
 # Every branch ends in a native switch at the virtual ground, 16 um of width per unit of
 # conductance (the fixed branch an always-on replica), so every branch has the same Ron/R
 # and a step is a ratio of matched resistors. The unit resistor is Rin0 less the unit
-# switch's Ron at tt (bench units: gsw_ron_ohm, gate at 1.8 V, channel at 0.9 V).
+# switch's Ron at tt (bench units: gsw_ron_ohm, 138.44 Ohm, gate at vdd, channel at 0.9 V).
 SWITCH_W_UM = 16.0
-SWITCH_RON_OHM = 139.4
+SWITCH_RON_OHM = 138.4
 
 # Gain switches at biquad 1's first virtual ground, per side: seven unit widths off (63 fF
 # in an ngspice AC run of the device at tt), the replica and the sections' switches.
