@@ -425,3 +425,28 @@ the schematic unless a line says otherwise.
     period at a time reads -57.4 dBc at 15 us, -65.6 dBc at 40 us and -67.3 dBc at
     55 us. Fix: the record stays at four periods from 40 us, and the run is shortened
     by a 10 ns step instead (at most 0.004 dB against 5 ns at tt, ss_cold and ff_hot).
+
+## Gain steps (cells/culmen_bq1.spice, benches/gain.py)
+
+58. **The second noise analysis of one deck found no plot** ("no such plot named
+    noise3"; bench gain, a .noise at each step after `alterparam` and `reset`). Cause:
+    after a reset ngspice numbered the second analysis' plots noise4 and noise5, so no
+    fixed name reaches the spectrum. Fix: each step's .noise runs in a deck of its own
+    (about 2.5 s each).
+59. **The 18 dB THD tone came out at 0.725 Vppd** rather than 0.8 (bench gain, ss_cold,
+    with bench thd's 0.386 V peak scaled by 1/8). Cause: the 100 Ohm source resistance
+    per side against the 18 dB step's 1 kOhm input takes 0.8 dB, which the 0 dB step's
+    8 kOhm input hides. Fix: the bench reads the source-to-output gain at 200 kHz from an
+    AC point of the same circuit and sets the tone for 0.4 V peak from it; the bench
+    fails if the output is more than 5% off.
+60. **THD at ss_cold read -54.7 dBc at 18 dB over two periods from 20 us** (held code 2),
+    and -53.9 dBc at 0 dB, against -65.7 dBc once settled after about 120 us. Cause: the
+    trim banks' off bits (and the cut sections) leave a node between a MIM and an off
+    native switch. The operating point puts it near 0.3 V, held there by the bench's
+    1 GOhm node shunts. The signal swings it by up to 0.29 V, the off switch conducts in
+    subthreshold at the low peaks and pumps the node up (biquad 1's second bank, bit 0:
+    from 0.35 to 0.52 V mean over 20 us), and the conduction distorts while it lasts.
+    Fix: bench gain takes THD over four periods from 40 us, as bench thd does. Note that
+    at ss_cold those windows still read a few dB high (-61.0 dBc at 0 dB over two periods
+    from 50 us). A defined DC level for an off bit's node changes the trim bank, which
+    is drawn, so it is left for the redraw.
