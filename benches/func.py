@@ -98,12 +98,14 @@ def logic() -> str:
         steps = [(0, a)] if a == b else [(0, a), (LOADS_S[1] - 0.4e-6, b)]
         lines.append(f"Vdata{i} ldata{i} 0 {pwl(steps)}")
         data.append(f"ldata{i}")
-    analog_in = ["lclk", "lrst", "lld"] + data
-    digital_in = ["clk", "rst_n", "ld"] + [f"data{i}" for i in range(len(data))]
+    # d_gain held at 00; the gain outputs are not bridged to the circuit
+    lines.append("Vgain lgain 0 0")
+    analog_in = ["lclk", "lrst", "lld"] + data + ["lgain", "lgain"]
+    digital_in = ["clk", "rst_n", "ld"] + [f"data{i}" for i in range(len(data))] + ["gain1", "gain0"]
     digital_out = [f"q{p}" for p in PINS]
     lines += [
         f"Ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in",
-        f"Actl [{' '.join(digital_in)}] [{' '.join(digital_out)}] culmen_ctl",
+        f"Actl [{' '.join(digital_in)}] [{' '.join(digital_out)} qgain1 qgain0] culmen_ctl",
         f"Aout [{' '.join(digital_out)}] [{' '.join('s' + p for p in PINS)}] logic_out",
         ".model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}"
         " rise_delay=100p fall_delay=100p",

@@ -15,15 +15,17 @@ module culmen_ctl_tb;
     logic [3:0] d_trim2 = 4'd0;
     logic       d_tsel = 1'b0;
     logic       d_ten = 1'b0;
+    logic [1:0] d_gain = 2'd0;
     wire  [3:0] trim1;
     wire  [3:0] trim2;
     wire        tsel;
     wire        ten;
+    wire  [1:0] gain;
 
     culmen_ctl dut (
         .clk(clk), .rst_n(rst_n), .ld(ld),
-        .d_trim1(d_trim1), .d_trim2(d_trim2), .d_tsel(d_tsel), .d_ten(d_ten),
-        .trim1(trim1), .trim2(trim2), .tsel(tsel), .ten(ten)
+        .d_trim1(d_trim1), .d_trim2(d_trim2), .d_tsel(d_tsel), .d_ten(d_ten), .d_gain(d_gain),
+        .trim1(trim1), .trim2(trim2), .tsel(tsel), .ten(ten), .gain(gain)
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -33,6 +35,7 @@ module culmen_ctl_tb;
     logic [3:0] model_trim2;
     logic       model_tsel;
     logic       model_ten;
+    logic [1:0] model_gain;
     bit         model_known = 0;
 
     task automatic model_reset();
@@ -40,6 +43,7 @@ module culmen_ctl_tb;
         model_trim2 = MODEL_TRIM_RESET;
         model_tsel = 0;
         model_ten = 0;
+        model_gain = 2'd0;
         model_known = 1;
     endtask
 
@@ -49,6 +53,7 @@ module culmen_ctl_tb;
             model_trim2 = d_trim2;
             model_tsel = d_tsel;
             model_ten = d_ten;
+            model_gain = d_gain;
         end
     end
 
@@ -63,12 +68,12 @@ module culmen_ctl_tb;
     task automatic check(string where);
         checks++;
         if (trim1 !== model_trim1 || trim2 !== model_trim2 ||
-            tsel !== model_tsel || ten !== model_ten) begin
+            tsel !== model_tsel || ten !== model_ten || gain !== model_gain) begin
             failures++;
             if (failures <= 10)
-                $display("FAIL %s at %0t: trim1 %b/%b trim2 %b/%b tsel %b/%b ten %b/%b (dut/model)",
+                $display("FAIL %s at %0t: trim1 %b/%b trim2 %b/%b tsel %b/%b ten %b/%b gain %b/%b (dut/model)",
                          where, $time, trim1, model_trim1, trim2, model_trim2,
-                         tsel, model_tsel, ten, model_ten);
+                         tsel, model_tsel, ten, model_ten, gain, model_gain);
         end
     endtask
 
@@ -76,10 +81,10 @@ module culmen_ctl_tb;
     // $isunknown of a concatenation as 1 even when every bit is known, so we reduce with
     // XOR, which is X as soon as one bit is X or Z.
     always @(negedge clk) begin
-        if (reset_seen && (^{trim1, trim2, tsel, ten}) === 1'bx) begin
+        if (reset_seen && (^{trim1, trim2, tsel, ten, gain}) === 1'bx) begin
             x_outputs++;
             if (x_outputs <= 10)
-                $display("UNKNOWN output at %0t: %b %b %b %b", $time, trim1, trim2, tsel, ten);
+                $display("UNKNOWN output at %0t: %b %b %b %b %b", $time, trim1, trim2, tsel, ten, gain);
         end
     end
 
@@ -92,18 +97,21 @@ module culmen_ctl_tb;
     // stimulus helpers: inputs change on the falling edge, away from the register's edge
     int seed = 20251;
 
-    task automatic drive(logic load, logic [3:0] t1, logic [3:0] t2, logic sel, logic en);
+    task automatic drive(logic load, logic [3:0] t1, logic [3:0] t2, logic sel, logic en,
+                         logic [1:0] step);
         ld = load;
         d_trim1 = t1;
         d_trim2 = t2;
         d_tsel = sel;
         d_ten = en;
+        d_gain = step;
     endtask
 
     task automatic drive_random(int load_percent);
-        logic [9:0] word;
+        logic [11:0] word;
         word = $random(seed);
-        drive(($unsigned($random(seed)) % 100) < load_percent, word[3:0], word[7:4], word[8], word[9]);
+        drive(($unsigned($random(seed)) % 100) < load_percent, word[3:0], word[7:4], word[8], word[9],
+              word[11:10]);
     endtask
 
     // Reset falls a quarter period after the falling edge and is checked before the next
@@ -126,21 +134,33 @@ module culmen_ctl_tb;
         $timeformat(-9, 1, " ns", 0);
 
         // power-up with the register unknown, then the first reset with ld high
-        drive(0, 4'd5, 4'd10, 1, 1);
+        drive(0, 4'd5, 4'd10, 1, 1, 2'd3);
         repeat (2) @(negedge clk);
         assert_reset(3, 1);
 
         // every code in each field, then read back
         for (int code = 0; code < 16; code++) begin
             @(negedge clk);
-            drive(1, code[3:0], 4'd15 - code[3:0], code[0], code[1]);
+            drive(1, code[3:0], 4'd15 - code[3:0], code[0], code[1], code[3:2]);
             @(negedge clk);
-            drive(0, ~code[3:0], code[3:0], ~code[0], ~code[1]);
+            drive(0, ~code[3:0], code[3:0], ~code[0], ~code[1], ~code[3:2]);
+        end
+
+        // every gain step from every other, each read back while d_gain shows its complement
+        for (int from = 0; from < 4; from++) begin
+            for (int to = 0; to < 4; to++) begin
+                @(negedge clk);
+                drive(1, 4'd7, 4'd7, 1, 1, from[1:0]);
+                @(negedge clk);
+                drive(1, 4'd7, 4'd7, 1, 1, to[1:0]);
+                @(negedge clk);
+                drive(0, 4'd7, 4'd7, 1, 1, ~to[1:0]);
+            end
         end
 
         // holds with ld low while the data pins move
         @(negedge clk);
-        drive(1, 4'd3, 4'd12, 1, 1);
+        drive(1, 4'd3, 4'd12, 1, 1, 2'd2);
         repeat (32) begin
             @(negedge clk);
             drive_random(0);
@@ -148,10 +168,10 @@ module culmen_ctl_tb;
 
         // reset mid-run from a loaded state, ld high throughout
         @(negedge clk);
-        drive(1, 4'd15, 4'd1, 1, 1);
+        drive(1, 4'd15, 4'd1, 1, 1, 2'd3);
         assert_reset(2, 1);
         @(negedge clk);
-        drive(0, 4'd0, 4'd0, 0, 0);
+        drive(0, 4'd0, 4'd0, 0, 0, 2'd0);
         repeat (4) @(negedge clk);
 
         // random loads, holds and resets

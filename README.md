@@ -180,9 +180,9 @@ appendix C.1 (a predistorted pole exists only for alpha > K1).
 
 ## Control logic
 
-`culmen_ctl` (rtl/culmen_ctl.sv) holds the two trim words and the test-path settings
-between loads from the tester. While ld is high, each rising edge of clk takes the d_
-inputs; with ld low the outputs hold whatever the d_ pins do. rst_n low resets the
+`culmen_ctl` (rtl/culmen_ctl.sv) holds the two trim words, the test-path settings and the
+gain step of biquad 1 between loads. While ld is high, each rising edge of clk takes the
+d_ inputs; with ld low the outputs hold whatever the d_ pins do. rst_n low resets the
 register at once, without a clock, and a load while it is low is ignored.
 
 | Port | Direction | Function |
@@ -192,51 +192,56 @@ register at once, without a clock, and a load while it is low is ignored.
 | ld | in | load enable, sampled on the rising edge of clk |
 | d_trim1[3:0], d_trim2[3:0] | in | trim words of biquad 1 and 2 |
 | d_tsel, d_ten | in | test-path select and enable |
+| d_gain[1:0] | in | gain step of biquad 1 |
 | trim1[3:0], trim2[3:0] | out | held trim words, to t1_3..t1_0 and t2_3..t2_0 |
 | tsel, ten | out | held test-path settings, to tsel and ten |
+| gain[1:0] | out | held gain step, to g1 and g0 (00, 01, 10, 11 for 0, 6.02, 12.04, 18.06 dB) |
 
 | Output | Reset value | Meaning |
 |---|---|---|
 | trim1, trim2 | 1000 | code 8, mid range |
 | tsel | 0 | biquad 1 at the test pads |
 | ten | 0 | mux open, pad buffers off |
+| gain | 00 | 0 dB, the specification's response |
 
     make ctl-sim     # bench ctl_bench: tb/culmen_ctl_tb.sv in Icarus, under a second
     make ctl-flow    # bench ctl_flow: the stock ORFS flow and OpenSTA, about a minute
 
 The testbench keeps its own model of the register and compares every output 1 ns after
 each rising clock edge and 1 ns after each reset assertion. With a fixed seed it runs
-directed sequences (every code in each field, 32 cycles of holds while the d_ pins move,
-a reset from a loaded state, ld high during reset) and then 4,000 random cycles with
-loads half the time and a reset of one to three cycles about every 64. Reset always
-falls in the middle of a cycle, so the asynchronous path is checked on its own, and the
-register powers up unloaded, so a bit without a reset value shows as X. The bench prints
-`failures` (failed checks) and `x_outputs` (cycles from the first reset on, sampled at
-each falling edge, in which any output is X or Z).
+directed sequences (every code in each field, every gain step loaded after every other and
+read back, 32 cycles of holds while the d_ pins move, a reset from a loaded state with
+gain 11, ld high during reset) and then 4,000 random cycles with loads half the time and a
+reset of one to three cycles about every 64. Reset always falls in the middle of a cycle,
+so the asynchronous path is checked on its own, and the register powers up unloaded, so a
+bit without a reset value shows as X. The bench prints `failures` (failed checks) and
+`x_outputs` (cycles from the first reset on, sampled at each falling edge, in which any
+output is X or Z).
 
 The flow (flow/config.mk, flow/constraint.sdc, flow/run.sh) runs the kit's stock ORFS flow
-on sky130hd in a run folder outside the repository, with a 100 ns clock. Inputs arrive
-up to 20 ns after the clock pin's edge (0 ns at the earliest), outputs are given 20 ns and
-50 fF, and a 5% derate applies early and late to cells and wires. The flow repairs with
-the slow (ss_100C_1v60) and the fast (ff_n40C_1v95) Liberty together, with a 0.1 ns
-hold margin. After routing, flow/sta.tcl reads the routed database and its extracted
-SPEF into OpenSTA with one Liberty at a time. Setup slack is the worst of setup and
-recovery at the slow corner, hold slack the worst of hold and removal at the fast one,
-and the route violations are the detailed router's final DRC count, which must agree
-with its log. The routed block is 70 x 70 um with 837 um2 of cells: ten flip-flops, ten
-muxes, 22 port buffers, three clock buffers and 11 hold delay cells. The delay cells sit
-on rst_n and the data inputs, because an input may change right at the clock pin's edge
-while the tree delays the registers' clock by about 0.4 ns.
+on sky130hd in a run folder outside the repository, with a 100 ns clock. Inputs arrive up
+to 20 ns after the clock pin's edge (0 ns at the earliest), outputs are given 20 ns and 50
+fF, and a 5% derate applies early and late to cells and wires. The flow repairs with the
+slow (ss_100C_1v60) and the fast (ff_n40C_1v95) Liberty together, with a 0.1 ns hold
+margin. After routing, flow/sta.tcl reads the routed database and its extracted SPEF into
+OpenSTA with one Liberty at a time. Setup slack is the worst of setup and recovery at the
+slow corner, hold slack the worst of hold and removal at the fast one, and the route
+violations are the detailed router's final DRC count, which must agree with its log. The
+routed block is 70 x 70 um with 973 um2 of cells (tap cells included): 12 flip-flops, 12
+muxes, 26 port buffers, three clock buffers with one clock load cell, one placement buffer
+on ld (the muxes' select) and 13 hold delay cells. The delay cells sit on rst_n and the
+data inputs, because an input may change right at the clock pin's edge while the tree
+delays the registers' clock by about 0.4 ns.
 
 | Figure | Value | Run |
 |---|---|---|
-| ctl_bench.failures | 0 of 4,348 checks | `signoff sim signoff/culmen.toml ctl_bench --corner tt`, RTL |
+| ctl_bench.failures | 0 of 4,396 checks | `signoff sim signoff/culmen.toml ctl_bench --corner tt`, RTL |
 | ctl_bench.x_outputs | 0 | same run |
-| ctl_flow.setup_slack_ns | 77.32 ns (trim2[3] to its output) | `signoff sim signoff/culmen.toml ctl_flow --corner tt`, routed and extracted |
-| ctl_flow.hold_slack_ns | 0.187 ns (removal from rst_n) | same run |
+| ctl_flow.setup_slack_ns | 77.27 ns (trim2[3] to its output) | `signoff sim signoff/culmen.toml ctl_flow --corner tt`, routed and extracted |
+| ctl_flow.hold_slack_ns | 0.208 ns (removal from rst_n) | same run |
 | ctl_flow.route_violations | 0 | same run |
 
 The planted fault tests/faults/ctl_trim_reset_reversed.patch (the trims reset to 0001)
-gives 249 failures in ctl_bench, as signoff's fault check found on a configuration that
-held this fault alone. Note that the slow Liberty is at 1.60 V, a little below the
-supply's 1.62 V minimum, and that the kit has no Liberty at 125 C.
+gives 249 failures in ctl_bench, with `signoff sim signoff/culmen.toml ctl_bench --corner
+tt` on a copy of the tree with the patch applied. Note that the slow Liberty is at 1.60 V,
+a little below the supply's 1.62 V minimum, and that the kit has no Liberty at 125 C.
