@@ -2,11 +2,16 @@
 """CULMEN bench `func`: the whole circuit with its pins driven by culmen_ctl.
 
 The register (rtl/culmen_ctl.sv) runs in Icarus through XSPICE d_cosim. After reset the
-bench loads trim code 5 into both biquads (tsel 1, ten 1), then its complement 10, so
-every trim pin switches. Two tones pass through the filter meanwhile: 200 kHz in the
-passband and 1.9 MHz on the skirt. From each code's window we read the 200 kHz gain, the
-cutoff that the skirt tone gives on the specification's shape, the pads against the
-filter output and the logic pins against the rails of the loaded word. Biquad 2 comes
+bench loads trim code 5 into both biquads (tsel 1, ten 1, gain step 00), then its
+complement 10, so every trim pin switches. Two tones pass through the filter meanwhile:
+200 kHz in the passband and 1.9 MHz on the skirt. From each code's window we read the
+200 kHz gain, the cutoff that the skirt tone gives on the specification's shape, the pads
+against the filter output and the logic pins against the rails of the loaded word.
+
+Then the tones stop and, at code 10, the gain step goes from 00 to 11 and back with no
+signal, for the glitch of the switches' charge. A smaller 200 kHz tone starts, and the
+step goes from 00 to 10 while it runs, as the receiver's gain control does: we read how
+the output's amplitude settles and the gain at step 10 against step 00. Biquad 2 comes
 from its extracted layout where signoff lists it.
 """
 from __future__ import annotations
@@ -34,12 +39,25 @@ CLOCK_S = 1e-6
 RESET_END_S = 1.2e-6
 LOADS_S = (2.5e-6, 31.5e-6)
 WINDOWS_S = ((20e-6, 30e-6), (50e-6, 60e-6))
-STOP_S = 60e-6
+
+# gain steps at code 10: both tones stop at QUIET_S, a zero crossing of each, and the
+# no-signal changes end at the first step of STEP_PAIR
+QUIET_S = 60e-6
+GLITCHES = ((67.5e-6, 0b11), (73.5e-6, 0b00))
+SETTLED_S = 1e-6
+TONE_ON_S = 79.5e-6
+# 0.2 Vppd in gives 0.8 Vppd out at step 10
+STEP_TONE_V = 0.1
+STEP_S = 86.5e-6
+STEP_PAIR = (0b00, 0b10)
+STOP_S = 106.5e-6
+SETTLE_TOL = 0.01
 
 RTL = "rtl/culmen_ctl.sv"
 COMPILED = "ctl"
-PINS = ("13", "12", "11", "10", "23", "22", "21", "20", "tsel", "ten")
-PIN_NETS = ("t1_3", "t1_2", "t1_1", "t1_0", "t2_3", "t2_2", "t2_1", "t2_0", "tsel", "ten")
+PINS = ("13", "12", "11", "10", "23", "22", "21", "20", "tsel", "ten", "g1", "g0")
+PIN_NETS = ("t1_3", "t1_2", "t1_1", "t1_0", "t2_3", "t2_2", "t2_1", "t2_0", "tsel", "ten",
+            "g1", "g0")
 
 # The co-simulation's own complaints come as XSPICE instance messages. A missing or
 # wrong compiled file gives only a warning and a run that hangs, so any of them stops
@@ -77,10 +95,18 @@ def pwl(points: list[tuple[float, int]]) -> str:
     return "pwl(" + " ".join(out) + ")"
 
 
-def word(code: int, tsel: int = 1, ten: int = 1) -> list[int]:
-    """d_trim1, d_trim2 (MSB first), d_tsel, d_ten."""
+def word(code: int, tsel: int = 1, ten: int = 1, step: int = 0) -> list[int]:
+    """d_trim1, d_trim2 (MSB first), d_tsel, d_ten, d_gain (MSB first)."""
     bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
-    return bits + bits + [tsel, ten]
+    return bits + bits + [tsel, ten, (step >> 1) & 1, step & 1]
+
+
+def loads() -> list[tuple[float, list[int]]]:
+    """Every load: the clock edge that takes it and the word."""
+    out = [(t, word(code)) for t, code in zip(LOADS_S, CODES)]
+    out += [(t, word(CODES[1], step=step)) for t, step in GLITCHES]
+    out.append((STEP_S, word(CODES[1], step=STEP_PAIR[1])))
+    return out
 
 
 def logic() -> str:
@@ -88,24 +114,25 @@ def logic() -> str:
              "* dac_bridge from 0 to vdd into the pin resistors",
              f"Vclk lclk 0 pulse(0 {{vdd}} {CLOCK_S / 2:.9g} 1n 1n {CLOCK_S / 2 - 1e-9:.9g} {CLOCK_S:.9g})",
              f"Vrst lrst 0 {pwl([(0, 0), (RESET_END_S, 1)])}"]
+    schedule = loads()
     ld = [(0, 0)]
-    for t in LOADS_S:
+    for t, _ in schedule:
         ld += [(t - 0.3e-6, 1), (t + 0.3e-6, 0)]
     lines.append(f"Vld lld 0 {pwl(ld)}")
-    first, second = word(CODES[0]), word(CODES[1])
     data = []
-    for i, (a, b) in enumerate(zip(first, second)):
-        steps = [(0, a)] if a == b else [(0, a), (LOADS_S[1] - 0.4e-6, b)]
+    for i in range(len(PINS)):
+        steps = [(0, schedule[0][1][i])]
+        for t, bits in schedule[1:]:
+            if bits[i] != steps[-1][1]:
+                steps.append((t - 0.4e-6, bits[i]))
         lines.append(f"Vdata{i} ldata{i} 0 {pwl(steps)}")
         data.append(f"ldata{i}")
-    # d_gain held at 00; the gain outputs are not bridged to the circuit
-    lines.append("Vgain lgain 0 0")
-    analog_in = ["lclk", "lrst", "lld"] + data + ["lgain", "lgain"]
-    digital_in = ["clk", "rst_n", "ld"] + [f"data{i}" for i in range(len(data))] + ["gain1", "gain0"]
+    analog_in = ["lclk", "lrst", "lld"] + data
+    digital_in = ["clk", "rst_n", "ld"] + [f"data{i}" for i in range(len(data))]
     digital_out = [f"q{p}" for p in PINS]
     lines += [
         f"Ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in",
-        f"Actl [{' '.join(digital_in)}] [{' '.join(digital_out)} qgain1 qgain0] culmen_ctl",
+        f"Actl [{' '.join(digital_in)}] [{' '.join(digital_out)}] culmen_ctl",
         f"Aout [{' '.join(digital_out)}] [{' '.join('s' + p for p in PINS)}] logic_out",
         ".model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}"
         " rise_delay=100p fall_delay=100p",
@@ -117,16 +144,26 @@ def logic() -> str:
     return "\n".join(lines)
 
 
+def stimulus() -> str:
+    """The tones in series into node d. Each stops at QUIET_S through a source of opposite
+    sign that starts there, and the small tone starts at TONE_ON_S."""
+    return "\n".join([
+        f"Vd d d1 dc 0 sin(0 {TONE_V:g} {TONE_HZ:g} 0 0 0)",
+        f"Vdstop d1 d2 dc 0 sin(0 {-TONE_V:g} {TONE_HZ:g} {QUIET_S:.9g} 0 0)",
+        f"Vskirt d2 d3 dc 0 sin(0 {SKIRT_V:g} {SKIRT_HZ:g} 0 0 0)",
+        f"Vskirtstop d3 d4 dc 0 sin(0 {-SKIRT_V:g} {SKIRT_HZ:g} {QUIET_S:.9g} 0 0)",
+        f"Vstep d4 0 dc 0 sin(0 {STEP_TONE_V:g} {TONE_HZ:g} {TONE_ON_S:.9g} 0 0)",
+    ])
+
+
 def deck() -> str:
-    tones = (f"Vd d dskirt dc 0 sin(0 {TONE_V:g} {TONE_HZ:g} 0 0 0)\n"
-             f"Vskirt dskirt 0 dc 0 sin(0 {SKIRT_V:g} {SKIRT_HZ:g} 0 0 0)")
     return "\n".join([
         "* CULMEN func bench: the whole circuit, its pins driven by culmen_ctl",
         spicerun.header(),
         spicerun.cells(),
         environment(),
         logic(),
-        tones,
+        stimulus(),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -135,9 +172,10 @@ def deck() -> str:
         "let vi = v(vinp) - v(vinn)",
         "let vo = v(voutp) - v(voutn)",
         "let tp = v(tpp) - v(tpn)",
+        "let cm = (v(voutp) + v(voutn)) / 2",
         "let supply = v(vdd)",
         *[f"let pin_{n} = v({n})" for n in PIN_NETS],
-        "wrdata func.txt vi vo tp supply " + " ".join(f"pin_{n}" for n in PIN_NETS),
+        "wrdata func.txt vi vo tp cm supply " + " ".join(f"pin_{n}" for n in PIN_NETS),
         ".endc",
         ".end",
     ]) + "\n"
@@ -187,13 +225,48 @@ def pin_error(w: dict, t0: float, t1: float, levels: list[int]) -> float:
     return max(abs(mean(w[f"pin_{n}"]) - vdd * level) for n, level in zip(PIN_NETS, levels))
 
 
+def pin_windows() -> list[tuple[tuple[float, float], list[int]]]:
+    """Windows for the pins and the word loaded over each: both codes, then code 10 at
+    step 11 before the glitch back to 00 and at the last step, so that g1 and g0 are each
+    seen at vdd."""
+    back = GLITCHES[1][0]
+    return [(WINDOWS_S[0], word(CODES[0])), (WINDOWS_S[1], word(CODES[1])),
+            ((back - 4e-6, back), word(CODES[1], step=GLITCHES[0][1])),
+            ((STOP_S - 10e-6, STOP_S), word(CODES[1], step=STEP_PAIR[1]))]
+
+
+def step_figures(w: dict) -> dict[str, float]:
+    """The glitches of the step changes with no signal (worst, differential and common
+    mode), and the step under the tone: its settling, output level and gain over the
+    last two periods."""
+    t = w["time"]
+    ends = [start for start, _ in GLITCHES[1:]] + [TONE_ON_S]
+    glitch, glitch_cm = (max(meas.glitch(t, w[v], start, end, SETTLED_S)
+                             for (start, _), end in zip(GLITCHES, ends))
+                         for v in ("vo", "cm"))
+    settle, out_amp = meas.tone_settle(t, w["vo"], TONE_HZ, STEP_S, STOP_S, final_periods=2,
+                                       tol=SETTLE_TOL)
+    in_amp = meas.tone(t, w["vi"], TONE_HZ, STOP_S - 2 / TONE_HZ, 2)[0]
+    if in_amp <= 0:
+        raise meas.MeasureError("no tone at the input after the step")
+    return {
+        "step_gain_db": 20 * math.log10(out_amp / in_amp),
+        "step_out_vppd": 2 * out_amp,
+        "step_settle_us": settle * 1e6,
+        "glitch_mv": glitch * 1e3,
+        "glitch_cm_mv": glitch_cm * 1e3,
+    }
+
+
 def figures(w: dict) -> dict[str, float]:
-    """Figures of the two code windows; the 200 kHz gain and the pads from the second."""
-    for key in ("time", "vi", "vo", "tp", "supply", *(f"pin_{n}" for n in PIN_NETS)):
+    """Figures of the two code windows (the 200 kHz gain and the pads from the second, at
+    step 00) and of the gain steps at code 10."""
+    for key in ("time", "vi", "vo", "tp", "cm", "supply", *(f"pin_{n}" for n in PIN_NETS)):
         if key not in w:
             raise meas.MeasureError(f"the record has no {key}")
     first, second = (window_figures(w, *span) for span in WINDOWS_S)
-    pins = max(pin_error(w, *span, word(code)) for span, code in zip(WINDOWS_S, CODES))
+    pins = max(pin_error(w, *span, levels) for span, levels in pin_windows())
+    steps = step_figures(w)
     ratio = first["fc_hz"] / second["fc_hz"]
     law = trim_law(CODES[1]) / trim_law(CODES[0])
     return {
@@ -206,6 +279,8 @@ def figures(w: dict) -> dict[str, float]:
         "pad_db": second["tone_pad_db"],
         "pad_skirt_db": second["skirt_pad_db"],
         "pin_err_mv": pins * 1e3,
+        "gain_step_db": steps["step_gain_db"] - second["tone_db"],
+        **steps,
     }
 
 

@@ -368,6 +368,75 @@ def settle_time(t, y, target: float, tol: float) -> float:
     return float(t[i] + u * (t[i + 1] - t[i]))
 
 
+def envelope(t, x, freq: float, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
+    """Amplitude (peak) of a tone over a window of one period that slides from t0 to t1.
+
+    Returns the windows' centres and amplitudes. The record is resampled uniformly at 64
+    points a period and each window's amplitude is its Fourier sum at freq, so a DC level
+    drops out. A step of amplitude shows over the whole period round it, and we stamp
+    each window at its centre, so an instant step reads as settled half a period later.
+    """
+    t, x = _arrays(t, x, min_len=16)
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not fall")
+    if freq <= 0:
+        raise MeasureError("the frequency must be positive")
+    period = 1 / freq
+    if t0 < t[0] or t1 > t[-1] * (1 + 1e-9) or t1 - t0 < period * (1 - 1e-9):
+        raise MeasureError("the record does not hold the windows asked for")
+    dt = period / 64
+    n = int(round((t1 - t0) / dt))
+    tu = t0 + (np.arange(n) + 0.5) * dt
+    xu = np.interp(tu, t, x)
+    w = 2 * math.pi * freq
+    zero = np.zeros(1)
+    c = np.concatenate([zero, np.cumsum(xu * np.cos(w * tu))])
+    s = np.concatenate([zero, np.cumsum(xu * np.sin(w * tu))])
+    cw = (c[64:] - c[:-64]) / 32
+    sw = (s[64:] - s[:-64]) / 32
+    centres = t0 + np.arange(cw.size) * dt + period / 2
+    return centres, np.hypot(cw, sw)
+
+
+def tone_settle(t, x, freq: float, t_step: float, t_end: float, final_periods: int = 2,
+                tol: float = 0.01) -> tuple[float, float]:
+    """Settling of a tone's amplitude after a step at t_step: the time from t_step after
+    which the envelope (one-period windows centred from t_step on) stays within tol of the
+    final amplitude, and that final amplitude, fitted over the last final_periods whole
+    periods before t_end. Raises when the envelope ends outside the band."""
+    if not (0 < tol < 1) or final_periods < 1:
+        raise MeasureError("bad tolerance or final window")
+    period = 1 / freq
+    t_final = t_end - final_periods * period
+    if t_final < t_step + period:
+        raise MeasureError("the record after the step is too short")
+    final = float(tone(t, x, freq, t_final, final_periods)[0])
+    if final <= 0:
+        raise MeasureError("no tone after the step")
+    centres, amps = envelope(t, x, freq, t_step - period / 2, t_end)
+    return settle_time(centres, amps, final, tol * final) - t_step, final
+
+
+def glitch(t, x, t_change: float, t_end: float, settled_s: float) -> float:
+    """Largest distance of x from its settled level from t_change up to t_end (the next
+    event, left out), the settled level being the mean over the last settled_s seconds
+    before t_end. A DC shift across the change counts in full, because x still sits at
+    its old level at t_change."""
+    t, x = _arrays(t, x, min_len=16)
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not fall")
+    if settled_s <= 0 or t_end - settled_s <= t_change:
+        raise MeasureError("the settled window must lie after the change")
+    if t_change < t[0] or t_end > t[-1] * (1 + 1e-9):
+        raise MeasureError("the record does not hold the change and its settling")
+    tail = (t >= t_end - settled_s) & (t < t_end)
+    span = (t >= t_change) & (t < t_end)
+    if np.count_nonzero(tail) < 8 or np.count_nonzero(span) < 16:
+        raise MeasureError("too few points after the change")
+    level = float(np.trapezoid(x[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+    return float(np.max(np.abs(x[span] - level)))
+
+
 # ---------------------------------------------------------------------------
 # Trim search (architecture, "Trim"): successive approximation, MSB first.
 

@@ -20,12 +20,22 @@ def chebyshev(f, fc_scale):
     return h
 
 
-def record(scales, pad=(0.85, 0.85), step=2e-9):
-    """vi, vo and tp with each window's filter scaled in frequency by scales[k]."""
+def spike(t, t0, peak, width=0.5e-6):
+    """A glitch of the given peak, width after t0."""
+    x = np.clip((t - t0) / width, 0, None)
+    return peak * x * np.exp(1 - x)
+
+
+def record(scales, pad=(0.85, 0.85), step=2e-9, step_gain=4.0, tau=0.0,
+           glitches=(4e-3, -6e-3), offset=1e-3, cm_glitches=(20e-3, -30e-3)):
+    """vi, vo and tp with each window's filter scaled in frequency by scales[k]; then the
+    glitches at the no-signal changes, and the small tone whose amplitude rises by
+    step_gain with time constant tau at the step."""
     t = np.arange(0, func.STOP_S + step / 2, step)
-    vi = (func.TONE_V * np.sin(2 * math.pi * func.TONE_HZ * t)
-          + func.SKIRT_V * np.sin(2 * math.pi * func.SKIRT_HZ * t))
-    vo = np.zeros_like(t)
+    loud = t < func.QUIET_S
+    vi = np.where(loud, func.TONE_V * np.sin(2 * math.pi * func.TONE_HZ * t)
+                  + func.SKIRT_V * np.sin(2 * math.pi * func.SKIRT_HZ * t), 0.0)
+    vo = np.full_like(t, offset)
     tp = np.zeros_like(t)
     for k, (t0, t1) in enumerate(func.WINDOWS_S):
         sel = (t >= t0 - 1e-6) & (t <= t1 + 1e-6)
@@ -35,10 +45,24 @@ def record(scales, pad=(0.85, 0.85), step=2e-9):
             wave = amp * abs(h) * np.sin(2 * math.pi * freq * t[sel] + np.angle(h))
             vo[sel] += wave
             tp[sel] += gpad * wave
-    w = {"time": t, "vi": vi, "vo": vo, "tp": tp, "supply": np.full_like(t, VDD)}
+    cm = np.full_like(t, 0.9)
+    for (t0, _), peak, peak_cm in zip(func.GLITCHES, glitches, cm_glitches):
+        vo += spike(t, t0, peak)
+        cm += spike(t, t0, peak_cm)
+    on = t >= func.TONE_ON_S
+    phase = 2 * math.pi * func.TONE_HZ * (t - func.TONE_ON_S)
+    vi[on] = func.STEP_TONE_V * np.sin(phase[on])
+    h = chebyshev([func.TONE_HZ], scales[1])[0]
+    after = np.clip(t - func.STEP_S, 0, None)
+    rise = 1 - np.exp(-after / tau) if tau > 0 else (t >= func.STEP_S).astype(float)
+    gain = abs(h) * (1 + (step_gain - 1) * np.where(t >= func.STEP_S, rise, 0.0))
+    vo[on] += func.STEP_TONE_V * gain[on] * np.sin(phase[on] + np.angle(h))
+    w = {"time": t, "vi": vi, "vo": vo, "tp": tp, "cm": cm, "supply": np.full_like(t, VDD)}
+    times = np.array([ld for ld, _ in func.loads()])
+    words = np.array([bits for _, bits in func.loads()])
+    held = words[np.clip(np.searchsorted(times, t, side="right") - 1, 0, None)]
     for k, net in enumerate(func.PIN_NETS):
-        w[f"pin_{net}"] = np.where(t < func.LOADS_S[1], func.word(func.CODES[0])[k],
-                                   func.word(func.CODES[1])[k]) * VDD
+        w[f"pin_{net}"] = held[:, k] * VDD
     return w
 
 
@@ -127,16 +151,17 @@ def test_silent_pads_fail():
 
 
 def test_word_and_waveform():
-    assert func.word(5) == [0, 1, 0, 1, 0, 1, 0, 1, 1, 1]
-    assert func.word(10, tsel=0, ten=0) == [1, 0, 1, 0, 1, 0, 1, 0, 0, 0]
+    assert func.word(5) == [0, 1, 0, 1, 0, 1, 0, 1, 1, 1, 0, 0]
+    assert func.word(10, tsel=0, ten=0, step=2) == [1, 0, 1, 0, 1, 0, 1, 0, 0, 0, 1, 0]
+    assert func.word(10, step=1)[-2:] == [0, 1]
     assert func.pwl([(0, 1), (2e-6, 0)]) == "pwl(0 {vdd*1} 2e-06 {vdd*1} 2.001e-06 {vdd*0})"
 
 
 def test_environment_loses_only_the_held_sources():
     env = func.environment()
     heads = [ln.split()[0] for ln in env.splitlines() if ln.split()]
-    assert not any(h in heads for h in ("V13", "V20", "Vtsel", "Vten"))
-    assert all(h in heads for h in ("R13", "R20", "Rtsel", "Rten", "Vdd", "XDUT"))
+    assert not any(h in heads for h in ("V13", "V20", "Vtsel", "Vten", "Vg1", "Vg0"))
+    assert all(h in heads for h in ("R13", "R20", "Rtsel", "Rten", "Rg1", "Rg0", "Vdd", "XDUT"))
 
 
 def test_logic_drives_the_pins_at_vdd():
@@ -145,7 +170,12 @@ def test_logic_drives_the_pins_at_vdd():
     assert "out_low=0 out_high={vdd}" in text
     out = next(ln for ln in text.splitlines() if ln.startswith("Aout"))
     assert out.split("[")[2].split("]")[0].split() == [
-        "s13", "s12", "s11", "s10", "s23", "s22", "s21", "s20", "stsel", "sten"]
+        "s13", "s12", "s11", "s10", "s23", "s22", "s21", "s20", "stsel", "sten", "sg1", "sg0"]
+    # culmen_ctl's ports in order: clk rst_n ld and 12 data bits in, 12 bits out
+    ctl = next(ln for ln in text.splitlines() if ln.startswith("Actl"))
+    inputs, outputs = (part.split("]")[0].split() for part in ctl.split("[")[1:3])
+    assert inputs[:3] == ["clk", "rst_n", "ld"] and len(inputs) == 3 + 12
+    assert len(outputs) == 12
 
 
 def test_cosim_messages_are_caught():
@@ -154,3 +184,72 @@ def test_cosim_messages_are_caught():
     assert func.COSIM_RE.search("ctl: Unable to open input file.")
     assert not func.COSIM_RE.search("Reducing trtol to 1 for xspice 'A' devices\n"
                                     "Doing analysis at TEMP = 27.000000\n")
+
+
+def test_gain_step_known_answer():
+    figs = func.figures(record((1.0, 0.8), step_gain=4.0))
+    assert figs["gain_step_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-3)
+    h = abs(chebyshev([func.TONE_HZ], 0.8)[0])
+    assert figs["step_out_vppd"] == pytest.approx(2 * func.STEP_TONE_V * 4.0 * h, rel=1e-4)
+    # a step down reads negative
+    down = func.figures(record((1.0, 0.8), step_gain=0.25))
+    assert down["gain_step_db"] == pytest.approx(-20 * math.log10(4.0), abs=1e-3)
+
+
+def test_step_settle_known_answer():
+    # An instant step reads settled half a period (2.5 us) on, give or take the part of
+    # the window near the tone's zero crossings.
+    instant = func.figures(record((1.0, 0.8), tau=0.0))["step_settle_us"]
+    assert 1.5 < instant < 3.0
+    # From 1 to 4 with tau = 2 us the amplitude is within 1% after tau ln 75 = 8.63 us;
+    # the one-period window adds about 0.5 us.
+    slow = func.figures(record((1.0, 0.8), tau=2e-6))["step_settle_us"]
+    assert slow == pytest.approx(2 * math.log(75) + 0.5, abs=0.5)
+
+
+def test_step_never_settling_fails():
+    w = record((1.0, 0.8), tau=0.0)
+    late = w["time"] > func.STOP_S - 3e-6
+    w["vo"][late] *= 1.05
+    with pytest.raises(meas.MeasureError):
+        func.figures(w)
+
+
+def test_glitch_known_answer_and_sign():
+    figs = func.figures(record((1.0, 0.8), glitches=(4e-3, -6e-3)))
+    assert figs["glitch_mv"] == pytest.approx(6.0, rel=1e-3)
+    assert figs["glitch_cm_mv"] == pytest.approx(30.0, rel=1e-3)
+    figs = func.figures(record((1.0, 0.8), glitches=(-7e-3, 2e-3), offset=-3e-3))
+    assert figs["glitch_mv"] == pytest.approx(7.0, rel=1e-3)
+    quiet = func.figures(record((1.0, 0.8), glitches=(0.0, 0.0)))
+    assert quiet["glitch_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_gain_pins_checked_at_vdd():
+    for net in ("g1", "g0"):
+        w = record((1.0, 0.8))
+        w[f"pin_{net}"] = np.zeros_like(w["time"])
+        assert func.figures(w)["pin_err_mv"] == pytest.approx(VDD * 1e3, rel=1e-3)
+
+
+def test_timeline():
+    # tones stop at a zero crossing of both, windows hold whole periods, and the loads
+    # come in order on rising clock edges with the glitches ending at the first step
+    for freq in (func.TONE_HZ, func.SKIRT_HZ):
+        assert func.QUIET_S * freq == pytest.approx(round(func.QUIET_S * freq), abs=1e-9)
+    assert func.WINDOWS_S[1][1] <= func.QUIET_S < func.GLITCHES[0][0]
+    assert func.GLITCHES[-1][0] + 2 * func.SETTLED_S < func.TONE_ON_S < func.STEP_S
+    assert func.GLITCHES[-1][1] == func.STEP_PAIR[0] and func.STEP_PAIR[1] == 0b10
+    times = [t for t, _ in func.loads()]
+    assert times == sorted(times)
+    for t in times:
+        assert (t / func.CLOCK_S - 0.5) == pytest.approx(round(t / func.CLOCK_S - 0.5), abs=1e-9)
+
+
+def test_stimulus_sources():
+    lines = func.stimulus().splitlines()
+    assert [ln.split()[0] for ln in lines] == ["Vd", "Vdstop", "Vskirt", "Vskirtstop", "Vstep"]
+    assert lines[0].split()[1] == "d" and lines[-1].split()[2] == "0"
+    assert "sin(0 -0.4 200000 6e-05 0 0)" in lines[1]
+    assert "sin(0 -0.2 1.9e+06 6e-05 0 0)" in lines[3]
+    assert "sin(0 0.1 200000 7.95e-05 0 0)" in lines[4]

@@ -120,6 +120,89 @@ def test_settle_time():
         meas.settle_time(t, y + 0.1, 0.9, 0.02)   # ends outside the band
 
 
+
+def _stepped_tone(freq, a1, a2, tau, t_step, t_end, phase=0.3, dc=0.0):
+    t = np.linspace(0, t_end, int(round(t_end * 500 * freq)) + 1)
+    after = np.clip(t - t_step, 0, None)
+    rise = 1 - np.exp(-after / tau) if tau > 0 else (t >= t_step).astype(float)
+    amp = a1 + (a2 - a1) * np.where(t >= t_step, rise, 0.0)
+    return t, amp * np.sin(2 * math.pi * freq * t + phase) + dc
+
+
+def test_envelope_of_a_steady_tone():
+    t, x = _stepped_tone(200e3, 0.3, 0.3, 0.0, 10e-6, 40e-6, dc=0.5)
+    centres, amps = meas.envelope(t, x, 200e3, 5e-6, 35e-6)
+    assert centres[0] == pytest.approx(5e-6 + 2.5e-6, abs=1e-9)
+    assert centres[1] - centres[0] == pytest.approx(5e-6 / 64, rel=1e-9)
+    assert np.all(np.abs(amps - 0.3) < 1e-4)
+
+
+def test_tone_settle_known():
+    # slow rise from 0.1 to 0.4: within 1% after tau ln(0.3 / 0.004) = tau ln 75
+    t, x = _stepped_tone(1e6, 0.1, 0.4, 10e-6, 20e-6, 200e-6)
+    settle, final = meas.tone_settle(t, x, 1e6, 20e-6, 200e-6)
+    assert final == pytest.approx(0.4, rel=1e-4)
+    assert settle == pytest.approx(10e-6 * math.log(75), rel=0.01)
+    # a fall from 0.4 to 0.1 reads the same way: tau ln(0.3 / 0.001)
+    t, x = _stepped_tone(1e6, 0.4, 0.1, 5e-6, 20e-6, 200e-6)
+    settle, final = meas.tone_settle(t, x, 1e6, 20e-6, 200e-6)
+    assert final == pytest.approx(0.1, rel=1e-4)
+    assert settle == pytest.approx(5e-6 * math.log(300), rel=0.01)
+    # an instant step reads settled about half a period on (the window's centre)
+    t, x = _stepped_tone(200e3, 0.1, 0.4, 0.0, 20e-6, 50e-6, phase=1.0, dc=0.01)
+    settle, _ = meas.tone_settle(t, x, 200e3, 20e-6, 50e-6)
+    assert 0.3 * 5e-6 < settle < 0.7 * 5e-6
+    # no step: settled from the start
+    t, x = _stepped_tone(200e3, 0.4, 0.4, 0.0, 20e-6, 50e-6)
+    assert meas.tone_settle(t, x, 200e3, 20e-6, 50e-6)[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_tone_settle_garbled():
+    t, x = _stepped_tone(1e6, 0.1, 0.4, 30e-6, 20e-6, 100e-6)
+    # still rising at the end: it reaches the band only close to the end
+    assert meas.tone_settle(t, x, 1e6, 20e-6, 100e-6)[0] > 60e-6
+    with pytest.raises(meas.MeasureError):       # a jump in the last period
+        meas.tone_settle(t, np.where(t > 99e-6, 1.1 * x, x), 1e6, 20e-6, 100e-6)
+    t, x = _stepped_tone(200e3, 0.1, 0.4, 0.0, 20e-6, 50e-6)
+    with pytest.raises(meas.MeasureError):       # the record ends before t_end
+        meas.tone_settle(t, x, 200e3, 20e-6, 60e-6)
+    with pytest.raises(meas.MeasureError):       # too short after the step
+        meas.tone_settle(t, x, 200e3, 42e-6, 50e-6)
+    with pytest.raises(meas.MeasureError):       # no tone after the step
+        meas.tone_settle(t, np.where(t > 20e-6, 0.2, x), 200e3, 20e-6, 50e-6)
+    bad = x.copy()
+    bad[len(bad) // 2] = np.nan
+    with pytest.raises(meas.MeasureError):
+        meas.tone_settle(t, bad, 200e3, 20e-6, 50e-6)
+
+
+def test_glitch_known():
+    t = np.linspace(0, 20e-6, 10001)
+    x = np.full_like(t, 2e-3)
+    u = np.clip((t - 5e-6) / 0.4e-6, 0, None)
+    dip = -8e-3 * u * np.exp(1 - u)
+    assert meas.glitch(t, x + dip, 5e-6, 20e-6, 1e-6) == pytest.approx(8e-3, rel=1e-3)
+    assert meas.glitch(t, x - dip, 5e-6, 20e-6, 1e-6) == pytest.approx(8e-3, rel=1e-3)
+    # a DC shift of 3 mV at the change counts in full
+    shifted = np.where(t >= 5e-6 + 1e-6, x + 3e-3, x)
+    assert meas.glitch(t, shifted, 5e-6, 20e-6, 1e-6) == pytest.approx(3e-3, rel=1e-6)
+    # the glitch before the change and the next event at t_end are left out
+    early = x + np.where(np.abs(t - 3e-6) < 1e-7, 0.05, 0.0) + np.where(t >= 20e-6, 0.05, 0.0)
+    assert meas.glitch(t, early, 5e-6, 20e-6, 1e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_glitch_garbled():
+    t = np.linspace(0, 20e-6, 10001)
+    x = np.zeros_like(t)
+    with pytest.raises(meas.MeasureError):
+        meas.glitch(t, x, 5e-6, 25e-6, 1e-6)      # past the record's end
+    with pytest.raises(meas.MeasureError):
+        meas.glitch(t, x, 5e-6, 5.5e-6, 1e-6)     # settled window before the change
+    bad = x.copy()
+    bad[100] = np.inf
+    with pytest.raises(meas.MeasureError):
+        meas.glitch(t, bad, 5e-6, 20e-6, 1e-6)
+
 def _shape_measure(fcs, ref=100e3):
     """A filter of the specification's shape at the cutoff fcs[code]: its gains (dB) at
     ref and at the target, as the tester reads them."""

@@ -241,6 +241,30 @@ delays the registers' clock by about 0.4 ns.
 | ctl_flow.hold_slack_ns | 0.208 ns (removal from rst_n) | same run |
 | ctl_flow.route_violations | 0 | same run |
 
+Bench func also loads the gain step through the register, at code 10. After the two trim
+windows both tones stop at 60 us, at a zero crossing of each, and the step goes from 00 to
+11 at 67.5 us and back to 00 at 73.5 us with no signal. A 200 kHz tone of 0.2 Vppd then
+starts, and at 86.5 us the step goes from 00 to 10 while it runs, as the receiver's gain
+control does, so the output rises from 0.2 to 0.8 Vppd. We take the output's envelope as
+the tone's amplitude over a window of one period, stamped at the window's centre, so an
+instant step reads as settled about 2.5 us late. The glitch is the largest distance of
+voutp - voutn from the level it settles to after each no-signal change, so a DC shift
+across the change counts in full.
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| func.gain_step_db (step 10 against 00) | 12.02 dB | 11.96 dB | 12.02 dB | 11.74 to 12.34 dB |
+| func.step_settle_us (00 to 10, within 1%) | 3.16 us | 3.46 us | 2.97 us | at most 10 us |
+| func.glitch_mv (00 to 11 and back) | 0.019 mV | 0.114 mV | 0.089 mV | at most 10 mV |
+| func.glitch_cm_mv | 0.035 mV | 0.023 mV | 0.047 mV | (none) |
+| func.step_out_vppd | 0.793 V | 0.810 V | 0.776 V | (none) |
+
+These come from `signoff sim signoff/culmen.toml func --corner tt,ss_cold,ff_hot -j 2`,
+with biquad 2 extracted and every other block as its schematic. The run has no mismatch,
+so the circuit is symmetric and the switches' charge reaches the output almost only as
+common mode. At ss_cold the differential figure is the tail of the stopped tones rather
+than a glitch. The bench takes 84 s at tt on one core, against 61 s without the gain part.
+
 The planted fault tests/faults/ctl_trim_reset_reversed.patch (the trims reset to 0001)
 gives 249 failures in ctl_bench, with `signoff sim signoff/culmen.toml ctl_bench --corner
 tt` on a copy of the tree with the patch applied. Note that the slow Liberty is at 1.60 V,
