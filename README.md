@@ -60,6 +60,38 @@ An OTA's outp is +A (inp - inn), and its Miller bank follows the same trim word 
 biquad's integrating capacitors. The trim bank's top is the OTA output side, bot the
 virtual ground side where the native switches sit.
 
+## Gain steps
+
+Biquad 1 carries the receiver's gain steps. Its input resistor (Rin0 = 8.0 kOhm per side)
+is split into four branches of 1, 1, 2 and 4 unit resistors, each unit being Rin0 less the
+Ron of a 16 um native switch (138 Ohm at tt). The first branch is always on through a
+replica switch whose gate is tied to vdd, and step n (g1 g0 = n) switches in the next n
+branches through a thermometer decode, so the input conductance is 1, 2, 4 or 8 times the
+0 dB step's. The switches sit at the virtual-ground end with widths in proportion to their
+branch's conductance, so every branch has the same Ron/R and a step is a ratio of matched
+resistors and switches.
+
+The extra conductance at the first virtual ground adds roughly dG/wt to the first
+integrator's capacitance, which in the solver's model pulls the cutoff down by 17% at 18 dB. We
+therefore build C1 from a main part and three sections. Each section is a scaled copy of the
+trimmed capacitor (a fixed MIM and its own 4-bit bank on the trim word), so it follows
+the trim law as 1/wt does, and it reaches the virtual ground through a native switch
+that the decode opens from its step up. design/predistort.py sizes the sections with the
+first OTA fitted in place at each step (bench integ), taking the share of C1 at which the
+cascade's cutoff equals the 0 dB step's. The trim is searched at 0 dB and held at every
+step.
+
+| g1 g0 | Gain | Input resistance per side | Share of C1 cut off |
+|---|---|---|---|
+| 00 | 0 dB (the specification's response) | 8.0 kOhm | none |
+| 01 | +6.02 dB | 4.0 kOhm | 8.2% |
+| 10 | +12.04 dB | 2.0 kOhm | 24.6% |
+| 11 | +18.06 dB | 1.0 kOhm | 57.9% |
+
+The first-order dG/wt would cut 6.5, 19.5 and 45.6% and, in the solver's model, leave the
+18 dB cutoff 1.9% low, because the amplifier's second pole and output resistance add to
+the lag. At 18 dB the source resistance counts: the bench's 100 Ohm per side takes 0.8 dB.
+
 ## Results
 
 The figures below come from one run of `signoff run signoff/culmen.toml` (run A) at the

@@ -2,13 +2,15 @@
 
 CULMEN is the channel-select lowpass for the I path of a direct-conversion receiver, in
 SKY130 at 1.8 V. It is a fourth-order Chebyshev filter (0.5 dB ripple, -3 dB cutoff
-1.00 MHz, 0 dB DC gain) built as two fully differential active-RC Tow-Thomas biquads.
+1.00 MHz, 0 dB DC gain) built as two fully differential active-RC Tow-Thomas biquads,
+with gain steps of 6.02, 12.04 and 18.06 dB in the first biquad for the receiver's gain
+control.
 The R and C values are predistorted for amplifiers that run at alpha = GBP/|p| = 10, and
 the amplifiers' GBP tracks the RC product over process, temperature and trim code, so the
 response holds its shape when the cutoff is trimmed. Each biquad has a 4-bit MIM trim
 bank, and a mux with two pad buffers brings either biquad's output to two test pads for
-the production trim. A small hold register (`culmen_ctl`) keeps the trim words and the
-test-path settings.
+the production trim. A small hold register (`culmen_ctl`) keeps the trim words, the
+test-path settings and the gain step.
 
 ![response over corners](response.png)
 
@@ -26,6 +28,7 @@ test-path settings.
 | t2_3..t2_0 | in | trim word of biquad 2 |
 | tsel | in | 0 reads biquad 1 at the pads, 1 reads biquad 2 (the filter output) |
 | ten | in | 1 enables the mux and the pad buffers; 0 cuts the buffers' current |
+| g1, g0 | in | gain step: 00 is 0 dB, 01, 10 and 11 add 6.02, 12.04 and 18.06 dB |
 
 The logic pins are CMOS levels at vdd. In a product they come from `culmen_ctl`, whose
 own pins are:
@@ -33,10 +36,10 @@ own pins are:
 | Pin | Direction | Function |
 |---|---|---|
 | clk | in | register clock |
-| rst_n | in | asynchronous reset, active low: trims 1000, tsel 0, ten 0 |
+| rst_n | in | asynchronous reset, active low: trims 1000, tsel 0, ten 0, gain 00 |
 | ld | in | load strobe, sampled on the rising clock edge |
-| d_trim1[3:0], d_trim2[3:0], d_tsel, d_ten | in | values taken on a load |
-| trim1[3:0], trim2[3:0], tsel, ten | out | to t1_*, t2_*, tsel and ten |
+| d_trim1[3:0], d_trim2[3:0], d_tsel, d_ten, d_gain[1:0] | in | values taken on a load |
+| trim1[3:0], trim2[3:0], tsel, ten, gain[1:0] | out | to t1_*, t2_*, tsel, ten and g1 g0 |
 
 ## Operating conditions
 
@@ -47,6 +50,7 @@ own pins are:
 | vcm | | 0.9 | | V |
 | iref (sunk) | | 10 | | uA |
 | Input common mode | | vcm | | V |
+| Input resistance per side, steps 00 / 01 / 10 / 11 | | 8.0 / 4.0 / 2.0 / 1.0 | | kOhm |
 | Source resistance, per side | | 100 | | Ohm |
 | Output load, per side | | 2 | | pF |
 | Pad load, each | | 20 | | pF |
