@@ -298,21 +298,23 @@ def integrated_noise(f, density, f1: float, f2: float) -> float:
 # ---------------------------------------------------------------------------
 # Time domain.
 
-def tone(t, x, freq: float, t0: float, periods: int, harmonics: int = 1) -> np.ndarray:
-    """Amplitudes (peak) of a tone and its harmonics over whole periods from t0.
-
-    The record is resampled uniformly (linear interpolation) at 64 points per period of
-    the highest harmonic before the Fourier sums.
-    """
+def _whole_periods(t, x, freq: float, t0: float, periods: int, harmonics: int):
+    """The record resampled uniformly (linear interpolation) over whole periods from t0,
+    at 64 points per period of the highest harmonic, each point mid-interval."""
     t, x = _arrays(t, x, min_len=16)
     if np.any(np.diff(t) < 0):
         raise MeasureError("time must not fall")
     t1 = t0 + periods / freq
-    if periods < 1 or t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
+    if periods < 1 or harmonics < 1 or t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
         raise MeasureError("the record does not hold the periods asked for")
     n = int(64 * harmonics * periods)
     tu = t0 + (np.arange(n) + 0.5) * (t1 - t0) / n
-    xu = np.interp(tu, t, x)
+    return tu, np.interp(tu, t, x)
+
+
+def tone(t, x, freq: float, t0: float, periods: int, harmonics: int = 1) -> np.ndarray:
+    """Amplitudes (peak) of a tone and its harmonics over whole periods from t0."""
+    tu, xu = _whole_periods(t, x, freq, t0, periods, harmonics)
     amps = []
     for k in range(1, harmonics + 1):
         w = 2 * math.pi * k * freq
@@ -320,6 +322,17 @@ def tone(t, x, freq: float, t0: float, periods: int, harmonics: int = 1) -> np.n
         s = 2 * np.mean(xu * np.sin(w * tu))
         amps.append(math.hypot(c, s))
     return np.array(amps)
+
+
+def dc_level(t, x, freq: float, t0: float, periods: int) -> float:
+    """Mean of a record over whole periods of a tone from t0.
+
+    The window is exact whatever the simulator's time points, so the tone itself adds
+    nothing; averaging the raw points between the nearest samples would leave up to a
+    step's worth of the tone at each end.
+    """
+    _, xu = _whole_periods(t, x, freq, t0, periods, 8)
+    return float(np.mean(xu))
 
 
 def thd_dbc(t, x, freq: float, t0: float, periods: int, harmonics: int = 7) -> float:

@@ -45,13 +45,8 @@ def thd(d: pathlib.Path) -> dict[str, float]:
     w = meas.read_wrdata(d / "thd.txt")
     t, vo = w["time"], w["vo"]
     a = meas.tone(t, vo, TONE_HZ, 40e-6, 4, 7)
-    t0, t1 = 40e-6, 40e-6 + 4 / TONE_HZ
-    sel = (t >= t0) & (t <= t1)
-    if np.count_nonzero(sel) < 16:
-        raise meas.MeasureError("too few points for the offset")
-    vos = np.trapezoid(vo[sel], t[sel]) / (t[sel][-1] - t[sel][0])
     return {"thd_dbc": meas.thd_dbc(t, vo, TONE_HZ, 40e-6, 4, 7),
-            "vout_ppd": 2 * a[0], "vos_mv": 1e3 * vos}
+            "vout_ppd": 2 * a[0], "vos_mv": 1e3 * meas.dc_level(t, vo, TONE_HZ, 40e-6, 4)}
 
 
 def testpath(d: pathlib.Path) -> dict[str, float]:

@@ -95,6 +95,27 @@ def test_tone_and_thd():
         meas.tone(t, x, 200e3, 15e-6, 2)          # record too short
 
 
+@pytest.mark.parametrize("vos", [1.5e-3, -0.2e-3])
+def test_dc_level_of_a_coarse_record(vos):
+    # 40 ns points that miss the window's edges by 13 ns: the tone must not leak in
+    t = np.arange(0, 61e-6, 40e-9) + 13e-9
+    x = vos + 0.4 * np.sin(2 * math.pi * 200e3 * t + 0.3) + 0.01 * np.sin(2 * math.pi * 400e3 * t)
+    assert meas.dc_level(t, x, 200e3, 40e-6, 4) == pytest.approx(vos, abs=5e-6)
+    assert meas.dc_level(t, x, 200e3, 40e-6, 1) == pytest.approx(vos, abs=5e-6)
+
+
+def test_dc_level_garbled():
+    t = np.linspace(0, 20e-6, 2001)
+    x = np.sin(2 * math.pi * 200e3 * t)
+    with pytest.raises(meas.MeasureError):
+        meas.dc_level(t, x, 200e3, 10e-6, 4)          # record too short
+    with pytest.raises(meas.MeasureError):
+        meas.dc_level(t, x, 200e3, 0.0, 0)            # no whole period
+    x[5] = np.nan
+    with pytest.raises(meas.MeasureError):
+        meas.dc_level(t, x, 200e3, 0.0, 2)
+
+
 def test_overshoot_rising_and_falling():
     t = np.linspace(0, 1e-6, 2001)
     ts = 0.1e-6
