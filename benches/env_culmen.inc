@@ -58,18 +58,25 @@ XDUT vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0
 .nodeset v(xdut.xbias.ncore)=0.52 v(xdut.xbias.pcore)={vdd-0.95} v(xdut.xbias.nrb)=0.04
 + v(xdut.xbias.sd)=0.02 v(xdut.xbias.pref)={vdd-0.98} v(iref)=0.78
 * and every OTA's ground-referenced inner nodes at their tt levels: mismatch samples and
-* the slow cold corners fail Newton's stepping without them. The nodes that hang from a
-* PMOS (x1, x2, f1, f2, vbp, vpi) are left free because their level moves 0.16 V over
-* the corners, and a guess that far off stops the ss, -40 C operating point. Biquad 2 is
-* simulated from its extracted layout, where an OTA's inner net x1.d1 is named x1_d1.
+* the slow cold corners fail Newton's stepping without them. Biquad 2 is simulated from
+* its extracted layout, where an OTA's inner net x1.d1 is named x1_d1.
+* The first stage's outputs x1 and x2 start at vdd - 0.75 V, near their ss_cold level.
+* Half of that stage's load is cross-coupled, so these nodes are almost undetermined
+* differentially, and without the guess most ss mismatch samples fell back to the
+* transient operating point. vdd - x1 runs from 0.44 V (ff_hot) to 0.80 V (ss_cold),
+* and the one guess converges over that span. f1, f2, vbp and vpi stay free.
 .nodeset v(xdut.xbq1.x1.d1)=0.66 v(xdut.xbq1.x1.d2)=0.66 v(xdut.xbq1.x1.s)=0.35 v(xdut.xbq1.x1.fs)=0.34 v(xdut.xbq1.x1.vbn)=1.37 v(xdut.xbq1.x1.vrd)=0.77
 + v(xdut.xbq1.x1.vsk)=0.76 v(xdut.xbq1.x1.nbl)=0.97 v(xdut.xbq1.x1.mp)=0.9 v(xdut.xbq1.x1.mn)=0.9 v(xdut.xbq1.x1.vs)=0.9
++ v(xdut.xbq1.x1.x1)={vdd-0.75} v(xdut.xbq1.x1.x2)={vdd-0.75}
 .nodeset v(xdut.xbq1.x2.d1)=0.66 v(xdut.xbq1.x2.d2)=0.66 v(xdut.xbq1.x2.s)=0.35 v(xdut.xbq1.x2.fs)=0.34 v(xdut.xbq1.x2.vbn)=1.37 v(xdut.xbq1.x2.vrd)=0.77
 + v(xdut.xbq1.x2.vsk)=0.76 v(xdut.xbq1.x2.nbl)=0.97 v(xdut.xbq1.x2.mp)=0.9 v(xdut.xbq1.x2.mn)=0.9 v(xdut.xbq1.x2.vs)=0.9
++ v(xdut.xbq1.x2.x1)={vdd-0.75} v(xdut.xbq1.x2.x2)={vdd-0.75}
 .nodeset v(xdut.xbq2.x1_d1)=0.66 v(xdut.xbq2.x1_d2)=0.66 v(xdut.xbq2.x1_s)=0.35 v(xdut.xbq2.x1_fs)=0.34 v(xdut.xbq2.x1_vbn)=1.37 v(xdut.xbq2.x1_vrd)=0.77
 + v(xdut.xbq2.x1_vsk)=0.76 v(xdut.xbq2.x1_nbl)=0.97 v(xdut.xbq2.x1_mp)=0.9 v(xdut.xbq2.x1_mn)=0.9 v(xdut.xbq2.x1_vs)=0.9
++ v(xdut.xbq2.x1_x1)={vdd-0.75} v(xdut.xbq2.x1_x2)={vdd-0.75}
 .nodeset v(xdut.xbq2.x2_d1)=0.66 v(xdut.xbq2.x2_d2)=0.66 v(xdut.xbq2.x2_s)=0.35 v(xdut.xbq2.x2_fs)=0.34 v(xdut.xbq2.x2_vbn)=1.37 v(xdut.xbq2.x2_vrd)=0.77
 + v(xdut.xbq2.x2_vsk)=0.76 v(xdut.xbq2.x2_nbl)=0.97 v(xdut.xbq2.x2_mp)=0.9 v(xdut.xbq2.x2_mn)=0.9 v(xdut.xbq2.x2_vs)=0.9
++ v(xdut.xbq2.x2_x1)={vdd-0.75} v(xdut.xbq2.x2_x2)={vdd-0.75}
 * every node 1 GOhm to ground (ngspice rshunt): gives the trim banks' floating nodes (an
 * off bit's node between its MIM and its switch) a DC path, so that Newton's stepping
 * converges at every corner and sample; 1 nA/V, far below every bias current, and its
