@@ -14,6 +14,7 @@
 #                    CTL_FLOW_DIR names its run folder, which must lie outside the repository
 #   make trim-sweep  the model's cutoff and ripple at every code and corner (doc/trim_sweep.*)
 #   make thd-long    1 ms THD records on the model and the transistors, and a blocker (doc/thd_long.md)
+#   make offset-bounds  the output offset's sigma over 100 samples and its 95% bounds
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -21,7 +22,7 @@ MAIN_BENCHES := func filter thd testpath power stability startup
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture plots ctl-sim ctl-flow trim-sweep thd-long clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture plots ctl-sim ctl-flow trim-sweep thd-long offset-bounds clean
 
 all: solve sim table
 
@@ -123,6 +124,12 @@ thd-long: netlist layout
 	-$(SIGNOFF) sim model/culmen_records.toml model_long --corner tt -j 1 --out $(LONG_RUN)
 	$(PYTHON) model/record.py long $(LONG_RUN) doc/thd_long.md \
 	  "make thd-long: signoff sim model/culmen_records.toml model_long --corner tt"
+
+# the output offset's sigma over 100 samples at tt, and its 95% bounds
+OFFSET_RUN := build/offset
+offset-bounds: netlist layout
+	$(SIGNOFF) sim signoff/culmen.toml offset --corner tt -j 2 --out $(OFFSET_RUN)
+	$(PYTHON) benches/offset_bounds.py $(OFFSET_RUN)
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

@@ -638,3 +638,51 @@ def fit_flicker(f, density, f_lo: float = 1e3, f_hi: float = 1e6) -> dict[str, f
     if not (math.isfinite(err) and err <= 0.1 and 0.5 <= x[2] <= 2.0):
         raise MeasureError(f"white and flicker noise do not fit the density (error {err:.3g})")
     return {"sw": math.exp(x[0]), "fcorner": math.exp(x[1]), "ef": float(x[2]), "fit_err": err}
+
+
+# ---------------------------------------------------------------------------
+# Mismatch statistics.
+
+def normal_quantile(p: float) -> float:
+    """z with Phi(z) = p, by bisection on math.erf (to 1e-12)."""
+    if not 0 < p < 1:
+        raise MeasureError(f"probability {p} outside (0, 1)")
+    lo, hi = -40.0, 40.0
+    while hi - lo > 1e-12:
+        mid = 0.5 * (lo + hi)
+        if 0.5 * (1 + math.erf(mid / math.sqrt(2))) < p:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def chi2_quantile(p: float, dof: int) -> float:
+    """Chi-square quantile by the Wilson-Hilferty approximation (about 0.1% at 99
+    degrees of freedom, the offset bench's)."""
+    if dof < 1 or int(dof) != dof:
+        raise MeasureError(f"degrees of freedom must be a whole number above 0, not {dof}")
+    c = 2 / (9 * dof)
+    return float(dof * (1 - c + normal_quantile(p) * math.sqrt(c)) ** 3)
+
+
+def sigma_interval(s: float, n: int, level: float = 0.95) -> tuple[float, float]:
+    """Two-sided confidence bounds of a population sigma from the sigma s of n samples
+    (n - 1 in the denominator): (n - 1) s^2 / sigma^2 is chi-square with n - 1 degrees
+    of freedom."""
+    if not (math.isfinite(s) and s >= 0):
+        raise MeasureError(f"sample sigma {s} is not a finite, non-negative number")
+    if n < 3 or int(n) != n:
+        raise MeasureError(f"need a whole number of at least 3 samples, not {n}")
+    if not 0 < level < 1:
+        raise MeasureError(f"confidence level {level} outside (0, 1)")
+    tail = (1 - level) / 2
+    return (s * math.sqrt((n - 1) / chi2_quantile(1 - tail, n - 1)),
+            s * math.sqrt((n - 1) / chi2_quantile(tail, n - 1)))
+
+
+def sigma_bounds(values, level: float = 0.95) -> tuple[float, float, float]:
+    """Sample sigma of mismatch results and its confidence bounds: (s, lower, upper)."""
+    x, = _arrays(values, min_len=3)
+    s = float(np.std(x, ddof=1))
+    return (s, *sigma_interval(s, x.size, level))

@@ -49,6 +49,15 @@ def thd(d: pathlib.Path) -> dict[str, float]:
             "vout_ppd": 2 * a[0], "vos_mv": 1e3 * meas.dc_level(t, vo, TONE_HZ, 40e-6, 4)}
 
 
+def offset(d: pathlib.Path) -> dict[str, float]:
+    """Differential output offset (mV) from the operating point's single row."""
+    w = meas.read_wrdata(d / "offset.txt")
+    vo = np.atleast_1d(w["vo"])
+    if vo.size != 1:
+        raise meas.MeasureError(f"offset.txt holds {vo.size} rows, not one operating point")
+    return {"vos_mv": 1e3 * float(vo[0])}
+
+
 def testpath(d: pathlib.Path) -> dict[str, float]:
     """Pole frequency and Q of each biquad read through the test path against its own
     nodes (architecture, bench testpath)."""
@@ -103,7 +112,8 @@ def power(d: pathlib.Path) -> dict[str, float]:
     return {"power_mw": vdd * iavg * 1e3, "idd_ua": iavg * 1e6}
 
 
-BENCHES = {"thd": thd, "testpath": testpath, "power": power, "op": fallbacks}
+BENCHES = {"thd": thd, "offset": offset, "testpath": testpath, "power": power,
+           "op": fallbacks}
 
 
 def main(argv: list[str]) -> int:

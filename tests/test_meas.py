@@ -408,3 +408,34 @@ def test_fit_flicker_garbled():
         meas.fit_flicker(f, d[:50])
     with pytest.raises(meas.MeasureError):                 # a rising density is no flicker floor
         meas.fit_flicker(f, np.sqrt(64e-18 * (1 + f / 1e5)))
+
+
+def test_chi2_quantiles_at_99_degrees():
+    assert meas.normal_quantile(0.975) == pytest.approx(1.959964, abs=1e-5)
+    assert meas.chi2_quantile(0.025, 99) == pytest.approx(73.36, abs=0.05)
+    assert meas.chi2_quantile(0.975, 99) == pytest.approx(128.42, abs=0.05)
+
+
+def test_sigma_interval_known():
+    lo, hi = meas.sigma_interval(2.00, 100)
+    assert lo == pytest.approx(1.756, abs=0.002)
+    assert hi == pytest.approx(2.324, abs=0.002)
+    lo10, hi10 = meas.sigma_interval(2.00, 10)
+    assert hi10 - lo10 > 2 * (hi - lo)            # fewer samples, wider bounds
+
+
+def test_sigma_bounds_uses_n_minus_one():
+    x = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    s, lo, hi = meas.sigma_bounds(x)
+    assert s == pytest.approx(math.sqrt(2.5))
+    assert lo < s < hi
+
+
+def test_sigma_interval_garbled():
+    for s, n in ((float("nan"), 100), (-1.0, 100), (2.0, 2), (2.0, 99.5)):
+        with pytest.raises(meas.MeasureError):
+            meas.sigma_interval(s, n)
+    with pytest.raises(meas.MeasureError):
+        meas.sigma_interval(2.0, 100, level=1.0)
+    with pytest.raises(meas.MeasureError):
+        meas.chi2_quantile(0.5, 0)

@@ -51,3 +51,17 @@ def test_design_figures_read_and_garbled(tmp_path):
         post.design_figures(cell)
     with pytest.raises(meas.MeasureError):
         post.design_figures(tmp_path / "missing.spice")
+
+
+def test_offset_known_and_garbled(tmp_path):
+    (tmp_path / "offset.txt").write_text(" vdd vo\n 1.8 -2.5e-03\n")
+    assert post.offset(tmp_path) == {"vos_mv": pytest.approx(-2.5)}
+    (tmp_path / "offset.txt").write_text(" vdd vo\n 1.8 -2.5e-03\n 1.8 1e-3\n")
+    with pytest.raises(meas.MeasureError):
+        post.offset(tmp_path)                       # a sweep, not one operating point
+    (tmp_path / "offset.txt").write_text(" vdd vx\n 1.8 -2.5e-03\n")
+    with pytest.raises(KeyError):
+        post.offset(tmp_path)
+    (tmp_path / "offset.txt").unlink()
+    with pytest.raises(meas.MeasureError):
+        post.offset(tmp_path)
