@@ -45,13 +45,17 @@ def thd(d: pathlib.Path) -> dict[str, float]:
     w = meas.read_wrdata(d / "thd.txt")
     t, vo = w["time"], w["vo"]
     a = meas.tone(t, vo, TONE_HZ, 40e-6, 4, 7)
-    t0, t1 = 40e-6, 40e-6 + 4 / TONE_HZ
-    sel = (t >= t0) & (t <= t1)
-    if np.count_nonzero(sel) < 16:
-        raise meas.MeasureError("too few points for the offset")
-    vos = np.trapezoid(vo[sel], t[sel]) / (t[sel][-1] - t[sel][0])
     return {"thd_dbc": meas.thd_dbc(t, vo, TONE_HZ, 40e-6, 4, 7),
-            "vout_ppd": 2 * a[0], "vos_mv": 1e3 * vos}
+            "vout_ppd": 2 * a[0], "vos_mv": 1e3 * meas.dc_level(t, vo, TONE_HZ, 40e-6, 4)}
+
+
+def offset(d: pathlib.Path) -> dict[str, float]:
+    """Differential output offset (mV) from the operating point's single row."""
+    w = meas.read_wrdata(d / "offset.txt")
+    vo = np.atleast_1d(w["vo"])
+    if vo.size != 1:
+        raise meas.MeasureError(f"offset.txt holds {vo.size} rows, not one operating point")
+    return {"vos_mv": 1e3 * float(vo[0])}
 
 
 def testpath(d: pathlib.Path) -> dict[str, float]:
@@ -108,7 +112,8 @@ def power(d: pathlib.Path) -> dict[str, float]:
     return {"power_mw": vdd * iavg * 1e3, "idd_ua": iavg * 1e6}
 
 
-BENCHES = {"thd": thd, "testpath": testpath, "power": power, "op": fallbacks}
+BENCHES = {"thd": thd, "offset": offset, "testpath": testpath, "power": power,
+           "op": fallbacks}
 
 
 def main(argv: list[str]) -> int:
