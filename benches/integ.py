@@ -52,6 +52,12 @@ def probed_copy(bq: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def schematic_nodesets(env: str) -> str:
+    """The environment's nodesets name biquad 2's OTA nets as extracted (x1_d1); here biquad 2
+    is its schematic (x1.d1). ngspice refuses a nodeset expression on a net that is missing."""
+    return env.replace("xdut.xbq2.x1_", "xdut.xbq2.x1.").replace("xdut.xbq2.x2_", "xdut.xbq2.x2.")
+
+
 def deck(code: int) -> str:
     netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
     # The solver's amplifiers are the schematic's; the drawn biquad's own shift is taken
@@ -64,7 +70,7 @@ def deck(code: int) -> str:
     parts = [f"* CULMEN integ bench: OTAs in place at code {code}", spicerun.header(), netlist,
              *copies, (spicerun.ROOT / "cells" / "culmen.spice").read_text(),
              f".param code1={code} code2={code} tsel=1 ten=0", "Vd d 0 dc 0 ac 1",
-             spicerun.environment()]
+             schematic_nodesets(spicerun.environment())]
     ctl = ["set wr_singlescale", "set wr_vecnames"]
 
     def record(tag: str, places=tuple(PLACES)) -> list[str]:

@@ -2,7 +2,7 @@
 
 # CULMEN at the crossings
 
-The filter and its blocks were run once at each crossing of the specification's ranges that the three sign-off corners leave out. Every figure is from ngspice, with biquad 2 from its extracted layout (capacitance) and every other block as its transistor schematic, from `make crossings` (configuration `crossings/culmen_crossings.toml`, one `signoff sim` of the benches ota, bias, trimbank, tmux, buffer, units, filter, stability, startup at each corner, at the corner's own temperature, without mismatch samples). The trim code is searched at 27 C and 1.8 V on the corner's process and held, as at the sign-off corners.
+The filter and its blocks were run once at each crossing of the specification's ranges that the three sign-off corners leave out. Every figure is from ngspice, with biquad 2 from its extracted layout (capacitance) and every other block as its transistor schematic, from `make crossings` (configuration `crossings/culmen_crossings.toml`, one `signoff sim` of the benches ota, bias, trimbank, tmux, buffer, units, filter, stability, startup, gain at each corner, at the corner's own temperature, without mismatch samples). The trim code is searched at 27 C and 1.8 V on the corner's process and held, as at the sign-off corners.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -19,23 +19,23 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 
 | Row | Limit | slow_cold | slow_hot | fast_cold_lv | fast_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
-| ripple | at most 1.2 | 0.8109 met | 0.8107 met | 0.7353 met | 0.7755 met | 0.8137 met | 0.5814 met |
+| ripple | at most 1.2 | 0.8039 met | 0.8016 met | 0.7274 met | 0.7657 met | 0.8235 met | 0.553 met |
 | cutoff | at least 0.9, at most 1.1 | 1.03 met | 0.9498 met | 1.017 met | 0.9371 met | 1.008 met | 1.017 met |
 | cutoff_6pct (stretch) | at least 0.94, at most 1.06 | 1.03 met | 0.9498 met | 1.017 met | 0.9371 **missed** | 1.008 met | 1.017 met |
-| atten_5mhz | at least 50 | 62.84 met | 64.13 met | 62.94 met | 64.21 met | 62.66 met | 62.46 met |
-| noise | at most 120 | 63.51 met | 97.49 met | 64.63 met | 99.63 met | 70.13 met | 79.79 met |
-| pm_bq1_int1 | at least 45 | 100.9 met | 94.53 met | 98.47 met | 92.53 met | 92.61 met | 98.78 met |
+| atten_5mhz | at least 50 | 62.85 met | 64.13 met | 62.95 met | 64.21 met | 62.63 met | 62.48 met |
+| noise | at most 120 | 63.5 met | 98.51 met | 64.41 met | 100.2 met | 70.39 met | 79.67 met |
+| pm_bq1_int1 | at least 45 | 99.58 met | 93.14 met | 97.27 met | 91.28 met | 91.13 met | 97.56 met |
 | pm_bq1_int2 | at least 45 | 96.69 met | 89.97 met | 94.17 met | 87.88 met | 87.91 met | 94.68 met |
 | pm_bq2_int1 | at least 45 | 95.71 met | 89.94 met | 94.23 met | 88.74 met | 87.55 met | 94.32 met |
 | pm_bq2_int2 | at least 45 | 82.16 met | 75.39 met | 80.46 met | 74.03 met | 71.92 met | 81.07 met |
 | pm_cmfb | at least 45 | 99.02 met | 103 met | 100.4 met | 104.9 met | 102.6 met | 103.5 met |
 | buffer_overshoot | at most 15 | 5.435 met | 6.019 met | 5.169 met | 5.691 met | 6.96 met | 4.395 met |
-| startup | at most 20 | 11.38 met | 11.56 met | 11.34 met | 11.46 met | 11.39 met | 11.49 met |
-| startup_core_dead | at most 20 | 9.077 met | 8.603 met | 9.029 met | 8.521 met | 8.857 met | 8.813 met |
+| startup | at most 20 | 11.42 met | 11.59 met | 11.35 met | 11.5 met | 11.4 met | 11.51 met |
+| startup_core_dead | at most 20 | 9.085 met | 8.597 met | 9.155 met | 8.531 met | 8.848 met | 8.9 met |
 | ibg_tracking | at most 5 | 0.4208 met | 0.3997 met | 0.3999 met | 0.3972 met | 0.3452 met | 0.3424 met |
 | trim_code | at least 1, at most 14 | 7 met | 7 met | 7 met | 7 met | 14 met | 2 met |
-| trim_residual | at least -3, at most 3 | -0.6455 met | -0.6455 met | -1.945 met | -1.945 met | -0.6698 met | 0.228 met |
-| noise_budget | at most 108 | 63.51 met | 97.49 met | 64.63 met | 99.63 met | 70.13 met | 79.79 met |
+| trim_residual | at least -3, at most 3 | -0.6434 met | -0.6434 met | -1.943 met | -1.943 met | -0.6556 met | 0.2297 met |
+| noise_budget | at most 108 | 63.5 met | 98.51 met | 64.41 met | 100.2 met | 70.39 met | 79.67 met |
 | op_fallbacks_filter | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_stability | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_startup | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
@@ -54,6 +54,14 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 | trimbank_ron_msb | at most 250 | 69.92 met | 130.1 met | 55.82 met | 105.8 met | 82.45 met | 68.32 met |
 | trimbank_tau | at most 2 | 0.4817 met | 0.8962 met | 0.3846 met | 0.7288 met | 0.5009 met | 0.5296 met |
 | tmux_ron | at most 1000 | 189 met | 289.8 met | 133.6 met | 229.1 met | 206.9 met | 164.8 met |
+| gain_step_err | at least -0.25, at most 0.25 | -0.002242 met | -0.007481 met | -0.002195 met | -0.007887 met | -0.004642 met | -0.0107 met |
+| gain_fc_shift | at least -2, at most 2 | -0.03519 met | 0.004085 met | -0.1368 met | 0.002701 met | -0.01792 met | 0.05625 met |
+| gain_ripple | at most 1.2 | 0.8039 met | 0.8016 met | 0.7274 met | 0.7657 met | 0.8235 met | 0.556 met |
+| gain_noise_18db | at most 25 | 12.56 met | 18.58 met | 12.62 met | 18.74 met | 13.87 met | 15.44 met |
+| gain_thd_18db | at most -56 | -67.8 met | -74.22 met | -68.54 met | -71.84 met | -67.87 met | -60.39 met |
+| op_fallbacks_gain | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
+| pm_bq1_int1_18db | at least 45 | 100.3 met | 99.77 met | 99.75 met | 99.14 met | 99.54 met | 102.5 met |
+| pm_bq1_int2_18db | at least 45 | 96.52 met | 89.78 met | 93.99 met | 87.68 met | 87.7 met | 94.51 met |
 
 ## Main figures
 
@@ -87,18 +95,27 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 | filter | code | 7 | 7 | 7 | 7 | 14 | 2 |
 | filter | fc27_mhz | 1.008 | 1.008 | 0.9949 | 0.9949 | 1.008 | 1.017 |
 | filter | fc_mhz | 1.03 | 0.9498 | 1.017 | 0.9371 | 1.008 | 1.017 |
-| filter | ripple_db | 0.8109 | 0.8107 | 0.7353 | 0.7755 | 0.8137 | 0.5814 |
-| filter | atten5_db | 62.84 | 64.13 | 62.94 | 64.21 | 62.66 | 62.46 |
-| filter | noise_uvrms | 63.51 | 97.49 | 64.63 | 99.63 | 70.13 | 79.79 |
-| stability | pm_bq1a_deg | 100.9 | 94.53 | 98.47 | 92.53 | 92.61 | 98.78 |
+| filter | ripple_db | 0.8039 | 0.8016 | 0.7274 | 0.7657 | 0.8235 | 0.553 |
+| filter | atten5_db | 62.85 | 64.13 | 62.95 | 64.21 | 62.63 | 62.48 |
+| filter | noise_uvrms | 63.5 | 98.51 | 64.41 | 100.2 | 70.39 | 79.67 |
+| stability | pm_bq1a_deg | 99.58 | 93.14 | 97.27 | 91.28 | 91.13 | 97.56 |
 | stability | pm_bq1b_deg | 96.69 | 89.97 | 94.17 | 87.88 | 87.91 | 94.68 |
 | stability | pm_bq2a_deg | 95.71 | 89.94 | 94.23 | 88.74 | 87.55 | 94.32 |
 | stability | pm_bq2b_deg | 82.16 | 75.39 | 80.46 | 74.03 | 71.92 | 81.07 |
 | stability | pm_cm_deg | 99.02 | 103 | 100.4 | 104.9 | 102.6 | 103.5 |
+| stability | pm_bq1a_18db_deg | 100.3 | 99.77 | 99.75 | 99.14 | 99.54 | 102.5 |
+| stability | pm_bq1b_18db_deg | 96.52 | 89.78 | 93.99 | 87.68 | 87.7 | 94.51 |
 | stability | buf_overshoot_pct | 5.435 | 6.019 | 5.169 | 5.691 | 6.96 | 4.395 |
-| startup | settle_us | 11.38 | 11.56 | 11.34 | 11.46 | 11.39 | 11.49 |
-| startup | settle_core0_us | 9.077 | 8.603 | 9.029 | 8.521 | 8.857 | 8.813 |
+| startup | settle_us | 11.42 | 11.59 | 11.35 | 11.5 | 11.4 | 11.51 |
+| startup | settle_core0_us | 9.085 | 8.597 | 9.155 | 8.531 | 8.848 | 8.9 |
 | startup | ibg_track_err_pct | 0.4208 | 0.3997 | 0.3999 | 0.3972 | 0.3452 | 0.3424 |
+| gain | step_err_db | -0.002242 | -0.007481 | -0.002195 | -0.007887 | -0.004642 | -0.0107 |
+| gain | fc_shift_pct | -0.03519 | 0.004085 | -0.1368 | 0.002701 | -0.01792 | 0.05625 |
+| gain | ripple_db | 0.8039 | 0.8016 | 0.7274 | 0.7657 | 0.8235 | 0.556 |
+| gain | noise18_uvrms | 12.56 | 18.58 | 12.62 | 18.74 | 13.87 | 15.44 |
+| gain | thd_dbc | -67.8 | -74.22 | -68.54 | -71.84 | -67.87 | -60.39 |
+| gain | thd_held0_dbc | no figure | no figure | no figure | no figure | no figure | no figure |
+| gain | thd_held18_dbc | no figure | no figure | no figure | no figure | no figure | no figure |
 
 ## Misses
 
