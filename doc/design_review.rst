@@ -177,3 +177,71 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - Bench func runs culmen_ctl in Icarus (d_cosim), bridges it at 0 and vdd with 1 ns edges into the 1 kOhm pins, loads codes 5 and 10 after reset (tsel 1, ten 1) and fails on any co-simulation message; fault func_pins_at_1v0 puts the pins at 1.0 V.
      - Rows function_tt, function, func_trim_law (cutoff ratio of the two codes against the trim law, 2%), func_pins (50 mV), func_pads and func_pads_skirt (pads against the output, -3 to 0 dB) (run E).
      - Met: gain 0.27-0.57 dB, cutoff ratio -0.81% to -0.20% off the law, pins within 2 uV of the rails, pads -1.40 to -1.63 dB at 200 kHz (run E). With reset held, func_trim_law (-20.2%), func_pins and both pad rows fail at every corner; with dac_bridge at its defaults, func_pins fails at every corner (620-980 mV) and the pad rows at ff_hot, while the trims still switch (run E; doc/failures.md, item 49).
+
+Review of the built specification (revision 4)
+----------------------------------------------
+
+R24 to R31 came from a review of the signed-off design and of revision 4 of the plan.
+Figures below are from **run G** (``signoff run signoff/culmen.toml`` with the gain steps,
+before the first-stage nodesets were merged; schematic, biquad 2 extracted), whose only
+misses were the three op_fallbacks mismatch rows at tt sample 2 that R30 covers, and from
+the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 24 18 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R24
+     - The drawn biquad 2 is twice its area share (202,042 um2).
+     - medium
+     - Stacked MIM pairs over the devices, multi-finger devices under one ring per group.
+     - Area rows of the compact redraw.
+     - Open: the redraw is not built (signoff/pending, layout_compact_redraw).
+   * - R25
+     - Schematic and layout use different model bins.
+     - medium
+     - The schematic writes each device as drawn.
+     - Drawn f0 and Q within 1% of the schematic's.
+     - Open: left for the redraw (signoff/pending).
+   * - R26
+     - The virtual grounds of biquad 2 are not symmetric (about 45 fF per pair).
+     - medium
+     - Mirror-image routing of the two sides.
+     - Virtual-ground imbalance row within 10%.
+     - Open: left for the redraw (signoff/pending).
+   * - R27
+     - Gain steps at the input resistor move biquad 1's poles (0.4615 MHz, Q 0.825 at 18 dB uncompensated).
+     - high
+     - Switched branches of 1, 1, 2, 4 units with proportional native switches; sections of C1 that follow the trim law, cut off from their step up, sized by the solver with OTA 1 fitted at each step (8.2, 24.6, 57.9% of C1).
+     - Solver tests of the review's case (0.5502 MHz/Q 0.697, 0.4615/0.825, 0.5438/0.6969) and of a refused step; rows gain_step_err (also over 10 samples), gain_fc_shift, gain_ripple, gain_noise_18db, gain_thd_18db, op_fallbacks_gain at every corner and -40/27/125 C; pm_bq1_int1_18db, pm_bq1_int2_18db; func_gain_step, func_step_settle, func_glitch (and over 10 samples); model_cutoff_18db; fault bq1_gain_decode_crossed.
+     - Met (run G): step error at most 0.012 dB (0.044 dB over 10 samples), cutoff shift at most 0.051%, ripple at most 0.75 dB, noise at 18 dB at most 19.3 uVrms, THD at 18 dB at most -61.5 dBc (ss_cold), phase margins at 18 dB at least 82.1 deg, func step 11.96 to 12.02 dB, settling at most 3.5 us, glitch at most 0.11 mV nominal and 7.2 mV worst of 10 samples, model at 18 dB within 0.49%. The planted decode fault reads -6.02 dB.
+   * - R28
+     - Halving Rb does not double the loaded GBP for a second band.
+     - medium
+     - Band 2 at constant current density with twins.
+     - GBP x R x C rows in band 2.
+     - Open: band 2 is not built (signoff/pending, band2).
+   * - R29
+     - CI time grows past its limit with every drawn block and mode.
+     - medium
+     - Transient steps of 10 ns in the model and THD records where the figures hold (within 0.004 dB of 5 ns), faults on the shorter benches, one search per corner feeding every gain step.
+     - Clean-clone CI time in the README.
+     - Met: see the README for the clean-clone time. Two periods from 20 us do not hold (doc/failures.md, items 57 and 60), so the THD windows stay at four periods from 40 us.
+   * - R30
+     - Operating points fall back under mismatch at ss_cold.
+     - medium
+     - Nodesets for every OTA's first-stage outputs at vdd - 0.75 V.
+     - Rows op_fallbacks_*_mismatch at tt and the filter's cutoff, ripple and op_fallbacks over 10 samples at ss_cold.
+     - Met after the nodesets: 0 fallbacks over 10 samples of filter, thd and testpath at tt and of filter at ss_cold; ripple at ss_cold at most 0.977 dB over 10 samples (``signoff sim ... --samples 10``, schematic, biquad 2 extracted). Run G, without them, fell back 36 times at tt sample 2.
+   * - R31
+     - Mismatch figures from 10 samples at one corner are not datasheet figures.
+     - medium
+     - Bench offset: the whole filter's operating point over 100 samples; benches/offset_bounds.py gives the sigma's 95% chi-square bounds.
+     - Rows offset_sigma (100 samples, at most 5 mV) and op_fallbacks_offset; the sample count stands beside every mismatch figure in the datasheet.
+     - See the CI run's offset_sigma row; the 10-sample sigma of run G is 1.78 mV.

@@ -133,6 +133,32 @@ below 10 kHz from the amplifiers' flicker noise.
 
 ![input-referred noise density](noise.png)
 
+## Gain steps
+
+Biquad 1 switches its input conductance to 1, 2, 4 or 8 times the 0 dB step's and cuts off
+sections of its first integrating capacitor so that the poles stay put (README, "Gain
+steps"). The trim is searched at 0 dB and held at every step. Every specification row is
+measured at step 00. The table gives the gain from the input pins at 100 kHz, the
+input-referred noise from 10 kHz to 1 MHz and the -3 dB cutoff at tt, 27 C and the held
+code 7, and THD of a 200 kHz tone at 0.8 Vppd output at 18 dB (bench gain in run G,
+`signoff run signoff/culmen.toml`, transistors with biquad 2 extracted).
+
+| g1 g0 | Gain | Input resistance per side | Noise | Cutoff | THD |
+|---|---|---|---|---|---|
+| 00 | 0.08 dB | 8.0 kOhm | 76.2 uVrms | 1.0018 MHz | -68.3 dBc at code 8 (bench thd) |
+| 01 | 6.10 dB | 4.0 kOhm | 40.6 uVrms | 1.0019 MHz | |
+| 10 | 12.12 dB | 2.0 kOhm | 23.1 uVrms | 1.0020 MHz | |
+| 11 | 18.13 dB | 1.0 kOhm | 14.8 uVrms | 1.0021 MHz | -71.8 dBc |
+
+Over the three corners and -40, 27 and 125 C each step stays within 0.012 dB of 6.02 dB a
+step (0.044 dB worst over 10 mismatch samples at tt), every step's cutoff within 0.051%
+of the 0 dB step's, ripple at most 0.75 dB, noise at 18 dB at most 19.3 uVrms (ss_cold,
+125 C) and THD at 18 dB at most -61.5 dBc (ss_cold). A step change under a 200 kHz tone
+settles within 1% in at most 3.5 us, and with no signal the differential glitch is at most
+0.11 mV at the corners and 7.2 mV worst of 10 mismatch samples at tt (bench func, run G).
+
+![gain steps](gain_steps.png)
+
 ## Output offset
 
 The output offset is not trimmed. Over 10 fixed-seed mismatch samples at tt (run A,
