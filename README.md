@@ -103,6 +103,26 @@ schematic. The control logic runs as RTL in Icarus inside bench func, and throug
 own testbench and the stock OpenROAD flow (benches ctl_bench and ctl_flow). Verdict of
 that run: SIGNOFF PASS, in 15 min 14 s on 8 cores, with its four planted faults caught.
 
+The gain steps were added after that run. Run G (`signoff run signoff/culmen.toml` with
+the gain steps, the same conditions) repeated the figures below within the last digit
+given except THD at tt (-68.3 dBc), and added the gain-step rows:
+
+| Row (run G) | Limit | tt, 27 C | Worst over corners and temperatures |
+|---|---|---|---|
+| Step error at 100 kHz, worst step | +-0.25 dB | -0.009 dB | -0.012 dB; 0.044 dB worst of 10 samples |
+| Cutoff of every step against the 0 dB step's | +-2 % | 0.027 % | 0.051 % |
+| Ripple, worst step | <= 1.2 dB | 0.65 dB | 0.75 dB at ss_cold, 27 C |
+| Noise at 18 dB, 10 kHz - 1 MHz | <= 25 uVrms | 14.8 uVrms | 19.3 uVrms at ss_cold, 125 C |
+| THD at 18 dB, 0.8 Vppd, held code | <= -56 dBc | -71.8 dBc | -61.5 dBc at ss_cold |
+| Phase margin of biquad 1's OTAs at 18 dB | >= 45 deg | | 82.1 deg at ff_hot |
+| func: gain at step 10 against step 00 | 12.04 +-0.3 dB | 12.02 dB | 11.96 dB at ss_cold |
+| func: settling of a step under a tone | <= 10 us | 3.2 us | 3.5 us at ss_cold |
+| func: glitch of a step with no signal | <= 10 mV | 0.02 mV | 0.11 mV; 7.2 mV worst of 10 samples |
+| Model cutoff at 18 dB against the transistors | <= 3 % | 0.23 % | 0.49 % at ff_hot |
+
+Run G missed only the op_fallbacks rows of filter, thd and testpath at one tt mismatch
+sample, which the first-stage nodesets in benches/env_culmen.inc then removed (R30).
+
 | Row | Limit | tt, 27 C | Worst over corners and temperatures |
 |---|---|---|---|
 | Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.66 dB | 0.78 dB at ss_cold, 27 C; 0.88 dB worst of 10 samples |
