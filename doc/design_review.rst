@@ -232,7 +232,7 @@ the runs named in each row.
      - medium
      - Transient steps of 10 ns in the model and THD records where the figures hold (within 0.004 dB of 5 ns), faults on the shorter benches, one search per corner feeding every gain step.
      - Clean-clone CI time in the README.
-     - Met: see the README for the clean-clone time. Two periods from 20 us do not hold (doc/failures.md, items 57 and 60), so the THD windows stay at four periods from 40 us.
+     - Met: the clean-clone CI run took 19 min 41 s on 8 cores with both configurations at SIGNOFF PASS. Two periods from 20 us do not hold (doc/failures.md, items 57 and 60), so the THD windows stay at four periods from 40 us.
    * - R30
      - Operating points fall back under mismatch at ss_cold.
      - medium
@@ -244,4 +244,4 @@ the runs named in each row.
      - medium
      - Bench offset: the whole filter's operating point over 100 samples; benches/offset_bounds.py gives the sigma's 95% chi-square bounds.
      - Rows offset_sigma (100 samples, at most 5 mV) and op_fallbacks_offset; the sample count stands beside every mismatch figure in the datasheet.
-     - See the CI run's offset_sigma row; the 10-sample sigma of run G is 1.78 mV.
+     - Met: sigma 2.83 mV over 100 samples at tt, 95% bounds 2.48 to 3.29 mV (clean-clone CI run); 1.78 mV over bench thd's 10 samples.

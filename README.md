@@ -121,7 +121,12 @@ given except THD at tt (-68.3 dBc), and added the gain-step rows:
 | Model cutoff at 18 dB against the transistors | <= 3 % | 0.23 % | 0.49 % at ff_hot |
 
 Run G missed only the op_fallbacks rows of filter, thd and testpath at one tt mismatch
-sample, which the first-stage nodesets in benches/env_culmen.inc then removed (R30).
+sample, which the first-stage nodesets in benches/env_culmen.inc then removed (R30). The
+next run, CI's on a clean clone with an empty HOME, ended SIGNOFF PASS for
+signoff/culmen.toml (98 of 98 rows, five planted faults caught) and for
+signoff/culmen_bq2.toml, in 19 min 41 s on 8 cores for the whole of .ci/run. It also holds
+the filter's mismatch rows at ss_cold (ripple at most 0.98 dB over 10 samples) and the
+output offset over 100 samples (sigma 2.83 mV, 95% bounds 2.48 to 3.29 mV).
 
 | Row | Limit | tt, 27 C | Worst over corners and temperatures |
 |---|---|---|---|

@@ -161,8 +161,12 @@ settles within 1% in at most 3.5 us, and with no signal the differential glitch 
 
 ## Output offset
 
-The output offset is not trimmed. Over 10 fixed-seed mismatch samples at tt (run A,
-bench thd) its differential sigma is 1.81 mV.
+The output offset is not trimmed. Over 100 fixed-seed mismatch samples at tt (bench
+offset, the whole filter's operating point at code 8 with the input at vcm, in the CI run
+of `signoff run signoff/culmen.toml`) its differential sigma is 2.83 mV, with 95% bounds
+of 2.48 to 3.29 mV from the chi-square distribution (`make offset-bounds`,
+benches/offset_bounds.py). The 10 samples of bench thd give 1.78 mV, which that draw
+happened to put low.
 
 ## Supply current
 
