@@ -83,8 +83,3 @@ XDUT vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0
 .nodeset v(xdut.xbq2.x2_d1)=0.66 v(xdut.xbq2.x2_d2)=0.66 v(xdut.xbq2.x2_s)=0.35 v(xdut.xbq2.x2_fs)=0.34 v(xdut.xbq2.x2_vbn)=1.37 v(xdut.xbq2.x2_vrd)=0.77
 + v(xdut.xbq2.x2_vsk)=0.76 v(xdut.xbq2.x2_nbl)=0.97 v(xdut.xbq2.x2_mp)=0.9 v(xdut.xbq2.x2_mn)=0.9 v(xdut.xbq2.x2_vs)=0.9
 + v(xdut.xbq2.x2_x1)={vdd-0.75} v(xdut.xbq2.x2_x2)={vdd-0.75}
-* every node 1 GOhm to ground (ngspice rshunt): gives the trim banks' floating nodes (an
-* off bit's node between its MIM and its switch) a DC path, so that Newton's stepping
-* converges at every corner and sample; 1 nA/V, far below every bias current, and its
-* noise (4 fA/rtHz) far below the circuit's
-.option rshunt=1e9

@@ -86,6 +86,19 @@ def switch_model(name: str, nets: list[str], tok: list[str]) -> str:
     return f"R{name} {nets[0]} {nets[2]} {{{value}}}"
 
 
+PARK_ON_OHM = 20e3
+
+
+def park_model(name: str, nets: list[str]) -> str:
+    """A section's parking PMOS as a resistor: on (about its Ron at tt) while its gate line
+    ekb is low, that is from step k up, 1 TOhm otherwise. It only defines the cut
+    section's node, so its value does not enter the response."""
+    on = re.fullmatch(r"e([1-3])b", nets[1])
+    if not on:
+        raise NetlistError(f"park switch {name}: gate {nets[1]} is not a section's gate line")
+    return f"R{name} {nets[0]} {nets[2]} {{gstep >= {on.group(1)} ? {PARK_ON_OHM:g} : {SWITCH_OFF_OHM:g}}}"
+
+
 def is_logic(tok: list[str]) -> bool:
     """A 1.8 V gate of the gain decode: every pin on a logic net or a rail."""
     return (len(tok) > 5 and tok[5] in ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8")
@@ -126,6 +139,8 @@ def biquad_model(bq: str, text: str) -> str:
             out.append(f"C{tok[0][1:]} {nets[0]} {nets[1]} {{code*{_mim(w, l)}}}")
         elif head[0] == "x" and len(tok) > 5 and tok[5] == "sky130_fd_pr__nfet_03v3_nvt":
             out.append(switch_model(tok[0][1:], nets, tok))
+        elif head[0] == "x" and len(tok) > 5 and tok[5] == "sky130_fd_pr__pfet_01v8_lvt":
+            out.append(park_model(tok[0][1:], nets))
         elif head[0] == "x" and is_logic(tok):
             logic += 1
         elif head[0] == "c" and len(tok) == 4:

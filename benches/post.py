@@ -19,6 +19,9 @@ import meas  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TONE_HZ = 200e3
+# THD window: four periods from 10 us after the tone starts (the off trim bits are parked,
+# so nothing in the circuit settles slower than the filter itself)
+THD_START_S = 10e-6
 
 
 def _dir() -> pathlib.Path:
@@ -41,12 +44,12 @@ def fallbacks(d: pathlib.Path) -> dict[str, float]:
 
 
 def thd(d: pathlib.Path) -> dict[str, float]:
-    """THD of the output over four periods from 40 us, and its DC offset (mV)."""
+    """THD of the output over four periods from 10 us, and its DC offset (mV)."""
     w = meas.read_wrdata(d / "thd.txt")
     t, vo = w["time"], w["vo"]
-    a = meas.tone(t, vo, TONE_HZ, 40e-6, 4, 7)
-    return {"thd_dbc": meas.thd_dbc(t, vo, TONE_HZ, 40e-6, 4, 7),
-            "vout_ppd": 2 * a[0], "vos_mv": 1e3 * meas.dc_level(t, vo, TONE_HZ, 40e-6, 4)}
+    a = meas.tone(t, vo, TONE_HZ, THD_START_S, 4, 7)
+    return {"thd_dbc": meas.thd_dbc(t, vo, TONE_HZ, THD_START_S, 4, 7),
+            "vout_ppd": 2 * a[0], "vos_mv": 1e3 * meas.dc_level(t, vo, TONE_HZ, THD_START_S, 4)}
 
 
 def offset(d: pathlib.Path) -> dict[str, float]:

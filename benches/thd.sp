@@ -13,7 +13,7 @@ Vd d 0 dc 0 sin(0 0.386 200k 0 0 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 40n 60u 0 40n
+tran 40n 30u 0 40n
 let vo = v(voutp) - v(voutn)
 wrdata thd.txt vo
 .endc

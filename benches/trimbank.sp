@@ -1,12 +1,14 @@
-culmen_trimbank bench: unit, bank capacitance at codes 0 1 2 4 8 15, switch Ron, bit time constants, off leakage
+culmen_trimbank bench: unit, bank capacitance at codes 0 1 2 4 8 15, switch Ron, bit time constants, loss, parking
 * One culmen_trimbank per code (biquad 2's unit, 0.046 x 18.6 pF = 0.86 pF: wu = lu = 20.6 um),
 * top and bot biased at 0.9 V, AC drive on top, current read at bot (the virtual ground):
 *   Y = I(bot)/V(top),  C_eff = Im(Y)/w at 1 MHz,  Ron_k = Re(1/(Y(2^k) - Y(0))),
 *   tau_k = Ron_k x (C(2^k) - C(0)).
-* Leakage: instance xlk has bit 3 on at the operating point (its node n3 at bot, 0.9 V); at 1 us
-* bit 3 turns off (1 ns edge through 1 kOhm), at 2 us top steps to 1.1 V, which lifts the floating
-* node n3 to about 1.1 V against bot at 0.9 V; the off leakage is C_bit3 x droop rate of n3
-* from 3 us to 1 ms.
+*   loss = Re(Y)/Im(Y) at code 15: the bank's 1/Q, from the switches' Ron and any path
+*   that ties top to bot.
+* Parking: instance xpk holds bit 3 on at the operating point with top at 1.3 V and bot at
+* 0.9 V, so its unit carries 0.4 V; at 1 us bit 3 turns off (1 ns edge through 1 kOhm) and
+* its park switch must bring node n3 to top. park_settle_ns is the time from the gate edge
+* until n3 stays within 4 mV (1%) of top; park_err_mv is |n3 - top| at 20 us.
 .param wu=20.6 lu=20.6
 * gmin and abstol far below the fA-to-pA leakage measured here (the default 1 pS gmin across
 * each junction would read as pA of leakage); reltol 1e-4 keeps the operating point converging
@@ -18,44 +20,44 @@ Vdd vdd 0 {vdd}
 Vt0 t_c0 0 dc 0.9 ac 1
 Vb0 b_c0 0 dc 0.9
 Rl0 lo_c0 0 1k
-Xc0 t_c0 b_c0 0 lo_c0 lo_c0 lo_c0 lo_c0 culmen_trimbank wu={wu} lu={lu}
+Xc0 t_c0 b_c0 vdd 0 lo_c0 lo_c0 lo_c0 lo_c0 culmen_trimbank wu={wu} lu={lu}
 * code 1
 Vt1 t_c1 0 dc 0.9 ac 1
 Vb1 b_c1 0 dc 0.9
 Rl1 lo_c1 0 1k
 Rh1 hi_c1 vdd 1k
-Xc1 t_c1 b_c1 0 lo_c1 lo_c1 lo_c1 hi_c1 culmen_trimbank wu={wu} lu={lu}
+Xc1 t_c1 b_c1 vdd 0 lo_c1 lo_c1 lo_c1 hi_c1 culmen_trimbank wu={wu} lu={lu}
 * code 2
 Vt2 t_c2 0 dc 0.9 ac 1
 Vb2 b_c2 0 dc 0.9
 Rl2 lo_c2 0 1k
 Rh2 hi_c2 vdd 1k
-Xc2 t_c2 b_c2 0 lo_c2 lo_c2 hi_c2 lo_c2 culmen_trimbank wu={wu} lu={lu}
+Xc2 t_c2 b_c2 vdd 0 lo_c2 lo_c2 hi_c2 lo_c2 culmen_trimbank wu={wu} lu={lu}
 * code 4
 Vt4 t_c4 0 dc 0.9 ac 1
 Vb4 b_c4 0 dc 0.9
 Rl4 lo_c4 0 1k
 Rh4 hi_c4 vdd 1k
-Xc4 t_c4 b_c4 0 lo_c4 hi_c4 lo_c4 lo_c4 culmen_trimbank wu={wu} lu={lu}
+Xc4 t_c4 b_c4 vdd 0 lo_c4 hi_c4 lo_c4 lo_c4 culmen_trimbank wu={wu} lu={lu}
 * code 8
 Vt8 t_c8 0 dc 0.9 ac 1
 Vb8 b_c8 0 dc 0.9
 Rl8 lo_c8 0 1k
 Rh8 hi_c8 vdd 1k
-Xc8 t_c8 b_c8 0 hi_c8 lo_c8 lo_c8 lo_c8 culmen_trimbank wu={wu} lu={lu}
+Xc8 t_c8 b_c8 vdd 0 hi_c8 lo_c8 lo_c8 lo_c8 culmen_trimbank wu={wu} lu={lu}
 * code 15
 Vt15 t_c15 0 dc 0.9 ac 1
 Vb15 b_c15 0 dc 0.9
 Rh15 hi_c15 vdd 1k
-Xc15 t_c15 b_c15 0 hi_c15 hi_c15 hi_c15 hi_c15 culmen_trimbank wu={wu} lu={lu}
+Xc15 t_c15 b_c15 vdd 0 hi_c15 hi_c15 hi_c15 hi_c15 culmen_trimbank wu={wu} lu={lu}
 
-* leakage instance: code 0111 -> bit 3 switched off at 1 us, top 0.9 -> 1.1 V at 2 us
-Vtlk t_lk 0 pwl(0 0.9 2u 0.9 2.01u 1.1)
-Vblk b_lk 0 dc 0.9
+* parking instance: code 1000 at the operating point, bit 3 off at 1 us
+Vtpk t_pk 0 dc 1.3
+Vbpk b_pk 0 dc 0.9
 Vg3 g3_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-Rg3 g3_src g3_lk 1k
-Rhlk hi_lk vdd 1k
-Xlk t_lk b_lk 0 g3_lk hi_lk hi_lk hi_lk culmen_trimbank wu={wu} lu={lu}
+Rg3 g3_src g3_pk 1k
+Rlpk lo_pk 0 1k
+Xpk t_pk b_pk vdd 0 g3_pk lo_pk lo_pk lo_pk culmen_trimbank wu={wu} lu={lu}
 
 .control
 set noaskquit
@@ -100,22 +102,24 @@ echo "tau_bit0_ns = $&tau0"
 echo "tau_bit1_ns = $&tau1"
 echo "tau_bit2_ns = $&tau2"
 echo "tau_bit3_ns = $&tau3"
-let taumax = tau0
-foreach tk tau1 tau2 tau3
-  if $tk > taumax
-    let taumax = $tk
-  end
-end
+let tv = vector(4)
+let tv[0] = real(tau0)
+let tv[1] = real(tau1)
+let tv[2] = real(tau2)
+let tv[3] = real(tau3)
+let taumax = vecmax(tv)
 echo "tau_max_ns = $&taumax"
-let cb3 = (c8 - c0)*1e-12
-set cb3v = "$&cb3"
-save v(xlk.n3) v(t_lk)
-tran 100n 1m 0 10u
-meas tran vn3_3us_v find v(xlk.n3) at=3u
-meas tran vn3_1ms_v find v(xlk.n3) at=1m
-let il = $cb3v*(vn3_3us_v - vn3_1ms_v)/(1e-3 - 3e-6)*1e9
-let dr = (vn3_3us_v - vn3_1ms_v)*1000
-echo "ileak_bit3_na = $&il"
-echo "droop_bit3_mv_per_ms = $&dr"
+let loss = real(y15)/imag(y15)
+echo "loss_code15 = $&loss"
+save v(xpk.n3) v(t_pk) v(g3_pk)
+tran 2n 20u 0 2n
+let dv = abs(v(xpk.n3) - v(t_pk))
+meas tran tedge when v(g3_pk)=0.9 fall=1
+* last instant off by more than 4 mV: the window's end if n3 never comes to top
+let tlast = vecmax(time*(dv gt 4m))
+let tset = (tlast - tedge)*1e9
+let dvmv = dv[length(dv) - 1]*1000
+echo "park_settle_ns = $&tset"
+echo "park_err_mv = $&dvmv"
 .endc
 .end

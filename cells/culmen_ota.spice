@@ -62,8 +62,8 @@ XM6N outn vsk vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 
 * The bank's switches sit at m, near vcm, where the native switch has its gate drive.
 XCCP x1 mp sky130_fd_pr__cap_mim_m3_1 w=61.05 l=61.05 mult=1
 XCCN x2 mn sky130_fd_pr__cap_mim_m3_1 w=61.05 l=61.05 mult=1
-XTBP x1 mp vss t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
-XTBN x2 mn vss t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
+XTBP x1 mp vdd vss t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
+XTBN x2 mn vdd vss t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
 * Rz about 1.3 kOhm, a little above 1/gm2
 XRZP mp outp vss sky130_fd_pr__res_high_po_1p41 l=5
 XRZN mn outn vss sky130_fd_pr__res_high_po_1p41 l=5

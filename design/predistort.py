@@ -51,10 +51,13 @@ AMPS = {
                  ro_ohm=1073.2, rdc_ohm=33467.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
 }
 
-# Gain steps of biquad 1 (design review R27): its input resistor is four branches per side
-# of conductance 1, 1, 2 and 4 x 1/Rin0, the first always on, and step n (g1 g0 = n) switches
-# in the next n of them, so the gain is 1, 2, 4 or 8 times the 0 dB step's.
+# Gain steps of biquad 1 (design review R27, R34): its input resistor is four branches per
+# side of 1, 1, 2 and 4 legs, the first always on, and step n (g1 g0 = n) switches in the
+# next n of them. The branches are sized so that the source resistance plus the input
+# resistance halves at each step, so the gain from the source's EMF doubles; from the pins
+# the steps are then a little above 6.02 dB. SOURCE_OHM is the benches' source, per side.
 GAIN_BRANCHES = (1, 1, 2, 4)
+SOURCE_OHM = 100.0
 
 # Every branch ends in a native switch at the virtual ground, 16 um of width per unit of
 # conductance (the fixed branch an always-on replica), so every branch has the same Ron/R
@@ -70,6 +73,9 @@ C_SWITCH_VG = {"bq1": 0.15e-12, "bq2": 0.0}
 # A section of C1 is cut off through a native switch at the virtual ground, sized as the
 # trim bank's switches (4 um per 0.86 pF at the top code), so its Ron C stays near 0.5 ns.
 SECTION_W_PER_F = 4.0 / 0.86e-12
+
+# A cut section is parked on its driven plate, as the trim bank parks an off bit (R32)
+PARK_LINE = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 
 # Biquad 1's first OTA fitted in place at steps 1, 2 and 3 (bench integ, bq1a_stepN_*, same
 # conditions as AMPS): the solver sizes each step's sections of C1 with it.
@@ -431,11 +437,20 @@ def solve_biquad(name: str, shifted: bool = True) -> tuple[float, float, dict]:
     return f0h, qh, _elements(name, f0h, qh, k)
 
 
-def step_conductance(step: int) -> int:
-    """Input conductance of biquad 1 at a gain step, in units of 1/Rin0."""
-    if not (isinstance(step, int) and 0 <= step < len(GAIN_BRANCHES)):
+def step_conductance(step: int, source_ratio: float = 0.0) -> float:
+    """Input conductance of biquad 1 at a gain step, in units of 1/Rin0, with the branches
+    sized so that Rs + Rin halves at each step (Rs = source_ratio x Rin0)."""
+    if not (isinstance(step, int) and not isinstance(step, bool) and 0 <= step < len(GAIN_BRANCHES)):
         raise SolverError(f"gain step {step!r} is not one of 0..{len(GAIN_BRANCHES) - 1}")
-    return sum(GAIN_BRANCHES[:step + 1])
+    if not (isinstance(source_ratio, (int, float)) and 0 <= source_ratio < 1 / (2 ** step - 1 or 1)):
+        raise SolverError(f"source resistance {source_ratio!r} x Rin0 leaves no input resistance")
+    return 1 / ((1 + source_ratio) / 2 ** step - source_ratio)
+
+
+def branch_conductances(source_ratio: float = 0.0) -> list[float]:
+    """Conductance of each gain branch in units of 1/Rin0, the fixed branch first."""
+    total = [step_conductance(k, source_ratio) for k in range(len(GAIN_BRANCHES))]
+    return [total[0]] + [b - a for a, b in zip(total, total[1:])]
 
 
 def _target_response(name: str, freqs: np.ndarray) -> np.ndarray:
@@ -478,14 +493,16 @@ def cascade_cutoff(h1) -> float:
     return 10 ** (0.5 * (lo + hi))
 
 
-def removal_for_step(h1_at, step: int, c1: float, gbp_hz: float, rin: float) -> float:
+def removal_for_step(h1_at, step: int, c1: float, gbp_hz: float, rin: float,
+                     source_ohm: float = 0.0) -> float:
     """Share of C1 that a gain step must cut off so that the cascade's cutoff is the 0 dB
     step's. h1_at(freqs, step, removed) is biquad 1's response; the search starts from the
-    first-order figure dG/(wt C1) and refuses a step that would remove all of C1."""
+    first-order figure dG/(wt C1), dG being the step's added conductance through the
+    source, and refuses a step that would remove all of C1."""
     if step == 0:
         return 0.0
     fc0 = cascade_cutoff(lambda f: h1_at(f, 0, 0.0))
-    dg = (step_conductance(step) - 1) / rin
+    dg = (2 ** step - 1) / (rin + source_ohm)
     x = dg / (2 * math.pi * gbp_hz * c1)
     if not 0 < x < 0.9:
         raise SolverError(f"gain step {step}: dG/wt is {x:.0%} of C1, so its section would "
@@ -512,12 +529,12 @@ def removal_for_step(h1_at, step: int, c1: float, gbp_hz: float, rin: float) -> 
 
 def section_shares() -> list[float]:
     """Share of C1 cut off at each gain step 1..3 (cumulative), from biquad 1's elements
-    at the 0 dB step and its first OTA fitted at each step."""
+    at the 0 dB step and its first OTA fitted at each step, driven from the source."""
     _, _, el = solve_biquad("bq1")
     out = []
     for step in range(1, len(GAIN_BRANCHES)):
-        x = removal_for_step(lambda f, st, v: biquad_response("bq1", el, f, st, v), step,
-                             el["c_nom"], AMPS_STEP[step]["gbp_hz"], el["rin"])
+        x = removal_for_step(lambda f, st, v: biquad_response("bq1", el, f, st, v, SOURCE_OHM),
+                             step, el["c_nom"], AMPS_STEP[step]["gbp_hz"], el["rin"], SOURCE_OHM)
         if out and x <= out[-1]:
             raise SolverError(f"gain step {step} removes less of C1 than the step below it")
         out.append(x)
@@ -525,12 +542,12 @@ def section_shares() -> list[float]:
 
 
 def biquad_response(name: str, el: dict, freqs: np.ndarray, step: int = 0,
-                    removed: float = 0.0) -> np.ndarray:
-    """Output over input of the biquad's half circuit at C_nom, driven through Rin, at a
-    gain step with the share `removed` of C1 cut off."""
+                    removed: float = 0.0, source_ohm: float = 0.0) -> np.ndarray:
+    """Output over the source's EMF of the biquad's half circuit at C_nom, driven through
+    the source and Rin, at a gain step with the share `removed` of C1 cut off."""
     amp1, amp2 = amplifiers(name, step)
     g_ext, c_ext = external_load(name)
-    el = dict(el, rin=el["rin"] / step_conductance(step))
+    el = dict(el, rin=el["rin"] / step_conductance(step, source_ohm / el["rin"]) + source_ohm)
     drive = np.array([-1 / el["rin"], 0, 0, 0], dtype=complex)
     c1 = el["c_nom"] * (1 - removed)
     out = []
@@ -584,7 +601,7 @@ def _cap_lines(label: str, top: str, bot: str, vals: dict, share: float = 1.0) -
         head,
         # top plate on the virtual ground, bottom plate (larger parasitic) on the driven output
         f"XC{label} {bot} {top} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
-        f"XB{label} {top} {bot} vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
+        f"XB{label} {top} {bot} vdd vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
     ]
 
 
@@ -596,28 +613,31 @@ def _switch_line(label: str, drain: str, gate: str, source: str, w_um: float, m:
 
 
 def _gain_input_lines(side: str, inp: str, vg: str, rin: float) -> list[str]:
-    """Biquad 1's input resistor as its gain branches: unit resistors of Rin0 less the
-    unit switch's Ron, each branch's switch at the virtual ground (the fixed branch's
-    always on)."""
-    n, l_um = resistor_length(rin - SWITCH_RON_OHM)
-    if n != 1:
-        raise SolverError("a gain branch's unit resistor must be one segment")
-    out = [f"* rin{side}: {rin:.1f} Ohm = unit res_high_po_1p41 l={l_um:.3f} and a "
-           f"{SWITCH_W_UM:g} um native switch ({SWITCH_RON_OHM:g} Ohm at tt); branches "
-           f"of {', '.join(str(b) for b in GAIN_BRANCHES)} units"]
-    for k, units in enumerate(GAIN_BRANCHES):
+    """Biquad 1's input resistor as its gain branches: legs of (Rin0 less the unit switch's
+    Ron) scaled to the branch's conductance, each branch's switch at the virtual ground
+    (the fixed branch's always on) with its width in proportion to the conductance."""
+    ratio = SOURCE_OHM / rin
+    g = branch_conductances(ratio)
+    out = [f"* rin{side}: {rin:.1f} Ohm with a {SWITCH_W_UM:g} um native switch ({SWITCH_RON_OHM:g} Ohm "
+           f"at tt) a unit; Rs {SOURCE_OHM:g} Ohm + Rin halves at each step: branches of "
+           + ", ".join(f"{x:.4f}" for x in g) + " units"]
+    for k, (legs, gk) in enumerate(zip(GAIN_BRANCHES, g)):
+        n, l_um = resistor_length(legs * (rin - SWITCH_RON_OHM) / gk)
+        if n != 1:
+            raise SolverError("a gain branch's leg must be one segment")
         node = f"rin{side}_{k}"
         gate = "vdd" if k == 0 else f"e{k}"
-        for u in range(units):
+        for u in range(legs):
             out.append(f"Xrin{side}_{k}{chr(97 + u)} {inp} {node} vss "
                        f"sky130_fd_pr__res_high_po_1p41 l={l_um:.3f}")
-        out.append(_switch_line(f"Srin{side}_{k}", node, gate, vg, SWITCH_W_UM, units))
+        out.append(_switch_line(f"Srin{side}_{k}", node, gate, vg, SWITCH_W_UM * gk / legs, legs))
     return out
 
 
 def _section_lines(label: str, vg: str, driven: str, vals: dict, shares: list[float]) -> list[str]:
     """The gain sections of C1: section k follows the trim law and is cut off from the
-    virtual ground when step k or above is set."""
+    virtual ground when step k or above is set, and then parked on its driven plate by a
+    PMOS on the same gate line, as the trim bank parks its off bits."""
     out = []
     prev = 0.0
     for k, cum in enumerate(shares, 1):
@@ -630,8 +650,9 @@ def _section_lines(label: str, vg: str, driven: str, vals: dict, shares: list[fl
         out += [
             f"* {label} section {k}: {share:.4f} of C1, off from step {k} up",
             f"XC{label}_s{k} {node} {driven} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
-            f"XB{label}_s{k} {driven} {node} vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
+            f"XB{label}_s{k} {driven} {node} vdd vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
             _switch_line(f"S{label}_s{k}", node, f"e{k}b", vg, SECTION_W_PER_F * c_top),
+            f"XP{label}_s{k} {node} e{k}b {driven} vdd {PARK_LINE}",
         ]
     return out
 
