@@ -11,8 +11,16 @@ against the filter output and the logic pins against the rails of the loaded wor
 Then the tones stop and, at code 10, the gain step goes from 00 to 11 and back with no
 signal, for the glitch of the switches' charge. A smaller 200 kHz tone starts, and the
 step goes from 00 to 10 while it runs, as the receiver's gain control does: we read how
-the output's amplitude settles and the gain at step 10 against step 00. Biquad 2 comes
-from its extracted layout where signoff lists it.
+the output's amplitude settles and the gain at step 10 against step 00. The tone then
+halves as the step goes to 11, so the output stays at 0.8 Vppd, and code 5 is loaded
+under it: the THD of four periods from 10 us after that load shows how fast the banks'
+bits that turned on or off come to rest. Last, the step goes down from 11 to 10 and, after
+going back up, from 11 to 00, and we read how the output settles after each.
+
+The gain step loads on its own strobe ld_gain, the trims, tsel and ten on ld. Every load
+presents the other strobe's fields turned over on the data pins, so a field taken on the
+wrong strobe shows at the pins and in the gains. Biquad 2 comes from its extracted layout
+where signoff lists it.
 """
 from __future__ import annotations
 
@@ -50,8 +58,18 @@ TONE_ON_S = 79.5e-6
 STEP_TONE_V = 0.1
 STEP_S = 86.5e-6
 STEP_PAIR = (0b00, 0b10)
-STOP_S = 106.5e-6
 SETTLE_TOL = 0.01
+
+# at step 11 the tone halves (a zero crossing) and code 5 is loaded under it; then the
+# step goes down twice, with a way back up to 11 between
+UP_S = 109.5e-6
+TRIM_LOAD_S = 119.5e-6
+TRIM_LOAD_CODE = 5
+THD_WAIT_S = 10e-6
+THD_PERIODS = 4
+DOWNS = ((149.5e-6, 0b10), (184.5e-6, 0b00))
+REUP_S = 169.5e-6
+STOP_S = 204.5e-6
 
 RTL = "rtl/culmen_ctl.sv"
 COMPILED = "ctl"
@@ -101,11 +119,29 @@ def word(code: int, tsel: int = 1, ten: int = 1, step: int = 0) -> list[int]:
     return bits + bits + [tsel, ten, (step >> 1) & 1, step & 1]
 
 
-def loads() -> list[tuple[float, list[int]]]:
-    """Every load: the clock edge that takes it and the word."""
-    out = [(t, word(code)) for t, code in zip(LOADS_S, CODES)]
-    out += [(t, word(CODES[1], step=step)) for t, step in GLITCHES]
-    out.append((STEP_S, word(CODES[1], step=STEP_PAIR[1])))
+def events() -> list[tuple[float, str, int]]:
+    """Every load in time order: its clock edge, its strobe and the code or step it loads."""
+    out = [(t, "ld", code) for t, code in zip(LOADS_S, CODES)]
+    out += [(t, "ld_gain", step) for t, step in GLITCHES]
+    out += [(STEP_S, "ld_gain", STEP_PAIR[1]), (UP_S, "ld_gain", 0b11),
+            (TRIM_LOAD_S, "ld", TRIM_LOAD_CODE), (DOWNS[0][0], "ld_gain", DOWNS[0][1]),
+            (REUP_S, "ld_gain", 0b11), (DOWNS[1][0], "ld_gain", DOWNS[1][1])]
+    return sorted(out)
+
+
+def loads() -> list[tuple[float, str, list[int], list[int]]]:
+    """Every load: its clock edge, its strobe, the word on the data pins and the word the
+    register holds after it. From reset the register holds 1000, tsel 0, ten 0, step 00."""
+    code, tsel, ten, step = 8, 0, 0, 0
+    out = []
+    for t, strobe, value in events():
+        if strobe == "ld":
+            code, tsel, ten = value, 1, 1
+            data = word(code, step=3 - step)
+        else:
+            step = value
+            data = word(15 - code, 1 - tsel, 1 - ten, step)
+        out.append((t, strobe, data, word(code, tsel, ten, step)))
     return out
 
 
@@ -115,20 +151,22 @@ def logic() -> str:
              f"Vclk lclk 0 pulse(0 {{vdd}} {CLOCK_S / 2:.9g} 1n 1n {CLOCK_S / 2 - 1e-9:.9g} {CLOCK_S:.9g})",
              f"Vrst lrst 0 {pwl([(0, 0), (RESET_END_S, 1)])}"]
     schedule = loads()
-    ld = [(0, 0)]
-    for t, _ in schedule:
-        ld += [(t - 0.3e-6, 1), (t + 0.3e-6, 0)]
-    lines.append(f"Vld lld 0 {pwl(ld)}")
+    for strobe in ("ld", "ld_gain"):
+        pulses = [(0, 0)]
+        for t, which, _, _ in schedule:
+            if which == strobe:
+                pulses += [(t - 0.3e-6, 1), (t + 0.3e-6, 0)]
+        lines.append(f"V{strobe} l{strobe} 0 {pwl(pulses)}")
     data = []
     for i in range(len(PINS)):
-        steps = [(0, schedule[0][1][i])]
-        for t, bits in schedule[1:]:
+        steps = [(0, schedule[0][2][i])]
+        for t, _, bits, _ in schedule[1:]:
             if bits[i] != steps[-1][1]:
                 steps.append((t - 0.4e-6, bits[i]))
         lines.append(f"Vdata{i} ldata{i} 0 {pwl(steps)}")
         data.append(f"ldata{i}")
-    analog_in = ["lclk", "lrst", "lld"] + data
-    digital_in = ["clk", "rst_n", "ld"] + [f"data{i}" for i in range(len(data))]
+    analog_in = ["lclk", "lrst", "lld", "lld_gain"] + data
+    digital_in = ["clk", "rst_n", "ld", "ld_gain"] + [f"data{i}" for i in range(len(data))]
     digital_out = [f"q{p}" for p in PINS]
     lines += [
         f"Ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in",
@@ -146,13 +184,15 @@ def logic() -> str:
 
 def stimulus() -> str:
     """The tones in series into node d. Each stops at QUIET_S through a source of opposite
-    sign that starts there, and the small tone starts at TONE_ON_S."""
+    sign that starts there, the small tone starts at TONE_ON_S, and a source of half its
+    amplitude and opposite sign halves it at UP_S."""
     return "\n".join([
         f"Vd d d1 dc 0 sin(0 {TONE_V:g} {TONE_HZ:g} 0 0 0)",
         f"Vdstop d1 d2 dc 0 sin(0 {-TONE_V:g} {TONE_HZ:g} {QUIET_S:.9g} 0 0)",
         f"Vskirt d2 d3 dc 0 sin(0 {SKIRT_V:g} {SKIRT_HZ:g} 0 0 0)",
         f"Vskirtstop d3 d4 dc 0 sin(0 {-SKIRT_V:g} {SKIRT_HZ:g} {QUIET_S:.9g} 0 0)",
-        f"Vstep d4 0 dc 0 sin(0 {STEP_TONE_V:g} {TONE_HZ:g} {TONE_ON_S:.9g} 0 0)",
+        f"Vstep d4 d5 dc 0 sin(0 {STEP_TONE_V:g} {TONE_HZ:g} {TONE_ON_S:.9g} 0 0)",
+        f"Vhalf d5 0 dc 0 sin(0 {-STEP_TONE_V / 2:g} {TONE_HZ:g} {UP_S:.9g} 0 0)",
     ])
 
 
@@ -226,27 +266,34 @@ def pin_error(w: dict, t0: float, t1: float, levels: list[int]) -> float:
 
 
 def pin_windows() -> list[tuple[tuple[float, float], list[int]]]:
-    """Windows for the pins and the word loaded over each: both codes, then code 10 at
-    step 11 before the glitch back to 00 and at the last step, so that g1 and g0 are each
-    seen at vdd."""
-    back = GLITCHES[1][0]
-    return [(WINDOWS_S[0], word(CODES[0])), (WINDOWS_S[1], word(CODES[1])),
-            ((back - 4e-6, back), word(CODES[1], step=GLITCHES[0][1])),
-            ((STOP_S - 10e-6, STOP_S), word(CODES[1], step=STEP_PAIR[1]))]
+    """Windows for the pins and the word held over each: both codes, code 10 at step 11
+    before the glitch back to 00 and at step 10 before the step up, then code 5 at step 11
+    after the trim load and at step 00 at the end, so that every pin is seen at both rails
+    and after loads on both strobes."""
+    held = {t: after for t, _, _, after in loads()}
+
+    def before(t_next: float, span: float) -> tuple[float, float]:
+        return (t_next - span - 0.5e-6, t_next - 0.5e-6)
+
+    return [(WINDOWS_S[0], held[LOADS_S[0]]), (WINDOWS_S[1], held[LOADS_S[1]]),
+            (before(GLITCHES[1][0], 4e-6), held[GLITCHES[0][0]]),
+            (before(UP_S, 10e-6), held[STEP_S]),
+            (before(DOWNS[0][0], 10e-6), held[TRIM_LOAD_S]),
+            ((STOP_S - 10e-6, STOP_S), held[DOWNS[1][0]])]
 
 
 def step_figures(w: dict) -> dict[str, float]:
     """The glitches of the step changes with no signal (worst, differential and common
     mode), and the step under the tone: its settling, output level and gain over the
-    last two periods."""
+    last two periods before the step up to 11."""
     t = w["time"]
     ends = [start for start, _ in GLITCHES[1:]] + [TONE_ON_S]
     glitch, glitch_cm = (max(meas.glitch(t, w[v], start, end, SETTLED_S)
                              for (start, _), end in zip(GLITCHES, ends))
                          for v in ("vo", "cm"))
-    settle, out_amp = meas.tone_settle(t, w["vo"], TONE_HZ, STEP_S, STOP_S, final_periods=2,
+    settle, out_amp = meas.tone_settle(t, w["vo"], TONE_HZ, STEP_S, UP_S, final_periods=2,
                                        tol=SETTLE_TOL)
-    in_amp = meas.tone(t, w["vi"], TONE_HZ, STOP_S - 2 / TONE_HZ, 2)[0]
+    in_amp = meas.tone(t, w["vi"], TONE_HZ, UP_S - 2 / TONE_HZ, 2)[0]
     if in_amp <= 0:
         raise meas.MeasureError("no tone at the input after the step")
     return {
@@ -258,15 +305,38 @@ def step_figures(w: dict) -> dict[str, float]:
     }
 
 
+def load_figures(w: dict) -> dict[str, float]:
+    """THD of four periods from 10 us after the trim load at step 11, the output's level
+    there, and the settling after each step down under the tone (worst of the two), each
+    down-step read up to the next load."""
+    t, vo = w["time"], w["vo"]
+    start = TRIM_LOAD_S + THD_WAIT_S
+    if start + THD_PERIODS / TONE_HZ > DOWNS[0][0]:
+        raise meas.MeasureError("the THD window runs into the first step down")
+    out = {"trim_load_thd_dbc": meas.thd_dbc(t, vo, TONE_HZ, start, THD_PERIODS, 7),
+           "trim_load_out_vppd": 2 * meas.tone(t, vo, TONE_HZ, start, THD_PERIODS)[0]}
+    ends = (REUP_S, STOP_S)
+    settles = []
+    for (t_down, step), t_end in zip(DOWNS, ends):
+        settle, amp = meas.tone_settle(t, vo, TONE_HZ, t_down, t_end, final_periods=2,
+                                       tol=SETTLE_TOL)
+        settles.append(settle * 1e6)
+        out[f"down{step:02b}_settle_us"] = settle * 1e6
+        out[f"down{step:02b}_out_vppd"] = 2 * amp
+    out["down_settle_us"] = max(settles)
+    return out
+
+
 def figures(w: dict) -> dict[str, float]:
     """Figures of the two code windows (the 200 kHz gain and the pads from the second, at
-    step 00) and of the gain steps at code 10."""
+    step 00), of the gain steps at code 10, and of the trim load and the steps down."""
     for key in ("time", "vi", "vo", "tp", "cm", "supply", *(f"pin_{n}" for n in PIN_NETS)):
         if key not in w:
             raise meas.MeasureError(f"the record has no {key}")
     first, second = (window_figures(w, *span) for span in WINDOWS_S)
     pins = max(pin_error(w, *span, levels) for span, levels in pin_windows())
     steps = step_figures(w)
+    steps.update(load_figures(w))
     ratio = first["fc_hz"] / second["fc_hz"]
     law = trim_law(CODES[1]) / trim_law(CODES[0])
     return {

@@ -3,7 +3,9 @@
 
 The trim is searched once at the 0 dB step (27 C, 1.8 V, the corner's process, as bench
 filter does) and held at every step. At the run's supply and temperature we take the AC
-response from the input pins to the output and the input-referred noise at each step.
+response from the source's EMF (100 Ohm per side) to the output and the input-referred
+noise at each step. The input impedance at 100 kHz gives the step error from a source of
+50 and of 200 Ohm per side too.
 A transient gives the THD of a 200 kHz tone at 0.8 Vppd
 out of the 18 dB step. Biquad 2 comes from its extracted layout where signoff
 lists it.
@@ -26,16 +28,15 @@ REF_HZ = 100e3
 TONE_HZ = 200e3
 OUT_PEAK_V = 0.4
 MISMATCH_RE = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", re.M)
-# THD over four periods from 40 us, as bench thd: the trim banks' off nodes start where the
-# bench's 1 GOhm node shunts hold them and pump up through their switches for tens of us
-# (doc/failures.md), so a shorter wait reads the settling as distortion
-THD_START_S = 40e-6
+THD_START_S = 10e-6
 THD_PERIODS = 4
+BENCH_SOURCE_OHM = 100.0
+OTHER_SOURCES_OHM = (50.0, 200.0)
 
 
 def responses(code: int) -> dict[int, dict]:
-    """AC from the pins at every step in one run, then the input-referred noise of each
-    step in a run of its own (ngspice numbers the plots of repeated noise analyses
+    """AC from the source's EMF at every step in one run, then the input-referred noise of
+    each step in a run of its own (ngspice numbers the plots of repeated noise analyses
     unpredictably)."""
     params = f".param code1={code} code2={code} tsel=1 ten=0\nVd d 0 dc 0 ac 1"
     an = []
@@ -44,7 +45,8 @@ def responses(code: int) -> dict[int, dict]:
                "ac dec 100 1k 20meg",
                "let vo = v(voutp) - v(voutn)",
                "let vi = v(vinp) - v(vinn)",
-               f"wrdata ac{step}.txt vo vi"]
+               "let vs = v(d)",
+               f"wrdata ac{step}.txt vo vi vs"]
     spicerun.run("steps", filter_bench.deck(f"gain steps at code {code}", params, "\n".join(an)),
                  [f"ac{step}.txt" for step in STEPS])
     for step in STEPS:
@@ -60,14 +62,39 @@ def responses(code: int) -> dict[int, dict]:
     for step in STEPS:
         ac = meas.read_wrdata(d / f"ac{step}.txt")
         f = np.real(ac["frequency"])
-        h = ac["vo"] / ac["vi"]
+        h = ac["vo"] / ac["vs"]
         fig = meas.lowpass_figures(f, h)
         fig["ref_db"] = float(np.interp(math.log10(REF_HZ), np.log10(f), meas.db(np.abs(h))))
+        fig["zin_ohm"] = input_impedance(f, ac["vi"], ac["vs"], BENCH_SOURCE_OHM)
+        fig["pin_db"] = float(np.interp(math.log10(REF_HZ), np.log10(f),
+                                        meas.db(np.abs(ac["vo"] / ac["vi"]))))
         nz = meas.read_wrdata(d / f"noise{step}.txt")
         fig["noise"] = meas.integrated_noise(np.real(nz["frequency"]),
                                              np.real(nz["inoise_spectrum"]), 10e3, 1e6)
         out[step] = fig
     return out
+
+
+def input_impedance(f, vi, vs, source_ohm: float) -> float:
+    """Differential input resistance (Ohm) at REF_HZ from the pins' voltage vi and the
+    EMF vs behind source_ohm per side: Zin = 2 Rs vi/(vs - vi)."""
+    f = np.real(np.asarray(f))
+    vi, vs = np.asarray(vi), np.asarray(vs)
+    if f.size < 2 or not (f[0] <= REF_HZ <= f[-1]):
+        raise meas.MeasureError(f"the response does not span {REF_HZ:g} Hz")
+    z = 2 * source_ohm * vi / (vs - vi)
+    zr = float(np.interp(math.log10(REF_HZ), np.log10(f), np.real(z)))
+    if not (math.isfinite(zr) and zr > 0):
+        raise meas.MeasureError(f"input resistance {zr!r} is not positive")
+    return zr
+
+
+def step_error_from(res: dict[int, dict], source_ohm: float) -> float:
+    """Worst step error (dB) from the EMF of a source of source_ohm per side, from each
+    step's gain at the pins and its input resistance."""
+    gains = {k: res[k]["pin_db"] + meas.db(res[k]["zin_ohm"] / (res[k]["zin_ohm"] + 2 * source_ohm))
+             for k in STEPS}
+    return float(max((gains[k] - gains[0] - k * STEP_DB for k in STEPS[1:]), key=abs))
 
 
 def step_figures(res: dict[int, dict]) -> dict[str, float]:
@@ -122,6 +149,9 @@ def main() -> int:
             figs[f"fc{k}_mhz"] = res[k]["fc"] / 1e6
             figs[f"ripple{k}_db"] = res[k]["ripple_db"]
             figs[f"noise{k}_uvrms"] = res[k]["noise"] * 1e6
+            figs[f"zin{k}_ohm"] = res[k]["zin_ohm"]
+        for rs in OTHER_SOURCES_OHM:
+            figs[f"step_err_rs{rs:.0f}_db"] = step_error_from(res, rs)
         figs["noise18_uvrms"] = res[3]["noise"] * 1e6
         # a mismatch sample is run for its step error alone
         if not MISMATCH_RE.search(spicerun.header()):

@@ -27,10 +27,11 @@ def spike(t, t0, peak, width=0.5e-6):
 
 
 def record(scales, pad=(0.85, 0.85), step=2e-9, step_gain=4.0, tau=0.0,
-           glitches=(4e-3, -6e-3), offset=1e-3, cm_glitches=(20e-3, -30e-3)):
+           glitches=(4e-3, -6e-3), offset=1e-3, cm_glitches=(20e-3, -30e-3), hd2=0.0):
     """vi, vo and tp with each window's filter scaled in frequency by scales[k]; then the
-    glitches at the no-signal changes, and the small tone whose amplitude rises by
-    step_gain with time constant tau at the step."""
+    glitches at the no-signal changes, and the small tone whose amplitude follows each
+    gain load under it with time constant tau (step 10 gives step_gain over step 00, each
+    further step 6.02 dB), with a second harmonic of hd2 from the trim load on."""
     t = np.arange(0, func.STOP_S + step / 2, step)
     loud = t < func.QUIET_S
     vi = np.where(loud, func.TONE_V * np.sin(2 * math.pi * func.TONE_HZ * t)
@@ -51,15 +52,26 @@ def record(scales, pad=(0.85, 0.85), step=2e-9, step_gain=4.0, tau=0.0,
         cm += spike(t, t0, peak_cm)
     on = t >= func.TONE_ON_S
     phase = 2 * math.pi * func.TONE_HZ * (t - func.TONE_ON_S)
-    vi[on] = func.STEP_TONE_V * np.sin(phase[on])
+    in_amp = np.where(t >= func.UP_S, func.STEP_TONE_V / 2, func.STEP_TONE_V)
+    vi[on] = in_amp[on] * np.sin(phase[on])
     h = chebyshev([func.TONE_HZ], scales[1])[0]
-    after = np.clip(t - func.STEP_S, 0, None)
-    rise = 1 - np.exp(-after / tau) if tau > 0 else (t >= func.STEP_S).astype(float)
-    gain = abs(h) * (1 + (step_gain - 1) * np.where(t >= func.STEP_S, rise, 0.0))
-    vo[on] += func.STEP_TONE_V * gain[on] * np.sin(phase[on] + np.angle(h))
+    gains = {0: 1.0, 1: 2.0, 2: step_gain, 3: 2 * step_gain}
+    gain = np.ones_like(t)
+    for t0, strobe, _, held in func.loads():
+        if strobe != "ld_gain" or t0 < func.STEP_S:
+            continue
+        after = t >= t0
+        start = gain[np.searchsorted(t, t0) - 1]
+        target = gains[2 * held[-2] + held[-1]]
+        decay = np.exp(-(t - t0) / tau) if tau > 0 else np.zeros_like(t)
+        gain[after] = target + (start - target) * decay[after]
+    wave = in_amp * abs(h) * gain
+    vo[on] += wave[on] * np.sin(phase[on] + np.angle(h))
+    distorted = on & (t >= func.TRIM_LOAD_S)
+    vo[distorted] += hd2 * wave[distorted] * np.sin(2 * (phase[distorted] + np.angle(h)))
     w = {"time": t, "vi": vi, "vo": vo, "tp": tp, "cm": cm, "supply": np.full_like(t, VDD)}
-    times = np.array([ld for ld, _ in func.loads()])
-    words = np.array([bits for _, bits in func.loads()])
+    times = np.array([t0 for t0, *_ in func.loads()])
+    words = np.array([held for *_, held in func.loads()])
     held = words[np.clip(np.searchsorted(times, t, side="right") - 1, 0, None)]
     for k, net in enumerate(func.PIN_NETS):
         w[f"pin_{net}"] = held[:, k] * VDD
@@ -111,7 +123,7 @@ def test_pin_at_one_volt_and_held_word():
     w = record((1.0, 0.8))
     high = func.word(func.CODES[1]).index(1)
     net = f"pin_{func.PIN_NETS[high]}"
-    w[net] = np.where(w["time"] > func.LOADS_S[1], 1.0, w[net])
+    w[net] = np.where((w["time"] > func.LOADS_S[1]) & (w["time"] < func.TRIM_LOAD_S), 1.0, w[net])
     assert func.figures(w)["pin_err_mv"] == pytest.approx((VDD - 1.0) * 1e3, rel=1e-3)
     w = record((1.0, 0.8))
     low = func.word(func.CODES[0]).index(0)
@@ -171,10 +183,10 @@ def test_logic_drives_the_pins_at_vdd():
     out = next(ln for ln in text.splitlines() if ln.startswith("Aout"))
     assert out.split("[")[2].split("]")[0].split() == [
         "s13", "s12", "s11", "s10", "s23", "s22", "s21", "s20", "stsel", "sten", "sg1", "sg0"]
-    # culmen_ctl's ports in order: clk rst_n ld and 12 data bits in, 12 bits out
+    # culmen_ctl's ports in order: clk rst_n ld ld_gain and 12 data bits in, 12 bits out
     ctl = next(ln for ln in text.splitlines() if ln.startswith("Actl"))
     inputs, outputs = (part.split("]")[0].split() for part in ctl.split("[")[1:3])
-    assert inputs[:3] == ["clk", "rst_n", "ld"] and len(inputs) == 3 + 12
+    assert inputs[:4] == ["clk", "rst_n", "ld", "ld_gain"] and len(inputs) == 4 + 12
     assert len(outputs) == 12
 
 
@@ -209,7 +221,7 @@ def test_step_settle_known_answer():
 
 def test_step_never_settling_fails():
     w = record((1.0, 0.8), tau=0.0)
-    late = w["time"] > func.STOP_S - 3e-6
+    late = (w["time"] > func.UP_S - 3e-6) & (w["time"] < func.UP_S)
     w["vo"][late] *= 1.05
     with pytest.raises(meas.MeasureError):
         func.figures(w)
@@ -240,16 +252,67 @@ def test_timeline():
     assert func.WINDOWS_S[1][1] <= func.QUIET_S < func.GLITCHES[0][0]
     assert func.GLITCHES[-1][0] + 2 * func.SETTLED_S < func.TONE_ON_S < func.STEP_S
     assert func.GLITCHES[-1][1] == func.STEP_PAIR[0] and func.STEP_PAIR[1] == 0b10
-    times = [t for t, _ in func.loads()]
-    assert times == sorted(times)
+    times = [t for t, *_ in func.loads()]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    # the tone halves at a zero crossing, and the THD window ends before the first step down
+    assert (func.UP_S - func.TONE_ON_S) * func.TONE_HZ * 2 == pytest.approx(
+        round((func.UP_S - func.TONE_ON_S) * func.TONE_HZ * 2), abs=1e-9)
+    assert (func.UP_S < func.TRIM_LOAD_S
+            and func.TRIM_LOAD_S + func.THD_WAIT_S + func.THD_PERIODS / func.TONE_HZ <= func.DOWNS[0][0]
+            < func.REUP_S < func.DOWNS[1][0] < func.STOP_S)
     for t in times:
         assert (t / func.CLOCK_S - 0.5) == pytest.approx(round(t / func.CLOCK_S - 0.5), abs=1e-9)
 
 
 def test_stimulus_sources():
     lines = func.stimulus().splitlines()
-    assert [ln.split()[0] for ln in lines] == ["Vd", "Vdstop", "Vskirt", "Vskirtstop", "Vstep"]
+    assert [ln.split()[0] for ln in lines] == ["Vd", "Vdstop", "Vskirt", "Vskirtstop", "Vstep",
+                                               "Vhalf"]
     assert lines[0].split()[1] == "d" and lines[-1].split()[2] == "0"
     assert "sin(0 -0.4 200000 6e-05 0 0)" in lines[1]
     assert "sin(0 -0.2 1.9e+06 6e-05 0 0)" in lines[3]
     assert "sin(0 0.1 200000 7.95e-05 0 0)" in lines[4]
+    assert "sin(0 -0.05 200000 0.0001095 0 0)" in lines[5]
+
+
+def test_loads_turn_the_other_strobe_over():
+    loads = func.loads()
+    held = {t: h for t, _, _, h in loads}
+    # the trims' loads present the held step turned over, the gain's loads the held trims,
+    # tsel and ten turned over; the register holds what its own strobe took
+    first = loads[0]
+    assert first[1] == "ld" and first[2] == func.word(5, step=3) and first[3] == func.word(5)
+    glitch = next(x for x in loads if x[0] == func.GLITCHES[0][0])
+    assert glitch[1] == "ld_gain" and glitch[2] == func.word(5, 0, 0, 3)
+    assert glitch[3] == func.word(10, step=3)
+    trim = next(x for x in loads if x[0] == func.TRIM_LOAD_S)
+    assert trim[1] == "ld" and trim[2] == func.word(5, step=0) and trim[3] == func.word(5, step=3)
+    assert held[func.DOWNS[1][0]] == func.word(5, step=0)
+    strobes = [x[1] for x in loads]
+    assert strobes.count("ld") == 3 and strobes.count("ld_gain") == 7
+
+
+def test_pins_catch_a_field_taken_on_the_wrong_strobe():
+    # the register takes the decoy trims at the first gain load: code 5 shows where 10 is held
+    w = record((1.0, 0.8))
+    t = w["time"]
+    wrong = (t >= func.GLITCHES[0][0]) & (t < func.TRIM_LOAD_S)
+    for k, net in enumerate(func.PIN_NETS[:8]):
+        w[f"pin_{net}"] = np.where(wrong, func.word(5)[k] * VDD, w[f"pin_{net}"])
+    assert func.figures(w)["pin_err_mv"] == pytest.approx(VDD * 1e3, rel=1e-3)
+
+
+def test_down_steps_and_trim_load_known_answers():
+    # From 8 to 4 and from 8 to 1 with tau = 1 us: within 1% after tau ln 100 = 4.6 us and
+    # tau ln 700 = 6.55 us, the one-period window adding about 0.5 us
+    figs = func.figures(record((1.0, 0.8), tau=1e-6))
+    assert figs["down10_settle_us"] == pytest.approx(math.log(100) + 0.5, abs=0.6)
+    assert figs["down00_settle_us"] == pytest.approx(math.log(700) + 0.5, abs=0.6)
+    assert figs["down_settle_us"] == figs["down00_settle_us"]
+    h = abs(chebyshev([func.TONE_HZ], 0.8)[0])
+    assert figs["down10_out_vppd"] == pytest.approx(2 * 0.05 * 4.0 * h, rel=1e-3)
+    assert figs["down00_out_vppd"] == pytest.approx(2 * 0.05 * h, rel=1e-3)
+    assert figs["trim_load_out_vppd"] == pytest.approx(2 * 0.05 * 8.0 * h, rel=1e-3)
+    for hd2, dbc in ((1e-2, -40.0), (1e-3, -60.0)):
+        figs = func.figures(record((1.0, 0.8), hd2=hd2))
+        assert figs["trim_load_thd_dbc"] == pytest.approx(dbc, abs=0.01)

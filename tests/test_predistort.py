@@ -272,3 +272,29 @@ def test_cascade_cutoff_of_the_target():
     assert predistort.cascade_cutoff(h1) == pytest.approx(1.0e6, rel=0.01)
     with pytest.raises(predistort.SolverError):
         predistort.cascade_cutoff(lambda f: np.full(len(f), np.nan))
+
+
+def test_branches_sized_from_the_source():
+    # R34: 100 Ohm per side on Rin0 = 8 kOhm, so Rs + Rin goes 8100, 4050, 2025, 1012.5
+    ratio = 100.0 / 8000.0
+    for k in range(4):
+        rin = 8000.0 / predistort.step_conductance(k, ratio)
+        assert 100.0 + rin == pytest.approx(8100.0 / 2 ** k, rel=1e-12)
+    g = predistort.branch_conductances(ratio)
+    assert g == pytest.approx([1.0, 1.0253, 2.1305, 4.6113], abs=2e-4)
+    assert sum(g) == pytest.approx(8000.0 / 912.5, rel=1e-12)
+    # without a source the branches are the plain 1, 1, 2, 4
+    assert predistort.branch_conductances(0.0) == pytest.approx([1, 1, 2, 4], rel=1e-12)
+    # a source above Rin0/7 leaves the 18 dB step no input resistance
+    for bad in (1 / 7, 0.5, -0.01, "0.1"):
+        with pytest.raises(predistort.SolverError):
+            predistort.step_conductance(3, bad)
+
+
+def test_source_enters_the_section_search():
+    # the first-order start with the source is (2^n - 1)/(Rin0 + Rs): it cuts less of C1
+    h1 = _review_h1(13.7e6)
+    plain = predistort.removal_for_step(h1, 3, C_AS_BUILT, 13.7e6, AS_BUILT["rin"])
+    assert plain > 0
+    with pytest.raises(predistort.SolverError, match="all of C1"):
+        predistort.removal_for_step(h1, 3, C_AS_BUILT, 3e6, AS_BUILT["rin"], 100.0)
