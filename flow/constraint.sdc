@@ -7,7 +7,7 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# tester pins
+# tester and gain-control pins
 set inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs

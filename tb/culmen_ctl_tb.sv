@@ -11,6 +11,7 @@ module culmen_ctl_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       ld = 1'b0;
+    logic       ld_gain = 1'b0;
     logic [3:0] d_trim1 = 4'd0;
     logic [3:0] d_trim2 = 4'd0;
     logic       d_tsel = 1'b0;
@@ -23,7 +24,7 @@ module culmen_ctl_tb;
     wire  [1:0] gain;
 
     culmen_ctl dut (
-        .clk(clk), .rst_n(rst_n), .ld(ld),
+        .clk(clk), .rst_n(rst_n), .ld(ld), .ld_gain(ld_gain),
         .d_trim1(d_trim1), .d_trim2(d_trim2), .d_tsel(d_tsel), .d_ten(d_ten), .d_gain(d_gain),
         .trim1(trim1), .trim2(trim2), .tsel(tsel), .ten(ten), .gain(gain)
     );
@@ -48,12 +49,14 @@ module culmen_ctl_tb;
     endtask
 
     always @(posedge clk) begin
-        if (rst_n === 1'b1 && ld === 1'b1 && model_known) begin
-            model_trim1 = d_trim1;
-            model_trim2 = d_trim2;
-            model_tsel = d_tsel;
-            model_ten = d_ten;
-            model_gain = d_gain;
+        if (rst_n === 1'b1 && model_known) begin
+            if (ld === 1'b1) begin
+                model_trim1 = d_trim1;
+                model_trim2 = d_trim2;
+                model_tsel = d_tsel;
+                model_ten = d_ten;
+            end
+            if (ld_gain === 1'b1) model_gain = d_gain;
         end
     end
 
@@ -77,6 +80,19 @@ module culmen_ctl_tb;
         end
     endtask
 
+    // Directed cases also compare against literal values, so that a model that follows
+    // the register into the same mistake is still caught.
+    task automatic expect_state(string where, logic [3:0] t1, logic [3:0] t2, logic sel,
+                                logic en, logic [1:0] step);
+        checks++;
+        if (trim1 !== t1 || trim2 !== t2 || tsel !== sel || ten !== en || gain !== step) begin
+            failures++;
+            if (failures <= 10)
+                $display("FAIL %s at %0t: trim1 %b/%b trim2 %b/%b tsel %b/%b ten %b/%b gain %b/%b (dut/expected)",
+                         where, $time, trim1, t1, trim2, t2, tsel, sel, ten, en, gain, step);
+        end
+    endtask
+
     // X or Z on any output, counted once a cycle from the first reset on. Icarus 13 gives
     // $isunknown of a concatenation as 1 even when every bit is known, so we reduce with
     // XOR, which is X as soon as one bit is X or Z.
@@ -97,9 +113,10 @@ module culmen_ctl_tb;
     // stimulus helpers: inputs change on the falling edge, away from the register's edge
     int seed = 20251;
 
-    task automatic drive(logic load, logic [3:0] t1, logic [3:0] t2, logic sel, logic en,
-                         logic [1:0] step);
+    task automatic drive(logic load, logic load_gain, logic [3:0] t1, logic [3:0] t2,
+                         logic sel, logic en, logic [1:0] step);
         ld = load;
+        ld_gain = load_gain;
         d_trim1 = t1;
         d_trim2 = t2;
         d_tsel = sel;
@@ -110,12 +127,14 @@ module culmen_ctl_tb;
     task automatic drive_random(int load_percent);
         logic [11:0] word;
         word = $random(seed);
-        drive(($unsigned($random(seed)) % 100) < load_percent, word[3:0], word[7:4], word[8], word[9],
-              word[11:10]);
+        drive(($unsigned($random(seed)) % 100) < load_percent,
+              ($unsigned($random(seed)) % 100) < load_percent,
+              word[3:0], word[7:4], word[8], word[9], word[11:10]);
     endtask
 
     // Reset falls a quarter period after the falling edge and is checked before the next
-    // rising edge, so the asynchronous path is seen on its own.
+    // rising edge, so the asynchronous path is seen on its own. The strobes keep their
+    // levels unless load_during drives both high every cycle of the reset.
     task automatic assert_reset(int cycles, logic load_during);
         @(negedge clk);
         #(PERIOD_NS / 4);
@@ -123,6 +142,7 @@ module culmen_ctl_tb;
         reset_seen = 1;
         #1;
         check("reset asserted");
+        expect_state("reset asserted", 4'b1000, 4'b1000, 0, 0, 2'b00);
         repeat (cycles) begin
             @(negedge clk);
             if (load_during) drive_random(100);
@@ -133,48 +153,81 @@ module culmen_ctl_tb;
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
-        // power-up with the register unknown, then the first reset with ld high
-        drive(0, 4'd5, 4'd10, 1, 1, 2'd3);
+        // power-up with the register unknown, then the first reset with both strobes high
+        drive(0, 0, 4'd5, 4'd10, 1, 1, 2'd3);
         repeat (2) @(negedge clk);
         assert_reset(3, 1);
 
-        // every code in each field, then read back
+        // a known word on both strobes
+        @(negedge clk);
+        drive(1, 1, 4'd7, 4'd9, 1, 0, 2'd2);
+        @(negedge clk);
+        expect_state("both strobes", 4'd7, 4'd9, 1, 0, 2'd2);
+
+        // every code in each field on ld alone, d_gain at the complement of the held step
         for (int code = 0; code < 16; code++) begin
+            drive(1, 0, code[3:0], 4'd15 - code[3:0], code[0], code[1], 2'd1);
             @(negedge clk);
-            drive(1, code[3:0], 4'd15 - code[3:0], code[0], code[1], code[3:2]);
+            expect_state("ld alone", code[3:0], 4'd15 - code[3:0], code[0], code[1], 2'd2);
+            drive(0, 0, ~code[3:0], code[3:0], ~code[0], ~code[1], ~code[3:2]);
             @(negedge clk);
-            drive(0, ~code[3:0], code[3:0], ~code[0], ~code[1], ~code[3:2]);
+            expect_state("held after ld", code[3:0], 4'd15 - code[3:0], code[0], code[1], 2'd2);
         end
 
-        // every gain step from every other, each read back while d_gain shows its complement
+        // every gain step from every other on ld_gain alone, the trim pins at other codes
+        @(negedge clk);
+        drive(1, 0, 4'd6, 4'd11, 0, 1, 2'd0);
         for (int from = 0; from < 4; from++) begin
             for (int to = 0; to < 4; to++) begin
                 @(negedge clk);
-                drive(1, 4'd7, 4'd7, 1, 1, from[1:0]);
+                drive(0, 1, 4'd9, 4'd4, 1, 0, from[1:0]);
                 @(negedge clk);
-                drive(1, 4'd7, 4'd7, 1, 1, to[1:0]);
+                drive(0, 1, 4'd9, 4'd4, 1, 0, to[1:0]);
                 @(negedge clk);
-                drive(0, 4'd7, 4'd7, 1, 1, ~to[1:0]);
+                expect_state("ld_gain alone", 4'd6, 4'd11, 0, 1, to[1:0]);
+                drive(0, 0, 4'd9, 4'd4, 1, 0, ~to[1:0]);
+                @(negedge clk);
+                expect_state("held after ld_gain", 4'd6, 4'd11, 0, 1, to[1:0]);
             end
         end
 
-        // holds with ld low while the data pins move
-        @(negedge clk);
-        drive(1, 4'd3, 4'd12, 1, 1, 2'd2);
+        // both strobes in one cycle, every field changing at once
+        for (int code = 0; code < 16; code++) begin
+            drive(1, 1, ~code[3:0], code[3:0], code[2], ~code[2], code[1:0]);
+            @(negedge clk);
+            expect_state("both strobes", ~code[3:0], code[3:0], code[2], ~code[2], code[1:0]);
+        end
+
+        // holds with both strobes low while the data pins move
+        drive(1, 1, 4'd3, 4'd12, 1, 1, 2'd2);
         repeat (32) begin
             @(negedge clk);
             drive_random(0);
         end
+        expect_state("held", 4'd3, 4'd12, 1, 1, 2'd2);
 
-        // reset mid-run from a loaded state, ld high throughout
+        // Reset between loads with the strobes low; then one strobe at a time from reset.
+        drive(1, 1, 4'd14, 4'd2, 1, 1, 2'd3);
         @(negedge clk);
-        drive(1, 4'd15, 4'd1, 1, 1, 2'd3);
+        drive(0, 0, 4'd0, 4'd0, 0, 0, 2'd0);
+        assert_reset(2, 0);
+        @(negedge clk);
+        expect_state("after reset", 4'b1000, 4'b1000, 0, 0, 2'b00);
+        drive(0, 1, 4'd5, 4'd5, 1, 1, 2'd3);
+        @(negedge clk);
+        expect_state("ld_gain after reset", 4'b1000, 4'b1000, 0, 0, 2'd3);
+        drive(1, 0, 4'd5, 4'd10, 1, 1, 2'd1);
+        @(negedge clk);
+        expect_state("ld after reset", 4'd5, 4'd10, 1, 1, 2'd3);
+
+        // reset mid-run from a loaded state, both strobes high throughout
+        drive(1, 1, 4'd15, 4'd1, 1, 1, 2'd3);
         assert_reset(2, 1);
         @(negedge clk);
-        drive(0, 4'd0, 4'd0, 0, 0, 2'd0);
+        drive(0, 0, 4'd0, 4'd0, 0, 0, 2'd0);
         repeat (4) @(negedge clk);
 
-        // random loads, holds and resets
+        // random loads on either strobe, holds and resets
         for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
             @(negedge clk);
             drive_random(50);
