@@ -38,10 +38,10 @@ PLACE_OF = {("bq1", "X1"): "bq1a", ("bq1", "X2"): "bq1b",
             ("bq2", "X1"): "bq2a", ("bq2", "X2"): "bq2b"}
 TONE_HZ = 200e3
 TONE_PEAK = 0.386          # differential input peak, as benches/thd.sp
-# A 10 ns step moves the transistors' THD by at most 0.004 dB against 5 ns at the three
-# corners and halves the run. The record stays at four periods from 40 us because the
-# transistors settle slowly (two periods from 20 us read 5.6 dB high at tt).
+# A 10 ns step moved the transistors' THD by at most 0.004 dB against 5 ns at the three
+# corners. THD is read over four periods from 10 us, as bench thd.
 THD_STEP = 10e-9
+THD_START_S = 10e-6
 TOP_STEP = 3               # 18.06 dB
 MODEL_NETS = {"m1p", "m1n", "voutp", "voutn"}
 
@@ -271,7 +271,7 @@ def ota_noise(code: int) -> dict[str, float]:
 
 
 def thd_of(w: dict[str, np.ndarray], periods: int = 4) -> float:
-    return meas.thd_dbc(w["time"], w["vo"], TONE_HZ, 40e-6, periods, 7)
+    return meas.thd_dbc(w["time"], w["vo"], TONE_HZ, THD_START_S, periods, 7)
 
 
 def trans_ac(code: int) -> dict[int, dict[str, float]]:
@@ -300,7 +300,7 @@ def trans_ac(code: int) -> dict[int, dict[str, float]]:
     return out
 
 
-def trans_tran(tag: str, code: int, sources: list[str], stop: float = 60e-6,
+def trans_tran(tag: str, code: int, sources: list[str], stop: float = 30e-6,
                step: float = 5e-9, timeout: int = 1500) -> dict[str, np.ndarray]:
     """The transistor filter with thd.sp's settings (buffers on, tsel = 1)."""
     text = "\n".join([
@@ -381,7 +381,7 @@ def tran_lines(tag: str, sources: list[str], stop: float, step: float, osdi=None
 
 
 def model_tran(tag: str, code: int, cards: list[str], kit: dict, osdi: pathlib.Path,
-               sources: list[str], stop: float = 60e-6, step: float = 5e-9) -> dict[str, np.ndarray]:
+               sources: list[str], stop: float = 30e-6, step: float = 5e-9) -> dict[str, np.ndarray]:
     spicerun.run(tag, model_deck("transient", code, cards, kit,
                                  tran_lines(tag, sources, stop, step, osdi)), [f"{tag}.txt"])
     return meas.read_wrdata(spicerun.workdir() / f"{tag}.txt")

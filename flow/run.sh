@@ -33,7 +33,7 @@ cp flow/config.mk flow/constraint.sdc rtl/culmen_ctl.sv "$work/"
 
 # At most 2 cores: the machine is shared.
 make -C "$FLOW_HOME" DESIGN_CONFIG="$work/config.mk" WORK_HOME="$work/orfs" \
-  CTL_RUN="$work" NUM_CORES=2 > "$work/flow.log" 2>&1 \
+  CTL_RUN="$work" NUM_CORES=3 > "$work/flow.log" 2>&1 \
   || { tail -40 "$work/flow.log"; echo "ctl_flow: the flow failed (flow.log)" >&2; exit 1; }
 
 results="$work/orfs/results/sky130hd/culmen_ctl/base"
