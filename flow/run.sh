@@ -31,7 +31,7 @@ echo "ctl_flow: running in $work"
 # run-time copies
 cp flow/config.mk flow/constraint.sdc rtl/culmen_ctl.sv "$work/"
 
-# At most 2 cores: the machine is shared.
+# At most 3 cores: the machine is shared.
 make -C "$FLOW_HOME" DESIGN_CONFIG="$work/config.mk" WORK_HOME="$work/orfs" \
   CTL_RUN="$work" NUM_CORES=3 > "$work/flow.log" 2>&1 \
   || { tail -40 "$work/flow.log"; echo "ctl_flow: the flow failed (flow.log)" >&2; exit 1; }
