@@ -207,15 +207,16 @@ def deck() -> str:
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save vdd vinp vinn voutp voutn tpp tpn " + " ".join(PIN_NETS),
+        "save vdd d vinp vinn voutp voutn tpp tpn " + " ".join(PIN_NETS),
         f"tran 10n {STOP_S:.9g} 0 10n",
         "let vi = v(vinp) - v(vinn)",
+        "let vs = v(d)",
         "let vo = v(voutp) - v(voutn)",
         "let tp = v(tpp) - v(tpn)",
         "let cm = (v(voutp) + v(voutn)) / 2",
         "let supply = v(vdd)",
         *[f"let pin_{n} = v({n})" for n in PIN_NETS],
-        "wrdata func.txt vi vo tp cm supply " + " ".join(f"pin_{n}" for n in PIN_NETS),
+        "wrdata func.txt vi vs vo tp cm supply " + " ".join(f"pin_{n}" for n in PIN_NETS),
         ".endc",
         ".end",
     ]) + "\n"
@@ -231,17 +232,19 @@ def compile_rtl() -> None:
 
 
 def window_figures(w: dict, t0: float, t1: float) -> dict[str, float]:
-    """Gains of both tones over one window: input to output, and output to pads (dB)."""
+    """Gains of both tones over one window: input pins to output, source EMF to output
+    (the 200 kHz tone), and output to pads (dB)."""
     span = t1 - t0
     out = {}
     for key, freq in (("tone", TONE_HZ), ("skirt", SKIRT_HZ)):
         periods = round(span * freq)
         if abs(periods - span * freq) > 1e-6:
             raise meas.MeasureError(f"the window does not hold whole periods of {freq:g} Hz")
-        amp = {v: meas.tone(w["time"], w[v], freq, t0, periods)[0] for v in ("vi", "vo", "tp")}
+        amp = {v: meas.tone(w["time"], w[v], freq, t0, periods)[0] for v in ("vi", "vs", "vo", "tp")}
         if min(amp.values()) <= 0:
             raise meas.MeasureError(f"no {freq:g} Hz tone in the window")
         out[f"{key}_db"] = 20 * math.log10(amp["vo"] / amp["vi"])
+        out[f"{key}_src_db"] = 20 * math.log10(amp["vo"] / amp["vs"])
         out[f"{key}_pad_db"] = 20 * math.log10(amp["tp"] / amp["vo"])
     out["fc_hz"] = meas.cutoff_from_excess(out["skirt_db"] - out["tone_db"], SKIRT_HZ,
                                            ref_hz=TONE_HZ, drop_db=0.0)
@@ -284,8 +287,8 @@ def pin_windows() -> list[tuple[tuple[float, float], list[int]]]:
 
 def step_figures(w: dict) -> dict[str, float]:
     """The glitches of the step changes with no signal (worst, differential and common
-    mode), and the step under the tone: its settling, output level and gain over the
-    last two periods before the step up to 11."""
+    mode), and the step under the tone: its settling, output level and gain from the
+    source's EMF over the last two periods before the step up to 11."""
     t = w["time"]
     ends = [start for start, _ in GLITCHES[1:]] + [TONE_ON_S]
     glitch, glitch_cm = (max(meas.glitch(t, w[v], start, end, SETTLED_S)
@@ -293,9 +296,9 @@ def step_figures(w: dict) -> dict[str, float]:
                          for v in ("vo", "cm"))
     settle, out_amp = meas.tone_settle(t, w["vo"], TONE_HZ, STEP_S, UP_S, final_periods=2,
                                        tol=SETTLE_TOL)
-    in_amp = meas.tone(t, w["vi"], TONE_HZ, UP_S - 2 / TONE_HZ, 2)[0]
+    in_amp = meas.tone(t, w["vs"], TONE_HZ, UP_S - 2 / TONE_HZ, 2)[0]
     if in_amp <= 0:
-        raise meas.MeasureError("no tone at the input after the step")
+        raise meas.MeasureError("no tone at the source after the step")
     return {
         "step_gain_db": 20 * math.log10(out_amp / in_amp),
         "step_out_vppd": 2 * out_amp,
@@ -330,7 +333,7 @@ def load_figures(w: dict) -> dict[str, float]:
 def figures(w: dict) -> dict[str, float]:
     """Figures of the two code windows (the 200 kHz gain and the pads from the second, at
     step 00), of the gain steps at code 10, and of the trim load and the steps down."""
-    for key in ("time", "vi", "vo", "tp", "cm", "supply", *(f"pin_{n}" for n in PIN_NETS)):
+    for key in ("time", "vi", "vs", "vo", "tp", "cm", "supply", *(f"pin_{n}" for n in PIN_NETS)):
         if key not in w:
             raise meas.MeasureError(f"the record has no {key}")
     first, second = (window_figures(w, *span) for span in WINDOWS_S)
@@ -349,7 +352,7 @@ def figures(w: dict) -> dict[str, float]:
         "pad_db": second["tone_pad_db"],
         "pad_skirt_db": second["skirt_pad_db"],
         "pin_err_mv": pins * 1e3,
-        "gain_step_db": steps["step_gain_db"] - second["tone_db"],
+        "gain_step_db": steps["step_gain_db"] - second["tone_src_db"],
         **steps,
     }
 

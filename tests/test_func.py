@@ -27,11 +27,13 @@ def spike(t, t0, peak, width=0.5e-6):
 
 
 def record(scales, pad=(0.85, 0.85), step=2e-9, step_gain=4.0, tau=0.0,
-           glitches=(4e-3, -6e-3), offset=1e-3, cm_glitches=(20e-3, -30e-3), hd2=0.0):
+           glitches=(4e-3, -6e-3), offset=1e-3, cm_glitches=(20e-3, -30e-3), hd2=0.0,
+           source_db=(0.11, 0.21, 0.42, 0.83)):
     """vi, vo and tp with each window's filter scaled in frequency by scales[k]; then the
     glitches at the no-signal changes, and the small tone whose amplitude follows each
     gain load under it with time constant tau (step 10 gives step_gain over step 00, each
-    further step 6.02 dB), with a second harmonic of hd2 from the trim load on."""
+    further step 6.02 dB), with a second harmonic of hd2 from the trim load on. The source's
+    EMF stands source_db[step] above the pins at each held step."""
     t = np.arange(0, func.STOP_S + step / 2, step)
     loud = t < func.QUIET_S
     vi = np.where(loud, func.TONE_V * np.sin(2 * math.pi * func.TONE_HZ * t)
@@ -73,6 +75,8 @@ def record(scales, pad=(0.85, 0.85), step=2e-9, step_gain=4.0, tau=0.0,
     times = np.array([t0 for t0, *_ in func.loads()])
     words = np.array([held for *_, held in func.loads()])
     held = words[np.clip(np.searchsorted(times, t, side="right") - 1, 0, None)]
+    steps = 2 * held[:, -2] + held[:, -1]
+    w["vs"] = vi * 10 ** (np.asarray(source_db)[steps] / 20)
     for k, net in enumerate(func.PIN_NETS):
         w[f"pin_{net}"] = held[:, k] * VDD
     return w
@@ -151,6 +155,10 @@ def test_missing_or_garbled_record_fails():
     with pytest.raises(meas.MeasureError):
         func.figures(w)
     w = record((1.0, 0.8))
+    del w["vs"]
+    with pytest.raises(meas.MeasureError):
+        func.figures(w)
+    w = record((1.0, 0.8))
     del w["pin_ten"]
     with pytest.raises(meas.MeasureError):
         func.figures(w)
@@ -199,13 +207,16 @@ def test_cosim_messages_are_caught():
 
 
 def test_gain_step_known_answer():
+    # from the source: the 12 dB step's 2 kOhm input takes 0.42 dB, the 0 dB step's 0.11
     figs = func.figures(record((1.0, 0.8), step_gain=4.0))
+    assert figs["gain_step_db"] == pytest.approx(20 * math.log10(4.0) - 0.31, abs=1e-3)
+    figs = func.figures(record((1.0, 0.8), step_gain=4.0, source_db=(0.0,) * 4))
     assert figs["gain_step_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-3)
     h = abs(chebyshev([func.TONE_HZ], 0.8)[0])
     assert figs["step_out_vppd"] == pytest.approx(2 * func.STEP_TONE_V * 4.0 * h, rel=1e-4)
     # a step down reads negative
     down = func.figures(record((1.0, 0.8), step_gain=0.25))
-    assert down["gain_step_db"] == pytest.approx(-20 * math.log10(4.0), abs=1e-3)
+    assert down["gain_step_db"] == pytest.approx(-20 * math.log10(4.0) - 0.31, abs=1e-3)
 
 
 def test_step_settle_known_answer():
