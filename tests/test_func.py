@@ -177,7 +177,10 @@ def test_word_and_waveform():
     assert func.pwl([(0, 1), (2e-6, 0)]) == "pwl(0 {vdd*1} 2e-06 {vdd*1} 2.001e-06 {vdd*0})"
 
 
-def test_environment_loses_only_the_held_sources():
+def test_environment_loses_only_the_held_sources(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt culmen_bq2 vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     env = func.environment()
     heads = [ln.split()[0] for ln in env.splitlines() if ln.split()]
     assert not any(h in heads for h in ("V13", "V20", "Vtsel", "Vten", "Vg1", "Vg0"))

@@ -36,13 +36,16 @@ def test_gain_switches():
     bq1 = _bq1()
     assert bq1.splitlines()[0] == ".subckt culmen_bq1_model inp inn outp outn vcm code=7 gstep=0"
     assert ".subckt culmen_bq2_model inp inn outp outn vcm code=7\n" in model.netlist()
-    # the fixed branch always on, branch 2 (m=2) on from step 2 up at half a unit's Ron
+    # the fixed branch always on, branch 2 (2 x 17.04 um, sized from the source) on from
+    # step 2 up at 16/34.08 of a unit's Ron
     assert "RSrinp_0 rinp_0 an {gsw_ron*1}" in bq1
-    assert "RSrinp_2 rinp_2 an {gstep >= 2 ? gsw_ron*0.5 : 1e+12}" in bq1
-    assert "RSrinn_3 rinn_3 ap {gstep >= 3 ? gsw_ron*0.25 : 1e+12}" in bq1
-    # C1's section 1 (11.6 um) stays in below step 1 only
-    assert "RS1p_s1 c1p_s1 an {gstep < 1 ? gsw_ron*1.37931 : 1e+12}" in bq1
+    assert "RSrinp_2 rinp_2 an {gstep >= 2 ? gsw_ron*0.469484 : 1e+12}" in bq1
+    assert "RSrinn_3 rinn_3 ap {gstep >= 3 ? gsw_ron*0.21692 : 1e+12}" in bq1
+    # C1's section 1 (11.45 um) stays in below step 1 only, and is parked from step 1 up
+    assert "RS1p_s1 c1p_s1 an {gstep < 1 ? gsw_ron*1.39738 : 1e+12}" in bq1
+    assert "RP1p_s1 c1p_s1 o1p {gstep >= 1 ? 20000 : 1e+12}" in bq1
     assert len(re.findall(r"(?m)^RS", bq1)) == 14
+    assert len(re.findall(r"(?m)^RP", bq1)) == 6
 
 
 def _value(bq1, name, gstep, ron=100.0):
@@ -57,10 +60,12 @@ def test_switch_on_and_off_at_step(gstep):
     for k in (1, 2, 3):
         branch = _value(bq1, f"RSrinp_{k}", gstep)
         section = _value(bq1, f"RS1n_s{k}", gstep)
+        park = _value(bq1, f"RP1n_s{k}", gstep)
         assert (branch < 1e3) == (gstep >= k)
         assert (section < 1e3) == (gstep < k)
         assert min(branch, section) < 1e3 and max(branch, section) >= 1e12
-    assert _value(bq1, "RSrinp_3", 3) == pytest.approx(25.0)
+        assert (park < 1e12) == (gstep >= k)
+    assert _value(bq1, "RSrinp_3", 3) == pytest.approx(21.692)
 
 
 def test_decode_left_out():
@@ -140,3 +145,11 @@ def test_amp_card_refuses_active_output():
     fit.update(lo_uh=0.4, rdc_kohm=0.9)
     with pytest.raises(model.meas.MeasureError):
         model.amp_card("bq1a", fit, {"vsat": 1.6, "p": 3.5}, {"sw": 1e-16, "fcorner": 2e4, "ef": 1.0})
+
+
+def test_park_switch_on_a_line_that_is_no_section_gate_fails():
+    assert model.park_model("P1p_s2", ["c1p_s2", "e2b", "o1p"]) == \
+        "RP1p_s2 c1p_s2 o1p {gstep >= 2 ? 20000 : 1e+12}"
+    for gate in ("e2", "t3", "vdd"):
+        with pytest.raises(model.NetlistError):
+            model.park_model("P1p_s2", ["c1p_s2", gate, "o1p"])
