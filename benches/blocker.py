@@ -3,13 +3,11 @@
 from __future__ import annotations
 
 import math
-import pathlib
 import sys
 
 import meas
 import spicerun
 import filter as filter_bench
-import integ
 
 STEPS = (0, 1, 2, 3)
 WANTED_HZ = 200e3
@@ -23,13 +21,6 @@ STOP_S = START_S + PERIODS / WANTED_HZ
 # 40 points a blocker period. At 2.5 ns (tt, steps 0 and 3) the changes with each step's
 # own blocker moved by under 0.001 dB, and the 0 dB blocker's at 18 dB by 0.04 dB of 3.6.
 STEP_S = 5e-9
-
-
-def schematic_names(env: str) -> str:
-    """Biquad 2's nodesets under its schematic names where it is not extracted (signoff sim
-    --schematic): ngspice stops on a nodeset expression for a net that is missing."""
-    netlist = pathlib.Path(spicerun.env("SIGNOFF_NETLIST")).read_text()
-    return env if spicerun.is_flat(netlist, "culmen_bq2") else integ.schematic_nodesets(env)
 
 
 def levels(step: int, blocker_step: int) -> tuple[float, float]:
@@ -99,9 +90,6 @@ def run_step(step: int, code: int) -> dict[str, float]:
 
 
 def main() -> int:
-    # the search builds its decks through spicerun.environment, so it is replaced there
-    plain = spicerun.environment
-    spicerun.environment = lambda: schematic_names(plain())
     try:
         code, _ = filter_bench.search()
         own, top = {}, {}

@@ -81,12 +81,12 @@ def cells(netlist: str | None = None, provided: tuple[str, ...] = ()) -> str:
 def environment(netlist: str | None = None) -> str:
     """benches/env_culmen.inc without its own .include lines (cells() brings them). Its
     nodesets name biquad 2's OTA nets as extracted (x1_d1); where the netlist does not
-    bring biquad 2 drawn, cells() adds its schematic, whose nets are x1.d1, and ngspice
-    refuses a nodeset on a missing net."""
+    bring biquad 2 drawn (signoff sim --schematic, or biquad 2 not listed), its nets are
+    x1.d1, and ngspice refuses a nodeset on a missing net."""
     if netlist is None:
         netlist = pathlib.Path(env("SIGNOFF_NETLIST")).read_text()
     text = (ROOT / "benches" / "env_culmen.inc").read_text()
-    if not defines(netlist, "culmen_bq2"):
+    if not is_flat(netlist, "culmen_bq2"):
         text = text.replace("xdut.xbq2.x1_", "xdut.xbq2.x1.").replace("xdut.xbq2.x2_", "xdut.xbq2.x2.")
     return "\n".join(ln for ln in text.splitlines() if not ln.lower().startswith(".include"))
 

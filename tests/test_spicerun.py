@@ -110,11 +110,13 @@ def test_run_fails_on_a_missing_output(tmp_path, monkeypatch):
 
 
 def test_environment_names_biquad_2_as_the_netlist_brings_it():
-    drawn = spicerun.environment(".subckt culmen_bq2 vdd vss\n.ends\n")
+    drawn = spicerun.environment(".subckt culmen_bq2 vdd vss\nX0 a b c d sky130_fd_pr__nfet_01v8\n.ends\n")
     assert "v(xdut.xbq2.x1_d1)" in drawn and "xdut.xbq2.x1.d1" not in drawn
-    schematic = spicerun.environment(".subckt culmen_ota vdd vss\n.ends\n")
+    schematic = spicerun.environment(".subckt culmen_bq2 vdd vss\nX1 vdd vss ap an culmen_ota\n.ends\n")
     assert "v(xdut.xbq2.x1.d1)" in schematic and "v(xdut.xbq2.x2.x2)" in schematic
     assert "xbq2.x1_" not in schematic and "xbq2.x2_" not in schematic
     # biquad 1 is the schematic either way
     assert "v(xdut.xbq1.x1.d1)" in drawn and "v(xdut.xbq1.x1.d1)" in schematic
     assert not any(ln.lower().startswith(".include") for ln in schematic.splitlines())
+    missing = spicerun.environment(".subckt culmen_ota vdd vss\n.ends\n")
+    assert "v(xdut.xbq2.x1.d1)" in missing
