@@ -121,6 +121,11 @@ proc mos {model w l source gate drain tap x y} {
     set top [expr {$cy + [g $w] / 2.0}]
     set pad [expr {[string match "*pfet*" $model] ? 0.205 : 0.16}]
     set bottom [expr {$cy - [g $w] / 2.0 - $pad}]
+    # under L = 0.5 the upper gate pad's metal 1 (L - 0.04 by 0.23) is short of met1.6's
+    # 0.083 um2, so it is drawn 0.3 high, toward the guard ring (local interconnect only)
+    if {[g $l] < 0.5} {
+        rect metal1 [expr {$cx - 0.155}] [expr {$top + $pad}] [expr {$cx + 0.155}] [expr {$top + $pad + 0.3}]
+    }
     set terminals [list \
         [list $source up [expr {$cx - $strip}] [expr {$top - 0.16}]] \
         [list $drain up [expr {$cx + $strip}] [expr {$top - 0.16}]] \
@@ -196,15 +201,27 @@ proc place_row {row x_start y} {
     set x $x_start
     set height 0.0
     set terminals {}
+    # runs of PMOS: {x0 x1 height} each
+    set wells {}
+    set in_well 0
     foreach element [dict get $row elements] {
         lassign [{*}[lindex $element 1] $x [expr {$y + $lift}]] width h element_terminals
         lappend terminals {*}$element_terminals
+        if {[string match "*pfet*" [lindex $element 1 1]]} {
+            if {!$in_well} { lappend wells [list $x $x 0.0] }
+            lassign [lindex $wells end] w0 - wh
+            lset wells end [list $w0 [expr {$x + $width}] [expr {max($wh, $h + $lift + $above)}]]
+            set in_well 1
+        } else {
+            set in_well 0
+        }
         set x [expr {$x + $width + $gap}]
         set height [expr {max($height, $h + $lift + $above)}]
     }
-    # one nwell under a PMOS row, so the one tapped guard ring biases every device
-    if {[string match "*pfet*" [lindex [dict get $row elements] 0 1 1]]} {
-        rect nwell [expr {$x_start - 0.6}] [expr {$y - 0.6}] [expr {$x - $gap + 0.6}] [expr {$y + $height + 0.6}]
+    # one nwell under each run of PMOS, so the run's one tapped guard ring biases every device
+    foreach well $wells {
+        lassign $well w0 w1 wh
+        rect nwell [expr {$w0 - 0.6}] [expr {$y - 0.6}] [expr {$w1 + 0.6}] [expr {$y + $wh + 0.6}]
     }
     return [list $terminals $height $x]
 }
@@ -521,6 +538,10 @@ proc e_res {model l bottom top {tap ""}} {
     return [list $nets [list res $model $l $bottom $top $tap]]
 }
 
+# an empty place w wide, to keep a run of PMOS and its nwell clear of NMOS beside it
+proc space {w x y} { return [list $w 0.0 {}] }
+proc e_space {w} { return [list {} [list space $w]] }
+
 proc e_mim {w top bot} {
     return [list [list $top down $bot down] [list mim $w $top $bot 0 1]]
 }
@@ -557,15 +578,18 @@ proc e_grid {w shared units levels} {
     return [list $nets [list mim_grid $w $shared $units $levels]]
 }
 
-# a trim bank's switches and unit MIMs, from the culmen_trimbank cell: nets of the
-# instance's internal nodes are prefixed with its name
+# a trim bank's switches, park devices and unit MIMs, from the culmen_trimbank cell: nets
+# of the instance's internal nodes are prefixed with its name. Each bit has two devices on
+# its gate t_k: the native NMOS switch from its unit to bot, and the PMOS that parks the
+# unit on top while the bit is off; they are told apart by their channel type.
 proc bank_parts {instance} {
     global bank
-    lassign [dict get $instance nets] top bot vss t3 t2 t1 t0
+    lassign [dict get $instance nets] top bot vdd vss t3 t2 t1 t0
     set params [dict get $instance params]
     set vars [dict create wu [dict get $params wu] lu [dict get $params lu]]
-    set map [dict create top $top bot $bot vss $vss t3 $t3 t2 $t2 t1 $t1 t0 $t0]
+    set map [dict create top $top bot $bot vdd $vdd vss $vss t3 $t3 t2 $t2 t1 $t1 t0 $t0]
     set switches {}
+    set parks {}
     set units {}
     dict for {name element} $bank {
         set nets {}
@@ -580,13 +604,27 @@ proc bank_parts {instance} {
             set w [param_value [dict get $p w] $vars]
             set l [param_value [dict get $p l] $vars]
             set m [expr {[dict exists $p m] ? int([param_value [dict get $p m] $vars]) : 1}]
-            lappend switches [list [dict get $element model] $w $l $source $gate $drain $m \
+            set part [list [dict get $element model] $w $l $source $gate $drain $m \
                 [lindex [dict get $element nets] 1]]
+            # the switch joins its unit to bot, the park to top
+            set from [lindex [dict get $element nets] 2]
+            if {[string match "*nfet*" [dict get $element model]] && $from eq "bot"} {
+                lappend switches $part
+            } elseif {[string match "*pfet*" [dict get $element model]] && $from eq "top"} {
+                lappend parks $part
+            } else {
+                error "culmen_trimbank: $name is neither a switch nor a park device"
+            }
         }
+    }
+    foreach kind {switches parks} {
+        set gates [lsort [lmap part [set $kind] { lindex $part 7 }]]
+        if {$gates ne {t0 t1 t2 t3}} { error "culmen_trimbank: $kind on gates $gates, not one a bit" }
     }
     # most significant bit first
     set units [lsort -decreasing -command unit_order $units]
-    return [dict create switches [lsort -decreasing -integer -index 6 $switches] units $units \
+    return [dict create switches [lsort -decreasing -integer -index 6 $switches] \
+        parks [lsort -decreasing -index 7 $parks] units $units \
         shared $top w [param_value [dict get $params wu] $vars]]
 }
 proc unit_order {a b} { return [string compare $a $b] }
@@ -600,7 +638,7 @@ proc named {netlist name} {
 
 # a row from tokens: a device name takes one unit (its width split evenly over its
 # tokens), "d" a dummy sized as its right neighbour ("dl" as its left one, and the last
-# as its left), "NAME:k" one finger of bit k of bank NAME
+# as its left), "NAME:k" one finger of bit k's switch of bank NAME, "NAME:pk" bit k's park
 proc device_row {netlist tokens {banks {}}} {
     set counts [dict create]
     foreach token $tokens { dict incr counts $token }
@@ -613,10 +651,16 @@ proc device_row {netlist tokens {banks {}}} {
         if {[string match "*:*" $token]} {
             lassign [split $token ":"] bank_name bit
             set parts [dict get $banks $bank_name]
-            set found {}
-            foreach switch [dict get $parts switches] {
-                if {[lindex $switch 7] eq "t$bit"} { set found $switch }
+            set kind switches
+            if {[string index $bit 0] eq "p"} {
+                set kind parks
+                set bit [string range $bit 1 end]
             }
+            set found {}
+            foreach part [dict get $parts $kind] {
+                if {[lindex $part 7] eq "t$bit"} { set found $part }
+            }
+            if {$found eq ""} { error "bank $bank_name has no $kind on t$bit" }
             lassign $found model w l source gate drain m
             lappend resolved [list mos $model $w $l $source $gate $drain]
             continue
@@ -682,6 +726,11 @@ proc repeat {count args} {
 # ---------------------------------------------------------------------------------------
 # culmen_ota
 
+# The park PMOS of a bank stand in their own nwell right of its switches, this far from
+# them: the switches' guard rings are 3.3 V diffusion, 0.825 um from a 1.8 V nwell
+# (hvi.5), and the nwell reaches 0.6 past the PMOS's own ring, across the 0.7 um gap
+set PARK_SPACE 0.75
+
 load culmen_ota
 set ota_banks [dict create \
     TBP [bank_parts [named $ota TBP]] \
@@ -695,7 +744,9 @@ set ota_rows [list \
         [device_row $ota {d M3A M3B M4A M4B M4B M4A M3B M3A d MR1 MR2 d MF3 MF5 MF4 d}]]] \
     [row [concat [device_row $ota [list d RZP RZN d {*}[repeat 8 RSP] {*}[repeat 8 RSN] d]] \
         [device_row $ota [list d {*}[repeat 8 TBP:3] {*}[repeat 4 TBP:2] {*}[repeat 2 TBP:1] TBP:0 \
-            TBN:0 {*}[repeat 2 TBN:1] {*}[repeat 4 TBN:2] {*}[repeat 8 TBN:3] d] $ota_banks]]]]
+            TBN:0 {*}[repeat 2 TBN:1] {*}[repeat 4 TBN:2] {*}[repeat 8 TBN:3] d] $ota_banks] \
+        [list [e_space $PARK_SPACE]] \
+        [device_row $ota {d TBP:p3 TBP:p2 TBP:p1 TBP:p0 TBN:p0 TBN:p1 TBN:p2 TBN:p3 d} $ota_banks]]]]
 foreach side {P N} {
     set fixed [dict get $ota CC$side]
     lassign [dict get $fixed nets] top bot
@@ -722,6 +773,18 @@ foreach name {B1p B1n B2p B2n} { dict set bq2_banks $name [bank_parts [named $bq
 # a bank's switches, most significant bit first, dummies at the ends
 proc switch_tokens {name} {
     return [list d {*}[repeat 8 $name:3] {*}[repeat 4 $name:2] {*}[repeat 2 $name:1] $name:0 d]
+}
+
+# a bank's park PMOS, most significant bit first, dummies at the ends
+proc park_tokens {name} {
+    return [list d $name:p3 $name:p2 $name:p1 $name:p0 d]
+}
+
+# a bank's devices in a row: its switches, then its park PMOS in their own nwell
+proc bank_devices {name} {
+    global bq2 bq2_banks PARK_SPACE
+    return [concat [device_row $bq2 [switch_tokens $name] $bq2_banks] [list [e_space $PARK_SPACE]] \
+        [device_row $bq2 [park_tokens $name] $bq2_banks]]
 }
 
 # the solver's resistor segments of the given resistors, each p segment beside its n twin,
@@ -760,14 +823,14 @@ proc ota_row {name flip} {
 set bq2_rows [list \
     [ota_row 1 1] \
     [row [concat [device_row $bq2 [resistor_tokens $bq2 {rin rq r12}]] \
-        [device_row $bq2 [switch_tokens B1p] $bq2_banks]]] \
+        [bank_devices B1p]]] \
     [mim_row 1p] \
-    [row [device_row $bq2 [switch_tokens B1n] $bq2_banks]] \
+    [row [bank_devices B1n]] \
     [mim_row 1n] \
     [row [concat [device_row $bq2 [resistor_tokens $bq2 {r21}]] \
-        [device_row $bq2 [switch_tokens B2n] $bq2_banks]]] \
+        [bank_devices B2n]]] \
     [mim_row 2n] \
-    [row [device_row $bq2 [switch_tokens B2p] $bq2_banks]] \
+    [row [bank_devices B2p]] \
     [mim_row 2p] \
     [ota_row 2 0]]
 set bq2_ports {vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0}
