@@ -3,7 +3,7 @@ culmen_bias bench: output currents, own supply current, start-up of the constant
 * reference). Every output runs into the NMOS diode that loads it in the filter: ibg* into
 * the OTA's ibg diode (nfet_01v8 W 6 L 2), ib* into the OTA's ib diode (W 4 L 2), ibuf* into
 * a buffer-like diode (W 4 L 2). Each output current is read through a 0 V source.
-* Figures: ibg1_ua..ibg4_ua, ib1_ua, ib4_ua, ibuf1_ua, ibuf2_ua, idd_bias_ua (the block's own
+* Figures: ibg1_ua..ibg5_ua, ib1_ua, ib4_ua, ibuf1_ua, ibuf2_ua, idd_bias_ua (the block's own
 * supply current: its vdd current less the 10 output currents), and core_start_us (supply
 * ramp 0 -> vdd in 10 us from the zero state: time until ibg1 stays within 5% of its final
 * value).
@@ -13,12 +13,13 @@ Iref vdd iref 10u
 Rpar vdd iref 10Meg
 Vdd_b vdd vdd_b 0
 
-Xdut vdd_b 0 iref g1 g2 g3 g4 b1 b2 b3 b4 u1 u2 culmen_bias
+Xdut vdd_b 0 iref g1 g2 g3 g4 b1 b2 b3 b4 u1 u2 g5 culmen_bias
 
 Vg1 g1 l_g1 0
 Vg2 g2 l_g2 0
 Vg3 g3 l_g3 0
 Vg4 g4 l_g4 0
+Vg5 g5 l_g5 0
 Vb1 b1 l_b1 0
 Vb2 b2 l_b2 0
 Vb3 b3 l_b3 0
@@ -29,6 +30,7 @@ XLG1 l_g1 l_g1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=1
 XLG2 l_g2 l_g2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLG3 l_g3 l_g3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLG4 l_g4 l_g4 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLG5 l_g5 l_g5 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLB1 l_b1 l_b1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB2 l_b2 l_b2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB3 l_b3 l_b3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -56,11 +58,12 @@ let ibg1 = i(Vg1)*1e6
 let ibg2 = i(Vg2)*1e6
 let ibg3 = i(Vg3)*1e6
 let ibg4 = i(Vg4)*1e6
+let ibg5 = i(Vg5)*1e6
 let ib1 = i(Vb1)*1e6
 let ib4 = i(Vb4)*1e6
 let ibuf1 = i(Vu1)*1e6
 let ibuf2 = i(Vu2)*1e6
-let iout = ibg1+ibg2+ibg3+ibg4+ib1+i(Vb2)*1e6+i(Vb3)*1e6+ib4+ibuf1+ibuf2
+let iout = ibg1+ibg2+ibg3+ibg4+ibg5+ib1+i(Vb2)*1e6+i(Vb3)*1e6+ib4+ibuf1+ibuf2
 let idd = i(Vdd_b)*1e6 - iout
 let vnc = v(xdut.ncore)
 let vpc = v(xdut.pcore)
@@ -69,6 +72,7 @@ echo "ibg1_ua = $&ibg1"
 echo "ibg2_ua = $&ibg2"
 echo "ibg3_ua = $&ibg3"
 echo "ibg4_ua = $&ibg4"
+echo "ibg5_ua = $&ibg5"
 echo "ib1_ua = $&ib1"
 echo "ib4_ua = $&ib4"
 echo "ibuf1_ua = $&ibuf1"

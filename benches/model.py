@@ -99,6 +99,18 @@ def park_model(name: str, nets: list[str]) -> str:
     return f"R{name} {nets[0]} {nets[2]} {{gstep >= {on.group(1)} ? {PARK_ON_OHM:g} : {SWITCH_OFF_OHM:g}}}"
 
 
+BOOST_NET = re.compile(r"(ibg1|ibgb|ibgd|e2b?|vss)")
+
+
+def is_boost(tok: list[str]) -> bool:
+    """The first OTA's bias boost: its steering switches and the diode that takes the
+    spare current below step 10. The model's amplifier card stands for the boost (bench
+    model fits the first OTA again at the top step), so these are left out."""
+    return (len(tok) > 5 and tok[5] == "sky130_fd_pr__nfet_01v8"
+            and all(BOOST_NET.fullmatch(n) for n in tok[1:5])
+            and any(n in ("ibgb", "ibgd") for n in tok[1:5]))
+
+
 def is_logic(tok: list[str]) -> bool:
     """A 1.8 V gate of the gain decode: every pin on a logic net or a rail."""
     return (len(tok) > 5 and tok[5] in ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8")
@@ -111,6 +123,7 @@ def biquad_model(bq: str, text: str) -> str:
     its gain switches as resistors set by the step gstep."""
     out = []
     logic = 0
+    boost = 0
     inside = False
     for ln in text.splitlines():
         tok = ln.split()
@@ -143,6 +156,8 @@ def biquad_model(bq: str, text: str) -> str:
             out.append(park_model(tok[0][1:], nets))
         elif head[0] == "x" and is_logic(tok):
             logic += 1
+        elif head[0] == "x" and is_boost(tok):
+            boost += 1
         elif head[0] == "c" and len(tok) == 4:
             out.append(" ".join([tok[0]] + nets[:2] + [tok[3]]))
         else:
@@ -154,6 +169,9 @@ def biquad_model(bq: str, text: str) -> str:
     if logic:
         # the decode is logic, so its outputs are gstep's comparisons in the switches
         head.append(f"* gain decode of the cell ({logic} devices) left out: the switches read gstep")
+    if boost:
+        head.append(f"* first OTA's bias boost ({boost} devices) left out: at steps 2 and 3 the deck "
+                    "gives amp_bq1a the boosted fit")
     return "\n".join(head + out + [f".ends culmen_{bq}_model"])
 
 
@@ -414,13 +432,18 @@ def alpha_error_pct(place: str, fit: dict, kit: dict, code: int) -> float:
 
 
 def fit_places(code: int) -> dict[str, dict]:
+    """Every OTA fitted in place at the 0 dB step, and biquad 1's first OTA again at the top
+    step (key bq1a_top), where its bias boost has raised its GBP."""
     spicerun.run("integ", integ.deck(code), [f"{t}_{p}.txt" for p in integ.PLACES
-                                             for t in ("drive", f"inj{p}")])
+                                             for t in ("drive", f"inj{p}")]
+                 + [f"drive{TOP_STEP}_bq1a.txt", f"inj{TOP_STEP}bq1a_bq1a.txt"])
     d = spicerun.workdir()
     # Fitted from the filter's band up. Below it the output's first pole parts from the
     # gain's at ss_cold (6% in |Zo| at 3 kHz), and at code 0 a doublet near 1 kHz would
     # take 1.8% off the gain in the band.
-    return {p: integ.fit_place(integ.place_data(d, p), from_hz=10e3) for p in integ.PLACES}
+    fits = {p: integ.fit_place(integ.place_data(d, p), from_hz=10e3) for p in integ.PLACES}
+    fits["bq1a_top"] = integ.fit_place(integ.place_data(d, "bq1a", TOP_STEP), from_hz=10e3)
+    return fits
 
 
 def bench() -> dict[str, float]:
@@ -435,7 +458,8 @@ def bench() -> dict[str, float]:
     cards = [amp_card(p, fits[p], dc, noise) for p in integ.PLACES]
     osdi = model_setup()
     model = model_ac("mac", code, cards, kit, osdi)
-    model_top = model_ac("mac18", code, cards, kit, osdi, noise=False, gstep=TOP_STEP)
+    cards_top = [amp_card("bq1a", fits["bq1a_top"], dc, noise)] + cards[1:]
+    model_top = model_ac("mac18", code, cards_top, kit, osdi, noise=False, gstep=TOP_STEP)
     thd_model = thd_of(model_tran("mthd", code, cards, kit, osdi, drive(TONE_PEAK, TONE_HZ),
                                   step=THD_STEP))
     figs = {
@@ -446,6 +470,7 @@ def bench() -> dict[str, float]:
         "fc18_err_pct": 100 * abs(model_top["fc"] / trans_top["fc"] - 1),
         "fc18_model_mhz": model_top["fc"] / 1e6,
         "fc18_trans_mhz": trans_top["fc"] / 1e6,
+        "bq1a_top_gbp_mhz": fits["bq1a_top"]["gbp_mhz"],
         "gain18_model_db": model_top["dc_db"] - model["dc_db"],
         "gain18_trans_db": trans_top["dc_db"] - trans["dc_db"],
         "ripple_model_db": model["ripple_db"],

@@ -23,10 +23,11 @@ Vsup vdd 0 {vdd}
 Vdd_ota vdd vdd_ota 0
 Iref vdd iref 10u
 Rref vdd iref 10meg
-XBIAS vdd 0 iref ibg ibg2 ibg3 ibg4 ib ib2 ib3 ib4 ibuf1 ibuf2 culmen_bias
+XBIAS vdd 0 iref ibg ibg2 ibg3 ibg4 ib ib2 ib3 ib4 ibuf1 ibuf2 ibg5 culmen_bias
 XLG2 ibg2 ibg2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLG3 ibg3 ibg3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLG4 ibg4 ibg4 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLG5 ibg5 ibg5 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLB2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

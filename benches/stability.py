@@ -194,10 +194,10 @@ def buffer_deck() -> str:
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref 10u",
         "Rref vdd iref 10meg",
-        "XB vdd 0 iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 culmen_bias",
+        "XB vdd 0 iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 ibg5 culmen_bias",
         "* the OTAs' bias pins, loaded as an OTA would (diode-connected NMOS)",
         *[f"XL{n} {n} {n} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-          for n in ("ibg1", "ibg2", "ibg3", "ibg4", "ib1", "ib2", "ib3", "ib4")],
+          for n in ("ibg1", "ibg2", "ibg3", "ibg4", "ibg5", "ib1", "ib2", "ib3", "ib4")],
         "* biquad 2's outputs: 0.9 V CM sources, +-25 mV step (50 mV differential) at 2 us",
         "Vap ap 0 0.9",
         "Van an 0 0.9",

@@ -3,10 +3,10 @@
 + t2_3 t2_2 t2_1 t2_0 tsel ten g1 g0
 
 * bias
-XBIAS vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 culmen_bias
+XBIAS vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 ibg5 culmen_bias
 
 * biquads, low Q first
-XBQ1 vdd vss vinp vinn m1p m1n vcm ib1 ib2 ibg1 ibg2 t1_3 t1_2 t1_1 t1_0 g1 g0 culmen_bq1
+XBQ1 vdd vss vinp vinn m1p m1n vcm ib1 ib2 ibg1 ibg2 ibg5 t1_3 t1_2 t1_1 t1_0 g1 g0 culmen_bq1
 XBQ2 vdd vss m1p m1n voutp voutn vcm ib3 ib4 ibg3 ibg4 t2_3 t2_2 t2_1 t2_0 culmen_bq2
 
 * test path
