@@ -104,7 +104,7 @@ BOOST_NET = re.compile(r"(ibg1|ibgb|ibgd|e2b?|vss)")
 
 def is_boost(tok: list[str]) -> bool:
     """The first OTA's bias boost: its steering switches and the diode that takes the
-    spare current below step 10. The model's amplifier card stands for the boost (bench
+    spare current below step 2. The model's amplifier card stands for the boost (bench
     model fits the first OTA again at the top step), so these are left out."""
     return (len(tok) > 5 and tok[5] == "sky130_fd_pr__nfet_01v8"
             and all(BOOST_NET.fullmatch(n) for n in tok[1:5])
@@ -170,7 +170,7 @@ def biquad_model(bq: str, text: str) -> str:
         # the decode is logic, so its outputs are gstep's comparisons in the switches
         head.append(f"* gain decode of the cell ({logic} devices) left out: the switches read gstep")
     if boost:
-        head.append(f"* first OTA's bias boost ({boost} devices) left out: at steps 2 and 3 the deck "
+        head.append(f"* first OTA's bias boost ({boost} devices) left out: from step 2 up the deck "
                     "gives amp_bq1a the boosted fit")
     return "\n".join(head + out + [f".ends culmen_{bq}_model"])
 

@@ -30,8 +30,8 @@ XMPG1 ibg1 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=
 XMPG2 ibg2 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPG3 ibg3 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPG4 ibg4 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* biquad 1's first OTA takes this one as well at gain steps 10 and 11
-XMPG5 ibg5 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half a copy, 5 uA: biquad 1's first OTA takes it as well from gain step 10 up
+XMPG5 ibg5 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
 * We feed about 1 uA into sd; MSS holds sd low while the core runs, and with the core

@@ -78,14 +78,15 @@ SECTION_W_PER_F = 4.0 / 0.86e-12
 PARK_LINE = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 
 # Biquad 1's first OTA fitted in place at steps 1, 2 and 3 (bench integ, bq1a_stepN_*, same
-# conditions as AMPS): the solver sizes each step's sections of C1 with it.
+# conditions as AMPS): the solver sizes each step's sections of C1 with it. From step 2 up
+# its bias is boosted (cells/culmen_bq1.spice), so its GBP is 1.4 times the 0 dB step's.
 AMPS_STEP = {
-    1: dict(gbp_hz=13.7021e6, a0=48676.0, fz_hz=23.843e6, fp2_hz=41.921e6,
-             ro_ohm=1073.4, rdc_ohm=33474.8, lo_h=0.4064e-6, cin_f=0.7412e-12),
-    2: dict(gbp_hz=13.7019e6, a0=48678.3, fz_hz=23.843e6, fp2_hz=41.916e6,
-             ro_ohm=1073.4, rdc_ohm=33476.2, lo_h=0.4063e-6, cin_f=0.7411e-12),
-    3: dict(gbp_hz=13.7017e6, a0=48679.4, fz_hz=23.843e6, fp2_hz=41.912e6,
-             ro_ohm=1073.5, rdc_ohm=33477.3, lo_h=0.4063e-6, cin_f=0.7410e-12),
+    1: dict(gbp_hz=13.7797e6, a0=49586.1, fz_hz=25.162e6, fp2_hz=45.282e6,
+             ro_ohm=1074.0, rdc_ohm=33488.2, lo_h=0.4062e-6, cin_f=0.7410e-12),
+    2: dict(gbp_hz=19.2937e6, a0=57695.2, fz_hz=20.508e6, fp2_hz=73.006e6,
+             ro_ohm=855.0, rdc_ohm=28193.6, lo_h=0.5563e-6, cin_f=0.7560e-12),
+    3: dict(gbp_hz=19.2921e6, a0=57707.2, fz_hz=20.512e6, fp2_hz=72.986e6,
+             ro_ohm=855.2, rdc_ohm=28199.8, lo_h=0.5563e-6, cin_f=0.7559e-12),
 }
 
 # DC gain split: biquad 1 takes GAIN_BQ1, biquad 2 its inverse (noise of biquad 2 is

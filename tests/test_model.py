@@ -41,8 +41,8 @@ def test_gain_switches():
     assert "RSrinp_0 rinp_0 an {gsw_ron*1}" in bq1
     assert "RSrinp_2 rinp_2 an {gstep >= 2 ? gsw_ron*0.469484 : 1e+12}" in bq1
     assert "RSrinn_3 rinn_3 ap {gstep >= 3 ? gsw_ron*0.21692 : 1e+12}" in bq1
-    # C1's section 1 (11.45 um) stays in below step 1 only, and is parked from step 1 up
-    assert "RS1p_s1 c1p_s1 an {gstep < 1 ? gsw_ron*1.39738 : 1e+12}" in bq1
+    # C1's section 1 (11.23 um) stays in below step 1 only, and is parked from step 1 up
+    assert "RS1p_s1 c1p_s1 an {gstep < 1 ? gsw_ron*1.42476 : 1e+12}" in bq1
     assert "RP1p_s1 c1p_s1 o1p {gstep >= 1 ? 20000 : 1e+12}" in bq1
     assert len(re.findall(r"(?m)^RS", bq1)) == 14
     assert len(re.findall(r"(?m)^RP", bq1)) == 6
@@ -72,9 +72,11 @@ def test_decode_left_out():
     bq1 = _bq1()
     cell = (model.spicerun.ROOT / "cells" / "culmen_bq1.spice").read_text()
     decode = re.findall(r"(?m)^X(\S+) .* sky130_fd_pr__[pn]fet_01v8 ", cell)
-    assert len(decode) == 16
+    # the decode and the first OTA's bias boost (two steering switches and a diode)
+    assert len(decode) == 16 + 3
     assert not [name for name in decode if re.search(rf"(?m)^\S{name} ", bq1)]
     assert "gain decode of the cell (16 devices) left out" in bq1
+    assert "bias boost (3 devices) left out" in bq1
     assert "pfet" not in bq1 and "nfet" not in bq1
 
 
