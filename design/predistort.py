@@ -102,8 +102,9 @@ C_LOAD_OUT = {"bq1": 150e-15, "bq2": 150e-15 + 2e-12}
 # Layout shift of a drawn biquad: its extracted f0 and Q over those of the solver's model
 # of its schematic, at C_nom, tt (bench testpath, f0 at -90 degrees and |H(f0)|/|H(0)| of
 # its own output over its input). The schematic is aimed at the targets over this shift so
-# that the drawn biquad lands on them.
-LAYOUT_SHIFT = {"bq2": dict(f0=1 - 0.006575, q=1 + 0.011201,
+# that the drawn biquad lands on them. The second factor is the drawing with the parked
+# banks, read against the design that took the first.
+LAYOUT_SHIFT = {"bq2": dict(f0=(1 - 0.006575) * (1 - 0.000665), q=(1 + 0.011201) * (1 + 0.005681),
                            source="bench testpath, tt, code 7, extracted against the design")}
 
 # Impedance levels (design review R1): the base resistor of each biquad.
