@@ -450,3 +450,57 @@ the schematic unless a line says otherwise.
     at ss_cold those windows still read a few dB high (-61.0 dBc at 0 dB over two periods
     from 50 us). A defined DC level for an off bit's node changes the trim bank, which
     is drawn, so it is left for the redraw.
+
+## Mismatch benches, parked banks, gain from the source and the blocker
+
+61. **Bench thd's output offset read up to 0.47 mV off** at a 40 ns step. Cause: the
+    offset was the mean of the raw time points between the window's nearest samples,
+    which keeps up to a step's worth of the tone at each end of the window. Fix:
+    meas.dc_level averages the record resampled uniformly over exact whole periods
+    (tests/test_meas.py holds a known answer).
+62. **Most ss_cold mismatch samples of bench filter reached their operating points only
+    through ngspice's transient fallback** (6 of 10 samples, up to 37 fallbacks in one
+    run). Cause: the OTAs' first-stage outputs had no guess, so gmin and source stepping
+    started them far from their levels, and at the slow corner with the pairs offset
+    they did not arrive. Fix:
+    nodesets on every OTA's first-stage outputs at vdd - 0.75 V; the operating points at
+    codes 0, 2, 5, 8, 10 and 15 then converge by Newton's method over 15 process, supply
+    and temperature points and ten samples at tt, ss (27 and -40 C) and ff (27 and 125 C).
+63. **The model bench's integ deck and every `--schematic` run broke once the nodesets were
+    merged.** Cause: the nodesets name biquad 2's nodes as the extraction flattens them
+    (x1_...), while a deck that brings biquad 2 as its schematic has them under xbq2.x1.
+    Fix: spicerun.environment renames them where the netlist does not bring biquad 2 flat
+    (tests/test_spicerun.py holds both namings).
+64. **The trim bank's tau_max was bit 0's time constant**, not the largest (bench
+    trimbank). Cause: a foreach over the bits kept the first value. Fix: vecmax of the
+    bits' vector.
+65. **With the Miller banks parked on x1, the OTA's open-loop swing fell from 1.71 to
+    1.11 Vpp differential** (bench ota, tt), and the model's saturation fit of it
+    (vsat 0.917) put the model's THD at -51 dBc. Cause: the switches sat at m, between
+    the Miller capacitor and its zero resistor, which follows the output, and an off
+    native switch there leaks (272 nA at the peaks) into the parked bank. Fix: the banks turned round, the switches
+    at x1 (the first-stage output, which barely moves) and the park on m; the layout's LVS
+    follows the swap.
+66. **Bench func read the gain step as 12.37 dB** (10 against 00 from the pins) once the
+    branches were sized from the source. Cause: with source plus input resistance halving
+    at each step, the step at the pins is larger than 6.02 dB per bit by design. Fix: func
+    and gain take the step from the source's EMF, as the specification's gain does.
+67. **A 5 MHz blocker at the 18 dB step's own full-scale input moved the wanted tone by
+    0.541 dB at tt and 0.596 dB at ss_cold** (bench blocker, row blocker_change within
+    0.5 dB), after the parking. Cause: at 18 dB a third of C1 is cut and the input sees
+    about 1 kOhm, so the first OTA's loop gain at 5 MHz falls below 1 and its virtual
+    grounds swing. Fix: the first OTA's bias is raised 1.5 times from step 10 by a
+    half-size constant-gm copy (its GBP 13.78 to 19.29 MHz), so less of C1 is cut
+    (sections 7.9, 11.6, 33.9% of C1); the blocker then moves the tone by at most
+    0.212 dB at tt. Tried: a boost of 2 from step 10 asks sections of 7.9, 6.1 and
+    23.5%, which do not nest (the 10 step would put back part of the 01 step's cut);
+    a boost from step 01 asks a negative first section (-2%).
+68. **DRC of biquad 2 failed once the banks' park PMOS were drawn** (hvi.5 and met1.6).
+    Cause: each PMOS's nwell stood closer than 0.75 um to the native switches' HV
+    implant, and the metal-1 pad on a 0.35 um gate's contact was below the minimum area.
+    Fix: a 0.75 um spacer between the nwell and the switch row, and the pad extended for
+    gates shorter than 0.5 um.
+69. **The parked banks moved biquad 2's drawing off its design** (bench testpath, tt,
+    code 7, extracted): f0 -0.067% and Q +0.57% against the solver's model of the
+    schematic. Fix: a second factor in the solver's LAYOUT_SHIFT; afterwards f0 reads
+    -0.014% and Q +0.020% from the design.
