@@ -18,7 +18,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := func filter gain blocker thd testpath power stability startup
+MAIN_BENCHES := func glitch filter gain blocker thd testpath power stability startup
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 

@@ -145,12 +145,14 @@ def loads() -> list[tuple[float, str, list[int], list[int]]]:
     return out
 
 
-def logic() -> str:
+def logic(schedule: list[tuple[float, str, list[int], list[int]]] | None = None) -> str:
+    """The register's stimuli and the register, for the loads of `schedule` (func's own
+    by default)."""
     lines = ["* control logic: stimuli at 0 / vdd through adc_bridge, culmen_ctl in Icarus,",
              "* dac_bridge from 0 to vdd into the pin resistors",
              f"Vclk lclk 0 pulse(0 {{vdd}} {CLOCK_S / 2:.9g} 1n 1n {CLOCK_S / 2 - 1e-9:.9g} {CLOCK_S:.9g})",
              f"Vrst lrst 0 {pwl([(0, 0), (RESET_END_S, 1)])}"]
-    schedule = loads()
+    schedule = loads() if schedule is None else schedule
     for strobe in ("ld", "ld_gain"):
         pulses = [(0, 0)]
         for t, which, _, _ in schedule:

@@ -152,7 +152,8 @@ def biquad_model(bq: str, text: str) -> str:
             out.append(f"C{tok[0][1:]} {nets[0]} {nets[1]} {{code*{_mim(w, l)}}}")
         elif head[0] == "x" and len(tok) > 5 and tok[5] == "sky130_fd_pr__nfet_03v3_nvt":
             out.append(switch_model(tok[0][1:], nets, tok))
-        elif head[0] == "x" and len(tok) > 5 and tok[5] == "sky130_fd_pr__pfet_01v8_lvt":
+        elif head[0] == "x" and len(tok) > 5 and tok[5] == "sky130_fd_pr__pfet_01v8" \
+                and re.fullmatch(r"[xX]P\w+_s\d", tok[0]):
             out.append(park_model(tok[0][1:], nets))
         elif head[0] == "x" and is_logic(tok):
             logic += 1

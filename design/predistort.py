@@ -74,8 +74,9 @@ C_SWITCH_VG = {"bq1": 0.15e-12, "bq2": 0.0}
 # trim bank's switches (4 um per 0.86 pF at the top code), so its Ron C stays near 0.5 ns.
 SECTION_W_PER_F = 4.0 / 0.86e-12
 
-# A cut section is parked on its driven plate, as the trim bank parks an off bit (R32)
-PARK_LINE = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+# A cut section is parked on its driven plate, as the trim bank parks an off bit (R32),
+# by a standard-Vt PMOS for the reason given in cells/culmen_trimbank.spice
+PARK_LINE = "sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 # Biquad 1's first OTA fitted in place at steps 1, 2 and 3 (bench integ, bq1a_stepN_*, same
 # conditions as AMPS): the solver sizes each step's sections of C1 with it. From step 2 up

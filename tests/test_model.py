@@ -71,7 +71,8 @@ def test_switch_on_and_off_at_step(gstep):
 def test_decode_left_out():
     bq1 = _bq1()
     cell = (model.spicerun.ROOT / "cells" / "culmen_bq1.spice").read_text()
-    decode = re.findall(r"(?m)^X(\S+) .* sky130_fd_pr__[pn]fet_01v8 ", cell)
+    decode = [name for name in re.findall(r"(?m)^X(\S+) .* sky130_fd_pr__[pn]fet_01v8 ", cell)
+              if not re.fullmatch(r"P1[pn]_s\d", name)]    # the sections' parks are modelled
     # the decode and the first OTA's bias boost (two steering switches and a diode)
     assert len(decode) == 16 + 3
     assert not [name for name in decode if re.search(rf"(?m)^\S{name} ", bq1)]

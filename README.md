@@ -32,11 +32,11 @@ procedure, is doc/datasheet.md.
 | Cell (cells/) | Ports (order) | What it is |
 |---|---|---|
 | `culmen` | vdd vss vinp vinn vcm iref voutp voutn tpp tpn t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 tsel ten g1 g0 | the whole filter (top level) |
-| `culmen_bq1` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0 g1 g0 | Tow-Thomas biquad with the gain-step input branches, the sections of C1 and their decode; R and C written by `design/predistort.py` |
+| `culmen_bq1` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 ibgb t3 t2 t1 t0 g1 g0 | Tow-Thomas biquad with the gain-step input branches, the parked sections of C1, the first OTA's bias boost and their decode; R and C written by `design/predistort.py` |
 | `culmen_bq2` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0 | Tow-Thomas biquad; R and C written by `design/predistort.py` |
 | `culmen_ota` | vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0 | two-stage Miller OTA, lvt NMOS pair, resistive-sense CMFB on the output stage, Miller bank |
-| `culmen_trimbank` | top bot vss t3 t2 t1 t0 | 4-bit binary MIM bank with native-NMOS switches at bot |
-| `culmen_bias` | vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 | 10 uA mirror tree and constant-gm core with its start-up |
+| `culmen_trimbank` | top bot vdd vss t3 t2 t1 t0 | 4-bit binary MIM bank with native-NMOS switches at bot; an lvt PMOS parks each off bit's unit on top |
+| `culmen_bias` | vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 ibg5 | 10 uA mirror tree and constant-gm core with its start-up; ibg5 a 5 uA constant-gm copy for biquad 1's boost |
 | `culmen_tmux` | vdd vss a_p a_n b_p b_n op on tsel ten | test mux (transmission gates) and its gate logic |
 | `culmen_fvf` | vdd vss in out ib en | flipped-voltage-follower pad buffer |
 
@@ -55,42 +55,58 @@ The pins of `culmen`:
 | g1, g0 | gain step: 00 is 0 dB, 01, 10 and 11 add 6.02, 12.04 and 18.06 dB |
 
 Inside, every ib and ibg pin carries 10 uA sourced by `culmen_bias` and sunk by the OTA
-(ibg from the constant-gm core sets the input-pair tail, so gm tracks 1/R; ib is fixed).
+(ibg from the constant-gm core sets the input-pair tail, so gm tracks 1/R; ib is fixed);
+ibg5 carries 5 uA from the core to biquad 1's ibgb, which the gain decode adds to the
+first OTA's ibg from step 10 up.
 An OTA's outp is +A (inp - inn), and its Miller bank follows the same trim word as its
-biquad's integrating capacitors. The trim bank's top is the OTA output side, bot the
-virtual ground side where the native switches sit.
+biquad's integrating capacitors. In a biquad the trim bank's top is the OTA output side,
+bot the virtual-ground side where the native switches sit; in an OTA's Miller bank top is
+m (between the Miller capacitor and its zero resistor) and bot is x1, the first stage's
+output, which barely moves. A bit that is off is parked: a PMOS on the bit's own gate
+(W 1, L 0.35 um) shorts its unit to top, so the node between the MIM and the off switch
+sits at a defined level and carries no charge when the bit turns on. C1's sections in
+biquad 1 are parked the same way while their step has them cut.
 
 ## Gain steps
 
 Biquad 1 carries the receiver's gain steps. Its input resistor (Rin0 = 8.0 kOhm per side)
-is split into four branches of 1, 1, 2 and 4 unit resistors, each unit being Rin0 less the
-Ron of a 16 um native switch (138 Ohm at tt). The first branch is always on through a
-replica switch whose gate is tied to vdd, and step n (g1 g0 = n) switches in the next n
-branches through a thermometer decode, so the input conductance is 1, 2, 4 or 8 times the
-0 dB step's. The switches sit at the virtual-ground end with widths in proportion to their
-branch's conductance, so every branch has the same Ron/R and a step is a ratio of matched
-resistors and switches.
+is split into four branches of 1, 1, 2 and 4 legs. The first branch is always on through
+a replica switch whose gate is tied to vdd, and step n (g1 g0 = n) switches in the next n
+branches through a thermometer decode. The gain is set from the source, not from the
+pins: design/predistort.py takes the source resistance (SOURCE_OHM, 100 Ohm per side, as
+the benches drive) and sizes the branches so that source plus input resistance halves at
+each step, so the gain from the source's EMF doubles. The branches' conductances are then
+1, 1.0253, 2.1305 and 4.6111 times the first's, and the switches sit at the virtual-ground
+end with widths in proportion (16 um of native switch per unit of conductance, 138 Ohm at
+tt), so every branch has the same Ron/R and a step is a ratio of matched resistors and
+switches. From the pins the steps are a little above 6.02 dB; a source other than 100 Ohm
+per side gives a small step error (the datasheet gives it at 50 and 200 Ohm).
 
 The extra conductance at the first virtual ground adds roughly dG/wt to the first
-integrator's capacitance, which in the solver's model pulls the cutoff down by 17% at 18 dB. We
-therefore build C1 from a main part and three sections. Each section is a scaled copy of the
+integrator's capacitance, which in the solver's model (tt, with the boost below) pulls the
+cascade's cutoff down by 1.1, 1.9 and 6.0% at steps 01, 10 and 11. We therefore build C1 from a main part and three sections. Each section is a scaled copy of the
 trimmed capacitor (a fixed MIM and its own 4-bit bank on the trim word), so it follows
 the trim law as 1/wt does, and it reaches the virtual ground through a native switch
-that the decode opens from its step up. design/predistort.py sizes the sections with the
-first OTA fitted in place at each step (bench integ), taking the share of C1 at which the
-cascade's cutoff equals the 0 dB step's. The trim is searched at 0 dB and held at every
-step.
+that the decode opens from its step up; while it is cut, a PMOS parks it on its driven
+plate. design/predistort.py sizes the sections with the first OTA fitted in place at
+each step (bench integ), taking the share of C1 at which the cascade's cutoff equals the
+0 dB step's. The trim is searched at 0 dB and held at every step.
 
-| g1 g0 | Gain | Input resistance per side | Share of C1 cut off |
-|---|---|---|---|
-| 00 | 0 dB (the specification's response) | 8.0 kOhm | none |
-| 01 | +6.02 dB | 4.0 kOhm | 8.2% |
-| 10 | +12.04 dB | 2.0 kOhm | 24.6% |
-| 11 | +18.06 dB | 1.0 kOhm | 57.9% |
+At 18 dB the input sees about 0.9 kOhm per side and a blocker at the step's full-scale
+input drove the first OTA's virtual grounds hard enough to move a wanted tone by 0.54 dB
+(doc/failures.md, item 67). From step 10 up the decode therefore adds a 5 uA
+constant-gm copy (ibgb) to the first OTA's 10 uA ibg, so its first stage and output stage
+run at 1.5 times the current and its GBP rises from 13.8 to 19.3 MHz (the solver's fits,
+tt); less of C1 is then cut. Below step 10 the copy runs into a diode like the OTA's own,
+so switching it does not kick the bias. A larger boost, or one from step 01, would ask a
+step to cut less of C1 than the step below it, which nested sections cannot give.
 
-The first-order dG/wt would cut 6.5, 19.5 and 45.6% and, in the solver's model, leave the
-18 dB cutoff 1.9% low, because the amplifier's second pole and output resistance add to
-the lag. At 18 dB the source resistance counts: the bench's 100 Ohm per side takes 0.8 dB.
+| g1 g0 | Gain from the source | Input resistance per side | First OTA's bias | Share of C1 cut off |
+|---|---|---|---|---|
+| 00 | 0 dB (the specification's response) | 8.0 kOhm | 1 | none |
+| 01 | +6.02 dB | 3.95 kOhm | 1 | 7.9% |
+| 10 | +12.04 dB | 1.93 kOhm | 1.5 | 11.6% |
+| 11 | +18.06 dB | 0.91 kOhm | 1.5 | 33.9% |
 
 ## Results
 
@@ -241,15 +257,18 @@ appendix C.1 (a predistorted pole exists only for alpha > K1).
 ## Control logic
 
 `culmen_ctl` (rtl/culmen_ctl.sv) holds the two trim words, the test-path settings and the
-gain step of biquad 1 between loads. While ld is high, each rising edge of clk takes the
-d_ inputs; with ld low the outputs hold whatever the d_ pins do. rst_n low resets the
+gain step of biquad 1 between loads, on two strobes: the tester's ld takes the trims, tsel
+and ten, and the receiver's gain control takes the gain step on ld_gain, so a gain step
+never rewrites the production trims. While a strobe is high, each rising edge of clk takes
+its d_ inputs; with it low its outputs hold whatever the d_ pins do. rst_n low resets the
 register at once, without a clock, and a load while it is low is ignored.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | the tester's strobe, 10 MHz at most |
 | rst_n | in | asynchronous reset, active low |
-| ld | in | load enable, sampled on the rising edge of clk |
+| ld | in | load enable of the trims, tsel and ten, sampled on the rising edge of clk |
+| ld_gain | in | load enable of the gain step, sampled on the rising edge of clk |
 | d_trim1[3:0], d_trim2[3:0] | in | trim words of biquad 1 and 2 |
 | d_tsel, d_ten | in | test-path select and enable |
 | d_gain[1:0] | in | gain step of biquad 1 |
@@ -269,10 +288,12 @@ register at once, without a clock, and a load while it is low is ignored.
 
 The testbench keeps its own model of the register and compares every output 1 ns after
 each rising clock edge and 1 ns after each reset assertion. With a fixed seed it runs
-directed sequences (every code in each field, every gain step loaded after every other and
-read back, 32 cycles of holds while the d_ pins move, a reset from a loaded state with
-gain 11, ld high during reset) and then 4,000 random cycles with loads half the time and a
-reset of one to three cycles about every 64. Reset always falls in the middle of a cycle,
+directed sequences (every code in each field, every gain step loaded after every other on
+ld_gain with the trims checked unchanged, trims loaded on ld with the gain checked
+unchanged, both strobes at once, 32 cycles of holds while the d_ pins move, a reset from a
+loaded state with gain 11, both strobes high during reset) and then 4,000 random cycles
+with each strobe high about half the time and a reset of one to three cycles about every
+64. Reset always falls in the middle of a cycle,
 so the asynchronous path is checked on its own, and the register powers up unloaded, so a
 bit without a reset value shows as X. The bench prints `failures` (failed checks) and
 `x_outputs` (cycles from the first reset on, sampled at each falling edge, in which any
