@@ -245,3 +245,59 @@ the runs named in each row.
      - Bench offset: the whole filter's operating point over 100 samples; benches/offset_bounds.py gives the sigma's 95% chi-square bounds.
      - Rows offset_sigma (100 samples, at most 5 mV) and op_fallbacks_offset; the sample count stands beside every mismatch figure in the datasheet.
      - Met: sigma 2.83 mV over 100 samples at tt, 95% bounds 2.48 to 3.29 mV (clean-clone CI run); 1.78 mV over bench thd's 10 samples.
+
+Review of the gain steps (R32 to R37)
+-------------------------------------
+
+R32 to R37 came from a review of the landed gain steps. Figures below are from **run H**
+(``signoff run signoff/culmen.toml`` as the clean-clone CI run makes it, stopped after its
+spec check, 105 of 106 items met; schematic, biquad 2 extracted) and from the runs named
+in each row. R33 and R36 are the mismatch-yield step, not built yet (signoff/pending,
+mismatch_yield).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 24 18 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R32
+     - Off capacitors float between a MIM and an off native switch; the benches held them with rshunt, and in silicon the switch pumps them.
+     - high
+     - Each trim-bank bit parks its off unit on the driven plate through a standard-Vt PMOS (W 2, L 0.35) on the bit's own gate; C1's sections the same on their step line. The OTAs' Miller banks switch at x1 and park on m (doc/failures.md, items 65, 70, 71). rshunt removed from benches/env_culmen.inc.
+     - Every op_fallbacks row; THD windows of four periods from 10 us (thd, gain, model); func_trim_load_thd and func_downstep_settle at every corner; trimbank_loss and trimbank_park_settle; planted fault trimbank_park_wrong_phase on trimbank_loss.
+     - Met (run H): 0 fallbacks in every bench and sample without rshunt; THD at most -64.1 dBc (ss_cold) and -66.0 dBc over 10 samples, -64.7 dBc at 18 dB; THD after the trim load at most -58.5 dBc (ff_hot, -68.6 dBc at tt) against -56; down-steps settle within 4.3 us; bank loss at most 0.0035 and an off unit parked within 773 ns (ss_cold). The wrong-phase fault read a loss of 0.79 with the earlier lvt park (bench trimbank on the patched copy).
+   * - R33
+     - The output offset moves at every gain step; 10 samples pass the glitch row while some 3% of parts miss it.
+     - medium
+     - Biquad 1's first-OTA offset lowered by area after a sensitivity run.
+     - Bench offset at 00 and 11 over 100 samples, rows on the 18 dB offset and on the shift at 3 sigma.
+     - Open: the mismatch-yield step is not built. In run H the glitch over 10 samples reads 11.5 mV at sample 2 against 10 mV (row func_glitch_mismatch, listed unmet in signoff/pending); 11.6 mV with the bias boost held off (doc/failures.md, item 74).
+   * - R34
+     - The gain steps hold at the pins but not from the source (17.34 dB at the 18 dB step through 100 Ohm per side).
+     - high
+     - The solver takes the source (100 Ohm per side) and sizes the branches (1, 1.0253, 2.1305, 4.6111 times the first's conductance) so that source plus input resistance halves at each step; benches gain and func read the step from the source's EMF.
+     - gain_step_err from the EMF at every corner and -40, 27 and 125 C, and over 10 samples; func_gain_step; figures step_err_rs50_db and step_err_rs200_db; planted fault bq1_gain_decode_crossed.
+     - Met (run H): step error at most 0.16 dB (ff_hot, -40 C; -0.008 dB at tt), 0.035 dB over 10 samples; func step 11.96 to 12.00 dB. At 50 and 200 Ohm per side the worst step error is +0.38 and -0.73 dB at tt (+0.43 / -0.95 dB over the corners), in the datasheet.
+   * - R35
+     - A blocker at the 18 dB step overdrives biquad 1's first OTA; the transistors were never run with a blocker.
+     - high
+     - Bench blocker at every step. From step 10 the first OTA's bias rises 1.5 times (a 5 uA constant-gm copy, ibg5, steered by the decode), so less of C1 is cut (sections 7.9, 11.6 and 33.9% of C1); noise, phase-margin and power rows rerun.
+     - Rows blocker_change (within 0.5 dB, every corner), blocker_change_0db_blocker (stretch), op_fallbacks_blocker; the 18 dB noise, phase-margin and power rows.
+     - Met (run H): the wanted tone moves by at most +0.21 dB at tt and +0.23 dB at ss_cold (0.54 and 0.60 dB before the boost, doc/failures.md item 67). The stretch reads +1.46 dB at 18 dB at tt and +2.31 dB at ss_cold (printed, not met); noise at 18 dB at most 17.4 uVrms, phase margins at 18 dB at least 82.2 deg, power 2.81 mW at step 00 (the boost adds about 0.32 mW at steps 10 and 11, a hand calculation).
+   * - R36
+     - Ripple has 2.6 sigma of margin at the slow corner (mean + 3 sigma 1.27 dB over 20 samples).
+     - medium
+     - Re-centre the nominal ripple and shrink the largest contributors to biquad 2's Q spread by area.
+     - Ripple over 30 samples at tt and ss_cold at 3 sigma.
+     - Open: the mismatch-yield step is not built. Run H: ripple at most 0.97 dB over 10 samples at ss_cold.
+   * - R37
+     - The gain step shares its load strobe with the trim words.
+     - medium
+     - culmen_ctl loads the gain on its own strobe ld_gain (reset 00); bench func steps the gain through it, presenting the other strobe's fields turned over at every load.
+     - ctl_bench (each strobe alone, both together, holds, resets, 4,000 random cycles), ctl_flow, func's pins and gain rows, bench glitch.
+     - Met (run H): 4,629 checks without a failure or an unknown output; setup slack 76.61 ns, hold slack 0.185 ns, no route violation; the pins within 0.06 uV of their rails.

@@ -83,11 +83,11 @@ def steps(run: pathlib.Path, png: pathlib.Path) -> None:
     for step, label in enumerate(("00: 0 dB", "01: 6.02 dB", "10: 12.04 dB", "11: 18.06 dB")):
         ac = corner_data(run, "tt", f"ac{step}.txt", "gain")
         f = np.real(ac["frequency"])
-        ax.semilogx(f, 20 * np.log10(np.abs(ac["vo"] / ac["vi"])), label=f"g1 g0 = {label}")
+        ax.semilogx(f, 20 * np.log10(np.abs(ac["vo"] / ac["vs"])), label=f"g1 g0 = {label}")
     ax.set_xlim(1e4, 2e7)
     ax.set_ylim(-70, 30)
     ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("gain from the input pins (dB)")
+    ax.set_ylabel("gain from the source's EMF, 100 Ohm per side (dB)")
     ax.set_title("Gain steps at the held code, tt (schematic, biquad 2 extracted)", fontsize=9)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()

@@ -110,86 +110,68 @@ step to cut less of C1 than the step below it, which nested sections cannot give
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/culmen.toml` (run A) at the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
-1.98 V, 125 C, low R and C), with the filter's rows also at -40, 27 and 125 C at each
-corner and 10 fixed-seed mismatch samples at tt. Biquad 2 is simulated from its extracted
+The figures below come from run H: `signoff run signoff/culmen.toml` as the clean-clone CI
+run makes it, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 125 C, low R and C), with the filter's and the gain steps' rows
+also at -40, 27 and 125 C at each corner and fixed-seed mismatch samples (10 at tt and at
+ss_cold for the filter, 100 for the offset). Biquad 2 is simulated from its extracted
 layout (Magic, capacitance) in every bench; every other block is its transistor
-schematic. The control logic runs as RTL in Icarus inside bench func, and through its
-own testbench and the stock OpenROAD flow (benches ctl_bench and ctl_flow). Verdict of
-that run: SIGNOFF PASS, in 15 min 14 s on 8 cores, with its four planted faults caught.
+schematic. The control logic runs as RTL in Icarus inside benches func and glitch, and
+through its own testbench and the stock OpenROAD flow (benches ctl_bench and ctl_flow).
+Run H was stopped after its spec check, which met 105 of its 106 items: the miss is the
+glitch over 10 mismatch samples (11.5 mV at tt sample 2 against 10 mV), the output
+offset's shift between gain steps (design review R33), listed unmet in signoff/pending
+with the mismatch-yield step that is to fix it. The CI run after it, with bench blocker
+first in the list, ends SIGNOFF OPEN for signoff/culmen.toml on that one row (see the
+end of this section for its time).
 
-The gain steps were added after that run. Run G (`signoff run signoff/culmen.toml` with
-the gain steps, the same conditions) repeated the figures below within the last digit
-given except THD at tt (-68.3 dBc), and added the gain-step rows:
-
-| Row (run G) | Limit | tt, 27 C | Worst over corners and temperatures |
+| Row (run H) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
 |---|---|---|---|
-| Step error at 100 kHz, worst step | +-0.25 dB | -0.009 dB | -0.012 dB; 0.044 dB worst of 10 samples |
-| Cutoff of every step against the 0 dB step's | +-2 % | 0.027 % | 0.051 % |
-| Ripple, worst step | <= 1.2 dB | 0.65 dB | 0.75 dB at ss_cold, 27 C |
-| Noise at 18 dB, 10 kHz - 1 MHz | <= 25 uVrms | 14.8 uVrms | 19.3 uVrms at ss_cold, 125 C |
-| THD at 18 dB, 0.8 Vppd, held code | <= -56 dBc | -71.8 dBc | -61.5 dBc at ss_cold |
-| Phase margin of biquad 1's OTAs at 18 dB | >= 45 deg | | 82.1 deg at ff_hot |
-| func: gain at step 10 against step 00 | 12.04 +-0.3 dB | 12.02 dB | 11.96 dB at ss_cold |
-| func: settling of a step under a tone | <= 10 us | 3.2 us | 3.5 us at ss_cold |
-| func: glitch of a step with no signal | <= 10 mV | 0.02 mV | 0.11 mV; 7.2 mV worst of 10 samples |
-| Model cutoff at 18 dB against the transistors | <= 3 % | 0.23 % | 0.49 % at ff_hot |
-
-Run G missed only the op_fallbacks rows of filter, thd and testpath at one tt mismatch
-sample, which the first-stage nodesets in benches/env_culmen.inc then removed (R30). The
-next run, CI's on a clean clone with an empty HOME, ended SIGNOFF PASS for
-signoff/culmen.toml (98 of 98 rows, five planted faults caught) and for
-signoff/culmen_bq2.toml, in 19 min 41 s on 8 cores for the whole of .ci/run. It also holds
-the filter's mismatch rows at ss_cold (ripple at most 0.98 dB over 10 samples) and the
-output offset over 100 samples (sigma 2.83 mV, 95% bounds 2.48 to 3.29 mV).
-
-| Row | Limit | tt, 27 C | Worst over corners and temperatures |
-|---|---|---|---|
-| Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.66 dB | 0.78 dB at ss_cold, 27 C; 0.88 dB worst of 10 samples |
+| Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.66 dB | 0.78 dB at ss_cold, 27 C; 0.81 dB of 10 samples at tt, 0.97 dB at ss_cold |
 | -3 dB cutoff at the held trim | 0.90 - 1.10 MHz | 1.002 MHz | 0.942 MHz at ff_hot, 125 C; 1.053 MHz at ss_cold, -40 C |
-| Cutoff at C_nom (code 7), 27 C, 1.8 V | 0.985 - 1.015 MHz (own row) | 1.0018 MHz | (typical only) |
-| Attenuation at 5 MHz | >= 50 dB | 62.97 dB | 62.30 dB at ss_cold, -40 C |
-| Input-referred noise, 10 kHz - 1 MHz | <= 120 uVrms (budget 108) | 76.2 uVrms (stretch 80 met) | 100.7 uVrms at ss_cold, 125 C |
-| THD, 0.8 Vppd at 200 kHz | <= -50 dBc (budget -56) | -66.0 dBc | -63.2 dBc at ff_hot; -65.1 dBc worst of 10 samples |
-| Output offset, untrimmed, sigma of 10 samples | (datasheet) | 1.81 mV | (mismatch at tt only) |
+| Attenuation at 5 MHz | >= 50 dB | 62.96 dB | 62.34 dB at ss_cold, -40 C |
+| Input-referred noise, 10 kHz - 1 MHz | <= 120 uVrms (budget 108) | 76.2 uVrms (stretch 80 met) | 101.3 uVrms at ss_cold, 125 C |
+| THD, 0.8 Vppd at 200 kHz, four periods from 10 us | <= -50 dBc (budget -56) | -68.5 dBc | -64.1 dBc at ss_cold; -66.0 dBc of 10 samples |
+| Output offset, sigma of 100 samples | <= 5 mV (own row) | 2.78 mV | (tt only) |
 | Test path f0 / Q error, biquad 1 | <= 2 % | 0.19 % / 0.32 % | 0.33 % / 0.57 % at ff_hot |
 | Test path f0 / Q error, biquad 2 | <= 2 % | 0.004 % / 0.028 % | 0.005 % / 0.036 % at ff_hot |
-| Power, test buffers off | <= 3.6 mW (budget 3.4) | 2.81 mW | (specified at tt only) |
-| Gain of a 200 kHz tone, whole circuit, logic in the loop (code 10) | -1.0 to 1.5 dB (tt: -0.5 to 1.0) | 0.39 dB | 0.27 - 0.57 dB over the corners |
-| Cutoff ratio of codes 5 and 10 loaded through culmen_ctl, against the trim law | 2 % (own row) | -0.81 % | -0.81 to -0.20 % |
-| Phase margin, four OTAs in place (DM) | >= 45 deg | 77.0 deg (biquad 2, second OTA) | 66.7 deg, biquad 2 second OTA, ff_hot |
-| Phase margin, CM loops | >= 45 deg | 102.9 deg | 98.8 deg at ss_cold |
-| Pad buffer overshoot, 50 mV step | <= 15 % | 5.4 % | 7.0 % at ff_hot |
-| Start-up, supply ramp, worst preset case | <= 20 us | 11.42 us | 11.47 us at ss_cold |
-| Held trim code (searched at 27 C, 1.8 V) | 1 - 14 (own row) | 7 | 2 at ss_cold, 14 at ff_hot |
-| Biquad 2 extracted against its design, f0 / Q at C_nom | 1 % (own rows) | -0.002 % / -0.09 % | (typical only) |
-| Model cutoff against transistors | <= 3 % | 0.37 % | 0.51 % at ff_hot |
-| Model's in-place alpha error (worst OTA, held code) | 7 % (own row) | 0.59 % | 4.22 % at ss_cold |
-| Control logic bench: failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | (no corner) |
-| Control logic, routed: setup / hold slack, route violations | >= 0 ns, 0 | 77.32 / 0.187 ns, 0 | (slow and fast Liberty) |
-
-The model rows compare the transistor filter (biquad 2 extracted) with the Verilog-A
-model at the held code, at each corner (bench model, model/README.md). The model's
-cutoff error reads 0.37 %, 0.45 % and 0.51 % at tt, ss_cold and ff_hot.
+| Power, test buffers off, step 00 | <= 3.6 mW (budget 3.4) | 2.81 mW | (specified at tt only) |
+| Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.23 - 0.59 dB |
+| Phase margin, four OTAs in place (DM) / CM loops | >= 45 deg | 77.3 / 102.1 deg | 67.1 deg (biquad 2 second OTA, ff_hot) / 98.1 deg |
+| Start-up, supply ramp | <= 20 us | 11.41 us | 11.49 us at ss_cold |
+| Model cutoff against transistors, 0 dB / 18 dB | <= 3 % | 0.31 % / 0.02 % | 0.53 % at ff_hot / 0.19 % at ss_cold |
+| Gain step error from the source's EMF, worst step | +-0.25 dB | -0.008 dB | -0.16 dB at ff_hot, -40 C; 0.035 dB of 10 samples |
+| Cutoff of every step against the 0 dB step's | +-2 % | 0.004 % | -0.12 % at ss_cold, -40 C |
+| Noise at 18 dB / THD at 18 dB | <= 25 uVrms / <= -56 dBc | 13.4 uVrms / -68.6 dBc | 17.4 uVrms at ss_cold, 125 C / -64.7 dBc at ss_cold |
+| Blocker at the step's full-scale input: wanted tone's change, worst step | +-0.5 dB | +0.21 dB | +0.23 dB at ss_cold |
+| Blocker of the 0 dB step at every step (stretch) | +-0.5 dB | +1.46 dB at 18 dB | +2.31 dB at ss_cold (not met) |
+| func: step 10 against 00 from the source / settling | 12.04 +-0.3 dB / <= 10 us | 12.00 dB / 3.17 us | 11.96 dB / 3.49 us at ss_cold |
+| func: THD after a trim load at 18 dB / settling of the down-steps | <= -56 dBc / <= 10 us | -68.6 dBc / 3.74 us | -58.5 dBc at ff_hot / 4.28 us at ss_cold |
+| glitch: no-signal step 00 to 11 and back | <= 10 mV | 0.003 mV | 0.11 mV at the corners (func); 11.5 mV of 10 samples (not met) |
+| Trim bank: loss at code 15 / an off unit parked | <= 0.01 / <= 1000 ns | 0.0032 / 272 ns at ff_hot | 0.0035 / 773 ns at ss_cold |
+| Control logic bench / routed setup, hold slack, route violations | 0 failures / >= 0 ns, 0 | 0 of 4,629 / 76.61, 0.185 ns, 0 | (no corner) |
 
 Every other row of the configuration (operating points without ngspice's transient
-fallback, mismatch, GBP tracking, switch resistance, headroom) is met as well;
-doc/design_review.rst lists them by review finding.
+fallback, mismatch, GBP tracking, switch resistance, headroom, held codes) is met as well;
+doc/design_review.rst lists them by review finding. At tt the trim search holds code 7, at
+ss_cold 2 and at ff_hot 14.
 
 In bench func, culmen_ctl runs in Icarus through d_cosim and drives the pins at 0 and
 vdd; the logic pins sit within 2 uV of their rails and the pads read 1.40 to 1.63 dB
 below the filter output.
 
-Biquad 2 is drawn by layout/culmen_bq2.tcl. `signoff run signoff/culmen_bq2.toml` (run B)
-ends SIGNOFF PASS: zero DRC errors, an LVS match, its f0 within 1% and Q within 5% of the
-schematic's at code 8 at each corner, and the planted layout fault caught. The block is
-192.8 x 1047.7 um (culmen_bq2.area_um2 = 202,042 um2, twice its share of the
-architecture's area budget: doc/failures.md, items 41 and 43) with 8.20 pF of extracted
-wiring capacitance.
+Biquad 2 is drawn by layout/culmen_bq2.tcl, its trim banks with their park PMOS.
+`signoff run signoff/culmen_bq2.toml` ends SIGNOFF PASS (the CI run): zero DRC errors, an
+LVS match, its f0 within 1% and Q within 5% of the schematic's at code 8 at each corner,
+and the planted layout fault caught. The block is 198.7 x 1054.4 um (culmen_bq2.area_um2
+= 209,480 um2, more than twice its share of the architecture's area budget:
+doc/failures.md, items 41 and 43). Drawn against its design at C_nom it reads f0 -0.015%
+and Q +0.030% (run H, bench testpath).
 
 At the crossings that the three corners leave out (ss and ff at 1.62 V, -40 and 125 C;
-ss with low R and C, ff with high R and C), `make crossings` (run C, biquad 2 extracted)
+ss with low R and C, ff with high R and C), `make crossings` (run C, biquad 2 extracted,
+made before the parked banks, the branches from the source and the blocker bench, and not
+run again since; `make crossings` now includes bench blocker)
 meets every row of the filter, its stability, start-up and blocks, with held codes 2 to
 14, noise at most 99.6 uVrms and ripple at most 0.81 dB. It misses the 6% cutoff stretch
 (0.937 MHz at ff, 1.62 V, 125 C) and the GBP-tracking target at code 15 there (0.926
@@ -316,35 +298,33 @@ delays the registers' clock by about 0.4 ns.
 
 | Figure | Value | Run |
 |---|---|---|
-| ctl_bench.failures | 0 of 4,396 checks | `signoff sim signoff/culmen.toml ctl_bench --corner tt`, RTL |
+| ctl_bench.failures | 0 of 4,629 checks | run H, RTL |
 | ctl_bench.x_outputs | 0 | same run |
-| ctl_flow.setup_slack_ns | 77.27 ns (trim2[3] to its output) | `signoff sim signoff/culmen.toml ctl_flow --corner tt`, routed and extracted |
-| ctl_flow.hold_slack_ns | 0.208 ns (removal from rst_n) | same run |
+| ctl_flow.setup_slack_ns | 76.61 ns | run H, routed and extracted |
+| ctl_flow.hold_slack_ns | 0.185 ns | same run |
 | ctl_flow.route_violations | 0 | same run |
 
-Bench func also loads the gain step through the register, at code 10. After the two trim
-windows both tones stop at 60 us, at a zero crossing of each, and the step goes from 00 to
-11 at 67.5 us and back to 00 at 73.5 us with no signal. A 200 kHz tone of 0.2 Vppd then
-starts, and at 86.5 us the step goes from 00 to 10 while it runs, as the receiver's gain
-control does, so the output rises from 0.2 to 0.8 Vppd. We take the output's envelope as
-the tone's amplitude over a window of one period, stamped at the window's centre, so an
-instant step reads as settled about 2.5 us late. The glitch is the largest distance of
-voutp - voutn from the level it settles to after each no-signal change, so a DC shift
-across the change counts in full.
+Bench func also loads the gain step through the register, on ld_gain, at code 10. Every
+load presents the other strobe's fields turned over on the data pins, so a field taken on
+the wrong strobe shows at the pins and in the gains. After the two trim windows both tones
+stop at 60 us, at a zero crossing of each, and the step goes from 00 to 11 at 67.5 us and
+back to 00 at 73.5 us with no signal. A 200 kHz tone of 0.2 Vppd then starts, and at
+86.5 us the step goes from 00 to 10 while it runs, as the receiver's gain control does, so
+the output rises from 0.2 to 0.8 Vppd. At 109.5 us the tone halves as the step goes to
+11, so the output stays at 0.8 Vppd, and at 119.5 us code 5 is loaded under it: THD of the
+four periods from 10 us after that load shows how the bank bits that turned on or off come
+to rest. Last, the step goes down from 11 to 10 at 149.5 us and, after going back up at
+169.5 us, from 11 to 00 at 184.5 us; the record ends at 204.5 us. We take the output's
+envelope as the tone's amplitude over a window of one period, stamped at the window's
+centre, so an instant step reads as settled about 2.5 us late. The gain step is read from
+the source's EMF, as the specification's gain is.
 
-| Figure | tt | ss_cold | ff_hot | Row |
-|---|---|---|---|---|
-| func.gain_step_db (step 10 against 00) | 12.02 dB | 11.96 dB | 12.02 dB | 11.74 to 12.34 dB |
-| func.step_settle_us (00 to 10, within 1%) | 3.16 us | 3.46 us | 2.97 us | at most 10 us |
-| func.glitch_mv (00 to 11 and back) | 0.019 mV | 0.114 mV | 0.089 mV | at most 10 mV |
-| func.glitch_cm_mv | 0.035 mV | 0.023 mV | 0.047 mV | (none) |
-| func.step_out_vppd | 0.793 V | 0.810 V | 0.776 V | (none) |
-
-These come from `signoff sim signoff/culmen.toml func --corner tt,ss_cold,ff_hot -j 2`,
-with biquad 2 extracted and every other block as its schematic. The run has no mismatch,
-so the circuit is symmetric and the switches' charge reaches the output almost only as
-common mode. At ss_cold the differential figure is the tail of the stopped tones rather
-than a glitch. The bench takes 84 s at tt on one core, against 61 s without the gain part.
+Bench glitch runs the no-signal part alone, over 20.5 us: code 10 loaded on ld, then the
+step from 00 to 11 at 8.5 us and back at 14.5 us on ld_gain, with the logic pins read
+before each change. The glitch is the largest distance of voutp - voutn from the level it
+settles to after each change, so a DC shift across the change counts in full. It takes
+about 35 s at tt on one core against some 11 minutes for bench func under a full run's
+load, so the glitch rows run it, over 10 mismatch samples too (doc/failures.md, item 72).
 
 The planted fault tests/faults/ctl_trim_reset_reversed.patch (the trims reset to 0001)
 gives 249 failures in ctl_bench, with `signoff sim signoff/culmen.toml ctl_bench --corner

@@ -37,8 +37,10 @@ own pins are:
 |---|---|---|
 | clk | in | register clock |
 | rst_n | in | asynchronous reset, active low: trims 1000, tsel 0, ten 0, gain 00 |
-| ld | in | load strobe, sampled on the rising clock edge |
-| d_trim1[3:0], d_trim2[3:0], d_tsel, d_ten, d_gain[1:0] | in | values taken on a load |
+| ld | in | load strobe of the trims, tsel and ten, sampled on the rising clock edge |
+| ld_gain | in | load strobe of the gain step (the receiver's gain control), sampled on the rising clock edge |
+| d_trim1[3:0], d_trim2[3:0], d_tsel, d_ten | in | values taken on ld |
+| d_gain[1:0] | in | gain step taken on ld_gain; a gain step never rewrites the trims |
 | trim1[3:0], trim2[3:0], tsel, ten, gain[1:0] | out | to t1_*, t2_*, tsel, ten and g1 g0 |
 
 ## Operating conditions
@@ -50,7 +52,7 @@ own pins are:
 | vcm | | 0.9 | | V |
 | iref (sunk) | | 10 | | uA |
 | Input common mode | | vcm | | V |
-| Input resistance per side, steps 00 / 01 / 10 / 11 | | 8.0 / 4.0 / 2.0 / 1.0 | | kOhm |
+| Input resistance per side, steps 00 / 01 / 10 / 11 | | 8.0 / 3.95 / 1.93 / 0.91 | | kOhm |
 | Source resistance, per side | | 100 | | Ohm |
 | Output load, per side | | 2 | | pF |
 | Pad load, each | | 20 | | pF |
@@ -100,33 +102,48 @@ the amplifiers' Miller banks. At tt and C_nom the cutoff is 1.0018 MHz.
 
 ## Performance
 
-Runs: run A is `signoff run signoff/culmen.toml`, which ended SIGNOFF PASS. Its figures
-come from the transistors, with biquad 2 simulated from its extracted layout
-(capacitance only) and every other block from its schematic, and from the Verilog-A
-model where the source column says so. Run B is `signoff run signoff/culmen_bq2.toml`
-(biquad 2 alone, extracted), run C is `make crossings` (transistors, biquad 2
-extracted), and runs S and L are the model's records `make trim-sweep` and `make
-thd-long`. Limits are the specification's.
+Runs: run H is `signoff run signoff/culmen.toml` as the clean-clone CI run (`bash .ci/run`)
+makes it, with the parked banks, the gain branches sized from the source and the first
+OTA's bias boost; it was stopped after its spec check (105 of 106 items met, the one miss
+listed in signoff/pending: the glitch over mismatch, below), and the CI run after it gives
+the verdicts. Its figures come from the transistors, with biquad 2 simulated from its
+extracted layout (capacitance only) and every other block from its schematic, and from
+the Verilog-A model where the source column says so. Run B is `signoff run
+signoff/culmen_bq2.toml` (biquad 2 alone, extracted), run A is the first sign-off run,
+before the gain steps, which the trim section below still quotes, run C is `make crossings`
+(transistors, biquad 2 extracted, before the parked banks), and runs S and L are the
+model's records `make trim-sweep` and `make thd-long`. Limits are the specification's.
+Every specification row is measured at the 0 dB step.
 
 | Figure | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.78 dB (ss_cold, 27 C); 0.88 dB worst of 10 mismatch samples | run A, transistors |
-| -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run A, transistors |
-| Attenuation at 5 MHz below DC | >= 50 dB | 62.97 dB | 62.30 dB (ss_cold, -40 C) | run A, transistors |
-| Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.2 uVrms | 100.7 uVrms (ss_cold, 125 C) | run A, transistors (.noise) |
-| THD, 0.8 Vppd at 200 kHz, code 8 | <= -50 dBc | -66.0 dBc | -63.2 dBc (ff_hot); -65.1 dBc worst of 10 samples | run A, transistors |
-| Power, pad buffers off | <= 3.6 mW | 2.81 mW | (tt only) | run A, transistors |
-| Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.27 to 0.57 dB | run A, transistors and RTL (bench func) |
-| Cutoff ratio of codes 5 and 10 loaded through `culmen_ctl`, against the trim law | +-2 % | -0.81 % | -0.81 to -0.20 % | run A, bench func |
-| Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.57 % (ff_hot) | run A, transistors |
-| Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run A, transistors |
-| Pad buffers against the filter output, 200 kHz | -3 to 0 dB | -1.49 dB | -1.63 dB (ff_hot) | run A, bench func |
-| Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.0 deg | 66.7 deg (ff_hot) | run A, transistors |
-| Start-up after a supply ramp | <= 20 us | 11.42 us | 11.47 us (ss_cold) | run A, transistors |
-| Model cutoff against the transistors | <= 3 % | 0.37 % | 0.51 % (ff_hot) | run A, bench model |
+| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.78 dB (ss_cold, 27 C); 0.81 dB worst of 10 mismatch samples at tt, 0.97 dB at ss_cold | run H, transistors |
+| -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run H, transistors |
+| Attenuation at 5 MHz below DC | >= 50 dB | 63.0 dB | 62.34 dB (ss_cold, -40 C) | run H, transistors |
+| Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.2 uVrms | 101.3 uVrms (ss_cold, 125 C) | run H, transistors (.noise) |
+| THD, 0.8 Vppd at 200 kHz, code 8, four periods from 10 us | <= -50 dBc | -68.5 dBc | -64.1 dBc (ss_cold); -66.0 dBc worst of 10 samples | run H, transistors |
+| Power, pad buffers off, 0 dB step | <= 3.6 mW | 2.81 mW | (tt only) | run H, transistors |
+| Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.23 to 0.59 dB | run H, transistors and RTL (bench func) |
+| Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.57 % (ff_hot) | run H, transistors |
+| Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run H, transistors |
+| Pad buffers against the filter output, 200 kHz | -3 to 0 dB | -1.49 dB | -1.63 dB (ff_hot) | run H, bench func |
+| Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.3 deg | 67.1 deg (ff_hot) | run H, transistors |
+| Start-up after a supply ramp | <= 20 us | 11.41 us | 11.49 us (ss_cold) | run H, transistors |
+| Model cutoff against the transistors | <= 3 % | 0.31 % | 0.53 % (ff_hot) | run H, bench model |
+| Blocker: change of a 200 kHz wanted tone under a 5 MHz blocker at the step's full-scale input, 30 dB above it, worst step | +-0.5 dB (own row) | +0.21 dB | +0.23 dB (ss_cold) | run H, bench blocker |
+
+The blocker line is bench blocker's, on the transistors at every gain step: the blocker at
+0.386 V peak differential divided by the step's gain, the wanted tone 30 dB under it, and
+the change is the wanted tone's gain against the same run without the blocker, over four
+periods from 10 us. With the 0 dB step's blocker (0.386 V peak) at every step the change
+is at most +0.29 dB up to 12 dB and +1.46 dB at 18 dB at tt (+2.31 dB at ss_cold, +0.86 dB
+at ff_hot): a receiver that keeps an unattenuated full-scale blocker must not use the
+18 dB step.
 
 At the crossings of run C (ss and ff at 1.62 V, -40 and 125 C; ss with low R and C; ff
-with high R and C) every row above is met. The cutoff there spans 0.937 to 1.05 MHz.
+with high R and C) every row of the table then was met. The cutoff there spans 0.937 to
+1.05 MHz. Run C predates the parked banks and the blocker bench and was not run again
+with them.
 
 The noise density below is flat at about 55 nV/rtHz across the band at tt and rises
 below 10 kHz from the amplifiers' flicker noise.
@@ -135,27 +152,44 @@ below 10 kHz from the amplifiers' flicker noise.
 
 ## Gain steps
 
-Biquad 1 switches its input conductance to 1, 2, 4 or 8 times the 0 dB step's and cuts off
-sections of its first integrating capacitor so that the poles stay put (README, "Gain
-steps"). The trim is searched at 0 dB and held at every step. Every specification row is
-measured at step 00. The table gives the gain from the input pins at 100 kHz, the
-input-referred noise from 10 kHz to 1 MHz and the -3 dB cutoff at tt, 27 C and the held
-code 7, and THD of a 200 kHz tone at 0.8 Vppd output at 18 dB (bench gain in run G,
-`signoff run signoff/culmen.toml`, transistors with biquad 2 extracted).
+Biquad 1 switches in input branches and cuts off sections of its first integrating
+capacitor so that the poles stay put (README, "Gain steps"). The branches are sized so
+that the source's 100 Ohm per side plus the input resistance halves at each step, so the
+gain from the source's EMF doubles; from step 10 up the first amplifier runs at 1.5 times
+its bias. The trim is searched at 0 dB and held at every step. Every specification row is
+measured at step 00. The table gives, at tt, 27 C and the held code 7, the gain from the
+source's EMF at 100 kHz, the differential input resistance, the input-referred noise from
+10 kHz to 1 MHz, the -3 dB cutoff and the ripple, and THD of a 200 kHz tone at 0.8 Vppd
+output (bench gain in run H; THD at 00 from bench thd, code 8).
 
-| g1 g0 | Gain | Input resistance per side | Noise | Cutoff | THD |
-|---|---|---|---|---|---|
-| 00 | 0.08 dB | 8.0 kOhm | 76.2 uVrms | 1.0018 MHz | -68.3 dBc at code 8 (bench thd) |
-| 01 | 6.10 dB | 4.0 kOhm | 40.6 uVrms | 1.0019 MHz | |
-| 10 | 12.12 dB | 2.0 kOhm | 23.1 uVrms | 1.0020 MHz | |
-| 11 | 18.13 dB | 1.0 kOhm | 14.8 uVrms | 1.0021 MHz | -71.8 dBc |
+| g1 g0 | Gain from the source | Input resistance, differential | Noise | Cutoff | Ripple | THD |
+|---|---|---|---|---|---|---|
+| 00 | -0.02 dB | 15.97 kOhm | 76.2 uVrms | 1.0017 MHz | 0.67 dB | -68.5 dBc |
+| 01 | 6.00 dB | 7.87 kOhm | 40.1 uVrms | 1.0017 MHz | 0.66 dB | |
+| 10 | 12.02 dB | 3.83 kOhm | 21.9 uVrms | 1.0017 MHz | 0.53 dB | |
+| 11 | 18.04 dB | 1.80 kOhm | 13.4 uVrms | 1.0017 MHz | 0.53 dB | -68.6 dBc |
 
-Over the three corners and -40, 27 and 125 C each step stays within 0.012 dB of 6.02 dB a
-step (0.044 dB worst over 10 mismatch samples at tt), every step's cutoff within 0.051%
-of the 0 dB step's, ripple at most 0.75 dB, noise at 18 dB at most 19.3 uVrms (ss_cold,
-125 C) and THD at 18 dB at most -61.5 dBc (ss_cold). A step change under a 200 kHz tone
-settles within 1% in at most 3.5 us, and with no signal the differential glitch is at most
-0.11 mV at the corners and 7.2 mV worst of 10 mismatch samples at tt (bench func, run G).
+Over the three corners and -40, 27 and 125 C each step stays within 0.16 dB of 6.02 dB a
+step (-0.16 dB at ff_hot, -40 C; 0.035 dB worst over 10 mismatch samples at tt), every
+step's cutoff within 0.12% of the 0 dB step's, ripple at most 0.78 dB, noise at 18 dB at
+most 17.4 uVrms (ss_cold, 125 C) and THD at 18 dB at most -64.7 dBc (ss_cold). With a
+source other than the 100 Ohm per side that the branches are sized for, the 18 dB step
+moves: the worst step error is +0.38 dB with 50 Ohm per side and -0.73 dB with 200 Ohm
+(tt; +0.43 / -0.57 dB at ss_cold, +0.32 / -0.95 dB at ff_hot; bench gain, run H).
+
+In bench func (run H, culmen_ctl in the loop, gain loaded on ld_gain) a step from 00 to 10
+under a 200 kHz tone settles within 1% in at most 3.5 us (ss_cold) and reads 11.96 to
+12.00 dB from the source; down-steps from 11 to 10 and to 00 under a tone of 0.8 Vppd at
+the output settle in at most 4.3 us; a trim load (code 10 to 5) at 18 dB under that tone
+leaves THD of -68.6 dBc at tt and -58.5 dBc at ff_hot over four periods from 10 us after
+it. With no signal the differential glitch of a step from 00 to 11 and back is at most
+0.11 mV at the corners (bench glitch at tt: 0.003 mV); over 10 mismatch samples at tt it is
+the output offset's DC shift between the steps, up to 11.5 mV, which misses the 10 mV row
+(signoff/pending; design review R33).
+
+The first amplifier's boost adds about half its supply current at steps 10 and 11, some
+0.18 mA or 0.32 mW at 1.8 V (a hand calculation from bench ota's 358 uA per amplifier; bench
+power runs at step 00 only).
 
 ![gain steps](gain_steps.png)
 
@@ -170,8 +204,8 @@ happened to put low.
 
 ## Supply current
 
-At tt, 1.8 V, with the pad buffers off, the whole circuit draws 1.56 mA (bench power,
-run A). By block, from the block benches of run A at tt:
+At tt, 1.8 V, with the pad buffers off, at step 00, the whole circuit draws 1.56 mA (bench
+power, run H). By block, from the block benches of run A at tt:
 
 | Block | Count | Each | Total |
 |---|---|---|---|
@@ -184,8 +218,9 @@ With the buffers on during the trim the total is about 2.2 mA.
 
 ## Area
 
-Biquad 2 is drawn: 192.8 x 1047.7 um, 0.202 mm2 (run B), of which 0.081 mm2 is MIM
-plate. The rest is not drawn and is estimated: biquad 1 holds 20 % more fixed MIM than
+Biquad 2 is drawn: 198.7 x 1054.4 um, 0.209 mm2 (culmen_bq2.area_um2 = 209,480 um2 in
+the CI run of `signoff run signoff/culmen_bq2.toml`), of which 0.081 mm2 is MIM plate.
+The rest is not drawn and is estimated: biquad 1 holds 20 % more fixed MIM than
 biquad 2, so about 0.24 mm2; the bias block, mux and pad buffers about 0.02 mm2. The
 whole filter is therefore about 0.46 mm2, against the architecture's 0.25 mm2 target.
 
@@ -198,16 +233,16 @@ model/culmen_model.spice is the filter built from four of them with ideal R and 
 `model` fits every parameter at the run's corner and held code: the amplifier's gain,
 output impedance and input capacitance in place, its saturation from a DC sweep, its
 noise from .noise, and R and C from the kit's unit elements. It then compares the model
-with the transistors at the same code, supply and temperature (run A):
+with the transistors at the same code, supply and temperature (run H):
 
 | Corner | Code | Cutoff, model / transistors | Error | Noise, model / transistors | THD at 0.8 Vppd, model / transistors |
 |---|---|---|---|---|---|
-| tt | 7 | 1.0055 / 1.0018 MHz | 0.37 % | 75.8 / 76.2 uVrms | -65.5 / -65.7 dBc |
-| ss_cold | 2 | 1.0572 / 1.0525 MHz | 0.45 % | 65.6 / 66.0 uVrms | -58.5 / -59.4 dBc |
-| ff_hot | 14 | 0.9468 / 0.9420 MHz | 0.51 % | 91.1 / 91.6 uVrms | -61.2 / -72.2 dBc |
+| tt | 7 | 1.0048 / 1.0017 MHz | 0.31 % | 75.9 / 76.2 uVrms | -65.4 / -68.7 dBc |
+| ss_cold | 2 | 1.0560 / 1.0525 MHz | 0.33 % | 65.6 / 65.8 uVrms | -58.4 / -64.8 dBc |
+| ff_hot | 14 | 0.9473 / 0.9422 MHz | 0.53 % | 91.6 / 91.9 uVrms | -52.0 / -73.8 dBc |
 
-The model's ripple reads about 0.15 dB below the transistors' at every corner, and its
-THD is pessimistic at ff_hot by 11 dB (doc/failures.md, item 51). The model is meant for
+The model's ripple reads about 0.1 to 0.2 dB below the transistors' at every corner, and
+its THD is pessimistic, by 22 dB at ff_hot (doc/failures.md, item 51). The model is meant for
 records too long for the transistors: the trim sweep below (run S, every code at every
 corner, the corner's own supply and temperature) and the long records (run L).
 
@@ -217,30 +252,31 @@ At ff_hot the in-place fit of the amplifiers fails at codes 0 to 3, so the model
 run there (doc/trim_sweep.md). Those codes lie far above the 1.00 MHz band at that
 corner and are never held.
 
-Over a coherent 1 ms record at tt, code 7, the model gives -65.5 dBc for the 0.8 Vppd
+The trim sweep and the long records below were made before the parked banks and were not
+run again. Over a coherent 1 ms record at tt, code 7, the model gives -65.5 dBc for the 0.8 Vppd
 200 kHz tone and the transistors -66.7 dBc. The model ran that record 464 times faster
 than the transistors, both in one run of `make thd-long` (ngspice run time 4.4 s against
 2059 s). With a 5 MHz blocker at full-scale input 30 dB above a 200 kHz wanted tone, the
 model shows no change of the wanted tone's gain (below 0.0001 dB) and every
 intermodulation product below -185 dBc, the simulation's floor. This says that the
 amplifiers' saturation does not act at that level, and nothing about the transistors'
-weak nonlinearity, which the model does not carry. The transistors were not run with
-the blocker (doc/thd_long.md).
+weak nonlinearity, which the model does not carry (doc/thd_long.md). The transistors'
+blocker figures are bench blocker's (Performance).
 
 ## Control logic
 
 `culmen_ctl` is a synthesisable hold register (rtl/culmen_ctl.sv). It was checked by its
-self-checking Icarus testbench against a reference model (4,348 checks, no failure, no
-unknown output after reset) and taken through the PDK's stock OpenROAD flow on sky130hd
+self-checking Icarus testbench against a reference model (4,629 checks, no failure, no
+unknown output after reset; its two strobes ld and ld_gain each loaded alone and together) and taken through the PDK's stock OpenROAD flow on sky130hd
 with a 100 ns clock, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and
-a 5 % derate (run A):
+a 5 % derate (run H):
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow Liberty, routed | 77.32 ns |
-| Worst hold slack, fast Liberty, routed | 0.187 ns |
+| Worst setup slack, slow Liberty, routed | 76.61 ns |
+| Worst hold slack, fast Liberty, routed | 0.185 ns |
 | Detailed-route DRC violations | 0 |
-| Block size | 70 x 70 um, 837 um2 of cells |
+| Block size | 70 x 70 um (the flow's floorplan) |
 
 Note that the slow Liberty is at 1.60 V, just below the 1.62 V supply minimum, and that
 the kit has no 125 C Liberty. In bench func the register runs in Icarus inside the

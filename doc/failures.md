@@ -504,3 +504,37 @@ the schematic unless a line says otherwise.
     code 7, extracted): f0 -0.067% and Q +0.57% against the solver's model of the
     schematic. Fix: a second factor in the solver's LAYOUT_SHIFT; afterwards f0 reads
     -0.014% and Q +0.020% from the design.
+70. **The model bench could not fit the OTA's saturation at tt** ("the saturation does
+    not fit the transfer", error 0.034, p 2.71; one run of `signoff run
+    signoff/culmen.toml`). The open-loop transfer had a shoulder: its gain fell about
+    fourfold once the output passed 0.92 Vppd differential, then rose on to 1.71 V.
+    Cause: the Miller banks' park PMOS were lvt. With an output side near 0.44 V, the
+    off native switch (gate at 0) conducts from x1, and the lvt park, still on at 0.44 V
+    of source, closed a DC path from x1 through the off unit's node to m and the output.
+    Fix: a standard-Vt park, whose higher |Vt| lets go before the native switch turns
+    on; the transfer then fits as before the parking (vsat 1.538 V, p 3.80 with a W 1
+    park, against 1.539 V and 3.80 with the unparked cells, tt, the deck of bench model),
+    and bench model meets its rows at the three corners with the W 2 park of item 71.
+    The C1 sections' parks changed too.
+71. **The standard-Vt park of W 1 settled an off unit of bit 3 in 1264 ns at ss_cold**
+    (row trimbank_park_settle, at most 1000 ns). Cause: the gate drive left at
+    0.9 V of source. Fix: W 2 (773 ns at ss_cold, 272 ns at ff_hot).
+72. **A whole `signoff run signoff/culmen.toml` took 63 min** (2727 s of rows and
+    1075 s of planted faults on 8 cores), against CI's 60. Cause: bench func's record
+    grew to 204.5 us with the trim load and the down-steps, some 11 minutes a run under
+    load, and the glitch row ran it over 10 mismatch samples; the fault on the logic
+    pins ran it again at every corner. Fix: bench glitch, a 20.5 us record of the same
+    circuit and register (code 10 loaded, steps 00 to 11 and back with no signal, the
+    pins read before each change), which takes about 35 s at tt; the glitch rows and the
+    pins fault read it.
+73. **Bench blocker had not finished after its 10 minutes at tt** in that run, where it
+    ran beside every other bench: eleven 30 us transients at a 5 ns step, one after the
+    other. Fix: 30 minutes for the bench.
+74. **The glitch over mismatch read 11.5 mV at tt sample 2** (row func_glitch_mismatch,
+    at most 10 mV; the other nine samples 0.56 to 6.46 mV), in the same run and in bench
+    glitch. Cause: the output offset's DC shift between steps 00 and 11 (design review
+    R33): biquad 1's first-OTA offset reaches the output about 3.5 times more at 18 dB.
+    With the first OTA's bias boost held off the sample reads 11.63 mV, so the boost is
+    not the cause; the samples differ from run G's because the netlist's devices, and so
+    the draw, changed. Not fixed here: lowering that offset by area is the mismatch-yield
+    step (R33, R36), and the row is listed unmet in signoff/pending.
