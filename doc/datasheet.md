@@ -112,7 +112,8 @@ the Verilog-A model where the source column says so. Run B is `signoff run
 signoff/culmen_bq2.toml` (biquad 2 alone, extracted), run A is the first sign-off run,
 before the gain steps, which the trim section below still quotes, run C is `make crossings`
 (transistors, biquad 2 extracted, before the parked banks), and runs S and L are the
-model's records `make trim-sweep` and `make thd-long`. Limits are the specification's.
+model's records `make trim-sweep` and `make thd-long`. The response, noise and gain-step plots are drawn from
+run H by `make plots`. Limits are the specification's.
 Every specification row is measured at the 0 dB step.
 
 | Figure | Limit | tt | Worst | Source |
