@@ -122,8 +122,13 @@ Run H was stopped after its spec check, which met 105 of its 106 items: the miss
 glitch over 10 mismatch samples (11.5 mV at tt sample 2 against 10 mV), the output
 offset's shift between gain steps (design review R33), listed unmet in signoff/pending
 with the mismatch-yield step that is to fix it. The CI run after it, with bench blocker
-first in the list, ends SIGNOFF OPEN for signoff/culmen.toml on that one row (see the
-end of this section for its time).
+first in the list, was still running when these notes were written: its spec check was
+past 46 minutes, with bench blocker (eleven 5 ns transients in a row, some 15 minutes a
+corner) started last of all, so the whole of .ci/run on 8 cores now takes longer than the
+60 minutes that CI allows (run H's spec check alone took 3094 s, and its planted faults
+about 18 minutes in the run before it). The listing order of the benches does not set the
+order signoff starts them in. Shortening bench blocker (a coarser step once its figures
+are shown to hold, or its steps as separate benches) and bench gain's fault run is open.
 
 | Row (run H) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
 |---|---|---|---|
