@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import meas
 import spicerun
@@ -21,6 +22,9 @@ STOP_S = START_S + PERIODS / WANTED_HZ
 # 40 points a blocker period. At 2.5 ns (tt, steps 0 and 3) the changes with each step's
 # own blocker moved by under 0.001 dB, and the 0 dB blocker's at 18 dB by 0.04 dB of 3.6.
 STEP_S = 5e-9
+# The eleven records are eleven ngspice runs of one thread each, four at a time: in a full
+# sign-off run this bench starts late, and one after another they would end the run last.
+WORKERS = 4
 
 
 def levels(step: int, blocker_step: int) -> tuple[float, float]:
@@ -43,18 +47,18 @@ def cases(step: int) -> dict[str, tuple[float, float]]:
     return out
 
 
-def deck(step: int, code: int) -> str:
-    an = ["save voutp voutn", f"alterparam gstep = {step}", "reset"]
-    for tag, (wanted, blocker) in cases(step).items():
-        an += [f"alter @vd[sin] = [ 0 {wanted:.6g} {WANTED_HZ:g} 0 0 0 ]",
-               f"alter @vb[sin] = [ 0 {blocker:.6g} {BLOCKER_HZ:g} 0 0 0 ]",
-               f"tran {STEP_S:g} {STOP_S:.9g} 0 {STEP_S:g}",
-               "let vo = v(voutp) - v(voutn)",
-               f"wrdata {tag}{step}.txt vo"]
+def deck(step: int, code: int, tag: str) -> str:
+    """One record at one step: case `tag` of cases(step)."""
+    wanted, blocker = cases(step)[tag]
+    an = ["save voutp voutn", f"alterparam gstep = {step}", "reset",
+          f"tran {STEP_S:g} {STOP_S:.9g} 0 {STEP_S:g}",
+          "let vo = v(voutp) - v(voutn)",
+          f"wrdata {tag}{step}.txt vo"]
     params = (f".param code1={code} code2={code} tsel=1 ten=0\n"
-              f"Vd d db dc 0 sin(0 0 {WANTED_HZ:g} 0 0 0)\n"
-              f"Vb db 0 dc 0 sin(0 0 {BLOCKER_HZ:g} 0 0 0)")
-    return filter_bench.deck(f"blocker at gain step {step}, code {code}", params, "\n".join(an))
+              f"Vd d db dc 0 sin(0 {wanted:.6g} {WANTED_HZ:g} 0 0 0)\n"
+              f"Vb db 0 dc 0 sin(0 {blocker:.6g} {BLOCKER_HZ:g} 0 0 0)")
+    return filter_bench.deck(f"blocker at gain step {step}, code {code}, {tag}", params,
+                             "\n".join(an))
 
 
 def change_db(t, x, wanted_v, t_ref, x_ref, wanted_ref_v) -> float:
@@ -78,23 +82,32 @@ def largest(changes: dict[int, float]) -> float:
     return max(changes.values(), key=abs)
 
 
-def run_step(step: int, code: int) -> dict[str, float]:
-    tags = cases(step)
-    spicerun.run(f"blocker{step}", deck(step, code), [f"{tag}{step}.txt" for tag in tags])
-    d = spicerun.workdir()
-    w = {tag: meas.read_wrdata(d / f"{tag}{step}.txt") for tag in tags}
-    ref = w["alone"]
-    return {tag: change_db(w[tag]["time"], w[tag]["vo"], tags[tag][0],
-                           ref["time"], ref["vo"], tags["alone"][0])
-            for tag in tags if tag != "alone"}
+def record(step: int, code: int, tag: str) -> dict:
+    spicerun.run(f"blocker_{tag}{step}", deck(step, code, tag), [f"{tag}{step}.txt"])
+    return meas.read_wrdata(spicerun.workdir() / f"{tag}{step}.txt")
+
+
+def run_steps(code: int) -> dict[int, dict[str, float]]:
+    """{step: {case: change (dB)}} from every step's records, run side by side."""
+    runs = [(step, tag) for step in STEPS for tag in cases(step)]
+    spicerun.workdir()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        done = dict(zip(runs, pool.map(lambda r: record(r[0], code, r[1]), runs)))
+    out = {}
+    for step in STEPS:
+        tags = cases(step)
+        ref = done[(step, "alone")]
+        out[step] = {tag: change_db(done[(step, tag)]["time"], done[(step, tag)]["vo"],
+                                    tags[tag][0], ref["time"], ref["vo"], tags["alone"][0])
+                     for tag in tags if tag != "alone"}
+    return out
 
 
 def main() -> int:
     try:
         code, _ = filter_bench.search()
         own, top = {}, {}
-        for step in STEPS:
-            res = run_step(step, code)
+        for step, res in run_steps(code).items():
             own[step] = res["own"]
             top[step] = res.get("top", res["own"])
         figs = {"code": code, "change_db": largest(own), "change_0db_blocker_db": largest(top)}

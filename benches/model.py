@@ -481,12 +481,7 @@ def bench() -> dict[str, float]:
         "thd_model_dbc": thd_model,
         "thd_trans_dbc": thd_trans,
     }
-    alpha = {p: alpha_error_pct(p, fits[p], kit, code) for p in integ.PLACES}
-    figs["alpha_err_worst_pct"] = max(abs(a) for a in alpha.values())
-    for p in integ.PLACES:
-        figs[f"{p}_alpha_err_pct"] = alpha[p]
-        for key, val in fits[p].items():
-            figs[f"{p}_{key}"] = float(val)
+    figs.update(alpha_figures(fits, kit, code))
     figs.update({
         "vsat_v": dc["vsat"], "knee": dc["p"], "ota_a0_dc_db": 20 * math.log10(dc["a0"]),
         "ota_vos_uv": dc["vos"] * 1e6, "vn_white_nv": math.sqrt(noise["sw"]) * 1e9,
@@ -495,6 +490,24 @@ def bench() -> dict[str, float]:
         "ca_ff_um2": kit["ca"] * 1e15, "cp_ff_um": kit["cp"] * 1e15,
     })
     return figs
+
+
+def alpha_figures(fits: dict, kit: dict, code: int) -> dict[str, float]:
+    """Each OTA's in-place alpha error, the worst in magnitude, and its fitted figures."""
+    alpha = {p: alpha_error_pct(p, fits[p], kit, code) for p in integ.PLACES}
+    figs = {"alpha_err_worst_pct": max(abs(a) for a in alpha.values())}
+    for p in integ.PLACES:
+        figs[f"{p}_alpha_err_pct"] = alpha[p]
+        for key, val in fits[p].items():
+            figs[f"{p}_{key}"] = float(val)
+    return figs
+
+
+def alpha_bench() -> dict[str, float]:
+    """The in-place alpha of every OTA alone (bench alpha): the searched code, the unit
+    elements and the fits, without the model's own runs."""
+    code, _ = filt.search()
+    return {"code": code, **alpha_figures(fit_places(code), units(), code)}
 
 
 def sweep() -> dict[str, float]:
@@ -573,7 +586,7 @@ def long_records() -> dict[str, float]:
     return figs
 
 
-MODES = {"": ("model", bench), "--sweep": ("model_sweep", sweep), "--long": ("model_long", long_records)}
+MODES = {"": ("model", bench), "--alpha": ("alpha", alpha_bench), "--sweep": ("model_sweep", sweep), "--long": ("model_long", long_records)}
 
 
 def main(argv: list[str]) -> int:
@@ -581,7 +594,7 @@ def main(argv: list[str]) -> int:
         pathlib.Path(argv[1]).write_text(netlist())
         return 0
     if len(argv) > 1 or (argv and argv[0] not in MODES):
-        print("usage: model.py [--sweep | --long | --netlist FILE]", file=sys.stderr)
+        print("usage: model.py [--alpha | --sweep | --long | --netlist FILE]", file=sys.stderr)
         return 2
     name, run = MODES[argv[0] if argv else ""]
     try:

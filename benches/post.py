@@ -115,7 +115,37 @@ def power(d: pathlib.Path) -> dict[str, float]:
     return {"power_mw": vdd * iavg * 1e3, "idd_ua": iavg * 1e6}
 
 
-BENCHES = {"thd": thd, "offset": offset, "testpath": testpath, "power": power,
+STEP_DB = 20 * np.log10(2)
+
+
+def step_errors(gains: dict[int, float]) -> dict[str, float]:
+    """Each gain step (dB) against the 0 dB step less 6.02 dB a step, and the worst of
+    them with its sign (step_err_db)."""
+    if sorted(gains) != [0, 1, 2, 3]:
+        raise meas.MeasureError(f"gain steps {sorted(gains)}, not 0 to 3")
+    if not all(np.isfinite(g) for g in gains.values()):
+        raise meas.MeasureError("a step's gain is not finite")
+    errs = {k: gains[k] - gains[0] - k * STEP_DB for k in (1, 2, 3)}
+    out = {f"step{k}_err_db": e for k, e in errs.items()}
+    out["step_err_db"] = max(errs.values(), key=abs)
+    return out
+
+
+def steps(d: pathlib.Path) -> dict[str, float]:
+    """Gain from the source's EMF at each step, from one AC point a step."""
+    gains = {}
+    for k in range(4):
+        w = meas.read_wrdata(d / f"steps{k}.txt")
+        h = np.atleast_1d(w["vo"] / w["vs"])
+        if h.size != 1:
+            raise meas.MeasureError(f"steps{k}.txt holds {h.size} points, not one")
+        gains[k] = float(20 * np.log10(abs(h[0])))
+    out = step_errors(gains)
+    out.update({f"gain{k}_db": g for k, g in gains.items()})
+    return out
+
+
+BENCHES = {"thd": thd, "steps": steps, "offset": offset, "testpath": testpath, "power": power,
            "op": fallbacks}
 
 

@@ -43,7 +43,10 @@ def env(name: str) -> str:
 def workdir() -> pathlib.Path:
     d = pathlib.Path(env("SIGNOFF_DIR"))
     d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text(SPICEINIT)
+    init = d / ".spiceinit"
+    # written once: benches that run ngspice side by side must not see it half written
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        init.write_text(SPICEINIT)
     return d
 
 

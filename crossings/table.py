@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "crossings" / "culmen_crossings.toml"
 
 BENCHES = ["ota", "bias", "trimbank", "tmux", "buffer", "units", "filter", "stability", "startup",
-           "gain"]
+           "gain", "steps", "blocker"]
 MAIN = {
     "ota": ["gbp_mhz_c8", "pm_deg_c0", "a0_db", "gbprc_c0", "gbprc_c15", "cs_margin_min_mv", "itot_ua"],
     "bias": ["ibg1_ua", "ib1_ua", "idd_bias_ua", "core_start_us"],
@@ -25,8 +25,10 @@ MAIN = {
     "stability": ["pm_bq1a_deg", "pm_bq1b_deg", "pm_bq2a_deg", "pm_bq2b_deg", "pm_cm_deg",
                   "pm_bq1a_18db_deg", "pm_bq1b_18db_deg", "buf_overshoot_pct"],
     "startup": ["settle_us", "settle_core0_us", "ibg_track_err_pct"],
-    "gain": ["step_err_db", "fc_shift_pct", "ripple_db", "noise18_uvrms", "thd_dbc", "thd_held0_dbc",
-             "thd_held18_dbc"],
+    "gain": ["step_err_db", "fc_shift_pct", "ripple_db", "noise18_uvrms", "thd_dbc",
+             "step_err_rs50_db", "step_err_rs200_db"],
+    "steps": ["step_err_db"],
+    "blocker": ["change_db", "change_0db_blocker_db"],
 }
 FIGURE_RE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 

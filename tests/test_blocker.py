@@ -78,3 +78,20 @@ def test_largest_garbled():
         blocker.largest({0: 0.1, 1: 0.2, 3: 0.3})
     with pytest.raises(meas.MeasureError):
         blocker.largest({0: 0.1, 1: math.nan, 2: 0.2, 3: 0.3})
+
+
+def test_deck_holds_one_case_at_its_levels(monkeypatch):
+    monkeypatch.setattr(blocker.spicerun, "header", lambda **kw: "* header")
+    monkeypatch.setattr(blocker.spicerun, "cells", lambda: "* cells")
+    monkeypatch.setattr(blocker.spicerun, "environment", lambda: "* environment")
+    text = blocker.deck(2, 9, "top")
+    assert "alterparam gstep = 2" in text
+    assert text.count("tran ") == 1
+    assert "Vb db 0 dc 0 sin(0 0.386 5e+06" in text
+    assert f"Vd d db dc 0 sin(0 {0.386 * 10 ** -1.5:.6g} 200000" in text
+    assert "wrdata top2.txt" in text
+    alone = blocker.deck(1, 9, "alone")
+    assert "Vb db 0 dc 0 sin(0 0 5e+06" in alone
+    assert f"sin(0 {0.386 / 2 * 10 ** -1.5:.6g} 200000" in alone
+    with pytest.raises(KeyError):
+        blocker.deck(0, 9, "top")

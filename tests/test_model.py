@@ -125,6 +125,21 @@ def test_alpha_error_known():
     assert model.alpha_error_pct("bq2a", _fit("bq2a"), hot, code) == pytest.approx(10.0, rel=1e-6)
 
 
+def test_alpha_figures_worst_by_magnitude_either_order():
+    code = predistort.CODE_NOM
+    fits = {p: _fit(p) for p in ("bq1a", "bq1b", "bq2a", "bq2b")}
+    fits["bq1b"] = _fit("bq1b", 0.92)
+    fits["bq2a"] = _fit("bq2a", 1.05)
+    figs = model.alpha_figures(fits, TT, code)
+    assert figs["alpha_err_worst_pct"] == pytest.approx(8.0, rel=1e-6)
+    assert figs["bq1b_alpha_err_pct"] == pytest.approx(-8.0, rel=1e-6)
+    fits["bq1b"], fits["bq2a"] = _fit("bq1b", 0.95), _fit("bq2a", 1.08)
+    assert model.alpha_figures(fits, TT, code)["alpha_err_worst_pct"] == pytest.approx(8.0, rel=1e-6)
+    del fits["bq2b"]
+    with pytest.raises(KeyError):
+        model.alpha_figures(fits, TT, code)
+
+
 def test_amp_card_units():
     fit = {"gbp_mhz": 13.7, "a0_db": 80.0, "fz_mhz": 23.8, "fp2_mhz": 41.9, "ro_ohm": 1073.0,
            "rdc_kohm": 33.5, "lo_uh": 0.406, "cin_pf": 0.741}

@@ -1,4 +1,5 @@
 """Known-answer tests of benches/post.py (operating-point fallbacks)."""
+import numpy as np
 import pytest
 
 import meas
@@ -65,3 +66,48 @@ def test_offset_known_and_garbled(tmp_path):
     (tmp_path / "offset.txt").unlink()
     with pytest.raises(meas.MeasureError):
         post.offset(tmp_path)
+
+
+def _write_steps(d, gains_db, phase=0.3):
+    for k, g in enumerate(gains_db):
+        h = 10 ** (g / 20) * complex(np.cos(phase), np.sin(phase))
+        (d / f"steps{k}.txt").write_text(
+            "frequency frequency vo vo vs vs\n"
+            f"1.0e5 0 {h.real:.12e} {h.imag:.12e} 1.0 0.0\n")
+
+
+def test_steps_known_answer(tmp_path):
+    six = post.STEP_DB
+    _write_steps(tmp_path, [0.5, 0.5 + six, 0.5 + 2 * six - 0.2, 0.5 + 3 * six + 0.1])
+    figs = post.steps(tmp_path)
+    assert figs["step1_err_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figs["step2_err_db"] == pytest.approx(-0.2, abs=1e-9)
+    assert figs["step3_err_db"] == pytest.approx(0.1, abs=1e-9)
+    assert figs["step_err_db"] == pytest.approx(-0.2, abs=1e-9)
+    assert figs["gain3_db"] == pytest.approx(0.6 + 3 * six, abs=1e-9)
+
+
+def test_steps_crossed_decode_reads_six_db():
+    # steps 01 and 10 swapped: 12 dB at 01 and 6 dB at 10
+    six = post.STEP_DB
+    figs = post.step_errors({0: 0.0, 1: 2 * six, 2: six, 3: 3 * six})
+    assert figs["step_err_db"] == pytest.approx(six)
+    figs = post.step_errors({0: 0.0, 1: six, 2: 2 * six + 0.3, 3: 3 * six - 0.4})
+    assert figs["step_err_db"] == pytest.approx(-0.4)
+    figs = post.step_errors({0: 0.0, 1: six, 2: 2 * six - 0.3, 3: 3 * six + 0.4})
+    assert figs["step_err_db"] == pytest.approx(0.4)
+
+
+def test_steps_missing_and_garbled(tmp_path):
+    with pytest.raises(meas.MeasureError):
+        post.step_errors({0: 0.0, 1: 6.0, 3: 18.0})
+    with pytest.raises(meas.MeasureError):
+        post.step_errors({0: 0.0, 1: float("nan"), 2: 12.0, 3: 18.0})
+    _write_steps(tmp_path, [0.0, 6.0, 12.0, 18.0])
+    (tmp_path / "steps2.txt").unlink()
+    with pytest.raises(meas.MeasureError):
+        post.steps(tmp_path)
+    _write_steps(tmp_path, [0.0, 6.0, 12.0, 18.0])
+    (tmp_path / "steps1.txt").write_text("frequency frequency vo vo vs vs\n1e5 0 x 0 1 0\n")
+    with pytest.raises(meas.MeasureError):
+        post.steps(tmp_path)
