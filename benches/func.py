@@ -8,14 +8,13 @@ complement 10, so every trim pin switches. Two tones pass through the filter mea
 200 kHz gain, the cutoff that the skirt tone gives on the specification's shape, the pads
 against the filter output and the logic pins against the rails of the loaded word.
 
-Then the tones stop and, at code 10, the gain step goes from 00 to 11 and back with no
-signal, for the glitch of the switches' charge. A smaller 200 kHz tone starts, and the
-step goes from 00 to 10 while it runs, as the receiver's gain control does: we read how
-the output's amplitude settles and the gain at step 10 against step 00. The tone then
-halves as the step goes to 11, so the output stays at 0.8 Vppd, and code 5 is loaded
-under it: the THD of four periods from 10 us after that load shows how fast the banks'
+Then the tones stop and, at code 10, a smaller 200 kHz tone starts, and the step goes
+from 00 to 10 while it runs, as the receiver's gain control does: we read how the output's
+amplitude settles and the gain at step 10 against step 00. The tone then halves as the
+step goes to 11, so the output stays at 0.8 Vppd, and code 5 is loaded under it: the THD of four periods from 10 us after that load shows how fast the banks'
 bits that turned on or off come to rest. Last, the step goes down from 11 to 10 and, after
-going back up, from 11 to 00, and we read how the output settles after each.
+going back up, from 11 to 00, and we read how the output settles after each. The glitch
+of a step with no signal is bench glitch's, whose short record runs over mismatch samples.
 
 The gain step loads on its own strobe ld_gain, the trims, tsel and ten on ld. Every load
 presents the other strobe's fields turned over on the data pins, so a field taken on the
@@ -48,28 +47,26 @@ RESET_END_S = 1.2e-6
 LOADS_S = (2.5e-6, 31.5e-6)
 WINDOWS_S = ((20e-6, 30e-6), (50e-6, 60e-6))
 
-# gain steps at code 10: both tones stop at QUIET_S, a zero crossing of each, and the
-# no-signal changes end at the first step of STEP_PAIR
+# gain steps at code 10: both tones stop at QUIET_S, a zero crossing of each, and the small
+# tone starts at TONE_ON_S at step 00, the first of STEP_PAIR
 QUIET_S = 60e-6
-GLITCHES = ((67.5e-6, 0b11), (73.5e-6, 0b00))
-SETTLED_S = 1e-6
-TONE_ON_S = 79.5e-6
+TONE_ON_S = 60.5e-6
 # 0.2 Vppd in gives 0.8 Vppd out at step 10
 STEP_TONE_V = 0.1
-STEP_S = 86.5e-6
+STEP_S = 67.5e-6
 STEP_PAIR = (0b00, 0b10)
 SETTLE_TOL = 0.01
 
 # at step 11 the tone halves (a zero crossing) and code 5 is loaded under it; then the
 # step goes down twice, with a way back up to 11 between
-UP_S = 109.5e-6
-TRIM_LOAD_S = 119.5e-6
+UP_S = 90.5e-6
+TRIM_LOAD_S = 100.5e-6
 TRIM_LOAD_CODE = 5
 THD_WAIT_S = 10e-6
 THD_PERIODS = 4
-DOWNS = ((149.5e-6, 0b10), (184.5e-6, 0b00))
-REUP_S = 169.5e-6
-STOP_S = 204.5e-6
+DOWNS = ((130.5e-6, 0b10), (165.5e-6, 0b00))
+REUP_S = 150.5e-6
+STOP_S = 185.5e-6
 
 RTL = "rtl/culmen_ctl.sv"
 COMPILED = "ctl"
@@ -122,7 +119,6 @@ def word(code: int, tsel: int = 1, ten: int = 1, step: int = 0) -> list[int]:
 def events() -> list[tuple[float, str, int]]:
     """Every load in time order: its clock edge, its strobe and the code or step it loads."""
     out = [(t, "ld", code) for t, code in zip(LOADS_S, CODES)]
-    out += [(t, "ld_gain", step) for t, step in GLITCHES]
     out += [(STEP_S, "ld_gain", STEP_PAIR[1]), (UP_S, "ld_gain", 0b11),
             (TRIM_LOAD_S, "ld", TRIM_LOAD_CODE), (DOWNS[0][0], "ld_gain", DOWNS[0][1]),
             (REUP_S, "ld_gain", 0b11), (DOWNS[1][0], "ld_gain", DOWNS[1][1])]
@@ -215,10 +211,9 @@ def deck() -> str:
         "let vs = v(d)",
         "let vo = v(voutp) - v(voutn)",
         "let tp = v(tpp) - v(tpn)",
-        "let cm = (v(voutp) + v(voutn)) / 2",
         "let supply = v(vdd)",
         *[f"let pin_{n} = v({n})" for n in PIN_NETS],
-        "wrdata func.txt vi vs vo tp cm supply " + " ".join(f"pin_{n}" for n in PIN_NETS),
+        "wrdata func.txt vi vs vo tp supply " + " ".join(f"pin_{n}" for n in PIN_NETS),
         ".endc",
         ".end",
     ]) + "\n"
@@ -271,31 +266,24 @@ def pin_error(w: dict, t0: float, t1: float, levels: list[int]) -> float:
 
 
 def pin_windows() -> list[tuple[tuple[float, float], list[int]]]:
-    """Windows for the pins and the word held over each: both codes, code 10 at step 11
-    before the glitch back to 00 and at step 10 before the step up, then code 5 at step 11
-    after the trim load and at step 00 at the end, so that every pin is seen at both rails
-    and after loads on both strobes."""
+    """Windows for the pins and the word held over each: both codes, code 10 at step 10
+    before the step up, then code 5 at step 11 after the trim load and at step 00 at the
+    end, so that every pin is seen at both rails and after loads on both strobes."""
     held = {t: after for t, _, _, after in loads()}
 
     def before(t_next: float, span: float) -> tuple[float, float]:
         return (t_next - span - 0.5e-6, t_next - 0.5e-6)
 
     return [(WINDOWS_S[0], held[LOADS_S[0]]), (WINDOWS_S[1], held[LOADS_S[1]]),
-            (before(GLITCHES[1][0], 4e-6), held[GLITCHES[0][0]]),
             (before(UP_S, 10e-6), held[STEP_S]),
             (before(DOWNS[0][0], 10e-6), held[TRIM_LOAD_S]),
             ((STOP_S - 10e-6, STOP_S), held[DOWNS[1][0]])]
 
 
 def step_figures(w: dict) -> dict[str, float]:
-    """The glitches of the step changes with no signal (worst, differential and common
-    mode), and the step under the tone: its settling, output level and gain from the
-    source's EMF over the last two periods before the step up to 11."""
+    """The step under the tone: its settling, output level and gain from the source's EMF
+    over the last two periods before the step up to 11."""
     t = w["time"]
-    ends = [start for start, _ in GLITCHES[1:]] + [TONE_ON_S]
-    glitch, glitch_cm = (max(meas.glitch(t, w[v], start, end, SETTLED_S)
-                             for (start, _), end in zip(GLITCHES, ends))
-                         for v in ("vo", "cm"))
     settle, out_amp = meas.tone_settle(t, w["vo"], TONE_HZ, STEP_S, UP_S, final_periods=2,
                                        tol=SETTLE_TOL)
     in_amp = meas.tone(t, w["vs"], TONE_HZ, UP_S - 2 / TONE_HZ, 2)[0]
@@ -305,8 +293,6 @@ def step_figures(w: dict) -> dict[str, float]:
         "step_gain_db": 20 * math.log10(out_amp / in_amp),
         "step_out_vppd": 2 * out_amp,
         "step_settle_us": settle * 1e6,
-        "glitch_mv": glitch * 1e3,
-        "glitch_cm_mv": glitch_cm * 1e3,
     }
 
 
@@ -335,7 +321,7 @@ def load_figures(w: dict) -> dict[str, float]:
 def figures(w: dict) -> dict[str, float]:
     """Figures of the two code windows (the 200 kHz gain and the pads from the second, at
     step 00), of the gain steps at code 10, and of the trim load and the steps down."""
-    for key in ("time", "vi", "vs", "vo", "tp", "cm", "supply", *(f"pin_{n}" for n in PIN_NETS)):
+    for key in ("time", "vi", "vs", "vo", "tp", "supply", *(f"pin_{n}" for n in PIN_NETS)):
         if key not in w:
             raise meas.MeasureError(f"the record has no {key}")
     first, second = (window_figures(w, *span) for span in WINDOWS_S)

@@ -15,7 +15,8 @@ The operating point also gives ibg_track_err_pct: how far the current into each 
 ibg pin lies from the constant-gm core's own branch current (the bias block's mirror is
 1:1), worst of the four; an OTA whose ibg pin were fed from a fixed ib copy instead
 reads well off at ss_cold and ff_hot, where the core's current moves (the planted fault
-tests/faults/bq2_tail_from_ib.patch reads 14% at ss_cold).
+tests/faults/bq2_tail_from_ib.patch reads 14% at ss_cold). With --op the bench gives the
+operating point's figures alone (bench tails).
 settle_us: the time from the start of the ramp after which every OTA output CM stays
 within 20 mV of vcm AND every input-pair tail current stays within 5% of its value in
 the operating point (a separate DC solution at the same corner), to the end of a 40 us
@@ -206,7 +207,13 @@ def settle(name: str, op: dict[str, float], vdd: float) -> float:
     return worst
 
 
-def main() -> int:
+def main(argv: list[str]) -> int:
+    """All cases; with --op, the operating point's tails and ibg tracking alone (bench
+    tails, a short run for the rows and the fault that need nothing else)."""
+    if argv not in ([], ["--op"]):
+        print("usage: startup.py [--op]", file=sys.stderr)
+        return 2
+    name = "tails" if argv else "startup"
     figs = {}
     try:
         vdd = float(spicerun.env("SIGNOFF_VDD"))
@@ -214,19 +221,20 @@ def main() -> int:
         for k, v in op.items():
             figs[f"tail_{k}_ua"] = v * 1e6
         figs["ibg_track_err_pct"] = track
-        for name in CASES:
-            figs[f"settle_{name}_us"] = settle(name, op, vdd) * 1e6
-        figs["settle_us"] = max(v for k, v in figs.items() if k.startswith("settle_"))
+        if not argv:
+            for case in CASES:
+                figs[f"settle_{case}_us"] = settle(case, op, vdd) * 1e6
+            figs["settle_us"] = max(v for k, v in figs.items() if k.startswith("settle_"))
         figs["op_fallbacks"] = len(spicerun.FALLBACKS)
     except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:
-        print(f"startup: {type(e).__name__}: {e}", file=sys.stderr)
+        print(f"{name}: {type(e).__name__}: {e}", file=sys.stderr)
         for k, v in figs.items():
             print(f"# before the failure: {k} {v:.4g}", file=sys.stderr)
         return 1
-    if meas.emit("startup", figs):
+    if meas.emit(name, figs):
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

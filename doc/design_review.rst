@@ -169,7 +169,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - The single-pole predistortion missed the transistors by 4.4%, hidden by one code of trim.
      - high
      - Each OTA fitted in place as a two-port (bench integ) and the solver places the poles of each biquad's nodal equations.
-     - Row cutoff_cnom (cutoff at C_nom, 27 C, 1.8 V, within 1.5% of 1.00 MHz at tt) (run A); rows model_cutoff and model_alpha (run M), with the planted fault bq1_cc_bits_reversed.
+     - Row cutoff_cnom (cutoff at C_nom, 27 C, 1.8 V, within 1.5% of 1.00 MHz at tt) (run A); rows model_cutoff and model_alpha (run M), with the planted fault bq1_cc_bits_reversed; model_alpha is read from bench alpha (the search and the in-place fits alone, the same fits as bench model's) since the fault got a short bench (doc/failures.md, item 75).
      - Met: 1.0018 MHz at tt (run A). The model built on the fitted amplifiers misses the transistors' cutoff by 0.37%, 0.45% and 0.51% at tt, ss_cold and ff_hot, and the worst in-place alpha error is 0.59%, 4.22% and 2.42% (run M). The planted fault fails model_alpha at 23.9%, 14.5% and 35.1%.
    * - R23
      - Logic bridged at XSPICE defaults would drive the pins at 1.0 V, unseen by func.
@@ -281,7 +281,7 @@ mismatch_yield).
      - The gain steps hold at the pins but not from the source (17.34 dB at the 18 dB step through 100 Ohm per side).
      - high
      - The solver takes the source (100 Ohm per side) and sizes the branches (1, 1.0253, 2.1305, 4.6111 times the first's conductance) so that source plus input resistance halves at each step; benches gain and func read the step from the source's EMF.
-     - gain_step_err from the EMF at every corner and -40, 27 and 125 C, and over 10 samples; func_gain_step; figures step_err_rs50_db and step_err_rs200_db; planted fault bq1_gain_decode_crossed.
+     - gain_step_err from the EMF at every corner and -40, 27 and 125 C, and over 10 samples; func_gain_step; figures step_err_rs50_db and step_err_rs200_db; planted fault bq1_gain_decode_crossed, aimed at row gain_step_err_code8 (bench steps: the four steps at code 8, one AC point each, every corner), where it reads +6.04 dB at ss_cold (signoff sim on a patched copy).
      - Met (run H): step error at most 0.16 dB (ff_hot, -40 C; -0.008 dB at tt), 0.035 dB over 10 samples; func step 11.96 to 12.00 dB. At 50 and 200 Ohm per side the worst step error is +0.38 and -0.73 dB at tt (+0.43 / -0.95 dB over the corners), in the datasheet.
    * - R35
      - A blocker at the 18 dB step overdrives biquad 1's first OTA; the transistors were never run with a blocker.

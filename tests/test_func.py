@@ -20,17 +20,11 @@ def chebyshev(f, fc_scale):
     return h
 
 
-def spike(t, t0, peak, width=0.5e-6):
-    """A glitch of the given peak, width after t0."""
-    x = np.clip((t - t0) / width, 0, None)
-    return peak * x * np.exp(1 - x)
-
-
 def record(scales, pad=(0.85, 0.85), step=2e-9, step_gain=4.0, tau=0.0,
-           glitches=(4e-3, -6e-3), offset=1e-3, cm_glitches=(20e-3, -30e-3), hd2=0.0,
+           offset=1e-3, hd2=0.0,
            source_db=(0.11, 0.21, 0.42, 0.83)):
     """vi, vo and tp with each window's filter scaled in frequency by scales[k]; then the
-    glitches at the no-signal changes, and the small tone whose amplitude follows each
+    small tone whose amplitude follows each
     gain load under it with time constant tau (step 10 gives step_gain over step 00, each
     further step 6.02 dB), with a second harmonic of hd2 from the trim load on. The source's
     EMF stands source_db[step] above the pins at each held step."""
@@ -48,10 +42,6 @@ def record(scales, pad=(0.85, 0.85), step=2e-9, step_gain=4.0, tau=0.0,
             wave = amp * abs(h) * np.sin(2 * math.pi * freq * t[sel] + np.angle(h))
             vo[sel] += wave
             tp[sel] += gpad * wave
-    cm = np.full_like(t, 0.9)
-    for (t0, _), peak, peak_cm in zip(func.GLITCHES, glitches, cm_glitches):
-        vo += spike(t, t0, peak)
-        cm += spike(t, t0, peak_cm)
     on = t >= func.TONE_ON_S
     phase = 2 * math.pi * func.TONE_HZ * (t - func.TONE_ON_S)
     in_amp = np.where(t >= func.UP_S, func.STEP_TONE_V / 2, func.STEP_TONE_V)
@@ -71,7 +61,7 @@ def record(scales, pad=(0.85, 0.85), step=2e-9, step_gain=4.0, tau=0.0,
     vo[on] += wave[on] * np.sin(phase[on] + np.angle(h))
     distorted = on & (t >= func.TRIM_LOAD_S)
     vo[distorted] += hd2 * wave[distorted] * np.sin(2 * (phase[distorted] + np.angle(h)))
-    w = {"time": t, "vi": vi, "vo": vo, "tp": tp, "cm": cm, "supply": np.full_like(t, VDD)}
+    w = {"time": t, "vi": vi, "vo": vo, "tp": tp, "supply": np.full_like(t, VDD)}
     times = np.array([t0 for t0, *_ in func.loads()])
     words = np.array([held for *_, held in func.loads()])
     held = words[np.clip(np.searchsorted(times, t, side="right") - 1, 0, None)]
@@ -241,16 +231,6 @@ def test_step_never_settling_fails():
         func.figures(w)
 
 
-def test_glitch_known_answer_and_sign():
-    figs = func.figures(record((1.0, 0.8), glitches=(4e-3, -6e-3)))
-    assert figs["glitch_mv"] == pytest.approx(6.0, rel=1e-3)
-    assert figs["glitch_cm_mv"] == pytest.approx(30.0, rel=1e-3)
-    figs = func.figures(record((1.0, 0.8), glitches=(-7e-3, 2e-3), offset=-3e-3))
-    assert figs["glitch_mv"] == pytest.approx(7.0, rel=1e-3)
-    quiet = func.figures(record((1.0, 0.8), glitches=(0.0, 0.0)))
-    assert quiet["glitch_mv"] == pytest.approx(0.0, abs=1e-6)
-
-
 def test_gain_pins_checked_at_vdd():
     for net in ("g1", "g0"):
         w = record((1.0, 0.8))
@@ -260,12 +240,14 @@ def test_gain_pins_checked_at_vdd():
 
 def test_timeline():
     # tones stop at a zero crossing of both, windows hold whole periods, and the loads
-    # come in order on rising clock edges with the glitches ending at the first step
+    # come in order on rising clock edges, the small tone starting at the first step
     for freq in (func.TONE_HZ, func.SKIRT_HZ):
         assert func.QUIET_S * freq == pytest.approx(round(func.QUIET_S * freq), abs=1e-9)
-    assert func.WINDOWS_S[1][1] <= func.QUIET_S < func.GLITCHES[0][0]
-    assert func.GLITCHES[-1][0] + 2 * func.SETTLED_S < func.TONE_ON_S < func.STEP_S
-    assert func.GLITCHES[-1][1] == func.STEP_PAIR[0] and func.STEP_PAIR[1] == 0b10
+    assert func.WINDOWS_S[1][1] <= func.QUIET_S < func.TONE_ON_S < func.STEP_S
+    held = {t: h for t, _, _, h in func.loads()}
+    before = max(t for t in held if t < func.STEP_S)
+    assert 2 * held[before][-2] + held[before][-1] == func.STEP_PAIR[0]
+    assert func.STEP_PAIR[1] == 0b10
     times = [t for t, *_ in func.loads()]
     assert times == sorted(times) and len(set(times)) == len(times)
     # the tone halves at a zero crossing, and the THD window ends before the first step down
@@ -285,8 +267,8 @@ def test_stimulus_sources():
     assert lines[0].split()[1] == "d" and lines[-1].split()[2] == "0"
     assert "sin(0 -0.4 200000 6e-05 0 0)" in lines[1]
     assert "sin(0 -0.2 1.9e+06 6e-05 0 0)" in lines[3]
-    assert "sin(0 0.1 200000 7.95e-05 0 0)" in lines[4]
-    assert "sin(0 -0.05 200000 0.0001095 0 0)" in lines[5]
+    assert "sin(0 0.1 200000 6.05e-05 0 0)" in lines[4]
+    assert "sin(0 -0.05 200000 9.05e-05 0 0)" in lines[5]
 
 
 def test_loads_turn_the_other_strobe_over():
@@ -296,21 +278,21 @@ def test_loads_turn_the_other_strobe_over():
     # tsel and ten turned over; the register holds what its own strobe took
     first = loads[0]
     assert first[1] == "ld" and first[2] == func.word(5, step=3) and first[3] == func.word(5)
-    glitch = next(x for x in loads if x[0] == func.GLITCHES[0][0])
-    assert glitch[1] == "ld_gain" and glitch[2] == func.word(5, 0, 0, 3)
-    assert glitch[3] == func.word(10, step=3)
+    step = next(x for x in loads if x[0] == func.STEP_S)
+    assert step[1] == "ld_gain" and step[2] == func.word(5, 0, 0, 2)
+    assert step[3] == func.word(10, step=2)
     trim = next(x for x in loads if x[0] == func.TRIM_LOAD_S)
     assert trim[1] == "ld" and trim[2] == func.word(5, step=0) and trim[3] == func.word(5, step=3)
     assert held[func.DOWNS[1][0]] == func.word(5, step=0)
     strobes = [x[1] for x in loads]
-    assert strobes.count("ld") == 3 and strobes.count("ld_gain") == 7
+    assert strobes.count("ld") == 3 and strobes.count("ld_gain") == 5
 
 
 def test_pins_catch_a_field_taken_on_the_wrong_strobe():
     # the register takes the decoy trims at the first gain load: code 5 shows where 10 is held
     w = record((1.0, 0.8))
     t = w["time"]
-    wrong = (t >= func.GLITCHES[0][0]) & (t < func.TRIM_LOAD_S)
+    wrong = (t >= func.STEP_S) & (t < func.TRIM_LOAD_S)
     for k, net in enumerate(func.PIN_NETS[:8]):
         w[f"pin_{net}"] = np.where(wrong, func.word(5)[k] * VDD, w[f"pin_{net}"])
     assert func.figures(w)["pin_err_mv"] == pytest.approx(VDD * 1e3, rel=1e-3)

@@ -312,24 +312,24 @@ delays the registers' clock by about 0.4 ns.
 Bench func also loads the gain step through the register, on ld_gain, at code 10. Every
 load presents the other strobe's fields turned over on the data pins, so a field taken on
 the wrong strobe shows at the pins and in the gains. After the two trim windows both tones
-stop at 60 us, at a zero crossing of each, and the step goes from 00 to 11 at 67.5 us and
-back to 00 at 73.5 us with no signal. A 200 kHz tone of 0.2 Vppd then starts, and at
-86.5 us the step goes from 00 to 10 while it runs, as the receiver's gain control does, so
-the output rises from 0.2 to 0.8 Vppd. At 109.5 us the tone halves as the step goes to
-11, so the output stays at 0.8 Vppd, and at 119.5 us code 5 is loaded under it: THD of the
-four periods from 10 us after that load shows how the bank bits that turned on or off come
-to rest. Last, the step goes down from 11 to 10 at 149.5 us and, after going back up at
-169.5 us, from 11 to 00 at 184.5 us; the record ends at 204.5 us. We take the output's
-envelope as the tone's amplitude over a window of one period, stamped at the window's
-centre, so an instant step reads as settled about 2.5 us late. The gain step is read from
-the source's EMF, as the specification's gain is.
+stop at 60 us, at a zero crossing of each. A 200 kHz tone of 0.2 Vppd then starts at
+60.5 us, and at 67.5 us the step goes from 00 to 10 while it runs, as the receiver's gain
+control does, so the output rises from 0.2 to 0.8 Vppd. At 90.5 us the tone halves as the
+step goes to 11, so the output stays at 0.8 Vppd, and at 100.5 us code 5 is loaded under
+it: THD of the four periods from 10 us after that load shows how the bank bits that turned
+on or off come to rest. Last, the step goes down from 11 to 10 at 130.5 us and, after
+going back up at 150.5 us, from 11 to 00 at 165.5 us; the record ends at 185.5 us. We
+take the output's envelope as the tone's amplitude over a window of one period, stamped at
+the window's centre, so an instant step reads as settled about 2.5 us late. The gain step
+is read from the source's EMF, as the specification's gain is.
 
-Bench glitch runs the no-signal part alone, over 20.5 us: code 10 loaded on ld, then the
+Bench glitch runs the steps with no signal, over 20.5 us: code 10 loaded on ld, then the
 step from 00 to 11 at 8.5 us and back at 14.5 us on ld_gain, with the logic pins read
 before each change. The glitch is the largest distance of voutp - voutn from the level it
 settles to after each change, so a DC shift across the change counts in full. It takes
 about 35 s at tt on one core against some 11 minutes for bench func under a full run's
-load, so the glitch rows run it, over 10 mismatch samples too (doc/failures.md, item 72).
+load, so the glitch rows run it, over 10 mismatch samples too (doc/failures.md, item 72);
+bench func no longer makes those changes.
 
 The planted fault tests/faults/ctl_trim_reset_reversed.patch (the trims reset to 0001)
 gives 249 failures in ctl_bench, with `signoff sim signoff/culmen.toml ctl_bench --corner

@@ -537,4 +537,27 @@ the schematic unless a line says otherwise.
     With the first OTA's bias boost held off the sample reads 11.63 mV, so the boost is
     not the cause; the samples differ from run G's because the netlist's devices, and so
     the draw, changed. Not fixed here: lowering that offset by area is the mismatch-yield
-    step (R33, R36), and the row is listed unmet in signoff/pending.
+    step (R33, R36), and the row is listed unmet in signoff/pending. Operating points of
+    sample 2's circuit (the header and cells of its glitch run, the pins held at code 10
+    by the bench environment, steps 00 to 11 each in turn) put 1.69 mV across the first
+    OTA's inputs at every step and 0.54 mV across the second's, and the output offset at
+    5.35, 7.02, 10.26 and 16.82 mV: the first OTA's own offset, raised by the noise
+    gain that the branches add at each step.
+75. **The clean-clone CI took 4549 s** (run H's configuration), against CI's 60 minutes;
+    signoff's spec check alone took 3094 to 3185 s. Cause, from the run folders' times:
+    signoff starts the runs in the order of the rows, the specification's rows first,
+    so bench blocker (whose rows came last) started at 1909 s of the spec check and ran
+    its eleven 30 us records one after another for some 1150 s a corner, while for the
+    last 1000 s nothing else ran. The planted faults run side by side with one core
+    each (8 cores over 6 faults), so the fault on the gain decode ran bench gain's nine
+    conditions in a row (about 140 s each at tt alone), and the fault on the Miller
+    bits ran bench model's three corners in a row. Rows with no temperature of their
+    own (trim_code, trim_residual, gain_thd_18db; cutoff_cnom and noise_budget_tt at tt)
+    ran benches filter and gain once more at each corner's own temperature, a run that
+    the rows at -40, 27 and 125 C already make. Fix: bench blocker runs its records four
+    at a time (7 min at tt alone, against about 15; the same figures, +0.212 and +1.464 dB
+    at tt); the gain and blocker rows stand first among the project's; the two faults are
+    aimed at short benches, steps (the four steps at code 8, one AC point each; the
+    crossed decode reads +6.04 dB at ss_cold) and alpha (the in-place fits alone, about
+    60 s at tt; the reversed bits read 23.9% at tt); those rows take the temperatures of
+    the filter's and gain's rows, which give the same runs.
