@@ -542,7 +542,11 @@ the schematic unless a line says otherwise.
     by the bench environment, steps 00 to 11 each in turn) put 1.69 mV across the first
     OTA's inputs at every step and 0.54 mV across the second's, and the output offset at
     5.35, 7.02, 10.26 and 16.82 mV: the first OTA's own offset, raised by the noise
-    gain that the branches add at each step.
+    gain that the branches add at each step. On a copy of the tree whose biquad 1 first OTA had
+    an input pair of twice the area (W 240, L 1; the solver not rerun, so only the
+    offsets are meaningful), sample 2's first OTA held 1.22 mV and bench glitch read
+    0.46 to 8.30 mV over the same 10 samples at tt (`signoff sim signoff/culmen.toml
+    glitch --corner tt --samples 10` there): the pair sets most of that offset.
 75. **The clean-clone CI took 4549 s** (run H's configuration), against CI's 60 minutes;
     signoff's spec check alone took 3094 to 3185 s. Cause, from the run folders' times:
     signoff starts the runs in the order of the rows, the specification's rows first,
