@@ -2,7 +2,7 @@
 
 # CULMEN at the crossings
 
-The filter and its blocks were run once at each crossing of the specification's ranges that the three sign-off corners leave out. Every figure is from ngspice, with biquad 2 from its extracted layout (capacitance) and every other block as its transistor schematic, from `make crossings` (configuration `crossings/culmen_crossings.toml`, one `signoff sim` of the benches ota, bias, trimbank, tmux, buffer, units, filter, stability, startup, gain at each corner, at the corner's own temperature, without mismatch samples). The trim code is searched at 27 C and 1.8 V on the corner's process and held, as at the sign-off corners.
+The filter and its blocks were run once at each crossing of the specification's ranges that the three sign-off corners leave out. Every figure is from ngspice, with biquad 2 from its extracted layout (capacitance) and every other block as its transistor schematic, from `make crossings` (configuration `crossings/culmen_crossings.toml`, one `signoff sim` of the benches ota, bias, trimbank, tmux, buffer, units, filter, stability, startup, gain, steps, blocker at each corner, at the corner's own temperature, without mismatch samples). The trim code is searched at 27 C and 1.8 V on the corner's process and held, as at the sign-off corners.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -19,23 +19,35 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 
 | Row | Limit | slow_cold | slow_hot | fast_cold_lv | fast_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
-| ripple | at most 1.2 | 0.8039 met | 0.8016 met | 0.7274 met | 0.7657 met | 0.8235 met | 0.553 met |
-| cutoff | at least 0.9, at most 1.1 | 1.03 met | 0.9498 met | 1.017 met | 0.9371 met | 1.008 met | 1.017 met |
-| cutoff_6pct (stretch) | at least 0.94, at most 1.06 | 1.03 met | 0.9498 met | 1.017 met | 0.9371 **missed** | 1.008 met | 1.017 met |
-| atten_5mhz | at least 50 | 62.85 met | 64.13 met | 62.95 met | 64.21 met | 62.63 met | 62.48 met |
-| noise | at most 120 | 63.5 met | 98.51 met | 64.41 met | 100.2 met | 70.39 met | 79.67 met |
-| pm_bq1_int1 | at least 45 | 99.58 met | 93.14 met | 97.27 met | 91.28 met | 91.13 met | 97.56 met |
-| pm_bq1_int2 | at least 45 | 96.69 met | 89.97 met | 94.17 met | 87.88 met | 87.91 met | 94.68 met |
-| pm_bq2_int1 | at least 45 | 95.71 met | 89.94 met | 94.23 met | 88.74 met | 87.55 met | 94.32 met |
-| pm_bq2_int2 | at least 45 | 82.16 met | 75.39 met | 80.46 met | 74.03 met | 71.92 met | 81.07 met |
-| pm_cmfb | at least 45 | 99.02 met | 103 met | 100.4 met | 104.9 met | 102.6 met | 103.5 met |
+| ripple | at most 1.2 | 0.8054 met | 0.8167 met | 0.7366 met | 0.7883 met | 0.803 met | 0.597 met |
+| cutoff | at least 0.9, at most 1.1 | 1.03 met | 0.9497 met | 1.017 met | 0.9368 met | 1.008 met | 1.017 met |
+| cutoff_6pct (stretch) | at least 0.94, at most 1.06 | 1.03 met | 0.9497 met | 1.017 met | 0.9368 **missed** | 1.008 met | 1.017 met |
+| atten_5mhz | at least 50 | 62.82 met | 64.11 met | 62.93 met | 64.21 met | 62.56 met | 62.51 met |
+| noise | at most 120 | 63.46 met | 98.42 met | 64.37 met | 100.1 met | 70.38 met | 79.45 met |
+| pm_bq1_int1 | at least 45 | 99.76 met | 93.08 met | 97.42 met | 91.17 met | 91.23 met | 97.65 met |
+| pm_bq1_int2 | at least 45 | 96.71 met | 89.91 met | 94.18 met | 87.8 met | 87.89 met | 94.66 met |
+| pm_bq2_int1 | at least 45 | 96.13 met | 90.24 met | 94.61 met | 89.01 met | 87.9 met | 94.65 met |
+| pm_bq2_int2 | at least 45 | 82.61 met | 75.74 met | 80.86 met | 74.35 met | 72.33 met | 81.41 met |
+| pm_cmfb | at least 45 | 98.23 met | 102.1 met | 99.75 met | 103.9 met | 101.6 met | 102.8 met |
 | buffer_overshoot | at most 15 | 5.435 met | 6.019 met | 5.169 met | 5.691 met | 6.96 met | 4.395 met |
-| startup | at most 20 | 11.42 met | 11.59 met | 11.35 met | 11.5 met | 11.4 met | 11.51 met |
-| startup_core_dead | at most 20 | 9.085 met | 8.597 met | 9.155 met | 8.531 met | 8.848 met | 8.9 met |
-| ibg_tracking | at most 5 | 0.4208 met | 0.3997 met | 0.3999 met | 0.3972 met | 0.3452 met | 0.3424 met |
+| startup | at most 20 | 11.33 met | 11.6 met | 11.34 met | 11.52 met | 11.4 met | 11.49 met |
+| blocker_change | at least -0.5, at most 0.5 | 0.2347 met | 0.1006 met | 0.2361 met | 0.1471 met | 0.2084 met | 0.2113 met |
+| blocker_change_0db_blocker (stretch) | at least -0.5, at most 0.5 | 2.514 **missed** | 1.029 **missed** | 2.168 **missed** | 1.013 **missed** | 1.36 **missed** | 1.501 **missed** |
+| op_fallbacks_blocker | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
+| gain_step_err | at least -0.25, at most 0.25 | -0.02169 met | 0.04125 met | -0.02551 met | 0.04677 met | -0.1358 met | 0.08548 met |
+| gain_fc_shift | at least -2, at most 2 | -0.4952 met | -0.0366 met | -0.01349 met | -0.01987 met | -0.03055 met | 0.02553 met |
+| gain_ripple | at most 1.2 | 0.8095 met | 0.8203 met | 0.7405 met | 0.7919 met | 0.8074 met | 0.6036 met |
+| gain_noise_18db | at most 25 | 11.54 met | 16.91 met | 11.38 met | 17.03 met | 12.62 met | 13.92 met |
+| gain_thd_18db | at most -56 | -64.31 met | -69.8 met | -65.94 met | -62.77 met | -67.49 met | -69.85 met |
+| op_fallbacks_gain | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
+| pm_bq1_int1_18db | at least 45 | 137.2 met | 133.2 met | 135.3 met | 132.2 met | 131.7 met | 134.8 met |
+| pm_bq1_int2_18db | at least 45 | 96.67 met | 89.91 met | 94.15 met | 87.78 met | 87.88 met | 94.65 met |
+| gain_step_err_code8 | at least -0.25, at most 0.25 | -0.02122 met | 0.04072 met | -0.02623 met | 0.04613 met | -0.1338 met | 0.07653 met |
+| op_fallbacks_steps | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
+| startup_core_dead | at most 20 | 9.073 met | 8.615 met | 9.011 met | 8.526 met | 8.862 met | 8.807 met |
 | trim_code | at least 1, at most 14 | 7 met | 7 met | 7 met | 7 met | 14 met | 2 met |
-| trim_residual | at least -3, at most 3 | -0.6434 met | -0.6434 met | -1.943 met | -1.943 met | -0.6556 met | 0.2297 met |
-| noise_budget | at most 108 | 63.5 met | 98.51 met | 64.41 met | 100.2 met | 70.39 met | 79.67 met |
+| trim_residual | at least -3, at most 3 | -0.6554 met | -0.6554 met | -1.959 met | -1.959 met | -0.6367 met | 0.2186 met |
+| noise_budget | at most 108 | 63.46 met | 98.42 met | 64.37 met | 100.1 met | 70.38 met | 79.45 met |
 | op_fallbacks_filter | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_stability | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_startup | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
@@ -45,43 +57,37 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 | op_fallbacks_buffer | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_tmux | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_units | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| ota_gbprc_c0 | at least 0.93, at most 1.07 | 0.9882 met | 0.9557 met | 0.9794 met | 0.9426 met | 1.014 met | 0.9864 met |
-| ota_gbprc_c8 | at least 0.93, at most 1.07 | 0.9833 met | 0.9514 met | 0.9747 met | 0.9384 met | 1.014 met | 0.9767 met |
-| ota_gbprc_c15 | at least 0.93, at most 1.07 | 0.9718 met | 0.9389 met | 0.9629 met | 0.9256 **missed** | 1.005 met | 0.9614 met |
+| ota_gbprc_c0 | at least 0.93, at most 1.07 | 0.9882 met | 0.9558 met | 0.9794 met | 0.9426 met | 1.014 met | 0.9865 met |
+| ota_gbprc_c8 | at least 0.93, at most 1.07 | 0.9821 met | 0.9502 met | 0.9737 met | 0.9372 met | 1.013 met | 0.9756 met |
+| ota_gbprc_c15 | at least 0.93, at most 1.07 | 0.97 met | 0.937 met | 0.9612 met | 0.9238 **missed** | 1.003 met | 0.9597 met |
 | ota_headroom | at least 50 | 144.2 met | 105.9 met | 182.2 met | 147.1 met | 112 met | 183.9 met |
 | buffer_headroom | at least 50 | 181.5 met | 178.1 met | 211.8 met | 202.6 met | 406.2 met | 363.5 met |
 | buffer_phase | at most 0.6 | 0.1509 met | 0.3049 met | 0.1525 met | 0.3012 met | 0.1854 met | 0.2017 met |
-| trimbank_ron_msb | at most 250 | 69.92 met | 130.1 met | 55.82 met | 105.8 met | 82.45 met | 68.32 met |
-| trimbank_tau | at most 2 | 0.4817 met | 0.8962 met | 0.3846 met | 0.7288 met | 0.5009 met | 0.5296 met |
+| trimbank_ron_msb | at most 250 | 69.93 met | 130.7 met | 55.83 met | 106.4 met | 82.48 met | 68.34 met |
+| trimbank_tau | at most 2 | 0.4823 met | 0.9031 met | 0.385 met | 0.7347 met | 0.5016 met | 0.5302 met |
+| trimbank_loss | at most 0.01 | 0.003027 met | 0.005663 met | 0.002417 met | 0.004624 met | 0.003148 met | 0.003328 met |
+| trimbank_park_settle | at most 1000 | 687.1 met | 306.6 met | 474 met | 252.5 met | 449.1 met | 429.8 met |
 | tmux_ron | at most 1000 | 189 met | 289.8 met | 133.6 met | 229.1 met | 206.9 met | 164.8 met |
-| gain_step_err | at least -0.25, at most 0.25 | -0.002242 met | -0.007481 met | -0.002195 met | -0.007887 met | -0.004642 met | -0.0107 met |
-| gain_fc_shift | at least -2, at most 2 | -0.03519 met | 0.004085 met | -0.1368 met | 0.002701 met | -0.01792 met | 0.05625 met |
-| gain_ripple | at most 1.2 | 0.8039 met | 0.8016 met | 0.7274 met | 0.7657 met | 0.8235 met | 0.556 met |
-| gain_noise_18db | at most 25 | 12.56 met | 18.58 met | 12.62 met | 18.74 met | 13.87 met | 15.44 met |
-| gain_thd_18db | at most -56 | -67.8 met | -74.22 met | -68.54 met | -71.84 met | -67.87 met | -60.39 met |
-| op_fallbacks_gain | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| pm_bq1_int1_18db | at least 45 | 100.3 met | 99.77 met | 99.75 met | 99.14 met | 99.54 met | 102.5 met |
-| pm_bq1_int2_18db | at least 45 | 96.52 met | 89.78 met | 93.99 met | 87.68 met | 87.7 met | 94.51 met |
 
 ## Main figures
 
 | Bench | Figure | slow_cold | slow_hot | fast_cold_lv | fast_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
-| ota | gbp_mhz_c8 | 9.232 | 8.208 | 9.01 | 7.97 | 12.22 | 6.909 |
-| ota | pm_deg_c0 | 87.91 | 81.94 | 85.76 | 80.29 | 81.2 | 85.04 |
-| ota | a0_db | 71.03 | 68.4 | 71.41 | 63.19 | 72.57 | 69.65 |
-| ota | gbprc_c0 | 0.9882 | 0.9557 | 0.9794 | 0.9426 | 1.014 | 0.9864 |
-| ota | gbprc_c15 | 0.9718 | 0.9389 | 0.9629 | 0.9256 | 1.005 | 0.9614 |
+| ota | gbp_mhz_c8 | 9.221 | 8.197 | 9 | 7.96 | 12.21 | 6.902 |
+| ota | pm_deg_c0 | 87.92 | 81.95 | 85.77 | 80.29 | 81.21 | 85.06 |
+| ota | a0_db | 71.03 | 68.4 | 71.41 | 63.17 | 72.57 | 69.66 |
+| ota | gbprc_c0 | 0.9882 | 0.9558 | 0.9794 | 0.9426 | 1.014 | 0.9865 |
+| ota | gbprc_c15 | 0.97 | 0.937 | 0.9612 | 0.9238 | 1.003 | 0.9597 |
 | ota | cs_margin_min_mv | 144.2 | 105.9 | 182.2 | 147.1 | 112 | 183.9 |
 | ota | itot_ua | 311.4 | 394.7 | 318.3 | 396.8 | 413.7 | 317.2 |
 | bias | ibg1_ua | 8.199 | 11.39 | 8.457 | 11.56 | 11.75 | 8.854 |
 | bias | ib1_ua | 9.884 | 10.08 | 10.03 | 10.21 | 10.13 | 10.26 |
 | bias | idd_bias_ua | 27.71 | 34.21 | 28.46 | 34.74 | 34.98 | 29.39 |
-| bias | core_start_us | 9.085 | 8.6 | 9.006 | 8.521 | 8.868 | 8.792 |
-| trimbank | c_unit_pf | 0.8611 | 0.8611 | 0.8611 | 0.8611 | 0.7594 | 0.969 |
-| trimbank | ron_bit3_ohm | 69.92 | 130.1 | 55.82 | 105.8 | 82.45 | 68.32 |
-| trimbank | tau_max_ns | 0.4817 | 0.8962 | 0.3846 | 0.7288 | 0.5009 | 0.5296 |
-| trimbank | ileak_bit3_na | 6.91e-06 | 0.03899 | 1.382e-05 | 0.09027 | 3.656e-05 | 6.22e-05 |
+| bias | core_start_us | 9.085 | 8.6 | 9.006 | 8.541 | 8.868 | 8.792 |
+| trimbank | c_unit_pf | 0.8611 | 0.861 | 0.8611 | 0.861 | 0.7594 | 0.9689 |
+| trimbank | ron_bit3_ohm | 69.93 | 130.7 | 55.83 | 106.4 | 82.48 | 68.34 |
+| trimbank | tau_max_ns | 0.4823 | 0.9031 | 0.385 | 0.7347 | 0.5016 | 0.5302 |
+| trimbank | ileak_bit3_na | no figure | no figure | no figure | no figure | no figure | no figure |
 | tmux | ron_max_ohm | 189 | 289.8 | 133.6 | 229.1 | 206.9 | 164.8 |
 | tmux | ron_flat_pct | 24.57 | 23.67 | 3.611 | 26.25 | 13.38 | 17.77 |
 | tmux | ileak_off_na | 0.0005801 | 0.3377 | 0.0005839 | 4.71 | 0.000665 | 0.007062 |
@@ -93,36 +99,45 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 | units | r40_ohm | 9155 | 9982 | 9298 | 1.014e+04 | 8031 | 1.089e+04 |
 | units | c30x30_pf | 1.818 | 1.818 | 1.818 | 1.818 | 1.608 | 2.04 |
 | filter | code | 7 | 7 | 7 | 7 | 14 | 2 |
-| filter | fc27_mhz | 1.008 | 1.008 | 0.9949 | 0.9949 | 1.008 | 1.017 |
-| filter | fc_mhz | 1.03 | 0.9498 | 1.017 | 0.9371 | 1.008 | 1.017 |
-| filter | ripple_db | 0.8039 | 0.8016 | 0.7274 | 0.7657 | 0.8235 | 0.553 |
-| filter | atten5_db | 62.85 | 64.13 | 62.95 | 64.21 | 62.63 | 62.48 |
-| filter | noise_uvrms | 63.5 | 98.51 | 64.41 | 100.2 | 70.39 | 79.67 |
-| stability | pm_bq1a_deg | 99.58 | 93.14 | 97.27 | 91.28 | 91.13 | 97.56 |
-| stability | pm_bq1b_deg | 96.69 | 89.97 | 94.17 | 87.88 | 87.91 | 94.68 |
-| stability | pm_bq2a_deg | 95.71 | 89.94 | 94.23 | 88.74 | 87.55 | 94.32 |
-| stability | pm_bq2b_deg | 82.16 | 75.39 | 80.46 | 74.03 | 71.92 | 81.07 |
-| stability | pm_cm_deg | 99.02 | 103 | 100.4 | 104.9 | 102.6 | 103.5 |
-| stability | pm_bq1a_18db_deg | 100.3 | 99.77 | 99.75 | 99.14 | 99.54 | 102.5 |
-| stability | pm_bq1b_18db_deg | 96.52 | 89.78 | 93.99 | 87.68 | 87.7 | 94.51 |
+| filter | fc27_mhz | 1.008 | 1.008 | 0.9947 | 0.9947 | 1.008 | 1.017 |
+| filter | fc_mhz | 1.03 | 0.9497 | 1.017 | 0.9368 | 1.008 | 1.017 |
+| filter | ripple_db | 0.8054 | 0.8167 | 0.7366 | 0.7883 | 0.803 | 0.597 |
+| filter | atten5_db | 62.82 | 64.11 | 62.93 | 64.21 | 62.56 | 62.51 |
+| filter | noise_uvrms | 63.46 | 98.42 | 64.37 | 100.1 | 70.38 | 79.45 |
+| stability | pm_bq1a_deg | 99.76 | 93.08 | 97.42 | 91.17 | 91.23 | 97.65 |
+| stability | pm_bq1b_deg | 96.71 | 89.91 | 94.18 | 87.8 | 87.89 | 94.66 |
+| stability | pm_bq2a_deg | 96.13 | 90.24 | 94.61 | 89.01 | 87.9 | 94.65 |
+| stability | pm_bq2b_deg | 82.61 | 75.74 | 80.86 | 74.35 | 72.33 | 81.41 |
+| stability | pm_cm_deg | 98.23 | 102.1 | 99.75 | 103.9 | 101.6 | 102.8 |
+| stability | pm_bq1a_18db_deg | 137.2 | 133.2 | 135.3 | 132.2 | 131.7 | 134.8 |
+| stability | pm_bq1b_18db_deg | 96.67 | 89.91 | 94.15 | 87.78 | 87.88 | 94.65 |
 | stability | buf_overshoot_pct | 5.435 | 6.019 | 5.169 | 5.691 | 6.96 | 4.395 |
-| startup | settle_us | 11.42 | 11.59 | 11.35 | 11.5 | 11.4 | 11.51 |
-| startup | settle_core0_us | 9.085 | 8.597 | 9.155 | 8.531 | 8.848 | 8.9 |
-| startup | ibg_track_err_pct | 0.4208 | 0.3997 | 0.3999 | 0.3972 | 0.3452 | 0.3424 |
-| gain | step_err_db | -0.002242 | -0.007481 | -0.002195 | -0.007887 | -0.004642 | -0.0107 |
-| gain | fc_shift_pct | -0.03519 | 0.004085 | -0.1368 | 0.002701 | -0.01792 | 0.05625 |
-| gain | ripple_db | 0.8039 | 0.8016 | 0.7274 | 0.7657 | 0.8235 | 0.556 |
-| gain | noise18_uvrms | 12.56 | 18.58 | 12.62 | 18.74 | 13.87 | 15.44 |
-| gain | thd_dbc | -67.8 | -74.22 | -68.54 | -71.84 | -67.87 | -60.39 |
-| gain | thd_held0_dbc | no figure | no figure | no figure | no figure | no figure | no figure |
-| gain | thd_held18_dbc | no figure | no figure | no figure | no figure | no figure | no figure |
+| startup | settle_us | 11.33 | 11.6 | 11.34 | 11.52 | 11.4 | 11.49 |
+| startup | settle_core0_us | 9.073 | 8.615 | 9.011 | 8.526 | 8.862 | 8.807 |
+| startup | ibg_track_err_pct | 0.416 | 0.3954 | 0.3949 | 0.393 | 0.3411 | 0.3376 |
+| gain | step_err_db | -0.02169 | 0.04125 | -0.02551 | 0.04677 | -0.1358 | 0.08548 |
+| gain | fc_shift_pct | -0.4952 | -0.0366 | -0.01349 | -0.01987 | -0.03055 | 0.02553 |
+| gain | ripple_db | 0.8095 | 0.8203 | 0.7405 | 0.7919 | 0.8074 | 0.6036 |
+| gain | noise18_uvrms | 11.54 | 16.91 | 11.38 | 17.03 | 12.62 | 13.92 |
+| gain | thd_dbc | -64.31 | -69.8 | -65.94 | -62.77 | -67.49 | -69.85 |
+| gain | step_err_rs50_db | 0.3832 | 0.4123 | 0.3745 | 0.4144 | 0.3176 | 0.4314 |
+| gain | step_err_rs200_db | -0.7651 | -0.6448 | -0.7608 | -0.6336 | -0.9601 | -0.5575 |
+| steps | step_err_db | -0.02122 | 0.04072 | -0.02623 | 0.04613 | -0.1338 | 0.07653 |
+| blocker | change_db | 0.2347 | 0.1006 | 0.2361 | 0.1471 | 0.2084 | 0.2113 |
+| blocker | change_0db_blocker_db | 2.514 | 1.029 | 2.168 | 1.013 | 1.36 | 1.501 |
 
 ## Misses
 
 `signoff sim` ended with a non-zero status at slow_hot, fast_hot_lv, ss_rc_low, ff_rc_high (a row missed there, or a bench failed).
 
-- ota_gbprc_c15 at fast_hot_lv: 0.9256 **missed** (limit at least 0.93, at most 1.07)
+- ota_gbprc_c15 at fast_hot_lv: 0.9238 **missed** (limit at least 0.93, at most 1.07)
 
 Stretch rows missed (they gate nothing):
 
-- cutoff_6pct at fast_hot_lv: 0.9371 **missed** (limit at least 0.94, at most 1.06)
+- cutoff_6pct at fast_hot_lv: 0.9368 **missed** (limit at least 0.94, at most 1.06)
+- blocker_change_0db_blocker at slow_cold: 2.514 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at slow_hot: 1.029 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at fast_cold_lv: 2.168 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at fast_hot_lv: 1.013 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at ss_rc_low: 1.36 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at ff_rc_high: 1.501 **missed** (limit at least -0.5, at most 0.5)
