@@ -5,7 +5,7 @@
 #   make corners     the main benches at every corner (longer; results in build/)
 #   make blocks      the block benches (ota, bias, trimbank, tmux, buffer, units) at every corner
 #   make noise-table the per-contributor noise table at ss_cold, 125 C (doc/)
-#   make crossings   the block, filter, stability, start-up, gain, steps and blocker benches at the crossings (doc/crossings.md)
+#   make crossings   the block, filter, stability, start-up, tails, gain, steps and blocker benches at the crossings (doc/crossings.md)
 #   make layout      draw biquad 2 in Magic (build/layout/) from layout/culmen_bq2.tcl
 #   make picture     the layout's picture in doc/ (KLayout's Python module)
 #   make plots       the datasheet's response and noise plots from a signoff run (PLOT_RUN)
@@ -67,7 +67,7 @@ noise-table: netlist layout
 # sweep -40, 27 and 125 C at each); a crossing whose run fails is still tabled
 CROSS_CONFIG := crossings/culmen_crossings.toml
 CROSS_RUNS := build/crossings
-CROSS_BENCHES := $(BLOCK_BENCHES) filter stability startup gain steps blocker
+CROSS_BENCHES := $(BLOCK_BENCHES) filter stability startup tails gain steps blocker
 crossings: netlist layout
 	@mkdir -p $(CROSS_RUNS)
 	@for c in $$($(PYTHON) crossings/table.py --corners); do \

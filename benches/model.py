@@ -578,8 +578,9 @@ def long_records() -> dict[str, float]:
     figs["model_run_s"] = time.perf_counter() - start
     figs["thd_model_dbc"] = thd_of(w, LONG_PERIODS)
     start = time.perf_counter()
-    # 1322 s on an idle machine; the bench's 45 minutes bound the rest
-    w = trans_tran("tlong", code, tone, stop, timeout=2400)
+    # 1322 s on an idle machine before the parked banks; 2400 s did not suffice beside
+    # other runs with them. The bench's 75 minutes bound the rest.
+    w = trans_tran("tlong", code, tone, stop, timeout=3600)
     figs["trans_run_s"] = time.perf_counter() - start
     figs["thd_trans_dbc"] = thd_of(w, LONG_PERIODS)
     figs["speed_ratio"] = figs["trans_run_s"] / figs["model_run_s"]

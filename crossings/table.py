@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "crossings" / "culmen_crossings.toml"
 
 BENCHES = ["ota", "bias", "trimbank", "tmux", "buffer", "units", "filter", "stability", "startup",
-           "gain", "steps", "blocker"]
+           "tails", "gain", "steps", "blocker"]
 MAIN = {
     "ota": ["gbp_mhz_c8", "pm_deg_c0", "a0_db", "gbprc_c0", "gbprc_c15", "cs_margin_min_mv", "itot_ua"],
     "bias": ["ibg1_ua", "ib1_ua", "idd_bias_ua", "core_start_us"],
@@ -25,6 +25,7 @@ MAIN = {
     "stability": ["pm_bq1a_deg", "pm_bq1b_deg", "pm_bq2a_deg", "pm_bq2b_deg", "pm_cm_deg",
                   "pm_bq1a_18db_deg", "pm_bq1b_18db_deg", "buf_overshoot_pct"],
     "startup": ["settle_us", "settle_core0_us", "ibg_track_err_pct"],
+    "tails": ["ibg_track_err_pct"],
     "gain": ["step_err_db", "fc_shift_pct", "ripple_db", "noise18_uvrms", "thd_dbc",
              "step_err_rs50_db", "step_err_rs200_db"],
     "steps": ["step_err_db"],

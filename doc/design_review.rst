@@ -22,6 +22,8 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
   bench at the three corners, the layout fault).
 - **run C**: ``make crossings`` (doc/crossings.md): the block, filter, stability and
   start-up benches at six crossings of process, supply, temperature and passives.
+- **run K**: ``make crossings`` again, with the parked banks, the branches from the
+  source and the benches gain, steps and blocker (doc/crossings.md now holds it).
 - **run D**: ``make noise-table`` (doc/noise_ss_cold_125.md), schematic.
 - **run E**: ``signoff sim signoff/culmen.toml func`` at tt, ss_cold and ff_hot, one run
   a corner (bench func with culmen_ctl in Icarus), and the same bench in copies with
@@ -50,7 +52,7 @@ biquad 2 extracted from its layout (capacitance) and every other block as its sc
      - high
      - Constant-gm core with a res_high_po Rb sets the input-pair tails; undegenerated lvt pair; Miller bank on the trim word.
      - Rows ota_gbprc_c0/c8/c15 (GBP x R x C within 7% of tt code 8) at every corner (run A) and at the crossings (run C).
-     - Met at the corners: GBP x R x C 0.957 to 1.005 over codes 0, 8, 15 (run A). Missed at one crossing: 0.926 at code 15 at ff, 1.62 V, 125 C against 0.93 (run C); the filter meets every row there (doc/failures.md, item 31).
+     - Met at the corners: GBP x R x C 0.957 to 1.005 over codes 0, 8, 15 (run A). Missed at one crossing: 0.926 at code 15 at ff, 1.62 V, 125 C against 0.93 (run C; 0.924 in run K); the filter meets every row there (doc/failures.md, item 31).
    * - R3
      - The trim search was one-sided and used the wrong -3 dB reference (up to +5.2% at code 0).
      - high
@@ -252,7 +254,10 @@ Review of the gain steps (R32 to R37)
 R32 to R37 came from a review of the landed gain steps. Figures below are from **run H**
 (``signoff run signoff/culmen.toml`` as the clean-clone CI run makes it, stopped after its
 spec check, 105 of 106 items met; schematic, biquad 2 extracted) and from the runs named
-in each row. R33 and R36 are the mismatch-yield step, not built yet (signoff/pending,
+in each row. **Run I**, the clean-clone CI run with the benches rearranged for time
+(benches steps, alpha and tails; bench func without the no-signal steps; doc/failures.md,
+item 75), met 109 of its 110 spec items with the same figures in every row the two runs
+share, caught all six planted faults, and took 2732 s in all. R33 and R36 are the mismatch-yield step, not built yet (signoff/pending,
 mismatch_yield).
 
 .. list-table::
@@ -288,7 +293,7 @@ mismatch_yield).
      - high
      - Bench blocker at every step. From step 10 the first OTA's bias rises 1.5 times (a 5 uA constant-gm copy, ibg5, steered by the decode), so less of C1 is cut (sections 7.9, 11.6 and 33.9% of C1); noise, phase-margin and power rows rerun.
      - Rows blocker_change (within 0.5 dB, every corner), blocker_change_0db_blocker (stretch), op_fallbacks_blocker; the 18 dB noise, phase-margin and power rows.
-     - Met (run H): the wanted tone moves by at most +0.21 dB at tt and +0.23 dB at ss_cold (0.54 and 0.60 dB before the boost, doc/failures.md item 67). The stretch reads +1.46 dB at 18 dB at tt and +2.31 dB at ss_cold (printed, not met); noise at 18 dB at most 17.4 uVrms, phase margins at 18 dB at least 82.2 deg, power 2.81 mW at step 00 (the boost adds about 0.32 mW at steps 10 and 11, a hand calculation).
+     - Met (run H): the wanted tone moves by at most +0.21 dB at tt and +0.23 dB at ss_cold (0.54 and 0.60 dB before the boost, doc/failures.md item 67); at most +0.24 dB at the six crossings (run K, stretch +1.01 to +2.51 dB). The stretch reads +1.46 dB at 18 dB at tt and +2.31 dB at ss_cold (printed, not met); noise at 18 dB at most 17.4 uVrms, phase margins at 18 dB at least 82.2 deg, power 2.81 mW at step 00 (the boost adds about 0.32 mW at steps 10 and 11, a hand calculation).
    * - R36
      - Ripple has 2.6 sigma of margin at the slow corner (mean + 3 sigma 1.27 dB over 20 samples).
      - medium

@@ -110,27 +110,33 @@ step to cut less of C1 than the step below it, which nested sections cannot give
 
 ## Results
 
-The figures below come from run H: `signoff run signoff/culmen.toml` as the clean-clone CI
-run makes it, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C)
-and ff_hot (ff, 1.98 V, 125 C, low R and C), with the filter's and the gain steps' rows
-also at -40, 27 and 125 C at each corner and fixed-seed mismatch samples (10 at tt and at
+The figures below come from run I: `signoff run signoff/culmen.toml` inside the
+clean-clone CI run (`git clone` to a temporary folder, then `bash .ci/run` with an empty
+HOME), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
+ff_hot (ff, 1.98 V, 125 C, low R and C), with the filter's and the gain steps' rows also
+at -40, 27 and 125 C at each corner and fixed-seed mismatch samples (10 at tt and at
 ss_cold for the filter, 100 for the offset). Biquad 2 is simulated from its extracted
 layout (Magic, capacitance) in every bench; every other block is its transistor
 schematic. The control logic runs as RTL in Icarus inside benches func and glitch, and
 through its own testbench and the stock OpenROAD flow (benches ctl_bench and ctl_flow).
-Run H was stopped after its spec check, which met 105 of its 106 items: the miss is the
+Run I met 109 of its 110 spec items and caught all six planted faults; the miss is the
 glitch over 10 mismatch samples (11.5 mV at tt sample 2 against 10 mV), the output
 offset's shift between gain steps (design review R33), listed unmet in signoff/pending
-with the mismatch-yield step that is to fix it. The CI run after it, with bench blocker
-first in the list, was still running when these notes were written: its spec check was
-past 46 minutes, with bench blocker (eleven 5 ns transients in a row, some 15 minutes a
-corner) started last of all, so the whole of .ci/run on 8 cores now takes longer than the
-60 minutes that CI allows (run H's spec check alone took 3094 s, and its planted faults
-about 18 minutes in the run before it). The listing order of the benches does not set the
-order signoff starts them in. Shortening bench blocker (a coarser step once its figures
-are shown to hold, or its steps as separate benches) and bench gain's fault run is open.
+with the mismatch-yield step that is to fix it, so signoff/culmen.toml ends SIGNOFF OPEN.
+signoff/culmen_bq2.toml ends SIGNOFF PASS in the same run. Every figure in the table
+below is the same in run H, the run before the benches were rearranged for time (the
+two runs' spec/values.csv agree in every row they share, but for bench func's settling
+and THD in the fourth digit).
 
-| Row (run H) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
+The whole clean-clone CI run took 2732 s (45.5 minutes) on 8 cores: pytest 73 s, the
+spec check of signoff/culmen.toml 2408 s, its planted faults 162 s, and
+signoff/culmen_bq2.toml about 2 minutes. signoff starts the simulations in the order of
+the rows, the specification's first, and runs the planted faults side by side with a
+core each, so the longest benches come first among the project's rows, bench blocker
+runs its eleven records four at a time, and each fault is aimed at a short bench
+(doc/failures.md, item 75).
+
+| Row (run I) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
 |---|---|---|---|
 | Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.66 dB | 0.78 dB at ss_cold, 27 C; 0.81 dB of 10 samples at tt, 0.97 dB at ss_cold |
 | -3 dB cutoff at the held trim | 0.90 - 1.10 MHz | 1.002 MHz | 0.942 MHz at ff_hot, 125 C; 1.053 MHz at ss_cold, -40 C |
@@ -152,7 +158,7 @@ are shown to hold, or its steps as separate benches) and bench gain's fault run 
 | Blocker of the 0 dB step at every step (stretch) | +-0.5 dB | +1.46 dB at 18 dB | +2.31 dB at ss_cold (not met) |
 | func: step 10 against 00 from the source / settling | 12.04 +-0.3 dB / <= 10 us | 12.00 dB / 3.17 us | 11.96 dB / 3.49 us at ss_cold |
 | func: THD after a trim load at 18 dB / settling of the down-steps | <= -56 dBc / <= 10 us | -68.6 dBc / 3.74 us | -58.5 dBc at ff_hot / 4.28 us at ss_cold |
-| glitch: no-signal step 00 to 11 and back | <= 10 mV | 0.003 mV | 0.11 mV at the corners (func); 11.5 mV of 10 samples (not met) |
+| glitch: no-signal step 00 to 11 and back | <= 10 mV | 0.002 mV | 0.003 mV at the corners; 11.5 mV of 10 samples (not met) |
 | Trim bank: loss at code 15 / an off unit parked | <= 0.01 / <= 1000 ns | 0.0032 / 272 ns at ff_hot | 0.0035 / 773 ns at ss_cold |
 | Control logic bench / routed setup, hold slack, route violations | 0 failures / >= 0 ns, 0 | 0 of 4,629 / 76.61, 0.185 ns, 0 | (no corner) |
 
@@ -171,17 +177,19 @@ LVS match, its f0 within 1% and Q within 5% of the schematic's at code 8 at each
 and the planted layout fault caught. The block is 198.7 x 1054.4 um (culmen_bq2.area_um2
 = 209,480 um2, more than twice its share of the architecture's area budget:
 doc/failures.md, items 41 and 43). Drawn against its design at C_nom it reads f0 -0.015%
-and Q +0.030% (run H, bench testpath).
+and Q +0.030% (run I, bench testpath).
 
 At the crossings that the three corners leave out (ss and ff at 1.62 V, -40 and 125 C;
-ss with low R and C, ff with high R and C), `make crossings` (run C, biquad 2 extracted,
-made before the parked banks, the branches from the source and the blocker bench, and not
-run again since; `make crossings` now includes bench blocker)
-meets every row of the filter, its stability, start-up and blocks, with held codes 2 to
-14, noise at most 99.6 uVrms and ripple at most 0.81 dB. It misses the 6% cutoff stretch
-(0.937 MHz at ff, 1.62 V, 125 C) and the GBP-tracking target at code 15 there (0.926
-against 0.93); doc/crossings.md has the table and doc/failures.md (items 28 and 31) the
-analysis.
+ss with low R and C, ff with high R and C), `make crossings` (run K: the parked banks,
+the branches from the source, benches steps and blocker; biquad 2 extracted) meets every
+row of the filter, its stability, start-up, gain steps, blocker and blocks, with held
+codes 2 to 14, noise at most 100.1 uVrms and ripple at most 0.82 dB. It misses the 6%
+cutoff stretch (0.937 MHz at ff, 1.62 V, 125 C), the blocker stretch at every crossing
+(+1.01 to +2.51 dB at 18 dB) and the GBP-tracking target at code 15 at ff, 1.62 V, 125 C
+(0.924 against 0.93); doc/crossings.md has the table and doc/failures.md (items 28 and
+31) the analysis. Run K ran bench startup, which prints the ibg tracking (at most 0.42%
+there), but not bench tails, which now carries that row, so the row itself was not judged
+at the crossings; `make crossings` includes bench tails from now on.
 
 ![biquad 2 as drawn](doc/culmen_bq2_layout.png)
 
@@ -303,9 +311,9 @@ delays the registers' clock by about 0.4 ns.
 
 | Figure | Value | Run |
 |---|---|---|
-| ctl_bench.failures | 0 of 4,629 checks | run H, RTL |
+| ctl_bench.failures | 0 of 4,629 checks | run I, RTL |
 | ctl_bench.x_outputs | 0 | same run |
-| ctl_flow.setup_slack_ns | 76.61 ns | run H, routed and extracted |
+| ctl_flow.setup_slack_ns | 76.61 ns | run I, routed and extracted |
 | ctl_flow.hold_slack_ns | 0.185 ns | same run |
 | ctl_flow.route_violations | 0 | same run |
 

@@ -102,36 +102,41 @@ the amplifiers' Miller banks. At tt and C_nom the cutoff is 1.0018 MHz.
 
 ## Performance
 
-Runs: run H is `signoff run signoff/culmen.toml` as the clean-clone CI run (`bash .ci/run`)
-makes it, with the parked banks, the gain branches sized from the source and the first
-OTA's bias boost; it was stopped after its spec check (105 of 106 items met, the one miss
-listed in signoff/pending: the glitch over mismatch, below), and the CI run after it gives
-the verdicts. Its figures come from the transistors, with biquad 2 simulated from its
-extracted layout (capacitance only) and every other block from its schematic, and from
-the Verilog-A model where the source column says so. Run B is `signoff run
+Runs: run I is `signoff run signoff/culmen.toml` inside the clean-clone CI run (`bash
+.ci/run`), with the parked banks, the gain branches sized from the source and the first
+OTA's bias boost: 109 of its 110 spec items met, the one miss listed in signoff/pending
+(the glitch over mismatch, below), every planted fault caught. Run H, the CI run before
+the benches were rearranged for time, gave the same figures in every row the two share
+(bench func's settling and THD differ in the fourth digit). The figures come from the
+transistors, with biquad 2 simulated from its extracted layout (capacitance only) and
+every other block from its schematic, and from the Verilog-A model where the source
+column says so. Run B is `signoff run
 signoff/culmen_bq2.toml` (biquad 2 alone, extracted), run A is the first sign-off run,
-before the gain steps, which the trim section below still quotes, run C is `make crossings`
-(transistors, biquad 2 extracted, before the parked banks), and runs S and L are the
-model's records `make trim-sweep` and `make thd-long`. The response, noise and gain-step plots are drawn from
-run H by `make plots`. Limits are the specification's.
+before the gain steps, which the trim section below still quotes, run K is `make crossings`
+(transistors, biquad 2 extracted, with the parked banks), and runs S and L are the
+model's records `make trim-sweep` and `make thd-long` (before the parked banks: run again
+with them, the sweep's ss_cold corner passed its 15 minutes and the 1 ms transistor
+record its 2400 s on a machine that also ran `make crossings`, so both still quote the
+earlier runs). The response, noise and gain-step plots are drawn from
+run H by `make plots` (run I's figures are the same). Limits are the specification's.
 Every specification row is measured at the 0 dB step.
 
 | Figure | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.78 dB (ss_cold, 27 C); 0.81 dB worst of 10 mismatch samples at tt, 0.97 dB at ss_cold | run H, transistors |
-| -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run H, transistors |
-| Attenuation at 5 MHz below DC | >= 50 dB | 63.0 dB | 62.34 dB (ss_cold, -40 C) | run H, transistors |
-| Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.2 uVrms | 101.3 uVrms (ss_cold, 125 C) | run H, transistors (.noise) |
-| THD, 0.8 Vppd at 200 kHz, code 8, four periods from 10 us | <= -50 dBc | -68.5 dBc | -64.1 dBc (ss_cold); -66.0 dBc worst of 10 samples | run H, transistors |
-| Power, pad buffers off, 0 dB step | <= 3.6 mW | 2.81 mW | (tt only) | run H, transistors |
-| Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.23 to 0.59 dB | run H, transistors and RTL (bench func) |
-| Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.57 % (ff_hot) | run H, transistors |
-| Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run H, transistors |
-| Pad buffers against the filter output, 200 kHz | -3 to 0 dB | -1.49 dB | -1.63 dB (ff_hot) | run H, bench func |
-| Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.3 deg | 67.1 deg (ff_hot) | run H, transistors |
-| Start-up after a supply ramp | <= 20 us | 11.41 us | 11.49 us (ss_cold) | run H, transistors |
-| Model cutoff against the transistors | <= 3 % | 0.31 % | 0.53 % (ff_hot) | run H, bench model |
-| Blocker: change of a 200 kHz wanted tone under a 5 MHz blocker at the step's full-scale input, 30 dB above it, worst step | +-0.5 dB (own row) | +0.21 dB | +0.23 dB (ss_cold) | run H, bench blocker |
+| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.78 dB (ss_cold, 27 C); 0.81 dB worst of 10 mismatch samples at tt, 0.97 dB at ss_cold | run I, transistors |
+| -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run I, transistors |
+| Attenuation at 5 MHz below DC | >= 50 dB | 63.0 dB | 62.34 dB (ss_cold, -40 C) | run I, transistors |
+| Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.2 uVrms | 101.3 uVrms (ss_cold, 125 C) | run I, transistors (.noise) |
+| THD, 0.8 Vppd at 200 kHz, code 8, four periods from 10 us | <= -50 dBc | -68.5 dBc | -64.1 dBc (ss_cold); -66.0 dBc worst of 10 samples | run I, transistors |
+| Power, pad buffers off, 0 dB step | <= 3.6 mW | 2.81 mW | (tt only) | run I, transistors |
+| Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.23 to 0.59 dB | run I, transistors and RTL (bench func) |
+| Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.57 % (ff_hot) | run I, transistors |
+| Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run I, transistors |
+| Pad buffers against the filter output, 200 kHz | -3 to 0 dB | -1.49 dB | -1.63 dB (ff_hot) | run I, bench func |
+| Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.3 deg | 67.1 deg (ff_hot) | run I, transistors |
+| Start-up after a supply ramp | <= 20 us | 11.41 us | 11.49 us (ss_cold) | run I, transistors |
+| Model cutoff against the transistors | <= 3 % | 0.31 % | 0.53 % (ff_hot) | run I, bench model |
+| Blocker: change of a 200 kHz wanted tone under a 5 MHz blocker at the step's full-scale input, 30 dB above it, worst step | +-0.5 dB (own row) | +0.21 dB | +0.23 dB (ss_cold) | run I, bench blocker |
 
 The blocker line is bench blocker's, on the transistors at every gain step: the blocker at
 0.386 V peak differential divided by the step's gain, the wanted tone 30 dB under it, and
@@ -141,10 +146,12 @@ is at most +0.29 dB up to 12 dB and +1.46 dB at 18 dB at tt (+2.31 dB at ss_cold
 at ff_hot): a receiver that keeps an unattenuated full-scale blocker must not use the
 18 dB step.
 
-At the crossings of run C (ss and ff at 1.62 V, -40 and 125 C; ss with low R and C; ff
-with high R and C) every row of the table then was met. The cutoff there spans 0.937 to
-1.05 MHz. Run C predates the parked banks and the blocker bench and was not run again
-with them.
+At the crossings of run K (ss and ff at 1.62 V, -40 and 125 C; ss with low R and C; ff
+with high R and C) every row of the table above is met, the gain steps' and the
+blocker's too; the cutoff there spans 0.937 to 1.030 MHz, the noise reaches 100.1 uVrms
+and the ripple 0.82 dB. The misses there are the 6% cutoff stretch (0.937 MHz at ff,
+1.62 V, 125 C), the blocker stretch (+1.01 to +2.51 dB at 18 dB) and one block row, the
+OTA's GBP tracking at code 15 at that crossing (0.924 against 0.93; doc/crossings.md).
 
 The noise density below is flat at about 55 nV/rtHz across the band at tt and rises
 below 10 kHz from the amplifiers' flicker noise.
@@ -161,7 +168,7 @@ its bias. The trim is searched at 0 dB and held at every step. Every specificati
 measured at step 00. The table gives, at tt, 27 C and the held code 7, the gain from the
 source's EMF at 100 kHz, the differential input resistance, the input-referred noise from
 10 kHz to 1 MHz, the -3 dB cutoff and the ripple, and THD of a 200 kHz tone at 0.8 Vppd
-output (bench gain in run H; THD at 00 from bench thd, code 8).
+output (bench gain in run I; THD at 00 from bench thd, code 8).
 
 | g1 g0 | Gain from the source | Input resistance, differential | Noise | Cutoff | Ripple | THD |
 |---|---|---|---|---|---|---|
@@ -176,15 +183,15 @@ step's cutoff within 0.12% of the 0 dB step's, ripple at most 0.78 dB, noise at 
 most 17.4 uVrms (ss_cold, 125 C) and THD at 18 dB at most -64.7 dBc (ss_cold). With a
 source other than the 100 Ohm per side that the branches are sized for, the 18 dB step
 moves: the worst step error is +0.38 dB with 50 Ohm per side and -0.73 dB with 200 Ohm
-(tt; +0.43 / -0.57 dB at ss_cold, +0.32 / -0.95 dB at ff_hot; bench gain, run H).
+(tt; +0.43 / -0.57 dB at ss_cold, +0.32 / -0.95 dB at ff_hot; bench gain, run I).
 
-In bench func (run H, culmen_ctl in the loop, gain loaded on ld_gain) a step from 00 to 10
+In bench func (run I, culmen_ctl in the loop, gain loaded on ld_gain) a step from 00 to 10
 under a 200 kHz tone settles within 1% in at most 3.5 us (ss_cold) and reads 11.96 to
 12.00 dB from the source; down-steps from 11 to 10 and to 00 under a tone of 0.8 Vppd at
 the output settle in at most 4.3 us; a trim load (code 10 to 5) at 18 dB under that tone
 leaves THD of -68.6 dBc at tt and -58.5 dBc at ff_hot over four periods from 10 us after
 it. With no signal the differential glitch of a step from 00 to 11 and back is at most
-0.11 mV at the corners (bench glitch at tt: 0.003 mV); over 10 mismatch samples at tt it is
+0.003 mV at the corners (bench glitch); over 10 mismatch samples at tt it is
 the output offset's DC shift between the steps, up to 11.5 mV, which misses the 10 mV row
 (signoff/pending; design review R33).
 
@@ -197,16 +204,17 @@ power runs at step 00 only).
 ## Output offset
 
 The output offset is not trimmed. Over 100 fixed-seed mismatch samples at tt (bench
-offset, the whole filter's operating point at code 8 with the input at vcm, in the CI run
-of `signoff run signoff/culmen.toml`) its differential sigma is 2.83 mV, with 95% bounds
-of 2.48 to 3.29 mV from the chi-square distribution (`make offset-bounds`,
-benches/offset_bounds.py). The 10 samples of bench thd give 1.78 mV, which that draw
-happened to put low.
+offset, the whole filter's operating point at code 8 with the input at vcm, run I) its
+differential sigma is 2.78 mV, with 95% bounds of 2.44 to 3.23 mV from the chi-square
+distribution (benches/offset_bounds.py on run I's folder, as `make offset-bounds` does on
+its own run). The 10 samples of bench thd give 2.58 mV (run I, the stretch row offset).
+The offset's shift between gain steps 00 and 11 is the glitch over mismatch above (design
+review R33).
 
 ## Supply current
 
 At tt, 1.8 V, with the pad buffers off, at step 00, the whole circuit draws 1.56 mA (bench
-power, run H). By block, from the block benches of run A at tt:
+power, run I). By block, from the block benches of run A at tt:
 
 | Block | Count | Each | Total |
 |---|---|---|---|
@@ -234,7 +242,7 @@ model/culmen_model.spice is the filter built from four of them with ideal R and 
 `model` fits every parameter at the run's corner and held code: the amplifier's gain,
 output impedance and input capacitance in place, its saturation from a DC sweep, its
 noise from .noise, and R and C from the kit's unit elements. It then compares the model
-with the transistors at the same code, supply and temperature (run H):
+with the transistors at the same code, supply and temperature (run I):
 
 | Corner | Code | Cutoff, model / transistors | Error | Noise, model / transistors | THD at 0.8 Vppd, model / transistors |
 |---|---|---|---|---|---|
@@ -270,7 +278,7 @@ blocker figures are bench blocker's (Performance).
 self-checking Icarus testbench against a reference model (4,629 checks, no failure, no
 unknown output after reset; its two strobes ld and ld_gain each loaded alone and together) and taken through the PDK's stock OpenROAD flow on sky130hd
 with a 100 ns clock, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and
-a 5 % derate (run H):
+a 5 % derate (run I):
 
 | Figure | Value |
 |---|---|

@@ -563,5 +563,9 @@ the schematic unless a line says otherwise.
     at tt); the gain and blocker rows stand first among the project's; the two faults are
     aimed at short benches, steps (the four steps at code 8, one AC point each; the
     crossed decode reads +6.04 dB at ss_cold) and alpha (the in-place fits alone, about
-    60 s at tt; the reversed bits read 23.9% at tt); those rows take the temperatures of
-    the filter's and gain's rows, which give the same runs.
+    60 s at tt; the reversed bits read 23.9% at tt), and tails (bench startup's operating
+    point alone, for the tail fault: 14.4 to 56.0% over the corners); the rows without
+    temperatures take those of the filter's and gain's rows, which give the same runs;
+    and bench func lost its no-signal steps, which bench glitch judges (185.5 us of
+    record against 204.5). The clean-clone CI then took 2732 s: spec check 2408 s,
+    planted faults 162 s (run I).
