@@ -22,8 +22,8 @@ STOP_S = START_S + PERIODS / WANTED_HZ
 # 40 points a blocker period. At 2.5 ns (tt, steps 0 and 3) the changes with each step's
 # own blocker moved by under 0.001 dB, and the 0 dB blocker's at 18 dB by 0.04 dB of 3.6.
 STEP_S = 5e-9
-# The eleven records are eleven ngspice runs of one thread each, four at a time: in a full
-# sign-off run this bench starts late, and one after another they would end the run last.
+# The eleven records are eleven ngspice runs of one thread each, four at a time: one after
+# another they took some 15 minutes a corner in a full sign-off run, the longest command.
 WORKERS = 4
 
 
