@@ -114,10 +114,10 @@ column says so. Run B is `signoff run
 signoff/culmen_bq2.toml` (biquad 2 alone, extracted), run A is the first sign-off run,
 before the gain steps, which the trim section below still quotes, run K is `make crossings`
 (transistors, biquad 2 extracted, with the parked banks), and runs S and L are the
-model's records `make trim-sweep` and `make thd-long` (before the parked banks: run again
-with them, the sweep's ss_cold corner passed its 15 minutes and the 1 ms transistor
-record its 2400 s on a machine that also ran `make crossings`, so both still quote the
-earlier runs). The response, noise and gain-step plots are drawn from
+model's records `make trim-sweep` (with the parked banks) and `make thd-long` (before
+them: run again with them, the 1 ms transistor record did not end within 2400 s beside
+`make crossings`, nor within 3600 s beside the trim sweep, so doc/thd_long.md still
+quotes the earlier run). The response, noise and gain-step plots are drawn from
 run H by `make plots` (run I's figures are the same). Limits are the specification's.
 Every specification row is measured at the 0 dB step.
 
@@ -261,8 +261,8 @@ At ff_hot the in-place fit of the amplifiers fails at codes 0 to 3, so the model
 run there (doc/trim_sweep.md). Those codes lie far above the 1.00 MHz band at that
 corner and are never held.
 
-The trim sweep and the long records below were made before the parked banks and were not
-run again. Over a coherent 1 ms record at tt, code 7, the model gives -65.5 dBc for the 0.8 Vppd
+The long records below were made before the parked banks; run again with them, the
+transistors' 1 ms record timed out (above). Over a coherent 1 ms record at tt, code 7, the model gives -65.5 dBc for the 0.8 Vppd
 200 kHz tone and the transistors -66.7 dBc. The model ran that record 464 times faster
 than the transistors, both in one run of `make thd-long` (ngspice run time 4.4 s against
 2059 s). With a 5 MHz blocker at full-scale input 30 dB above a 200 kHz wanted tone, the

@@ -569,3 +569,11 @@ the schematic unless a line says otherwise.
     and bench func lost its no-signal steps, which bench glitch judges (185.5 us of
     record against 204.5). The clean-clone CI then took 2732 s: spec check 2408 s,
     planted faults 162 s (run I).
+76. **`make thd-long` left no figures with the parked banks**: the transistors' 1 ms
+    record did not end within 2400 s while `make crossings` and `make trim-sweep` ran
+    beside it, nor within 3600 s (the limit raised) beside the trim sweep alone; before
+    the parking it took 1322 to 2059 s. Not fixed: doc/thd_long.md still holds the
+    earlier run, and the datasheet says so. The trim sweep was rerun (run S, with the
+    parked banks) after its ss_cold corner had first passed its 15 minutes in the same
+    crowded run; with 30 minutes it ended.
+
