@@ -130,7 +130,10 @@ and THD in the fourth digit).
 
 The whole clean-clone CI run took 2732 s (45.5 minutes) on 8 cores: pytest 73 s, the
 spec check of signoff/culmen.toml 2408 s, its planted faults 162 s, and
-signoff/culmen_bq2.toml about 2 minutes. signoff starts the simulations in the order of
+signoff/culmen_bq2.toml about 2 minutes. The clean-clone CI run of the final state
+(the trim sweep and documents added) took 3132 s (52.2 minutes; spec check 2760 s, faults
+186 s) with every figure equal to run I's, so the time moves by some minutes from run to
+run. signoff starts the simulations in the order of
 the rows, the specification's first, and runs the planted faults side by side with a
 core each, so the longest benches come first among the project's rows, bench blocker
 runs its eleven records four at a time, and each fault is aimed at a short bench
