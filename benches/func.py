@@ -11,8 +11,9 @@ against the filter output and the logic pins against the rails of the loaded wor
 Then the tones stop and, at code 10, a smaller 200 kHz tone starts, and the step goes
 from 00 to 10 while it runs, as the receiver's gain control does: we read how the output's
 amplitude settles and the gain at step 10 against step 00. The tone then halves as the
-step goes to 11, so the output stays at 0.8 Vppd, and code 5 is loaded under it: the THD of four periods from 10 us after that load shows how fast the banks'
-bits that turned on or off come to rest. Last, the step goes down from 11 to 10 and, after
+step goes to 11, so the output stays at 0.8 Vppd, and code 5 is loaded under it: the THD
+of four periods from 10 us after that load shows how fast the banks' bits that turned on
+or off come to rest. Last, the step goes down from 11 to 10 and, after
 going back up, from 11 to 00, and we read how the output settles after each. The glitch
 of a step with no signal is bench glitch's, whose short record runs over mismatch samples.
 
