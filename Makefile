@@ -15,6 +15,7 @@
 #   make trim-sweep  the model's cutoff and ripple at every code and corner (doc/trim_sweep.*)
 #   make thd-long    1 ms THD records on the model and the transistors, and a blocker (doc/thd_long.md)
 #   make offset-bounds  the output offset's sigma over 100 samples and its 95% bounds
+#   make sensitivity    each OTA device group's share of the offset and its shift (doc/sensitivity.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,16 +23,18 @@ MAIN_BENCHES := func glitch filter gain steps blocker thd testpath power stabili
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture plots ctl-sim ctl-flow trim-sweep thd-long offset-bounds clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture plots ctl-sim ctl-flow trim-sweep thd-long offset-bounds sensitivity clean
 
 all: solve sim table
 
 solve:
+	$(PYTHON) design/ota_lo.py
 	$(PYTHON) design/predistort.py
 
 # the netlists are the cells themselves (cells/*.spice); the solver writes the biquads'
-# generated parts, and this checks that they are current
+# generated parts and design/ota_lo.py biquad 1's first OTA, and this checks that they are current
 netlist: solve
+	$(PYTHON) design/ota_lo.py --check
 	$(PYTHON) design/predistort.py --check
 
 sim: netlist layout
@@ -130,6 +133,13 @@ OFFSET_RUN := build/offset
 offset-bounds: netlist layout
 	$(SIGNOFF) sim signoff/culmen.toml offset --corner tt -j 2 --out $(OFFSET_RUN)
 	$(PYTHON) benches/offset_bounds.py $(OFFSET_RUN)
+
+# the offset's sensitivity to each OTA transistor at tt, on the schematic
+SENS_RUN := build/sensitivity
+sensitivity: netlist
+	$(SIGNOFF) sim design/sensitivity.toml sensitivity --corner tt --out $(SENS_RUN)
+	$(PYTHON) benches/sensitivity.py table $(SENS_RUN) doc/sensitivity.md \
+	  "make sensitivity: signoff sim design/sensitivity.toml sensitivity --corner tt"
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

@@ -36,7 +36,7 @@ def probed_copy(bq: str) -> str:
     out, found = [], 0
     for ln in text.splitlines():
         tok = ln.split()
-        if tok and tok[0] in ("X1", "X2") and tok[-1] == "culmen_ota":
+        if tok and tok[0] in ("X1", "X2") and tok[-1] in spicerun.OTA_CELLS:
             inst = tok[0].lower()
             nets = tok[3:7]
             tok[3:7] = [n + "_q" for n in nets]

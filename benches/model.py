@@ -140,7 +140,7 @@ def biquad_model(bq: str, text: str) -> str:
         if tok[0].startswith("+"):
             raise NetlistError(f"{bq}: continued lines are not read: {ln}")
         nets = ["0" if n == "vss" else n for n in tok[1:]]
-        if head[0] == "x" and tok[-1] == "culmen_ota":
+        if head[0] == "x" and tok[-1] in spicerun.OTA_CELLS:
             out.append(f"N{tok[0][1:]} {' '.join(nets[2:7])} amp_{PLACE_OF[(bq, tok[0])]}")
         elif head[0] == "x" and tok[4] == "sky130_fd_pr__res_high_po_1p41":
             out.append(f"R{tok[0][1:]} {nets[0]} {nets[1]} {{r_end + r_per_um*{_param(tok, 'l'):g}}}")

@@ -53,12 +53,18 @@ def thd(d: pathlib.Path) -> dict[str, float]:
 
 
 def offset(d: pathlib.Path) -> dict[str, float]:
-    """Differential output offset (mV) from the operating point's single row."""
-    w = meas.read_wrdata(d / "offset.txt")
-    vo = np.atleast_1d(w["vo"])
-    if vo.size != 1:
-        raise meas.MeasureError(f"offset.txt holds {vo.size} rows, not one operating point")
-    return {"vos_mv": 1e3 * float(vo[0])}
+    """Differential output offset (mV) at steps 00 and 11 from the operating points' single
+    rows, and its shift from 00 to 11."""
+    vos = []
+    for name in ("offset.txt", "offset11.txt"):
+        w = meas.read_wrdata(d / name)
+        if "vo" not in w:
+            raise meas.MeasureError(f"{name} has no vo")
+        vo = np.atleast_1d(w["vo"])
+        if vo.size != 1:
+            raise meas.MeasureError(f"{name} holds {vo.size} rows of vo, not one operating point")
+        vos.append(1e3 * float(vo[0]))
+    return {"vos_mv": vos[0], "vos11_mv": vos[1], "vos_shift_mv": vos[1] - vos[0]}
 
 
 def testpath(d: pathlib.Path) -> dict[str, float]:

@@ -65,6 +65,20 @@ def header(temp: float | None = None, vdd: float | None = None) -> str:
     return text
 
 
+# the OTA cells: biquad 1's first stage is culmen_ota_lo (design/ota_lo.py), the rest culmen_ota
+OTA_CELLS = ("culmen_ota", "culmen_ota_lo")
+
+
+def ota_of(bq: str, inst: str) -> str:
+    """The OTA cell that instance inst (X1, X2) of culmen_bqN's schematic uses."""
+    text = (ROOT / "cells" / f"culmen_{bq}.spice").read_text()
+    hits = [ln.split()[-1] for ln in text.splitlines()
+            if ln.split()[:1] == [inst] and ln.split()[-1] in OTA_CELLS]
+    if len(hits) != 1:
+        raise SpiceError(f"culmen_{bq} holds {len(hits)} OTA instances named {inst}")
+    return hits[0]
+
+
 def defines(netlist: str, name: str) -> bool:
     return re.search(rf"(?im)^\.subckt\s+{name}\s", netlist) is not None
 

@@ -41,9 +41,11 @@ CMFB_LOADS = ("XM6P", "XM6N")
 
 
 def ota_copy(place: str) -> str:
-    """culmen_ota as culmen_ota_PLACE with its CMFB loop broken at vsk (sources idle)."""
-    text = (spicerun.ROOT / "cells" / "culmen_ota.spice").read_text()
-    text = re.sub(r"\bculmen_ota\b", f"culmen_ota_{place}", text)
+    """The place's OTA cell as culmen_ota_PLACE with its CMFB loop broken at vsk (sources
+    idle)."""
+    cell = spicerun.ota_of(*PLACES[place][:2])
+    text = (spicerun.ROOT / "cells" / f"{cell}.spice").read_text()
+    text = re.sub(rf"\b{cell}\b", f"culmen_ota_{place}", text)
     out, n = [], 0
     for ln in text.splitlines():
         tok = ln.split()
@@ -68,7 +70,7 @@ def biquad_copy(bq: str) -> str:
     for ln in text.splitlines():
         tok = ln.split()
         for fig, (b, inst, (op, on)) in PLACES.items():
-            if b == bq and tok and tok[0] == inst and tok[-1] == "culmen_ota":
+            if b == bq and tok and tok[0] == inst and tok[-1] in spicerun.OTA_CELLS:
                 if tok[5:7] != [op, on]:
                     raise spicerun.SpiceError(f"{bq} {inst}: outputs are not {op} {on}")
                 tok[5:7] = [op + "_d", on + "_d"]

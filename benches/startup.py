@@ -71,8 +71,8 @@ def probed(cell: str, probes: dict[str, str]) -> str:
 
 
 def ota_with_tail_probe() -> str:
-    """culmen_ota with probes on the tail (XMTAIL) and on the ibg diode (XMBG)."""
-    return probed("culmen_ota", {"XMTAIL": "Vtail", "XMBG": "Vibg"})
+    """The OTA cells with probes on the tail (XMTAIL) and on the ibg diode (XMBG)."""
+    return "".join(probed(cell, {"XMTAIL": "Vtail", "XMBG": "Vibg"}) for cell in spicerun.OTA_CELLS)
 
 
 def flat_tail_probes(netlist: str, cell: str) -> str:
@@ -115,8 +115,8 @@ def listed() -> tuple[str, set[str]]:
 
 def base(title: str, vdd: float) -> list[str]:
     netlist, _ = listed()
-    # the listed culmen_ota is replaced by the probed copy (the same devices)
-    for cell in ("culmen_ota", "culmen_bias"):
+    # the listed OTAs are replaced by the probed copies (the same devices)
+    for cell in (*spicerun.OTA_CELLS, "culmen_bias"):
         netlist = re.sub(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n", "", netlist)
         if f".subckt {cell} " in netlist.lower():
             raise spicerun.SpiceError(f"could not replace {cell}")

@@ -38,13 +38,15 @@ K1_LOSSLESS = 1.0   # about 1 for lossless ones
 
 # Fitted amplifiers, per side (half circuit), from bench integ at CODE_NOM: gain (GBP, A0,
 # feed-forward zero, second pole), output impedance Ro + (Rdc - Ro)/(1 + s/wp1) + s Lo,
-# input capacitance.  integ prints them as <place>_<name>.
+# input capacitance.  integ prints them as <place>_<name>. Biquad 1's are refitted with its
+# first OTA as culmen_ota_lo; biquad 2's date from before the Miller banks were parked
+# (R32) and stay, because biquad 2 is drawn from the values they gave.
 AMP_SOURCE = "bench integ, tt, 27 C, 1.8 V, code 7, schematic, fit 100 Hz to 20 MHz"
 AMPS = {
-    "bq1a": dict(gbp_hz=13.7022e6, a0=48671.0, fz_hz=23.843e6, fp2_hz=41.929e6,
-                 ro_ohm=1073.3, rdc_ohm=33472.0, lo_h=0.4064e-6, cin_f=0.7412e-12),
-    "bq1b": dict(gbp_hz=13.7027e6, a0=48668.0, fz_hz=23.843e6, fp2_hz=41.940e6,
-                 ro_ohm=1073.2, rdc_ohm=33469.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
+    "bq1a": dict(gbp_hz=13.983e6, a0=51655.3, fz_hz=18.551e6, fp2_hz=24.956e6,
+                 ro_ohm=1065.9, rdc_ohm=33300.1, lo_h=0.4139e-6, cin_f=2.631e-12),
+    "bq1b": dict(gbp_hz=13.7811e6, a0=49577.0, fz_hz=25.146e6, fp2_hz=45.26e6,
+                 ro_ohm=1073.9, rdc_ohm=33480.9, lo_h=0.407e-6, cin_f=0.741e-12),
     "bq2a": dict(gbp_hz=13.7030e6, a0=48664.0, fz_hz=23.843e6, fp2_hz=41.947e6,
                  ro_ohm=1073.2, rdc_ohm=33467.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
     "bq2b": dict(gbp_hz=13.7029e6, a0=48664.0, fz_hz=23.843e6, fp2_hz=41.945e6,
@@ -82,12 +84,12 @@ PARK_LINE = "sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 # conditions as AMPS): the solver sizes each step's sections of C1 with it. From step 2 up
 # its bias is boosted (cells/culmen_bq1.spice), so its GBP is 1.4 times the 0 dB step's.
 AMPS_STEP = {
-    1: dict(gbp_hz=13.7797e6, a0=49586.1, fz_hz=25.162e6, fp2_hz=45.282e6,
-             ro_ohm=1074.0, rdc_ohm=33488.2, lo_h=0.4062e-6, cin_f=0.7410e-12),
-    2: dict(gbp_hz=19.2937e6, a0=57695.2, fz_hz=20.508e6, fp2_hz=73.006e6,
-             ro_ohm=855.0, rdc_ohm=28193.6, lo_h=0.5563e-6, cin_f=0.7560e-12),
-    3: dict(gbp_hz=19.2921e6, a0=57707.2, fz_hz=20.512e6, fp2_hz=72.986e6,
-             ro_ohm=855.2, rdc_ohm=28199.8, lo_h=0.5563e-6, cin_f=0.7559e-12),
+    1: dict(gbp_hz=13.9826e6, a0=51658.3, fz_hz=18.549e6, fp2_hz=24.949e6,
+             ro_ohm=1066.0, rdc_ohm=33302.6, lo_h=0.4139e-6, cin_f=2.631e-12),
+    2: dict(gbp_hz=19.5138e6, a0=60069.6, fz_hz=19.147e6, fp2_hz=49.458e6,
+             ro_ohm=847.75, rdc_ohm=27994.1, lo_h=0.5612e-6, cin_f=2.707e-12),
+    3: dict(gbp_hz=19.5124e6, a0=60082.1, fz_hz=19.149e6, fp2_hz=49.445e6,
+             ro_ohm=847.9, rdc_ohm=27999.9, lo_h=0.5611e-6, cin_f=2.707e-12),
 }
 
 # DC gain split: biquad 1 takes GAIN_BQ1, biquad 2 its inverse (noise of biquad 2 is

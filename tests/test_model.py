@@ -41,8 +41,8 @@ def test_gain_switches():
     assert "RSrinp_0 rinp_0 an {gsw_ron*1}" in bq1
     assert "RSrinp_2 rinp_2 an {gstep >= 2 ? gsw_ron*0.469484 : 1e+12}" in bq1
     assert "RSrinn_3 rinn_3 ap {gstep >= 3 ? gsw_ron*0.21692 : 1e+12}" in bq1
-    # C1's section 1 (11.23 um) stays in below step 1 only, and is parked from step 1 up
-    assert "RS1p_s1 c1p_s1 an {gstep < 1 ? gsw_ron*1.42476 : 1e+12}" in bq1
+    # C1's section 1 (11.21 um) stays in below step 1 only, and is parked from step 1 up
+    assert "RS1p_s1 c1p_s1 an {gstep < 1 ? gsw_ron*1.4273 : 1e+12}" in bq1
     assert "RP1p_s1 c1p_s1 o1p {gstep >= 1 ? 20000 : 1e+12}" in bq1
     assert len(re.findall(r"(?m)^RS", bq1)) == 14
     assert len(re.findall(r"(?m)^RP", bq1)) == 6

@@ -56,14 +56,20 @@ def test_design_figures_read_and_garbled(tmp_path):
 
 def test_offset_known_and_garbled(tmp_path):
     (tmp_path / "offset.txt").write_text(" vdd vo\n 1.8 -2.5e-03\n")
-    assert post.offset(tmp_path) == {"vos_mv": pytest.approx(-2.5)}
+    (tmp_path / "offset11.txt").write_text(" vdd vo\n 1.8 4.0e-03\n")
+    assert post.offset(tmp_path) == {"vos_mv": pytest.approx(-2.5), "vos11_mv": pytest.approx(4.0),
+                                     "vos_shift_mv": pytest.approx(6.5)}
+    (tmp_path / "offset.txt").write_text(" vdd vo\n 1.8 4.0e-03\n")
+    (tmp_path / "offset11.txt").write_text(" vdd vo\n 1.8 -2.5e-03\n")
+    assert post.offset(tmp_path)["vos_shift_mv"] == pytest.approx(-6.5)   # 11 less 00
     (tmp_path / "offset.txt").write_text(" vdd vo\n 1.8 -2.5e-03\n 1.8 1e-3\n")
     with pytest.raises(meas.MeasureError):
         post.offset(tmp_path)                       # a sweep, not one operating point
     (tmp_path / "offset.txt").write_text(" vdd vx\n 1.8 -2.5e-03\n")
-    with pytest.raises(KeyError):
+    with pytest.raises(meas.MeasureError):
         post.offset(tmp_path)
-    (tmp_path / "offset.txt").unlink()
+    (tmp_path / "offset.txt").write_text(" vdd vo\n 1.8 -2.5e-03\n")
+    (tmp_path / "offset11.txt").unlink()
     with pytest.raises(meas.MeasureError):
         post.offset(tmp_path)
 
