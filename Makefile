@@ -14,8 +14,8 @@
 #                    CTL_FLOW_DIR names its run folder, which must lie outside the repository
 #   make trim-sweep  the model's cutoff and ripple at every code and corner (doc/trim_sweep.*)
 #   make thd-long    1 ms THD records on the model and the transistors, and a blocker (doc/thd_long.md)
-#   make offset-bounds  the output offset's sigma over 100 samples and its 95% bounds
-#   make sensitivity    each OTA device group's share of the offset and its shift (doc/sensitivity.md)
+#   make offset-bounds  the output offset's sigma at steps 00 and 11 and of their shift over 100 samples, with 95% bounds
+#   make sensitivity    each device group's share of the offset, its shift, the biquads' Q and the ripple (doc/sensitivity.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -128,18 +128,20 @@ thd-long: netlist layout
 	$(PYTHON) model/record.py long $(LONG_RUN) doc/thd_long.md \
 	  "make thd-long: signoff sim model/culmen_records.toml model_long --corner tt"
 
-# the output offset's sigma over 100 samples at tt, and its 95% bounds
+# the output offset's sigma at steps 00 and 11 and of their shift, 100 samples at tt, with 95% bounds
 OFFSET_RUN := build/offset
 offset-bounds: netlist layout
 	$(SIGNOFF) sim signoff/culmen.toml offset --corner tt -j 2 --out $(OFFSET_RUN)
-	$(PYTHON) benches/offset_bounds.py $(OFFSET_RUN)
+	$(PYTHON) benches/offset_bounds.py $(OFFSET_RUN) signoff/culmen.toml offset_sigma offset_sigma_18db offset_shift
 
-# the offset's sensitivity to each OTA transistor at tt, on the schematic
+# the offset's sensitivity to each OTA transistor at tt, and the biquads' Q and the ripple
+# to every element at tt and ss_cold, on the schematic
 SENS_RUN := build/sensitivity
 sensitivity: netlist
-	$(SIGNOFF) sim design/sensitivity.toml sensitivity --corner tt --out $(SENS_RUN)
+	$(SIGNOFF) sim design/sensitivity.toml sensitivity --corner tt --out $(SENS_RUN)/offset
+	$(SIGNOFF) sim design/sensitivity.toml sensitivity_q --corner tt,ss_cold -j 1 --out $(SENS_RUN)/q
 	$(PYTHON) benches/sensitivity.py table $(SENS_RUN) doc/sensitivity.md \
-	  "make sensitivity: signoff sim design/sensitivity.toml sensitivity --corner tt"
+	  "make sensitivity"
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

@@ -257,8 +257,20 @@ spec check, 105 of 106 items met; schematic, biquad 2 extracted) and from the ru
 in each row. **Run I**, the clean-clone CI run with the benches rearranged for time
 (benches steps, alpha and tails; bench func without the no-signal steps; doc/failures.md,
 item 75), met 109 of its 110 spec items with the same figures in every row the two runs
-share, caught all six planted faults, and took 2732 s in all. R33 and R36 are the mismatch-yield step, not built yet (signoff/pending,
-mismatch_yield).
+share, caught all six planted faults, and took 2732 s in all.
+
+R33 was built after run I, with these runs:
+
+- **run P**: ``make sensitivity`` (benches/sensitivity.py, doc/sensitivity.md): each OTA
+  transistor's threshold moved by 1 mV in turn at the operating points of steps 00 and
+  11, tt, schematic with biquad 2 as its schematic too; once on the circuit before
+  culmen_ota_lo (quoted in doc/failures.md, item 77) and once after it.
+- **run T**: ``signoff sim signoff/culmen.toml BENCH --corner tt`` for every bench of the
+  filter after the change (biquad 2 extracted), with their mismatch samples.
+- **run U**: ``make crossings`` again, with culmen_ota_lo (doc/crossings.md now holds it).
+
+R36, the ripple's yield, and the Q half of the sensitivity run are not built yet
+(signoff/pending, mismatch_yield).
 
 .. list-table::
    :header-rows: 1
@@ -279,9 +291,9 @@ mismatch_yield).
    * - R33
      - The output offset moves at every gain step; 10 samples pass the glitch row while some 3% of parts miss it.
      - medium
-     - Biquad 1's first-OTA offset lowered by area after a sensitivity run.
-     - Bench offset at 00 and 11 over 100 samples, rows on the 18 dB offset and on the shift at 3 sigma.
-     - Open: the mismatch-yield step is not built. In run H the glitch over 10 samples reads 11.5 mV at sample 2 against 10 mV (row func_glitch_mismatch, listed unmet in signoff/pending); 11.6 mV with the bias boost held off (doc/failures.md, item 74).
+     - A sensitivity run (run P) put 94% of the shift's variance in biquad 1's first-OTA input pair, so that OTA is culmen_ota_lo, with a 240/2 pair (4 x the area, the same W/L and current); biquad 1 refitted and solved again (doc/failures.md, items 77 and 78).
+     - Bench offset at 00 and 11 on each of 100 samples; rows offset_sigma_18db (sigma at 11 at most 10 mV) and offset_shift (mean - 3 sigma and mean + 3 sigma of the shift within -10 to 10 mV); func_glitch_mismatch over 10 samples; ``make offset-bounds`` for the bounds.
+     - Met (run T): sigma 2.09 mV at 00 and 4.35 mV at 11; the shift has mean 0.29 mV and sigma 2.77 mV (95% bounds 2.43 to 3.22 mV), so mean -+ 3 sigma is -8.01 to 8.59 mV (-9.36 to 9.93 mV at the sigma's upper bound). The glitch over 10 samples is at most 6.25 mV (11.54 mV before). The sensitivity run predicts 2.10, 4.21 and 2.72 mV. Biquad 2's Q spread (R36) is not in the sensitivity run yet.
    * - R34
      - The gain steps hold at the pins but not from the source (17.34 dB at the 18 dB step through 100 Ohm per side).
      - high
@@ -299,7 +311,7 @@ mismatch_yield).
      - medium
      - Re-centre the nominal ripple and shrink the largest contributors to biquad 2's Q spread by area.
      - Ripple over 30 samples at tt and ss_cold at 3 sigma.
-     - Open: the mismatch-yield step is not built. Run H: ripple at most 0.97 dB over 10 samples at ss_cold.
+     - Open: re-centring and the area changes are not built. Run H: ripple at most 0.97 dB over 10 samples at ss_cold. The sensitivity run (run P, schematic, every element of the biquads and of culmen_bias at its sigma) puts 71% (tt) and 78% (ss_cold) of biquad 2's Q variance in the constant-gm core of culmen_bias (XMA, XMB, RB), which moves every OTA's current at once; biquad 2's first OTA's tail and injection mirrors take 13% and 11%, biquad 2's resistors 6% and 3%, the MIM capacitors and bank units less than 0.5%. It gives sigma Q of 0.047 (tt) and 0.063 (ss_cold) at Q 2.91. The ripple's spread depends on the netlist: over the same 10 samples at tt it has a sigma of 0.10 dB with biquad 2 extracted (mean 0.65 dB) and 0.015 dB with its schematic (mean 0.56 dB); the cause of that difference is not traced yet.
    * - R37
      - The gain step shares its load strobe with the trim words.
      - medium

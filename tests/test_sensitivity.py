@@ -1,6 +1,7 @@
 """Tests of benches/sensitivity.py's netlist edits and arithmetic (its runs need signoff)."""
 import math
 
+import numpy as np
 import pytest
 
 import meas
@@ -87,12 +88,16 @@ def test_summary_missing_column_fails():
         sens.summary([ROWS[2]])
 
 
-def test_table_from_run(tmp_path):
+def offset_run(tmp_path):
     run = tmp_path / "run" / "spec" / "sensitivity" / "tt"
     run.mkdir(parents=True)
     keys = list(dict.fromkeys(k for r in ROWS for k in r))
     lines = [",".join(keys)] + [",".join(str(r.get(k, "")) for k in keys) for r in ROWS]
     (run / "sensitivity.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_table_from_run(tmp_path):
+    offset_run(tmp_path)
     out = tmp_path / "s.md"
     sens.table(tmp_path / "run", out, "make sensitivity")
     text = out.read_text()
@@ -107,3 +112,94 @@ def test_table_garbled_or_missing(tmp_path):
     (tmp_path / "sensitivity.csv").write_text("place,device,group,sigma_mv\nbq1a,XM1,input pair,half\n")
     with pytest.raises(meas.MeasureError):
         sens.table(tmp_path, tmp_path / "s.md", "x")
+
+
+def test_sizes_from_instance_parameters():
+    assert sens.size("79.252", {}) == 79.252
+    assert sens.size("{wu}", {"wu": 20.5}) == 20.5
+    assert sens.size("{max(0.42,4*wu*lu/424)}", {"wu": 10.0, "lu": 10.6}) == pytest.approx(1.0)
+    with pytest.raises(meas.MeasureError):
+        sens.size("{__import__('os')}", {})
+
+
+def test_passives_made_perturbable():
+    text = ("XC1p an o1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n"
+            "Xrqp_0 o1p an vss sky130_fd_pr__res_high_po_1p41 l=32.187\n"
+            "XRSP outp vs vss sky130_fd_pr__res_high_po_0p35 l=96\n")
+    out = sens.perturbable(text).splitlines()
+    assert "Cdv_XC1p an o1p 1e-21" in out
+    assert "Rdv_Xrqp_0 o1p dv_Xrqp_0 1e-3" in out
+    assert "Xrqp_0 dv_Xrqp_0 an vss sky130_fd_pr__res_high_po_1p41 l=32.187" in out
+    assert "XRSP outp vs vss sky130_fd_pr__res_high_po_0p35 l=96" in out     # common mode only
+    assert len(out) == 5
+
+
+def test_roles():
+    assert sens.role("Xrqp_0") == "RQ" and sens.role("XB1p_s2") == "C1" and sens.role("XTBN") == "Miller capacitors"
+    assert sens.role("XMPG3") == "bias: constant-gm outputs" and sens.role("XRB1") == "bias: constant-gm core"
+    with pytest.raises(meas.MeasureError):
+        sens.role("XBIAS")
+
+
+def test_elements_of_the_tree(tmp_path):
+    kit = tmp_path / "models_global.spice"
+    kit.write_text("+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03\n"
+                   "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03\n"
+                   "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02\n"
+                   "+ sw_mm_cmim = 4.700e-03\n+ sw_mm_sky130_fd_pr__res_high_po = 2.060e-02\n"
+                   "+ sw_mm_sky130_fd_pr__res_generic_po_head = 6.300e-02\n")
+    head = f".param mismatch_factor=1\n.include {kit}\n"
+    texts = {c: (spicerun.ROOT / "cells" / f"{c}.spice").read_text() for c in sens.AC_CELLS}
+    items = sens.elements(texts, head)
+    by_path = {i["path"]: i for i in items}
+    c1 = by_path["xdut.xbq2.cdv_xc1p"]
+    assert c1["group"] == "C1" and c1["place"] == "bq2" and c1["kind"] == "c"
+    assert c1["sigma"] == pytest.approx(2e-15 * 79.252 * 4.7e-3, rel=1e-3)
+    unit = by_path["xdut.xbq2.xb1p.cdv_xc0a"]
+    assert unit["sigma"] == pytest.approx(2e-15 * 20.531 * 4.7e-3, rel=1e-3) and unit["group"] == "C1"
+    pair = by_path["xdut.xbq1.x1.vdv_xm1"]
+    assert pair["place"] == "bq1a" and pair["sigma"] == pytest.approx(-5.456e-3 / math.sqrt(480))
+    assert by_path["xdut.xbq2.x2.vdv_xm1"]["place"] == "bq2b"
+    rq = by_path["xdut.xbq1.rdv_xrqp_0"]
+    body = 230.3 * 32.187 * 2.06e-2 / math.sqrt(1.41 * 32.187)
+    assert rq["sigma"] == pytest.approx(math.hypot(body, 278.0 * 6.3e-2 / math.sqrt(1.41)), rel=1e-6)
+
+
+def test_ac_figures_and_summary():
+    f = np.logspace(3, math.log10(6e6), 200)
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * 1e6
+    h1 = 1.5 * (w0 / 2) ** 2 / (s ** 2 + s * (w0 / 2) / 0.7 + (w0 / 2) ** 2)   # Q 0.7 at 0.5 MHz
+    h2 = w0 ** 2 / (s ** 2 + s * w0 / 2.0 + w0 ** 2)                          # Q 2 at 1 MHz
+    figs = sens.ac_figures({"frequency": f, "vo": h1 * h2, "vm": h1, "vi": 1 + 0 * f})
+    assert figs["q_bq2"] == pytest.approx(2.0, rel=1e-3) and figs["f0_bq2_hz"] == pytest.approx(1e6, rel=1e-3)
+    assert figs["q_bq1"] == pytest.approx(0.7, rel=1e-3) and figs["f0_bq1_hz"] == pytest.approx(5e5, rel=1e-3)
+    assert figs["ripple_db"] > 0
+    with pytest.raises(meas.MeasureError):
+        sens.ac_figures({"frequency": f, "vo": h2})
+    rows = [{"path": "a", "place": "bq2", "group": "RQ", "d_ripple_db": 0.03, "d_q_bq2": 0.02,
+             "d_f0_bq2_hz": 100.0, "d_q_bq1": 0.0},
+            {"path": "b", "place": "bq2", "group": "RQ", "d_ripple_db": -0.04, "d_q_bq2": 0.0,
+             "d_f0_bq2_hz": 0.0, "d_q_bq1": 0.0}]
+    t = sens.ac_summary(rows)["totals"]
+    assert t["sigma_ripple_db"] == pytest.approx(0.05) and t["sigma_q_bq2"] == pytest.approx(0.02)
+    with pytest.raises(meas.MeasureError):
+        sens.ac_summary([{"path": "a", "place": "bq2", "group": "RQ"}])
+
+
+def test_table_with_q_section(tmp_path):
+    offset_run(tmp_path)
+    q = tmp_path / "run" / "q" / "sensitivity_q" / "ss_cold"
+    q.mkdir(parents=True)
+    (q / "sensitivity_ac.csv").write_text(
+        "path,place,group,kind,sigma,d_ripple_db,d_f0_bq1_hz,d_q_bq1,d_f0_bq2_hz,d_q_bq2\n"
+        "a,bq2a,tail and bias,v,0.001,0.01,0,0.001,100,0.03\n"
+        "b,bq2,RQ,r,27,0.02,0,0.0,0,0.04\n")
+    out = tmp_path / "s.md"
+    sens.table(tmp_path / "run", out, "make sensitivity")
+    text = out.read_text()
+    assert "## Q and ripple at ss_cold" in text
+    # Q of biquad 2: 0.04^2 / (0.03^2 + 0.04^2) = 64%, listed first
+    body = text[text.index("## Q and ripple"):]
+    assert body.index("| bq2 | RQ | 64.0% |") < body.index("| bq2a | tail and bias | 36.0% |")
+    assert "| Q, biquad 2 | 0.0500 |" in text

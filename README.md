@@ -19,7 +19,8 @@ procedure, is doc/datasheet.md.
  vinn ---+->| culmen_bq1       |-m1->| culmen_bq2       |-+--> voutp/voutn (ADC, 2 pF/side)
          |  | 0.546 MHz, Q 0.71|  |  | 0.943 MHz, Q 2.94| |
  vcm ----+  | x1 x2 x4 x8 (Rin)|  |  | 2 x culmen_ota   | |
-            | 2 x culmen_ota   |  |  |                  | |
+            | culmen_ota_lo,   |  |  |                  | |
+            | culmen_ota       |  |  |                  | |
             +------------------+  |  +------------------+ |
                                   +---------+   +---------+
                                         +---v---v---+     tsel, ten
@@ -35,7 +36,8 @@ procedure, is doc/datasheet.md.
 | `culmen_bq1` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 ibgb t3 t2 t1 t0 g1 g0 | Tow-Thomas biquad with the gain-step input branches, the parked sections of C1, the first OTA's bias boost and their decode; R and C written by `design/predistort.py` |
 | `culmen_bq2` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0 | Tow-Thomas biquad; R and C written by `design/predistort.py` |
 | `culmen_ota` | vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0 | two-stage Miller OTA, lvt NMOS pair, resistive-sense CMFB on the output stage, Miller bank |
-| `culmen_trimbank` | top bot vdd vss t3 t2 t1 t0 | 4-bit binary MIM bank with native-NMOS switches at bot; an lvt PMOS parks each off bit's unit on top |
+| `culmen_ota_lo` | as `culmen_ota` | biquad 1's first OTA: `culmen_ota` with an input pair of four times the area (240/2), written from it by `design/ota_lo.py` |
+| `culmen_trimbank` | top bot vdd vss t3 t2 t1 t0 | 4-bit binary MIM bank with native-NMOS switches at bot; a standard-Vt PMOS parks each off bit's unit on top |
 | `culmen_bias` | vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 ibg5 | 10 uA mirror tree and constant-gm core with its start-up; ibg5 a 5 uA constant-gm copy for biquad 1's boost |
 | `culmen_tmux` | vdd vss a_p a_n b_p b_n op on tsel ten | test mux (transmission gates) and its gate logic |
 | `culmen_fvf` | vdd vss in out ib en | flipped-voltage-follower pad buffer |
@@ -207,8 +209,9 @@ benches at every corner), `make blocks` (block benches at every corner), `make
 noise-table` (per-contributor noise at ss_cold, 125 C, into doc/), `make crossings`
 (doc/crossings.md), `make picture` (doc/culmen_bq2_layout.png), `make plots` (the
 datasheet's response and noise plots from a signoff run), `make ctl-sim` and `make
-ctl-flow` (the control logic), and on the model `make trim-sweep` (doc/trim_sweep.md)
-and `make thd-long` (doc/thd_long.md).
+ctl-flow` (the control logic), `make offset-bounds` (the offset's sigmas at steps 00
+and 11 and of their shift, with 95% bounds), `make sensitivity` (doc/sensitivity.md), and
+on the model `make trim-sweep` (doc/trim_sweep.md) and `make thd-long` (doc/thd_long.md).
 
 The project needs `signoff`, the sign-off tool installed on its machines, ngspice (with
 its Icarus bridge, ivlng), Icarus Verilog, OpenVAF, Magic, and OpenROAD with the

@@ -191,9 +191,8 @@ under a 200 kHz tone settles within 1% in at most 3.5 us (ss_cold) and reads 11.
 the output settle in at most 4.3 us; a trim load (code 10 to 5) at 18 dB under that tone
 leaves THD of -68.6 dBc at tt and -58.5 dBc at ff_hot over four periods from 10 us after
 it. With no signal the differential glitch of a step from 00 to 11 and back is at most
-0.003 mV at the corners (bench glitch); over 10 mismatch samples at tt it is
-the output offset's DC shift between the steps, up to 11.5 mV, which misses the 10 mV row
-(signoff/pending; design review R33).
+0.003 mV at the corners (bench glitch); over 10 mismatch samples at tt it is the output
+offset's DC shift between the steps, at most 6.25 mV (run T; design review R33).
 
 The first amplifier's boost adds about half its supply current at steps 10 and 11, some
 0.18 mA or 0.32 mW at 1.8 V (a hand calculation from bench ota's 358 uA per amplifier; bench
@@ -203,13 +202,23 @@ power runs at step 00 only).
 
 ## Output offset
 
-The output offset is not trimmed. Over 100 fixed-seed mismatch samples at tt (bench
-offset, the whole filter's operating point at code 8 with the input at vcm, run I) its
-differential sigma is 2.78 mV, with 95% bounds of 2.44 to 3.23 mV from the chi-square
-distribution (benches/offset_bounds.py on run I's folder, as `make offset-bounds` does on
-its own run). The 10 samples of bench thd give 2.58 mV (run I, the stretch row offset).
-The offset's shift between gain steps 00 and 11 is the glitch over mismatch above (design
-review R33).
+The output offset is not trimmed. Biquad 1's first OTA sets most of it, and its offset
+reaches the output through a noise gain that grows with the gain step, so the offset is
+given at both ends of the gain range. Bench offset takes the whole filter's operating
+point at code 8 with the input at vcm, at step 00 and then at step 11 on the same
+mismatch sample, over 100 fixed-seed samples at tt (run T). The bounds are 95% bounds
+from the chi-square distribution (`make offset-bounds`, benches/offset_bounds.py).
+
+| Figure (100 samples, tt) | Sigma | 95% bounds | Mean |
+|---|---|---|---|
+| Offset at step 00 (0 dB) | 2.09 mV | 1.83 to 2.42 mV | |
+| Offset at step 11 (18 dB) | 4.35 mV | 3.82 to 5.06 mV | |
+| Shift from step 00 to 11 | 2.77 mV | 2.43 to 3.22 mV | 0.29 mV |
+
+The shift's mean plus and minus 3 sigma is -8.01 to 8.59 mV (-9.36 to 9.93 mV at the
+sigma's upper bound). A receiver's offset loop sees the shift as a step at each gain
+change. The 10 samples of bench thd give 1.81 mV at step 00 (run T, the stretch row
+offset). doc/sensitivity.md gives each device group's share of these figures.
 
 ## Supply current
 

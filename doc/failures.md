@@ -577,3 +577,29 @@ the schematic unless a line says otherwise.
     parked banks) after its ss_cold corner had first passed its 15 minutes in the same
     crowded run; with 30 minutes it ended.
 
+
+## Offset at every step (cells/culmen_ota_lo.spice)
+
+77. **The glitch over mismatch of item 74, fixed.** The sensitivity run (benches/
+    sensitivity.py, `make sensitivity`, on the circuit with culmen_ota in all four
+    places) put 94.2% of the shift's variance in biquad 1's first OTA's input pair, and
+    3.1% and 2.7% in its first-stage loads and injection sources; it predicted sigmas of
+    2.67 mV at step 00 (bench offset's 100 samples read 2.78 mV in run I), 7.22 mV at 11
+    and 5.02 mV for the shift. Fix: that OTA is culmen_ota_lo, whose pair is 240/2
+    instead of 120/1 (the same W/L and current, so the same gm), and biquad 1 is refitted
+    (bench integ) and solved again. Its input capacitance rises from 0.74 to 2.63 pF and
+    its fitted second pole falls from 45 to 25 MHz, and the solver takes both. Afterwards
+    the run predicts 2.10, 4.21 and 2.72 mV (doc/sensitivity.md), and bench offset reads
+    2.09 and 4.35 mV at steps 00 and 11 and a shift of mean 0.29 mV and sigma 2.77 mV over
+    its 100 samples at tt. Bench glitch reads 0.38 to 6.25 mV over its 10 samples (11.54
+    mV before), and the first OTA's phase margin is 84.2 degrees at tt (bench stability).
+    All of these are `signoff sim signoff/culmen.toml BENCH --corner tt`, biquad 2
+    extracted.
+78. **Biquad 1's amplifier fits at the 0 dB step predated the parked banks.** The refit
+    of item 77 read biquad 1's second OTA at GBP 13.78 MHz, fz 25.1 MHz and fp2 45.3 MHz,
+    where the solver held 13.70, 23.8 and 41.9 MHz from before the Miller banks were
+    parked (R32); the step fits had been taken after the parking and agreed with the new
+    reading. Cause: the refit after the parking covered the gain steps alone. Fix: both of
+    biquad 1's amplifiers take the new fit. Biquad 2's fits stay as they were, because
+    biquad 2 is drawn from the values they gave and meets its rows (its testpath rows at
+    tt read f0 -0.015% and Q +0.030% from the design).
