@@ -305,7 +305,7 @@ R36, the ripple's yield, and the Q half of the sensitivity run are not built yet
      - high
      - Bench blocker at every step. From step 10 the first OTA's bias rises 1.5 times (a 5 uA constant-gm copy, ibg5, steered by the decode), so less of C1 is cut (sections 7.9, 11.6 and 33.9% of C1); noise, phase-margin and power rows rerun.
      - Rows blocker_change (within 0.5 dB, every corner), blocker_change_0db_blocker (stretch), op_fallbacks_blocker; the 18 dB noise, phase-margin and power rows.
-     - Met (run H): the wanted tone moves by at most +0.21 dB at tt and +0.23 dB at ss_cold (0.54 and 0.60 dB before the boost, doc/failures.md item 67); at most +0.24 dB at the six crossings (run K, stretch +1.01 to +2.51 dB). The stretch reads +1.46 dB at 18 dB at tt and +2.31 dB at ss_cold (printed, not met); noise at 18 dB at most 17.4 uVrms, phase margins at 18 dB at least 82.2 deg, power 2.81 mW at step 00 (the boost adds about 0.32 mW at steps 10 and 11, a hand calculation).
+     - Met (run H): the wanted tone moves by at most +0.21 dB at tt and +0.23 dB at ss_cold (0.54 and 0.60 dB before the boost, doc/failures.md item 67); at most +0.22 dB at the six crossings (run U, stretch +1.00 to +2.42 dB). The stretch reads +1.46 dB at 18 dB at tt and +2.31 dB at ss_cold (printed, not met); noise at 18 dB at most 17.4 uVrms, phase margins at 18 dB at least 82.2 deg, power 2.81 mW at step 00 (the boost adds about 0.32 mW at steps 10 and 11, a hand calculation).
    * - R36
      - Ripple has 2.6 sigma of margin at the slow corner (mean + 3 sigma 1.27 dB over 20 samples).
      - medium

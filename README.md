@@ -185,16 +185,13 @@ doc/failures.md, items 41 and 43). Drawn against its design at C_nom it reads f0
 and Q +0.030% (run I, bench testpath).
 
 At the crossings that the three corners leave out (ss and ff at 1.62 V, -40 and 125 C;
-ss with low R and C, ff with high R and C), `make crossings` (run K: the parked banks,
-the branches from the source, benches steps and blocker; biquad 2 extracted) meets every
-row of the filter, its stability, start-up, gain steps, blocker and blocks, with held
-codes 2 to 14, noise at most 100.1 uVrms and ripple at most 0.82 dB. It misses the 6%
-cutoff stretch (0.937 MHz at ff, 1.62 V, 125 C), the blocker stretch at every crossing
-(+1.01 to +2.51 dB at 18 dB) and the GBP-tracking target at code 15 at ff, 1.62 V, 125 C
-(0.924 against 0.93); doc/crossings.md has the table and doc/failures.md (items 28 and
-31) the analysis. Run K ran bench startup, which prints the ibg tracking (at most 0.42%
-there), but not bench tails, which now carries that row, so the row itself was not judged
-at the crossings; `make crossings` includes bench tails from now on.
+ss with low R and C, ff with high R and C), `make crossings` (run U: biquad 1's first OTA as culmen_ota_lo, benches tails, steps and
+blocker among the rest; biquad 2 extracted) meets every row of the filter, its stability,
+start-up, ibg tracking, gain steps, blocker and blocks, with held codes 2 to 14, noise at
+most 99.9 uVrms and ripple at most 0.82 dB. It misses the 6% cutoff stretch (0.937 MHz at
+ff, 1.62 V, 125 C), the blocker stretch at every crossing (+1.00 to +2.42 dB at 18 dB) and
+the GBP-tracking target of culmen_ota at code 15 at ff, 1.62 V, 125 C (0.924 against
+0.93); doc/crossings.md has the table and doc/failures.md (items 28 and 31) the analysis.
 
 ![biquad 2 as drawn](doc/culmen_bq2_layout.png)
 

@@ -2,7 +2,7 @@
 
 # CULMEN at the crossings
 
-The filter and its blocks were run once at each crossing of the specification's ranges that the three sign-off corners leave out. Every figure is from ngspice, with biquad 2 from its extracted layout (capacitance) and every other block as its transistor schematic, from `make crossings` (configuration `crossings/culmen_crossings.toml`, one `signoff sim` of the benches ota, bias, trimbank, tmux, buffer, units, filter, stability, startup, gain, steps, blocker at each corner, at the corner's own temperature, without mismatch samples). The trim code is searched at 27 C and 1.8 V on the corner's process and held, as at the sign-off corners.
+The filter and its blocks were run once at each crossing of the specification's ranges that the three sign-off corners leave out. Every figure is from ngspice, with biquad 2 from its extracted layout (capacitance) and every other block as its transistor schematic, from `make crossings` (configuration `crossings/culmen_crossings.toml`, one `signoff sim` of the benches ota, bias, trimbank, tmux, buffer, units, filter, stability, startup, tails, gain, steps, blocker at each corner, at the corner's own temperature, without mismatch samples). The trim code is searched at 27 C and 1.8 V on the corner's process and held, as at the sign-off corners.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -19,35 +19,37 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 
 | Row | Limit | slow_cold | slow_hot | fast_cold_lv | fast_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
-| ripple | at most 1.2 | 0.8054 met | 0.8167 met | 0.7366 met | 0.7883 met | 0.803 met | 0.597 met |
-| cutoff | at least 0.9, at most 1.1 | 1.03 met | 0.9497 met | 1.017 met | 0.9368 met | 1.008 met | 1.017 met |
-| cutoff_6pct (stretch) | at least 0.94, at most 1.06 | 1.03 met | 0.9497 met | 1.017 met | 0.9368 **missed** | 1.008 met | 1.017 met |
-| atten_5mhz | at least 50 | 62.82 met | 64.11 met | 62.93 met | 64.21 met | 62.56 met | 62.51 met |
-| noise | at most 120 | 63.46 met | 98.42 met | 64.37 met | 100.1 met | 70.38 met | 79.45 met |
-| pm_bq1_int1 | at least 45 | 99.76 met | 93.08 met | 97.42 met | 91.17 met | 91.23 met | 97.65 met |
-| pm_bq1_int2 | at least 45 | 96.71 met | 89.91 met | 94.18 met | 87.8 met | 87.89 met | 94.66 met |
+| ripple | at most 1.2 | 0.8104 met | 0.819 met | 0.7429 met | 0.7919 met | 0.797 met | 0.6033 met |
+| cutoff | at least 0.9, at most 1.1 | 1.03 met | 0.9497 met | 1.017 met | 0.9369 met | 1.008 met | 1.017 met |
+| cutoff_6pct (stretch) | at least 0.94, at most 1.06 | 1.03 met | 0.9497 met | 1.017 met | 0.9369 **missed** | 1.008 met | 1.017 met |
+| atten_5mhz | at least 50 | 62.75 met | 64.01 met | 62.84 met | 64.09 met | 62.5 met | 62.4 met |
+| noise | at most 120 | 63.29 met | 98.29 met | 64.19 met | 99.93 met | 70.26 met | 79.27 met |
+| pm_bq1_int1 | at least 45 | 88.63 met | 82.5 met | 86.16 met | 80.52 met | 79.94 met | 87.47 met |
+| pm_bq1_int2 | at least 45 | 96.71 met | 89.91 met | 94.19 met | 87.8 met | 87.9 met | 94.67 met |
 | pm_bq2_int1 | at least 45 | 96.13 met | 90.24 met | 94.61 met | 89.01 met | 87.9 met | 94.65 met |
 | pm_bq2_int2 | at least 45 | 82.61 met | 75.74 met | 80.86 met | 74.35 met | 72.33 met | 81.41 met |
 | pm_cmfb | at least 45 | 98.23 met | 102.1 met | 99.75 met | 103.9 met | 101.6 met | 102.8 met |
 | buffer_overshoot | at most 15 | 5.435 met | 6.019 met | 5.169 met | 5.691 met | 6.96 met | 4.395 met |
-| startup | at most 20 | 11.33 met | 11.6 met | 11.34 met | 11.52 met | 11.4 met | 11.49 met |
-| blocker_change | at least -0.5, at most 0.5 | 0.2347 met | 0.1006 met | 0.2361 met | 0.1471 met | 0.2084 met | 0.2113 met |
-| blocker_change_0db_blocker (stretch) | at least -0.5, at most 0.5 | 2.514 **missed** | 1.029 **missed** | 2.168 **missed** | 1.013 **missed** | 1.36 **missed** | 1.501 **missed** |
+| startup | at most 20 | 11.37 met | 11.59 met | 11.36 met | 11.51 met | 11.39 met | 11.5 met |
+| blocker_change | at least -0.5, at most 0.5 | 0.2115 met | 0.06826 met | 0.2215 met | 0.1282 met | 0.1711 met | 0.1964 met |
+| blocker_change_0db_blocker (stretch) | at least -0.5, at most 0.5 | 2.42 **missed** | 0.9955 **missed** | 2.125 **missed** | 1.026 **missed** | 1.333 **missed** | 1.478 **missed** |
 | op_fallbacks_blocker | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| gain_step_err | at least -0.25, at most 0.25 | -0.02169 met | 0.04125 met | -0.02551 met | 0.04677 met | -0.1358 met | 0.08548 met |
-| gain_fc_shift | at least -2, at most 2 | -0.4952 met | -0.0366 met | -0.01349 met | -0.01987 met | -0.03055 met | 0.02553 met |
-| gain_ripple | at most 1.2 | 0.8095 met | 0.8203 met | 0.7405 met | 0.7919 met | 0.8074 met | 0.6036 met |
-| gain_noise_18db | at most 25 | 11.54 met | 16.91 met | 11.38 met | 17.03 met | 12.62 met | 13.92 met |
-| gain_thd_18db | at most -56 | -64.31 met | -69.8 met | -65.94 met | -62.77 met | -67.49 met | -69.85 met |
+| gain_step_err | at least -0.25, at most 0.25 | -0.0229 met | 0.04079 met | -0.02645 met | 0.04661 met | -0.1362 met | 0.08532 met |
+| gain_fc_shift | at least -2, at most 2 | -0.4035 met | -0.03473 met | -0.009233 met | -0.02082 met | -0.02865 met | 0.02383 met |
+| gain_ripple | at most 1.2 | 0.8144 met | 0.824 met | 0.7467 met | 0.7954 met | 0.8014 met | 0.6164 met |
+| gain_noise_18db | at most 25 | 11.4 met | 16.8 met | 11.24 met | 16.93 met | 12.5 met | 13.79 met |
+| gain_thd_18db | at most -56 | -64.29 met | -69.8 met | -65.93 met | -62.76 met | -67.47 met | -69.84 met |
 | op_fallbacks_gain | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| pm_bq1_int1_18db | at least 45 | 137.2 met | 133.2 met | 135.3 met | 132.2 met | 131.7 met | 134.8 met |
-| pm_bq1_int2_18db | at least 45 | 96.67 met | 89.91 met | 94.15 met | 87.78 met | 87.88 met | 94.65 met |
-| gain_step_err_code8 | at least -0.25, at most 0.25 | -0.02122 met | 0.04072 met | -0.02623 met | 0.04613 met | -0.1338 met | 0.07653 met |
+| pm_bq1_int1_18db | at least 45 | 131.7 met | 127.4 met | 128.6 met | 126.5 met | 125.5 met | 129.1 met |
+| pm_bq1_int2_18db | at least 45 | 96.67 met | 89.92 met | 94.16 met | 87.79 met | 87.89 met | 94.65 met |
+| gain_step_err_code8 | at least -0.25, at most 0.25 | -0.02254 met | 0.04022 met | -0.02724 met | 0.04595 met | -0.134 met | 0.07627 met |
 | op_fallbacks_steps | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| startup_core_dead | at most 20 | 9.073 met | 8.615 met | 9.011 met | 8.526 met | 8.862 met | 8.807 met |
+| startup_core_dead | at most 20 | 9.074 met | 8.559 met | 9.016 met | 8.531 met | 8.861 met | 8.793 met |
+| op_fallbacks_tails | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
+| ibg_tracking | at most 5 | 0.416 met | 0.3954 met | 0.3949 met | 0.393 met | 0.3411 met | 0.3376 met |
 | trim_code | at least 1, at most 14 | 7 met | 7 met | 7 met | 7 met | 14 met | 2 met |
-| trim_residual | at least -3, at most 3 | -0.6554 met | -0.6554 met | -1.959 met | -1.959 met | -0.6367 met | 0.2186 met |
-| noise_budget | at most 108 | 63.46 met | 98.42 met | 64.37 met | 100.1 met | 70.38 met | 79.45 met |
+| trim_residual | at least -3, at most 3 | -0.6554 met | -0.6554 met | -1.958 met | -1.958 met | -0.6383 met | 0.2211 met |
+| noise_budget | at most 108 | 63.29 met | 98.29 met | 64.19 met | 99.93 met | 70.26 met | 79.27 met |
 | op_fallbacks_filter | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_stability | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | op_fallbacks_startup | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
@@ -100,31 +102,32 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 | units | c30x30_pf | 1.818 | 1.818 | 1.818 | 1.818 | 1.608 | 2.04 |
 | filter | code | 7 | 7 | 7 | 7 | 14 | 2 |
 | filter | fc27_mhz | 1.008 | 1.008 | 0.9947 | 0.9947 | 1.008 | 1.017 |
-| filter | fc_mhz | 1.03 | 0.9497 | 1.017 | 0.9368 | 1.008 | 1.017 |
-| filter | ripple_db | 0.8054 | 0.8167 | 0.7366 | 0.7883 | 0.803 | 0.597 |
-| filter | atten5_db | 62.82 | 64.11 | 62.93 | 64.21 | 62.56 | 62.51 |
-| filter | noise_uvrms | 63.46 | 98.42 | 64.37 | 100.1 | 70.38 | 79.45 |
-| stability | pm_bq1a_deg | 99.76 | 93.08 | 97.42 | 91.17 | 91.23 | 97.65 |
-| stability | pm_bq1b_deg | 96.71 | 89.91 | 94.18 | 87.8 | 87.89 | 94.66 |
+| filter | fc_mhz | 1.03 | 0.9497 | 1.017 | 0.9369 | 1.008 | 1.017 |
+| filter | ripple_db | 0.8104 | 0.819 | 0.7429 | 0.7919 | 0.797 | 0.6033 |
+| filter | atten5_db | 62.75 | 64.01 | 62.84 | 64.09 | 62.5 | 62.4 |
+| filter | noise_uvrms | 63.29 | 98.29 | 64.19 | 99.93 | 70.26 | 79.27 |
+| stability | pm_bq1a_deg | 88.63 | 82.5 | 86.16 | 80.52 | 79.94 | 87.47 |
+| stability | pm_bq1b_deg | 96.71 | 89.91 | 94.19 | 87.8 | 87.9 | 94.67 |
 | stability | pm_bq2a_deg | 96.13 | 90.24 | 94.61 | 89.01 | 87.9 | 94.65 |
 | stability | pm_bq2b_deg | 82.61 | 75.74 | 80.86 | 74.35 | 72.33 | 81.41 |
 | stability | pm_cm_deg | 98.23 | 102.1 | 99.75 | 103.9 | 101.6 | 102.8 |
-| stability | pm_bq1a_18db_deg | 137.2 | 133.2 | 135.3 | 132.2 | 131.7 | 134.8 |
-| stability | pm_bq1b_18db_deg | 96.67 | 89.91 | 94.15 | 87.78 | 87.88 | 94.65 |
+| stability | pm_bq1a_18db_deg | 131.7 | 127.4 | 128.6 | 126.5 | 125.5 | 129.1 |
+| stability | pm_bq1b_18db_deg | 96.67 | 89.92 | 94.16 | 87.79 | 87.89 | 94.65 |
 | stability | buf_overshoot_pct | 5.435 | 6.019 | 5.169 | 5.691 | 6.96 | 4.395 |
-| startup | settle_us | 11.33 | 11.6 | 11.34 | 11.52 | 11.4 | 11.49 |
-| startup | settle_core0_us | 9.073 | 8.615 | 9.011 | 8.526 | 8.862 | 8.807 |
+| startup | settle_us | 11.37 | 11.59 | 11.36 | 11.51 | 11.39 | 11.5 |
+| startup | settle_core0_us | 9.074 | 8.559 | 9.016 | 8.531 | 8.861 | 8.793 |
 | startup | ibg_track_err_pct | 0.416 | 0.3954 | 0.3949 | 0.393 | 0.3411 | 0.3376 |
-| gain | step_err_db | -0.02169 | 0.04125 | -0.02551 | 0.04677 | -0.1358 | 0.08548 |
-| gain | fc_shift_pct | -0.4952 | -0.0366 | -0.01349 | -0.01987 | -0.03055 | 0.02553 |
-| gain | ripple_db | 0.8095 | 0.8203 | 0.7405 | 0.7919 | 0.8074 | 0.6036 |
-| gain | noise18_uvrms | 11.54 | 16.91 | 11.38 | 17.03 | 12.62 | 13.92 |
-| gain | thd_dbc | -64.31 | -69.8 | -65.94 | -62.77 | -67.49 | -69.85 |
-| gain | step_err_rs50_db | 0.3832 | 0.4123 | 0.3745 | 0.4144 | 0.3176 | 0.4314 |
-| gain | step_err_rs200_db | -0.7651 | -0.6448 | -0.7608 | -0.6336 | -0.9601 | -0.5575 |
-| steps | step_err_db | -0.02122 | 0.04072 | -0.02623 | 0.04613 | -0.1338 | 0.07653 |
-| blocker | change_db | 0.2347 | 0.1006 | 0.2361 | 0.1471 | 0.2084 | 0.2113 |
-| blocker | change_0db_blocker_db | 2.514 | 1.029 | 2.168 | 1.013 | 1.36 | 1.501 |
+| tails | ibg_track_err_pct | 0.416 | 0.3954 | 0.3949 | 0.393 | 0.3411 | 0.3376 |
+| gain | step_err_db | -0.0229 | 0.04079 | -0.02645 | 0.04661 | -0.1362 | 0.08532 |
+| gain | fc_shift_pct | -0.4035 | -0.03473 | -0.009233 | -0.02082 | -0.02865 | 0.02383 |
+| gain | ripple_db | 0.8144 | 0.824 | 0.7467 | 0.7954 | 0.8014 | 0.6164 |
+| gain | noise18_uvrms | 11.4 | 16.8 | 11.24 | 16.93 | 12.5 | 13.79 |
+| gain | thd_dbc | -64.29 | -69.8 | -65.93 | -62.76 | -67.47 | -69.84 |
+| gain | step_err_rs50_db | 0.3819 | 0.4117 | 0.3735 | 0.4142 | 0.3171 | 0.4312 |
+| gain | step_err_rs200_db | -0.7662 | -0.6452 | -0.7616 | -0.6336 | -0.9604 | -0.5576 |
+| steps | step_err_db | -0.02254 | 0.04022 | -0.02724 | 0.04595 | -0.134 | 0.07627 |
+| blocker | change_db | 0.2115 | 0.06826 | 0.2215 | 0.1282 | 0.1711 | 0.1964 |
+| blocker | change_0db_blocker_db | 2.42 | 0.9955 | 2.125 | 1.026 | 1.333 | 1.478 |
 
 ## Misses
 
@@ -134,10 +137,10 @@ Each row of the sign-off configuration on these benches, judged by `signoff sim`
 
 Stretch rows missed (they gate nothing):
 
-- cutoff_6pct at fast_hot_lv: 0.9368 **missed** (limit at least 0.94, at most 1.06)
-- blocker_change_0db_blocker at slow_cold: 2.514 **missed** (limit at least -0.5, at most 0.5)
-- blocker_change_0db_blocker at slow_hot: 1.029 **missed** (limit at least -0.5, at most 0.5)
-- blocker_change_0db_blocker at fast_cold_lv: 2.168 **missed** (limit at least -0.5, at most 0.5)
-- blocker_change_0db_blocker at fast_hot_lv: 1.013 **missed** (limit at least -0.5, at most 0.5)
-- blocker_change_0db_blocker at ss_rc_low: 1.36 **missed** (limit at least -0.5, at most 0.5)
-- blocker_change_0db_blocker at ff_rc_high: 1.501 **missed** (limit at least -0.5, at most 0.5)
+- cutoff_6pct at fast_hot_lv: 0.9369 **missed** (limit at least 0.94, at most 1.06)
+- blocker_change_0db_blocker at slow_cold: 2.42 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at slow_hot: 0.9955 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at fast_cold_lv: 2.125 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at fast_hot_lv: 1.026 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at ss_rc_low: 1.333 **missed** (limit at least -0.5, at most 0.5)
+- blocker_change_0db_blocker at ff_rc_high: 1.478 **missed** (limit at least -0.5, at most 0.5)

@@ -146,11 +146,11 @@ is at most +0.29 dB up to 12 dB and +1.46 dB at 18 dB at tt (+2.31 dB at ss_cold
 at ff_hot): a receiver that keeps an unattenuated full-scale blocker must not use the
 18 dB step.
 
-At the crossings of run K (ss and ff at 1.62 V, -40 and 125 C; ss with low R and C; ff
+At the crossings of run U (ss and ff at 1.62 V, -40 and 125 C; ss with low R and C; ff
 with high R and C) every row of the table above is met, the gain steps' and the
-blocker's too; the cutoff there spans 0.937 to 1.030 MHz, the noise reaches 100.1 uVrms
+blocker's too; the cutoff there spans 0.937 to 1.030 MHz, the noise reaches 99.9 uVrms
 and the ripple 0.82 dB. The misses there are the 6% cutoff stretch (0.937 MHz at ff,
-1.62 V, 125 C), the blocker stretch (+1.01 to +2.51 dB at 18 dB) and one block row, the
+1.62 V, 125 C), the blocker stretch (+1.00 to +2.42 dB at 18 dB) and one block row, the
 OTA's GBP tracking at code 15 at that crossing (0.924 against 0.93; doc/crossings.md).
 
 The noise density below is flat at about 55 nV/rtHz across the band at tt and rises
