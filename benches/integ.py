@@ -13,6 +13,7 @@ benches/meas.py (fit_amplifier, fit_output) fits them; the figures, per place bq
 from __future__ import annotations
 
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -52,10 +53,23 @@ def probed_copy(bq: str) -> str:
     return "\n".join(out) + "\n"
 
 
+# Biquad 1's first OTA, probed at its pins, fell back to a transient operating point at
+# ss_cold with its bias boost on (steps 10 and 11) from the environment's tt-level guess.
+# Its boosted ss_cold levels converge at every corner and step, and so do guesses 20 mV
+# either side of them.
+FIRST_OTA_GUESS = {"d1": 0.56, "d2": 0.56, "s": 0.31, "fs": 0.28, "vbn": 1.32, "vrd": 0.81}
+
+
 def schematic_nodesets(env: str) -> str:
     """The environment's nodesets name biquad 2's OTA nets as extracted (x1_d1); here biquad 2
-    is its schematic (x1.d1). ngspice refuses a nodeset expression on a net that is missing."""
-    return env.replace("xdut.xbq2.x1_", "xdut.xbq2.x1.").replace("xdut.xbq2.x2_", "xdut.xbq2.x2.")
+    is its schematic (x1.d1). ngspice refuses a nodeset expression on a net that is missing.
+    Biquad 1's first OTA takes FIRST_OTA_GUESS."""
+    env = env.replace("xdut.xbq2.x1_", "xdut.xbq2.x1.").replace("xdut.xbq2.x2_", "xdut.xbq2.x2.")
+    for node, level in FIRST_OTA_GUESS.items():
+        env, n = re.subn(rf"v\(xdut\.xbq1\.x1\.{node}\)=[0-9.]+", f"v(xdut.xbq1.x1.{node})={level}", env)
+        if n != 1:
+            raise spicerun.SpiceError(f"the environment holds {n} guesses of xdut.xbq1.x1.{node}")
+    return env
 
 
 def deck(code: int) -> str:

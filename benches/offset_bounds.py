@@ -78,7 +78,8 @@ def bounds(run: pathlib.Path, config: pathlib.Path, row: str) -> list[str]:
         if n != want:
             raise meas.MeasureError(f"{row} at {corner}: {n} samples, the row asks for {want}")
         lo, hi = meas.sigma_interval(s, n)
-        text = f"{row} at {corner}: sigma {s:.3f} {unit} from {n} samples, 95% bounds {lo:.3f} to {hi:.3f} {unit}"
+        text = (f"{row} at {corner}: sigma {s:.3f} {unit} from {n} samples, "
+                f"95% bounds {lo:.3f} to {hi:.3f} {unit}")
         if mean is not None:
             text = (f"{row} at {corner}: mean {mean:.3f} {unit}, sigma {s:.3f} {unit} from {n} samples, "
                     f"95% bounds {lo:.3f} to {hi:.3f} {unit}; mean -+ 3 sigma at the upper bound "

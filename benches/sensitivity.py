@@ -112,11 +112,12 @@ def deck(place: str, names: list[str], netlist: str, vdd: float) -> str:
     probes = ["vo = v(voutp) - v(voutn)"]
     if place in INPUTS:
         probes.append(f"vi = v({INPUTS[place][0]}) - v({INPUTS[place][1]})")
+    bq, inst = PLACES[place]
+    sources = [(n, f"v.xdut.x{bq}.{inst.lower()}.vdv_{n.lower()}") for n in names]
     ctl = ["set wr_singlescale", "set wr_vecnames"]
     for step, (g1, g0) in STEPS.items():
         ctl += [f"alter Vg1 dc={vdd * g1:g}", f"alter Vg0 dc={vdd * g0:g}"]
-        for tag, source in [("nominal", None)] + [(n, f"v.xdut.x{PLACES[place][0]}.{PLACES[place][1].lower()}.vdv_{n.lower()}")
-                                                  for n in names]:
+        for tag, source in [("nominal", None)] + sources:
             if source:
                 ctl.append(f"alter {source} dc={-DELTA_V:g}")
             ctl += ["op", *[f"let {p}" for p in probes],
@@ -221,7 +222,8 @@ def ac_table(corner: str, rows: list[dict]) -> list[str]:
              "At the held code, each element of the biquads in turn (the OTAs' transistors, "
              "resistors, MIM capacitors and bank units). The ripple is a peak to peak figure, "
              "so its parts add only while the same peak and dip set it.", "",
-             "| place | group | Q, biquad 2 | f0, biquad 2 | Q, biquad 1 | ripple |", "|---|---|---|---|---|---|"]
+             "| place | group | Q, biquad 2 | f0, biquad 2 | Q, biquad 1 | ripple |",
+             "|---|---|---|---|---|---|"]
     for place, group in shown:
         c = share[(place, group)]
         lines.append(f"| {place} | {group} | {c['d_q_bq2']:.1f}% | {c['d_f0_bq2_hz']:.1f}% | "
@@ -285,7 +287,8 @@ def perturbable(text: str) -> str:
         elif r:
             name, a = r.group(1), r.group(2)
             out.append(f"Rdv_{name} {a} dv_{name} 1e-3")
-            ln = " ".join([name, f"dv_{name}", *r.group(3, 4)]) + " sky130_fd_pr__res_high_po_1p41 " + r.group(5)
+            ln = " ".join([name, f"dv_{name}", *r.group(3, 4), "sky130_fd_pr__res_high_po_1p41",
+                           r.group(5)])
         out.append(ln)
     return "\n".join(out) + "\n"
 
@@ -313,7 +316,8 @@ def elements(texts: dict[str, str], header: str) -> list[dict]:
         return float(m.group(1))
 
     mm_c = kit_value("sw_mm_cmim")
-    mm_body, mm_head = kit_value("sw_mm_sky130_fd_pr__res_high_po"), kit_value("sw_mm_sky130_fd_pr__res_generic_po_head")
+    mm_body = kit_value("sw_mm_sky130_fd_pr__res_high_po")
+    mm_head = kit_value("sw_mm_sky130_fd_pr__res_generic_po_head")
     vth = {c: vth_sigmas(header, devices(texts[c])) for c in (*spicerun.OTA_CELLS, "culmen_bias")}
     out = []
 

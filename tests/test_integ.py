@@ -57,3 +57,11 @@ def test_fit_place_output_band():
         integ.fit_place(d)
     r = integ.fit_place(d, from_hz=1e5)
     assert r["ro_ohm"] == pytest.approx(1070.0, rel=2e-2)
+
+
+def test_first_ota_guess_replaced():
+    env = integ.schematic_nodesets((integ.spicerun.ROOT / "benches" / "env_culmen.inc").read_text())
+    assert "v(xdut.xbq1.x1.d1)=0.56 v(xdut.xbq1.x1.d2)=0.56 v(xdut.xbq1.x1.s)=0.31" in env
+    assert "v(xdut.xbq1.x2.d1)=0.66" in env and "v(xdut.xbq2.x1.d1)=0.66" in env
+    with pytest.raises(integ.spicerun.SpiceError):
+        integ.schematic_nodesets(".nodeset v(xdut.xbq1.x1.d1)=0.66\n")

@@ -16,9 +16,9 @@ def test_only_the_pair_changes():
     assert len(pair) == 2
     for ln in pair:
         assert " w=240 l=2 " in ln and "ad=69.6 as=69.6 pd=480.58 ps=480.58" in ln
-    old_devices = {ln for ln in OTA.splitlines() if ln.startswith("X") and ln.split()[0] not in ("XM1", "XM2")}
-    new_devices = {ln for ln in new if ln.startswith("X") and ln.split()[0] not in ("XM1", "XM2")}
-    assert old_devices == new_devices
+    def others(lines):
+        return {ln for ln in lines if ln.startswith("X") and ln.split()[0] not in ("XM1", "XM2")}
+    assert others(OTA.splitlines()) == others(new)
     assert new[2].startswith(".subckt culmen_ota_lo ") and new[-1] == ".ends culmen_ota_lo"
 
 

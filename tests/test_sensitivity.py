@@ -135,7 +135,8 @@ def test_passives_made_perturbable():
 
 
 def test_roles():
-    assert sens.role("Xrqp_0") == "RQ" and sens.role("XB1p_s2") == "C1" and sens.role("XTBN") == "Miller capacitors"
+    assert sens.role("Xrqp_0") == "RQ" and sens.role("XB1p_s2") == "C1"
+    assert sens.role("XTBN") == "Miller capacitors"
     assert sens.role("XMPG3") == "bias: constant-gm outputs" and sens.role("XRB1") == "bias: constant-gm core"
     with pytest.raises(meas.MeasureError):
         sens.role("XBIAS")

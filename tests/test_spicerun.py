@@ -120,3 +120,11 @@ def test_environment_names_biquad_2_as_the_netlist_brings_it():
     assert not any(ln.lower().startswith(".include") for ln in schematic.splitlines())
     missing = spicerun.environment(".subckt culmen_ota vdd vss\n.ends\n")
     assert "v(xdut.xbq2.x1.d1)" in missing
+
+
+def test_ota_of_each_place():
+    assert spicerun.ota_of("bq1", "X1") == "culmen_ota_lo"
+    assert spicerun.ota_of("bq1", "X2") == "culmen_ota"
+    assert spicerun.ota_of("bq2", "X1") == "culmen_ota"
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.ota_of("bq2", "X3")

@@ -603,3 +603,13 @@ the schematic unless a line says otherwise.
     biquad 1's amplifiers take the new fit. Biquad 2's fits stay as they were, because
     biquad 2 is drawn from the values they gave and meets its rows (its testpath rows at
     tt read f0 -0.015% and Q +0.030% from the design).
+79. **Benches alpha and model fell back to a transient operating point at ss_cold** (rows
+    op_fallbacks_alpha and op_fallbacks_model, 1 against 0, in the first clean-clone CI
+    run with culmen_ota_lo). Cause: bench integ's deck, which both run, probes biquad 1's
+    first OTA at its pins, and with the bias boost on (steps 10 and 11) its Newton
+    stepping failed from the environment's guess, which holds every OTA's tt levels;
+    the new first OTA sits 60 to 100 mV below them there (d1 0.56 V, s 0.31 V). The
+    environment's own benches converged. Fix: bench integ guesses that OTA's boosted
+    ss_cold levels. Operating points of the integ deck at every step and corner
+    converge directly with that guess and with guesses 20 mV either side of it, and
+    bench alpha reads no fallback at the three corners.
