@@ -264,13 +264,20 @@ R33 was built after run I, with these runs:
 - **run P**: ``make sensitivity`` (benches/sensitivity.py, doc/sensitivity.md): each OTA
   transistor's threshold moved by 1 mV in turn at the operating points of steps 00 and
   11, tt, schematic with biquad 2 as its schematic too; once on the circuit before
-  culmen_ota_lo (quoted in doc/failures.md, item 77) and once after it.
+  culmen_ota_lo (quoted in doc/failures.md, item 77) and once after it. After it also
+  every element of the biquads and of culmen_bias at its own sigma in AC runs at the
+  held code, at tt and ss_cold, for the biquads' Q and the ripple.
 - **run T**: ``signoff sim signoff/culmen.toml BENCH --corner tt`` for every bench of the
   filter after the change (biquad 2 extracted), with their mismatch samples.
 - **run U**: ``make crossings`` again, with culmen_ota_lo (doc/crossings.md now holds it).
+- **run N**: the clean-clone CI run after the change (``signoff run`` of both
+  configurations inside ``bash .ci/run``): all 112 spec items of signoff/culmen.toml met,
+  all six planted faults caught, both configurations SIGNOFF PASS. Its figures in the
+  rows below equal run T's.
 
-R36, the ripple's yield, and the Q half of the sensitivity run are not built yet
-(signoff/pending, mismatch_yield).
+R36, the ripple's yield, is not built yet beyond its part of the sensitivity run (run P):
+the re-centred ripple, the area changes and the rows over 30 samples are listed in
+signoff/pending (mismatch_yield).
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +300,7 @@ R36, the ripple's yield, and the Q half of the sensitivity run are not built yet
      - medium
      - A sensitivity run (run P) put 94% of the shift's variance in biquad 1's first-OTA input pair, so that OTA is culmen_ota_lo, with a 240/2 pair (4 x the area, the same W/L and current); biquad 1 refitted and solved again (doc/failures.md, items 77 and 78).
      - Bench offset at 00 and 11 on each of 100 samples; rows offset_sigma_18db (sigma at 11 at most 10 mV) and offset_shift (mean - 3 sigma and mean + 3 sigma of the shift within -10 to 10 mV); func_glitch_mismatch over 10 samples; ``make offset-bounds`` for the bounds.
-     - Met (run T): sigma 2.09 mV at 00 and 4.35 mV at 11; the shift has mean 0.29 mV and sigma 2.77 mV (95% bounds 2.43 to 3.22 mV), so mean -+ 3 sigma is -8.01 to 8.59 mV (-9.36 to 9.93 mV at the sigma's upper bound). The glitch over 10 samples is at most 6.25 mV (11.54 mV before). The sensitivity run predicts 2.10, 4.21 and 2.72 mV. Biquad 2's Q spread (R36) is not in the sensitivity run yet.
+     - Met (runs T and N): sigma 2.09 mV at 00 and 4.35 mV at 11; the shift has mean 0.29 mV and sigma 2.77 mV (95% bounds 2.43 to 3.22 mV), so mean -+ 3 sigma is -8.01 to 8.59 mV (-9.36 to 9.93 mV at the sigma's upper bound). The glitch over 10 samples is at most 6.25 mV (11.54 mV before). The sensitivity run predicts 2.10, 4.21 and 2.72 mV.
    * - R34
      - The gain steps hold at the pins but not from the source (17.34 dB at the 18 dB step through 100 Ohm per side).
      - high
@@ -303,7 +310,7 @@ R36, the ripple's yield, and the Q half of the sensitivity run are not built yet
    * - R35
      - A blocker at the 18 dB step overdrives biquad 1's first OTA; the transistors were never run with a blocker.
      - high
-     - Bench blocker at every step. From step 10 the first OTA's bias rises 1.5 times (a 5 uA constant-gm copy, ibg5, steered by the decode), so less of C1 is cut (sections 7.9, 11.6 and 33.9% of C1); noise, phase-margin and power rows rerun.
+     - Bench blocker at every step. From step 10 the first OTA's bias rises 1.5 times (a 5 uA constant-gm copy, ibg5, steered by the decode), so less of C1 is cut (sections 7.9, 11.8 and 33.5% of C1 since culmen_ota_lo; 7.9, 11.6 and 33.9% before); noise, phase-margin and power rows rerun.
      - Rows blocker_change (within 0.5 dB, every corner), blocker_change_0db_blocker (stretch), op_fallbacks_blocker; the 18 dB noise, phase-margin and power rows.
      - Met (run H): the wanted tone moves by at most +0.21 dB at tt and +0.23 dB at ss_cold (0.54 and 0.60 dB before the boost, doc/failures.md item 67); at most +0.22 dB at the six crossings (run U, stretch +1.00 to +2.42 dB). The stretch reads +1.46 dB at 18 dB at tt and +2.31 dB at ss_cold (printed, not met); noise at 18 dB at most 17.4 uVrms, phase margins at 18 dB at least 82.2 deg, power 2.81 mW at step 00 (the boost adds about 0.32 mW at steps 10 and 11, a hand calculation).
    * - R36

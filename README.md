@@ -98,7 +98,7 @@ At 18 dB the input sees about 0.9 kOhm per side and a blocker at the step's full
 input drove the first OTA's virtual grounds hard enough to move a wanted tone by 0.54 dB
 (doc/failures.md, item 67). From step 10 up the decode therefore adds a 5 uA
 constant-gm copy (ibgb) to the first OTA's 10 uA ibg, so its first stage and output stage
-run at 1.5 times the current and its GBP rises from 13.8 to 19.3 MHz (the solver's fits,
+run at 1.5 times the current and its GBP rises from 14.0 to 19.5 MHz (the solver's fits,
 tt); less of C1 is then cut. Below step 10 the copy runs into a diode like the OTA's own,
 so switching it does not kick the bias. A larger boost, or one from step 01, would ask a
 step to cut less of C1 than the step below it, which nested sections cannot give.
@@ -107,12 +107,12 @@ step to cut less of C1 than the step below it, which nested sections cannot give
 |---|---|---|---|---|
 | 00 | 0 dB (the specification's response) | 8.0 kOhm | 1 | none |
 | 01 | +6.02 dB | 3.95 kOhm | 1 | 7.9% |
-| 10 | +12.04 dB | 1.93 kOhm | 1.5 | 11.6% |
-| 11 | +18.06 dB | 0.91 kOhm | 1.5 | 33.9% |
+| 10 | +12.04 dB | 1.93 kOhm | 1.5 | 11.8% |
+| 11 | +18.06 dB | 0.91 kOhm | 1.5 | 33.5% |
 
 ## Results
 
-The figures below come from run I: `signoff run signoff/culmen.toml` inside the
+The figures below come from run N: `signoff run signoff/culmen.toml` inside the
 clean-clone CI run (`git clone` to a temporary folder, then `bash .ci/run` with an empty
 HOME), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
 ff_hot (ff, 1.98 V, 125 C, low R and C), with the filter's and the gain steps' rows also
@@ -121,49 +121,47 @@ ss_cold for the filter, 100 for the offset). Biquad 2 is simulated from its extr
 layout (Magic, capacitance) in every bench; every other block is its transistor
 schematic. The control logic runs as RTL in Icarus inside benches func and glitch, and
 through its own testbench and the stock OpenROAD flow (benches ctl_bench and ctl_flow).
-Run I met 109 of its 110 spec items and caught all six planted faults; the miss is the
-glitch over 10 mismatch samples (11.5 mV at tt sample 2 against 10 mV), the output
-offset's shift between gain steps (design review R33), listed unmet in signoff/pending
-with the mismatch-yield step that is to fix it, so signoff/culmen.toml ends SIGNOFF OPEN.
-signoff/culmen_bq2.toml ends SIGNOFF PASS in the same run. Every figure in the table
-below is the same in run H, the run before the benches were rearranged for time (the
-two runs' spec/values.csv agree in every row they share, but for bench func's settling
-and THD in the fourth digit).
+Run N met all 112 of its spec items and caught all six planted faults, so
+signoff/culmen.toml ends SIGNOFF PASS, and signoff/culmen_bq2.toml ends SIGNOFF PASS in
+the same run. Biquad 1's first OTA is culmen_ota_lo there. Against run I, the run before
+it, the offset and the glitch over mismatch moved (below). The other figures of the table
+moved in their last digits (the noise 0.2 uVrms lower, the attenuation 0.08 dB lower, the
+blocker 0.02 to 0.03 dB and its stretch 0.03 to 0.10 dB lower), and the cutoff shift between the
+steps now peaks at +0.08% at ff_hot, -40 C, where it was -0.12% at ss_cold.
 
-The whole clean-clone CI run took 2732 s (45.5 minutes) on 8 cores: pytest 73 s, the
-spec check of signoff/culmen.toml 2408 s, its planted faults 162 s, and
-signoff/culmen_bq2.toml about 2 minutes. The clean-clone CI run of the final state
-(the trim sweep and documents added) took 3132 s (52.2 minutes; spec check 2760 s, faults
-186 s) with every figure equal to run I's, so the time moves by some minutes from run to
-run. signoff starts the simulations in the order of
-the rows, the specification's first, and runs the planted faults side by side with a
-core each, so the longest benches come first among the project's rows, bench blocker
-runs its eleven records four at a time, and each fault is aimed at a short bench
-(doc/failures.md, item 75).
+The whole clean-clone CI run took 2266 s (37.8 minutes) on 8 cores: pytest 68 s, the spec
+check of signoff/culmen.toml 1962 s, its planted faults 157 s, and the installs, the
+layout and signoff/culmen_bq2.toml the remaining 79 s. The clean-clone runs of run I's
+state took 2732 and 3132 s with equal figures, so the time moves by minutes from run to
+run. signoff starts the simulations in the order of the rows, the specification's first,
+and runs the planted faults side by side with a core each, so the longest benches come
+first among the project's rows, bench blocker runs its eleven records four at a time, and
+each fault is aimed at a short bench (doc/failures.md, item 75).
 
-| Row (run I) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
+| Row (run N) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
 |---|---|---|---|
-| Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.66 dB | 0.78 dB at ss_cold, 27 C; 0.81 dB of 10 samples at tt, 0.97 dB at ss_cold |
+| Passband ripple (10 kHz to 0.9 fc) | <= 1.2 dB | 0.66 dB | 0.79 dB at ss_cold, 27 C; 0.81 dB of 10 samples at tt, 0.98 dB at ss_cold |
 | -3 dB cutoff at the held trim | 0.90 - 1.10 MHz | 1.002 MHz | 0.942 MHz at ff_hot, 125 C; 1.053 MHz at ss_cold, -40 C |
-| Attenuation at 5 MHz | >= 50 dB | 62.96 dB | 62.34 dB at ss_cold, -40 C |
-| Input-referred noise, 10 kHz - 1 MHz | <= 120 uVrms (budget 108) | 76.2 uVrms (stretch 80 met) | 101.3 uVrms at ss_cold, 125 C |
+| Attenuation at 5 MHz | >= 50 dB | 62.88 dB | 62.26 dB at ss_cold, -40 C |
+| Input-referred noise, 10 kHz - 1 MHz | <= 120 uVrms (budget 108) | 76.0 uVrms (stretch 80 met) | 101.1 uVrms at ss_cold, 125 C |
 | THD, 0.8 Vppd at 200 kHz, four periods from 10 us | <= -50 dBc (budget -56) | -68.5 dBc | -64.1 dBc at ss_cold; -66.0 dBc of 10 samples |
-| Output offset, sigma of 100 samples | <= 5 mV (own row) | 2.78 mV | (tt only) |
+| Output offset, sigma of 100 samples, step 00 / step 11 | <= 5 mV / <= 10 mV (own rows) | 2.09 mV / 4.35 mV | (tt only) |
+| Offset shift from step 00 to 11, mean -+ 3 sigma of 100 samples | -10 to 10 mV (own row) | -8.01 to 8.59 mV | (tt only) |
 | Test path f0 / Q error, biquad 1 | <= 2 % | 0.19 % / 0.32 % | 0.33 % / 0.57 % at ff_hot |
 | Test path f0 / Q error, biquad 2 | <= 2 % | 0.004 % / 0.028 % | 0.005 % / 0.036 % at ff_hot |
-| Power, test buffers off, step 00 | <= 3.6 mW (budget 3.4) | 2.81 mW | (specified at tt only) |
+| Power, test buffers off, step 00 | <= 3.6 mW (budget 3.4) | 2.82 mW | (specified at tt only) |
 | Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.23 - 0.59 dB |
 | Phase margin, four OTAs in place (DM) / CM loops | >= 45 deg | 77.3 / 102.1 deg | 67.1 deg (biquad 2 second OTA, ff_hot) / 98.1 deg |
-| Start-up, supply ramp | <= 20 us | 11.41 us | 11.49 us at ss_cold |
-| Model cutoff against transistors, 0 dB / 18 dB | <= 3 % | 0.31 % / 0.02 % | 0.53 % at ff_hot / 0.19 % at ss_cold |
+| Start-up, supply ramp | <= 20 us | 11.41 us | 11.48 us at ff_hot |
+| Model cutoff against transistors, 0 dB / 18 dB | <= 3 % | 0.30 % / 0.02 % | 0.52 % at ff_hot / 0.17 % at ss_cold |
 | Gain step error from the source's EMF, worst step | +-0.25 dB | -0.008 dB | -0.16 dB at ff_hot, -40 C; 0.035 dB of 10 samples |
-| Cutoff of every step against the 0 dB step's | +-2 % | 0.004 % | -0.12 % at ss_cold, -40 C |
-| Noise at 18 dB / THD at 18 dB | <= 25 uVrms / <= -56 dBc | 13.4 uVrms / -68.6 dBc | 17.4 uVrms at ss_cold, 125 C / -64.7 dBc at ss_cold |
-| Blocker at the step's full-scale input: wanted tone's change, worst step | +-0.5 dB | +0.21 dB | +0.23 dB at ss_cold |
-| Blocker of the 0 dB step at every step (stretch) | +-0.5 dB | +1.46 dB at 18 dB | +2.31 dB at ss_cold (not met) |
-| func: step 10 against 00 from the source / settling | 12.04 +-0.3 dB / <= 10 us | 12.00 dB / 3.17 us | 11.96 dB / 3.49 us at ss_cold |
-| func: THD after a trim load at 18 dB / settling of the down-steps | <= -56 dBc / <= 10 us | -68.6 dBc / 3.74 us | -58.5 dBc at ff_hot / 4.28 us at ss_cold |
-| glitch: no-signal step 00 to 11 and back | <= 10 mV | 0.002 mV | 0.003 mV at the corners; 11.5 mV of 10 samples (not met) |
+| Cutoff of every step against the 0 dB step's | +-2 % | 0.004 % | +0.08 % at ff_hot, -40 C |
+| Noise at 18 dB / THD at 18 dB | <= 25 uVrms / <= -56 dBc | 13.3 uVrms / -68.6 dBc | 17.3 uVrms at ss_cold, 125 C / -64.7 dBc at ss_cold |
+| Blocker at the step's full-scale input: wanted tone's change, worst step | +-0.5 dB | +0.19 dB | +0.20 dB at ss_cold |
+| Blocker of the 0 dB step at every step (stretch) | +-0.5 dB | +1.43 dB at 18 dB | +2.21 dB at ss_cold (not met) |
+| func: step 10 against 00 from the source / settling | 12.04 +-0.3 dB / <= 10 us | 12.00 dB / 3.17 us | 11.98 dB / 3.49 us at ss_cold |
+| func: THD after a trim load at 18 dB / settling of the down-steps | <= -56 dBc / <= 10 us | -68.6 dBc / 3.74 us | -58.5 dBc at ff_hot / 4.27 us at ss_cold |
+| glitch: no-signal step 00 to 11 and back | <= 10 mV | 0.002 mV | 0.002 mV at the corners; 6.25 mV of 10 samples |
 | Trim bank: loss at code 15 / an off unit parked | <= 0.01 / <= 1000 ns | 0.0032 / 272 ns at ff_hot | 0.0035 / 773 ns at ss_cold |
 | Control logic bench / routed setup, hold slack, route violations | 0 failures / >= 0 ns, 0 | 0 of 4,629 / 76.61, 0.185 ns, 0 | (no corner) |
 
@@ -182,7 +180,7 @@ LVS match, its f0 within 1% and Q within 5% of the schematic's at code 8 at each
 and the planted layout fault caught. The block is 198.7 x 1054.4 um (culmen_bq2.area_um2
 = 209,480 um2, more than twice its share of the architecture's area budget:
 doc/failures.md, items 41 and 43). Drawn against its design at C_nom it reads f0 -0.015%
-and Q +0.030% (run I, bench testpath).
+and Q +0.030% (run N, bench testpath).
 
 At the crossings that the three corners leave out (ss and ff at 1.62 V, -40 and 125 C;
 ss with low R and C, ff with high R and C), `make crossings` (run U: biquad 1's first OTA as culmen_ota_lo, benches tails, steps and
@@ -314,9 +312,9 @@ delays the registers' clock by about 0.4 ns.
 
 | Figure | Value | Run |
 |---|---|---|
-| ctl_bench.failures | 0 of 4,629 checks | run I, RTL |
+| ctl_bench.failures | 0 of 4,629 checks | run N, RTL |
 | ctl_bench.x_outputs | 0 | same run |
-| ctl_flow.setup_slack_ns | 76.61 ns | run I, routed and extracted |
+| ctl_flow.setup_slack_ns | 76.61 ns | run N, routed and extracted |
 | ctl_flow.hold_slack_ns | 0.185 ns | same run |
 | ctl_flow.route_violations | 0 | same run |
 

@@ -102,47 +102,46 @@ the amplifiers' Miller banks. At tt and C_nom the cutoff is 1.0018 MHz.
 
 ## Performance
 
-Runs: run I is `signoff run signoff/culmen.toml` inside the clean-clone CI run (`bash
-.ci/run`), with the parked banks, the gain branches sized from the source and the first
-OTA's bias boost: 109 of its 110 spec items met, the one miss listed in signoff/pending
-(the glitch over mismatch, below), every planted fault caught. Run H, the CI run before
-the benches were rearranged for time, gave the same figures in every row the two share
-(bench func's settling and THD differ in the fourth digit). The figures come from the
-transistors, with biquad 2 simulated from its extracted layout (capacitance only) and
-every other block from its schematic, and from the Verilog-A model where the source
-column says so. Run B is `signoff run
-signoff/culmen_bq2.toml` (biquad 2 alone, extracted), run A is the first sign-off run,
-before the gain steps, which the trim section below still quotes, run K is `make crossings`
-(transistors, biquad 2 extracted, with the parked banks), and runs S and L are the
-model's records `make trim-sweep` (with the parked banks) and `make thd-long` (before
-them: run again with them, the 1 ms transistor record did not end within 2400 s beside
-`make crossings`, nor within 3600 s beside the trim sweep, so doc/thd_long.md still
-quotes the earlier run). The response, noise and gain-step plots are drawn from
-run H by `make plots` (run I's figures are the same). Limits are the specification's.
+Runs: run N is `signoff run signoff/culmen.toml` inside the clean-clone CI run (`bash
+.ci/run`), with biquad 1's first OTA as culmen_ota_lo: all 112 of its spec items met and
+every planted fault caught. Run I, the CI run before that OTA, quoted in earlier
+editions, gave the same figures but for the offset and the glitch over mismatch and a
+few last digits (README, "Results"). The figures come from the transistors, with
+biquad 2 simulated from its extracted layout (capacitance only) and every other block
+from its schematic, and from the Verilog-A model where the source column says so. Run B
+is `signoff run signoff/culmen_bq2.toml` (biquad 2 alone, extracted), run A is the first
+sign-off run, before the gain steps, which the trim section below still quotes, run U is
+`make crossings` (transistors, biquad 2 extracted, with culmen_ota_lo), and runs S and L
+are the model's records `make trim-sweep` (with the parked banks) and `make thd-long`
+(before them: run again with them, the 1 ms transistor record did not end within 2400 s
+beside `make crossings`, nor within 3600 s beside the trim sweep, so doc/thd_long.md still
+quotes the earlier run). The response, noise and gain-step plots are drawn from run H by
+`make plots` (runs I and N give the same figures to the plots' resolution). Limits are
+the specification's.
 Every specification row is measured at the 0 dB step.
 
 | Figure | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.78 dB (ss_cold, 27 C); 0.81 dB worst of 10 mismatch samples at tt, 0.97 dB at ss_cold | run I, transistors |
-| -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run I, transistors |
-| Attenuation at 5 MHz below DC | >= 50 dB | 63.0 dB | 62.34 dB (ss_cold, -40 C) | run I, transistors |
-| Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.2 uVrms | 101.3 uVrms (ss_cold, 125 C) | run I, transistors (.noise) |
-| THD, 0.8 Vppd at 200 kHz, code 8, four periods from 10 us | <= -50 dBc | -68.5 dBc | -64.1 dBc (ss_cold); -66.0 dBc worst of 10 samples | run I, transistors |
-| Power, pad buffers off, 0 dB step | <= 3.6 mW | 2.81 mW | (tt only) | run I, transistors |
-| Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.23 to 0.59 dB | run I, transistors and RTL (bench func) |
-| Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.57 % (ff_hot) | run I, transistors |
-| Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run I, transistors |
-| Pad buffers against the filter output, 200 kHz | -3 to 0 dB | -1.49 dB | -1.63 dB (ff_hot) | run I, bench func |
-| Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.3 deg | 67.1 deg (ff_hot) | run I, transistors |
-| Start-up after a supply ramp | <= 20 us | 11.41 us | 11.49 us (ss_cold) | run I, transistors |
-| Model cutoff against the transistors | <= 3 % | 0.31 % | 0.53 % (ff_hot) | run I, bench model |
-| Blocker: change of a 200 kHz wanted tone under a 5 MHz blocker at the step's full-scale input, 30 dB above it, worst step | +-0.5 dB (own row) | +0.21 dB | +0.23 dB (ss_cold) | run I, bench blocker |
+| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.79 dB (ss_cold, 27 C); 0.81 dB worst of 10 mismatch samples at tt, 0.98 dB at ss_cold | run N, transistors |
+| -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run N, transistors |
+| Attenuation at 5 MHz below DC | >= 50 dB | 62.9 dB | 62.26 dB (ss_cold, -40 C) | run N, transistors |
+| Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.0 uVrms | 101.1 uVrms (ss_cold, 125 C) | run N, transistors (.noise) |
+| THD, 0.8 Vppd at 200 kHz, code 8, four periods from 10 us | <= -50 dBc | -68.5 dBc | -64.0 dBc (ss_cold); -65.9 dBc worst of 10 samples | run N, transistors |
+| Power, pad buffers off, 0 dB step | <= 3.6 mW | 2.82 mW | (tt only) | run N, transistors |
+| Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.23 to 0.57 dB | run N, transistors and RTL (bench func) |
+| Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.56 % (ff_hot) | run N, transistors |
+| Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run N, transistors |
+| Pad buffers against the filter output, 200 kHz | -3 to 0 dB | -1.49 dB | -1.63 dB (ff_hot) | run N, bench func |
+| Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.3 deg | 67.1 deg (ff_hot) | run N, transistors |
+| Start-up after a supply ramp | <= 20 us | 11.41 us | 11.48 us (ff_hot) | run N, transistors |
+| Model cutoff against the transistors | <= 3 % | 0.30 % | 0.52 % (ff_hot) | run N, bench model |
+| Blocker: change of a 200 kHz wanted tone under a 5 MHz blocker at the step's full-scale input, 30 dB above it, worst step | +-0.5 dB (own row) | +0.19 dB | +0.20 dB (ss_cold) | run N, bench blocker |
 
 The blocker line is bench blocker's, on the transistors at every gain step: the blocker at
 0.386 V peak differential divided by the step's gain, the wanted tone 30 dB under it, and
 the change is the wanted tone's gain against the same run without the blocker, over four
 periods from 10 us. With the 0 dB step's blocker (0.386 V peak) at every step the change
-is at most +0.29 dB up to 12 dB and +1.46 dB at 18 dB at tt (+2.31 dB at ss_cold, +0.86 dB
+is at most +0.28 dB up to 12 dB and +1.43 dB at 18 dB at tt (+2.21 dB at ss_cold, +0.86 dB
 at ff_hot): a receiver that keeps an unattenuated full-scale blocker must not use the
 18 dB step.
 
@@ -168,31 +167,31 @@ its bias. The trim is searched at 0 dB and held at every step. Every specificati
 measured at step 00. The table gives, at tt, 27 C and the held code 7, the gain from the
 source's EMF at 100 kHz, the differential input resistance, the input-referred noise from
 10 kHz to 1 MHz, the -3 dB cutoff and the ripple, and THD of a 200 kHz tone at 0.8 Vppd
-output (bench gain in run I; THD at 00 from bench thd, code 8).
+output (bench gain in run N; THD at 00 from bench thd, code 8).
 
 | g1 g0 | Gain from the source | Input resistance, differential | Noise | Cutoff | Ripple | THD |
 |---|---|---|---|---|---|---|
-| 00 | -0.02 dB | 15.97 kOhm | 76.2 uVrms | 1.0017 MHz | 0.67 dB | -68.5 dBc |
-| 01 | 6.00 dB | 7.87 kOhm | 40.1 uVrms | 1.0017 MHz | 0.66 dB | |
-| 10 | 12.02 dB | 3.83 kOhm | 21.9 uVrms | 1.0017 MHz | 0.53 dB | |
-| 11 | 18.04 dB | 1.80 kOhm | 13.4 uVrms | 1.0017 MHz | 0.53 dB | -68.6 dBc |
+| 00 | -0.02 dB | 15.97 kOhm | 76.0 uVrms | 1.0017 MHz | 0.67 dB | -68.5 dBc |
+| 01 | 6.00 dB | 7.87 kOhm | 40.0 uVrms | 1.0017 MHz | 0.67 dB | |
+| 10 | 12.02 dB | 3.83 kOhm | 21.8 uVrms | 1.0017 MHz | 0.53 dB | |
+| 11 | 18.04 dB | 1.80 kOhm | 13.3 uVrms | 1.0017 MHz | 0.53 dB | -68.6 dBc |
 
 Over the three corners and -40, 27 and 125 C each step stays within 0.16 dB of 6.02 dB a
 step (-0.16 dB at ff_hot, -40 C; 0.035 dB worst over 10 mismatch samples at tt), every
-step's cutoff within 0.12% of the 0 dB step's, ripple at most 0.78 dB, noise at 18 dB at
-most 17.4 uVrms (ss_cold, 125 C) and THD at 18 dB at most -64.7 dBc (ss_cold). With a
+step's cutoff within 0.08% of the 0 dB step's, ripple at most 0.79 dB, noise at 18 dB at
+most 17.3 uVrms (ss_cold, 125 C) and THD at 18 dB at most -64.7 dBc (ss_cold). With a
 source other than the 100 Ohm per side that the branches are sized for, the 18 dB step
 moves: the worst step error is +0.38 dB with 50 Ohm per side and -0.73 dB with 200 Ohm
-(tt; +0.43 / -0.57 dB at ss_cold, +0.32 / -0.95 dB at ff_hot; bench gain, run I).
+(tt; +0.43 / -0.57 dB at ss_cold, +0.32 / -0.95 dB at ff_hot; bench gain, run N).
 
-In bench func (run I, culmen_ctl in the loop, gain loaded on ld_gain) a step from 00 to 10
-under a 200 kHz tone settles within 1% in at most 3.5 us (ss_cold) and reads 11.96 to
+In bench func (run N, culmen_ctl in the loop, gain loaded on ld_gain) a step from 00 to 10
+under a 200 kHz tone settles within 1% in at most 3.5 us (ss_cold) and reads 11.98 to
 12.00 dB from the source; down-steps from 11 to 10 and to 00 under a tone of 0.8 Vppd at
 the output settle in at most 4.3 us; a trim load (code 10 to 5) at 18 dB under that tone
 leaves THD of -68.6 dBc at tt and -58.5 dBc at ff_hot over four periods from 10 us after
 it. With no signal the differential glitch of a step from 00 to 11 and back is at most
-0.003 mV at the corners (bench glitch); over 10 mismatch samples at tt it is the output
-offset's DC shift between the steps, at most 6.25 mV (run T; design review R33).
+0.002 mV at the corners (bench glitch); over 10 mismatch samples at tt it is the output
+offset's DC shift between the steps, at most 6.25 mV (run N; design review R33).
 
 The first amplifier's boost adds about half its supply current at steps 10 and 11, some
 0.18 mA or 0.32 mW at 1.8 V (a hand calculation from bench ota's 358 uA per amplifier; bench
@@ -206,7 +205,7 @@ The output offset is not trimmed. Biquad 1's first OTA sets most of it, and its 
 reaches the output through a noise gain that grows with the gain step, so the offset is
 given at both ends of the gain range. Bench offset takes the whole filter's operating
 point at code 8 with the input at vcm, at step 00 and then at step 11 on the same
-mismatch sample, over 100 fixed-seed samples at tt (run T). The bounds are 95% bounds
+mismatch sample, over 100 fixed-seed samples at tt (run N). The bounds are 95% bounds
 from the chi-square distribution (`make offset-bounds`, benches/offset_bounds.py).
 
 | Figure (100 samples, tt) | Sigma | 95% bounds | Mean |
@@ -217,13 +216,13 @@ from the chi-square distribution (`make offset-bounds`, benches/offset_bounds.py
 
 The shift's mean plus and minus 3 sigma is -8.01 to 8.59 mV (-9.36 to 9.93 mV at the
 sigma's upper bound). A receiver's offset loop sees the shift as a step at each gain
-change. The 10 samples of bench thd give 1.81 mV at step 00 (run T, the stretch row
+change. The 10 samples of bench thd give 1.81 mV at step 00 (run N, the stretch row
 offset). doc/sensitivity.md gives each device group's share of these figures.
 
 ## Supply current
 
-At tt, 1.8 V, with the pad buffers off, at step 00, the whole circuit draws 1.56 mA (bench
-power, run I). By block, from the block benches of run A at tt:
+At tt, 1.8 V, with the pad buffers off, at step 00, the whole circuit draws 1.57 mA (bench
+power, run N). By block, from the block benches of run A at tt:
 
 | Block | Count | Each | Total |
 |---|---|---|---|
@@ -251,13 +250,13 @@ model/culmen_model.spice is the filter built from four of them with ideal R and 
 `model` fits every parameter at the run's corner and held code: the amplifier's gain,
 output impedance and input capacitance in place, its saturation from a DC sweep, its
 noise from .noise, and R and C from the kit's unit elements. It then compares the model
-with the transistors at the same code, supply and temperature (run I):
+with the transistors at the same code, supply and temperature (run N):
 
 | Corner | Code | Cutoff, model / transistors | Error | Noise, model / transistors | THD at 0.8 Vppd, model / transistors |
 |---|---|---|---|---|---|
-| tt | 7 | 1.0048 / 1.0017 MHz | 0.31 % | 75.9 / 76.2 uVrms | -65.4 / -68.7 dBc |
-| ss_cold | 2 | 1.0560 / 1.0525 MHz | 0.33 % | 65.6 / 65.8 uVrms | -58.4 / -64.8 dBc |
-| ff_hot | 14 | 0.9473 / 0.9422 MHz | 0.53 % | 91.6 / 91.9 uVrms | -52.0 / -73.8 dBc |
+| tt | 7 | 1.0047 / 1.0017 MHz | 0.30 % | 75.9 / 76.0 uVrms | -65.4 / -68.6 dBc |
+| ss_cold | 2 | 1.0563 / 1.0526 MHz | 0.35 % | 65.5 / 65.6 uVrms | -58.4 / -64.8 dBc |
+| ff_hot | 14 | 0.9471 / 0.9422 MHz | 0.52 % | 91.6 / 91.9 uVrms | -52.0 / -73.8 dBc |
 
 The model's ripple reads about 0.1 to 0.2 dB below the transistors' at every corner, and
 its THD is pessimistic, by 22 dB at ff_hot (doc/failures.md, item 51). The model is meant for
@@ -287,7 +286,7 @@ blocker figures are bench blocker's (Performance).
 self-checking Icarus testbench against a reference model (4,629 checks, no failure, no
 unknown output after reset; its two strobes ld and ld_gain each loaded alone and together) and taken through the PDK's stock OpenROAD flow on sky130hd
 with a 100 ns clock, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and
-a 5 % derate (run I):
+a 5 % derate (run N):
 
 | Figure | Value |
 |---|---|
