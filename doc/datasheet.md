@@ -116,8 +116,7 @@ are the model's records `make trim-sweep` (with the parked banks) and `make thd-
 (before them: run again with them, the 1 ms transistor record did not end within 2400 s
 beside `make crossings`, nor within 3600 s beside the trim sweep, so doc/thd_long.md still
 quotes the earlier run). The response, noise and gain-step plots are drawn from run H by
-`make plots` (runs I and N give the same figures to the plots' resolution). Limits are
-the specification's.
+`make plots` and were not redrawn for run N. Limits are the specification's.
 Every specification row is measured at the 0 dB step.
 
 | Figure | Limit | tt | Worst | Source |
