@@ -78,13 +78,11 @@ def bounds(run: pathlib.Path, config: pathlib.Path, row: str) -> list[str]:
         if n != want:
             raise meas.MeasureError(f"{row} at {corner}: {n} samples, the row asks for {want}")
         lo, hi = meas.sigma_interval(s, n)
-        text = (f"{row} at {corner}: sigma {s:.3f} {unit} from {n} samples, "
-                f"95% bounds {lo:.3f} to {hi:.3f} {unit}")
+        text = f"sigma {s:.3f} {unit} from {n} samples, 95% bounds {lo:.3f} to {hi:.3f} {unit}"
         if mean is not None:
-            text = (f"{row} at {corner}: mean {mean:.3f} {unit}, sigma {s:.3f} {unit} from {n} samples, "
-                    f"95% bounds {lo:.3f} to {hi:.3f} {unit}; mean -+ 3 sigma at the upper bound "
+            text = (f"mean {mean:.3f} {unit}, {text}; mean -+ 3 sigma at the upper bound "
                     f"{mean - 3 * hi:.3f} to {mean + 3 * hi:.3f} {unit}")
-        lines.append(text)
+        lines.append(f"{row} at {corner}: {text}")
     return lines
 
 

@@ -54,6 +54,10 @@ def group_of(device: str) -> str:
     raise meas.MeasureError(f"OTA device {device} is in no group")
 
 
+def keyed(rest: str) -> dict[str, str]:
+    return dict(kv.split("=", 1) for kv in rest.split() if "=" in kv)
+
+
 def devices(ota: str) -> list[tuple[str, str, float, float]]:
     """(name, model, W, L) of every transistor of an OTA cell's text."""
     out = []
@@ -61,7 +65,7 @@ def devices(ota: str) -> list[tuple[str, str, float, float]]:
         m = DEVICE_RE.match(ln)
         if not m or "fet" not in m.group(6):
             continue
-        size = dict(kv.split("=", 1) for kv in m.group(7).split() if "=" in kv)
+        size = keyed(m.group(7))
         if "m" in size or "mult" in size:
             raise meas.MeasureError(f"{m.group(1)}: copies share one draw, size them apart")
         out.append((m.group(1), m.group(6), float(size["w"]), float(size["l"])))
@@ -99,13 +103,6 @@ def vth_sigmas(header: str, parts: list[tuple[str, str, float, float]]) -> dict[
             raise meas.MeasureError(f"the kit gives no sw_mm_vth0 for {model}")
         out[name] = float(factor.group(1)) * float(m.group(1)) / (w * l) ** 0.5
     return out
-
-
-def supply(header: str) -> float:
-    m = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M)
-    if not m:
-        raise meas.MeasureError("the header sets no vdd")
-    return float(m.group(1))
 
 
 def deck(place: str, names: list[str], netlist: str, vdd: float) -> str:
@@ -239,8 +236,8 @@ def ac_table(corner: str, rows: list[dict]) -> list[str]:
 
 
 # ---------------------------------------------------------------------------
-# Q and ripple (--ac): every element of the biquads and the bias block moved by its own sigma in turn, in an
-# AC run at the corner's held code. Transistors take their threshold sigma on the gate
+# Q and ripple (--ac): every element of the biquads and of the bias block moved by its own
+# sigma in turn, in an AC run at the corner's held code. Transistors take their threshold sigma on the gate
 # sources above, resistors a series resistor of their sigma in ohms, MIM capacitors a
 # parallel capacitor of theirs.
 
@@ -272,10 +269,6 @@ def size(value: str, params: dict[str, float]) -> float:
     return float(eval(text, {"__builtins__": {}}, {"max": max}))
 
 
-def keyed(rest: str) -> dict[str, str]:
-    return dict(kv.split("=", 1) for kv in rest.split() if "=" in kv)
-
-
 def perturbable(text: str) -> str:
     """A cell's text with a parallel capacitor (Cdv_NAME) on every MIM and a series
     resistor (Rdv_NAME) on every 1.41 um poly resistor, both idle."""
@@ -304,8 +297,9 @@ def role(name: str) -> str:
 
 
 def elements(texts: dict[str, str], header: str) -> list[dict]:
-    """Every transistor of the OTAs, MIM and resistor of the biquads' trees, by instance
-    path, with its place, group, kind and sigma (V, F or Ohm)."""
+    """Every transistor of the OTAs and of culmen_bias, and every MIM and 1.41 um resistor
+    of the biquads' trees, by instance path, with its place, group, kind and sigma (V, F or
+    Ohm)."""
     kit = meas.load_or_fail(pathlib.Path(re.findall(r"^\.include\s+(\S*models_global\.spice)",
                                                      header, re.M)[0]))
 
@@ -464,7 +458,7 @@ def main() -> int:
             netlist = spicerun.drop_subckt(netlist, cell)
         netlist += gated(text)
     netlist = spicerun.cells(netlist)
-    vdd = supply(header)
+    vdd = float(spicerun.env("SIGNOFF_VDD"))
     cell_of = {place: spicerun.ota_of(*PLACES[place]) for place in PLACES}
     with ThreadPoolExecutor(max_workers=len(PLACES)) as pool:
         jobs = [pool.submit(spicerun.run, f"sens_{place}",
