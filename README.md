@@ -131,7 +131,10 @@ steps now peaks at +0.08% at ff_hot, -40 C, where it was -0.12% at ss_cold.
 
 The whole clean-clone CI run took 2266 s (37.8 minutes) on 8 cores: pytest 68 s, the spec
 check of signoff/culmen.toml 1962 s, its planted faults 157 s, and the installs, the
-layout and signoff/culmen_bq2.toml the remaining 79 s. The clean-clone runs of run I's
+layout and signoff/culmen_bq2.toml the remaining 79 s. The clean-clone run of the final
+state (clean-ups of the sensitivity run and of `make offset-bounds` after run N) took
+2409 s (40.2 minutes; pytest 84 s, spec check 2046 s, faults 184 s), with every value of
+its spec/values.csv equal to run N's. The clean-clone runs of run I's
 state took 2732 and 3132 s with equal figures, so the time moves by minutes from run to
 run. signoff starts the simulations in the order of the rows, the specification's first,
 and runs the planted faults side by side with a core each, so the longest benches come
