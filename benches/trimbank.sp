@@ -14,42 +14,44 @@ culmen_trimbank bench: unit, bank capacitance at codes 0 1 2 4 8 15, switch Ron,
 * each junction would read as pA of leakage); reltol 1e-4 keeps the operating point converging
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-9
 Vdd vdd 0 {vdd}
+* the midpoint holds of the T switches
+Vcm vcm 0 0.9
 
 * logic levels, each pin group through 1 kOhm (bench convention)
 * code 0
 Vt0 t_c0 0 dc 0.9 ac 1
 Vb0 b_c0 0 dc 0.9
 Rl0 lo_c0 0 1k
-Xc0 t_c0 b_c0 vdd 0 lo_c0 lo_c0 lo_c0 lo_c0 culmen_trimbank wu={wu} lu={lu}
+Xc0 t_c0 b_c0 vdd 0 vcm lo_c0 lo_c0 lo_c0 lo_c0 culmen_trimbank wu={wu} lu={lu}
 * code 1
 Vt1 t_c1 0 dc 0.9 ac 1
 Vb1 b_c1 0 dc 0.9
 Rl1 lo_c1 0 1k
 Rh1 hi_c1 vdd 1k
-Xc1 t_c1 b_c1 vdd 0 lo_c1 lo_c1 lo_c1 hi_c1 culmen_trimbank wu={wu} lu={lu}
+Xc1 t_c1 b_c1 vdd 0 vcm lo_c1 lo_c1 lo_c1 hi_c1 culmen_trimbank wu={wu} lu={lu}
 * code 2
 Vt2 t_c2 0 dc 0.9 ac 1
 Vb2 b_c2 0 dc 0.9
 Rl2 lo_c2 0 1k
 Rh2 hi_c2 vdd 1k
-Xc2 t_c2 b_c2 vdd 0 lo_c2 lo_c2 hi_c2 lo_c2 culmen_trimbank wu={wu} lu={lu}
+Xc2 t_c2 b_c2 vdd 0 vcm lo_c2 lo_c2 hi_c2 lo_c2 culmen_trimbank wu={wu} lu={lu}
 * code 4
 Vt4 t_c4 0 dc 0.9 ac 1
 Vb4 b_c4 0 dc 0.9
 Rl4 lo_c4 0 1k
 Rh4 hi_c4 vdd 1k
-Xc4 t_c4 b_c4 vdd 0 lo_c4 hi_c4 lo_c4 lo_c4 culmen_trimbank wu={wu} lu={lu}
+Xc4 t_c4 b_c4 vdd 0 vcm lo_c4 hi_c4 lo_c4 lo_c4 culmen_trimbank wu={wu} lu={lu}
 * code 8
 Vt8 t_c8 0 dc 0.9 ac 1
 Vb8 b_c8 0 dc 0.9
 Rl8 lo_c8 0 1k
 Rh8 hi_c8 vdd 1k
-Xc8 t_c8 b_c8 vdd 0 hi_c8 lo_c8 lo_c8 lo_c8 culmen_trimbank wu={wu} lu={lu}
+Xc8 t_c8 b_c8 vdd 0 vcm hi_c8 lo_c8 lo_c8 lo_c8 culmen_trimbank wu={wu} lu={lu}
 * code 15
 Vt15 t_c15 0 dc 0.9 ac 1
 Vb15 b_c15 0 dc 0.9
 Rh15 hi_c15 vdd 1k
-Xc15 t_c15 b_c15 vdd 0 hi_c15 hi_c15 hi_c15 hi_c15 culmen_trimbank wu={wu} lu={lu}
+Xc15 t_c15 b_c15 vdd 0 vcm hi_c15 hi_c15 hi_c15 hi_c15 culmen_trimbank wu={wu} lu={lu}
 
 * parking instance: code 1000 at the operating point, bit 3 off at 1 us
 Vtpk t_pk 0 dc 1.3
@@ -57,7 +59,7 @@ Vbpk b_pk 0 dc 0.9
 Vg3 g3_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rg3 g3_src g3_pk 1k
 Rlpk lo_pk 0 1k
-Xpk t_pk b_pk vdd 0 g3_pk lo_pk lo_pk lo_pk culmen_trimbank wu={wu} lu={lu}
+Xpk t_pk b_pk vdd 0 vcm g3_pk lo_pk lo_pk lo_pk culmen_trimbank wu={wu} lu={lu}
 
 .control
 set noaskquit

@@ -18,10 +18,12 @@ XMPU2 ibuf2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=
 * constant-gm core
 * MA has the OTA pair's type, L and current density (0.42 uA/um), so the pair's gm is set by Rb
 XMA ncore ncore vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* K = 3.25
-XMB pcore ncore nrb vss sky130_fd_pr__nfet_01v8_lvt w=78 l=1 ad=22.62 as=22.62 pd=156.58 ps=156.58
-* the filter's resistor type; one 20 um unit sets 10 uA at tt
-XRB1 nrb vss vss sky130_fd_pr__res_high_po_1p41 l=20
+* K = 10.6 at MA's density: about 98 mV across Rb where K = 3.25 gave 49, so the core's
+* Vt and mirror mismatch move the current, and every GBP and Q with it, half as much
+XMB pcore ncore nrb vss sky130_fd_pr__nfet_01v8_lvt w=254.4 l=1 ad=73.78 as=73.78 pd=509.38 ps=509.38
+* the filter's resistor type; two 18.2 um units set 10 uA at tt
+XRB1 nrb nrb2 vss sky130_fd_pr__res_high_po_1p41 l=18.2
+XRB2 nrb2 vss vss sky130_fd_pr__res_high_po_1p41 l=18.2
 XMPA ncore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPC pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -64,8 +64,8 @@ XM6N outn vsk vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 
 * clamped the open-loop swing at 1.1 Vpp differential, through the parked node into x1.
 XCCP x1 mp sky130_fd_pr__cap_mim_m3_1 w=61.05 l=61.05 mult=1
 XCCN x2 mn sky130_fd_pr__cap_mim_m3_1 w=61.05 l=61.05 mult=1
-XTBP mp x1 vdd vss t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
-XTBN mn x2 vdd vss t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
+XTBP mp x1 vdd vss vcm t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
+XTBN mn x2 vdd vss vcm t3 t2 t1 t0 culmen_trimbank wu=15.79 lu=15.79
 * Rz about 1.3 kOhm, a little above 1/gm2
 XRZP mp outp vss sky130_fd_pr__res_high_po_1p41 l=5
 XRZN mn outn vss sky130_fd_pr__res_high_po_1p41 l=5

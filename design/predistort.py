@@ -80,6 +80,11 @@ SECTION_W_PER_F = 4.0 / 0.86e-12
 # by a standard-Vt PMOS for the reason given in cells/culmen_trimbank.spice
 PARK_LINE = "sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
+# The section's switch is a T, as the trim bank's (R39): two natives in series, each
+# twice the single switch's width, and a minimum native on the step's enable that holds
+# their midpoint at vcm while the section is cut
+HOLD_LINE = "sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+
 # Biquad 1's first OTA fitted in place at steps 1, 2 and 3 (bench integ, bq1a_stepN_*, same
 # conditions as AMPS): the solver sizes each step's sections of C1 with it. From step 2 up
 # its bias is boosted (cells/culmen_bq1.spice), so its GBP is 1.4 times the 0 dB step's.
@@ -606,7 +611,7 @@ def _cap_lines(label: str, top: str, bot: str, vals: dict, share: float = 1.0) -
         head,
         # top plate on the virtual ground, bottom plate (larger parasitic) on the driven output
         f"XC{label} {bot} {top} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
-        f"XB{label} {top} {bot} vdd vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
+        f"XB{label} {top} {bot} vdd vss vcm t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
     ]
 
 
@@ -641,22 +646,25 @@ def _gain_input_lines(side: str, inp: str, vg: str, rin: float) -> list[str]:
 
 def _section_lines(label: str, vg: str, driven: str, vals: dict, shares: list[float]) -> list[str]:
     """The gain sections of C1: section k follows the trim law and is cut off from the
-    virtual ground when step k or above is set, and then parked on its driven plate by a
-    PMOS on the same gate line, as the trim bank parks its off bits."""
+    virtual ground by a T switch when step k or above is set, and then parked on its
+    driven plate by a PMOS on the same gate line, as the trim bank parks its off bits."""
     out = []
     prev = 0.0
     for k, cum in enumerate(shares, 1):
         share = cum - prev
         prev = cum
         node = f"c{label}_s{k}"
+        hold = f"h{label}_s{k}"
         c_top = share * vals["c_nom"] * (C_FIXED_SHARE + 15 * C_UNIT_SHARE)
         side = mim_side(share * vals["c_fixed"])
         unit = mim_side(share * vals["c_unit"])
         out += [
             f"* {label} section {k}: {share:.4f} of C1, off from step {k} up",
             f"XC{label}_s{k} {node} {driven} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
-            f"XB{label}_s{k} {driven} {node} vdd vss t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
-            _switch_line(f"S{label}_s{k}", node, f"e{k}b", vg, SECTION_W_PER_F * c_top),
+            f"XB{label}_s{k} {driven} {node} vdd vss vcm t3 t2 t1 t0 culmen_trimbank wu={unit:.3f} lu={unit:.3f}",
+            _switch_line(f"S{label}_s{k}a", node, f"e{k}b", hold, 2 * SECTION_W_PER_F * c_top),
+            _switch_line(f"S{label}_s{k}b", hold, f"e{k}b", vg, 2 * SECTION_W_PER_F * c_top),
+            f"XH{label}_s{k} {hold} e{k} vcm vss {HOLD_LINE}",
             f"XP{label}_s{k} {node} e{k}b {driven} vdd {PARK_LINE}",
         ]
     return out
