@@ -38,19 +38,18 @@ K1_LOSSLESS = 1.0   # about 1 for lossless ones
 
 # Fitted amplifiers, per side (half circuit), from bench integ at CODE_NOM: gain (GBP, A0,
 # feed-forward zero, second pole), output impedance Ro + (Rdc - Ro)/(1 + s/wp1) + s Lo,
-# input capacitance.  integ prints them as <place>_<name>. Biquad 1's are refitted with its
-# first OTA as culmen_ota_lo; biquad 2's date from before the Miller banks were parked
-# (R32) and stay, because biquad 2 is drawn from the values they gave.
+# input capacitance.  integ prints them as <place>_<name>. All four are fitted with the
+# trim banks' T switches and the constant-gm core at K = 10.6, biquad 2 as its schematic.
 AMP_SOURCE = "bench integ, tt, 27 C, 1.8 V, code 7, schematic, fit 100 Hz to 20 MHz"
 AMPS = {
-    "bq1a": dict(gbp_hz=13.983e6, a0=51655.3, fz_hz=18.551e6, fp2_hz=24.956e6,
-                 ro_ohm=1065.9, rdc_ohm=33300.1, lo_h=0.4139e-6, cin_f=2.631e-12),
-    "bq1b": dict(gbp_hz=13.7811e6, a0=49577.0, fz_hz=25.146e6, fp2_hz=45.26e6,
-                 ro_ohm=1073.9, rdc_ohm=33480.9, lo_h=0.407e-6, cin_f=0.741e-12),
-    "bq2a": dict(gbp_hz=13.7030e6, a0=48664.0, fz_hz=23.843e6, fp2_hz=41.947e6,
-                 ro_ohm=1073.2, rdc_ohm=33467.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
-    "bq2b": dict(gbp_hz=13.7029e6, a0=48664.0, fz_hz=23.843e6, fp2_hz=41.945e6,
-                 ro_ohm=1073.2, rdc_ohm=33467.0, lo_h=0.4065e-6, cin_f=0.7411e-12),
+    "bq1a": dict(gbp_hz=13.969e6, a0=51634.5, fz_hz=17.62e6, fp2_hz=22.948e6,
+                 ro_ohm=1077.3, rdc_ohm=33310.1, lo_h=0.43755e-6, cin_f=2.6304e-12),
+    "bq1b": dict(gbp_hz=13.767e6, a0=49558.1, fz_hz=24.58e6, fp2_hz=42.028e6,
+                 ro_ohm=1085.4, rdc_ohm=33491.8, lo_h=0.4297e-6, cin_f=0.74093e-12),
+    "bq2a": dict(gbp_hz=13.7668e6, a0=49557.6, fz_hz=24.58e6, fp2_hz=42.023e6,
+                 ro_ohm=1085.4, rdc_ohm=33491.4, lo_h=0.42966e-6, cin_f=0.74089e-12),
+    "bq2b": dict(gbp_hz=13.7668e6, a0=49557, fz_hz=24.58e6, fp2_hz=42.023e6,
+                 ro_ohm=1085.4, rdc_ohm=33491.4, lo_h=0.42966e-6, cin_f=0.74094e-12),
 }
 
 # Gain steps of biquad 1 (design review R27, R34): its input resistor is four branches per
@@ -89,12 +88,12 @@ HOLD_LINE = "sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.4
 # conditions as AMPS): the solver sizes each step's sections of C1 with it. From step 2 up
 # its bias is boosted (cells/culmen_bq1.spice), so its GBP is 1.4 times the 0 dB step's.
 AMPS_STEP = {
-    1: dict(gbp_hz=13.9826e6, a0=51658.3, fz_hz=18.549e6, fp2_hz=24.949e6,
-             ro_ohm=1066.0, rdc_ohm=33302.6, lo_h=0.4139e-6, cin_f=2.631e-12),
-    2: dict(gbp_hz=19.5138e6, a0=60069.6, fz_hz=19.147e6, fp2_hz=49.458e6,
-             ro_ohm=847.75, rdc_ohm=27994.1, lo_h=0.5612e-6, cin_f=2.707e-12),
-    3: dict(gbp_hz=19.5124e6, a0=60082.1, fz_hz=19.149e6, fp2_hz=49.445e6,
-             ro_ohm=847.9, rdc_ohm=27999.9, lo_h=0.5611e-6, cin_f=2.707e-12),
+    1: dict(gbp_hz=13.9687e6, a0=51638.1, fz_hz=17.617e6, fp2_hz=22.94e6,
+             ro_ohm=1077.4, rdc_ohm=33312.5, lo_h=0.43748e-6, cin_f=2.6304e-12),
+    2: dict(gbp_hz=19.4959e6, a0=60055.1, fz_hz=18.983e6, fp2_hz=47.063e6,
+             ro_ohm=856.84, rdc_ohm=28003.7, lo_h=0.60469e-6, cin_f=2.707e-12),
+    3: dict(gbp_hz=19.4945e6, a0=60066.9, fz_hz=18.986e6, fp2_hz=47.051e6,
+             ro_ohm=856.98, rdc_ohm=28009.5, lo_h=0.60461e-6, cin_f=2.7068e-12),
 }
 
 # DC gain split: biquad 1 takes GAIN_BQ1, biquad 2 its inverse (noise of biquad 2 is
