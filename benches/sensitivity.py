@@ -244,7 +244,7 @@ def ac_table(corner: str, rows: list[dict]) -> list[str]:
 AC_CELLS = ("culmen_bq1", "culmen_bq2", *spicerun.OTA_CELLS, "culmen_trimbank", "culmen_bias")
 BIAS_GROUPS = {  # culmen_bias's devices by function
     "bias: fixed mirror": ("XMN0", "XMN1", "XMP0", "XMPB1", "XMPB2", "XMPB3", "XMPB4", "XMPU1", "XMPU2"),
-    "bias: constant-gm core": ("XMA", "XMB", "XMPA", "XMPC", "XRB1"),
+    "bias: constant-gm core": ("XMA", "XMB", "XMPA", "XMPC", "XRB1", "XRB2"),
     "bias: constant-gm outputs": ("XMPG1", "XMPG2", "XMPG3", "XMPG4", "XMPG5"),
     "bias: start-up": ("XMSP", "XMSS", "XMSI"),
 }
@@ -360,7 +360,9 @@ def ac_deck(tag: str, items: list[dict], netlist: str, code: int) -> str:
         if item:
             ctl.append(f"alter {item['kind']}.{item['path']} {value[item['kind']].format(item['sigma'])}")
         ctl += [AC_SWEEP, *[f"let {p}" for p in probes],
-                f"wrdata {tag}_{'nominal' if item is None else k}.txt vo vm vi"]
+                f"wrdata {tag}_{'nominal' if item is None else k}.txt vo vm vi",
+                # every AC plot kept in memory took ngspice past 5 GB a batch
+                "destroy all"]
         if item:
             ctl.append(f"alter {item['kind']}.{item['path']} {idle[item['kind']]}")
     return "\n".join([f"* CULMEN sensitivity run, {tag}: one element at a time at its sigma",

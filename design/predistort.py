@@ -114,6 +114,14 @@ C_LOAD_OUT = {"bq1": 150e-15, "bq2": 150e-15 + 2e-12}
 LAYOUT_SHIFT = {"bq2": dict(f0=(1 - 0.006575) * (1 - 0.000665), q=(1 + 0.011201) * (1 + 0.005681),
                            source="bench testpath, tt, code 7, extracted against the design")}
 
+# Centre of the ripple's V (design review R38, R45): the passband ripple is least near
+# biquad 2's design Q and rises about 2.4 times as fast above it as below, and the slow
+# corner sits higher in Q than tt. Biquad 2's Q is aimed at the target times this factor,
+# the centre at which the worst mean + 3 sigma of the ripple over tt and ss_cold is least
+# (`make ripple-v`, doc/ripple_v.md). The design figures take it too, so the layout shift
+# stays the drawing's alone.
+CENTRE = {"bq2": dict(q=1.0, source="not centred")}
+
 # Impedance levels (design review R1): the base resistor of each biquad.
 R_BASE = {"bq1": 12e3, "bq2": 8e3}
 
@@ -421,6 +429,8 @@ def solve_biquad(name: str, shifted: bool = True) -> tuple[float, float, dict]:
     """Prototype (f0h, Qh) and elements whose dominant nodal pole is the target, aimed
     past the layout shift of a drawn biquad unless shifted is False."""
     f0, q = TARGETS[name]
+    if name in CENTRE:
+        q *= CENTRE[name]["q"]
     if shifted and name in LAYOUT_SHIFT:
         f0 /= LAYOUT_SHIFT[name]["f0"]
         q /= LAYOUT_SHIFT[name]["q"]
@@ -687,6 +697,8 @@ def generated_block(name: str) -> str:
     if name in LAYOUT_SHIFT:
         shift = LAYOUT_SHIFT[name]
         f0d, qd = design_figures(name)
+        if name in CENTRE:
+            lines.append(f"* centred: Q x {CENTRE[name]['q']:.4f} ({CENTRE[name]['source']})")
         lines += [
             f"* layout shift taken: f0 x {shift['f0']:.4f}, Q x {shift['q']:.4f} ({shift['source']})",
             f"* design at C_nom, tt: f0 {f0d / 1e6:.4f} MHz at -90 degrees, Q {qd:.4f} = |H(f0)|/|H(0)|",

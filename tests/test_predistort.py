@@ -178,6 +178,25 @@ def test_layout_shift_aims_the_schematic_past_it(monkeypatch):
     assert qb == pytest.approx(q / 1.03, rel=1e-6)
 
 
+def test_centre_moves_q_alone_and_the_design_with_it(monkeypatch):
+    f0, q = predistort.TARGETS["bq2"]
+    monkeypatch.setitem(predistort.LAYOUT_SHIFT, "bq2", dict(f0=1.0, q=1.0, source="test"))
+    monkeypatch.setitem(predistort.CENTRE, "bq2", dict(q=1.0, source="test"))
+    f0a, qa = predistort.design_figures("bq2")
+    monkeypatch.setitem(predistort.CENTRE, "bq2", dict(q=0.98, source="test"))
+    _, _, el = predistort.solve_biquad("bq2")
+    amp1, amp2 = predistort.amplifiers("bq2")
+    g_ext, c_ext = predistort.external_load("bq2")
+    pp = predistort.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, predistort.pole_from_f0q(f0, q),
+                               predistort.C_WIRE["bq2"])
+    f0b, qb = predistort.f0q_from_pole(pp)
+    assert f0b == pytest.approx(f0, rel=1e-6)
+    assert qb == pytest.approx(0.98 * q, rel=1e-6)
+    f0c, qc = predistort.design_figures("bq2")
+    assert f0c == pytest.approx(f0a, rel=2e-3)
+    assert qc / qa == pytest.approx(0.98, rel=2e-3)
+
+
 def test_design_figures_near_the_pole():
     # the -90 degree point and the peak ratio of a Q 2.94 pole pair with far amplifier
     # poles stay within a few % of the pole's own f0 and Q
