@@ -16,6 +16,7 @@
 #   make thd-long    1 ms THD records on the model and the transistors, and a blocker (doc/thd_long.md)
 #   make offset-bounds  the output offset's sigma at steps 00 and 11 and of their shift over 100 samples, with 95% bounds
 #   make sensitivity    each device group's share of the offset, its shift, the biquads' Q and the ripple (doc/sensitivity.md)
+#   make ripple-v       the ripple against biquad 2's Q at tt and ss_cold, and the centre for the solver (doc/ripple_v.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -23,7 +24,7 @@ MAIN_BENCHES := func glitch filter gain steps blocker thd testpath power stabili
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 
-.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture plots ctl-sim ctl-flow trim-sweep thd-long offset-bounds sensitivity clean
+.PHONY: all solve netlist sim table test pytest signoff corners blocks noise-table crossings layout picture plots ctl-sim ctl-flow trim-sweep thd-long offset-bounds sensitivity ripple-v clean
 
 all: solve sim table
 
@@ -142,6 +143,13 @@ sensitivity: netlist
 	$(SIGNOFF) sim design/sensitivity.toml sensitivity_q --corner tt,ss_cold -j 1 --out $(SENS_RUN)/q
 	$(PYTHON) benches/sensitivity.py table $(SENS_RUN) doc/sensitivity.md \
 	  "make sensitivity"
+
+# the ripple against biquad 2's Q at tt and ss_cold, on the schematic with biquad 2's RQ
+# scaled, and the Q centre that the solver should aim at
+RIPPLE_RUN ?= build/ripple_v
+ripple-v: netlist
+	$(SIGNOFF) sim design/ripple_v.toml ripple_v --corner tt,ss_cold --samples 0 -j 2 --out $(RIPPLE_RUN)
+	$(PYTHON) benches/ripple_v.py table $(RIPPLE_RUN) doc/ripple_v.md "make ripple-v"
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

@@ -208,8 +208,9 @@ noise-table` (per-contributor noise at ss_cold, 125 C, into doc/), `make crossin
 (doc/crossings.md), `make picture` (doc/culmen_bq2_layout.png), `make plots` (the
 datasheet's response and noise plots from a signoff run), `make ctl-sim` and `make
 ctl-flow` (the control logic), `make offset-bounds` (the offset's sigmas at steps 00
-and 11 and of their shift, with 95% bounds), `make sensitivity` (doc/sensitivity.md), and
-on the model `make trim-sweep` (doc/trim_sweep.md) and `make thd-long` (doc/thd_long.md).
+and 11 and of their shift, with 95% bounds), `make sensitivity` (doc/sensitivity.md),
+`make ripple-v` (the ripple against biquad 2's Q at tt and ss_cold and the Q to aim it at,
+doc/ripple_v.md), and on the model `make trim-sweep` (doc/trim_sweep.md) and `make thd-long` (doc/thd_long.md).
 
 The project needs `signoff`, the sign-off tool installed on its machines, ngspice (with
 its Icarus bridge, ivlng), Icarus Verilog, OpenVAF, Magic, and OpenROAD with the

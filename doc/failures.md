@@ -613,3 +613,16 @@ the schematic unless a line says otherwise.
     ss_cold levels. Operating points of the integ deck at every step and corner
     converge directly with that guess and with guesses 20 mV either side of it, and
     bench alpha reads no fallback at the three corners.
+
+## Ripple against biquad 2's Q (benches/ripple_v.py)
+
+80. **Scaling biquad 2's RQ moved its Q about 1.44 times as far.** Symptom: with RQ at
+    0.976 and 1.058 of its solved value (factors 0.96 and 1.04 times the layout shift of
+    1.0169), biquad 2's Q in the whole filter read 5.7% below and 5.9% above its value at
+    1.0169 (`signoff sim design/ripple_v.toml ripple_v --corner tt`, schematic). A sweep
+    labelled by its RQ factor would have understated every point's move in Q 1.44 times
+    and applied the layout shift as 2.4% of Q rather than 1.7%. Cause: Q is proportional to RQ only with ideal
+    amplifiers; here the amplifiers lift the prototype's Q_hat of 1.87 to 2.94, and a
+    relative change of RQ reaches Q multiplied by about 1.44 (the solver's model agrees).
+    Fix: each point's RQ scale comes from the solver's model, and the table reads the
+    relative Q from biquad 2's measured Q at tt.
