@@ -21,11 +21,13 @@ import predistort  # noqa: E402
 # Biquad 2's Q relative to its design as drawn. Its Q moves about Q_PER_RQ times as much as
 # RQ (the amplifiers lift Q_hat 1.87 to 2.94), so each factor gets its own RQ scale from
 # the solver's model. The drawn Q is the schematic's times the solver's layout shift, so
-# the factor 1 / SHIFT_Q is the schematic as it stands (RQ unscaled).
+# the schematic, aimed at the solver's centre over that shift, stands at AS_SOLVED (RQ
+# unscaled).
 Q_PER_RQ = 1.44
 SHIFT_Q = predistort.LAYOUT_SHIFT["bq2"]["q"]
+AS_SOLVED = predistort.CENTRE["bq2"]["q"] / SHIFT_Q
 FACTORS = tuple(sorted((0.88, 0.90, 0.92, 0.94, 0.95, 0.96, 0.965, 0.97, 0.975, 0.98, 0.985,
-                        0.99, 0.995, 1.0, 1.005, 1.01, 1.02, 1.03, 1.04, 1.06, 1 / SHIFT_Q)))
+                        0.99, 0.995, 1.0, 1.005, 1.01, 1.02, 1.03, 1.04, 1.06, AS_SOLVED)))
 
 # Relative sigma of biquad 2's Q in the filter: 0.0425 on 2.94 over the 10 samples of
 # bench testpath at tt with biquad 2 extracted (design review R38). ss_cold takes the same
@@ -47,7 +49,7 @@ def tag(factor: float) -> str:
 
 def rq_scales(factors) -> list[float]:
     """RQ scale of each factor: the one at which the solver's model of biquad 2 gives
-    factor x SHIFT_Q times the Q of its solved elements."""
+    factor / AS_SOLVED times the Q of its solved elements."""
     _, _, el = predistort.solve_biquad("bq2")
     freqs = np.logspace(4, 7.5, 1401)
 
@@ -58,7 +60,7 @@ def rq_scales(factors) -> list[float]:
     q0 = q(1.0)
     out = []
     for factor in factors:
-        goal = factor * SHIFT_Q
+        goal = factor / AS_SOLVED
         if math.isclose(goal, 1.0, rel_tol=1e-12, abs_tol=1e-12):
             out.append(1.0)
             continue
@@ -273,7 +275,7 @@ def trough(x, ripples, within: float) -> tuple[float, float]:
 
 def relative_q(sweeps: dict[str, list[dict]]) -> list[float]:
     """tt's measured relative Q at each RQ scale: its Q over the schematic's as it stands
-    (RQ unscaled) times the layout shift. Every corner is read against it, so a corner's
+    (RQ unscaled), times the schematic's own relative Q. Every corner is read against it, so a corner's
     own offset in Q stays in its ripple."""
     tt = sweeps["tt"]
     scales = [r["rq_scale"] for r in tt]
@@ -284,7 +286,7 @@ def relative_q(sweeps: dict[str, list[dict]]) -> list[float]:
     ref = [r for r in tt if math.isclose(r["rq_scale"], 1.0, rel_tol=1e-9)]
     if len(ref) != 1:
         raise meas.MeasureError("tt's sweep has no point at the schematic's own RQ")
-    return [r["q_bq2"] / (SHIFT_Q * ref[0]["q_bq2"]) for r in tt]
+    return [AS_SOLVED * r["q_bq2"] / ref[0]["q_bq2"] for r in tt]
 
 
 def plot(sweeps: dict[str, list[dict]], x: list[float], best: dict, worst: dict,
@@ -340,8 +342,9 @@ def table(run: pathlib.Path, out: pathlib.Path, command: str) -> None:
         "so each point's RQ scale comes from the solver's model. The drawn biquad's Q is the schematic's times the solver's layout "
         f"shift ({SHIFT_Q:.4f}), so the relative Q below is tt's measured Q of biquad 2 "
         "(its output over its input, |H(f0)|/|H(0)|) over the schematic's own at tt, times "
-        "that shift. A relative Q of 1 is biquad 2 drawn at its design, and the schematic as "
-        f"it stands is at {1 / SHIFT_Q:.4f}.",
+        "the schematic's own relative Q. A relative Q of 1 is biquad 2 drawn at its design "
+        "Q, and the schematic as it stands, aimed at the solver's centre "
+        f"({predistort.CENTRE['bq2']['q']:.4f}) over that shift, is at {AS_SOLVED:.4f}.",
         "",
         f"![ripple against biquad 2's Q]({png.name})",
         "",

@@ -24,16 +24,18 @@ XMB pcore ncore nrb vss sky130_fd_pr__nfet_01v8_lvt w=254.4 l=1 ad=73.78 as=73.7
 * the filter's resistor type; two 18.2 um units set 10 uA at tt
 XRB1 nrb nrb2 vss sky130_fd_pr__res_high_po_1p41 l=18.2
 XRB2 nrb2 vss vss sky130_fd_pr__res_high_po_1p41 l=18.2
-XMPA ncore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPC pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* core mirror and its copies at twice W and L: their threshold mismatch set a third of
+* biquad 2's Q spread once K was raised (the sensitivity run)
+XMPA ncore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPC pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * constant-gm outputs
-XMPG1 ibg1 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPG2 ibg2 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPG3 ibg3 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPG4 ibg4 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPG1 ibg1 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPG2 ibg2 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPG3 ibg3 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPG4 ibg4 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * half a copy, 5 uA: biquad 1's first OTA takes it as well from gain step 10 up
-XMPG5 ibg5 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPG5 ibg5 pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up
 * We feed about 1 uA into sd; MSS holds sd low while the core runs, and with the core

@@ -42,14 +42,14 @@ K1_LOSSLESS = 1.0   # about 1 for lossless ones
 # trim banks' T switches and the constant-gm core at K = 10.6, biquad 2 as its schematic.
 AMP_SOURCE = "bench integ, tt, 27 C, 1.8 V, code 7, schematic, fit 100 Hz to 20 MHz"
 AMPS = {
-    "bq1a": dict(gbp_hz=13.969e6, a0=51634.5, fz_hz=17.62e6, fp2_hz=22.948e6,
-                 ro_ohm=1077.3, rdc_ohm=33310.1, lo_h=0.43755e-6, cin_f=2.6304e-12),
-    "bq1b": dict(gbp_hz=13.767e6, a0=49558.1, fz_hz=24.58e6, fp2_hz=42.028e6,
-                 ro_ohm=1085.4, rdc_ohm=33491.8, lo_h=0.4297e-6, cin_f=0.74093e-12),
-    "bq2a": dict(gbp_hz=13.7668e6, a0=49557.6, fz_hz=24.58e6, fp2_hz=42.023e6,
-                 ro_ohm=1085.4, rdc_ohm=33491.4, lo_h=0.42966e-6, cin_f=0.74089e-12),
-    "bq2b": dict(gbp_hz=13.7668e6, a0=49557, fz_hz=24.58e6, fp2_hz=42.023e6,
-                 ro_ohm=1085.4, rdc_ohm=33491.4, lo_h=0.42966e-6, cin_f=0.74094e-12),
+    "bq1a": dict(gbp_hz=13.9153e6, a0=51531.2, fz_hz=17.471e6, fp2_hz=22.582e6,
+                 ro_ohm=1080.1, rdc_ohm=33371.2, lo_h=0.43484e-6, cin_f=2.6297e-12),
+    "bq1b": dict(gbp_hz=13.7133e6, a0=49459, fz_hz=24.585e6, fp2_hz=41.649e6,
+                 ro_ohm=1088.2, rdc_ohm=33553.2, lo_h=0.42693e-6, cin_f=0.74079e-12),
+    "bq2a": dict(gbp_hz=13.7131e6, a0=49457.8, fz_hz=24.585e6, fp2_hz=41.644e6,
+                 ro_ohm=1088.2, rdc_ohm=33552.9, lo_h=0.4269e-6, cin_f=0.74075e-12),
+    "bq2b": dict(gbp_hz=13.7131e6, a0=49457.8, fz_hz=24.585e6, fp2_hz=41.645e6,
+                 ro_ohm=1088.2, rdc_ohm=33552.9, lo_h=0.4269e-6, cin_f=0.74079e-12),
 }
 
 # Gain steps of biquad 1 (design review R27, R34): its input resistor is four branches per
@@ -82,18 +82,18 @@ PARK_LINE = "sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 # The section's switch is a T, as the trim bank's (R39): two natives in series, each
 # twice the single switch's width, and a minimum native on the step's enable that holds
 # their midpoint at vcm while the section is cut
-HOLD_LINE = "sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+HOLD_LINE = "sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1"
 
 # Biquad 1's first OTA fitted in place at steps 1, 2 and 3 (bench integ, bq1a_stepN_*, same
 # conditions as AMPS): the solver sizes each step's sections of C1 with it. From step 2 up
 # its bias is boosted (cells/culmen_bq1.spice), so its GBP is 1.4 times the 0 dB step's.
 AMPS_STEP = {
-    1: dict(gbp_hz=13.9687e6, a0=51638.1, fz_hz=17.617e6, fp2_hz=22.94e6,
-             ro_ohm=1077.4, rdc_ohm=33312.5, lo_h=0.43748e-6, cin_f=2.6304e-12),
-    2: dict(gbp_hz=19.4959e6, a0=60055.1, fz_hz=18.983e6, fp2_hz=47.063e6,
-             ro_ohm=856.84, rdc_ohm=28003.7, lo_h=0.60469e-6, cin_f=2.707e-12),
-    3: dict(gbp_hz=19.4945e6, a0=60066.9, fz_hz=18.986e6, fp2_hz=47.051e6,
-             ro_ohm=856.98, rdc_ohm=28009.5, lo_h=0.60461e-6, cin_f=2.7068e-12),
+    1: dict(gbp_hz=13.915e6, a0=51534.7, fz_hz=17.468e6, fp2_hz=22.574e6,
+             ro_ohm=1080.2, rdc_ohm=33373.6, lo_h=0.43478e-6, cin_f=2.6296e-12),
+    2: dict(gbp_hz=19.3981e6, a0=59940.5, fz_hz=19.023e6, fp2_hz=46.748e6,
+             ro_ohm=859.86, rdc_ohm=28084.1, lo_h=0.60303e-6, cin_f=2.7056e-12),
+    3: dict(gbp_hz=19.3968e6, a0=59952.9, fz_hz=19.025e6, fp2_hz=46.736e6,
+             ro_ohm=860, rdc_ohm=28089.8, lo_h=0.60296e-6, cin_f=2.7055e-12),
 }
 
 # DC gain split: biquad 1 takes GAIN_BQ1, biquad 2 its inverse (noise of biquad 2 is
@@ -120,7 +120,7 @@ LAYOUT_SHIFT = {"bq2": dict(f0=(1 - 0.006575) * (1 - 0.000665), q=(1 + 0.011201)
 # the centre at which the worst mean + 3 sigma of the ripple over tt and ss_cold is least
 # (`make ripple-v`, doc/ripple_v.md). The design figures take it too, so the layout shift
 # stays the drawing's alone.
-CENTRE = {"bq2": dict(q=1.0, source="not centred")}
+CENTRE = {"bq2": dict(q=0.978, source="make ripple-v, tt and ss_cold, doc/ripple_v.md")}
 
 # Impedance levels (design review R1): the base resistor of each biquad.
 R_BASE = {"bq1": 12e3, "bq2": 8e3}

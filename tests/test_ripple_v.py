@@ -38,11 +38,11 @@ def test_rq_lines_missing():
 
 
 def test_rq_scales_follow_the_model():
-    scales = rv.rq_scales([1 / rv.SHIFT_Q, 0.96, 1.04])
+    scales = rv.rq_scales([rv.AS_SOLVED, 0.96, 1.04])
     assert scales[0] == 1.0
     # Q moves about 1.44 times as much as RQ: the scale is neither the factor nor 1
     for factor, scale in zip((0.96, 1.04), scales[1:]):
-        assert (scale - 1) / (factor * rv.SHIFT_Q - 1) == pytest.approx(1 / 1.44, rel=0.05)
+        assert (scale - 1) / (factor / rv.AS_SOLVED - 1) == pytest.approx(1 / 1.44, rel=0.05)
     assert scales[1] < 1 < scales[2]
 
 
@@ -115,7 +115,7 @@ def test_centre_refuses_bad_curves():
 
 
 def write_run(root, corners=("tt", "ss_cold"), offset=0.017, garble=None):
-    factors = [0.86, 0.88, 0.90, 0.92, 0.94, 0.96, 0.97, 1 / rv.SHIFT_Q, 0.99, 1.0,
+    factors = [0.86, 0.88, 0.90, 0.92, 0.94, 0.96, 0.97, rv.AS_SOLVED, 0.99, 1.0,
                1.01, 1.02, 1.04, 1.06, 1.08]
     for corner in corners:
         folder = root / "spec" / "ripple_v" / corner
@@ -123,8 +123,8 @@ def write_run(root, corners=("tt", "ss_cold"), offset=0.017, garble=None):
         q_gain = 1.0 + (offset if corner == "ss_cold" else 0.0)
         lines = [",".join(rv.COLUMNS)]
         for factor in factors:
-            scale = 1.0 if factor == 1 / rv.SHIFT_Q else 1 + (factor * rv.SHIFT_Q - 1) / 1.44
-            q = 2.94 / rv.SHIFT_Q * (1 + 1.44 * (scale - 1)) * q_gain
+            scale = 1.0 if factor == rv.AS_SOLVED else 1 + (factor / rv.AS_SOLVED - 1) / 1.44
+            q = 2.94 * rv.AS_SOLVED * (1 + 1.44 * (scale - 1)) * q_gain
             x = q / 2.94
             ripple = v_shape(floor=0.54, x=[x])[0]
             lines.append(f"{corner},7,{factor},{scale!r},{ripple!r},1.0e6,{q!r},0.92e6")
