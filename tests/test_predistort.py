@@ -148,6 +148,7 @@ def test_solved_biquads_meet_targets(name):
     amp1, amp2 = predistort.amplifiers(name)
     g_ext, c_ext = predistort.external_load(name)
     f0, q = predistort.TARGETS[name]
+    q *= predistort.CENTRE.get(name, {"q": 1.0})["q"]
     pp = predistort.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, predistort.pole_from_f0q(f0, q),
                                predistort.C_WIRE[name], c_sw=predistort.C_SWITCH_VG[name])
     f0b, qb = predistort.f0q_from_pole(pp)
@@ -168,6 +169,7 @@ def test_amplifier_rejects_garbled_parameters(bad):
 def test_layout_shift_aims_the_schematic_past_it(monkeypatch):
     f0, q = predistort.TARGETS["bq2"]
     monkeypatch.setitem(predistort.LAYOUT_SHIFT, "bq2", dict(f0=0.96, q=1.03, source="test"))
+    monkeypatch.setitem(predistort.CENTRE, "bq2", dict(q=1.0, source="test"))
     _, _, el = predistort.solve_biquad("bq2")
     amp1, amp2 = predistort.amplifiers("bq2")
     g_ext, c_ext = predistort.external_load("bq2")

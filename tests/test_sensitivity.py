@@ -1,5 +1,6 @@
 """Tests of benches/sensitivity.py's netlist edits and arithmetic (its runs need signoff)."""
 import math
+import re
 
 import numpy as np
 import pytest
@@ -153,16 +154,20 @@ def test_elements_of_the_tree(tmp_path):
     texts = {c: (spicerun.ROOT / "cells" / f"{c}.spice").read_text() for c in sens.AC_CELLS}
     items = sens.elements(texts, head)
     by_path = {i["path"]: i for i in items}
+    # the sizes as the solver last wrote them
+    side = float(re.search(r"(?m)^XC1p an o1p \S+ w=([0-9.]+)", texts["culmen_bq2"]).group(1))
+    wu = float(re.search(r"(?m)^XB1p o1p an .* wu=([0-9.]+)", texts["culmen_bq2"]).group(1))
+    rq_l = float(re.search(r"(?m)^Xrqp_0 o1p an \S+ \S+ l=([0-9.]+)", texts["culmen_bq1"]).group(1))
     c1 = by_path["xdut.xbq2.cdv_xc1p"]
     assert c1["group"] == "C1" and c1["place"] == "bq2" and c1["kind"] == "c"
-    assert c1["sigma"] == pytest.approx(2e-15 * 79.252 * 4.7e-3, rel=1e-3)
+    assert c1["sigma"] == pytest.approx(2e-15 * side * 4.7e-3, rel=1e-3)
     unit = by_path["xdut.xbq2.xb1p.cdv_xc0a"]
-    assert unit["sigma"] == pytest.approx(2e-15 * 20.531 * 4.7e-3, rel=1e-3) and unit["group"] == "C1"
+    assert unit["sigma"] == pytest.approx(2e-15 * wu * 4.7e-3, rel=1e-3) and unit["group"] == "C1"
     pair = by_path["xdut.xbq1.x1.vdv_xm1"]
     assert pair["place"] == "bq1a" and pair["sigma"] == pytest.approx(-5.456e-3 / math.sqrt(480))
     assert by_path["xdut.xbq2.x2.vdv_xm1"]["place"] == "bq2b"
     rq = by_path["xdut.xbq1.rdv_xrqp_0"]
-    body = 230.3 * 32.187 * 2.06e-2 / math.sqrt(1.41 * 32.187)
+    body = 230.3 * rq_l * 2.06e-2 / math.sqrt(1.41 * rq_l)
     assert rq["sigma"] == pytest.approx(math.hypot(body, 278.0 * 6.3e-2 / math.sqrt(1.41)), rel=1e-6)
 
 
