@@ -37,7 +37,7 @@ VA = spicerun.ROOT / "model" / "culmen_amp.va"
 PLACE_OF = {("bq1", "X1"): "bq1a", ("bq1", "X2"): "bq1b",
             ("bq2", "X1"): "bq2a", ("bq2", "X2"): "bq2b"}
 TONE_HZ = 200e3
-TONE_PEAK = 0.386          # differential input peak, as benches/thd.sp
+TONE_PEAK = 0.386          # differential input peak, as bench thd
 # A 10 ns step moved the transistors' THD by at most 0.004 dB against 5 ns at the three
 # corners. THD is read over four periods from 10 us, as bench thd.
 THD_STEP = 10e-9
@@ -53,10 +53,12 @@ class NetlistError(ValueError):
 # ---------------------------------------------------------------------------
 # The model's netlist, made from the cells
 
-def _param(tok: list[str], name: str) -> float:
+def _param(tok: list[str], name: str, default: float | None = None) -> float:
     for t in tok:
         if t.lower().startswith(name + "="):
             return float(t.split("=", 1)[1])
+    if default is not None:
+        return default
     raise NetlistError(f"no {name}= in: {' '.join(tok)}")
 
 
@@ -72,7 +74,7 @@ LOGIC_NET = re.compile(r"(vdd|vss|g[01]|e[1-3]b?|xd\d+)")
 def switch_model(name: str, nets: list[str], tok: list[str]) -> str:
     """A native gain switch as a resistor: the unit switch's Ron scaled by 16/w and 1/m
     while its gate is on at the step gstep, 1 TOhm while it is off."""
-    ron = f"gsw_ron*{SWITCH_W_UM / (_param(tok, 'w') * _param(tok, 'm')):.6g}"
+    ron = f"gsw_ron*{SWITCH_W_UM / (_param(tok, 'w') * _param(tok, 'm', 1.0)):.6g}"
     gate = nets[1]
     on = re.fullmatch(r"e([1-3])(b?)", gate)
     if gate == "vdd":
@@ -321,7 +323,7 @@ def trans_ac(code: int) -> dict[int, dict[str, float]]:
 
 def trans_tran(tag: str, code: int, sources: list[str], stop: float = 30e-6,
                step: float = 5e-9, timeout: int = 1500) -> dict[str, np.ndarray]:
-    """The transistor filter with thd.sp's settings (buffers on, tsel = 1)."""
+    """The transistor filter with bench thd's settings (buffers on, tsel = 1)."""
     text = "\n".join([
         "* CULMEN model bench: transistor transient", spicerun.header(), spicerun.cells(),
         f".param code1={code} code2={code} tsel=1 ten=1", spicerun.environment(),

@@ -244,7 +244,7 @@ def ac_table(corner: str, rows: list[dict]) -> list[str]:
 AC_CELLS = ("culmen_bq1", "culmen_bq2", *spicerun.OTA_CELLS, "culmen_trimbank", "culmen_bias")
 BIAS_GROUPS = {  # culmen_bias's devices by function
     "bias: fixed mirror": ("XMN0", "XMN1", "XMP0", "XMPB1", "XMPB2", "XMPB3", "XMPB4", "XMPU1", "XMPU2"),
-    "bias: constant-gm core": ("XMA", "XMB", "XMPA", "XMPC", "XRB1"),
+    "bias: constant-gm core": ("XMA", "XMB", "XMPA", "XMPC", "XRB1", "XRB2"),
     "bias: constant-gm outputs": ("XMPG1", "XMPG2", "XMPG3", "XMPG4", "XMPG5"),
     "bias: start-up": ("XMSP", "XMSS", "XMSI"),
 }

@@ -41,10 +41,14 @@ def test_gain_switches():
     assert "RSrinp_0 rinp_0 an {gsw_ron*1}" in bq1
     assert "RSrinp_2 rinp_2 an {gstep >= 2 ? gsw_ron*0.469484 : 1e+12}" in bq1
     assert "RSrinn_3 rinn_3 ap {gstep >= 3 ? gsw_ron*0.21692 : 1e+12}" in bq1
-    # C1's section 1 (11.21 um) stays in below step 1 only, and is parked from step 1 up
-    assert "RS1p_s1 c1p_s1 an {gstep < 1 ? gsw_ron*1.4273 : 1e+12}" in bq1
+    # C1's section 1 (a T of two 22.41 um halves) stays in below step 1 only; from step 1
+    # up it is parked and the T's midpoint is held at vcm
+    assert "RS1p_s1a c1p_s1 h1p_s1 {gstep < 1 ? gsw_ron*0.713967 : 1e+12}" in bq1
+    assert "RS1p_s1b h1p_s1 an {gstep < 1 ? gsw_ron*0.713967 : 1e+12}" in bq1
+    assert "RH1p_s1 h1p_s1 vcm {gstep >= 1 ? gsw_ron*38.0952 : 1e+12}" in bq1
     assert "RP1p_s1 c1p_s1 o1p {gstep >= 1 ? 20000 : 1e+12}" in bq1
-    assert len(re.findall(r"(?m)^RS", bq1)) == 14
+    assert len(re.findall(r"(?m)^RS", bq1)) == 20
+    assert len(re.findall(r"(?m)^RH", bq1)) == 6
     assert len(re.findall(r"(?m)^RP", bq1)) == 6
 
 
@@ -59,12 +63,13 @@ def test_switch_on_and_off_at_step(gstep):
     bq1 = _bq1()
     for k in (1, 2, 3):
         branch = _value(bq1, f"RSrinp_{k}", gstep)
-        section = _value(bq1, f"RS1n_s{k}", gstep)
+        section = _value(bq1, f"RS1n_s{k}a", gstep) + _value(bq1, f"RS1n_s{k}b", gstep)
+        hold = _value(bq1, f"RH1n_s{k}", gstep)
         park = _value(bq1, f"RP1n_s{k}", gstep)
         assert (branch < 1e3) == (gstep >= k)
         assert (section < 1e3) == (gstep < k)
         assert min(branch, section) < 1e3 and max(branch, section) >= 1e12
-        assert (park < 1e12) == (gstep >= k)
+        assert (hold < 1e12) == (park < 1e12) == (gstep >= k)
     assert _value(bq1, "RSrinp_3", 3) == pytest.approx(21.692)
 
 
