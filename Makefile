@@ -19,7 +19,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := func glitch filter gain steps blocker thd testpath power stability startup alpha
+MAIN_BENCHES := func glitch filter gain steps blocker thd thd_ends testpath power stability startup alpha
 
 BLOCK_BENCHES := ota bias trimbank tmux buffer units
 

@@ -1,5 +1,5 @@
 CULMEN offset: differential output offset of the untrimmed filter at gain steps 00 and 11
-* Whole circuit at code 8, buffers on (tsel 1, ten 1, as in thd.sp), input at vcm. The
+* Whole circuit at code 8, buffers on (tsel 1, ten 1, as in bench thd), input at vcm. The
 * operating point holds all of the offset: the THD tone adds about 3 uV of DC at the
 * output (bench thd). The first OTA's offset reaches the output through a noise gain
 * that rises with the step (R33), so both steps are taken on the same sample; alterparam

@@ -4,6 +4,7 @@
 Run by signoff after each run of a deck (post = "python3 benches/post.py BENCH"); reads
 the deck's wrdata files in $SIGNOFF_DIR and prints `name = number` lines.  Any missing
 file or measurement that fails exits non-zero, so the run fails rather than passing.
+The command benches thd, thd_ends, testpath and power take their figures from here too.
 """
 from __future__ import annotations
 
@@ -43,13 +44,16 @@ def fallbacks(d: pathlib.Path) -> dict[str, float]:
     return {"op_fallbacks": op_fallbacks(meas.load_or_fail(d / "run.log"))}
 
 
-def thd(d: pathlib.Path) -> dict[str, float]:
-    """THD of the output over four periods from 10 us, and its DC offset (mV)."""
-    w = meas.read_wrdata(d / "thd.txt")
-    t, vo = w["time"], w["vo"]
+def thd_figures(t, vo) -> dict[str, float]:
+    """THD of the output over four periods from 10 us, its swing and its DC offset (mV)."""
     a = meas.tone(t, vo, TONE_HZ, THD_START_S, 4, 7)
     return {"thd_dbc": meas.thd_dbc(t, vo, TONE_HZ, THD_START_S, 4, 7),
             "vout_ppd": 2 * a[0], "vos_mv": 1e3 * meas.dc_level(t, vo, TONE_HZ, THD_START_S, 4)}
+
+
+def thd(d: pathlib.Path, name: str = "thd.txt") -> dict[str, float]:
+    w = meas.read_wrdata(d / name)
+    return thd_figures(w["time"], w["vo"])
 
 
 def offset(d: pathlib.Path) -> dict[str, float]:
@@ -109,16 +113,24 @@ def design_figures(cell: pathlib.Path) -> tuple[float, float]:
     return float(m.group(1)) * 1e6, float(m.group(2))
 
 
-def power(d: pathlib.Path) -> dict[str, float]:
-    """Supply power from the mean vdd current over the last 10 us of a settled run."""
-    w = meas.read_wrdata(d / "power.txt")
+def settled_power(path: pathlib.Path) -> tuple[float, float]:
+    """Supply power (W) and current (A) from the mean vdd current over the last 10 us of
+    a settled run."""
+    w = meas.read_wrdata(path)
     t, i = w["time"], w["idd"]
     vdd = float(np.mean(w["vdd"]))
     sel = t >= t[-1] - 10e-6
     if np.count_nonzero(sel) < 16:
-        raise meas.MeasureError("too few points in the settled window")
+        raise meas.MeasureError(f"{path.name}: too few points in the settled window")
     iavg = np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    return {"power_mw": vdd * iavg * 1e3, "idd_ua": iavg * 1e6}
+    return vdd * iavg, iavg
+
+
+def power(d: pathlib.Path) -> dict[str, float]:
+    """Power at gain step 00 and at 11, where the first OTA's bias boost is on."""
+    p0, i0 = settled_power(d / "power.txt")
+    p3, i3 = settled_power(d / "power18.txt")
+    return {"power_mw": p0 * 1e3, "idd_ua": i0 * 1e6, "power18_mw": p3 * 1e3, "idd18_ua": i3 * 1e6}
 
 
 STEP_DB = 20 * np.log10(2)
@@ -151,8 +163,7 @@ def steps(d: pathlib.Path) -> dict[str, float]:
     return out
 
 
-BENCHES = {"thd": thd, "steps": steps, "offset": offset, "testpath": testpath, "power": power,
-           "op": fallbacks}
+BENCHES = {"steps": steps, "offset": offset, "power": power, "op": fallbacks}
 
 
 def main(argv: list[str]) -> int:

@@ -173,6 +173,23 @@ fallback, mismatch, GBP tracking, switch resistance, headroom, held codes) is me
 doc/design_review.rst lists them by review finding. At tt the trim search holds code 7, at
 ss_cold 2 and at ff_hot 14.
 
+Bench thd runs at the code that the trim search holds, as bench filter does, and bench
+thd_ends forces both trim words to codes 0 and 15 at steps 00 and 11, with 0.8 Vppd at the
+output, at -40 and 125 C at each corner (row thd_trim_ends, at most -56 dBc). At code 0
+every unit of the banks is off, and an off switch leaks most at the signal's low peaks
+when hot and fast; at code 15 every switch's on-resistance is in the signal path. Bench
+power also reads the power at step 11, where the first OTA's bias boost is on (row
+power_18db, at most 3.6 mW at tt). With every block as its schematic (`signoff sim
+... --schematic`), these read:
+
+| Bench, corner | Figure | Value |
+|---|---|---|
+| thd, tt | thd_dbc at the held code 7 | -68.5 dBc |
+| thd_ends, tt | thd_ends_dbc, worse of -40 and 125 C | -68.3 dBc (-40 C, code 15, step 11) |
+| thd_ends, ff_hot | thd_ends_dbc, worse of -40 and 125 C | -67.3 dBc (-40 C, code 15, step 00) |
+| thd_ends, ss_cold | thd_ends_dbc, worse of -40 and 125 C | -66.5 dBc (-40 C, code 0, step 00) |
+| power, tt | power_mw / power18_mw | 2.85 / 3.14 mW |
+
 In bench func, culmen_ctl runs in Icarus through d_cosim and drives the pins at 0 and
 vdd; the logic pins sit within 2 uV of their rails and the pads read 1.40 to 1.63 dB
 below the filter output.

@@ -613,3 +613,15 @@ the schematic unless a line says otherwise.
     ss_cold levels. Operating points of the integ deck at every step and corner
     converge directly with that guess and with guesses 20 mV either side of it, and
     bench alpha reads no fallback at the three corners.
+80. **THD at a low held code missed its budget hot and fast, and bench thd could not show
+    it.** At ff_hot, 125 C, with biquad 2 extracted, code 0 read -54.9 dBc at step 00 and
+    -54.1 dBc at step 11 against the -56 dBc budget, while bench thd ran at code 8 alone.
+    Cause: an off bit's single native switch conducted once its parked node fell to the
+    signal's low peak, so each off unit became a nonlinear path into the virtual ground.
+    Fix: every bank bit and every section of C1 switches through a native T whose
+    midpoint a small native holds at vcm while the bit is off. Bench thd now holds the
+    code that the trim search finds, and bench thd_ends forces codes 0 and 15 in both
+    words at steps 00 and 11, at -40 and 125 C (row thd_trim_ends). On the schematic its
+    worst is -66.5 dBc (ss_cold, -40 C) and -70.0 dBc at ff_hot, 125 C. With each hold
+    returned to bot instead of vcm (the planted fault trimbank_hold_on_bot, which leaves
+    the T's outer half alone across the off bit), code 0 reads -50.3 dBc at ff_hot, 125 C.
