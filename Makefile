@@ -5,7 +5,7 @@
 #   make corners     the main benches at every corner (longer; results in build/)
 #   make blocks      the block benches (ota, bias, trimbank, tmux, buffer, units) at every corner
 #   make noise-table the per-contributor noise table at ss_cold, 125 C (doc/)
-#   make crossings   the block, filter, stability, start-up, tails, gain, steps and blocker benches at the crossings (doc/crossings.md)
+#   make crossings   the block, filter, THD (held code and the trim's ends), stability, start-up, tails, gain, steps and blocker benches at the crossings (doc/crossings.md)
 #   make layout      draw biquad 2 in Magic (build/layout/) from layout/culmen_bq2.tcl
 #   make picture     the layout's picture in doc/ (KLayout's Python module)
 #   make plots       the datasheet's response and noise plots from a signoff run (PLOT_RUN)
@@ -15,7 +15,7 @@
 #   make trim-sweep  the model's cutoff and ripple at every code and corner (doc/trim_sweep.*)
 #   make thd-long    1 ms THD records on the model and the transistors, and a blocker (doc/thd_long.md)
 #   make offset-bounds  the output offset's sigma at steps 00 and 11 and of their shift over 100 samples, with 95% bounds
-#   make sensitivity    each device group's share of the offset, its shift, the biquads' Q and the ripple (doc/sensitivity.md)
+#   make sensitivity    each device group's share of the offset, its shift and the biquads' Q, and the ripple's samples (doc/sensitivity.md)
 #   make ripple-v       the ripple against biquad 2's Q at tt and ss_cold, and the centre for the solver (doc/ripple_v.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -71,7 +71,7 @@ noise-table: netlist layout
 # sweep -40, 27 and 125 C at each); a crossing whose run fails is still tabled
 CROSS_CONFIG := crossings/culmen_crossings.toml
 CROSS_RUNS := build/crossings
-CROSS_BENCHES := $(BLOCK_BENCHES) filter stability startup tails gain steps blocker
+CROSS_BENCHES := $(BLOCK_BENCHES) filter thd thd_ends stability startup tails gain steps blocker
 crossings: netlist layout
 	@mkdir -p $(CROSS_RUNS)
 	@for c in $$($(PYTHON) crossings/table.py --corners); do \
@@ -135,14 +135,16 @@ offset-bounds: netlist layout
 	$(SIGNOFF) sim signoff/culmen.toml offset --corner tt -j 2 --out $(OFFSET_RUN)
 	$(PYTHON) benches/offset_bounds.py $(OFFSET_RUN) signoff/culmen.toml offset_sigma offset_sigma_18db offset_shift
 
-# the offset's sensitivity to each OTA transistor at tt, and the biquads' Q and the ripple
-# to every element at tt and ss_cold, on the schematic
+# the offset's sensitivity to each OTA transistor at tt, and the biquads' Q to every element
+# at tt and ss_cold, on the schematic; the ripple's own samples come from the last signoff run
 SENS_RUN := build/sensitivity
+SENS_SAMPLES ?= build/signoff/culmen/spec/values.csv
+SENS_SAMPLES_RUN ?= the rows ripple_3sigma and ripple_3sigma_ss_cold of the last signoff run of signoff/culmen.toml (biquad 2 extracted)
 sensitivity: netlist
 	$(SIGNOFF) sim design/sensitivity.toml sensitivity --corner tt --out $(SENS_RUN)/offset
 	$(SIGNOFF) sim design/sensitivity.toml sensitivity_q --corner tt,ss_cold -j 1 --out $(SENS_RUN)/q
 	$(PYTHON) benches/sensitivity.py table $(SENS_RUN) doc/sensitivity.md \
-	  "make sensitivity"
+	  "make sensitivity" $(SENS_SAMPLES) "$(SENS_SAMPLES_RUN)"
 
 # the ripple against biquad 2's Q at tt and ss_cold, on the schematic with biquad 2's RQ
 # scaled, and the Q centre that the solver should aim at

@@ -163,7 +163,8 @@ def summary(rows: list[dict]) -> dict:
     return {"parts": parts, "totals": totals}
 
 
-def table(run: pathlib.Path, out: pathlib.Path, command: str) -> None:
+def table(run: pathlib.Path, out: pathlib.Path, command: str,
+          samples: pathlib.Path | None = None, samples_run: str = "") -> None:
     found = sorted(run.rglob("sensitivity.csv"))
     if len(found) != 1:
         raise meas.MeasureError(f"{run} holds {len(found)} sensitivity.csv files, not one")
@@ -204,7 +205,54 @@ def table(run: pathlib.Path, out: pathlib.Path, command: str) -> None:
               f"| biquad 1 first OTA, input offset | {totals['sigma_vos1_mv']:.3f} |", ""]
     for path in sorted(run.rglob("sensitivity_ac.csv")):
         lines += ac_table(path.parent.name, read_rows(path))
+    if samples is not None:
+        lines += ripple_samples_table(samples, samples_run)
     out.write_text("\n".join(lines))
+
+
+# The ripple's rows over mismatch samples in signoff's spec/values.csv, by corner
+RIPPLE_ROWS = {"ripple_3sigma": "tt", "ripple_3sigma_ss_cold": "ss_cold"}
+SAMPLE_RE = re.compile(r"^(\w+) sample (\d+)$")
+
+
+def ripple_samples(values: pathlib.Path) -> dict[str, list[float]]:
+    """Each sample's ripple (dB) of the rows RIPPLE_ROWS, by corner, from a values.csv."""
+    text = meas.load_or_fail(values)
+    out: dict[str, dict[int, float]] = {}
+    reader = csv.DictReader(text.splitlines())
+    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise meas.MeasureError(f"{values} is not a values table")
+    for r in reader:
+        corner = RIPPLE_ROWS.get(r["row"])
+        if corner is None:
+            continue
+        m = SAMPLE_RE.match(r["where"] or "")
+        if not m or m.group(1) != corner:
+            raise meas.MeasureError(f"{values}: {r['row']} at {r['where']!r} is not a sample at {corner}")
+        try:
+            out.setdefault(corner, {})[int(m.group(2))] = float(r["value"])
+        except ValueError:
+            raise meas.MeasureError(f"{values}: {r['row']} reads {r['value']!r}") from None
+    if set(out) != set(RIPPLE_ROWS.values()):
+        raise meas.MeasureError(f"{values} lacks the ripple's samples at "
+                                + ", ".join(sorted(set(RIPPLE_ROWS.values()) - set(out))))
+    return {c: [v[k] for k in sorted(v)] for c, v in out.items()}
+
+
+def ripple_samples_table(values: pathlib.Path, source: str) -> list[str]:
+    lines = ["## Ripple over mismatch samples", "",
+             "The ripple is V-shaped in biquad 2's Q (doc/ripple_v.md), so the parts' "
+             f"variances do not add up to its spread. Its samples instead, from {source}:", "",
+             "| corner | samples | mean | sigma | mean + 3 sigma | largest |",
+             "|---|---|---|---|---|---|"]
+    for corner, v in ripple_samples(values).items():
+        x = np.asarray(v)
+        if x.size < 2:
+            raise meas.MeasureError(f"one sample at {corner} gives no sigma")
+        mean, sigma = float(x.mean()), float(x.std(ddof=1))
+        lines.append(f"| {corner} | {x.size} | {mean:.3f} dB | {sigma:.3f} dB | "
+                     f"{mean + 3 * sigma:.3f} dB | {x.max():.3f} dB |")
+    return lines + [""]
 
 
 def ac_table(corner: str, rows: list[dict]) -> list[str]:
@@ -215,23 +263,21 @@ def ac_table(corner: str, rows: list[dict]) -> list[str]:
     shown = sorted((k for k in share if max(share[k].values()) >= SHOWN_PCT),
                    key=lambda k: -share[k]["d_q_bq2"])
     rest = {f: sum(share[k][f] for k in share if k not in shown) for f in var}
-    lines = [f"## Q and ripple at {corner}", "",
-             "At the held code, each element of the biquads in turn (the OTAs' transistors, "
-             "resistors, MIM capacitors and bank units). The ripple is a peak to peak figure, "
-             "so its parts add only while the same peak and dip set it.", "",
-             "| place | group | Q, biquad 2 | f0, biquad 2 | Q, biquad 1 | ripple |",
-             "|---|---|---|---|---|---|"]
+    lines = [f"## Q at {corner}", "",
+             "At the held code, each element of the biquads and of the bias block in turn "
+             "(transistors, resistors, MIM capacitors and bank units).", "",
+             "| place | group | Q, biquad 2 | f0, biquad 2 | Q, biquad 1 |",
+             "|---|---|---|---|---|"]
     for place, group in shown:
         c = share[(place, group)]
         lines.append(f"| {place} | {group} | {c['d_q_bq2']:.1f}% | {c['d_f0_bq2_hz']:.1f}% | "
-                     f"{c['d_q_bq1']:.1f}% | {c['d_ripple_db']:.1f}% |")
+                     f"{c['d_q_bq1']:.1f}% |")
     lines.append(f"| all | {len(share) - len(shown)} other groups | {rest['d_q_bq2']:.1f}% | "
-                 f"{rest['d_f0_bq2_hz']:.1f}% | {rest['d_q_bq1']:.1f}% | {rest['d_ripple_db']:.1f}% |")
+                 f"{rest['d_f0_bq2_hz']:.1f}% | {rest['d_q_bq1']:.1f}% |")
     lines += ["", "| sigma from the parts | |", "|---|---|",
               f"| Q, biquad 2 | {totals['sigma_q_bq2']:.4f} |",
               f"| f0, biquad 2 | {totals['sigma_f0_bq2_hz'] / 1e3:.2f} kHz |",
-              f"| Q, biquad 1 | {totals['sigma_q_bq1']:.4f} |",
-              f"| ripple | {totals['sigma_ripple_db']:.4f} dB |", ""]
+              f"| Q, biquad 1 | {totals['sigma_q_bq1']:.4f} |", ""]
     return lines
 
 
@@ -494,8 +540,9 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["table"] and len(sys.argv) == 5:
-        table(pathlib.Path(sys.argv[2]), pathlib.Path(sys.argv[3]), sys.argv[4])
+    if sys.argv[1:2] == ["table"] and len(sys.argv) in (5, 7):
+        extra = (pathlib.Path(sys.argv[5]), sys.argv[6]) if len(sys.argv) == 7 else ()
+        table(pathlib.Path(sys.argv[2]), pathlib.Path(sys.argv[3]), sys.argv[4], *extra)
         sys.exit(0)
     if sys.argv[1:] == ["--ac"]:
         sys.exit(main_ac())

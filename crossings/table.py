@@ -12,8 +12,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "crossings" / "culmen_crossings.toml"
 
-BENCHES = ["ota", "bias", "trimbank", "tmux", "buffer", "units", "filter", "stability", "startup",
-           "tails", "gain", "steps", "blocker"]
+BENCHES = ["ota", "bias", "trimbank", "tmux", "buffer", "units", "filter", "thd", "thd_ends",
+           "stability", "startup", "tails", "gain", "steps", "blocker"]
 MAIN = {
     "ota": ["gbp_mhz_c8", "pm_deg_c0", "a0_db", "gbprc_c0", "gbprc_c15", "cs_margin_min_mv", "itot_ua"],
     "bias": ["ibg1_ua", "ib1_ua", "idd_bias_ua", "core_start_us"],
@@ -22,6 +22,8 @@ MAIN = {
     "buffer": ["vout_dc_v", "phase_055_deg", "buf_overshoot_pct", "cs_margin_min_mv", "idd_on_ua"],
     "units": ["r40_ohm", "c30x30_pf"],
     "filter": ["code", "fc27_mhz", "fc_mhz", "ripple_db", "atten5_db", "noise_uvrms"],
+    "thd": ["code", "thd_dbc"],
+    "thd_ends": ["thd_ends_dbc"],
     "stability": ["pm_bq1a_deg", "pm_bq1b_deg", "pm_bq2a_deg", "pm_bq2b_deg", "pm_cm_deg",
                   "pm_bq1a_18db_deg", "pm_bq1b_18db_deg", "buf_overshoot_pct"],
     "startup": ["settle_us", "settle_core0_us", "ibg_track_err_pct"],

@@ -204,8 +204,39 @@ def test_table_with_q_section(tmp_path):
     out = tmp_path / "s.md"
     sens.table(tmp_path / "run", out, "make sensitivity")
     text = out.read_text()
-    assert "## Q and ripple at ss_cold" in text
+    assert "## Q at ss_cold" in text
     # Q of biquad 2: 0.04^2 / (0.03^2 + 0.04^2) = 64%, listed first
-    body = text[text.index("## Q and ripple"):]
+    body = text[text.index("## Q at"):]
     assert body.index("| bq2 | RQ | 64.0% |") < body.index("| bq2a | tail and bias | 36.0% |")
     assert "| Q, biquad 2 | 0.0500 |" in text
+
+
+def values_csv(path, tt=(0.6, 0.7, 0.8), ss=(0.9, 0.5), extra=""):
+    lines = ["row,where,value,unit,netlist", "ripple,tt,0.66,dB,schematic"]
+    lines += [f"ripple_3sigma,tt sample {k + 1},{v},dB,schematic" for k, v in enumerate(tt)]
+    lines += [f"ripple_3sigma_ss_cold,ss_cold sample {k + 1},{v},dB,schematic" for k, v in enumerate(ss)]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_ripple_samples_known_answer_and_order(tmp_path):
+    got = sens.ripple_samples(values_csv(tmp_path / "v.csv"))
+    assert got == {"tt": [0.6, 0.7, 0.8], "ss_cold": [0.9, 0.5]}
+    lines = sens.ripple_samples_table(values_csv(tmp_path / "v.csv"), "run X")
+    # tt: mean 0.7, sigma 0.1 (n - 1), so 1.0 dB; ss_cold: mean 0.7, sigma 0.283
+    assert "| tt | 3 | 0.700 dB | 0.100 dB | 1.000 dB | 0.800 dB |" in lines
+    assert "| ss_cold | 2 | 0.700 dB | 0.283 dB | 1.549 dB | 0.900 dB |" in lines
+
+
+def test_ripple_samples_missing_or_garbled(tmp_path):
+    with pytest.raises(meas.MeasureError):
+        sens.ripple_samples(tmp_path / "none.csv")
+    with pytest.raises(meas.MeasureError):
+        sens.ripple_samples(values_csv(tmp_path / "a.csv", ss=()))
+    with pytest.raises(meas.MeasureError):
+        sens.ripple_samples(values_csv(tmp_path / "b.csv", extra="ripple_3sigma,tt sample 4,high,dB,x\n"))
+    with pytest.raises(meas.MeasureError):
+        sens.ripple_samples(values_csv(tmp_path / "c.csv", extra="ripple_3sigma,ss_cold sample 4,0.5,dB,x\n"))
+    (tmp_path / "d.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(meas.MeasureError):
+        sens.ripple_samples(tmp_path / "d.csv")
