@@ -37,8 +37,8 @@ procedure, is doc/datasheet.md.
 | `culmen_bq2` | vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0 | Tow-Thomas biquad; R and C written by `design/predistort.py` |
 | `culmen_ota` | vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0 | two-stage Miller OTA, lvt NMOS pair, resistive-sense CMFB on the output stage, Miller bank |
 | `culmen_ota_lo` | as `culmen_ota` | biquad 1's first OTA: `culmen_ota` with an input pair of four times the area (240/2), written from it by `design/ota_lo.py` |
-| `culmen_trimbank` | top bot vdd vss t3 t2 t1 t0 | 4-bit binary MIM bank with native-NMOS switches at bot; a standard-Vt PMOS parks each off bit's unit on top |
-| `culmen_bias` | vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 ibg5 | 10 uA mirror tree and constant-gm core with its start-up; ibg5 a 5 uA constant-gm copy for biquad 1's boost |
+| `culmen_trimbank` | top bot vdd vss vcm t3 t2 t1 t0 | 4-bit binary MIM bank with native T switches at bot, their midpoints held at vcm while off; a standard-Vt PMOS parks each off bit's unit on top |
+| `culmen_bias` | vdd vss iref ibg1 ibg2 ibg3 ibg4 ib1 ib2 ib3 ib4 ibuf1 ibuf2 ibg5 | 10 uA mirror tree and constant-gm core (K = 10.6, about 98 mV across Rb) with its start-up; ibg5 a 5 uA constant-gm copy for biquad 1's boost |
 | `culmen_tmux` | vdd vss a_p a_n b_p b_n op on tsel ten | test mux (transmission gates) and its gate logic |
 | `culmen_fvf` | vdd vss in out ib en | flipped-voltage-follower pad buffer |
 
@@ -65,9 +65,17 @@ biquad's integrating capacitors. In a biquad the trim bank's top is the OTA outp
 bot the virtual-ground side where the native switches sit; in an OTA's Miller bank top is
 m (between the Miller capacitor and its zero resistor) and bot is x1, the first stage's
 output, which barely moves. A bit that is off is parked: a PMOS on the bit's own gate
-(W 1, L 0.35 um) shorts its unit to top, so the node between the MIM and the off switch
+(W 2, L 0.35 um) shorts its unit to top, so the node between the MIM and the off switch
 sits at a defined level and carries no charge when the bit turns on. C1's sections in
 biquad 1 are parked the same way while their step has them cut.
+
+Each bit's switch is a T: two natives in series, each twice the width of a single switch
+(the same on-resistance), and a minimum native on the bit's complement that holds their
+midpoint at vcm while the bit is off. The half that faces bot then sees vcm on both sides
+and stays off however far the parked unit swings, where a single off native conducted at
+the signal's low peaks when hot and fast (doc/failures.md, item 80). vcm carries only the
+outer half's leakage and still drives gates alone. C1's sections switch through the same
+T, their midpoints held on the step's enable.
 
 ## Gain steps
 
