@@ -110,8 +110,10 @@ C_LOAD_OUT = {"bq1": 150e-15, "bq2": 150e-15 + 2e-12}
 # of its schematic, at C_nom, tt (bench testpath, f0 at -90 degrees and |H(f0)|/|H(0)| of
 # its own output over its input). The schematic is aimed at the targets over this shift so
 # that the drawn biquad lands on them. The second factor is the drawing with the parked
-# banks, read against the design that took the first.
-LAYOUT_SHIFT = {"bq2": dict(f0=(1 - 0.006575) * (1 - 0.000665), q=(1 + 0.011201) * (1 + 0.005681),
+# banks, read against the design that took the first, and the third the drawing with the
+# T switches, read against the design that took both.
+LAYOUT_SHIFT = {"bq2": dict(f0=(1 - 0.006575) * (1 - 0.000665) * (1 - 0.000495),
+                           q=(1 + 0.011201) * (1 + 0.005681) * (1 + 0.009238),
                            source="bench testpath, tt, code 7, extracted against the design")}
 
 # Centre of the ripple's V (design review R38, R45): the passband ripple is least near
