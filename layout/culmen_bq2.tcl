@@ -67,6 +67,8 @@ set bq2 [read_subckt [file join $root cells culmen_bq2.spice] culmen_bq2]
 # painting, in um on the 5 nm grid
 
 proc g {value} { return [expr {round($value * 200.0) / 200.0}] }
+# a device width: the generators centre a device, so they draw it on the 10 nm grid
+proc gw {value} { return [expr {round($value * 100.0) / 100.0}] }
 
 proc rect {layer x0 y0 x1 y1} {
     box [format %.3fum [g $x0]] [format %.3fum [g $y0]] [format %.3fum [g $x1]] [format %.3fum [g $y1]]
@@ -112,23 +114,67 @@ proc generate {prefix model x y args} {
 }
 
 # MOS of one finger, gate contacts at both ends: source and drain strips at +-(L/2 + 0.145),
-# the lower gate pad 0.16 um (NMOS) or 0.205 um (PMOS) below the diffusion
-proc mos {model w l source gate drain tap x y} {
+# the lower gate pad 0.16 um (NMOS) or 0.205 um (PMOS) below the diffusion. Turned over
+# ("mos_turned"), its source and drain leave downward and its gate from the upper pad.
+proc mos {model w l source gate drain tap x y {turned 0}} {
     set extra {}
     if {$tap ne ""} { set extra {viagl 100} }
-    lassign [generate m $model $x $y w [g $w] l [g $l] nf 1 {*}$extra] - - - - cx cy width height
+    set w [gw $w]
+    lassign [generate m $model $x $y w $w l [g $l] nf 1 {*}$extra] - - - - cx cy width height
     set strip [expr {[g $l] / 2.0 + 0.145}]
-    set top [expr {$cy + [g $w] / 2.0}]
+    set top [expr {$cy + $w / 2.0}]
     set pad [expr {[string match "*pfet*" $model] ? 0.205 : 0.16}]
-    set bottom [expr {$cy - [g $w] / 2.0 - $pad}]
-    # under L = 0.5 the upper gate pad's metal 1 (L - 0.04 by 0.23) is short of met1.6's
+    set bottom [expr {$cy - $w / 2.0 - $pad}]
+    # under L = 0.5 the unused gate pad's metal 1 (L - 0.04 by 0.23) is short of met1.6's
     # 0.083 um2, so it is drawn 0.3 high, toward the guard ring (local interconnect only)
     if {[g $l] < 0.5} {
-        rect metal1 [expr {$cx - 0.155}] [expr {$top + $pad}] [expr {$cx + 0.155}] [expr {$top + $pad + 0.3}]
+        set py [expr {$turned ? $bottom - 0.3 : $top + $pad}]
+        rect metal1 [expr {$cx - 0.155}] $py [expr {$cx + 0.155}] [expr {$py + 0.3}]
     }
+    # source and drain vias at the diffusion's end; under L = 0.21 their columns would stand
+    # closer than 0.5, where one's via2 (0.37) keeps 0.14 from the other's metal 2, so each
+    # moves outward on a metal-1 jog, no nearer than needed to a tapped guard ring's metal
+    set sy [expr {$turned ? $cy - $w / 2.0 + 0.16 : $top - 0.16}]
+    set reach $strip
+    if {$strip < 0.25} {
+        set reach 0.25
+        rect metal1 [expr {$cx - $reach}] [expr {$sy - 0.16}] [expr {$cx - $strip}] [expr {$sy + 0.16}]
+        rect metal1 [expr {$cx + $strip}] [expr {$sy - 0.16}] [expr {$cx + $reach}] [expr {$sy + 0.16}]
+    }
+    set sd [expr {$turned ? "down" : "up"}]
+    set terminals [list [list $source $sd [expr {$cx - $reach}] $sy] [list $drain $sd [expr {$cx + $reach}] $sy]]
+    if {$turned} {
+        lappend terminals [list $gate up $cx [expr {$top + $pad + 0.16}]]
+    } else {
+        lappend terminals [list $gate down $cx [expr {$bottom - 0.16}]]
+    }
+    if {$tap ne ""} {
+        lappend terminals [list $tap up $x [expr {$cy + $height / 2.0 - 0.2}]]
+    }
+    return [list $width $height $terminals]
+}
+proc mos_turned {model w l source gate drain tap x y} {
+    return [mos $model $w $l $source $gate $drain $tap $x $y 1]
+}
+
+# NMOS T switch: one generated device of two fingers in series (nf 2), so its halves are
+# matched and share the midpoint's diffusion. Its ends (source left, drain right) and the
+# midpoint leave upward from strips L + 0.29 apart; the two lower gate pads are joined in
+# metal 1 and leave downward from between them.
+proc tee {model w l source gate drain mid tap x y} {
+    set extra {}
+    if {$tap ne ""} { set extra {viagl 100} }
+    set w [gw $w]
+    lassign [generate m $model $x $y w $w l [g $l] nf 2 {*}$extra] - - - - cx cy width height
+    set pitch [expr {[g $l] + 0.29}]
+    set top [expr {$cy + $w / 2.0}]
+    set bottom [expr {$cy - $w / 2.0 - 0.16}]
+    set half [expr {$pitch / 2.0 + ([g $l] - 0.04) / 2.0}]
+    rect metal1 [expr {$cx - $half}] [expr {$bottom - 0.23}] [expr {$cx + $half}] $bottom
     set terminals [list \
-        [list $source up [expr {$cx - $strip}] [expr {$top - 0.16}]] \
-        [list $drain up [expr {$cx + $strip}] [expr {$top - 0.16}]] \
+        [list $source up [expr {$cx - $pitch}] [expr {$top - 0.16}]] \
+        [list $mid up $cx [expr {$top - 0.16}]] \
+        [list $drain up [expr {$cx + $pitch}] [expr {$top - 0.16}]] \
         [list $gate down $cx [expr {$bottom - 0.16}]]]
     if {$tap ne ""} {
         lappend terminals [list $tap up $x [expr {$cy + $height / 2.0 - 0.2}]]
@@ -324,7 +370,10 @@ proc build {cell rows ports {quiet {}}} {
         for {set k [expr {$lo / 2}]} {2 * $k + 1 <= $hi} {incr k} {
             set passed [expr {max($passed, [lindex $widths $k])}]
         }
+        # its tracks run from its leftmost column rightward, so the spine may not stand left
+        # of that column (a net whose two tracks lie in one channel passes no row)
         set xs [dict get $net_x $net]
+        set passed [expr {max($passed, [tcl::mathfunc::min {*}$xs])}]
         if {$passed < $width - 1.0 && [tcl::mathop::+ {*}$xs] > $passed / 2.0 * [llength $xs]} {
             lappend right_side $net
             set right_x [expr {max($right_x, $passed)}]
@@ -532,6 +581,18 @@ proc e_mos {model w l source gate drain {tap ""}} {
     return [list $nets [list mos $model $w $l $source $gate $drain $tap]]
 }
 
+proc e_mos_turned {model w l source gate drain {tap ""}} {
+    set nets [list $source down $drain down $gate up]
+    if {$tap ne ""} { lappend nets $tap up }
+    return [list $nets [list mos_turned $model $w $l $source $gate $drain $tap]]
+}
+
+proc e_tee {model w l source gate drain mid {tap ""}} {
+    set nets [list $source up $mid up $drain up $gate down]
+    if {$tap ne ""} { lappend nets $tap up }
+    return [list $nets [list tee $model $w $l $source $gate $drain $mid $tap]]
+}
+
 proc e_res {model l bottom top {tap ""}} {
     set nets [list $bottom down $top up]
     if {$tap ne ""} { lappend nets $tap up }
@@ -578,54 +639,73 @@ proc e_grid {w shared units levels} {
     return [list $nets [list mim_grid $w $shared $units $levels]]
 }
 
-# a trim bank's switches, park devices and unit MIMs, from the culmen_trimbank cell: nets
-# of the instance's internal nodes are prefixed with its name. Each bit has two devices on
-# its gate t_k: the native NMOS switch from its unit to bot, and the PMOS that parks the
-# unit on top while the bit is off; they are told apart by their channel type.
+# a trim bank's devices and unit MIMs, from the culmen_trimbank cell: nets of the
+# instance's internal nodes are prefixed with its name. Each bit k has a T switch of two
+# natives on its gate t_k (from its unit to a midpoint, and from there to bot), a native
+# that holds the midpoint at vcm on the bit's complement, the inverter that makes it, and
+# the PMOS that parks the unit on top while the bit is off. They are told apart by their
+# type and nets; each kind comes as a dict from the bit's gate to a row item.
 proc bank_parts {instance} {
     global bank
-    lassign [dict get $instance nets] top bot vdd vss t3 t2 t1 t0
+    set map [dict create]
+    foreach port {top bot vdd vss vcm t3 t2 t1 t0} net [dict get $instance nets] { dict set map $port $net }
+    set prefix [dict get $instance name]
     set params [dict get $instance params]
     set vars [dict create wu [dict get $params wu] lu [dict get $params lu]]
-    set map [dict create top $top bot $bot vdd $vdd vss $vss t3 $t3 t2 $t2 t1 $t1 t0 $t0]
-    set switches {}
-    set parks {}
+    foreach kind {halves holds tee hold invn invp park} { set $kind [dict create] }
     set units {}
     dict for {name element} $bank {
         set nets {}
         foreach net [dict get $element nets] {
-            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "[dict get $instance name]_$net"}]
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "${prefix}_$net"}]
+        }
+        set model [dict get $element model]
+        if {[string match "*cap_mim*" $model]} {
+            lappend units [lindex $nets 0]
+            continue
         }
         set p [dict get $element params]
-        if {[string match "*cap_mim*" [dict get $element model]]} {
-            lappend units [lindex $nets 0]
+        lassign [dict get $element nets] drain gate source
+        set bit [expr {[regexp {^t[0-9]$} $gate] ? $gate : ""}]
+        set size [list [param_value [dict get $p w] $vars] [param_value [dict get $p l] $vars]]
+        set m [expr {[dict exists $p m] ? int([param_value [dict get $p m] $vars]) : 1}]
+        set item [list $model {*}$size [lindex $nets 2] [lindex $nets 1] [lindex $nets 0]]
+        if {$bit ne "" && [string match "*pfet*" $model] && "top" in [list $drain $source]} {
+            dict set park $bit [list mos {*}$item]
+        } elseif {$bit ne "" && [string match "*nvt*" $model]} {
+            dict lappend halves $bit [list $drain $source $item $m]
+        } elseif {$bit ne "" && $source in {vdd vss}} {
+            dict set inv[expr {$source eq "vdd" ? "p" : "n"}] $bit [list mos_turned {*}$item]
+        } elseif {$bit eq "" && [string match "*nvt*" $model] && $source eq "vcm"} {
+            dict set holds $drain [list mos {*}$item]
         } else {
-            lassign $nets drain gate source body
-            set w [param_value [dict get $p w] $vars]
-            set l [param_value [dict get $p l] $vars]
-            set m [expr {[dict exists $p m] ? int([param_value [dict get $p m] $vars]) : 1}]
-            set part [list [dict get $element model] $w $l $source $gate $drain $m \
-                [lindex [dict get $element nets] 1]]
-            # the switch joins its unit to bot, the park to top
-            set from [lindex [dict get $element nets] 2]
-            if {[string match "*nfet*" [dict get $element model]] && $from eq "bot"} {
-                lappend switches $part
-            } elseif {[string match "*pfet*" [dict get $element model]] && $from eq "top"} {
-                lappend parks $part
-            } else {
-                error "culmen_trimbank: $name is neither a switch nor a park device"
-            }
+            error "culmen_trimbank: $name is neither a T switch, a midpoint hold, an inverter nor a park device"
         }
     }
-    foreach kind {switches parks} {
-        set gates [lsort [lmap part [set $kind] { lindex $part 7 }]]
+    # each T: a half on bot and a half on the unit, of one size, meeting at the midpoint
+    dict for {bit pair} $halves {
+        set inner [lsearch -all -inline -regexp $pair {^(bot \S+|\S+ bot) }]
+        set outer [lsearch -all -inline -not -regexp $pair {^(bot \S+|\S+ bot) }]
+        lassign [lindex $inner 0] d s item m
+        set mid [expr {$d eq "bot" ? $s : $d}]
+        lassign [lindex $outer 0] unit other outer_item outer_m
+        if {$unit eq $mid} { set unit $other }
+        if {[llength $inner] != 1 || [llength $outer] != 1 || $mid ni [lrange [lindex $outer 0] 0 1] ||
+            [lrange $item 0 2] ne [lrange $outer_item 0 2] || $m != $outer_m || ![dict exists $holds $mid]} {
+            error "culmen_trimbank: the switch on $bit is not two equal natives in series from its unit to bot, held at its midpoint"
+        }
+        lassign $item model w l
+        dict set tee $bit [list tee $model $w $l "${prefix}_$unit" [dict get $map $bit] [dict get $map bot] "${prefix}_$mid"]
+        dict set hold $bit [dict get $holds $mid]
+    }
+    foreach kind {tee hold invn invp park} {
+        set gates [lsort [dict keys [set $kind]]]
         if {$gates ne {t0 t1 t2 t3}} { error "culmen_trimbank: $kind on gates $gates, not one a bit" }
     }
     # most significant bit first
     set units [lsort -decreasing -command unit_order $units]
-    return [dict create switches [lsort -decreasing -integer -index 6 $switches] \
-        parks [lsort -decreasing -index 7 $parks] units $units \
-        shared $top w [param_value [dict get $params wu] $vars]]
+    return [dict create tee $tee hold $hold invn $invn invp $invp park $park units $units \
+        shared [dict get $map top] w [param_value [dict get $params wu] $vars]]
 }
 proc unit_order {a b} { return [string compare $a $b] }
 
@@ -638,7 +718,8 @@ proc named {netlist name} {
 
 # a row from tokens: a device name takes one unit (its width split evenly over its
 # tokens), "d" a dummy sized as its right neighbour ("dl" as its left one, and the last
-# as its left), "NAME:k" one finger of bit k's switch of bank NAME, "NAME:pk" bit k's park
+# as its left); of bank NAME, "NAME:k" one finger of bit k's T switch, "NAME:hk" its
+# midpoint hold, "NAME:nk" and "NAME:qk" its inverter's NMOS and PMOS, "NAME:pk" its park
 proc device_row {netlist tokens {banks {}}} {
     set counts [dict create]
     foreach token $tokens { dict incr counts $token }
@@ -650,19 +731,10 @@ proc device_row {netlist tokens {banks {}}} {
         if {$token in {d dl}} { lappend resolved $token; continue }
         if {[string match "*:*" $token]} {
             lassign [split $token ":"] bank_name bit
-            set parts [dict get $banks $bank_name]
-            set kind switches
-            if {[string index $bit 0] eq "p"} {
-                set kind parks
-                set bit [string range $bit 1 end]
-            }
-            set found {}
-            foreach part [dict get $parts $kind] {
-                if {[lindex $part 7] eq "t$bit"} { set found $part }
-            }
-            if {$found eq ""} { error "bank $bank_name has no $kind on t$bit" }
-            lassign $found model w l source gate drain m
-            lappend resolved [list mos $model $w $l $source $gate $drain]
+            regexp {^([a-z]?)(\d+)$} $bit -> letter bit
+            set kind [dict get {"" tee h hold n invn q invp p park} $letter]
+            if {![dict exists $banks $bank_name $kind t$bit]} { error "bank $bank_name has no $kind on t$bit" }
+            lappend resolved [dict get $banks $bank_name $kind t$bit]
             continue
         }
         set element [dict get $netlist $token]
@@ -696,10 +768,10 @@ proc device_row {netlist tokens {banks {}}} {
             while {[lindex $resolved $j] in {d dl}} { incr j $step }
             set item [lindex $resolved $j]
             set supply [supply_of [lindex $item 1]]
-            if {[lindex $item 0] eq "mos"} {
-                set item [lreplace $item 4 6 $supply $supply $supply]
-            } else {
+            if {[lindex $item 0] eq "res"} {
                 set item [lreplace $item 3 4 $supply $supply]
+            } else {
+                set item [concat [lrange $item 0 3] [lrepeat [expr {[llength $item] - 4}] $supply]]
             }
         }
         set kind [lindex $item 0]
@@ -731,10 +803,35 @@ proc repeat {count args} {
 # (hvi.5), and the nwell reaches 0.6 past the PMOS's own ring, across the 0.7 um gap
 set PARK_SPACE 0.75
 
+# a bank's devices in a row, each group most significant bit first: the inverters' NMOS,
+# in one nwell the inverters' PMOS and the park PMOS (dummies at the ends), then the T
+# switches from the given tokens and the midpoint holds. The inverters come first, so the
+# bit lines that reach their gates from above end early and leave room for the midpoints.
+proc bank_devices {netlist banks name switches} {
+    global PARK_SPACE
+    set bits {3 2 1 0}
+    return [concat \
+        [device_row $netlist [lmap k $bits { string cat $name :n $k }] $banks] \
+        [list [e_space $PARK_SPACE]] \
+        [device_row $netlist [concat [lmap k $bits { string cat $name :q $k }] \
+            d [lmap k $bits { string cat $name :p $k }] d] $banks] \
+        [list [e_space $PARK_SPACE]] \
+        [device_row $netlist [concat $switches [lmap k $bits { string cat $name :h $k }]] $banks]]
+}
+
+# a bank's MIM row: the fixed capacitor beside the bank's units, "levels" high
+proc mim_row {netlist banks fixed bank levels} {
+    lassign [dict get $netlist $fixed nets] top bot
+    set parts [dict get $banks $bank]
+    return [row [list [e_mim [dict get $netlist $fixed params w] $top $bot] \
+        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] $levels]] 1.4 3.0 1.0]
+}
+
 load culmen_ota
 set ota_banks [dict create \
     TBP [bank_parts [named $ota TBP]] \
     TBN [bank_parts [named $ota TBN]]]
+# each Miller bank's devices right below its units
 set ota_rows [list \
     [row [device_row $ota {d MBI MBN MBL1 MBL0 MBL2 MLS MTAIL MTAIL MGI MTAIL MBG MTAIL MTAIL MRD MFT d}]] \
     [row [concat [device_row $ota {d M6P M6N MF6 M6N M6P d MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 dl}] \
@@ -743,18 +840,12 @@ set ota_rows [list \
     [row [concat [device_row $ota [list d {*}[repeat 5 M5P M5N M5N M5P] d]] \
         [device_row $ota {d M3A M3B M4A M4B M4B M4A M3B M3A d MR1 MR2 d MF3 MF5 MF4 d}]]] \
     [row [concat [device_row $ota [list d RZP RZN d {*}[repeat 8 RSP] {*}[repeat 8 RSN] d]] \
-        [device_row $ota [list d {*}[repeat 8 TBP:3] {*}[repeat 4 TBP:2] {*}[repeat 2 TBP:1] TBP:0 \
-            TBN:0 {*}[repeat 2 TBN:1] {*}[repeat 4 TBN:2] {*}[repeat 8 TBN:3] d] $ota_banks] \
-        [list [e_space $PARK_SPACE]] \
-        [device_row $ota {d TBP:p3 TBP:p2 TBP:p1 TBP:p0 TBN:p0 TBN:p1 TBN:p2 TBN:p3 d} $ota_banks]]]]
-foreach side {P N} {
-    set fixed [dict get $ota CC$side]
-    lassign [dict get $fixed nets] top bot
-    set parts [dict get $ota_banks TB$side]
-    lappend ota_rows [row [list \
-        [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 3]] 1.4 3.0 1.0]
-}
+        [bank_devices $ota $ota_banks TBP \
+            [list d {*}[repeat 8 TBP:3] {*}[repeat 4 TBP:2] {*}[repeat 2 TBP:1] TBP:0 d]]]] \
+    [mim_row $ota $ota_banks CCP TBP 3] \
+    [row [bank_devices $ota $ota_banks TBN \
+        [list d {*}[repeat 8 TBN:3] {*}[repeat 4 TBN:2] {*}[repeat 2 TBN:1] TBN:0 d]]] \
+    [mim_row $ota $ota_banks CCN TBN 3]]
 set ota_ports {vdd vss inp inn outp outn vcm ibg ib t3 t2 t1 t0}
 set ota_info [build culmen_ota $ota_rows $ota_ports {inp inn}]
 select top cell
@@ -775,18 +866,6 @@ proc switch_tokens {name} {
     return [list d {*}[repeat 8 $name:3] {*}[repeat 4 $name:2] {*}[repeat 2 $name:1] $name:0 d]
 }
 
-# a bank's park PMOS, most significant bit first, dummies at the ends
-proc park_tokens {name} {
-    return [list d $name:p3 $name:p2 $name:p1 $name:p0 d]
-}
-
-# a bank's devices in a row: its switches, then its park PMOS in their own nwell
-proc bank_devices {name} {
-    global bq2 bq2_banks PARK_SPACE
-    return [concat [device_row $bq2 [switch_tokens $name] $bq2_banks] [list [e_space $PARK_SPACE]] \
-        [device_row $bq2 [park_tokens $name] $bq2_banks]]
-}
-
 # the solver's resistor segments of the given resistors, each p segment beside its n twin,
 # dummies at the ends
 proc resistor_tokens {netlist bases} {
@@ -798,15 +877,6 @@ proc resistor_tokens {netlist bases} {
         }
     }
     return [lappend tokens d]
-}
-
-proc mim_row {side} {
-    global bq2 bq2_banks
-    set fixed [dict get $bq2 C$side]
-    lassign [dict get $fixed nets] top bot
-    set parts [dict get $bq2_banks B$side]
-    return [row [list [e_mim [dict get $fixed params w] $top $bot] \
-        [e_grid [dict get $parts w] [dict get $parts shared] [dict get $parts units] 4]] 1.4 3.0 1.0]
 }
 
 proc ota_row {name flip} {
@@ -823,15 +893,15 @@ proc ota_row {name flip} {
 set bq2_rows [list \
     [ota_row 1 1] \
     [row [concat [device_row $bq2 [resistor_tokens $bq2 {rin rq r12}]] \
-        [bank_devices B1p]]] \
-    [mim_row 1p] \
-    [row [bank_devices B1n]] \
-    [mim_row 1n] \
+        [bank_devices $bq2 $bq2_banks B1p [switch_tokens B1p]]]] \
+    [mim_row $bq2 $bq2_banks C1p B1p 4] \
+    [row [bank_devices $bq2 $bq2_banks B1n [switch_tokens B1n]]] \
+    [mim_row $bq2 $bq2_banks C1n B1n 4] \
     [row [concat [device_row $bq2 [resistor_tokens $bq2 {r21}]] \
-        [bank_devices B2n]]] \
-    [mim_row 2n] \
-    [row [bank_devices B2p]] \
-    [mim_row 2p] \
+        [bank_devices $bq2 $bq2_banks B2n [switch_tokens B2n]]]] \
+    [mim_row $bq2 $bq2_banks C2n B2n 4] \
+    [row [bank_devices $bq2 $bq2_banks B2p [switch_tokens B2p]]] \
+    [mim_row $bq2 $bq2_banks C2p B2p 4] \
     [ota_row 2 0]]
 set bq2_ports {vdd vss inp inn outp outn vcm ib1 ib2 ibg1 ibg2 t3 t2 t1 t0}
 set bq2_info [build culmen_bq2 $bq2_rows $bq2_ports {ap an bp bn}]

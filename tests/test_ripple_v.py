@@ -38,10 +38,10 @@ def test_rq_lines_missing():
 
 
 def test_rq_scales_follow_the_model():
-    scales = rv.rq_scales([rv.AS_SOLVED, 0.96, 1.04])
+    scales = rv.rq_scales([rv.AS_SOLVED, 0.92, 1.04])
     assert scales[0] == 1.0
     # Q moves about 1.44 times as much as RQ: the scale is neither the factor nor 1
-    for factor, scale in zip((0.96, 1.04), scales[1:]):
+    for factor, scale in zip((0.92, 1.04), scales[1:]):
         assert (scale - 1) / (factor / rv.AS_SOLVED - 1) == pytest.approx(1 / 1.44, rel=0.05)
     assert scales[1] < 1 < scales[2]
 
