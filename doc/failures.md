@@ -613,6 +613,9 @@ the schematic unless a line says otherwise.
     ss_cold levels. Operating points of the integ deck at every step and corner
     converge directly with that guess and with guesses 20 mV either side of it, and
     bench alpha reads no fallback at the three corners.
+
+## T switches, the constant-gm core and the ripple's centre (revision 6)
+
 80. **THD at a low held code missed its budget hot and fast, and bench thd could not show
     it.** At ff_hot, 125 C, with biquad 2 extracted, code 0 read -54.9 dBc at step 00 and
     -54.1 dBc at step 11 against the -56 dBc budget, while bench thd ran at code 8 alone.
@@ -626,8 +629,6 @@ the schematic unless a line says otherwise.
     returned to bot instead of vcm (the planted fault trimbank_hold_on_bot, which leaves
     the T's outer half alone across the off bit), code 0 reads -50.3 dBc at ff_hot, 125 C.
 
-## Ripple against biquad 2's Q (benches/ripple_v.py)
-
 81. **Scaling biquad 2's RQ moved its Q about 1.44 times as far.** Symptom: with RQ at
     0.976 and 1.058 of its solved value (factors 0.96 and 1.04 times the layout shift of
     1.0169), biquad 2's Q in the whole filter read 5.7% below and 5.9% above its value at
@@ -638,4 +639,22 @@ the schematic unless a line says otherwise.
     relative change of RQ reaches Q multiplied by about 1.44 (the solver's model agrees).
     Fix: each point's RQ scale comes from the solver's model, and the table reads the
     relative Q from biquad 2's measured Q at tt.
-
+82. **The sensitivity run's AC batches were killed for memory.** With the T switches in
+    every bank, `make sensitivity`'s Q part ended with ngspice exiting -9 at both
+    corners; the kernel log showed each of its four batches at 4 to 6 GB when it was
+    killed. Cause: each batch runs one AC analysis per element in one ngspice, and every
+    analysis's plot stayed in memory. Fix: the deck destroys its plots after writing each
+    record, and a batch now stays under 0.5 GB.
+83. **The drawn biquad 2 held its Q 0.92% above the design once the banks took the T
+    switches.** Symptom: with the new drawing and the layout shift of the parked banks,
+    bench testpath at tt read biquad 2's f0 -0.05% and Q +0.92% against the design at
+    C_nom (`signoff sim signoff/culmen.toml testpath --corner tt`, biquad 2 extracted).
+    Cause: each bit's T adds a midpoint and twice the switch diffusion on the virtual
+    ground's side, and the routing of the hold, inverter and vcm adds capacitance that the
+    schematic does not hold. Fix: the solver takes a third factor in its layout shift;
+    solved and drawn again, the same bench reads f0 -0.035% and Q +0.027%.
+84. **`make thd-long` was not rerun on the circuit with the T switches.** Its transistor
+    record of 1 ms took more than 3600 s with the parked banks (item 76), and the banks
+    now hold more devices; the run did not fit beside the sign-off and crossing runs of
+    this state. doc/thd_long.md still holds the run from before the parking, and the
+    datasheet says so. Not fixed.
