@@ -275,9 +275,7 @@ R33 was built after run I, with these runs:
   all six planted faults caught, both configurations SIGNOFF PASS. Its figures in the
   rows below equal run T's.
 
-R36, the ripple's yield, is not built yet beyond its part of the sensitivity run (run P):
-the re-centred ripple, the area changes and the rows over 30 samples are listed in
-signoff/pending (mismatch_yield).
+R36, the ripple's yield, was built with step 1c and is reported with R38 and R45 below.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +316,7 @@ signoff/pending (mismatch_yield).
      - medium
      - Re-centre the nominal ripple and shrink the largest contributors to biquad 2's Q spread by area.
      - Ripple over 30 samples at tt and ss_cold at 3 sigma.
-     - Open: re-centring and the area changes are not built. Run H: ripple at most 0.97 dB over 10 samples at ss_cold. The sensitivity run (run P, schematic, every element of the biquads and of culmen_bias at its sigma) puts 71% (tt) and 78% (ss_cold) of biquad 2's Q variance in the constant-gm core of culmen_bias (XMA, XMB, RB), which moves every OTA's current at once; biquad 2's first OTA's tail and injection mirrors take 13% and 11%, biquad 2's resistors 6% and 3%, the MIM capacitors and bank units less than 0.5%. It gives sigma Q of 0.047 (tt) and 0.063 (ss_cold) at Q 2.91. The ripple's spread depends on the netlist: over the same 10 samples at tt it has a sigma of 0.10 dB with biquad 2 extracted (mean 0.65 dB) and 0.015 dB with its schematic (mean 0.56 dB); the cause of that difference is not traced yet.
+     - Built with step 1c: see R38, R44 and R45.
    * - R37
      - The gain step shares its load strobe with the trim words.
      - medium

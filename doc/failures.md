@@ -658,3 +658,22 @@ the schematic unless a line says otherwise.
     now hold more devices; the run did not fit beside the sign-off and crossing runs of
     this state. doc/thd_long.md still holds the run from before the parking, and the
     datasheet says so. Not fixed.
+85. **Bench func did not end within its 20 minutes at tt and ss_cold** in the first
+    clean-clone CI run of the T switches, which shared the machine with six crossing runs.
+    Cause: the holds, inverters and midpoints of 22 banks lengthen its 185 us record of
+    the whole circuit, and the crossings took a share of every core. Fix: the bench is
+    given 40 minutes. Not yet confirmed by a clean-clone run.
+86. **The in-place fit of biquad 1's first OTA fails at ff_hot.** Benches model and alpha,
+    and bench integ at ff_hot, stop with "the amplifier model does not fit the response":
+    culmen_ota_lo at the 0 dB step leaves 0.0566 Np of error over 100 Hz to 20 MHz
+    against the fit's 0.05 Np bound (at steps 10 and 11, with its boost, 0.016 Np; the
+    other three OTAs 0.033 Np). Before the T switches the same fit held. Cause not traced
+    yet: the Miller bank's T adds a midpoint node at x1's side, a pole-zero pair near the
+    second pole that the fit's single zero and second pole do not follow at the fast
+    corner. Not fixed: the rows are listed in signoff/pending.
+87. **Planted fault trimbank_hold_on_bot could not run in the sign-off copy.** The patch
+    returns every hold to bot; layout/culmen_bq2.tcl refuses such a bank ("H0 is neither a
+    T switch, a midpoint hold, an inverter nor a park device"), so the patched copy's
+    biquad 2 extracts without its named nets and bench thd_ends stops on its nodesets.
+    On the schematic the fault reads -50.3 dBc at ff_hot, 125 C, against -56 dBc. Not
+    fixed: listed in signoff/pending until the fault is aimed where the drawing takes it.
