@@ -210,15 +210,17 @@ def table(run: pathlib.Path, out: pathlib.Path, command: str,
     out.write_text("\n".join(lines))
 
 
-# The ripple's rows over mismatch samples in signoff's spec/values.csv, by corner
+# The ripple's rows over mismatch samples in signoff's spec/values.csv, by corner. A row
+# with statistic "3sigma" is written there as its two bounds, mean - 3 sigma and mean + 3 sigma.
 RIPPLE_ROWS = {"ripple_3sigma": "tt", "ripple_3sigma_ss_cold": "ss_cold"}
-SAMPLE_RE = re.compile(r"^(\w+) sample (\d+)$")
+SAMPLES_RE = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
 
 
-def ripple_samples(values: pathlib.Path) -> dict[str, list[float]]:
-    """Each sample's ripple (dB) of the rows RIPPLE_ROWS, by corner, from a values.csv."""
+def ripple_samples(values: pathlib.Path) -> dict[str, dict[str, float]]:
+    """Mean, sigma and sample count of the ripple rows RIPPLE_ROWS, by corner."""
     text = meas.load_or_fail(values)
-    out: dict[str, dict[int, float]] = {}
+    bounds: dict[str, list[float]] = {}
+    count: dict[str, int] = {}
     reader = csv.DictReader(text.splitlines())
     if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
         raise meas.MeasureError(f"{values} is not a values table")
@@ -226,32 +228,33 @@ def ripple_samples(values: pathlib.Path) -> dict[str, list[float]]:
         corner = RIPPLE_ROWS.get(r["row"])
         if corner is None:
             continue
-        m = SAMPLE_RE.match(r["where"] or "")
+        m = SAMPLES_RE.match(r["where"] or "")
         if not m or m.group(1) != corner:
-            raise meas.MeasureError(f"{values}: {r['row']} at {r['where']!r} is not a sample at {corner}")
+            raise meas.MeasureError(f"{values}: {r['row']} at {r['where']!r} is not a 3 sigma row at {corner}")
         try:
-            out.setdefault(corner, {})[int(m.group(2))] = float(r["value"])
+            bounds.setdefault(corner, []).append(float(r["value"]))
         except ValueError:
             raise meas.MeasureError(f"{values}: {r['row']} reads {r['value']!r}") from None
-    if set(out) != set(RIPPLE_ROWS.values()):
-        raise meas.MeasureError(f"{values} lacks the ripple's samples at "
-                                + ", ".join(sorted(set(RIPPLE_ROWS.values()) - set(out))))
-    return {c: [v[k] for k in sorted(v)] for c, v in out.items()}
+        count[corner] = int(m.group(2))
+    out = {}
+    for corner in RIPPLE_ROWS.values():
+        b = bounds.get(corner, [])
+        if len(b) != 2:
+            raise meas.MeasureError(f"{values}: the ripple at {corner} has {len(b)} bounds, not two")
+        lo, hi = min(b), max(b)
+        out[corner] = {"samples": count[corner], "mean": (lo + hi) / 2, "sigma": (hi - lo) / 6}
+    return out
 
 
 def ripple_samples_table(values: pathlib.Path, source: str) -> list[str]:
     lines = ["## Ripple over mismatch samples", "",
              "The ripple is V-shaped in biquad 2's Q (doc/ripple_v.md), so the parts' "
              f"variances do not add up to its spread. Its samples instead, from {source}:", "",
-             "| corner | samples | mean | sigma | mean + 3 sigma | largest |",
-             "|---|---|---|---|---|---|"]
-    for corner, v in ripple_samples(values).items():
-        x = np.asarray(v)
-        if x.size < 2:
-            raise meas.MeasureError(f"one sample at {corner} gives no sigma")
-        mean, sigma = float(x.mean()), float(x.std(ddof=1))
-        lines.append(f"| {corner} | {x.size} | {mean:.3f} dB | {sigma:.3f} dB | "
-                     f"{mean + 3 * sigma:.3f} dB | {x.max():.3f} dB |")
+             "| corner | samples | mean | sigma | mean + 3 sigma |",
+             "|---|---|---|---|---|"]
+    for corner, s in ripple_samples(values).items():
+        lines.append(f"| {corner} | {s['samples']} | {s['mean']:.3f} dB | {s['sigma']:.3f} dB | "
+                     f"{s['mean'] + 3 * s['sigma']:.3f} dB |")
     return lines + [""]
 
 

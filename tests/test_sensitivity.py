@@ -211,21 +211,24 @@ def test_table_with_q_section(tmp_path):
     assert "| Q, biquad 2 | 0.0500 |" in text
 
 
-def values_csv(path, tt=(0.6, 0.7, 0.8), ss=(0.9, 0.5), extra=""):
+def values_csv(path, tt=(0.4, 1.0), ss=(0.55, 0.85), extra=""):
     lines = ["row,where,value,unit,netlist", "ripple,tt,0.66,dB,schematic"]
-    lines += [f"ripple_3sigma,tt sample {k + 1},{v},dB,schematic" for k, v in enumerate(tt)]
-    lines += [f"ripple_3sigma_ss_cold,ss_cold sample {k + 1},{v},dB,schematic" for k, v in enumerate(ss)]
+    lines += [f'ripple_3sigma,"tt, 3sigma of 30 samples",{v},dB,schematic' for v in tt]
+    lines += [f'ripple_3sigma_ss_cold,"ss_cold, 3sigma of 30 samples",{v},dB,schematic' for v in ss]
     path.write_text("\n".join(lines) + "\n" + extra)
     return path
 
 
 def test_ripple_samples_known_answer_and_order(tmp_path):
     got = sens.ripple_samples(values_csv(tmp_path / "v.csv"))
-    assert got == {"tt": [0.6, 0.7, 0.8], "ss_cold": [0.9, 0.5]}
+    assert got["tt"] == {"samples": 30, "mean": pytest.approx(0.7), "sigma": pytest.approx(0.1)}
+    # the bounds in either order
+    again = sens.ripple_samples(values_csv(tmp_path / "w.csv", tt=(1.0, 0.4), ss=(0.85, 0.55)))
+    assert again == got
+    assert got["ss_cold"]["sigma"] == pytest.approx(0.05)
     lines = sens.ripple_samples_table(values_csv(tmp_path / "v.csv"), "run X")
-    # tt: mean 0.7, sigma 0.1 (n - 1), so 1.0 dB; ss_cold: mean 0.7, sigma 0.283
-    assert "| tt | 3 | 0.700 dB | 0.100 dB | 1.000 dB | 0.800 dB |" in lines
-    assert "| ss_cold | 2 | 0.700 dB | 0.283 dB | 1.549 dB | 0.900 dB |" in lines
+    assert "| tt | 30 | 0.700 dB | 0.100 dB | 1.000 dB |" in lines
+    assert "| ss_cold | 30 | 0.700 dB | 0.050 dB | 0.850 dB |" in lines
 
 
 def test_ripple_samples_missing_or_garbled(tmp_path):
@@ -234,9 +237,9 @@ def test_ripple_samples_missing_or_garbled(tmp_path):
     with pytest.raises(meas.MeasureError):
         sens.ripple_samples(values_csv(tmp_path / "a.csv", ss=()))
     with pytest.raises(meas.MeasureError):
-        sens.ripple_samples(values_csv(tmp_path / "b.csv", extra="ripple_3sigma,tt sample 4,high,dB,x\n"))
+        sens.ripple_samples(values_csv(tmp_path / "b.csv", tt=(0.4, "high")))
     with pytest.raises(meas.MeasureError):
-        sens.ripple_samples(values_csv(tmp_path / "c.csv", extra="ripple_3sigma,ss_cold sample 4,0.5,dB,x\n"))
+        sens.ripple_samples(values_csv(tmp_path / "c.csv", extra='ripple_3sigma,"ss_cold, 3sigma of 30 samples",0.5,dB,x\n'))
     (tmp_path / "d.csv").write_text("a,b\n1,2\n")
     with pytest.raises(meas.MeasureError):
         sens.ripple_samples(tmp_path / "d.csv")
