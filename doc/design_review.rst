@@ -323,3 +323,85 @@ R36, the ripple's yield, was built with step 1c and is reported with R38 and R45
      - culmen_ctl loads the gain on its own strobe ld_gain (reset 00); bench func steps the gain through it, presenting the other strobe's fields turned over at every load.
      - ctl_bench (each strobe alone, both together, holds, resets, 4,000 random cycles), ctl_flow, func's pins and gain rows, bench glitch.
      - Met (run H): 4,629 checks without a failure or an unknown output; setup slack 76.61 ns, hold slack 0.185 ns, no route violation; the pins within 0.06 uV of their rails.
+
+Review of the repairs and of step 1c (R38 to R45)
+-------------------------------------------------
+
+R38 to R40 came from a review of the landed repairs, and R41 to R45 from a reading of the
+fixes first proposed for step 1c. Both fixes change cells that every amplifier's fit and
+biquad 2's drawing depend on, so they were built together: the four amplifiers refitted
+in place (bench integ, tt, schematic), both biquads solved again, and biquad 2 redrawn.
+Figures below are from these runs:
+
+- **run Q**: the Q part of ``make sensitivity`` (``signoff sim design/sensitivity.toml
+  sensitivity_q --corner tt,ss_cold``, schematic), before and after each step of the
+  core's change.
+- **run R**: ``make ripple-v`` (doc/ripple_v.md), schematic, biquad 2's schematic standing
+  for the drawn one through the solver's layout shift.
+- **run S2**: ``signoff sim signoff/culmen.toml BENCH --corner CORNER --schematic`` of the
+  new and changed benches while biquad 2 was redrawn.
+- **run W**: the clean-clone CI run of the state with the new drawing (``signoff run`` of
+  both configurations inside ``bash .ci/run``), biquad 2 extracted. It met 103 of its 119
+  spec items. The 16 it missed are bench func, which did not end within its 20 minutes
+  at tt and ss_cold while six crossing runs shared the machine (doc/failures.md, item 85),
+  and benches model and alpha at ff_hot (item 86); two planted faults were not caught
+  (items 86 and 87). All of these are in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 24 18 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R38
+     - The ripple is V-shaped in biquad 2's Q, and the drawn filter sat on its steep side (0.66 dB at tt, sigma 0.10 dB over 10 samples).
+     - high
+     - The solver aims biquad 2's Q at the target times a centre (CENTRE, 0.978) taken from a sweep of the whole filter against biquad 2's Q at tt and ss_cold; its design figures take the centre, so the layout shift stays the drawing's alone. The drawing's shift was taken again with the T switches (doc/failures.md, item 83).
+     - ``make ripple-v`` (run R); rows ripple_3sigma and ripple_3sigma_budget (30 samples, tt) and ripple_3sigma_ss_cold and ripple_3sigma_budget_ss_cold (30 samples, ss_cold); bq2_q_layout.
+     - Met (run W): ripple mean 0.580 dB, sigma 0.044 dB at tt, mean + 3 sigma 0.713 dB; mean 0.568 dB, sigma 0.036 dB at ss_cold, 0.676 dB (1.27 dB before). Nominal ripple at most 0.673 dB over the corners and temperatures. The drawn biquad 2 reads Q +0.026% and f0 -0.035% against its design. The sensitivity table's ripple column is replaced by these samples.
+   * - R39
+     - THD was taken at code 8; at a low held code, hot and fast, off bits leak (ff_hot, 125 C, code 0: -54.9 dBc).
+     - high
+     - Every bank bit, C1's sections and the OTAs' Miller banks switch through a native T: two natives in series at twice the width, their midpoint held at vcm by a minimum native on the bit's complement (an inverter in the bank) while the bit is off. Bench thd holds the searched code; bench thd_ends forces codes 0 and 15 at steps 00 and 11.
+     - Rows thd, thd_budget (held code) and thd_trim_ends (codes 0 and 15, steps 00 and 11, -40 and 125 C, every corner, -56 dBc); the trim bank's rows; planted fault trimbank_hold_on_bot.
+     - Met (run W): THD at the held code at most -65.5 dBc, at the trim's ends at most -66.4 dBc; bank time constant at most 0.53 ns; the bank's capacitance at code 0 is under 1 fF (bench trimbank, run S2). The fault (every hold on bot) reads -50.3 dBc on the schematic at ff_hot, 125 C (run S2), but in the sign-off copy the drawing refuses the patched bank, so it is not caught there (doc/failures.md, item 87). The hold gated by the bit itself was tried first: it reads -61.5 dBc at code 0 and kills the swing at code 15, so thd_ends stops rather than failing.
+   * - R40
+     - The 18 dB step's power was a hand calculation.
+     - low
+     - Bench power runs at steps 00 and 11.
+     - Row power_18db (3.6 mW, tt).
+     - Met (run W): 2.81 mW at step 00 and 3.09 mW at step 11.
+   * - R41
+     - A park at vcm would make vcm a common-mode feedback path.
+     - medium
+     - Not built that way: the parks stay on the driven plates, and vcm reaches only the T's midpoint holds and gates.
+     - pm_cmfb at codes 0 and 15 at every corner.
+     - Met (run W): at least 98.5 deg. Start-up with vcm before vdd was not run; the holds put n+ on vcm over the grounded substrate, and no PMOS junction sits on vcm.
+   * - R42
+     - A Miller bank parked at vcm would shunt the compensation.
+     - medium
+     - The Miller banks keep their parks on m; their switches at x1 are T switches.
+     - Every OTA's phase margin in place at codes 0 and 15, every corner.
+     - Met (run W): at least 66.3 deg (biquad 2's second OTA, ff_hot). The in-place fit of biquad 1's first OTA at ff_hot no longer holds its 0.05 Np bound (item 86).
+   * - R43
+     - A higher-threshold switch has no gate drive at ss, -40 C, 1.62 V.
+     - medium
+     - The switches stay natives.
+     - Trim bank rows at every corner.
+     - Met (run W): time constant 0.53 ns at ss_cold.
+   * - R44
+     - Raising Rb's voltage by inversion level would take the tails' headroom.
+     - medium
+     - K = 10.6 at MA's density (MB 254.4/1, Rb two 18.2 um units, about 98 mV); the core's PMOS mirror and its copies at twice W and L after run Q put 27% (tt) and 35% (ss_cold) of biquad 2's Q variance in the mirror's diode.
+     - Bench bias, startup, tails, ota (tail margins) at every corner; run Q.
+     - Met (run W): start-up at most 11.4 us, ibg tracking within 0.21%; the OTA's tail margin at least 167 mV (bench ota, ff_hot, run S2). Run Q: biquad 2's Q sigma 0.047 to 0.031 at tt and 0.063 to 0.034 at ss_cold (parts added), the core's share from 71% to 50% with K alone.
+   * - R45
+     - The V is lopsided, so tt at its bottom leaves ss_cold on the steep side.
+     - medium
+     - The centre is the one with the least worst mean + 3 sigma over tt and ss_cold from run R's sweep at both corners.
+     - ``make ripple-v``; the ripple rows over 30 samples.
+     - Met: run R puts the centre at 0.978 of the design Q, 0.004 dB above the tt sweep's least; the sweep's bottom is flat from 0.95 to 0.99 at tt, and ss_cold's lies about 1% higher in Q. Run W's samples are given under R38.

@@ -181,34 +181,53 @@ fallback, mismatch, GBP tracking, switch resistance, headroom, held codes) is me
 doc/design_review.rst lists them by review finding. At tt the trim search holds code 7, at
 ss_cold 2 and at ff_hot 14.
 
-Bench thd runs at the code that the trim search holds, as bench filter does, and bench
-thd_ends forces both trim words to codes 0 and 15 at steps 00 and 11, with 0.8 Vppd at the
-output, at -40 and 125 C at each corner (row thd_trim_ends, at most -56 dBc). At code 0
-every unit of the banks is off, and an off switch leaks most at the signal's low peaks
-when hot and fast; at code 15 every switch's on-resistance is in the signal path. Bench
-power also reads the power at step 11, where the first OTA's bias boost is on (row
-power_18db, at most 3.6 mW at tt). With every block as its schematic (`signoff sim
-... --schematic`), these read:
+### Run W: the T switches, the new core and the centred ripple
 
-| Bench, corner | Figure | Value |
-|---|---|---|
-| thd, tt | thd_dbc at the held code 7 | -68.5 dBc |
-| thd_ends, tt | thd_ends_dbc, worse of -40 and 125 C | -68.3 dBc (-40 C, code 15, step 11) |
-| thd_ends, ff_hot | thd_ends_dbc, worse of -40 and 125 C | -67.3 dBc (-40 C, code 15, step 00) |
-| thd_ends, ss_cold | thd_ends_dbc, worse of -40 and 125 C | -66.5 dBc (-40 C, code 0, step 00) |
-| power, tt | power_mw / power18_mw | 2.85 / 3.14 mW |
+Run W is the clean-clone CI run (empty HOME) of the state with the T switches, the
+constant-gm core at K = 10.6 with its mirror at twice W and L, biquad 2 aimed at the
+ripple's centre and redrawn. It took 3305 s (55 minutes) in all, with the spec check at
+3036 s, while six crossing runs shared the machine at low priority. It met 103 of the 119
+spec items of signoff/culmen.toml. Bench func did not end within its 20 minutes at tt and
+ss_cold (it now has 40, doc/failures.md item 85), benches model and alpha stop at ff_hot on
+the in-place fit of biquad 1's first OTA (item 86), and two planted faults were not
+caught (items 86 and 87). Those items are listed in signoff/pending. The figures of the
+table above that follow were read again in run W:
+
+| Row (run W) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
+|---|---|---|---|
+| Passband ripple, nominal | <= 1.2 dB | 0.57 dB | 0.67 dB |
+| Ripple over 30 samples, mean + 3 sigma (own rows) | <= 1.2 dB, budget 1.0 dB | 0.713 dB (mean 0.580, sigma 0.044) | 0.676 dB at ss_cold (mean 0.568, sigma 0.036) |
+| THD at the held code | <= -50 dBc (budget -56) | -68.3 dBc | -65.5 dBc; -65.9 dBc of 10 samples |
+| THD at codes 0 and 15, steps 00 and 11, -40 and 125 C (own row) | <= -56 dBc | -68.5 dBc | -66.4 dBc |
+| Power, step 00 / step 11 | <= 3.6 mW | 2.81 / 3.09 mW | (tt only) |
+| Phase margin in place, worst OTA DM / CM, codes 0 and 15 | >= 45 deg | 76.5 / 102.4 deg | 66.3 / 98.5 deg |
+| Biquad 2 drawn against its design, f0 / Q | +-1 % | -0.035 % / +0.026 % | (tt only) |
+| Offset sigma, step 00 / step 11; shift, mean -+ 3 sigma | <= 5 / 10 mV; +-10 mV | 2.06 / 4.13 mV; -7.64 to 7.86 mV | (tt only) |
+
+Bench thd holds the code that the trim search finds, as bench filter does, and bench
+thd_ends forces both trim words to codes 0 and 15 at steps 00 and 11, with 0.8 Vppd at the
+output, at -40 and 125 C at each corner. At code 0 every unit of the banks is off, and an
+off switch leaked most at the signal's low peaks when hot and fast; at code 15 every
+switch's on-resistance is in the signal path. Bench power also reads the power at step 11,
+where the first OTA's bias boost is on.
 
 In bench func, culmen_ctl runs in Icarus through d_cosim and drives the pins at 0 and
 vdd; the logic pins sit within 2 uV of their rails and the pads read 1.40 to 1.63 dB
 below the filter output.
 
-Biquad 2 is drawn by layout/culmen_bq2.tcl, its trim banks with their park PMOS.
-`signoff run signoff/culmen_bq2.toml` ends SIGNOFF PASS (the CI run): zero DRC errors, an
-LVS match, its f0 within 1% and Q within 5% of the schematic's at code 8 at each corner,
-and the planted layout fault caught. The block is 198.7 x 1054.4 um (culmen_bq2.area_um2
-= 209,480 um2, more than twice its share of the architecture's area budget:
-doc/failures.md, items 41 and 43). Drawn against its design at C_nom it reads f0 -0.015%
-and Q +0.030% (run N, bench testpath).
+Biquad 2 is drawn by layout/culmen_bq2.tcl, its trim banks with their T switches (each
+T one generated native of two fingers in series), holds, inverters and park PMOS.
+`signoff run signoff/culmen_bq2.toml` ends SIGNOFF PASS (run W, and again after its bands
+were set to the schematic of the centred biquad 2): zero DRC errors, an LVS match, its f0
+within 1% and Q within 5% of the schematic's at code 8 at each corner, and the planted
+layout fault caught. The block is 192.7 x 1127.2 um (culmen_bq2.area_um2 = 217,250 um2,
+more than twice its share of the architecture's area budget: doc/failures.md, items 41
+and 43). Drawn against its design at C_nom it reads f0 -0.035% and Q +0.026% (run W,
+bench testpath).
+
+`make crossings` was started for this state beside run W and stopped unfinished when run
+W's spec check ended, so doc/crossings.md below still holds run U, from before the T
+switches.
 
 At the crossings that the three corners leave out (ss and ff at 1.62 V, -40 and 125 C;
 ss with low R and C, ff with high R and C), `make crossings` (run U: biquad 1's first OTA as culmen_ota_lo, benches tails, steps and

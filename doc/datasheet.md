@@ -116,17 +116,23 @@ are the model's records `make trim-sweep` (with the parked banks) and `make thd-
 (before them: run again with them, the 1 ms transistor record did not end within 2400 s
 beside `make crossings`, nor within 3600 s beside the trim sweep, so doc/thd_long.md still
 quotes the earlier run). The response, noise and gain-step plots are drawn from run H by
-`make plots` and were not redrawn for run N. Limits are the specification's.
+`make plots` and were not redrawn for run N. Limits are the specification's. Run W is the clean-clone CI run of the
+state with the trim banks' T switches, the constant-gm core at K = 10.6 and biquad 2 aimed
+at the ripple's centre (README, "Run W"); the rows it read again are marked run W. Its
+bench func did not end in time at tt and ss_cold and its benches model and alpha stop at
+ff_hot (signoff/pending), so the func and model figures below are run N's, from before
+the T switches.
 Every specification row is measured at the 0 dB step.
 
 | Figure | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.66 dB | 0.79 dB (ss_cold, 27 C); 0.81 dB worst of 10 mismatch samples at tt, 0.98 dB at ss_cold | run N, transistors |
+| Passband ripple, 10 kHz to 0.9 fc | <= 1.2 dB | 0.57 dB | 0.67 dB (corners and temperatures); over 30 mismatch samples mean 0.580 dB, sigma 0.044 dB at tt (mean + 3 sigma 0.713 dB) and mean 0.568 dB, sigma 0.036 dB at ss_cold (0.676 dB) | run W, transistors |
 | -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run N, transistors |
 | Attenuation at 5 MHz below DC | >= 50 dB | 62.9 dB | 62.26 dB (ss_cold, -40 C) | run N, transistors |
 | Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.0 uVrms | 101.1 uVrms (ss_cold, 125 C) | run N, transistors (.noise) |
-| THD, 0.8 Vppd at 200 kHz, code 8, four periods from 10 us | <= -50 dBc | -68.5 dBc | -64.0 dBc (ss_cold); -65.9 dBc worst of 10 samples | run N, transistors |
-| Power, pad buffers off, 0 dB step | <= 3.6 mW | 2.82 mW | (tt only) | run N, transistors |
+| THD, 0.8 Vppd at 200 kHz, held code, four periods from 10 us | <= -50 dBc | -68.3 dBc | -65.5 dBc; -65.9 dBc worst of 10 samples | run W, transistors |
+| THD as above at codes 0 and 15, steps 00 and 11, -40 and 125 C | <= -56 dBc (own row) | -68.5 dBc | -66.4 dBc | run W, transistors |
+| Power, pad buffers off, 0 dB step / 18 dB step | <= 3.6 mW | 2.81 / 3.09 mW | (tt only) | run W, transistors |
 | Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.23 to 0.57 dB | run N, transistors and RTL (bench func) |
 | Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.56 % (ff_hot) | run N, transistors |
 | Test-path error, biquad 2, f0 / Q | <= 2 % | 0.004 / 0.028 % | 0.005 / 0.036 % (ff_hot) | run N, transistors |
@@ -192,9 +198,8 @@ it. With no signal the differential glitch of a step from 00 to 11 and back is a
 0.002 mV at the corners (bench glitch); over 10 mismatch samples at tt it is the output
 offset's DC shift between the steps, at most 6.25 mV (run N; design review R33).
 
-The first amplifier's boost adds about half its supply current at steps 10 and 11, some
-0.18 mA or 0.32 mW at 1.8 V (a hand calculation from bench ota's 358 uA per amplifier; bench
-power runs at step 00 only).
+The first amplifier's boost adds about half its supply current at steps 10 and 11: bench
+power reads 2.81 mW at step 00 and 3.09 mW at step 11 at tt (run W, row power_18db).
 
 ![gain steps](gain_steps.png)
 
