@@ -398,7 +398,7 @@ Figures below are from these runs:
      - medium
      - K = 10.6 at MA's density (MB 254.4/1, Rb two 18.2 um units, about 98 mV); the core's PMOS mirror and its copies at twice W and L after run Q put 27% (tt) and 35% (ss_cold) of biquad 2's Q variance in the mirror's diode.
      - Bench bias, startup, tails, ota (tail margins) at every corner; run Q.
-     - Met (run W): start-up at most 11.4 us, ibg tracking within 0.21%; the OTA's tail margin at least 167 mV (bench ota, ff_hot, run S2). Run Q: biquad 2's Q sigma 0.047 to 0.031 at tt and 0.063 to 0.034 at ss_cold (parts added), the core's share from 71% to 50% with K alone.
+     - Met (run W): start-up at most 11.4 us, ibg tracking within 0.21%; the OTA's tail margin at least 167 mV (bench ota, ff_hot, run S2). Run Q: biquad 2's Q sigma from 0.047 to 0.030 at tt and from 0.063 to 0.034 at ss_cold (parts added, doc/sensitivity.md); the core's share fell from 71% to 50% at tt with K alone and is 45% at ss_cold with the mirror enlarged.
    * - R45
      - The V is lopsided, so tt at its bottom leaves ss_cold on the steep side.
      - medium

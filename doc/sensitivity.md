@@ -9,82 +9,89 @@ Code 8, input at vcm. A transistor's threshold shift is a source in series with 
 
 | OTA | group | step 00 | step 11 | shift 11 - 00 | first OTA's input offset |
 |---|---|---|---|---|---|
-| bq1a | input pair | 20.5% | 64.7% | 80.2% | 76.2% |
-| bq1a | first-stage loads | 3.5% | 9.2% | 10.5% | 12.9% |
+| bq1a | input pair | 20.4% | 64.6% | 80.2% | 76.1% |
+| bq1a | first-stage loads | 3.5% | 9.2% | 10.6% | 12.9% |
 | bq1a | injection sources | 2.9% | 7.8% | 9.1% | 10.8% |
 | bq1b | input pair | 12.2% | 3.0% | 0.0% |  |
 | bq1b | first-stage loads | 0.5% | 0.1% | 0.0% |  |
 | bq2a | first-stage loads | 2.3% | 0.6% | 0.0% |  |
 | bq2a | injection sources | 1.9% | 0.5% | 0.0% |  |
-| bq2a | input pair | 52.7% | 13.1% | 0.0% |  |
 | bq2b | input pair | 2.8% | 0.7% | 0.0% |  |
+| bq2a | input pair | 52.8% | 13.2% | 0.0% |  |
 | all | 23 other groups | 0.7% | 0.3% | 0.1% | 0.2% |
 
 | sigma from the parts | mV |
 |---|---|
-| output offset at step 00 | 2.096 |
-| output offset at step 11 | 4.205 |
-| shift 11 - 00 | 2.717 |
+| output offset at step 00 | 2.102 |
+| output offset at step 11 | 4.209 |
+| shift 11 - 00 | 2.718 |
 | biquad 1 first OTA, input offset | 0.404 |
 
-## Q and ripple at ss_cold
+## Q at ss_cold
 
-At the held code, each element of the biquads in turn (the OTAs' transistors, resistors, MIM capacitors and bank units). The ripple is a peak to peak figure, so its parts add only while the same peak and dip set it.
+At the held code, each element of the biquads and of the bias block in turn (transistors, resistors, MIM capacitors and bank units).
 
-| place | group | Q, biquad 2 | f0, biquad 2 | Q, biquad 1 | ripple |
-|---|---|---|---|---|---|
-| bias | bias: constant-gm core | 77.7% | 79.8% | 68.9% | 66.0% |
-| bq2a | tail and bias | 6.7% | 5.4% | 0.0% | 1.2% |
-| bq2a | injection sources | 4.4% | 0.6% | 0.0% | 0.3% |
-| bias | bias: constant-gm outputs | 4.4% | 4.5% | 4.7% | 2.8% |
-| bq2b | tail and bias | 2.0% | 2.1% | 0.0% | 0.4% |
-| bq2b | injection sources | 1.5% | 0.2% | 0.0% | 0.1% |
-| bq2 | RQ | 1.1% | 0.0% | 0.0% | 0.0% |
-| bq2 | R12 | 1.0% | 3.9% | 0.0% | 0.3% |
-| bq2 | R21 | 0.6% | 3.2% | 0.0% | 0.3% |
-| bq1b | injection sources | 0.0% | 0.0% | 0.5% | 0.0% |
-| bq1b | tail and bias | 0.0% | 0.0% | 0.8% | 0.0% |
-| bq1a | injection sources | 0.0% | 0.0% | 2.8% | 1.2% |
-| bq1a | tail and bias | 0.0% | 0.0% | 7.8% | 3.5% |
-| bq1 | R12 | 0.0% | 0.0% | 2.3% | 5.3% |
-| bq1 | RQ | 0.0% | 0.0% | 9.8% | 13.6% |
-| bq1 | R21 | 0.0% | 0.0% | 2.0% | 4.7% |
-| all | 40 other groups | 0.6% | 0.3% | 0.3% | 0.4% |
-
-| sigma from the parts | |
-|---|---|
-| Q, biquad 2 | 0.0630 |
-| f0, biquad 2 | 5.14 kHz |
-| Q, biquad 1 | 0.0055 |
-| ripple | 0.0412 dB |
-
-## Q and ripple at tt
-
-At the held code, each element of the biquads in turn (the OTAs' transistors, resistors, MIM capacitors and bank units). The ripple is a peak to peak figure, so its parts add only while the same peak and dip set it.
-
-| place | group | Q, biquad 2 | f0, biquad 2 | Q, biquad 1 | ripple |
-|---|---|---|---|---|---|
-| bias | bias: constant-gm core | 71.2% | 72.0% | 57.5% | 40.3% |
-| bq2a | tail and bias | 6.8% | 5.1% | 0.0% | 1.1% |
-| bq2a | injection sources | 6.7% | 1.0% | 0.0% | 0.4% |
-| bias | bias: constant-gm outputs | 3.7% | 4.0% | 3.6% | 2.4% |
-| bq2 | R12 | 2.6% | 8.4% | 0.0% | 0.6% |
-| bq2 | RQ | 2.4% | 0.0% | 0.0% | 0.0% |
-| bq2b | injection sources | 2.1% | 0.3% | 0.0% | 0.2% |
-| bq2b | tail and bias | 1.9% | 1.9% | 0.0% | 0.3% |
-| bq2 | R21 | 1.8% | 6.9% | 0.0% | 0.5% |
-| bq1a | injection sources | 0.0% | 0.0% | 3.8% | 1.8% |
-| bq1b | tail and bias | 0.0% | 0.0% | 0.7% | 0.0% |
-| bq1b | injection sources | 0.0% | 0.0% | 0.6% | 0.0% |
-| bq1a | tail and bias | 0.0% | 0.0% | 6.8% | 3.5% |
-| bq1 | R12 | 0.0% | 0.0% | 4.3% | 10.8% |
-| bq1 | RQ | 0.0% | 0.0% | 18.4% | 28.0% |
-| bq1 | R21 | 0.0% | 0.0% | 3.7% | 9.6% |
-| all | 40 other groups | 0.7% | 0.4% | 0.6% | 0.4% |
+| place | group | Q, biquad 2 | f0, biquad 2 | Q, biquad 1 |
+|---|---|---|---|---|
+| bias | bias: constant-gm core | 44.8% | 49.1% | 33.5% |
+| bq2a | tail and bias | 19.1% | 16.1% | 0.0% |
+| bq2a | injection sources | 12.6% | 1.9% | 0.0% |
+| bq2b | tail and bias | 5.5% | 6.1% | 0.0% |
+| bq2b | injection sources | 4.2% | 0.6% | 0.0% |
+| bq2 | RQ | 3.6% | 0.1% | 0.0% |
+| bq2 | R12 | 3.2% | 12.0% | 0.0% |
+| bias | bias: constant-gm outputs | 3.2% | 3.4% | 2.8% |
+| bq2 | R21 | 2.1% | 9.9% | 0.0% |
+| bq1b | injection sources | 0.0% | 0.0% | 1.3% |
+| bq1b | tail and bias | 0.0% | 0.0% | 1.8% |
+| bq1a | injection sources | 0.0% | 0.0% | 6.6% |
+| bq1a | tail and bias | 0.0% | 0.0% | 18.4% |
+| bq1 | R12 | 0.0% | 0.0% | 5.7% |
+| bq1 | RQ | 0.0% | 0.0% | 24.4% |
+| bq1 | R21 | 0.0% | 0.0% | 4.9% |
+| all | 40 other groups | 1.6% | 0.9% | 0.8% |
 
 | sigma from the parts | |
 |---|---|
-| Q, biquad 2 | 0.0467 |
-| f0, biquad 2 | 3.71 kHz |
-| Q, biquad 1 | 0.0044 |
-| ripple | 0.0313 dB |
+| Q, biquad 2 | 0.0336 |
+| f0, biquad 2 | 2.95 kHz |
+| Q, biquad 1 | 0.0035 |
+
+## Q at tt
+
+At the held code, each element of the biquads and of the bias block in turn (transistors, resistors, MIM capacitors and bank units).
+
+| place | group | Q, biquad 2 | f0, biquad 2 | Q, biquad 1 |
+|---|---|---|---|---|
+| bias | bias: constant-gm core | 38.0% | 39.9% | 24.7% |
+| bq2a | tail and bias | 16.3% | 12.5% | 0.0% |
+| bq2a | injection sources | 16.1% | 2.2% | 0.0% |
+| bq2 | R12 | 5.9% | 20.3% | 0.0% |
+| bq2 | RQ | 5.8% | 0.1% | 0.0% |
+| bq2b | injection sources | 5.2% | 0.7% | 0.0% |
+| bq2b | tail and bias | 4.7% | 4.7% | 0.0% |
+| bq2 | R21 | 4.0% | 16.6% | 0.0% |
+| bias | bias: constant-gm outputs | 2.3% | 2.3% | 1.8% |
+| bq1b | injection sources | 0.0% | 0.0% | 1.4% |
+| bq1b | tail and bias | 0.0% | 0.0% | 1.4% |
+| bq1a | injection sources | 0.0% | 0.0% | 7.3% |
+| bq1a | tail and bias | 0.0% | 0.0% | 13.1% |
+| bq1 | R12 | 0.0% | 0.0% | 8.1% |
+| bq1 | RQ | 0.0% | 0.0% | 34.4% |
+| bq1 | R21 | 0.0% | 0.0% | 7.0% |
+| all | 40 other groups | 1.7% | 0.7% | 0.8% |
+
+| sigma from the parts | |
+|---|---|
+| Q, biquad 2 | 0.0297 |
+| f0, biquad 2 | 2.37 kHz |
+| Q, biquad 1 | 0.0032 |
+
+## Ripple over mismatch samples
+
+The ripple is V-shaped in biquad 2's Q (doc/ripple_v.md), so the parts' variances do not add up to its spread. Its samples instead, from run W (the rows ripple_3sigma and ripple_3sigma_ss_cold of the clean-clone CI run, biquad 2 extracted):
+
+| corner | samples | mean | sigma | mean + 3 sigma |
+|---|---|---|---|---|
+| tt | 30 | 0.580 dB | 0.044 dB | 0.713 dB |
+| ss_cold | 30 | 0.568 dB | 0.036 dB | 0.676 dB |
