@@ -663,8 +663,8 @@ the schematic unless a line says otherwise.
     Cause: the holds, inverters and midpoints of 22 banks lengthen its 185 us record of
     the whole circuit, and the crossings took a share of every core. Fix: the bench is
     given 40 minutes. Alone on the machine, `signoff sim signoff/culmen.toml func --corner
-    tt` took 6.5 minutes and met every func row; a clean-clone run with the 40 minutes was
-    not made.
+    tt` took 6.5 minutes and met every func row, and ss_cold and ff_hot together took 6.8
+    minutes with every row met; a clean-clone run with the 40 minutes was not made.
 86. **The in-place fit of biquad 1's first OTA fails at ff_hot.** Benches model and alpha,
     and bench integ at ff_hot, stop with "the amplifier model does not fit the response":
     culmen_ota_lo at the 0 dB step leaves 0.0566 Np of error over 100 Hz to 20 MHz
