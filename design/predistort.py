@@ -116,9 +116,9 @@ LAYOUT_SHIFT = {"bq2": dict(f0=(1 - 0.006575) * (1 - 0.000665) * (1 - 0.000495),
                            q=(1 + 0.011201) * (1 + 0.005681) * (1 + 0.009238),
                            source="bench testpath, tt, code 7, extracted against the design")}
 
-# Centre of the ripple's V (design review R38, R45): the passband ripple is least near
-# biquad 2's design Q and rises about 2.4 times as fast above it as below, and the slow
-# corner sits higher in Q than tt. Biquad 2's Q is aimed at the target times this factor,
+# Centre of the ripple's V (design review R38, R45): the passband ripple is least over a
+# flat bottom a few percent below biquad 2's design Q and rises on either side of it, and
+# the slow corner's bottom lies about 1% higher in Q than tt's. Biquad 2's Q is aimed at the target times this factor,
 # the centre at which the worst mean + 3 sigma of the ripple over tt and ss_cold is least
 # (`make ripple-v`, doc/ripple_v.md). The design figures take it too, so the layout shift
 # stays the drawing's alone.

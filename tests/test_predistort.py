@@ -166,16 +166,22 @@ def test_amplifier_rejects_garbled_parameters(bad):
         predistort.Amplifier(**args)
 
 
-def test_layout_shift_aims_the_schematic_past_it(monkeypatch):
+def _solved_bq2_pole():
+    """f0 and Q of biquad 2's dominant nodal pole with the elements the solver gives now."""
     f0, q = predistort.TARGETS["bq2"]
-    monkeypatch.setitem(predistort.LAYOUT_SHIFT, "bq2", dict(f0=0.96, q=1.03, source="test"))
-    monkeypatch.setitem(predistort.CENTRE, "bq2", dict(q=1.0, source="test"))
     _, _, el = predistort.solve_biquad("bq2")
     amp1, amp2 = predistort.amplifiers("bq2")
     g_ext, c_ext = predistort.external_load("bq2")
     pp = predistort.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, predistort.pole_from_f0q(f0, q),
                                predistort.C_WIRE["bq2"])
-    f0b, qb = predistort.f0q_from_pole(pp)
+    return predistort.f0q_from_pole(pp)
+
+
+def test_layout_shift_aims_the_schematic_past_it(monkeypatch):
+    f0, q = predistort.TARGETS["bq2"]
+    monkeypatch.setitem(predistort.LAYOUT_SHIFT, "bq2", dict(f0=0.96, q=1.03, source="test"))
+    monkeypatch.setitem(predistort.CENTRE, "bq2", dict(q=1.0, source="test"))
+    f0b, qb = _solved_bq2_pole()
     assert f0b == pytest.approx(f0 / 0.96, rel=1e-6)
     assert qb == pytest.approx(q / 1.03, rel=1e-6)
 
@@ -186,12 +192,7 @@ def test_centre_moves_q_alone_and_the_design_with_it(monkeypatch):
     monkeypatch.setitem(predistort.CENTRE, "bq2", dict(q=1.0, source="test"))
     f0a, qa = predistort.design_figures("bq2")
     monkeypatch.setitem(predistort.CENTRE, "bq2", dict(q=0.98, source="test"))
-    _, _, el = predistort.solve_biquad("bq2")
-    amp1, amp2 = predistort.amplifiers("bq2")
-    g_ext, c_ext = predistort.external_load("bq2")
-    pp = predistort.nodal_pole(el, amp1, amp2, el["c_nom"], g_ext, c_ext, predistort.pole_from_f0q(f0, q),
-                               predistort.C_WIRE["bq2"])
-    f0b, qb = predistort.f0q_from_pole(pp)
+    f0b, qb = _solved_bq2_pole()
     assert f0b == pytest.approx(f0, rel=1e-6)
     assert qb == pytest.approx(0.98 * q, rel=1e-6)
     f0c, qc = predistort.design_figures("bq2")
