@@ -405,3 +405,9 @@ Figures below are from these runs:
      - The centre is the one with the least worst mean + 3 sigma over tt and ss_cold from run R's sweep at both corners.
      - ``make ripple-v``; the ripple rows over 30 samples.
      - Met: run R puts the centre at 0.978 of the design Q, 0.004 dB above the tt sweep's least; the sweep's bottom is flat from 0.95 to 0.99 at tt, and ss_cold's lies about 1% higher in Q. Run W's samples are given under R38.
+   * - R46
+     - Datasheet overstated buffer current, step cutoff match, trim level, swing bandwidth.
+     - low
+     - Corrected.
+     - Runs X and Y (README).
+     - Buffers 156 uA each; steps' cutoff -0.40 %; trim small-signal; 600 kHz fails at 0.8 Vppd.

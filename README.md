@@ -134,8 +134,8 @@ signoff/culmen.toml ends SIGNOFF PASS, and signoff/culmen_bq2.toml ends SIGNOFF 
 the same run. Biquad 1's first OTA is culmen_ota_lo there. Against run I, the run before
 it, the offset and the glitch over mismatch moved (below). The other figures of the table
 moved in their last digits (the noise 0.2 uVrms lower, the attenuation 0.08 dB lower, the
-blocker 0.02 to 0.03 dB and its stretch 0.03 to 0.10 dB lower), and the cutoff shift between the
-steps now peaks at +0.08% at ff_hot, -40 C, where it was -0.12% at ss_cold.
+blocker 0.02 to 0.03 dB and its stretch 0.03 to 0.10 dB lower). The THD rows and the
+cutoff of the gain steps are given from run X below.
 
 The whole clean-clone CI run took 2266 s (37.8 minutes) on 8 cores: pytest 68 s, the spec
 check of signoff/culmen.toml 1962 s, its planted faults 157 s, and the installs, the
@@ -155,7 +155,6 @@ each fault is aimed at a short bench (doc/failures.md, item 75).
 | -3 dB cutoff at the held trim | 0.90 - 1.10 MHz | 1.002 MHz | 0.942 MHz at ff_hot, 125 C; 1.053 MHz at ss_cold, -40 C |
 | Attenuation at 5 MHz | >= 50 dB | 62.88 dB | 62.26 dB at ss_cold, -40 C |
 | Input-referred noise, 10 kHz - 1 MHz | <= 120 uVrms (budget 108) | 76.0 uVrms (stretch 80 met) | 101.1 uVrms at ss_cold, 125 C |
-| THD, 0.8 Vppd at 200 kHz, four periods from 10 us | <= -50 dBc (budget -56) | -68.5 dBc | -64.1 dBc at ss_cold; -66.0 dBc of 10 samples |
 | Output offset, sigma of 100 samples, step 00 / step 11 | <= 5 mV / <= 10 mV (own rows) | 2.09 mV / 4.35 mV | (tt only) |
 | Offset shift from step 00 to 11, mean -+ 3 sigma of 100 samples | -10 to 10 mV (own row) | -8.01 to 8.59 mV | (tt only) |
 | Test path f0 / Q error, biquad 1 | <= 2 % | 0.19 % / 0.32 % | 0.33 % / 0.57 % at ff_hot |
@@ -166,7 +165,6 @@ each fault is aimed at a short bench (doc/failures.md, item 75).
 | Start-up, supply ramp | <= 20 us | 11.41 us | 11.48 us at ff_hot |
 | Model cutoff against transistors, 0 dB / 18 dB | <= 3 % | 0.30 % / 0.02 % | 0.52 % at ff_hot / 0.17 % at ss_cold |
 | Gain step error from the source's EMF, worst step | +-0.25 dB | -0.008 dB | -0.16 dB at ff_hot, -40 C; 0.035 dB of 10 samples |
-| Cutoff of every step against the 0 dB step's | +-2 % | 0.004 % | +0.08 % at ff_hot, -40 C |
 | Noise at 18 dB / THD at 18 dB | <= 25 uVrms / <= -56 dBc | 13.3 uVrms / -68.6 dBc | 17.3 uVrms at ss_cold, 125 C / -64.7 dBc at ss_cold |
 | Blocker at the step's full-scale input: wanted tone's change, worst step | +-0.5 dB | +0.19 dB | +0.20 dB at ss_cold |
 | Blocker of the 0 dB step at every step (stretch) | +-0.5 dB | +1.43 dB at 18 dB | +2.21 dB at ss_cold (not met) |
@@ -197,8 +195,6 @@ table above that follow were read again in run W:
 |---|---|---|---|
 | Passband ripple, nominal | <= 1.2 dB | 0.57 dB | 0.67 dB |
 | Ripple over 30 samples, mean + 3 sigma (own rows) | <= 1.2 dB, budget 1.0 dB | 0.713 dB (mean 0.580, sigma 0.044) | 0.676 dB at ss_cold (mean 0.568, sigma 0.036) |
-| THD at the held code | <= -50 dBc (budget -56) | -68.3 dBc | -65.5 dBc; -65.9 dBc of 10 samples |
-| THD at codes 0 and 15, steps 00 and 11, -40 and 125 C (own row) | <= -56 dBc | -68.5 dBc | -66.4 dBc |
 | Power, step 00 / step 11 | <= 3.6 mW | 2.81 / 3.09 mW | (tt only) |
 | Phase margin in place, worst OTA DM / CM, codes 0 and 15 | >= 45 deg | 76.5 / 102.4 deg | 66.3 / 98.5 deg |
 | Biquad 2 drawn against its design, f0 / Q | +-1 % | -0.035 % / +0.026 % | (tt only) |
@@ -224,6 +220,38 @@ layout fault caught. The block is 192.7 x 1127.2 um (culmen_bq2.area_um2 = 217,2
 more than twice its share of the architecture's area budget: doc/failures.md, items 41
 and 43). Drawn against its design at C_nom it reads f0 -0.035% and Q +0.026% (run W,
 bench testpath).
+
+### Run X: THD, the steps' cutoff and the pad buffers' current
+
+Run X is the clean-clone CI run (empty HOME) of the state that brought the figures below
+into this README and the datasheet. In every whole-filter bench of
+it biquad 2 is the subcircuit that Magic extracted from the drawing (capacitance): bench
+thd's decks define culmen_bq2 as that flat extraction, with nets such as x1_d1 and 1,924
+extracted capacitors, and hold no schematic of it.
+
+| Row (run X) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
+|---|---|---|---|
+| THD, 0.8 Vppd at 200 kHz, held code, four periods from 10 us | <= -50 dBc (budget -56) | -68.3 dBc | -65.5 dBc at ss_cold; -65.9 dBc of 10 samples at tt |
+| THD at codes 0 and 15, steps 00 and 11, -40 and 125 C (own row) | <= -56 dBc | -68.5 dBc (at -40 C) | -66.4 dBc at ss_cold, -40 C |
+| Cutoff of every step against the 0 dB step's, worst step (bench gain: source EMF to output, 3 dB below the passband maximum) | +-2 % | -0.20 % | -0.40 % at ss_cold, -40 C |
+| Supply current of the two pad buffers, ten = 1 (bench buffer's idd_on_ua meters both) | (no row) | 311 uA, about 156 uA each | 297 uA at ss_cold, 320 uA at ff_hot |
+
+The cutoff moves down at steps 10 and 11. With biquad 2 as its schematic, bench thd at ss_cold reads
+-65.6 dBc (`signoff sim signoff/culmen.toml thd --corner ss_cold --schematic --samples 0`),
+0.05 dB from the extracted figure.
+
+Run Y is a set of single ngspice runs, each of one deck that bench thd or bench power
+wrote for the circuits of run X (biquad 2 extracted), with only the stimulus changed: the
+tone's frequency (100 kHz to 1.0146 MHz) and its level from the source, ten, and a 10 ns
+time step for tones above 200 kHz. The trim readings take the deck of the trim search
+(27 C, 1.8 V, the corner's process) and read the tone at the pads against the input pins
+over four periods from 10 us (20 us at 100 kHz); the swing's THD takes the THD deck at
+the corner's own supply and temperature, with the pads off at 0.4 V peak from the source
+and on at bench thd's own 0.386 V peak; the current takes bench power's deck at tt with
+ten = 1. They are not benches of the
+project and CI does not repeat them. Their figures are in the datasheet: the swing's
+frequency range (Operating conditions), the trim's level (Trim procedure) and the current
+with the pad buffers on (Supply current).
 
 `make crossings` was started for this state beside run W and stopped unfinished when run
 W's spec check ended, so doc/crossings.md below still holds run U, from before the T

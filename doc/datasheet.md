@@ -56,7 +56,26 @@ own pins are:
 | Source resistance, per side | | 100 | | Ohm |
 | Output load, per side | | 2 | | pF |
 | Pad load, each | | 20 | | pF |
-| Output swing for the THD figure | | 0.8 | | Vppd |
+| Output swing for the THD figure, a tone at 200 kHz (below) | | 0.8 | | Vppd |
+
+The 0.8 Vppd swing holds, and the THD figure is given, for a tone at 200 kHz, the
+frequency at which the specification binds THD. It does not hold across the passband. With
+0.8 Vppd differential from the source (0.4 V peak EMF), the held code and the pads off, at
+each corner's own supply and temperature (run Y, transistors, biquad 2 extracted):
+
+| Tone | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 200 kHz | -67.5 dBc | -64.5 dBc | -69.1 dBc |
+| 400 kHz | -61.7 dBc | -55.3 dBc | -70.3 dBc |
+| 600 kHz | -37.1 dBc, fails | -35.6 dBc, fails | -43.9 dBc, fails |
+| 600 kHz at half the level (0.4 Vppd from the source) | -76.3 dBc | -74.9 dBc | -78.6 dBc |
+
+At 0.8 Vppd a tone at 600 kHz fails the -50 dBc limit at every corner. At 400 kHz the
+limit holds at every corner, but ss_cold misses the -56 dBc design budget. The third
+harmonic dominates and rises steeply with the level: at ff_hot and 600 kHz, bench thd's
+own level (0.386 V peak EMF, 0.78 Vppd at the output, pads on) reads -50.0 dBc (run Y),
+against -43.9 dBc at 0.4 V peak. The full-scale input of the blocker and gain-step figures below is this
+200 kHz full scale: 0.386 V peak differential at the 0 dB step, divided by the step's gain.
 
 The figures below hold at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (slow
 transistors, high R and C, 1.62 V, -40 C) and ff_hot (fast transistors, low R and C,
@@ -72,8 +91,14 @@ pads.
    trial code, and pulse ld).
 2. Apply a differential sine at 100 kHz and read its gain from the input pins to the pads
    (tpp - tpn). Then apply 1.0146 MHz (the 27 C target, see below) and read its gain.
-   The readings are small-signal gains; any level up to 0.8 Vppd differential, the level
-   of the THD figure, serves.
+   The readings must be small-signal gains, as the benches take them (AC analysis). At
+   0.8 Vppd differential from the source, the level of the THD figure, the 1.0146 MHz
+   reading at the held code is compressed, by 1.05 dB at tt, 0.76 dB at ss_cold and
+   1.20 dB at ff_hot, already at voutp/voutn and not in the pad buffers, while the
+   100 kHz reading stays within 0.01 dB. The search on such readings lands a code low at
+   tt (6 against 7) and at ff_hot (13 against 14); at ss_cold it keeps code 2 (run Y,
+   27 C, 1.8 V). At 0.4 Vppd differential from the source the search keeps 7, 2 and 14
+   (run Y), so that level serves; no level between the two was tried.
 3. Search the 4 bits by successive approximation, MSB first. With a trial bit set, keep
    it when the 1.0146 MHz gain is still above the 100 kHz gain less 2.59 dB (the cutoff
    is still above the target, so more capacitance is wanted), otherwise clear it. The
@@ -121,7 +146,14 @@ state with the trim banks' T switches, the constant-gm core at K = 10.6 and biqu
 at the ripple's centre (README, "Run W"); the rows it read again are marked run W. Its
 bench func did not end in time at tt and ss_cold and its benches model and alpha stop at
 ff_hot (signoff/pending), so the func and model figures below are run N's, from before
-the T switches.
+the T switches. Run X is the clean-clone CI run of this edition's state (README,
+"Run X"); the THD rows, the gain steps' figures and the pad buffers' current are its, and
+its bench thd decks carry biquad 2 as extracted by Magic.
+Run Y is a set of single ngspice runs of bench thd's whole-circuit deck and of bench
+power's, with the netlists of run X (biquad 2 extracted) and only the stimulus changed:
+the tone's frequency and level from the source, ten, and a 10 ns time step for tones
+above 200 kHz (README, "Run X"). They are not benches of the project, and CI does not
+repeat them.
 Every specification row is measured at the 0 dB step.
 
 | Figure | Limit | tt | Worst | Source |
@@ -130,8 +162,8 @@ Every specification row is measured at the 0 dB step.
 | -3 dB cutoff at the held code | 0.90 to 1.10 MHz | 1.002 MHz | 0.942 MHz (ff_hot, 125 C), 1.053 MHz (ss_cold, -40 C) | run N, transistors |
 | Attenuation at 5 MHz below DC | >= 50 dB | 62.9 dB | 62.26 dB (ss_cold, -40 C) | run N, transistors |
 | Input-referred noise, 10 kHz to 1 MHz | <= 120 uVrms | 76.0 uVrms | 101.1 uVrms (ss_cold, 125 C) | run N, transistors (.noise) |
-| THD, 0.8 Vppd at 200 kHz, held code, four periods from 10 us | <= -50 dBc | -68.3 dBc | -65.5 dBc; -65.9 dBc worst of 10 samples | run W, transistors |
-| THD as above at codes 0 and 15, steps 00 and 11, -40 and 125 C | <= -56 dBc (own row) | -68.5 dBc | -66.4 dBc | run W, transistors |
+| THD, 0.8 Vppd at 200 kHz, held code, four periods from 10 us | <= -50 dBc | -68.3 dBc | -65.5 dBc (ss_cold); -65.9 dBc worst of 10 samples at tt | run X, transistors, biquad 2 extracted |
+| THD as above at codes 0 and 15, steps 00 and 11, -40 and 125 C | <= -56 dBc (own row) | -68.5 dBc | -66.4 dBc (ss_cold, -40 C) | run X, transistors, biquad 2 extracted |
 | Power, pad buffers off, 0 dB step / 18 dB step | <= 3.6 mW | 2.81 / 3.09 mW | (tt only) | run W, transistors |
 | Gain of a 200 kHz tone, whole circuit, logic in the loop | -1.0 to 1.5 dB | 0.39 dB | 0.23 to 0.57 dB | run N, transistors and RTL (bench func) |
 | Test-path error, biquad 1, f0 / Q | <= 2 % | 0.19 / 0.32 % | 0.33 / 0.56 % (ff_hot) | run N, transistors |
@@ -140,7 +172,7 @@ Every specification row is measured at the 0 dB step.
 | Phase margin, worst of the four amplifiers in place | >= 45 deg | 77.3 deg | 67.1 deg (ff_hot) | run N, transistors |
 | Start-up after a supply ramp | <= 20 us | 11.41 us | 11.48 us (ff_hot) | run N, transistors |
 | Model cutoff against the transistors | <= 3 % | 0.30 % | 0.52 % (ff_hot) | run N, bench model |
-| Blocker: change of a 200 kHz wanted tone under a 5 MHz blocker at the step's full-scale input, 30 dB above it, worst step | +-0.5 dB (own row) | +0.19 dB | +0.20 dB (ss_cold) | run N, bench blocker |
+| Blocker: change of a 200 kHz wanted tone under a 5 MHz blocker at the step's full-scale input (the 200 kHz full scale, Operating conditions), 30 dB above it, worst step | +-0.5 dB (own row) | +0.19 dB | +0.20 dB (ss_cold) | run N, bench blocker |
 
 The blocker line is bench blocker's, on the transistors at every gain step: the blocker at
 0.386 V peak differential divided by the step's gain, the wanted tone 30 dB under it, and
@@ -172,22 +204,26 @@ its bias. The trim is searched at 0 dB and held at every step. Every specificati
 measured at step 00. The table gives, at tt, 27 C and the held code 7, the gain from the
 source's EMF at 100 kHz, the differential input resistance, the input-referred noise from
 10 kHz to 1 MHz, the -3 dB cutoff and the ripple, and THD of a 200 kHz tone at 0.8 Vppd
-output (bench gain in run N; THD at 00 from bench thd, code 8).
+output (bench gain in run X; THD at 00 from bench thd in the same run, same code). The
+cutoff is bench gain's: from the source's EMF to the output, 3 dB below the passband
+maximum.
 
 | g1 g0 | Gain from the source | Input resistance, differential | Noise | Cutoff | Ripple | THD |
 |---|---|---|---|---|---|---|
-| 00 | -0.02 dB | 15.97 kOhm | 76.0 uVrms | 1.0017 MHz | 0.67 dB | -68.5 dBc |
-| 01 | 6.00 dB | 7.87 kOhm | 40.0 uVrms | 1.0017 MHz | 0.67 dB | |
-| 10 | 12.02 dB | 3.83 kOhm | 21.8 uVrms | 1.0017 MHz | 0.53 dB | |
-| 11 | 18.04 dB | 1.80 kOhm | 13.3 uVrms | 1.0017 MHz | 0.53 dB | -68.6 dBc |
+| 00 | -0.02 dB | 15.97 kOhm | 76.3 uVrms | 1.0006 MHz | 0.57 dB | -68.3 dBc |
+| 01 | 6.00 dB | 7.87 kOhm | 40.1 uVrms | 1.0007 MHz | 0.56 dB | |
+| 10 | 12.02 dB | 3.83 kOhm | 21.9 uVrms | 0.9989 MHz | 0.51 dB | |
+| 11 | 18.04 dB | 1.80 kOhm | 13.3 uVrms | 0.9985 MHz | 0.53 dB | -68.3 dBc |
 
-Over the three corners and -40, 27 and 125 C each step stays within 0.16 dB of 6.02 dB a
-step (-0.16 dB at ff_hot, -40 C; 0.035 dB worst over 10 mismatch samples at tt), every
-step's cutoff within 0.08% of the 0 dB step's, ripple at most 0.79 dB, noise at 18 dB at
-most 17.3 uVrms (ss_cold, 125 C) and THD at 18 dB at most -64.7 dBc (ss_cold). With a
-source other than the 100 Ohm per side that the branches are sized for, the 18 dB step
+Over the three corners and -40, 27 and 125 C (bench gain, run X) each step stays within
+0.161 dB of 6.02 dB a step (-0.161 dB at ff_hot, -40 C; 0.037 dB worst over 10 mismatch
+samples at tt). The cutoff moves down at the higher steps: the worst step's cutoff lies
+-0.20% from the 0 dB step's at tt, 27 C, and at most -0.40% from it (ss_cold, -40 C),
+inside the +-2% row. The ripple is at most 0.68 dB (ff_hot, 125 C), the noise at 18 dB at
+most 17.2 uVrms (ss_cold, 125 C) and THD at 18 dB at most -65.5 dBc (ss_cold, -40 C). With
+a source other than the 100 Ohm per side that the branches are sized for, the 18 dB step
 moves: the worst step error is +0.38 dB with 50 Ohm per side and -0.73 dB with 200 Ohm
-(tt; +0.43 / -0.57 dB at ss_cold, +0.32 / -0.95 dB at ff_hot; bench gain, run N).
+(tt; +0.43 / -0.57 dB at ss_cold, +0.32 / -0.95 dB at ff_hot; all at 27 C).
 
 In bench func (run N, culmen_ctl in the loop, gain loaded on ld_gain) a step from 00 to 10
 under a 200 kHz tone settles within 1% in at most 3.5 us (ss_cold) and reads 11.98 to
@@ -225,17 +261,22 @@ offset). doc/sensitivity.md gives each device group's share of these figures.
 
 ## Supply current
 
-At tt, 1.8 V, with the pad buffers off, at step 00, the whole circuit draws 1.57 mA (bench
-power, run N). By block, from the block benches of run A at tt:
+At tt, 1.8 V, with the pad buffers off, at step 00, the whole circuit draws 1.56 mA (bench
+power, run X: 2.81 mW). By block, from the block benches of run A at tt and, for the pad
+buffers, bench buffer of run X:
 
 | Block | Count | Each | Total |
 |---|---|---|---|
 | Amplifier `culmen_ota` (vdd pin, without its two 10 uA bias inputs) | 4 | 358 uA | 1.43 mA |
 | Bias `culmen_bias` (its core and the ten 10 uA outputs) | 1 | | 0.13 mA |
-| Pad buffer `culmen_fvf`, ten = 1 only | 2 | 311 uA | 0.62 mA |
+| Pad buffer `culmen_fvf`, ten = 1 only | 2 | about 156 uA | 0.31 mA |
 | Mux `culmen_tmux` | 1 | leakage | |
 
-With the buffers on during the trim the total is about 2.2 mA.
+Bench buffer meters both buffers through one source (vmeas), so its idd_on_ua, 311 uA at
+tt (297 uA at ss_cold, 320 uA at ff_hot; run X), is the pair's. With the buffers on during
+the trim the total is about 1.9 mA (1.56 mA plus 0.31 mA): bench power's deck with ten = 1
+reads 1.88 mA at tt, code 8 (run Y), 0.32 mA above bench power's own reading with
+ten = 0 (run X).
 
 ## Area
 
