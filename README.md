@@ -224,10 +224,18 @@ bench testpath).
 ### Run X: THD, the steps' cutoff and the pad buffers' current
 
 Run X is the clean-clone CI run (empty HOME) of the state that brought the figures below
-into this README and the datasheet. In every whole-filter bench of
-it biquad 2 is the subcircuit that Magic extracted from the drawing (capacitance): bench
-thd's decks define culmen_bq2 as that flat extraction, with nets such as x1_d1 and 1,924
-extracted capacitors, and hold no schematic of it.
+into this README and the datasheet. It took 2591 s (43.2 minutes) on 8 cores with nothing
+else running: pytest 36 s (261 tests), the spec check of signoff/culmen.toml 2268 s and
+its planted faults 218 s. It met 114 of the 119 spec items of signoff/culmen.toml, bench
+func's among them, and caught 5 of its 7 planted faults. The five items it missed are the
+rows of benches model and alpha at ff_hot, where the in-place fit of biquad 1's first
+OTA leaves 0.0614 Np of error against its 0.05 Np bound, and the two faults are
+bq1_cc_bits_reversed and trimbank_hold_on_bot; all seven are listed in signoff/pending, so
+signoff/culmen.toml ends SIGNOFF OPEN. signoff/culmen_bq2.toml ends SIGNOFF PASS in the
+same run. In every whole-filter bench of run X biquad 2 is the subcircuit that Magic
+extracted from the drawing (capacitance): the decks define culmen_bq2 as that flat
+extraction, with nets such as x1_d1 and 1,924 extracted capacitors, and hold no
+schematic of it.
 
 | Row (run X) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
 |---|---|---|---|

@@ -70,12 +70,13 @@ each corner's own supply and temperature (run Y, transistors, biquad 2 extracted
 | 600 kHz | -37.1 dBc, fails | -35.6 dBc, fails | -43.9 dBc, fails |
 | 600 kHz at half the level (0.4 Vppd from the source) | -76.3 dBc | -74.9 dBc | -78.6 dBc |
 
-At 0.8 Vppd a tone at 600 kHz fails the -50 dBc limit at every corner. At 400 kHz the
-limit holds at every corner, but ss_cold misses the -56 dBc design budget. The third
-harmonic dominates and rises steeply with the level: at ff_hot and 600 kHz, bench thd's
-own level (0.386 V peak EMF, 0.78 Vppd at the output, pads on) reads -50.0 dBc (run Y),
-against -43.9 dBc at 0.4 V peak. The full-scale input of the blocker and gain-step figures below is this
-200 kHz full scale: 0.386 V peak differential at the 0 dB step, divided by the step's gain.
+At 0.8 Vppd from the source a tone at 600 kHz fails the -50 dBc limit at every corner. At
+400 kHz the limit holds at every corner, but ss_cold misses the -56 dBc design budget.
+The third harmonic dominates and rises steeply with the level: at ff_hot and 600 kHz,
+bench thd's own level (0.386 V peak EMF, 0.78 Vppd at the output, pads on) reads
+-49.98 dBc (run Y), failing the limit by 0.02 dB, against -43.9 dBc at 0.4 V peak. The
+full-scale input of the blocker and gain-step figures below is this 200 kHz full scale:
+0.386 V peak differential at the 0 dB step, divided by the step's gain.
 
 The figures below hold at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (slow
 transistors, high R and C, 1.62 V, -40 C) and ff_hot (fast transistors, low R and C,
