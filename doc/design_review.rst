@@ -406,7 +406,7 @@ Figures below are from these runs:
      - ``make ripple-v``; the ripple rows over 30 samples.
      - Met: run R puts the centre at 0.978 of the design Q, 0.004 dB above the tt sweep's least; the sweep's bottom is flat from 0.95 to 0.99 at tt, and ss_cold's lies about 1% higher in Q. Run W's samples are given under R38.
    * - R46
-     - Datasheet overstated buffer current, step cutoff match, trim level, swing bandwidth.
+     - Documents overstated buffer current, step cutoff match, trim level, swing bandwidth.
      - low
      - Corrected.
      - Runs X and Y (README).

@@ -232,7 +232,9 @@ rows of benches model and alpha at ff_hot, where the in-place fit of biquad 1's 
 OTA leaves 0.0614 Np of error against its 0.05 Np bound, and the two faults are
 bq1_cc_bits_reversed and trimbank_hold_on_bot; all seven are listed in signoff/pending, so
 signoff/culmen.toml ends SIGNOFF OPEN. signoff/culmen_bq2.toml ends SIGNOFF PASS in the
-same run. In every whole-filter bench of run X biquad 2 is the subcircuit that Magic
+same run. The clean-clone run of the commit that added these run X figures took 2861 s,
+with the same verdicts and the same figures of benches thd, thd_ends, gain, power and
+buffer. In every whole-filter bench of run X biquad 2 is the subcircuit that Magic
 extracted from the drawing (capacitance): the decks define culmen_bq2 as that flat
 extraction, with nets such as x1_d1 and 1,924 extracted capacitors, and hold no
 schematic of it.
@@ -244,9 +246,9 @@ schematic of it.
 | Cutoff of every step against the 0 dB step's, worst step (bench gain: source EMF to output, 3 dB below the passband maximum) | +-2 % | -0.20 % | -0.40 % at ss_cold, -40 C |
 | Supply current of the two pad buffers, ten = 1 (bench buffer's idd_on_ua meters both) | (no row) | 311 uA, about 156 uA each | 297 uA at ss_cold, 320 uA at ff_hot |
 
-The cutoff moves down at steps 10 and 11. With biquad 2 as its schematic, bench thd at ss_cold reads
--65.6 dBc (`signoff sim signoff/culmen.toml thd --corner ss_cold --schematic --samples 0`),
-0.05 dB from the extracted figure.
+The cutoff moves down at steps 10 and 11. With biquad 2 as its schematic, bench thd at
+ss_cold reads -65.6 dBc (`signoff sim signoff/culmen.toml thd --corner ss_cold
+--schematic --samples 0`), 0.05 dB from the extracted figure.
 
 Run Y is a set of single ngspice runs, each of one deck that bench thd or bench power
 wrote for the circuits of run X (biquad 2 extracted), with only the stimulus changed: the
@@ -256,10 +258,9 @@ time step for tones above 200 kHz. The trim readings take the deck of the trim s
 over four periods from 10 us (20 us at 100 kHz); the swing's THD takes the THD deck at
 the corner's own supply and temperature, with the pads off at 0.4 V peak from the source
 and on at bench thd's own 0.386 V peak; the current takes bench power's deck at tt with
-ten = 1. They are not benches of the
-project and CI does not repeat them. Their figures are in the datasheet: the swing's
-frequency range (Operating conditions), the trim's level (Trim procedure) and the current
-with the pad buffers on (Supply current).
+ten = 1. They are not benches of the project and CI does not repeat them. Their figures
+are in the datasheet: the swing's frequency range (Operating conditions), the trim's level
+(Trim procedure) and the current with the pad buffers on (Supply current).
 
 `make crossings` was started for this state beside run W and stopped unfinished when run
 W's spec check ended, so doc/crossings.md below still holds run U, from before the T

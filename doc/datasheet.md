@@ -150,11 +150,9 @@ ff_hot (signoff/pending), so the func and model figures below are run N's, from 
 the T switches. Run X is the clean-clone CI run of this edition's state (README,
 "Run X"); the THD rows, the gain steps' figures and the pad buffers' current are its, and
 its bench thd decks carry biquad 2 as extracted by Magic.
-Run Y is a set of single ngspice runs of bench thd's whole-circuit deck and of bench
-power's, with the netlists of run X (biquad 2 extracted) and only the stimulus changed:
-the tone's frequency and level from the source, ten, and a 10 ns time step for tones
-above 200 kHz (README, "Run X"). They are not benches of the project, and CI does not
-repeat them.
+Run Y is a set of single ngspice runs of decks that benches thd and power wrote for the
+circuits of run X, with only the stimulus changed; they are not benches of the project,
+and CI does not repeat them (README, "Run X").
 Every specification row is measured at the 0 dB step.
 
 | Figure | Limit | tt | Worst | Source |

@@ -672,7 +672,9 @@ the schematic unless a line says otherwise.
     other three OTAs 0.033 Np). Before the T switches the same fit held. Cause not traced
     yet: the Miller bank's T adds a midpoint node at x1's side, a pole-zero pair near the
     second pole that the fit's single zero and second pole do not follow at the fast
-    corner. Not fixed: the rows are listed in signoff/pending.
+    corner. Not fixed: the rows are listed in signoff/pending. In run X (README) benches
+    model and alpha read 0.0614 Np at ff_hot; what moved the figure from 0.0566 Np is not
+    traced.
 87. **Planted fault trimbank_hold_on_bot could not run in the sign-off copy.** The patch
     returns every hold to bot; layout/culmen_bq2.tcl refuses such a bank ("H0 is neither a
     T switch, a midpoint hold, an inverter nor a park device"), so the patched copy's
