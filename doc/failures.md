@@ -681,11 +681,12 @@ the schematic unless a line says otherwise.
     biquad 2 extracts without its named nets and bench thd_ends stops on its nodesets.
     On the schematic the fault reads -50.3 dBc at ff_hot, 125 C, against -56 dBc. Not
     fixed: listed in signoff/pending until the fault is aimed where the drawing takes it.
-88. **Bench func gave no value in a clean-clone CI run on a slower host.** Symptom: on an
-    8-core host where pytest alone takes 85 s (36 s in run X), the clean-clone run of run
-    X's circuits and benches took 6924 s, and bench func's ngspice stopped after 1500 s at
-    tt, ss_cold and ff_hot, so its 11 rows gave no value and signoff/culmen.toml ended
-    SIGNOFF FAIL. Bench glitch's record at tt took 105 s there, against about 35 s in the
-    README. Cause: the host runs about 2.4 to 3 times slower, and the 40 minutes of item
-    85 never reach the ngspice run: benches/func.py calls benches/spicerun.py's run with
-    its default time-out of 1500 s. Not fixed: listed as ci_time in signoff/pending.
+88. **Bench func gave no value in clean-clone CI runs on a slower host.** Symptom: on an
+    8-core host where pytest alone takes 85 s (36 s in run X), two clean-clone runs of run
+    X's circuits and benches took 6924 and 5524 s. Bench func's ngspice stopped after
+    1500 s at tt, ss_cold and ff_hot in the first and at ff_hot in the second (tt and
+    ss_cold ended and met their rows), so those rows gave no value and signoff/culmen.toml
+    ended SIGNOFF FAIL. Bench glitch's record at tt took 105 s there, against about 35 s
+    in the README. Cause: the host runs about 2.4 to 3 times slower, and the 40 minutes of
+    item 85 never reach the ngspice run: benches/func.py calls benches/spicerun.py's run
+    with its default time-out of 1500 s. Not fixed: listed as ci_time in signoff/pending.
