@@ -234,11 +234,10 @@ bq1_cc_bits_reversed and trimbank_hold_on_bot; all seven are listed in signoff/p
 signoff/culmen.toml ends SIGNOFF OPEN. signoff/culmen_bq2.toml ends SIGNOFF PASS in the
 same run. The clean-clone run of the commit that added these run X figures took 2861 s,
 with the same verdicts and the same figures of benches thd, thd_ends, gain, power and
-buffer. Two clean-clone runs of the same circuits and benches on a slower 8-core host
-(pytest alone 85 s) took 6924 and 5524 s and ended SIGNOFF FAIL: bench func's ngspice
-stopped at its 1500 s time-out, at every corner in the first and at ff_hot in the second
-(signoff/pending, ci_time; doc/failures.md, item 88). In every whole-filter bench of run X biquad 2 is the subcircuit that Magic
-extracted from the drawing (capacitance): the decks define culmen_bq2 as that flat
+buffer. On a slower 8-core host two clean-clone runs took 6924 and 5524 s and ended
+SIGNOFF FAIL, bench func timing out (doc/failures.md, item 88; ci_time in
+signoff/pending). In every whole-filter bench of run X biquad 2 is the subcircuit that
+Magic extracted from the drawing (capacitance): the decks define culmen_bq2 as that flat
 extraction, with nets such as x1_d1 and 1,924 extracted capacitors, and hold no
 schematic of it.
 
