@@ -45,13 +45,26 @@ def deck(title: str, params: str, analysis: str, temp=None, vdd=None) -> str:
     ]) + "\n"
 
 
+# The search's supply, and the word sources of benches/env_culmen.inc (Vwk drives bit k of
+# trim word w): the search steps the code by altering these sources, which needs no
+# re-parse of the netlist as alterparam and reset would (a quarter of the time, the same
+# table to the printed digits).
+SEARCH_VDD = 1.8
+WORD_SOURCES = [f"v{w}{k}" for w in (1, 2) for k in range(4)]
+
+
+def code_alters(code: int, vdd: float = SEARCH_VDD) -> list[str]:
+    """alter commands that put CODE on both trim words, at the rails of VDD."""
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} is outside 0..15")
+    return [f"alter {src} dc = {vdd * ((code >> int(src[2])) & 1):g}" for src in WORD_SOURCES]
+
+
 def search() -> tuple[int, dict]:
     lines = []
     for code in range(16):
         lines += [
-            f"alterparam code1 = {code}",
-            f"alterparam code2 = {code}",
-            "reset",
+            *code_alters(code),
             f"ac lin 1 {REF_HZ:g} {REF_HZ:g}",
             "let g = db(v(tpp) - v(tpn)) - db(v(vinp) - v(vinn))",
             f"echo \"searchrow {code} ref $&g\"",
@@ -60,7 +73,7 @@ def search() -> tuple[int, dict]:
             f"echo \"searchrow {code} target $&g\"",
         ]
     text = deck("trim search at 27 C, 1.8 V", ".param code1=0 code2=0 tsel=1 ten=1\nVd d 0 dc 0 ac 1",
-                "\n".join(lines), temp=27, vdd=1.8)
+                "\n".join(lines), temp=27, vdd=SEARCH_VDD)
     log = spicerun.run("search", text, [])
     rows: dict[tuple[int, str], float] = {}
     for ln in log.splitlines():

@@ -346,10 +346,16 @@ def figures(w: dict) -> dict[str, float]:
     }
 
 
+# ngspice's own limit, just inside the 50 minutes that signoff/culmen.toml gives bench func,
+# so that a run that does not end is reported as ngspice's time-out (doc/failures.md, item
+# 88: spicerun's 1500 s default stopped the record on a slower host).
+NGSPICE_TIMEOUT_S = 48 * 60
+
+
 def main() -> int:
     try:
         compile_rtl()
-        spicerun.run("func", deck(), ["func.txt"], stop_on=COSIM_RE)
+        spicerun.run("func", deck(), ["func.txt"], timeout=NGSPICE_TIMEOUT_S, stop_on=COSIM_RE)
         figs = figures(meas.read_wrdata(spicerun.workdir() / "func.txt"))
         figs["op_fallbacks"] = len(spicerun.FALLBACKS)
     except (meas.MeasureError, spicerun.SpiceError, OSError, ValueError, KeyError) as e:

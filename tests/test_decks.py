@@ -45,3 +45,54 @@ def test_power_runs_step_00_then_11(monkeypatch):
     assert (at["wrdata power.txt idd vdd"] < at["alterparam gstep = 3"] < at["reset"]
             < at["wrdata power18.txt idd vdd"])
     assert sum(ln.startswith("tran 20n 40u") for ln in lines) == 2
+
+
+def test_search_code_alters_put_each_bit_on_its_source():
+    import filter as filter_bench
+    lines = filter_bench.code_alters(5)
+    # code 5 is 0101: bits 0 and 2 high on both words, 1 and 3 low
+    assert "alter v10 dc = 1.8" in lines and "alter v12 dc = 1.8" in lines
+    assert "alter v11 dc = 0" in lines and "alter v13 dc = 0" in lines
+    assert "alter v20 dc = 1.8" in lines and "alter v23 dc = 0" in lines
+    assert len(lines) == 8
+    # code 8 against code 1: the MSB and the LSB are not swapped
+    assert "alter v13 dc = 1.8" in filter_bench.code_alters(8)
+    assert "alter v10 dc = 0" in filter_bench.code_alters(8)
+    assert "alter v10 dc = 1.8" in filter_bench.code_alters(1)
+    assert "alter v13 dc = 0" in filter_bench.code_alters(1)
+    for bad in (-1, 16):
+        with pytest.raises(ValueError):
+            filter_bench.code_alters(bad)
+
+
+def test_search_sources_are_the_environments_word_sources():
+    import re
+    import filter as filter_bench
+    env = (spicerun.ROOT / "benches" / "env_culmen.inc").read_text()
+    for src in filter_bench.WORD_SOURCES:
+        w, k = src[1], src[2]
+        assert re.search(rf"^{src}\s+s{w}{k}\s+0\s+\{{vdd\*bit\(code{w},{k}\)\}}", env,
+                         re.I | re.M), src
+
+
+def test_search_deck_steps_codes_without_reset(monkeypatch):
+    import filter as filter_bench
+    seen = {}
+
+    def run(name, text, outputs):
+        seen["text"] = text
+        raise spicerun.SpiceError("deck only")
+
+    monkeypatch.setattr(filter_bench, "deck", lambda title, params, analysis, temp, vdd:
+                        f"vdd={vdd} temp={temp}\n" + params + "\n.control\n" + analysis + "\n.endc")
+    monkeypatch.setattr(filter_bench.spicerun, "run", run)
+    with pytest.raises(spicerun.SpiceError):
+        filter_bench.search()
+    lines = seen["text"].splitlines()
+    assert lines[0] == "vdd=1.8 temp=27"
+    assert "reset" not in lines and not any(ln.startswith("alterparam") for ln in lines)
+    assert sum(ln.startswith("ac lin 1 100000 ") for ln in lines) == 16
+    assert sum(ln.startswith("ac lin 1 1.0146e+06 ") for ln in lines) == 16
+    # the last code's word is on its sources before its two readings
+    last = lines.index("alter v13 dc = 1.8", len(lines) - 20)
+    assert last < lines.index('echo "searchrow 15 ref $&g"')

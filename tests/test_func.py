@@ -312,3 +312,23 @@ def test_down_steps_and_trim_load_known_answers():
     for hd2, dbc in ((1e-2, -40.0), (1e-3, -60.0)):
         figs = func.figures(record((1.0, 0.8), hd2=hd2))
         assert figs["trim_load_thd_dbc"] == pytest.approx(dbc, abs=0.01)
+
+
+def test_ngspice_gets_the_benchs_time(monkeypatch):
+    import re
+    import spicerun
+    seen = {}
+
+    def run(name, text, outputs, timeout=None, stop_on=None):
+        seen["timeout"], seen["stop_on"] = timeout, stop_on
+        raise spicerun.SpiceError("deck only")
+
+    monkeypatch.setattr(func, "compile_rtl", lambda: None)
+    monkeypatch.setattr(func, "deck", lambda: "")
+    monkeypatch.setattr(func.spicerun, "run", run)
+    assert func.main() == 1
+    assert seen["stop_on"] is func.COSIM_RE
+    # inside the bench's minutes in signoff/culmen.toml, and longer than spicerun's default
+    toml = (spicerun.ROOT / "signoff" / "culmen.toml").read_text()
+    minutes = int(re.search(r'name = "func"\n(?:[^\n]*\n)*?minutes = (\d+)', toml).group(1))
+    assert 1500 < seen["timeout"] < minutes * 60

@@ -689,4 +689,13 @@ the schematic unless a line says otherwise.
     ended SIGNOFF FAIL. Bench glitch's record at tt took 105 s there, against about 35 s
     in the README. Cause: the host runs about 2.4 to 3 times slower, and the 40 minutes of
     item 85 never reach the ngspice run: benches/func.py calls benches/spicerun.py's run
-    with its default time-out of 1500 s. Not fixed: listed as ci_time in signoff/pending.
+    with its default time-out of 1500 s. In the second run the trim search of
+    benches/filter.py, run once in each of 111 bench runs, took 12,709 of the 39,276
+    seconds of the spec check's bench runs added together: it stepped the code by
+    alterparam and reset, and each reset parses the netlist again. Fix: benches/func.py
+    gives ngspice 48 minutes, inside the bench's 50 in signoff/culmen.toml; the search
+    steps the code by altering the word sources and parses once, 67 s against 249 s for
+    the same deck at tt run alone on that host. `signoff sim signoff/culmen.toml filter
+    --corner tt` with the new search printed the same search table and the same figures,
+    in all 34 of its runs (command logs equal to the second run's). CI time on that host
+    stays listed as ci_time in signoff/pending.
