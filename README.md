@@ -234,12 +234,12 @@ bq1_cc_bits_reversed and trimbank_hold_on_bot; all seven are listed in signoff/p
 signoff/culmen.toml ends SIGNOFF OPEN. signoff/culmen_bq2.toml ends SIGNOFF PASS in the
 same run. The clean-clone run of the commit that added these run X figures took 2861 s,
 with the same verdicts and the same figures of benches thd, thd_ends, gain, power and
-buffer. On a slower 8-core host two clean-clone runs took 6924 and 5524 s and ended
-SIGNOFF FAIL, bench func timing out (doc/failures.md, item 88; ci_time in
-signoff/pending). In every whole-filter bench of run X biquad 2 is the subcircuit that
-Magic extracted from the drawing (capacitance): the decks define culmen_bq2 as that flat
-extraction, with nets such as x1_d1 and 1,924 extracted capacitors, and hold no
-schematic of it.
+buffer. On a slower 8-core host three clean-clone runs took 6924, 5524 and 7386 s and
+ended SIGNOFF FAIL, bench func timing out in the first two and bench blocker at ss_cold in
+the third (doc/failures.md, item 88, with the fixes; ci_time in signoff/pending). In
+every whole-filter bench of run X biquad 2 is the subcircuit that Magic extracted from
+the drawing (capacitance): the decks define culmen_bq2 as that flat extraction, with nets
+such as x1_d1 and 1,924 extracted capacitors, and hold no schematic of it.
 
 | Row (run X) | Limit | tt, 27 C | Worst over corners, temperatures and samples |
 |---|---|---|---|

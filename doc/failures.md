@@ -697,5 +697,11 @@ the schematic unless a line says otherwise.
     steps the code by altering the word sources and parses once, 67 s against 249 s for
     the same deck at tt run alone on that host. `signoff sim signoff/culmen.toml filter
     --corner tt` with the new search printed the same search table and the same figures,
-    in all 34 of its runs (command logs equal to the second run's). CI time on that host
-    stays listed as ci_time in signoff/pending.
+    in all 34 of its runs (command logs equal to the second run's). A third clean-clone run
+    on that host, with this fix, took 7386 s and met 112 of 119 spec items in 6848 s:
+    bench func ended at every corner (its ngspice runs took 1384, 1532 and 1380 s at tt,
+    ss_cold and ff_hot) and met its rows, and every figure in spec/values.csv equals the
+    second run's where both have one; but bench blocker did not end within its 30 minutes
+    at ss_cold (1793 s at tt, 1767 s at ff_hot), and bench gain took 1193 of its 1200 s at
+    tt, -40 C. Fix: patience = 2 in signoff/culmen.toml doubles every time-out. CI time on
+    that host stays listed as ci_time in signoff/pending.
