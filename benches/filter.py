@@ -47,8 +47,8 @@ def deck(title: str, params: str, analysis: str, temp=None, vdd=None) -> str:
 
 # The search's supply, and the word sources of benches/env_culmen.inc (Vwk drives bit k of
 # trim word w): the search steps the code by altering these sources, which needs no
-# re-parse of the netlist as alterparam and reset would (a quarter of the time, the same
-# table to the printed digits).
+# re-parse of the netlist as alterparam and reset would (the same table to the printed
+# digits in a fraction of the time: doc/failures.md, item 88).
 SEARCH_VDD = 1.8
 WORD_SOURCES = [f"v{w}{k}" for w in (1, 2) for k in range(4)]
 
@@ -65,25 +65,42 @@ def search() -> tuple[int, dict]:
     for code in range(16):
         lines += [
             *code_alters(code),
-            f"ac lin 1 {REF_HZ:g} {REF_HZ:g}",
+            # one operating point for both readings: the sweep's ends are the reference
+            # and the target (ngspice gives one point for lin 2, so the middle is unused)
+            f"ac lin 3 {REF_HZ:g} {TARGET_HZ:g}",
             "let g = db(v(tpp) - v(tpn)) - db(v(vinp) - v(vinn))",
-            f"echo \"searchrow {code} ref $&g\"",
-            f"ac lin 1 {TARGET_HZ:g} {TARGET_HZ:g}",
-            "let g = db(v(tpp) - v(tpn)) - db(v(vinp) - v(vinn))",
-            f"echo \"searchrow {code} target $&g\"",
+            "let gr = g[0]",
+            "let gt = g[2]",
+            "let fr = frequency[0]",
+            "let ft = frequency[2]",
+            f"echo \"searchfreq {code} $&fr $&ft\"",
+            f"echo \"searchrow {code} ref $&gr\"",
+            f"echo \"searchrow {code} target $&gt\"",
         ]
     text = deck("trim search at 27 C, 1.8 V", ".param code1=0 code2=0 tsel=1 ten=1\nVd d 0 dc 0 ac 1",
                 "\n".join(lines), temp=27, vdd=SEARCH_VDD)
     log = spicerun.run("search", text, [])
     rows: dict[tuple[int, str], float] = {}
+    freqs = 0
     for ln in log.splitlines():
+        if ln.startswith("searchfreq"):
+            parts = ln.split()
+            try:
+                fr, ft = float(parts[2].split(",")[0]), float(parts[3].split(",")[0])
+            except (IndexError, ValueError):
+                raise meas.MeasureError(f"search table: unparsed line {ln!r}") from None
+            if abs(fr / REF_HZ - 1) > 1e-6 or abs(ft / TARGET_HZ - 1) > 1e-6:
+                raise meas.MeasureError(f"search read at {fr:g} and {ft:g} Hz, not at "
+                                        f"{REF_HZ:g} and {TARGET_HZ:g} Hz")
+            freqs += 1
+            continue
         if not ln.startswith("searchrow"):
             continue
         parts = ln.split()
         if len(parts) != 4 or parts[2] not in ("ref", "target"):
             raise meas.MeasureError(f"search table: unparsed line {ln!r}")
         rows[(int(parts[1]), parts[2])] = float(parts[3])
-    if len(rows) != 32:
+    if len(rows) != 32 or freqs != 16:
         raise meas.MeasureError("search table incomplete")
     table = {c: (rows[(c, "ref")], rows[(c, "target")]) for c in range(16)}
     return meas.sar_search(lambda c: table[c], TARGET_HZ, ref_hz=REF_HZ)[0], table

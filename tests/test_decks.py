@@ -91,8 +91,53 @@ def test_search_deck_steps_codes_without_reset(monkeypatch):
     lines = seen["text"].splitlines()
     assert lines[0] == "vdd=1.8 temp=27"
     assert "reset" not in lines and not any(ln.startswith("alterparam") for ln in lines)
-    assert sum(ln.startswith("ac lin 1 100000 ") for ln in lines) == 16
-    assert sum(ln.startswith("ac lin 1 1.0146e+06 ") for ln in lines) == 16
+    # one sweep a code, from the reference to the target
+    assert sum(ln == "ac lin 3 100000 1.0146e+06" for ln in lines) == 16
+    assert "let gr = g[0]" in lines and "let gt = g[2]" in lines
     # the last code's word is on its sources before its two readings
     last = lines.index("alter v13 dc = 1.8", len(lines) - 20)
-    assert last < lines.index('echo "searchrow 15 ref $&g"')
+    assert last < lines.index('echo "searchrow 15 ref $&gr"')
+
+
+def search_log(monkeypatch, log):
+    import filter as filter_bench
+    monkeypatch.setattr(filter_bench, "deck", lambda *a, **k: "")
+    monkeypatch.setattr(filter_bench.spicerun, "run", lambda name, text, outputs: log)
+    return filter_bench
+
+
+def table_log(ref_hz="100000", target_hz="1.0146E+06"):
+    rows = []
+    for c in range(16):
+        rows += [f"searchfreq {c} {ref_hz} {target_hz}",
+                 f"searchrow {c} ref -1.40", f"searchrow {c} target {-1.2 - 1.3 * c:.2f}"]
+    return "\n".join(rows)
+
+
+def test_search_reads_its_table(monkeypatch):
+    filter_bench = search_log(monkeypatch, table_log())
+    code, table = filter_bench.search()
+    assert table[0] == (-1.40, -1.2) and table[15] == (-1.40, -1.2 - 1.3 * 15)
+    assert 0 <= code <= 15
+
+
+@pytest.mark.parametrize("ref, target", [("1.0146E+06", "100000"), ("200000", "1.0146E+06"),
+                                         ("100000", "2.0292E+06")])
+def test_search_refuses_other_frequencies(monkeypatch, ref, target):
+    import meas
+    filter_bench = search_log(monkeypatch, table_log(ref, target))
+    with pytest.raises(meas.MeasureError, match="not at"):
+        filter_bench.search()
+
+
+@pytest.mark.parametrize("log", [
+    table_log().replace("searchfreq 3 100000 1.0146E+06", "searchfreq 3 100000"),
+    table_log().replace("searchfreq 3 100000 1.0146E+06\n", ""),
+    table_log().replace("searchrow 9 target", "searchrow 9 tgt"),
+    "",
+])
+def test_search_fails_on_a_garbled_or_short_table(monkeypatch, log):
+    import meas
+    filter_bench = search_log(monkeypatch, log)
+    with pytest.raises(meas.MeasureError):
+        filter_bench.search()

@@ -683,25 +683,32 @@ the schematic unless a line says otherwise.
     fixed: listed in signoff/pending until the fault is aimed where the drawing takes it.
 88. **Bench func gave no value in clean-clone CI runs on a slower host.** Symptom: on an
     8-core host where pytest alone takes 85 s (36 s in run X), two clean-clone runs of run
-    X's circuits and benches took 6924 and 5524 s. Bench func's ngspice stopped after
-    1500 s at tt, ss_cold and ff_hot in the first and at ff_hot in the second (tt and
-    ss_cold ended and met their rows), so those rows gave no value and signoff/culmen.toml
-    ended SIGNOFF FAIL. Bench glitch's record at tt took 105 s there, against about 35 s
-    in the README. Cause: the host runs about 2.4 to 3 times slower, and the 40 minutes of
-    item 85 never reach the ngspice run: benches/func.py calls benches/spicerun.py's run
-    with its default time-out of 1500 s. In the second run the trim search of
+    X's circuits and benches took 6924 and 5524 s. Bench func's ngspice stopped after 1500
+    s at tt, ss_cold and ff_hot in the first and at ff_hot in the second (tt and ss_cold
+    ended and met their rows), so those rows gave no value and signoff/culmen.toml ended
+    SIGNOFF FAIL. Bench glitch's record at tt took 105 s there, against about 35 s in the
+    README. Cause: the host runs about 2.4 to 3 times slower, and the 40 minutes of item
+    85 never reach the ngspice run: benches/func.py calls benches/spicerun.py's run with
+    its default time-out of 1500 s. In the second run the trim search of
     benches/filter.py, run once in each of 111 bench runs, took 12,709 of the 39,276
     seconds of the spec check's bench runs added together: it stepped the code by
     alterparam and reset, and each reset parses the netlist again. Fix: benches/func.py
     gives ngspice 48 minutes, inside the bench's 50 in signoff/culmen.toml; the search
-    steps the code by altering the word sources and parses once, 67 s against 249 s for
-    the same deck at tt run alone on that host. `signoff sim signoff/culmen.toml filter
-    --corner tt` with the new search printed the same search table and the same figures,
-    in all 34 of its runs (command logs equal to the second run's). A third clean-clone run
-    on that host, with this fix, took 7386 s and met 112 of 119 spec items in 6848 s:
-    bench func ended at every corner (its ngspice runs took 1384, 1532 and 1380 s at tt,
-    ss_cold and ff_hot) and met its rows, and every figure in spec/values.csv equals the
-    second run's where both have one; but bench blocker did not end within its 30 minutes
-    at ss_cold (1793 s at tt, 1767 s at ff_hot), and bench gain took 1193 of its 1200 s at
-    tt, -40 C. Fix: patience = 2 in signoff/culmen.toml doubles every time-out. CI time on
-    that host stays listed as ci_time in signoff/pending.
+    steps the code by altering the word sources and parses once. `signoff sim
+    signoff/culmen.toml filter --corner tt` with that search printed the same search table
+    and the same figures, in all 34 of its runs (command logs equal to the second run's).
+    A third clean-clone run on that host, with this fix, took 7386 s and met 112 of 119
+    spec items in 6848 s: bench func ended at every corner (its ngspice runs took 1384,
+    1532 and 1380 s at tt, ss_cold and ff_hot) and met its rows, and every figure in
+    spec/values.csv equals the second run's where both have one; but bench blocker did not
+    end within its 30 minutes at ss_cold (1793 s at tt, 1767 s at ff_hot), and bench gain
+    took 1193 of its 1200 s at tt, -40 C. Fix: patience = 2 in signoff/culmen.toml doubles
+    every time-out; and the search reads both gains from one sweep (ac lin 3 from 100 kHz
+    to the target), so one operating point a code instead of two. The new search deck at
+    tt (on the third run's header and cells), run beside the second run's deck on that
+    otherwise idle host, took 32 s against 163 s and printed all 32 gains of its table
+    with the same digits. With patience 2, `signoff sim signoff/culmen.toml blocker
+    --corner ss_cold` (before the one-sweep search) ended in 546 s beside one other
+    sign-off run, blocker_change 0.18688 dB as in the second run. No clean-clone CI run
+    was made of these last fixes. CI time on that host stays listed as ci_time in
+    signoff/pending.
