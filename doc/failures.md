@@ -712,5 +712,7 @@ the schematic unless a line says otherwise.
     sign-off run, blocker_change 0.18688 dB as in the second run. `signoff sim
     signoff/culmen.toml filter power --corner ff_hot` with the one-sweep search printed
     command logs equal to the third run's at -40, 27 and 125 C (code 14) and for bench
-    power. No clean-clone CI run was made of these last fixes. CI time on that host stays
-    listed as ci_time in signoff/pending.
+    power, and `signoff sim signoff/culmen.toml gain thd --corner tt` command logs equal
+    to that run's in all 24 runs, 10 mismatch samples of each bench among them. No
+    clean-clone CI run was made of these last fixes. CI time on that host stays listed as
+    ci_time in signoff/pending.
