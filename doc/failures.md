@@ -708,8 +708,8 @@ the schematic unless a line says otherwise.
     tt (on the third run's header and cells), run beside the second run's deck on that
     otherwise idle host, took 32 s against 163 s and printed all 32 gains of its table
     with the same digits. With patience 2, `signoff sim signoff/culmen.toml blocker
-    --corner ss_cold` (before the one-sweep search) ended in 546 s beside one other
-    sign-off run, blocker_change 0.18688 dB as in the second run. `signoff sim
+    --corner ss_cold` (before the one-sweep search) ended in 546 s beside the sign-off of
+    culmen_bq2 and pytest, blocker_change 0.18688 dB as in the second run. `signoff sim
     signoff/culmen.toml filter power --corner ff_hot` with the one-sweep search printed
     command logs equal to the third run's at -40, 27 and 125 C (code 14) and for bench
     power, and `signoff sim signoff/culmen.toml gain thd --corner tt` command logs equal
